@@ -1,0 +1,53 @@
+* sourcelock: one tile's clock multiplier, analog blocks wired together
+
+.subckt sourcelock ref_i ref_q ck0 ck90 ck180 ck270 fwd_i fwd_q ck_ref dec pol
++ band0 band1 band2 band3 band4 code0 code1 code2 code3 code4 code5 code6 code7 code8 gain0 gain1
++ trim0 trim1 trim2 trim3 trim4 trim5 trim6 inj_en ring_en bias_en div_rst_n
++ st0 st1 st2 st3 st4 st5 st6 st7 vdd vss
+
+* receivers, Q trim held at mid-code
+Xrx_i ref_i ri trim0 trim1 trim2 trim3 trim4 trim5 trim6 vdd vss rx
+Xrx_q ref_q rq vss vss vss vss vss vss vdd vdd vss rx
+Xck_ref ri ck_ref vdd vss outbuf
+
+* injection
+Xxor ri rq x vdd vss xor2
+Xpulse x inj_en ictl band0 band1 band2 inj smp stb vdd vss pulsegen
+
+* oscillator
+Xbias iref bias_en vdd vss bias
+Xdac code0 code1 code2 code3 code4 code5 code6 code7 code8 gain0 gain1 band3 band4 iref ictl vdd vss idac
+Xring inj ring_en ictl band0 band1 band2 p0 p1 p2 p3 p4 p5 p6 p7 vdd vss ring
+Xsampler p0 p4 p2 p6 inj smp stb dec pol vdd vss sampler
+
+* phase outputs; the odd phases drive the divider and matched dummies
+Xbuf0 p0 ck0 vdd vss outbuf
+Xbuf2 p2 ck90 vdd vss outbuf
+Xbuf4 p4 ck180 vdd vss outbuf
+Xbuf6 p6 ck270 vdd vss outbuf
+Xbuf1 p1 ck_div vdd vss outbuf
+Xbuf3 p3 dummy3 vdd vss outbuf
+Xbuf5 p5 dummy5 vdd vss outbuf
+Xbuf7 p7 dummy7 vdd vss outbuf
+
+* forwarded clocks
+Xdiv ck_div div_rst_n div_i div_q st0 st1 st2 st3 st4 st5 st6 st7 vdd vss div16
+Xfwd_i div_i fwd_i vdd vss fwdrv
+Xfwd_q div_q fwd_q vdd vss fwdrv
+
+* wire loads
+Cw_ri ri vss {cw}
+Cw_rq rq vss {cw}
+Cw_x x vss {cw}
+Cw_inj inj vss {cw}
+Cw_smp smp vss {cw}
+Cw_stb stb vss {cw}
+Cw_iref iref vss {cw}
+Cw_ictl ictl vss {cw}
+Cw_ck_div ck_div vss {cw}
+Cw_dummy3 dummy3 vss {cw}
+Cw_dummy5 dummy5 vss {cw}
+Cw_dummy7 dummy7 vss {cw}
+Cw_div_i div_i vss {cw}
+Cw_div_q div_q vss {cw}
+.ends sourcelock

@@ -1,0 +1,310 @@
+#!/usr/bin/env python3
+"""loop bench: presets the codes, runs the mismatch seeds, then the whole transistor loop at one corner.
+
+Runs under signoff (SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_CORNER, SIGNOFF_VDD, SIGNOFF_FREF)
+or by hand through benches/ngrun's folder layout. Writes only in SIGNOFF_DIR and exits non-zero when a
+simulation fails.
+"""
+import argparse
+import os
+import pathlib
+import re
+import shlex
+import subprocess
+import sys
+import time
+
+import numpy
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import measure  # noqa: E402
+import mismatch  # noqa: E402
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+SEEDS = range(1, 33)
+SIGMA_V = 0.010
+RATIO = 16
+WINDOW_CYCLES = 8
+SETTLED_PS = 1.0
+CODE_BITS = 9
+BANDS = 32
+BLOCKS = ["rx", "xor2", "pulsegen", "ring", "capbank", "idac", "bias", "sampler", "div16", "outbuf", "fwdrv"]
+
+
+class SimulationFailed(Exception):
+    pass
+
+
+class Bench:
+    def __init__(self, folder, header, netlist, vdd, fref):
+        self.folder = pathlib.Path(folder)
+        self.header = pathlib.Path(header)
+        self.netlist = pathlib.Path(netlist)
+        self.cells = self.netlist.read_text()
+        self.vdd = vdd
+        self.fref = fref
+        self.fout = RATIO * fref
+        self.log = []
+        self.cpu = {}
+
+    def note(self, text):
+        self.log.append(text)
+        print(f"* {text}", flush=True)
+
+    def spice(self, name, body):
+        """Run one deck in the bench's folder and return its log."""
+        deck = self.folder / f"{name}.sp"
+        deck.write_text(f"* sourcelock loop bench: {name}\n.include {self.header}\n{body}\n.end\n")
+        started = time.process_time()
+        begun = time.time()
+        run = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, stdout=subprocess.PIPE,
+                             stderr=subprocess.STDOUT, text=True)
+        child = os.times()
+        self.cpu[name] = (time.time() - begun, child.children_user + child.children_system - started)
+        log = run.stdout
+        (self.folder / f"{name}.log").write_text(log)
+        bad = [line for line in log.splitlines()
+               if re.search(r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep too small|"
+                            r"no such command|Unable to open|^Too (few|many) parameters", line)]
+        if run.returncode != 0 or bad:
+            raise SimulationFailed(f"{name}: " + (bad[0] if bad else f"exit {run.returncode}"))
+        return log
+
+    def values(self, log, names):
+        found = {}
+        for line in log.splitlines():
+            match = re.match(r"\s*(\w+)\s*=\s*([-+0-9.eE]+)", line)
+            if match and match.group(1).lower() in names:
+                found[match.group(1).lower()] = float(match.group(2))
+        missing = [name for name in names if name not in found]
+        if missing:
+            raise SimulationFailed(f"no value for {', '.join(missing)}")
+        return found
+
+    # ---- deck pieces
+
+    def bits(self, prefix, value, width):
+        return {f"{prefix}{index}": (value >> index) & 1 for index in range(width)}
+
+    def sources(self, levels):
+        """Static logic levels, each behind 100 ohm like a logic output."""
+        lines = []
+        for node, level in levels.items():
+            lines.append(f"V{node}_src {node}_src 0 {self.vdd if level else 0}")
+            lines.append(f"R{node}_src {node}_src {node} 100")
+        return "\n".join(lines)
+
+    def oscillator(self, band, code, gain):
+        """The ring with its DAC, bias and every load it sees in the assembly; injection and sampler idle."""
+        levels = {**self.bits("band", band, 5), **self.bits("code", code, CODE_BITS), **self.bits("gain", gain, 2),
+                  "bias_en": 1}
+        return f"""
+.include {self.netlist}
+{self.sources(levels)}
+Vdd vdd 0 {self.vdd}
+Ven en_src 0 PWL(0 0 50p 0 70p {self.vdd})
+Ren en_src ring_en 100
+Xbias iref bias_en vdd 0 bias
+Xdac code0 code1 code2 code3 code4 code5 code6 code7 code8 gain0 gain1 band3 band4 iref ictl vdd 0 idac
+Xring 0 ring_en ictl band0 band1 band2 p0 p1 p2 p3 p4 p5 p6 p7 vdd 0 ring
+Xsampler p0 p4 p2 p6 0 0 0 dec pol vdd 0 sampler
+Xb0 p0 ck0 vdd 0 outbuf
+Xb1 p1 ck_div vdd 0 outbuf
+Xb2 p2 ck90 vdd 0 outbuf
+Xb3 p3 d3 vdd 0 outbuf
+Xb4 p4 ck180 vdd 0 outbuf
+Xb5 p5 d5 vdd 0 outbuf
+Xb6 p6 ck270 vdd 0 outbuf
+Xb7 p7 d7 vdd 0 outbuf
+Xdiv ck_div vdd div_i div_q s0 s1 s2 s3 s4 s5 s6 s7 vdd 0 div16
+C0 ck0 0 10f
+C90 ck90 0 10f
+C180 ck180 0 10f
+C270 ck270 0 10f
+"""
+
+    def frequency(self, band, code, gain):
+        """Free-running ring frequency at one band and code, from 16 periods after it settles."""
+        period_guess = 1.0 / self.fout
+        stop = 1.5e-9 + 40 * period_guess
+        log = self.spice(f"freq_b{band}_c{code}", self.oscillator(band, code, gain) + f"""
+.option method=trap
+.tran 0.5p {stop:.4e}
+.meas tran tstart when v(p0)={self.vdd / 2} rise=8
+.meas tran tend when v(p0)={self.vdd / 2} rise=24
+.control
+run
+print (tend-tstart)/16
+.endc
+""")
+        match = re.search(r"\(tend-tstart\)/16\s*=\s*([-+0-9.eE]+)", log)
+        if not match:
+            raise SimulationFailed(f"band {band} code {code}: no ring period (the ring did not oscillate)")
+        return 1.0 / float(match.group(1))
+
+    # ---- presets
+
+    def preset(self, gain):
+        """Band and code whose free-running frequency is 16 f_ref, to within half an LSB."""
+        target = self.fout
+        low, high = 0, BANDS - 1
+        mid_code = 1 << (CODE_BITS - 1)
+        seen = {}
+        while low < high:
+            band = (low + high) // 2
+            seen[band] = self.frequency(band, mid_code, gain)
+            if seen[band] < target:
+                low = band + 1
+            else:
+                high = band
+        candidates = sorted({max(0, low - 1), low})
+        best = None
+        for band in candidates:
+            slow = self.frequency(band, 0, gain)
+            fast = self.frequency(band, (1 << CODE_BITS) - 1, gain)
+            self.note(f"band {band}: {slow / 1e9:.4f} to {fast / 1e9:.4f} GHz over the DAC")
+            if slow <= target <= fast:
+                estimate = (target - slow) / (fast - slow) * ((1 << CODE_BITS) - 1)
+                if best is None or abs(estimate - mid_code) < abs(best[1] - mid_code):
+                    best = (band, estimate)
+        if best is None:
+            raise SimulationFailed(f"no band reaches {target / 1e9:.3f} GHz at this corner")
+        band, estimate = best
+
+        # two measured codes bracketing the target, refined by secant steps
+        code_a = int(min(max(round(estimate) - 2, 0), (1 << CODE_BITS) - 2))
+        code_b = code_a + 4 if code_a + 4 < (1 << CODE_BITS) else code_a + 1
+        f_a, f_b = self.frequency(band, code_a, gain), self.frequency(band, code_b, gain)
+        for _ in range(3):
+            lsb_hz = (f_b - f_a) / (code_b - code_a)
+            if lsb_hz <= 0:
+                raise SimulationFailed(f"band {band}: frequency does not rise with the DAC code")
+            exact = code_a + (target - f_a) / lsb_hz
+            code = int(numpy.clip(numpy.floor(exact), 0, (1 << CODE_BITS) - 2))
+            if {code, code + 1} == {code_a, code_b}:
+                break
+            f_a, f_b = self.frequency(band, code, gain), self.frequency(band, code + 1, gain)
+            code_a, code_b = code, code + 1
+        lsb_hz = f_b - f_a
+        exact = code_a + (target - f_a) / lsb_hz
+        self.note(f"preset band {band}, code {exact:.2f} (LSB {100 * lsb_hz / target:.4f} % of f_out)")
+        return band, exact, lsb_hz
+
+    # ---- mismatch
+
+    def seeded(self, subckt, seed):
+        return mismatch.with_mismatch(self.cells, subckt, seed, SIGMA_V, rename=f"{subckt}_s{seed}")
+
+    def injection_skew(self, band, code, gain):
+        """Rise/fall skew of the injection instants on I's edges for every seed of the I path (rx, xor2, pulsegen)."""
+        half = 0.5 / self.fref
+        edge = 20e-12
+        stop = 0.5e-9 + 2.2 * half
+        copies, lines = [], []
+        for seed in SEEDS:
+            copies += [self.seeded("rx", seed), self.seeded("xor2", seed), self.seeded("pulsegen", seed)]
+            lines.append(f"""Xrxi{seed} ri_pad ri{seed} t0 t1 t2 t3 t4 t5 t6 vdd 0 rx_s{seed}
+Xrxq{seed} rq_pad rq{seed} 0 0 0 0 0 0 vdd vdd 0 rx
+Xxor{seed} ri{seed} rq{seed} x{seed} vdd 0 xor2_s{seed}
+Xpg{seed} x{seed} vdd ictl band0 band1 band2 inj{seed} smp{seed} stb{seed} vdd 0 pulsegen_s{seed}
+Xinjload{seed} inj{seed} vdd 0 injload""")
+        levels = {**self.bits("band", band, 5), **self.bits("code", code, CODE_BITS), **self.bits("gain", gain, 2),
+                  "bias_en": 1, **self.bits("t", 64, 7)}
+        saves = " ".join(f"v(inj{seed})" for seed in SEEDS)
+        log = self.spice("iskew", f"""
+.include {self.netlist}
+{''.join(copies)}
+.subckt injload inj vdd vss
+* the ring's short and the sampler's gate on inj, as in the assembly
+Nshort a inj b vss nmos_rvt l=20n nfin=4
+Ngate c inj vss vss nmos_rvt l=20n nfin=4
+Ra a vss 1k
+Rb b vdd 1k
+Rc c vdd 1k
+.ends injload
+{self.sources(levels)}
+Vdd vdd 0 {self.vdd}
+Xbias iref bias_en vdd 0 bias
+Xdac code0 code1 code2 code3 code4 code5 code6 code7 code8 gain0 gain1 band3 band4 iref ictl vdd 0 idac
+Vri ri_src 0 PULSE(0 {self.vdd} 0.3n {edge} {edge} {half - edge:.5e} {2 * half:.5e})
+Vrq rq_src 0 PULSE(0 {self.vdd} {0.3e-9 + half / 2:.5e} {edge} {edge} {half - edge:.5e} {2 * half:.5e})
+Rri ri_src ri_pad 50
+Rrq rq_src rq_pad 50
+.option method=trap
+.tran 0.5p {stop:.5e}
+.control
+run
+wrdata iskew.dat {saves}
+.endc
+""")
+        del log
+        data = measure.read_wrdata(self.folder / "iskew.dat", [f"v(inj{seed})" for seed in SEEDS] + ["time"])
+        rise_at, fall_at = 0.3e-9, 0.3e-9 + half
+        skews = {}
+        for seed in SEEDS:
+            centres = measure.pulse_centres(data["time"], data[f"v(inj{seed})"], self.vdd / 2)
+            after_rise = centres[(centres > rise_at) & (centres < fall_at)]
+            after_fall = centres[centres > fall_at]
+            if not len(after_rise) or not len(after_fall):
+                raise SimulationFailed(f"I path seed {seed}: no injection on one of I's edges")
+            skews[seed] = (after_rise[0] - rise_at) - (after_fall[0] - fall_at)
+        return skews
+
+    def sampler_offsets(self):
+        """Each seed's sampler null in seconds, from the sampler's own offset bench."""
+        script = ROOT / "benches/sampler_offset.py"
+        if not script.exists():
+            raise SimulationFailed("benches/sampler_offset.py is missing")
+        command = [sys.executable, str(script), "--cells", str(self.netlist), "--header", str(self.header),
+                   "--vdd", str(self.vdd), "--fout", str(self.fout), "--folder", str(self.folder / "sampler"),
+                   "--seeds", ",".join(map(str, SEEDS))]
+        run = subprocess.run(command, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+        (self.folder / "sampler_offset.log").write_text(run.stdout)
+        if run.returncode != 0:
+            raise SimulationFailed("sampler offset run failed: " + run.stdout.strip().splitlines()[-1:][0]
+                                   if run.stdout.strip() else "sampler offset run failed")
+        offsets = {}
+        for line in run.stdout.splitlines():
+            match = re.match(r"\s*seed\s+(\d+)\s+null_ps\s*=\s*([-+0-9.eE]+)", line)
+            if match:
+                offsets[int(match.group(1))] = float(match.group(2)) * 1e-12
+        if set(offsets) != set(SEEDS):
+            raise SimulationFailed("sampler offset run gave no null for some seeds")
+        return offsets
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--shift-ps", type=float, default=0.0,
+                        help="extra reference delay applied before injection starts (an initial phase error)")
+    parser.add_argument("--behavioural", default="", help="comma-separated blocks taken from model/spice")
+    args = parser.parse_args()
+
+    env = os.environ
+    try:
+        bench = Bench(env["SIGNOFF_DIR"], env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"],
+                      float(env["SIGNOFF_VDD"]), float(env["SIGNOFF_FREF"]))
+    except KeyError as missing:
+        sys.exit(f"loop: {missing} is not set")
+    try:
+        run(bench, args)
+    except (SimulationFailed, ValueError) as error:
+        sys.exit(f"loop: {error}")
+
+
+def run(bench, args):
+    gain = 1
+    band, exact, lsb_hz = bench.preset(gain)
+    skews = bench.injection_skew(band, int(round(exact)), gain)
+    worst_skew_seed = max(skews, key=lambda seed: abs(skews[seed]))
+    bench.note(f"I path: worst seed {worst_skew_seed}, rise/fall skew {skews[worst_skew_seed] * 1e12:.2f} ps")
+    offsets = bench.sampler_offsets()
+    sigma3 = measure.three_sigma(list(offsets.values()))
+    worst_offset_seed = max(offsets, key=lambda seed: abs(offsets[seed]))
+    bench.note(f"sampler: worst seed {worst_offset_seed}, null {offsets[worst_offset_seed] * 1e12:.2f} ps")
+    print(f"sampler_offset_ps = {sigma3 * 1e12:.3f}")
+    raise SimulationFailed("the whole-deck run is not written yet")
+
+
+if __name__ == "__main__":
+    main()
