@@ -273,6 +273,136 @@ wrdata iskew.dat {saves}
         return offsets
 
 
+    # ---- the whole transistor deck
+
+    def assembly(self, rx_seed, sampler_seed):
+        """The assembly with its I path and sampler swapped for the seeded copies."""
+        text = (ROOT / "analog/sourcelock.sp").read_text()
+        swaps = {"Xrx_i": ("rx", rx_seed), "Xxor": ("xor2", rx_seed), "Xpulse": ("pulsegen", rx_seed),
+                 "Xsampler": ("sampler", sampler_seed)}
+        lines = []
+        for line in text.splitlines():
+            name = line.split()[0] if line.strip() else ""
+            if name in swaps:
+                block, seed = swaps.pop(name)
+                if not line.rstrip().endswith(f" {block}"):
+                    raise SimulationFailed(f"assembly line {name} does not end in {block}")
+                line = f"{line.rstrip()}_s{seed}"
+            lines.append(line)
+        if swaps:
+            raise SimulationFailed(f"assembly lacks {', '.join(swaps)}")
+        copies = [self.seeded("rx", rx_seed), self.seeded("xor2", rx_seed), self.seeded("pulsegen", rx_seed),
+                  self.seeded("sampler", sampler_seed)]
+        return "\n".join(copies) + "\n".join(lines) + "\n"
+
+    def reference(self, name, delay, shift_at, shift, stop):
+        """A 0/vdd square wave at f_ref with 20 ps edges, every edge after shift_at moved by shift."""
+        half, edge = 0.5 / self.fref, 20e-12
+        points, level, moment = ["0 0"], 0.0, delay
+        while moment < stop:
+            start = moment + (shift if moment > shift_at else 0.0)
+            points += [f"{start:.6e} {level}", f"{start + edge:.6e} {self.vdd - level}"]
+            level = self.vdd - level
+            moment += half
+        return f"V{name} {name}_src 0 PWL({' '.join(points)})\nR{name} {name}_src {name}_pad 50"
+
+    def compile_logic(self):
+        command = (ROOT / "benches/cosim.cmd").read_text().split()
+        run = subprocess.run([word.replace("loop.vvp", str(self.folder / "loop.vvp")) for word in command],
+                             cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+        (self.folder / "iverilog.log").write_text(run.stdout)
+        if run.returncode != 0:
+            raise SimulationFailed("the logic did not compile: " + run.stdout.strip()[:400])
+
+    def whole(self, band, exact, lsb_hz, rx_seed, sampler_seed, shift, timing):
+        frac_bits = 10
+        code = int(numpy.floor(exact))
+        presets = {"band": band, "code": code, "frac": int((exact - code) * (1 << frac_bits)), "gain": 1,
+                   "trim": 64, "slip_step": max(1, round(0.01 * self.fout / lsb_hz)),
+                   "settle_cycles": timing["settle"], "acq_cycles": timing["acquire"],
+                   "acq_shift": 4, "track_shift": 8, "servo": 1}
+        (self.folder / "preset.txt").write_text("".join(f"{key} {value}\n" for key, value in presets.items()))
+        self.compile_logic()
+        (self.folder / "tile.sp").write_text(self.assembly(rx_seed, sampler_seed))
+        period = 1.0 / self.fref
+        reset = 0.2e-9
+        stop = reset + timing["cycles"] * period
+        shift_at = reset + (timing["settle"] - 0.5) * period
+        load_trim = "0 0 0 0 0 0 vdd_load"
+        deck = f"""
+.include {self.netlist}
+.include tile.sp
+.include {ROOT / "benches/cosim.inc"}
+Vdd vdd 0 {self.vdd}
+Vdd_load vdd_load 0 {self.vdd}
+{self.reference("ref_i", 0.1e-9, shift_at, shift, stop)}
+{self.reference("ref_q", 0.1e-9 + period / 4, shift_at, shift, stop)}
+Vrst rst_n 0 PWL(0 0 {reset:.4e} 0 {reset + 20e-12:.4e} {self.vdd})
+Xtile ref_i_pad ref_q_pad ck0 ck90 ck180 ck270 fwd_i fwd_q ck_ref dec pol
++ band0 band1 band2 band3 band4 code0 code1 code2 code3 code4 code5 code6 code7 code8 gain0 gain1
++ trim0 trim1 trim2 trim3 trim4 trim5 trim6 inj_en ring_en bias_en div_rst_n
++ st0 st1 st2 st3 st4 st5 st6 st7 vdd 0 sourcelock
+C0 ck0 0 10f
+C90 ck90 0 10f
+C180 ck180 0 10f
+C270 ck270 0 10f
+* bond wires and the next tile's receivers
+Cnear_i fwd_i 0 100f
+Lbond_i fwd_i bond_i 1n
+Rbond_i bond_i far_i 0.5
+Cfar_i far_i 0 100f
+Xnext_i far_i next_i {load_trim} 0 rx
+Cnear_q fwd_q 0 100f
+Lbond_q fwd_q bond_q 1n
+Rbond_q bond_q far_q 0.5
+Cfar_q far_q 0 100f
+Xnext_q far_q next_q {load_trim} 0 rx
+.option method=trap
+.save v(ck_ref) v(xtile.p0) v(xtile.inj) v(ck0) v(pol) v(dec) v(inj_en) i(vdd)
+.tran 0.5p {stop:.6e}
+.control
+run
+wrdata whole.dat v(ck_ref) v(xtile.p0) v(xtile.inj) v(ck0) v(pol) v(dec) v(inj_en) i(vdd)
+.endc
+"""
+        self.spice("whole", deck)
+        names = ["time", "v(ck_ref)", "v(xtile.p0)", "v(xtile.inj)", "v(ck0)", "v(inj_en)", "i(vdd)"]
+        return measure.read_wrdata(self.folder / "whole.dat", names)
+
+    def judge(self, data, window_cycles=WINDOW_CYCLES):
+        """Lock, phase error, spurs and power over the last window of whole reference cycles."""
+        half = self.vdd / 2
+        t = data["time"]
+        reference = measure.crossings(t, data["v(ck_ref)"], half, "rise")
+        if len(reference) < 2 * window_cycles + 1:
+            raise SimulationFailed("the run holds too few reference cycles")
+        window = reference[-(window_cycles + 1):]
+        before = reference[-(2 * window_cycles + 1):-window_cycles]
+        ring = measure.crossings(t, data["v(xtile.p0)"], half, "rise")
+        counts = measure.cycles_per_reference(ring, window)
+        centres = measure.pulse_centres(t, data["v(xtile.inj)"], half)
+        inside = centres[(centres > window[0]) & (centres < window[-1])]
+        earlier = centres[(centres > before[0]) & (centres < before[-1])]
+        figures = {"counts": counts.tolist(), "injections": len(inside)}
+        if len(inside) < window_cycles or len(earlier) < window_cycles:
+            figures.update(locked=0, reason="injection did not run through the window")
+            return figures, window
+        offsets = measure.phase_offsets(ring, inside)
+        previous = measure.phase_offsets(ring, earlier)
+        mean, drift = float(numpy.mean(offsets)), float(numpy.mean(offsets) - numpy.mean(previous))
+        figures.update(mean_ps=mean * 1e12, drift_ps=drift * 1e12,
+                       spread_ps=float(numpy.ptp(offsets)) * 1e12)
+        every_sixteen = bool(numpy.all(counts == RATIO))
+        settled = abs(drift) * 1e12 <= SETTLED_PS
+        figures["locked"] = int(every_sixteen and settled)
+        figures["reason"] = ("" if every_sixteen else "a reference cycle without 16 ring cycles; ") + \
+                            ("" if settled else "phase error still moving; ")
+        figures["spur_inj_dbc"], figures["spur_half_dbc"] = measure.sidebands(
+            t, data["v(ck0)"], window[0], self.fref, window_cycles, self.fout)
+        figures["power_mw"] = measure.mean_power(t, data["i(vdd)"], self.vdd, window[0], window[-1]) * 1e3
+        return figures, window
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--shift-ps", type=float, default=0.0,
@@ -303,7 +433,22 @@ def run(bench, args):
     worst_offset_seed = max(offsets, key=lambda seed: abs(offsets[seed]))
     bench.note(f"sampler: worst seed {worst_offset_seed}, null {offsets[worst_offset_seed] * 1e12:.2f} ps")
     print(f"sampler_offset_ps = {sigma3 * 1e12:.3f}")
-    raise SimulationFailed("the whole-deck run is not written yet")
+
+    timing = {"settle": 4, "acquire": 6, "cycles": 24}
+    data = bench.whole(band, exact, lsb_hz, worst_skew_seed, worst_offset_seed, args.shift_ps * 1e-12, timing)
+    figures, _ = bench.judge(data)
+    for key, value in figures.items():
+        bench.note(f"{key}: {value}")
+    print(f"locked = {figures['locked']}")
+    if "mean_ps" in figures:
+        # the run holds the worst sampler seed; take its own null out and put the 3-sigma back of either sign
+        nominal = figures["mean_ps"] - offsets[worst_offset_seed] * 1e12
+        print(f"phase_err_ps = {abs(nominal) + sigma3 * 1e12:.3f}")
+        print(f"spur_inj_dbc = {figures['spur_inj_dbc']:.2f}")
+        print(f"spur_half_dbc = {figures['spur_half_dbc']:.2f}")
+        print(f"power_mw = {figures['power_mw']:.4f}")
+    for name, (wall, cpu) in bench.cpu.items():
+        bench.note(f"run {name}: {wall:.1f} s wall, {cpu:.1f} s CPU")
 
 
 if __name__ == "__main__":
