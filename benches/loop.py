@@ -54,7 +54,9 @@ class Bench:
     def spice(self, name, body):
         """Run one deck in the bench's folder and return its log."""
         deck = self.folder / f"{name}.sp"
-        deck.write_text(f"* sourcelock loop bench: {name}\n.include {self.header}\n{body}\n.end\n")
+        # rshunt: without it the operating point at -40 C fails on a NaN in the first Newton step
+        deck.write_text(f"* sourcelock loop bench: {name}\n.include {self.header}\n"
+                        f".option method=trap rshunt=1e10\n{body}\n.end\n")
         started = time.process_time()
         begun = time.time()
         run = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, stdout=subprocess.PIPE,
@@ -128,7 +130,6 @@ C270 ck270 0 10f
         period_guess = 1.0 / self.fout
         stop = 1.5e-9 + 40 * period_guess
         log = self.spice(f"freq_b{band}_c{code}", self.oscillator(band, code, gain) + f"""
-.option method=trap
 .tran 0.5p {stop:.4e}
 .meas tran tstart when v(p0)={self.vdd / 2} rise=8
 .meas tran tend when v(p0)={self.vdd / 2} rise=24
@@ -230,7 +231,6 @@ Vri ri_src 0 PULSE(0 {self.vdd} 0.3n {edge} {edge} {half - edge:.5e} {2 * half:.
 Vrq rq_src 0 PULSE(0 {self.vdd} {0.3e-9 + half / 2:.5e} {edge} {edge} {half - edge:.5e} {2 * half:.5e})
 Rri ri_src ri_pad 50
 Rrq rq_src rq_pad 50
-.option method=trap
 .tran 0.5p {stop:.5e}
 .control
 run
@@ -307,8 +307,8 @@ wrdata iskew.dat {saves}
         return f"V{name} {name}_src 0 PWL({' '.join(points)})\nR{name} {name}_src {name}_pad 50"
 
     def compile_logic(self):
-        command = (ROOT / "benches/cosim.cmd").read_text().split()
-        run = subprocess.run([word.replace("loop.vvp", str(self.folder / "loop.vvp")) for word in command],
+        command = shlex.split((ROOT / "benches/cosim.cmd").read_text())
+        run = subprocess.run([word.replace("$RUN", str(self.folder)) for word in command],
                              cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
         (self.folder / "iverilog.log").write_text(run.stdout)
         if run.returncode != 0:
@@ -357,7 +357,6 @@ Lbond_q fwd_q bond_q 1n
 Rbond_q bond_q far_q 0.5
 Cfar_q far_q 0 100f
 Xnext_q far_q next_q {load_trim} 0 rx
-.option method=trap
 .save v(ck_ref) v(xtile.p0) v(xtile.inj) v(ck0) v(pol) v(dec) v(inj_en) i(vdd)
 .tran 0.5p {stop:.6e}
 .control

@@ -1,0 +1,31 @@
+# Design failures
+
+Each entry is a failure met while designing, with its cause and the fix. Figures are from schematic
+(transistor) runs of the named bench unless stated.
+
+## div16: self-correction too weak
+An eight-stage Johnson counter has illegal cycles. A correction of the form D_k = s_(k-1) & (a | b) left
+illegal cycles made of runs of length 2 alive. An exhaustive check of all 256 states gave
+d0 = !s7 & (s0 | (!s4 & !s6)), which keeps every legal transition and recovers from any state within 16 clocks
+(benches/div16.sp recovery run from 10011001, legal at clock 16).
+
+## fwdrv: far-end edge stalled at ss_hot
+With a bare inverter into the bond model, the first step of the LC staircase stalled below 90 %, and the far-end
+edge was 57 ps at ss_hot. More fins alone (160/150) gave 54 ps and rang harder at ff_cold (317 mV overshoot).
+A 60 ohm series termination ({rs}-scaled) behind a 340/300-fin stage gives 23 ps at ss_hot (benches/fwdrv.sp).
+
+## fwdrv: skew trim broke the edge
+Shrinking the output pull-up to 270 fins to trim the rise/fall skew pushed the ss_hot rise back to 56.8 ps. The
+skew is trimmed in the predriver instead (66/54 fins): -0.5, +0.4 and +1.0 ps at ss_hot, tt and ff_cold.
+
+## Operating point at -40 C
+At -40 C the first Newton step of any deck holding div16 gives NaN, and gmin and source stepping fail (tt at
+-40 C fails too, ff at 25 C passes). klu, gminsteps, srcsteps, itl1, abstol, noopiter, gmin and rshunt of 1e11
+or 1e12 did not help. `.option rshunt=1e10` does. It adds at most 70 pA to a node, under 1 mV of droop on a
+held node in a clock period. Every deck that holds div16 sets it, the loop bench's too.
+
+## Bench pitfalls
+- The ringing after the forwarded clock's far-end rise dips below 90 %, so a fall measured from a fixed time
+  caught the ringing. Each far-end edge is now measured from its own input edge.
+- An ngspice `let` vector made before `tran` is not visible after it. Such vectors are made in the constant
+  plot first.
