@@ -256,16 +256,16 @@ wrdata iskew.dat {saves}
         if not script.exists():
             raise SimulationFailed("benches/sampler_offset.py is missing")
         command = [sys.executable, str(script), "--cells", str(self.netlist), "--header", str(self.header),
-                   "--vdd", str(self.vdd), "--fout", str(self.fout), "--folder", str(self.folder / "sampler"),
-                   "--seeds", ",".join(map(str, SEEDS))]
+                   "--corner", os.environ.get("SIGNOFF_CORNER", "tt"), "--fring", str(self.fout),
+                   "--out", str(self.folder / "sampler"), "--seeds", f"{SEEDS[0]}-{SEEDS[-1]}"]
         run = subprocess.run(command, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
         (self.folder / "sampler_offset.log").write_text(run.stdout)
         if run.returncode != 0:
-            raise SimulationFailed("sampler offset run failed: " + run.stdout.strip().splitlines()[-1:][0]
-                                   if run.stdout.strip() else "sampler offset run failed")
+            last = run.stdout.strip().splitlines()[-1:] or ["no output"]
+            raise SimulationFailed(f"sampler offset run failed: {last[0]}")
         offsets = {}
         for line in run.stdout.splitlines():
-            match = re.match(r"\s*seed\s+(\d+)\s+null_ps\s*=\s*([-+0-9.eE]+)", line)
+            match = re.match(r"\s*seed(\d+)_null_ps\s*=\s*([-+0-9.eE]+)", line)
             if match:
                 offsets[int(match.group(1))] = float(match.group(2)) * 1e-12
         if set(offsets) != set(SEEDS):

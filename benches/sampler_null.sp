@@ -1,0 +1,77 @@
+* sampler null: one injection a point, bisected, for the mismatch seeds
+* ring frequency ahead of the header, so that a header's own fring wins
+.param fring=4.8e9
+.include header.spice
+.include cells.spice
+.option method=trap
+.csparam vhalf={vdd/2}
+
+* timing
+.param period={1/fring} width={period/4} tinj={8*period}
+.param tc=250p tstop={tc+200p} toff=0
+.param rsource=300 edge=15p delay=8p
+.csparam tsearch={tc-period/2} tread={tc+180p} tfinish={tstop}
+
+Vdd vdd 0 {vdd}
+
+* ring phases, p0 rising toff after the pulse centre
+Bp0 p0_source 0 V = {vdd}/2 + {vdd}/2*sin(2*3.14159265358979*{fring}*(time - {tc} - {toff}))
+Bp4 p4_source 0 V = {vdd} - v(p0_source)
+Bp2 p2_source 0 V = {vdd}/2 + {vdd}/2*sin(2*3.14159265358979*{fring}*(time - {tc} - {period}/4 - {toff}))
+Bp6 p6_source 0 V = {vdd} - v(p2_source)
+Rp0 p0_source p0 {rsource}
+Rp4 p4_source p4 {rsource}
+Rp2 p2_source p2 {rsource}
+Rp6 p6_source p6 {rsource}
+
+* strobes from inverters
+Vinj inj_in 0 PULSE({vdd} 0 {tc-width/2-delay-edge/2} {edge} {edge} {width-edge} {tinj})
+Vsmp smp_in 0 PULSE({vdd} 0 {tc-delay-edge/2} {edge} {edge} {tinj/2-width/2-edge} {tinj})
+Vstb stb_in 0 PULSE({vdd} 0 {tc+width/2-delay-edge/2} {edge} {edge} {tinj/2-width-edge} {tinj})
+Nip inj inj_in vdd vdd pmos_rvt l=20n nfin=4
+Nin inj inj_in 0 0 nmos_rvt l=20n nfin=4
+Nsp smp smp_in vdd vdd pmos_rvt l=20n nfin=2
+Nsn smp smp_in 0 0 nmos_rvt l=20n nfin=2
+Ntp stb stb_in vdd vdd pmos_rvt l=20n nfin=2
+Ntn stb stb_in 0 0 nmos_rvt l=20n nfin=2
+
+* loads
+Cinj inj 0 1f
+Cdec dec 0 1f
+Cpol pol 0 1f
+
+Xsampler p0 p4 p2 p6 inj smp stb dec pol vdd 0 sampler
+
+.control
+set lo = -8e-12
+set hi = 8e-12
+repeat 8
+  let mid = ($lo + $hi)/2
+  set midv = "$&mid"
+  alterparam toff = $midv
+  reset
+  tran 0.5p $&tfinish
+  meas tran inj_rise when v(inj)=$&vhalf rise=1
+  meas tran inj_fall when v(inj)=$&vhalf fall=1
+  let split = v(p0)-v(p4)
+  meas tran cross when split=0 rise=1 td=$&tsearch
+  meas tran decision find v(dec) at=$&tread
+  let shift = cross - (inj_rise + inj_fall)/2
+  if decision > vhalf
+    set lo = "$&mid"
+    set lo_shift = "$&shift"
+  else
+    set hi = "$&mid"
+    set hi_shift = "$&shift"
+  end
+end
+if $lo = -8e-12
+  echo "Error: the null lies above the bisection range"
+end
+if $hi = 8e-12
+  echo "Error: the null lies below the bisection range"
+end
+let null_ps = 1e12*($lo_shift + $hi_shift)/2
+echo "null_ps = $&null_ps"
+.endc
+.end

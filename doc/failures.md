@@ -29,3 +29,25 @@ held node in a clock period. Every deck that holds div16 sets it, the loop bench
   caught the ringing. Each far-end edge is now measured from its own input edge.
 - An ngspice `let` vector made before `tran` is not visible after it. Such vectors are made in the constant
   plot first.
+
+## sampler: null late by 2 to 3.4 ps
+The first cut (1-fin tail, 2 fF) had its null at +3.4 ps. The shared tail node idles near max(p0, p4) - Vt,
+discharges at the start of inj and recharges from the conducting side afterwards, so the integration window
+lags inj. A 16-fin tail and matched transmission gates (1 N and 2 P fins) that delay p0 and p4 alike bring the
+null to -0.12 ps at tt, 4.8 GHz (benches/sampler.sp).
+
+## sampler: decision hysteresis
+With a NAND latch on the comparator outputs the null depended on the previous decision by about 0.5 ps, because
+the latch's input load changes with its state. Isolating inverters and a NOR latch cut it to 0.18 ps.
+
+## sampler: offset 1.64 ps
+The first offset run (32 seeds, 10 mV sigma, tt) gave a 3-sigma of 1.64 ps against the 1.5 ps budget. Moving one
+device at a time by 10 mV showed the comparator's 2-fin latch NMOS moved the null most (0.27 ps). Its latch pair
+is now four 1-fin units a side, which gives 1.30 ps at 4.8 GHz and 1.42 ps at 3.2 GHz. The mismatch run draws one
+offset for each device line, so a pair built of unit devices averages their draws as a wider device would.
+
+## sampler bench pitfalls
+- PULSE's width parameter is the flat top only, so the first bench pulse was 15 ps too wide.
+- At the operating point the set/reset latch sits near 0.33 V, so dec is read only after a first decision.
+- In ngspice's control language `>` in `let` is no comparison (use `gt`), `meas` evaluates no arithmetic in
+  `td=` or `val=`, and of two `.param` lines for one name the last wins.
