@@ -65,8 +65,8 @@ class Bench:
         self.cpu[name] = (time.time() - begun, child.children_user + child.children_system - started)
         log = run.stdout
         (self.folder / f"{name}.log").write_text(log)
-        bad = [line for line in log.splitlines()
-               if re.search(r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep too small|"
+        bad = [line for line in log.splitlines() if not re.search(r"Error: measure|meas.*failed", line)
+               and re.search(r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep too small|"
                             r"no such command|Unable to open|^Too (few|many) parameters", line)]
         if run.returncode != 0 or bad:
             raise SimulationFailed(f"{name}: " + (bad[0] if bad else f"exit {run.returncode}"))
@@ -97,7 +97,10 @@ class Bench:
         return "\n".join(lines)
 
     def oscillator(self, band, code, gain):
-        """The ring with its DAC, bias and every load it sees in the assembly; injection and sampler idle."""
+        """The ring with its DAC, bias and every load it sees in the assembly; injection and sampler idle.
+
+        div16 is left out: it hangs behind an output buffer and doesn't load the ring.
+        """
         levels = {**self.bits("band", band, 5), **self.bits("code", code, CODE_BITS), **self.bits("gain", gain, 2),
                   "bias_en": 1}
         return f"""
@@ -118,30 +121,40 @@ Xb4 p4 ck180 vdd 0 outbuf
 Xb5 p5 d5 vdd 0 outbuf
 Xb6 p6 ck270 vdd 0 outbuf
 Xb7 p7 d7 vdd 0 outbuf
-Xdiv ck_div vdd div_i div_q s0 s1 s2 s3 s4 s5 s6 s7 vdd 0 div16
 C0 ck0 0 10f
 C90 ck90 0 10f
 C180 ck180 0 10f
 C270 ck270 0 10f
 """
 
+    def ring_ic(self, prefix=""):
+        """The ring's held state (en low: p0 low, p4 high) as initial conditions.
+
+        The operating point with the ring held by en alone does not converge once the output buffers load it,
+        so the held levels are given as .ic.
+        """
+        levels = [0] * 4 + [self.vdd] * 4
+        return ".ic " + " ".join(f"v({prefix}p{index})={level}" for index, level in enumerate(levels))
+
     def frequency(self, band, code, gain):
-        """Free-running ring frequency at one band and code, from 16 periods after it settles."""
-        period_guess = 1.0 / self.fout
-        stop = 1.5e-9 + 40 * period_guess
+        """Free-running ring frequency at one band and code over 6 periods after it settles.
+
+        A ring much slower than 16 f_ref shows fewer than 8 periods in the run and reads as 0.
+        """
+        stop = 0.5e-9 + 10 / self.fout
         log = self.spice(f"freq_b{band}_c{code}", self.oscillator(band, code, gain) + f"""
-.tran 0.5p {stop:.4e}
-.meas tran tstart when v(p0)={self.vdd / 2} rise=8
-.meas tran tend when v(p0)={self.vdd / 2} rise=24
-.control
-run
-print (tend-tstart)/16
-.endc
+{self.ring_ic()}
+.tran {0.01 / self.fout:.3e} {stop:.4e}
+.meas tran tstart when v(p0)={self.vdd / 2} rise=2
+.meas tran tend when v(p0)={self.vdd / 2} rise=8
 """)
-        match = re.search(r"\(tend-tstart\)/16\s*=\s*([-+0-9.eE]+)", log)
-        if not match:
-            raise SimulationFailed(f"band {band} code {code}: no ring period (the ring did not oscillate)")
-        return 1.0 / float(match.group(1))
+        found = {name: float(value) for name, value in re.findall(r"^(tstart|tend)\s*=\s*([-+0-9.eE]+)", log, re.M)}
+        if "tstart" not in found:
+            raise SimulationFailed(f"band {band} code {code}: the ring did not oscillate")
+        if "tend" not in found:
+            return 0.0
+        return 6.0 / (found["tend"] - found["tstart"])
+
 
     # ---- presets
 
@@ -320,7 +333,7 @@ wrdata iskew.dat {saves}
         presets = {"band": band, "code": code, "frac": int((exact - code) * (1 << frac_bits)), "gain": 1,
                    "trim": 64, "slip_step": max(1, round(0.01 * self.fout / lsb_hz)),
                    "settle_cycles": timing["settle"], "acq_cycles": timing["acquire"],
-                   "acq_shift": 4, "track_shift": 8, "servo": 1}
+                   "acq_shift": 8, "track_shift": 5, "servo": 1}
         (self.folder / "preset.txt").write_text("".join(f"{key} {value}\n" for key, value in presets.items()))
         self.compile_logic()
         (self.folder / "tile.sp").write_text(self.assembly(rx_seed, sampler_seed))

@@ -1,0 +1,140 @@
+// ngspice d_cosim wrapper of loop_control, with presets read from preset.txt at time 0
+`timescale 1ps / 1ps
+
+module loop_cosim (
+    input  wire [0:3]  in,
+    output wire [0:26] out
+);
+
+    localparam int FRAC = 10;
+    localparam int KEYS = 11;
+
+    wire ck_ref = in[0];
+    wire dec    = in[1];
+    wire pol    = in[2];
+    wire rst_n  = in[3];
+
+    wire [4:0] band;
+    wire [8:0] code;
+    wire [1:0] gain;
+    wire [6:0] trim;
+    wire       inj_en, ring_en, bias_en, div_rst_n;
+
+    // node order of benches/cosim.inc, each bus least significant bit first
+    assign out = {band[0], band[1], band[2], band[3], band[4],
+                  code[0], code[1], code[2], code[3], code[4], code[5], code[6], code[7], code[8],
+                  gain[0], gain[1],
+                  trim[0], trim[1], trim[2], trim[3], trim[4], trim[5], trim[6],
+                  inj_en, ring_en, bias_en, div_rst_n};
+
+    // presets
+    reg [4:0]      preset_band;
+    reg [8:0]      preset_code;
+    reg [FRAC-1:0] preset_frac;
+    reg [1:0]      preset_gain;
+    reg [6:0]      preset_trim;
+    reg [7:0]      slip_step;
+    reg [7:0]      settle_cycles;
+    reg [15:0]     acq_cycles;
+    reg [3:0]      acq_shift;
+    reg [3:0]      track_shift;
+    reg            servo;
+
+    integer          file, fields, value, index;
+    reg [8*16-1:0]   key;
+    reg [KEYS-1:0]   seen;
+    reg [8*16-1:0]   names [KEYS];
+    integer          limits [KEYS];
+
+    // $error first, because ngspice carries on after the Verilog side stops and only the log shows it
+    task automatic fail(input string message);
+        $error("%s", message);
+        $fatal(1);
+    endtask
+
+    task automatic take(input integer slot, input integer maximum);
+        if (seen[slot]) fail($sformatf("preset.txt: %0s given twice", key));
+        if (value < 0 || value > maximum)
+            fail($sformatf("preset.txt: %0s = %0d outside 0..%0d", key, value, maximum));
+        seen[slot] = 1'b1;
+    endtask
+
+    initial begin
+        names[0] = "band";           limits[0] = 31;
+        names[1] = "code";           limits[1] = 511;
+        names[2] = "frac";           limits[2] = (1 << FRAC) - 1;
+        names[3] = "gain";           limits[3] = 3;
+        names[4] = "trim";           limits[4] = 127;
+        names[5] = "slip_step";      limits[5] = 255;
+        names[6] = "settle_cycles";  limits[6] = 255;
+        names[7] = "acq_cycles";     limits[7] = 65535;
+        names[8] = "acq_shift";      limits[8] = 15;
+        names[9] = "track_shift";    limits[9] = 15;
+        names[10] = "servo";         limits[10] = 1;
+        seen = '0;
+
+        file = $fopen("preset.txt", "r");
+        if (file == 0) fail($sformatf("loop_cosim: no preset.txt in the run folder"));
+        while (!$feof(file)) begin
+            key = 0;
+            fields = $fscanf(file, " %s %d ", key, value);
+            if (fields == 2) begin
+                index = -1;
+                for (int slot = 0; slot < KEYS; slot++)
+                    if (key == names[slot]) index = slot;
+                if (index < 0) fail($sformatf("preset.txt: unknown key %0s", key));
+                take(index, limits[index]);
+                case (index)
+                    0: preset_band = value[4:0];
+                    1: preset_code = value[8:0];
+                    2: preset_frac = value[FRAC-1:0];
+                    3: preset_gain = value[1:0];
+                    4: preset_trim = value[6:0];
+                    5: slip_step = value[7:0];
+                    6: settle_cycles = value[7:0];
+                    7: acq_cycles = value[15:0];
+                    8: acq_shift = value[3:0];
+                    9: track_shift = value[3:0];
+                    default: servo = value[0];
+                endcase
+            end else if (fields > 0 || !$feof(file)) begin
+                fail($sformatf("preset.txt: unreadable line after %0s", key));
+            end
+        end
+        $fclose(file);
+
+        for (int slot = 0; slot < KEYS; slot++)
+            if (!seen[slot]) fail($sformatf("preset.txt: no %0s", names[slot]));
+        $display("loop_cosim: band %0d code %0d frac %0d gain %0d trim %0d slip_step %0d settle_cycles %0d",
+                 preset_band, preset_code, preset_frac, preset_gain, preset_trim, slip_step, settle_cycles);
+        $display("loop_cosim: acq_cycles %0d acq_shift %0d track_shift %0d servo %0d",
+                 acq_cycles, acq_shift, track_shift, servo);
+    end
+
+    loop_control #(.FRAC(FRAC)) control (
+        .ck_ref(ck_ref),
+        .rst_n(rst_n),
+        .dec(dec),
+        .pol(pol),
+        .preset_band(preset_band),
+        .preset_code(preset_code),
+        .preset_frac(preset_frac),
+        .preset_gain(preset_gain),
+        .preset_trim(preset_trim),
+        .slip_step(slip_step),
+        .settle_cycles(settle_cycles),
+        .acq_cycles(acq_cycles),
+        .acq_shift(acq_shift),
+        .track_shift(track_shift),
+        .servo(servo),
+        .band(band),
+        .code(code),
+        .gain(gain),
+        .trim(trim),
+        .inj_en(inj_en),
+        .ring_en(ring_en),
+        .bias_en(bias_en),
+        .div_rst_n(div_rst_n)
+    );
+
+endmodule

@@ -1,0 +1,67 @@
+// Tracking integrator with a first-order sigma-delta onto the DAC code.
+//
+// Every reference cycle takes up to two sampler decisions, each worth one gear step of 2^shift fractional
+// LSBs, down when the ring is early (dec = 1) and up when it is late. The integer part is held off both
+// rails so the sigma-delta carry never wraps, and the fraction is dithered onto the LSB by a first-order
+// accumulator. A slip request adds slip_step to the code that leaves the block without touching the state.
+module tracker #(
+    parameter int FRAC = 10
+) (
+    input  logic            clk,
+    input  logic            rst_n,
+    input  logic            load,
+    input  logic [8:0]      preset_code,
+    input  logic [FRAC-1:0] preset_frac,
+    input  logic            rise_valid,
+    input  logic            rise_early,
+    input  logic            fall_valid,
+    input  logic            fall_early,
+    input  logic [3:0]      shift,
+    input  logic            slip,
+    input  logic [7:0]      slip_step,
+    output logic [8:0]      code
+);
+
+    localparam int WIDTH = 9 + FRAC;
+    localparam logic signed [WIDTH+1:0] LOW = {2'b00, 9'd1, {FRAC{1'b0}}};
+    localparam logic signed [WIDTH+1:0] HIGH = {2'b00, 9'd510, {FRAC{1'b1}}};
+
+    logic [WIDTH-1:0]        level;
+    logic [FRAC-1:0]         dither;
+    logic signed [WIDTH+1:0] step;
+    logic signed [WIDTH+1:0] sum;
+    logic [FRAC:0]           dither_sum;
+    logic [9:0]              slipped;
+
+    assign step = (WIDTH + 2)'(1) << shift;
+
+    // decisions into the integrator, saturated at the rails
+    always_comb begin
+        sum = {2'b00, level};
+        if (rise_valid) sum = rise_early ? sum - step : sum + step;
+        if (fall_valid) sum = fall_early ? sum - step : sum + step;
+        if (sum < LOW) sum = LOW;
+        else if (sum > HIGH) sum = HIGH;
+    end
+
+    assign dither_sum = {1'b0, dither} + {1'b0, level[FRAC-1:0]};
+    assign slipped = {1'b0, level[WIDTH-1:FRAC]} + {2'b00, slip_step};
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            level  <= '0;
+            dither <= '0;
+            code   <= '0;
+        end else if (load) begin
+            level  <= {preset_code, preset_frac};
+            dither <= '0;
+            code   <= preset_code;
+        end else begin
+            level  <= sum[WIDTH-1:0];
+            dither <= dither_sum[FRAC-1:0];
+            if (slip) code <= slipped[9] ? 9'd511 : slipped[8:0];
+            else code <= level[WIDTH-1:FRAC] + 9'(dither_sum[FRAC]);
+        end
+    end
+
+endmodule

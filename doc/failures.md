@@ -51,3 +51,25 @@ offset for each device line, so a pair built of unit devices averages their draw
 - At the operating point the set/reset latch sits near 0.33 V, so dec is read only after a first decision.
 - In ngspice's control language `>` in `let` is no comparison (use `gt`), `meas` evaluates no arithmetic in
   `td=` or `val=`, and of two `.param` lines for one name the last wins.
+
+## Logic co-simulation: a fatal error did not fail the run
+A `$fatal` in the d_cosim wrapper left ngspice running with the logic's outputs at 0, and ngspice exited 0. The
+wrapper now calls `$error` before `$fatal`, so the log holds an error line that fails the run.
+
+## Behavioural twins: slow and singular
+- The first twins took 10.5 minutes for one loop run, because steep tanh clamps (5 mV) and a 20 uV comparator
+  made the solver take 10 iterations a time point. Linear RC edges, adc_bridge comparators on `%vd` and a softer
+  pulse ramp made them about five times faster.
+- Twin ramp nodes had no DC path, so the operating point hit a singular matrix. A 1e12 ohm leak on each fixed it.
+- `ddt()` in a B-source gave out-of-range errors in the capbank twin. It uses the scaled current of a 1 fF
+  reference capacitor instead.
+- The ring twin's lock range was about -0.8/+1.3 %, because the error was read at the instantaneous angle,
+  which turns a quarter period during the pulse. Reading the error at the pulse centre gave ±1.1 to 1.3 %.
+
+## Tracking: acquisition step too big
+An acquisition step of 0.5 LSB a decision left a ±2.5 LSB limit cycle, so tracking needed about 40 cycles after
+the gear change (behavioural loop, tt). The acquisition step is 0.25 LSB (acq_shift 8).
+
+## Loop bench: the ring held by en alone has no operating point
+With the output buffers on the ring, the operating point with en low did not converge (singular matrix on the
+dummy sampler gates). The loop bench gives the held levels (p0 to p3 low, p4 to p7 high) as .ic.
