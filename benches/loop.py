@@ -228,6 +228,7 @@ Xinjload{seed} inj{seed} vdd 0 injload""")
         log = self.spice("iskew", f"""
 .include {self.netlist}
 {''.join(copies)}
+{chr(10).join(lines)}
 .subckt injload inj vdd vss
 * the ring's short and the sampler's gate on inj, as in the assembly
 Nshort a inj b vss nmos_rvt l=20n nfin=4
@@ -415,19 +416,42 @@ wrdata whole.dat v(ck_ref) v(xtile.p0) v(xtile.inj) v(ck0) v(pol) v(dec) v(inj_e
         return figures, window
 
 
+def behavioural(netlist, twins, folder):
+    """A copy of the cells with some blocks swapped for their behavioural twins of model/spice."""
+    text = netlist.read_text()
+    for name in twins:
+        if name not in BLOCKS:
+            raise ValueError(f"no block {name}")
+        lines = text.splitlines()
+        start, end = mismatch.subckt_span(lines, name)
+        twin = (ROOT / "model/spice" / f"{name}.sp").read_text()
+        text = "\n".join(lines[:start] + lines[end + 1:]) + "\n" + twin + "\n"
+    copy = folder / "cells_behavioural.spice"
+    copy.write_text(text)
+    return copy
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--shift-ps", type=float, default=0.0,
                         help="extra reference delay applied before injection starts (an initial phase error)")
     parser.add_argument("--behavioural", default="", help="comma-separated blocks taken from model/spice")
+    parser.add_argument("--preset", help="BAND:CODE:LSB_HZ from an earlier run, only while designing")
+    parser.add_argument("--seeds", type=int, default=len(SEEDS), help="mismatch seeds, fewer only while designing")
     args = parser.parse_args()
 
     env = os.environ
     try:
-        bench = Bench(env["SIGNOFF_DIR"], env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"],
+        netlist = pathlib.Path(env["SIGNOFF_NETLIST"])
+        twins = [name for name in args.behavioural.split(",") if name]
+        if twins:
+            netlist = behavioural(netlist, twins, pathlib.Path(env["SIGNOFF_DIR"]))
+        bench = Bench(env["SIGNOFF_DIR"], env["SIGNOFF_HEADER"], netlist,
                       float(env["SIGNOFF_VDD"]), float(env["SIGNOFF_FREF"]))
     except KeyError as missing:
         sys.exit(f"loop: {missing} is not set")
+    except ValueError as error:
+        sys.exit(f"loop: {error}")
     try:
         run(bench, args)
     except (SimulationFailed, ValueError) as error:
@@ -435,8 +459,13 @@ def main():
 
 
 def run(bench, args):
+    global SEEDS
+    SEEDS = range(1, args.seeds + 1)
     gain = 1
-    band, exact, lsb_hz = bench.preset(gain)
+    if args.preset:
+        band, exact, lsb_hz = (kind(value) for kind, value in zip((int, float, float), args.preset.split(":")))
+    else:
+        band, exact, lsb_hz = bench.preset(gain)
     skews = bench.injection_skew(band, int(round(exact)), gain)
     worst_skew_seed = max(skews, key=lambda seed: abs(skews[seed]))
     bench.note(f"I path: worst seed {worst_skew_seed}, rise/fall skew {skews[worst_skew_seed] * 1e12:.2f} ps")

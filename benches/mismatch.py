@@ -16,10 +16,15 @@ def subckt_span(lines, name):
                   if re.match(rf"\s*\.subckt\s+{re.escape(name)}\s", line, re.I)), None)
     if start is None:
         raise ValueError(f"no subcircuit {name}")
-    end = next((index for index in range(start + 1, len(lines)) if re.match(r"\s*\.ends", lines[index], re.I)), None)
-    if end is None:
-        raise ValueError(f"subcircuit {name} has no .ends")
-    return start, end
+    depth = 0
+    for index in range(start, len(lines)):
+        if re.match(r"\s*\.subckt\s", lines[index], re.I):
+            depth += 1
+        elif re.match(r"\s*\.ends\b", lines[index], re.I):
+            depth -= 1
+            if depth == 0:
+                return start, index
+    raise ValueError(f"subcircuit {name} has no .ends")
 
 
 def with_mismatch(text, name, seed, sigma, rename=None):

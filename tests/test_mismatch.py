@@ -52,3 +52,18 @@ def test_missing_or_doubled_subcircuit_fails():
         mismatch.with_mismatch(seeded, "inv", 1, 0.01)
     with pytest.raises(ValueError):
         mismatch.with_mismatch(".subckt inv a\nNn a a 0 0 nmos_rvt l=20n nfin=1\n", "inv", 1, 0.01)
+
+
+def test_nested_subcircuits_stay_inside():
+    nested = """.subckt outer a vdd vss
+.subckt inner a vdd vss
+Ni a a vss vss nmos_rvt l=20n nfin=1
+.ends inner
+Xi a vdd vss inner
+No a a vss vss nmos_rvt l=20n nfin=1
+.ends outer
+"""
+    seeded = mismatch.with_mismatch(nested, "outer", 2, 0.01, rename="outer_s2")
+    assert len(offsets(seeded)) == 2
+    assert seeded.rstrip().endswith(".ends outer_s2")
+    assert ".ends inner\n" in seeded

@@ -1,0 +1,28 @@
+* capbank: switched capacitors on one ring node
+.subckt capbank n b0 b1 b2 vdd vss
+
+* bit inverters: a set bit opens its switch, so a higher code means less capacitance
+Nip0 s0 b0 vdd vdd pmos_rvt l=20n nfin=1 ; minimum, static
+Nin0 s0 b0 vss vss nmos_rvt l=20n nfin=1 ; minimum, static
+Nip1 s1 b1 vdd vdd pmos_rvt l=20n nfin=1 ; minimum, static
+Nin1 s1 b1 vss vss nmos_rvt l=20n nfin=1 ; minimum, static
+Nip2 s2 b2 vdd vdd pmos_rvt l=20n nfin=1 ; minimum, static
+Nin2 s2 b2 vss vss nmos_rvt l=20n nfin=1 ; minimum, static
+
+* fixed part and binary switched part, bottom-plate switches
+Cfix n vss {5f*cs} ; with the devices, about 20 fF at code 7, for 8.3 GHz at the top band
+C0 n x0 {1.02f*cs} ; one step, about 4.7 % of the frequency
+C1 n x1 {1.907f*cs} ; 1.87 units, not 2, trimmed in simulation so every code step is alike
+C2 n x2 {3.672f*cs} ; 3.6 units, not 4, as C1
+Nsw0 x0 s0 vss vss nmos_rvt l=20n nfin=2 ; on-resistance well under 1/(2 pi f C) at 9 GHz
+Nsw1 x1 s1 vss vss nmos_rvt l=20n nfin=4 ; scaled with its capacitor
+Nsw2 x2 s2 vss vss nmos_rvt l=20n nfin=8 ; scaled with its capacitor
+
+* wire loads
+Cw_s0 s0 vss {cw}
+Cw_s1 s1 vss {cw}
+Cw_s2 s2 vss {cw}
+Cw_x0 x0 vss {cw}
+Cw_x1 x1 vss {cw}
+Cw_x2 x2 vss {cw}
+.ends capbank

@@ -73,3 +73,21 @@ the gear change (behavioural loop, tt). The acquisition step is 0.25 LSB (acq_sh
 ## Loop bench: the ring held by en alone has no operating point
 With the output buffers on the ring, the operating point with en low did not converge (singular matrix on the
 dummy sampler gates). The loop bench gives the held levels (p0 to p3 low, p4 to p7 high) as .ic.
+
+## ring: the en hold did not hold
+A PMOS holding p4 high could not beat p4's unstarved 30-fin pull-down. en low now pulls p0 and p7 low with
+NMOS devices, which fight only the header-limited pull-ups, and p4 goes high by logic. Every node carries an
+identical hold NMOS, so the nodes stay loaded alike.
+
+## idac: the major carry went backwards
+The large legs' small switches dropped voltage and the subthreshold legs lost current through drain-induced
+barrier lowering, so code 255 to 256 moved the frequency by -0.064 %. Switches sized like their legs, and idle
+legs dumped into a diode held near the ictl level, give +0.030 to +0.036 % (0.97 to 0.99 LSB) at tt
+(benches/ring_tune.sp).
+
+## ring: band 24 at code 511 fell below band 23
+The ring follows its current less closely on the top coarse step. Extra DAC reference current at k of 2 and up
+keeps every band above the one below at both code ends (smallest step +1.2 %, band 23 to 24 at code 511).
+
+## idac: reference settling
+The DAC reference settles about 2 ns after bias starts, so the ring power bench measures from 5 ns on.
