@@ -25,6 +25,7 @@ SEEDS = range(1, 33)
 SIGMA_V = 0.010
 RATIO = 16
 WINDOW_CYCLES = 8
+SETTLE_CYCLES = 4
 SETTLED_PS = 1.0
 CODE_BITS = 9
 BANDS = 32
@@ -211,15 +212,16 @@ C270 ck270 0 10f
 
     def injection_skew(self, band, code, gain):
         """Rise/fall skew of the injection instants on I's edges for every seed of the I path (rx, xor2, pulsegen)."""
-        half = 0.5 / self.fref
+        # I high for 0.5 ns with Q rising in between: x rises on both of I's edges as at f_ref, and the run
+        # holds the two injections without the idle part of a reference cycle.
+        rise_at, fall_at, q_at = 0.3e-9, 0.8e-9, 0.55e-9
         edge = 20e-12
-        stop = 0.5e-9 + 2.2 * half
+        stop = 1.25e-9
         copies, lines = [], []
         for seed in SEEDS:
             copies += [self.seeded("rx", seed), self.seeded("xor2", seed), self.seeded("pulsegen", seed)]
             lines.append(f"""Xrxi{seed} ri_pad ri{seed} t0 t1 t2 t3 t4 t5 t6 vdd 0 rx_s{seed}
-Xrxq{seed} rq_pad rq{seed} 0 0 0 0 0 0 vdd vdd 0 rx
-Xxor{seed} ri{seed} rq{seed} x{seed} vdd 0 xor2_s{seed}
+Xxor{seed} ri{seed} rq x{seed} vdd 0 xor2_s{seed}
 Xpg{seed} x{seed} vdd ictl band0 band1 band2 inj{seed} smp{seed} stb{seed} vdd 0 pulsegen_s{seed}
 Xinjload{seed} inj{seed} vdd 0 injload""")
         levels = {**self.bits("band", band, 5), **self.bits("code", code, CODE_BITS), **self.bits("gain", gain, 2),
@@ -241,19 +243,23 @@ Rc c vdd 1k
 Vdd vdd 0 {self.vdd}
 Xbias iref bias_en vdd 0 bias
 Xdac code0 code1 code2 code3 code4 code5 code6 code7 code8 gain0 gain1 band3 band4 iref ictl vdd 0 idac
-Vri ri_src 0 PULSE(0 {self.vdd} 0.3n {edge} {edge} {half - edge:.5e} {2 * half:.5e})
-Vrq rq_src 0 PULSE(0 {self.vdd} {0.3e-9 + half / 2:.5e} {edge} {edge} {half - edge:.5e} {2 * half:.5e})
+Vri ri_src 0 PWL(0 0 {rise_at:.4e} 0 {rise_at + edge:.4e} {self.vdd} {fall_at:.4e} {self.vdd} {fall_at + edge:.4e} 0)
+Vrq rq_src 0 PWL(0 0 {q_at:.4e} 0 {q_at + edge:.4e} {self.vdd})
 Rri ri_src ri_pad 50
 Rrq rq_src rq_pad 50
-.tran 0.5p {stop:.5e}
+* One Q receiver serves every seed: x rises on I's edges while Q stands still, so Q's slower edges under the
+* shared load move neither injection.
+Xrxq rq_pad rq 0 0 0 0 0 0 vdd vdd 0 rx
+.tran 1p {stop:.5e}
 .control
+set wr_singlescale
+set wr_vecnames
 run
 wrdata iskew.dat {saves}
 .endc
 """)
         del log
         data = measure.read_wrdata(self.folder / "iskew.dat", [f"v(inj{seed})" for seed in SEEDS] + ["time"])
-        rise_at, fall_at = 0.3e-9, 0.3e-9 + half
         skews = {}
         for seed in SEEDS:
             centres = measure.pulse_centres(data["time"], data[f"v(inj{seed})"], self.vdd / 2)
@@ -328,7 +334,7 @@ wrdata iskew.dat {saves}
         if run.returncode != 0:
             raise SimulationFailed("the logic did not compile: " + run.stdout.strip()[:400])
 
-    def whole(self, band, exact, lsb_hz, rx_seed, sampler_seed, shift, timing):
+    def whole(self, band, exact, lsb_hz, rx_seed, sampler_seed, shift, timing, name="whole"):
         frac_bits = 10
         code = int(numpy.floor(exact))
         presets = {"band": band, "code": code, "frac": int((exact - code) * (1 << frac_bits)), "gain": 1,
@@ -341,8 +347,8 @@ wrdata iskew.dat {saves}
         period = 1.0 / self.fref
         reset = 0.2e-9
         stop = reset + timing["cycles"] * period
-        shift_at = reset + (timing["settle"] - 0.5) * period
-        load_trim = "0 0 0 0 0 0 vdd_load"
+        # after ring_en (third ck_ref edge) and before the first polarity read
+        shift_at = reset + 2.5 * period
         deck = f"""
 .include {self.netlist}
 .include tile.sp
@@ -360,44 +366,66 @@ C0 ck0 0 10f
 C90 ck90 0 10f
 C180 ck180 0 10f
 C270 ck270 0 10f
-* bond wires and the next tile's receivers
+* bond wires and the next tile's receiver inputs (rx's input inverter; its trim legs sit behind it)
+.subckt rxinput in vdd vss
+Np mid in vdd vdd pmos_rvt l=20n nfin=4
+Nn mid in vss vss nmos_rvt l=20n nfin=3
+Nns mid in stack vss nmos_rvt l=20n nfin=1
+Nnt stack in vss vss nmos_rvt l=20n nfin=1
+Cmid mid vss 2f
+.ends rxinput
 Cnear_i fwd_i 0 100f
 Lbond_i fwd_i bond_i 1n
 Rbond_i bond_i far_i 0.5
 Cfar_i far_i 0 100f
-Xnext_i far_i next_i {load_trim} 0 rx
+Xnext_i far_i vdd_load 0 rxinput
 Cnear_q fwd_q 0 100f
 Lbond_q fwd_q bond_q 1n
 Rbond_q bond_q far_q 0.5
 Cfar_q far_q 0 100f
-Xnext_q far_q next_q {load_trim} 0 rx
-.save v(ck_ref) v(xtile.p0) v(xtile.inj) v(ck0) v(pol) v(dec) v(inj_en) i(vdd)
-.tran 0.5p {stop:.6e}
+Xnext_q far_q vdd_load 0 rxinput
+.save v(ck_ref) v(xtile.p0) v(xtile.inj) v(xtile.smp) v(ck0) v(pol) v(dec) v(inj_en) i(vdd)
+.tran {0.02 / self.fout:.3e} {stop:.6e}
 .control
+set wr_singlescale
+set wr_vecnames
 run
-wrdata whole.dat v(ck_ref) v(xtile.p0) v(xtile.inj) v(ck0) v(pol) v(dec) v(inj_en) i(vdd)
+wrdata {name}.dat v(ck_ref) v(xtile.p0) v(xtile.inj) v(xtile.smp) v(ck0) v(pol) v(dec) v(inj_en) i(vdd)
 .endc
 """
-        self.spice("whole", deck)
-        names = ["time", "v(ck_ref)", "v(xtile.p0)", "v(xtile.inj)", "v(ck0)", "v(inj_en)", "i(vdd)"]
-        return measure.read_wrdata(self.folder / "whole.dat", names)
+        self.spice(name, deck)
+        names = ["time", "v(ck_ref)", "v(xtile.p0)", "v(xtile.inj)", "v(xtile.smp)", "v(ck0)", "v(inj_en)", "i(vdd)"]
+        return measure.read_wrdata(self.folder / f"{name}.dat", names)
+
+    def natural_offset(self, band, exact, lsb_hz, rx_seed, sampler_seed, timing):
+        """Offset of p0's rising crossing from the pulse centre (smp) at the first polarity read, unshifted."""
+        short = dict(timing, cycles=timing["settle"] + 5)
+        data = self.whole(band, exact, lsb_hz, rx_seed, sampler_seed, 0.0, short, name="start")
+        t = data["time"]
+        reference = measure.crossings(t, data["v(ck_ref)"], self.vdd / 2, "rise")
+        strobes = measure.crossings(t, data["v(xtile.smp)"], self.vdd / 2, "rise")
+        strobes = strobes[strobes > reference[timing["settle"] + 3]]
+        ring = measure.crossings(t, data["v(xtile.p0)"], self.vdd / 2, "rise")
+        if not len(strobes):
+            raise SimulationFailed("no strobe at the first polarity read")
+        return float(measure.phase_offsets(ring, strobes[:1])[0])
 
     def judge(self, data, window_cycles=WINDOW_CYCLES):
         """Lock, phase error, spurs and power over the last window of whole reference cycles."""
         half = self.vdd / 2
         t = data["time"]
         reference = measure.crossings(t, data["v(ck_ref)"], half, "rise")
-        if len(reference) < 2 * window_cycles + 1:
+        if len(reference) < window_cycles + SETTLE_CYCLES + 1:
             raise SimulationFailed("the run holds too few reference cycles")
         window = reference[-(window_cycles + 1):]
-        before = reference[-(2 * window_cycles + 1):-window_cycles]
+        before = reference[-(window_cycles + SETTLE_CYCLES + 1):-window_cycles]
         ring = measure.crossings(t, data["v(xtile.p0)"], half, "rise")
         counts = measure.cycles_per_reference(ring, window)
         centres = measure.pulse_centres(t, data["v(xtile.inj)"], half)
         inside = centres[(centres > window[0]) & (centres < window[-1])]
         earlier = centres[(centres > before[0]) & (centres < before[-1])]
         figures = {"counts": counts.tolist(), "injections": len(inside)}
-        if len(inside) < window_cycles or len(earlier) < window_cycles:
+        if len(inside) < 2 * window_cycles or len(earlier) < 2 * SETTLE_CYCLES:
             figures.update(locked=0, reason="injection did not run through the window")
             return figures, window
         offsets = measure.phase_offsets(ring, inside)
@@ -433,8 +461,9 @@ def behavioural(netlist, twins, folder):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--shift-ps", type=float, default=0.0,
-                        help="extra reference delay applied before injection starts (an initial phase error)")
+    parser.add_argument("--phase-error-ps", type=float,
+                        help="start injection from this phase error, set by a reference delay before the "
+                             "first polarity read (a short run without it measures the natural one)")
     parser.add_argument("--behavioural", default="", help="comma-separated blocks taken from model/spice")
     parser.add_argument("--preset", help="BAND:CODE:LSB_HZ from an earlier run, only while designing")
     parser.add_argument("--seeds", type=int, default=len(SEEDS), help="mismatch seeds, fewer only while designing")
@@ -475,8 +504,14 @@ def run(bench, args):
     bench.note(f"sampler: worst seed {worst_offset_seed}, null {offsets[worst_offset_seed] * 1e12:.2f} ps")
     print(f"sampler_offset_ps = {sigma3 * 1e12:.3f}")
 
-    timing = {"settle": 4, "acquire": 6, "cycles": 24}
-    data = bench.whole(band, exact, lsb_hz, worst_skew_seed, worst_offset_seed, args.shift_ps * 1e-12, timing)
+    timing = {"settle": 1, "acquire": 6, "cycles": 26}
+    shift = 0.0
+    if args.phase_error_ps is not None:
+        natural = bench.natural_offset(band, exact, lsb_hz, worst_skew_seed, worst_offset_seed, timing)
+        period = 1.0 / bench.fout
+        shift = (natural - args.phase_error_ps * 1e-12 + period / 2) % period - period / 2
+        bench.note(f"natural start offset {natural * 1e12:.1f} ps, reference delayed {shift * 1e12:.1f} ps")
+    data = bench.whole(band, exact, lsb_hz, worst_skew_seed, worst_offset_seed, shift, timing)
     figures, _ = bench.judge(data)
     for key, value in figures.items():
         bench.note(f"{key}: {value}")

@@ -1,0 +1,25 @@
+# The whole loop outside signoff: polarity from two start phases, and the block-by-block swap
+
+LOOP_COMMAND := python3 benches/loop.py
+LOOP_R4_ERRORS := 0 150
+LOOP_SWAP_STEPS := 0 1 2 3 4 5
+
+# Blocks still behavioural at each step of the swap, from all twins down to none
+LOOP_SWAP_0 := rx,xor2,pulsegen,ring,capbank,idac,bias,sampler,div16,outbuf,fwdrv
+LOOP_SWAP_1 := rx,xor2,pulsegen,ring,capbank,idac,bias,sampler
+LOOP_SWAP_2 := rx,xor2,pulsegen,sampler
+LOOP_SWAP_3 := pulsegen,sampler
+LOOP_SWAP_4 := sampler
+LOOP_SWAP_5 :=
+
+.PHONY: loop-r4 $(LOOP_R4_ERRORS:%=loop-r4-%) loop-swap $(LOOP_SWAP_STEPS:%=loop-swap-%)
+
+loop-r4: $(LOOP_R4_ERRORS:%=loop-r4-%)
+$(LOOP_R4_ERRORS:%=loop-r4-%): loop-r4-%:
+	benches/ngrun "$(LOOP_COMMAND) --phase-error-ps $*" --command --corner tt --param fref=3e8 \
+		--out build/bench/loop_r4.$*
+
+loop-swap: $(LOOP_SWAP_STEPS:%=loop-swap-%)
+$(LOOP_SWAP_STEPS:%=loop-swap-%): loop-swap-%:
+	benches/ngrun "$(LOOP_COMMAND) --behavioural '$(LOOP_SWAP_$*)'" --command --corner tt --param fref=3e8 \
+		--out build/bench/loop_swap.$*
