@@ -6,17 +6,24 @@ LOGIC_COSIM := rtl/cosim/loop_cosim.sv
 # Presets of the twins' band and code for 16·fref, with the code 10 LSB high so tracking has to walk it down
 LOOP_PRESET_200M := band=11 code=315 frac=990
 LOOP_PRESET_300M := band=20 code=311 frac=875
-LOOP_PRESET := gain=1 trim=64 slip_step=40 settle_cycles=8 acq_cycles=48 acq_shift=8 track_shift=5 servo=0
+LOOP_PRESET := gain=1 trim=64 slip_step=40 settle_cycles=1 acq_cycles=48 acq_shift=8 track_shift=5 servo=0
 
 LOOP_BEHAVIOURAL_CASES := 200M-0 200M-150p 300M-0 300M-150p
 LOOP_BEHAVIOURAL := $(addprefix loop-behavioural-,$(LOOP_BEHAVIOURAL_CASES))
 
-.PHONY: rtl-lint loop-behavioural $(LOOP_BEHAVIOURAL)
+.PHONY: rtl-lint logic-test loop-behavioural $(LOOP_BEHAVIOURAL)
 
 rtl-lint:
 	verilator --lint-only -Wall --top-module loop_control $(LOGIC_RTL)
 	mkdir -p build/logic
 	iverilog -g2012 -Wall -Wno-timescale -s loop_cosim -o build/logic/lint.vvp $(LOGIC_COSIM) $(LOGIC_RTL)
+
+# polarity search and lock against the phase model, self-checking
+logic-test:
+	mkdir -p build/logic
+	iverilog -g2012 -Wall -Wno-timescale -s loop_control_tb -o build/logic/loop_control_tb.vvp \
+		tests/loop_control_tb.sv $(LOGIC_RTL)
+	vvp -n build/logic/loop_control_tb.vvp
 
 loop-behavioural: $(LOOP_BEHAVIOURAL)
 

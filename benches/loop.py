@@ -504,7 +504,7 @@ def run(bench, args):
     bench.note(f"sampler: worst seed {worst_offset_seed}, null {offsets[worst_offset_seed] * 1e12:.2f} ps")
     print(f"sampler_offset_ps = {sigma3 * 1e12:.3f}")
 
-    timing = {"settle": 1, "acquire": 6, "cycles": 26}
+    timing = {"settle": 1, "acquire": 6, "cycles": 30}
     shift = 0.0
     if args.phase_error_ps is not None:
         natural = bench.natural_offset(band, exact, lsb_hz, worst_skew_seed, worst_offset_seed, timing)

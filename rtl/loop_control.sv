@@ -1,10 +1,12 @@
 // Start-up, polarity and tracking control of the injection-locked ring, on ck_ref.
 //
-// After reset we turn on the bias and the ring with the preset codes, wait settle_cycles, then read the
-// polarity with injection off: two reads of pol = 1 in a row enable injection, anything else slips the ring
-// by half a period (code + slip_step for three cycles) and reads again. While injecting, the tracker integrates every
-// decision whose own pol read is right, in the acquisition gear for acq_cycles and then in the tracking gear,
-// where the skew servo also runs. Two wrong pol reads in a row while injecting stop injection and slip.
+// After reset we turn on the bias and the ring with the preset codes, wait settle_cycles and search for the
+// polarity with injection off. The search ramps the code by slip_step every cycle, down from a ring that reads
+// right until it leaves by the bottom edge of the right half period, then up until both reads of a cycle are
+// right again, where injection starts with p0's crossing one to two ramp steps inside that edge. While
+// injecting, the tracker integrates every decision whose own pol read is right, in the acquisition gear for
+// acq_cycles and then in the tracking gear, where the skew servo also runs, and two wrong pol reads in a row
+// stop injection and search again.
 module loop_control #(
     parameter int FRAC = 10,
     parameter int SERVO_FRAC = 8
@@ -37,14 +39,17 @@ module loop_control #(
     output logic            div_rst_n
 );
 
-    typedef enum logic [2:0] {IDLE, SETTLE, CHECK, SLIP, INJECT} state_t;
+    typedef enum logic [1:0] {IDLE, SETTLE, SEARCH, INJECT} state_t;
+    typedef enum logic [1:0] {FIRST, DOWN, UP} seek_t;
 
-    localparam logic [15:0] CHECK_WAIT = 16'd2;
-    localparam logic [15:0] SLIP_CYCLES = 16'd3;
+    // Ramp cycles before injection is enabled whatever pol says. A search at 1 % a cycle takes at most 8,
+    // for a ring that starts on the bottom edge and has to go round once.
+    localparam logic [15:0] SEARCH_CYCLES = 16'd8;
 
     state_t      state;
+    seek_t       seek;
+    seek_t       seek_next;
     logic [15:0] count;
-    logic        load;
     logic        settled;
     logic        tracking;
     logic [1:0]  sync;
@@ -53,6 +58,12 @@ module loop_control #(
     logic        rise_pol;
     logic        rise_valid;
     logic        fall_valid;
+    logic        right;
+    logic        found;
+    logic        ramp;
+    logic        rising;
+    logic        armed;
+    logic        load;
 
     // reset synchroniser, asserted at once and released on ck_ref
     always_ff @(posedge ck_ref or negedge rst_n) begin
@@ -78,12 +89,38 @@ module loop_control #(
     assign fall_valid = inj_en && pol;
     assign rise_valid = inj_en && settled && rise_pol;
 
+    // Search. A ramp requested on an edge moves the code from that edge on, so the reads at the next edge
+    // are a cycle old, which gives the one ramp cycle of overshoot past the edge of the right half period.
+    assign right = pol && rise_pol;
+
+    // The ramp starts down if either first read is right, so a ring inside the right half period or on either
+    // of its edges leaves by the bottom edge. It turns up at the first wrong read of the latest strobe; the
+    // older read can still show the ring past the top edge, where drift took it before the DAC caught up.
+    always_comb begin
+        seek_next = seek;
+        if (seek == FIRST && (pol || rise_pol)) seek_next = DOWN;
+        else if (seek == FIRST) seek_next = UP;
+        else if (seek == DOWN && !pol) seek_next = UP;
+    end
+
+    // Going up, a right read counts as the entry at the bottom edge only when a wrong read came before it
+    // with the up ramp running in between (armed). Otherwise it can be a ring drifting down over the top
+    // edge while the DAC turns, so the ramp goes on.
+    assign found = state == SEARCH && ((seek == UP && armed && right) || count == 0);
+    assign ramp = state == SEARCH && !found;
+
+    // The tracker and servo take their presets on the edge that turns the ring on, so the DAC never starts
+    // from code 0.
+    assign load = state == IDLE;
+
     // sequencer
     always_ff @(posedge ck_ref or negedge reset_n) begin
         if (!reset_n) begin
             state     <= IDLE;
+            seek      <= FIRST;
+            rising    <= 1'b0;
+            armed     <= 1'b0;
             count     <= '0;
-            load      <= 1'b0;
             settled   <= 1'b0;
             tracking  <= 1'b0;
             inj_en    <= 1'b0;
@@ -93,7 +130,6 @@ module loop_control #(
             band      <= '0;
             gain      <= '0;
         end else begin
-            load <= 1'b0;
             case (state)
                 IDLE: begin
                     bias_en   <= 1'b1;
@@ -101,41 +137,34 @@ module loop_control #(
                     div_rst_n <= 1'b1;
                     band      <= preset_band;
                     gain      <= preset_gain;
-                    load      <= 1'b1;
                     count     <= {8'd0, settle_cycles};
                     state     <= SETTLE;
                 end
 
                 SETTLE: begin
                     if (count == 0) begin
-                        count <= CHECK_WAIT;
-                        state <= CHECK;
+                        seek   <= FIRST;
+                        rising <= 1'b0;
+                        armed  <= 1'b0;
+                        count  <= SEARCH_CYCLES;
+                        state  <= SEARCH;
                     end else begin
                         count <= count - 1'b1;
                     end
                 end
 
-                CHECK: begin
-                    if (count != 0) begin
-                        count <= count - 1'b1;
-                    end else if (pol && rise_pol) begin
+                SEARCH: begin
+                    if (found) begin
                         inj_en   <= 1'b1;
                         settled  <= 1'b0;
                         tracking <= 1'b0;
                         count    <= acq_cycles;
                         state    <= INJECT;
                     end else begin
-                        count <= SLIP_CYCLES - 1'b1;
-                        state <= SLIP;
-                    end
-                end
-
-                SLIP: begin
-                    if (count == 0) begin
-                        count <= CHECK_WAIT;
-                        state <= CHECK;
-                    end else begin
-                        count <= count - 1'b1;
+                        seek   <= seek_next;
+                        rising <= seek_next == UP;
+                        armed  <= armed || (rising && !rise_pol);
+                        count  <= count - 1'b1;
                     end
                 end
 
@@ -145,8 +174,11 @@ module loop_control #(
                         inj_en   <= 1'b0;
                         settled  <= 1'b0;
                         tracking <= 1'b0;
-                        count    <= SLIP_CYCLES - 1'b1;
-                        state    <= SLIP;
+                        seek     <= UP;
+                        rising   <= 1'b0;
+                        armed    <= 1'b0;
+                        count    <= SEARCH_CYCLES;
+                        state    <= SEARCH;
                     end else if (count != 0) begin
                         count <= count - 1'b1;
                     end else begin
@@ -170,7 +202,8 @@ module loop_control #(
         .fall_valid(fall_valid),
         .fall_early(dec),
         .shift(tracking ? track_shift : acq_shift),
-        .slip(state == SLIP),
+        .slip(ramp),
+        .slip_down(seek_next == DOWN),
         .slip_step(slip_step),
         .code(code)
     );

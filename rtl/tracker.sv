@@ -3,7 +3,8 @@
 // Every reference cycle takes up to two sampler decisions, each worth one gear step of 2^shift fractional
 // LSBs, down when the ring is early (dec = 1) and up when it is late. The integer part is held off both
 // rails so the sigma-delta carry never wraps, and the fraction is dithered onto the LSB by a first-order
-// accumulator. A slip request adds slip_step to the code that leaves the block without touching the state.
+// accumulator. A slip request adds slip_step to the code that leaves the block, or takes it off with
+// slip_down, without touching the state.
 module tracker #(
     parameter int FRAC = 10
 ) (
@@ -18,6 +19,7 @@ module tracker #(
     input  logic            fall_early,
     input  logic [3:0]      shift,
     input  logic            slip,
+    input  logic            slip_down,
     input  logic [7:0]      slip_step,
     output logic [8:0]      code
 );
@@ -31,7 +33,8 @@ module tracker #(
     logic signed [WIDTH+1:0] step;
     logic signed [WIDTH+1:0] sum;
     logic [FRAC:0]           dither_sum;
-    logic [9:0]              slipped;
+    logic [9:0]              raised;
+    logic [9:0]              lowered;
 
     assign step = (WIDTH + 2)'(1) << shift;
 
@@ -45,7 +48,8 @@ module tracker #(
     end
 
     assign dither_sum = {1'b0, dither} + {1'b0, level[FRAC-1:0]};
-    assign slipped = {1'b0, level[WIDTH-1:FRAC]} + {2'b00, slip_step};
+    assign raised = {1'b0, level[WIDTH-1:FRAC]} + {2'b00, slip_step};
+    assign lowered = {1'b0, level[WIDTH-1:FRAC]} - {2'b00, slip_step};
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -59,7 +63,8 @@ module tracker #(
         end else begin
             level  <= sum[WIDTH-1:0];
             dither <= dither_sum[FRAC-1:0];
-            if (slip) code <= slipped[9] ? 9'd511 : slipped[8:0];
+            if (slip && slip_down) code <= lowered[9] ? 9'd0 : lowered[8:0];
+            else if (slip) code <= raised[9] ? 9'd511 : raised[8:0];
             else code <= level[WIDTH-1:FRAC] + 9'(dither_sum[FRAC]);
         end
     end

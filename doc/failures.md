@@ -91,3 +91,17 @@ keeps every band above the one below at both code ends (smallest step +1.2 %, ba
 
 ## idac: reference settling
 The DAC reference settles about 2 ns after bias starts, so the ring power bench measures from 5 ns on.
+
+## Logic: the polarity slip overshot
+The first transistor loop run (tt, 300 MHz) slipped the ring by an open-loop half period (+1 % for three
+reference cycles, 0.48 T_out). With the DAC's step response and the free-running drift, the ring crossed the whole
+pol = 1 region in one slip, twice, and injection came on 73.5 ns into an 80 ns run. The slip is now a stepped
+search that moves the code by 1 % for one cycle at a time and reads pol after every step, so the ring lands
+between -0.09 and +0.07 T_out of the basin's middle (tests/loop_control_tb.sv, 40 start phases at three code
+offsets). Two refinements followed in the same testbench: the ramp turns only on the latest read (an older read
+showing drift past the top edge started injection at 0.351 T_out), and an entry counts only after a wrong read
+with the up ramp running (a ring drifting down over the top edge had started injection at +0.28 T_out).
+
+## Logic: code 0 for a cycle after ring_en
+A registered load put the preset code on the DAC one edge after ring_en, so the ring ran one cycle at code 0.
+The preset now loads while the sequencer sits in its first state.
