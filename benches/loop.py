@@ -58,12 +58,13 @@ class Bench:
         # rshunt: without it the operating point at -40 C fails on a NaN in the first Newton step
         deck.write_text(f"* sourcelock loop bench: {name}\n.include {self.header}\n"
                         f".option method=trap rshunt=1e10\n{body}\n.end\n")
-        started = time.process_time()
+        before = os.times()
         begun = time.time()
         run = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, stdout=subprocess.PIPE,
                              stderr=subprocess.STDOUT, text=True)
-        child = os.times()
-        self.cpu[name] = (time.time() - begun, child.children_user + child.children_system - started)
+        after = os.times()
+        self.cpu[name] = (time.time() - begun, after.children_user + after.children_system
+                          - before.children_user - before.children_system)
         log = run.stdout
         (self.folder / f"{name}.log").write_text(log)
         bad = [line for line in log.splitlines() if not re.search(r"Error: measure|meas.*failed", line)
@@ -129,12 +130,12 @@ C270 ck270 0 10f
 """
 
     def ring_ic(self, prefix=""):
-        """The ring's held state (en low: p0 low, p4 high) as initial conditions.
+        """The ring's held state (en low pulls p0 and p7 low) as initial conditions.
 
         The operating point with the ring held by en alone does not converge once the output buffers load it,
         so the held levels are given as .ic.
         """
-        levels = [0] * 4 + [self.vdd] * 4
+        levels = [0] * 4 + [self.vdd] * 3 + [0]
         return ".ic " + " ".join(f"v({prefix}p{index})={level}" for index, level in enumerate(levels))
 
     def frequency(self, band, code, gain):
@@ -145,7 +146,7 @@ C270 ck270 0 10f
         stop = 0.5e-9 + 10 / self.fout
         log = self.spice(f"freq_b{band}_c{code}", self.oscillator(band, code, gain) + f"""
 {self.ring_ic()}
-.tran {0.01 / self.fout:.3e} {stop:.4e}
+.tran {0.01 / self.fout:.3e} {stop:.4e} 0 1p
 .meas tran tstart when v(p0)={self.vdd / 2} rise=2
 .meas tran tend when v(p0)={self.vdd / 2} rise=8
 """)

@@ -105,3 +105,16 @@ with the up ramp running (a ring drifting down over the top edge had started inj
 ## Logic: code 0 for a cycle after ring_en
 A registered load put the preset code on the DAC one edge after ring_en, so the ring ran one cycle at code 0.
 The preset now loads while the sequencer sits in its first state.
+
+## Bands out of order at ss_hot
+The ring bench (signoff sim, ss_hot) found band 16 (3.65 to 4.05 GHz) entirely below band 15 (4.19 to 4.85 GHz):
+across that coarse current step the frequency at code 0 falls to 0.87 times, where at tt it rises 1.035 times.
+Band 8 also sits below band 7 and band 24 below band 23, and the DAC span falls from 21 % to 8 % over the four
+coarse steps. 3.2 to 4.8 GHz is still covered, but band_overlap reads -32.5 % there. The coarse steps of idac must
+rise more at ss_hot. Not fixed yet; the row stays open.
+
+## Ring bench: time step at ff_cold
+At ff_cold, band 0 at code 0 stopped on "Timestep too small" with steps of 3 ps and more (a hundredth of the
+expected period is 4 ps there). Gear, a different .ic, or a resistor or capacitor on band0 did not help. The
+free-running runs of the loop and ring benches cap the step at 1 ps, which costs 1.8 times the CPU at tt and
+moves no frequency by more than 0.02 %.
