@@ -6,6 +6,7 @@ or by hand through benches/ngrun's folder layout. Writes only in SIGNOFF_DIR and
 simulation fails.
 """
 import argparse
+import math
 import os
 import pathlib
 import re
@@ -26,6 +27,12 @@ SIGMA_V = 0.010
 RATIO = 16
 WINDOW_CYCLES = 8
 SETTLE_CYCLES = 4
+UPSTREAM_SKEW = 2e-12
+# 50 steps a ring period, but no more than 4 ps: at 3.2 GHz steps of 6.25 ps stop on "Timestep too small"
+# when the ring starts
+MAX_STEP = 4e-12
+TRIM_MID = 64
+TRIM_PROBE = 16
 SETTLED_PS = 1.0
 CODE_BITS = 9
 BANDS = 32
@@ -211,24 +218,24 @@ C270 ck270 0 10f
     def seeded(self, subckt, seed):
         return mismatch.with_mismatch(self.cells, subckt, seed, SIGMA_V, rename=f"{subckt}_s{seed}")
 
-    def injection_skew(self, band, code, gain):
-        """Rise/fall skew of the injection instants on I's edges for every seed of the I path (rx, xor2, pulsegen)."""
+    def injection_skew(self, band, code, gain, seeds, trim=64, name="iskew"):
+        """Rise/fall skew of the injection instants on I's edges for seeds of the I path (rx, xor2, pulsegen)."""
         # I high for 0.5 ns with Q rising in between: x rises on both of I's edges as at f_ref, and the run
         # holds the two injections without the idle part of a reference cycle.
         rise_at, fall_at, q_at = 0.3e-9, 0.8e-9, 0.55e-9
         edge = 20e-12
         stop = 1.25e-9
         copies, lines = [], []
-        for seed in SEEDS:
+        for seed in seeds:
             copies += [self.seeded("rx", seed), self.seeded("xor2", seed), self.seeded("pulsegen", seed)]
             lines.append(f"""Xrxi{seed} ri_pad ri{seed} t0 t1 t2 t3 t4 t5 t6 vdd 0 rx_s{seed}
 Xxor{seed} ri{seed} rq x{seed} vdd 0 xor2_s{seed}
 Xpg{seed} x{seed} vdd ictl band0 band1 band2 inj{seed} smp{seed} stb{seed} vdd 0 pulsegen_s{seed}
 Xinjload{seed} inj{seed} vdd 0 injload""")
         levels = {**self.bits("band", band, 5), **self.bits("code", code, CODE_BITS), **self.bits("gain", gain, 2),
-                  "bias_en": 1, **self.bits("t", 64, 7)}
-        saves = " ".join(f"v(inj{seed})" for seed in SEEDS)
-        log = self.spice("iskew", f"""
+                  "bias_en": 1, **self.bits("t", trim, 7)}
+        saves = " ".join(f"v(inj{seed})" for seed in seeds)
+        log = self.spice(name, f"""
 .include {self.netlist}
 {''.join(copies)}
 {chr(10).join(lines)}
@@ -256,13 +263,13 @@ Xrxq rq_pad rq 0 0 0 0 0 0 vdd vdd 0 rx
 set wr_singlescale
 set wr_vecnames
 run
-wrdata iskew.dat {saves}
+wrdata {name}.dat {saves}
 .endc
 """)
         del log
-        data = measure.read_wrdata(self.folder / "iskew.dat", [f"v(inj{seed})" for seed in SEEDS] + ["time"])
+        data = measure.read_wrdata(self.folder / f"{name}.dat", [f"v(inj{seed})" for seed in seeds] + ["time"])
         skews = {}
-        for seed in SEEDS:
+        for seed in seeds:
             centres = measure.pulse_centres(data["time"], data[f"v(inj{seed})"], self.vdd / 2)
             after_rise = centres[(centres > rise_at) & (centres < fall_at)]
             after_fall = centres[centres > fall_at]
@@ -316,12 +323,15 @@ wrdata iskew.dat {saves}
                   self.seeded("sampler", sampler_seed)]
         return "\n".join(copies) + "\n".join(lines) + "\n"
 
-    def reference(self, name, delay, shift_at, shift, stop):
-        """A 0/vdd square wave at f_ref with 20 ps edges, every edge after shift_at moved by shift."""
+    def reference(self, name, delay, shift_at, shift, stop, rise_late=0.0):
+        """A 0/vdd square wave at f_ref with 20 ps edges, every edge after shift_at moved by shift.
+
+        rise_late delays the rising edges against the falling ones, as the upstream tile's duty error does.
+        """
         half, edge = 0.5 / self.fref, 20e-12
         points, level, moment = ["0 0"], 0.0, delay
         while moment < stop:
-            start = moment + (shift if moment > shift_at else 0.0)
+            start = moment + (shift if moment > shift_at else 0.0) + (rise_late / 2 if level == 0 else -rise_late / 2)
             points += [f"{start:.6e} {level}", f"{start + edge:.6e} {self.vdd - level}"]
             level = self.vdd - level
             moment += half
@@ -335,11 +345,12 @@ wrdata iskew.dat {saves}
         if run.returncode != 0:
             raise SimulationFailed("the logic did not compile: " + run.stdout.strip()[:400])
 
-    def whole(self, band, exact, lsb_hz, rx_seed, sampler_seed, shift, timing, name="whole"):
+    def whole(self, band, exact, lsb_hz, rx_seed, sampler_seed, shift, timing, name="whole", rise_late=0.0,
+              trim=TRIM_MID):
         frac_bits = 10
         code = int(numpy.floor(exact))
         presets = {"band": band, "code": code, "frac": int((exact - code) * (1 << frac_bits)), "gain": 1,
-                   "trim": 64, "slip_step": max(1, round(0.01 * self.fout / lsb_hz)),
+                   "trim": trim, "slip_step": max(1, round(0.01 * self.fout / lsb_hz)),
                    "settle_cycles": timing["settle"], "acq_cycles": timing["acquire"],
                    "acq_shift": 8, "track_shift": 5, "servo": 1}
         (self.folder / "preset.txt").write_text("".join(f"{key} {value}\n" for key, value in presets.items()))
@@ -356,7 +367,7 @@ wrdata iskew.dat {saves}
 .include {ROOT / "benches/cosim.inc"}
 Vdd vdd 0 {self.vdd}
 Vdd_load vdd_load 0 {self.vdd}
-{self.reference("ref_i", 0.1e-9, shift_at, shift, stop)}
+{self.reference("ref_i", 0.1e-9, shift_at, shift, stop, rise_late)}
 {self.reference("ref_q", 0.1e-9 + period / 4, shift_at, shift, stop)}
 Vrst rst_n 0 PWL(0 0 {reset:.4e} 0 {reset + 20e-12:.4e} {self.vdd})
 Xtile ref_i_pad ref_q_pad ck0 ck90 ck180 ck270 fwd_i fwd_q ck_ref dec pol
@@ -386,7 +397,7 @@ Rbond_q bond_q far_q 0.5
 Cfar_q far_q 0 100f
 Xnext_q far_q vdd_load 0 rxinput
 .save v(ck_ref) v(xtile.p0) v(xtile.inj) v(xtile.smp) v(ck0) v(pol) v(dec) v(inj_en) i(vdd)
-.tran {0.02 / self.fout:.3e} {stop:.6e}
+.tran {min(0.02 / self.fout, MAX_STEP):.3e} {stop:.6e}
 .control
 set wr_singlescale
 set wr_vecnames
@@ -395,13 +406,14 @@ wrdata {name}.dat v(ck_ref) v(xtile.p0) v(xtile.inj) v(xtile.smp) v(ck0) v(pol) 
 .endc
 """
         self.spice(name, deck)
-        names = ["time", "v(ck_ref)", "v(xtile.p0)", "v(xtile.inj)", "v(xtile.smp)", "v(ck0)", "v(inj_en)", "i(vdd)"]
+        names = ["time", "v(ck_ref)", "v(xtile.p0)", "v(xtile.inj)", "v(xtile.smp)", "v(ck0)", "v(inj_en)", "v(dec)",
+                 "i(vdd)"]
         return measure.read_wrdata(self.folder / f"{name}.dat", names)
 
-    def natural_offset(self, band, exact, lsb_hz, rx_seed, sampler_seed, timing):
+    def natural_offset(self, band, exact, lsb_hz, rx_seed, sampler_seed, timing, **options):
         """Offset of p0's rising crossing from the pulse centre (smp) at the first polarity read, unshifted."""
         short = dict(timing, cycles=timing["settle"] + 5)
-        data = self.whole(band, exact, lsb_hz, rx_seed, sampler_seed, 0.0, short, name="start")
+        data = self.whole(band, exact, lsb_hz, rx_seed, sampler_seed, 0.0, short, name="start", **options)
         t = data["time"]
         reference = measure.crossings(t, data["v(ck_ref)"], self.vdd / 2, "rise")
         strobes = measure.crossings(t, data["v(xtile.smp)"], self.vdd / 2, "rise")
@@ -410,6 +422,11 @@ wrdata {name}.dat v(ck_ref) v(xtile.p0) v(xtile.inj) v(xtile.smp) v(ck0) v(pol) 
         if not len(strobes):
             raise SimulationFailed("no strobe at the first polarity read")
         return float(measure.phase_offsets(ring, strobes[:1])[0])
+
+    def decisions(self, t, dec, window):
+        """dec as the logic reads it, at both edges of ck_ref, over the window."""
+        edges = numpy.sort(numpy.concatenate([window, (window[:-1] + window[1:]) / 2]))
+        return (numpy.interp(edges[1:], t, dec) > self.vdd / 2).astype(float)
 
     def judge(self, data, window_cycles=WINDOW_CYCLES):
         """Lock, phase error, spurs and power over the last window of whole reference cycles."""
@@ -436,9 +453,15 @@ wrdata {name}.dat v(ck_ref) v(xtile.p0) v(xtile.inj) v(xtile.smp) v(ck0) v(pol) 
                        spread_ps=float(numpy.ptp(offsets)) * 1e12)
         every_sixteen = bool(numpy.all(counts == RATIO))
         settled = abs(drift) * 1e12 <= SETTLED_PS
-        figures["locked"] = int(every_sixteen and settled)
+        # tracking at its own equilibrium dithers about the sampler's null, so the window holds decisions of
+        # both signs; a loop still walking towards it reads one sign only
+        decisions = self.decisions(t, data["v(dec)"], window)
+        balanced = 0 < decisions.mean() < 1
+        figures.update(decisions_early=float(decisions.mean()))
+        figures["locked"] = int(every_sixteen and settled and balanced)
         figures["reason"] = ("" if every_sixteen else "a reference cycle without 16 ring cycles; ") + \
-                            ("" if settled else "phase error still moving; ")
+                            ("" if settled else "phase error still moving; ") + \
+                            ("" if balanced else "decisions of one sign only, tracking still walking; ")
         figures["spur_inj_dbc"], figures["spur_half_dbc"] = measure.sidebands(
             t, data["v(ck0)"], window[0], self.fref, window_cycles, self.fout)
         figures["power_mw"] = measure.mean_power(t, data["i(vdd)"], self.vdd, window[0], window[-1]) * 1e3
@@ -496,9 +519,26 @@ def run(bench, args):
         band, exact, lsb_hz = (kind(value) for kind, value in zip((int, float, float), args.preset.split(":")))
     else:
         band, exact, lsb_hz = bench.preset(gain)
-    skews = bench.injection_skew(band, int(round(exact)), gain)
+    # eight seeds a deck: at tt one deck of 32 took about 400 s, one of eight 62 s
+    skews = {}
+    for first in range(0, len(SEEDS), 8):
+        chunk = list(SEEDS[first:first + 8])
+        skews.update(bench.injection_skew(band, int(round(exact)), gain, chunk, name=f"iskew{chunk[0]}"))
     worst_skew_seed = max(skews, key=lambda seed: abs(skews[seed]))
     bench.note(f"I path: worst seed {worst_skew_seed}, rise/fall skew {skews[worst_skew_seed] * 1e12:.2f} ps")
+
+    # the upstream tile's rise/fall skew, of the sign that adds to the worst seed's
+    rise_late = math.copysign(UPSTREAM_SKEW, skews[worst_skew_seed])
+
+    # The skew servo is far slower than this run, so the run starts from the trim it settles at: the code
+    # that cancels the worst seed's skew and the upstream one, from the trim's measured gain.
+    probe = TRIM_MID + TRIM_PROBE
+    moved = bench.injection_skew(band, int(round(exact)), gain, [worst_skew_seed], trim=probe, name="iskew_trim")
+    per_code = (moved[worst_skew_seed] - skews[worst_skew_seed]) / TRIM_PROBE
+    if per_code == 0:
+        raise SimulationFailed("the rx trim does not move the injection skew")
+    trim = int(numpy.clip(round(TRIM_MID - (skews[worst_skew_seed] + rise_late) / per_code), 0, 127))
+    bench.note(f"rx trim {per_code * 1e12:.3f} ps a code; preset trim {trim}")
     offsets = bench.sampler_offsets()
     sigma3 = measure.three_sigma(list(offsets.values()))
     worst_offset_seed = max(offsets, key=lambda seed: abs(offsets[seed]))
@@ -508,11 +548,13 @@ def run(bench, args):
     timing = {"settle": 1, "acquire": 6, "cycles": 30}
     shift = 0.0
     if args.phase_error_ps is not None:
-        natural = bench.natural_offset(band, exact, lsb_hz, worst_skew_seed, worst_offset_seed, timing)
+        natural = bench.natural_offset(band, exact, lsb_hz, worst_skew_seed, worst_offset_seed, timing,
+                                       rise_late=rise_late, trim=trim)
         period = 1.0 / bench.fout
         shift = (natural - args.phase_error_ps * 1e-12 + period / 2) % period - period / 2
         bench.note(f"natural start offset {natural * 1e12:.1f} ps, reference delayed {shift * 1e12:.1f} ps")
-    data = bench.whole(band, exact, lsb_hz, worst_skew_seed, worst_offset_seed, shift, timing)
+    data = bench.whole(band, exact, lsb_hz, worst_skew_seed, worst_offset_seed, shift, timing, rise_late=rise_late,
+                       trim=trim)
     figures, _ = bench.judge(data)
     for key, value in figures.items():
         bench.note(f"{key}: {value}")

@@ -76,6 +76,7 @@ Cw_iref iref 0 {cw}
 .ic v(p0)=0 v(p1)=0 v(p2)=0.7 v(p3)=0.7 v(p4)=0.7 v(p5)=0.7 v(p6)=0 v(p7)=0
 
 .control
+save v(p0)
 let vh = 0.7
 let flo = vector(32)
 let fhi = vector(32)
@@ -107,10 +108,9 @@ while band < 32
     else
       let fhi[band] = f
     end
-    destroy tran1
     let end = end + 1
   end
-  let tstop = 8/flo[band]
+  let tstop = min(8/flo[band], 6e-9)
   let band = band + 1
 end
 

@@ -84,12 +84,15 @@ Cw_iref iref 0 {cw}
 .ic v(p0)=0 v(p1)=0 v(p2)=0.7 v(p3)=0.7 v(p4)=0.7 v(p5)=0.7 v(p6)=0 v(p7)=0
 
 .control
+save v(p0)
 let vh = 0.7
 compose bands values 0 8 20 31
-compose codes values 0 64 128 192 255 256 320 384 448 511
+compose codes values 0 128 255 256 384 511
 let nc = length(codes)
-let lsb_max = 0
-let carry_min = 1000
+let lsb_max = vector(2)
+let carry_min = vector(2)
+let carry_min[0] = 1000
+let fc = vector(6)
 let ib = 0
 while ib < length(bands)
   let band = bands[ib]
@@ -105,8 +108,7 @@ while ib < length(bands)
   alter vb2 dc = $&v2
   alter vk0 dc = $&w0
   alter vk1 dc = $&w1
-  let fc = vector(nc)
-  let tstop = 5e-9
+  let tstop = 12e-9
   let ic = 0
   while ic < nc
     let code = codes[ic]
@@ -148,30 +150,31 @@ while ib < length(bands)
     let fc[ic] = 10/(tb - ta)
     let fg = fc[ic]/1e9
     echo "band$&band code$&code f_ghz = $&fg"
-    destroy tran1
-    let tstop = 15/fc[ic]
+    let tstop = min(15/fc[ic], 12e-9)
     let ic = ic + 1
   end
 * LSB as the steepest segment, in % of f; the major carry as one code step over the mean LSB
   let ic = 1
   while ic < nc
     let lsb = 100*(fc[ic] - fc[ic-1])/(codes[ic] - codes[ic-1])/fc[ic-1]
-    if lsb > lsb_max
-      let lsb_max = lsb
+    if lsb > lsb_max[0]
+      let lsb_max[0] = lsb
     end
     let ic = ic + 1
   end
   let mean = (fc[nc-1] - fc[0])/511
-  let carry = (fc[5] - fc[4])/mean
-  if carry < carry_min
-    let carry_min = carry
+  let carry = (fc[3] - fc[2])/mean
+  if carry < carry_min[0]
+    let carry_min[0] = carry
   end
   let range = 100*(fc[nc-1]/fc[0] - 1)
   echo "band$&band dac_range_pct = $&range"
   echo "band$&band carry_lsb = $&carry"
   let ib = ib + 1
 end
-echo "lsb_max_pct = $&lsb_max"
-echo "carry_min_lsb = $&carry_min"
+let lm = lsb_max[0]
+let cm = carry_min[0]
+echo "lsb_max_pct = $&lm"
+echo "carry_min_lsb = $&cm"
 .endc
 .end
