@@ -108,7 +108,8 @@ class Bench:
     def oscillator(self, band, code, gain):
         """The ring with its DAC, bias and every load it sees in the assembly; injection and sampler idle.
 
-        div16 is left out: it hangs behind an output buffer and doesn't load the ring.
+        The divider stays in: its kick through the buffer makes the period repeat every four cycles (207.8 to
+        208.8 ps at 4.8 GHz), which biases a count of a few periods by several LSB.
         """
         levels = {**self.bits("band", band, 5), **self.bits("code", code, CODE_BITS), **self.bits("gain", gain, 2),
                   "bias_en": 1}
@@ -130,10 +131,15 @@ Xb4 p4 ck180 vdd 0 outbuf
 Xb5 p5 d5 vdd 0 outbuf
 Xb6 p6 ck270 vdd 0 outbuf
 Xb7 p7 d7 vdd 0 outbuf
+Xdiv ck_div vdd div_i div_q s0 s1 s2 s3 s4 s5 s6 s7 vdd 0 div16
+Xfwd_i div_i fwd_i vdd 0 fwdrv
+Xfwd_q div_q fwd_q vdd 0 fwdrv
 C0 ck0 0 10f
 C90 ck90 0 10f
 C180 ck180 0 10f
 C270 ck270 0 10f
+Cfwd_i fwd_i 0 100f
+Cfwd_q fwd_q 0 100f
 """
 
     def ring_ic(self, prefix=""):
@@ -145,25 +151,25 @@ C270 ck270 0 10f
         levels = [0] * 4 + [self.vdd] * 3 + [0]
         return ".ic " + " ".join(f"v({prefix}p{index})={level}" for index, level in enumerate(levels))
 
-    def frequency(self, band, code, gain):
-        """Free-running ring frequency at one band and code over 6 periods after it settles.
+    def frequency(self, band, code, gain, periods=4):
+        """Free-running ring frequency at one band and code, over a whole number of periods after it settles.
 
-        A ring much slower than 16 f_ref shows fewer than 8 periods in the run and reads as 0.
+        Searches take 4 periods; the final codes take 16, a whole reference cycle, which averages the
+        divider's four-cycle pattern. A ring much slower than 16 f_ref shows too few periods and reads as 0.
         """
-        stop = 0.5e-9 + 10 / self.fout
-        log = self.spice(f"freq_b{band}_c{code}", self.oscillator(band, code, gain) + f"""
+        stop = 0.5e-9 + (periods + 3) / self.fout
+        log = self.spice(f"freq_b{band}_c{code}_p{periods}", self.oscillator(band, code, gain) + f"""
 {self.ring_ic()}
 .tran {0.01 / self.fout:.3e} {stop:.4e} 0 1p
 .meas tran tstart when v(p0)={self.vdd / 2} rise=2
-.meas tran tend when v(p0)={self.vdd / 2} rise=8
+.meas tran tend when v(p0)={self.vdd / 2} rise={2 + periods}
 """)
         found = {name: float(value) for name, value in re.findall(r"^(tstart|tend)\s*=\s*([-+0-9.eE]+)", log, re.M)}
         if "tstart" not in found:
             raise SimulationFailed(f"band {band} code {code}: the ring did not oscillate")
         if "tend" not in found:
             return 0.0
-        return 6.0 / (found["tend"] - found["tstart"])
-
+        return periods / (found["tend"] - found["tstart"])
 
     # ---- presets
 
@@ -197,7 +203,7 @@ C270 ck270 0 10f
         # two measured codes bracketing the target, refined by secant steps
         code_a = int(min(max(round(estimate) - 2, 0), (1 << CODE_BITS) - 2))
         code_b = code_a + 4 if code_a + 4 < (1 << CODE_BITS) else code_a + 1
-        f_a, f_b = self.frequency(band, code_a, gain), self.frequency(band, code_b, gain)
+        f_a, f_b = self.frequency(band, code_a, gain, 16), self.frequency(band, code_b, gain, 16)
         for _ in range(3):
             lsb_hz = (f_b - f_a) / (code_b - code_a)
             if lsb_hz <= 0:
@@ -206,7 +212,7 @@ C270 ck270 0 10f
             code = int(numpy.clip(numpy.floor(exact), 0, (1 << CODE_BITS) - 2))
             if {code, code + 1} == {code_a, code_b}:
                 break
-            f_a, f_b = self.frequency(band, code, gain), self.frequency(band, code + 1, gain)
+            f_a, f_b = self.frequency(band, code, gain, 16), self.frequency(band, code + 1, gain, 16)
             code_a, code_b = code, code + 1
         lsb_hz = f_b - f_a
         exact = code_a + (target - f_a) / lsb_hz

@@ -107,21 +107,28 @@ while ib < 3
   tran 1p 6n
   meas tran hold_p0 find v(p0) at=0.95n
   meas tran hold_p4 find v(p4) at=0.95n
+  meas tran hold_top max v(p0) from=0.5n to=0.95n
+  meas tran hold_bottom min v(p0) from=0.5n to=0.95n
   meas tran ta when v(p0)=0.35 rise=2 from=1n
   meas tran tb when v(p0)=0.35 rise=6 from=1n
   meas tran top max v(p0) from=4n to=6n
   meas tran bottom min v(p0) from=4n to=6n
   let f = 4/(tb - ta)/1e9
   let swing = top - bottom
+  let hold_swing = hold_top - hold_bottom
   let code = 511*ends[ib]
   echo "band$&band code$&code hold_p0_v = $&hold_p0"
   echo "band$&band code$&code hold_p4_v = $&hold_p4"
+  echo "band$&band code$&code hold_swing_v = $&hold_swing"
   echo "band$&band code$&code start_f_ghz = $&f"
   echo "band$&band code$&code start_swing_v = $&swing"
   if swing < 0.5
     let ok = 0
   end
   if hold_p4 - hold_p0 < 0.2
+    let ok = 0
+  end
+  if hold_swing > 0.1
     let ok = 0
   end
   destroy tran1

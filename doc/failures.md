@@ -118,3 +118,31 @@ At ff_cold, band 0 at code 0 stopped on "Timestep too small" with steps of 3 ps 
 expected period is 4 ps there). Gear, a different .ic, or a resistor or capacitor on band0 did not help. The
 free-running runs of the loop and ring benches cap the step at 1 ps, which costs 1.8 times the CPU at tt and
 moves no frequency by more than 0.02 %.
+
+## pulsegen: stb stuck high in the tile
+The inner nodes of stb's NAND stack were named b1 and b2, the names of pulsegen's band ports. In the tile at band
+18 stb never fell, so the sampler made no decision, and band bits 1 and 2 were joined through a transistor. The
+pulsegen bench ran at a band where it did not show. The nodes are now q1 and q2.
+
+## Loop bench: preset code off the tile's own zero
+The preset timed six periods just after start-up in a deck without the divider. In the tile the ring's period
+repeats a pattern every four cycles (207.8 to 208.8 ps at 4.8 GHz, the divider kicking through its buffer), and
+six early periods gave 3.4 LSB of bias: changing only the .ic moved the preset by 3.4 LSB, where a 16-period
+count in the tile moved by 0.02 LSB (benches/r2_sweep.py, tt). The oscillator deck now holds the divider and the
+forwarded-clock drivers, searches count four periods, and the two final codes count 16.
+
+## Sampler null is not the zero of the injection's correction (R2)
+The open-loop DAC sweep of the whole tile (make r2-tt, tt, 4.8 GHz) found the code of zero correction at 297.4,
+but the sampler's decisions read "late" at every code from 289 to 313 and balance only near 321, 23.6 LSB away
+(the limit is 1.4 LSB); in phase the null sits about 4.4 ps early of zero correction. In the tile the ring's
+switch does not pull the pair together within the pulse (p4 opens near 0.70 V, p0 reaches about 0.44 V by its
+end), and the sampler's NMOS pair weights the high gate voltage steeply, so int_a - int_b ends at +110 to +120 mV
+at every strobe. The sampler's own bench drives p0 and p4 from independent sources without the short, so it did
+not show this. The same stuck decision kept the whole loop's tracking from closing (tt, 300 MHz: dec never
+changed in 30 reference cycles).
+
+## ring: en does not hold at high current
+With en low, the 10-fin hold NMOS on p0 and p7 loses to the 40-fin pull-ups once the header is not starved: the
+ring keeps running at band 20 and 31, code 511, at every corner (benches/ring_start.sp, hold swing 0.41 to 0.56
+V). After release the ring oscillates from equal pair levels at every corner and point tried, so the latch case
+doesn't occur, but en does not hold the ring still at high current. Not fixed yet.
