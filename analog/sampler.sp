@@ -1,14 +1,14 @@
 * sampler: integrating phase detector and polarity comparator
 .subckt sampler p0 p4 p2 p6 inj smp stb dec pol vdd vss
 
-* input delay
-* The integration window lags inj by almost 3 ps at tt, because the tail node must discharge at the start and
-* recharges from the conducting side at the end. Delaying p0 and p4 by as much through matched transmission
-* gates puts the null back at the centre of inj.
-Ntna gate_a vdd p0 vss nmos_rvt l=20n nfin=1 ; with Ntpa and the pair's gate load, sets the delay that centres the null
-Ntpa gate_a vss p0 vdd pmos_rvt l=20n nfin=2 ; two fins, trimmed with Ntna on the null at tt
-Ntnb gate_b vdd p4 vss nmos_rvt l=20n nfin=1 ; matches Ntna
-Ntpb gate_b vss p4 vdd pmos_rvt l=20n nfin=2 ; matches Ntpa
+* input track and hold
+* The gm pair sees p0 and p4 only while inj is high. In the ring p0 and p4 split to the rails right after the
+* pulse, and the tail recharges for a few ps after inj falls, so with open inputs the pair would go on integrating
+* that split. NMOS-only switches turn off with inj itself, without the lag of an inverted PMOS gate, and they clip
+* the gates near 0.45 V. In the ring p4 starts the pulse at vdd while p0 ends it near 0.45 V, so the clip also
+* keeps the first half of the pulse from outweighing the second.
+Ntna gate_a inj p0 vss nmos_lvt l=20n nfin=6 ; sets the track delay, and with it the null
+Ntnb gate_b inj p4 vss nmos_lvt l=20n nfin=6 ; matches Ntna
 
 * gm pair, integrating while inj is high
 Nts tail inj vss vss nmos_rvt l=20n nfin=16 ; strong, so the tail settles within a few ps of each inj edge

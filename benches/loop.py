@@ -358,7 +358,7 @@ wrdata {name}.dat {saves}
         presets = {"band": band, "code": code, "frac": int((exact - code) * (1 << frac_bits)), "gain": 1,
                    "trim": trim, "slip_step": max(1, round(0.01 * self.fout / lsb_hz)),
                    "settle_cycles": timing["settle"], "acq_cycles": timing["acquire"],
-                   "acq_shift": 8, "track_shift": 5, "servo": 1}
+                   "acq_shift": 10, "track_shift": 5, "servo": 1}
         (self.folder / "preset.txt").write_text("".join(f"{key} {value}\n" for key, value in presets.items()))
         self.compile_logic()
         (self.folder / "tile.sp").write_text(self.assembly(rx_seed, sampler_seed))
@@ -551,7 +551,9 @@ def run(bench, args):
     bench.note(f"sampler: worst seed {worst_offset_seed}, null {offsets[worst_offset_seed] * 1e12:.2f} ps")
     print(f"sampler_offset_ps = {sigma3 * 1e12:.3f}")
 
-    timing = {"settle": 1, "acquire": 6, "cycles": 30}
+    # The run stays in the acquisition gear (one LSB a decision), so it walks from the zero-detuning preset to
+    # the sampler's own null within the run; the tracking gear's 1/32 LSB needs microseconds.
+    timing = {"settle": 1, "acquire": 30, "cycles": 30}
     shift = 0.0
     if args.phase_error_ps is not None:
         natural = bench.natural_offset(band, exact, lsb_hz, worst_skew_seed, worst_offset_seed, timing,
@@ -566,8 +568,10 @@ def run(bench, args):
         bench.note(f"{key}: {value}")
     print(f"locked = {figures['locked']}")
     if "mean_ps" in figures:
-        # the run holds the worst sampler seed; take its own null out and put the 3-sigma back of either sign
-        nominal = figures["mean_ps"] - offsets[worst_offset_seed] * 1e12
+        # the run holds the worst sampler seed; take its deviation from the seeds' mean null out and put the
+        # 3-sigma back, of either sign
+        deviation = offsets[worst_offset_seed] - numpy.mean(list(offsets.values()))
+        nominal = figures["mean_ps"] - deviation * 1e12
         print(f"phase_err_ps = {abs(nominal) + sigma3 * 1e12:.3f}")
         print(f"spur_inj_dbc = {figures['spur_inj_dbc']:.2f}")
         print(f"spur_half_dbc = {figures['spur_half_dbc']:.2f}")

@@ -146,3 +146,14 @@ With en low, the 10-fin hold NMOS on p0 and p7 loses to the 40-fin pull-ups once
 ring keeps running at band 20 and 31, code 511, at every corner (benches/ring_start.sp, hold swing 0.41 to 0.56
 V). After release the ring oscillates from equal pair levels at every corner and point tried, so the latch case
 doesn't occur, but en does not hold the ring still at high current. Not fixed yet.
+
+## Sampler: decisions stuck inside the tile (fix, first step)
+In the tile, p0 - p4 runs from -0.70 V to 0 in the first half of the pulse and reaches only about +0.4 V in the
+second, because the ring holds p0 near 0.44 V. The gm pair's tail is a switch, so each side's current follows its
+gate's absolute level, and p4, which opens the pulse at vdd, outweighed the rest: the null sat near -8.6 ps and
+dec never changed at the phases the tile settles to. With always-on input gates the pair also kept integrating
+for a few ps after inj fell. The input gates are now matched NMOS-only switches (6 fins, lvt) gated by inj: they
+clip both gates near 0.45 V and hold them once inj falls. In the tile (tt, 300 MHz, static codes) dec now reads 1
+for an early ring and 0 for a late one, with the null about +2.5 ps late. The sampler's own bench, whose
+rail-to-rail sines have no short, now reads +5.72 ps, so it no longer stands for what the sampler sees; the
+loop bench takes each seed's deviation from the seeds' mean null, not the bench's null itself.
