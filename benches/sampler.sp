@@ -3,7 +3,7 @@
 .param fring=4.8e9
 .include header.spice
 .include cells.spice
-.option method=trap
+.option method=trap rshunt=1e10
 .csparam vsupply={vdd} vhalf={vdd/2}
 
 * timing

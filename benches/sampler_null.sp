@@ -3,7 +3,7 @@
 .param fring=4.8e9
 .include header.spice
 .include cells.spice
-.option method=trap
+.option method=trap rshunt=1e10
 .csparam vhalf={vdd/2}
 
 * timing
@@ -43,9 +43,9 @@ Cpol pol 0 1f
 Xsampler p0 p4 p2 p6 inj smp stb dec pol vdd 0 sampler
 
 .control
-set lo = -8e-12
-set hi = 8e-12
-repeat 8
+set lo = -40e-12
+set hi = 40e-12
+repeat 10
   let mid = ($lo + $hi)/2
   set midv = "$&mid"
   alterparam toff = $midv
@@ -65,10 +65,10 @@ repeat 8
     set hi_shift = "$&shift"
   end
 end
-if $lo = -8e-12
+if $lo = -40e-12
   echo "Error: the null lies above the bisection range"
 end
-if $hi = 8e-12
+if $hi = 40e-12
   echo "Error: the null lies below the bisection range"
 end
 let null_ps = 1e12*($lo_shift + $hi_shift)/2

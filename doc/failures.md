@@ -157,3 +157,9 @@ clip both gates near 0.45 V and hold them once inj falls. In the tile (tt, 300 M
 for an early ring and 0 for a late one, with the null about +2.5 ps late. The sampler's own bench, whose
 rail-to-rail sines have no short, now reads +5.72 ps, so it no longer stands for what the sampler sees; the
 loop bench takes each seed's deviation from the seeds' mean null, not the bench's null itself.
+
+## Sampler offset bench: floating gates after the switch change
+With the inj-gated input switches, the gm pair's gates float at the operating point, and some seeds' runs stopped
+with "Timestep too small" at the initial point. The sampler benches now set rshunt=1e10 as the tile's decks do,
+and the null search spans ±40 ps in ten steps, because the bench's rail-to-rail sines now put the nominal null
+near +5 ps.
