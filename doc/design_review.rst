@@ -1,0 +1,122 @@
+Design review
+=============
+
+The plan was reviewed before design work, and a second review of the plan followed. Each finding below is
+a failing case worked through the plan, with its severity, the fix that went into the design and the test or
+run that covers it. Where a part is not built yet, the rule is in its description and the finding stays on
+the open list (signoff/pending).
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 25 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - Fixed delay cells set the injection pulse, so its share of the ring period runs from 0.12 to 0.58 over
+       corners and range, and the locking range falls to about ±0.5 % at ff_cold, 3.2 GHz.
+     - Blocks rows
+     - pulsegen's two delay cells are replica ring stages on ictl and the band's capacitors.
+     - pulsegen's benches at tt (make pulsegen-tt, il-tt) print width/T_out and the locking range at 3.2 and 4.8 GHz. Other corners are not run yet.
+   * - R2
+     - A sampler strobed at the pulse centre nulls the ring's voltage there, not the injection's correction; an
+       8 ps null error gives a −34 dBc spur.
+     - Blocks rows
+     - The sampler integrates p0 − p4 over the pulse and decides at its trailing edge.
+     - make r2-tt (benches/r2_sweep.py), tt, 4.8 GHz. Before the sampler's inputs were gated the decisions balanced 23.6 LSB from the code of zero correction (limit 1.4 LSB). After it the null in the tile sits about 2.5 ps late. The sweep has not been run again, so the finding stays open (sampler-null).
+   * - R3
+     - The two injections ride on I's rising and falling edges through different devices, so rise/fall skew
+       and mismatch make a spur at half the injection rate (3 ps gives −30.8 dBc).
+     - Blocks a row
+     - A signed trim in rx_i and a slow servo on the difference of the rise and fall decisions.
+     - The loop bench presets the trim that cancels the worst I-path seed plus 2 ps of upstream skew and measures spur_half at that seed. The servo is in rtl/skew_servo.sv. Its convergence case waits for the model.
+   * - R4
+     - Shorting p0 to p4 is symmetric, so the ring can lock with p0 falling at the pulse, where the decision's
+       sign is inverted and tracking runs away.
+     - Blocks rows
+     - A polarity comparator on p2/p6; injection is enabled only on p0's rising crossing and a wrong lock is
+       slipped by half a period.
+     - tests/loop_control_tb.sv (40 start phases at three code offsets, logic around a phase model) and the behavioural loop from 0 and 150 ps (make loop-behavioural) lock on the rising crossing. The transistor runs from 0 and 150 ps (make loop-r4) are written and not run yet.
+   * - R5
+     - The first bench plan needed over 490 CPU-minutes and a ring bench over signoff's 30-minute limit.
+     - Blocks rows
+     - Each bench simulates only what its rows judge; a point stays under 20 minutes.
+     - A loop point takes about 30 minutes of CPU at tt (doc/loop.md), over the 20-minute aim (open item bench-time). CI's wall time is in the README.
+   * - R6
+     - Stepping a band and re-centring the code jumps the frequency by up to 2 %, outside the locking range.
+     - Blocks lock in use
+     - Shift the code by the measured band step, keeping the fraction; the DAC's gain select holds its range.
+     - Not built yet: the rail hand-over belongs to the search and lock logic (open item logic-lock).
+   * - R7
+     - Normalising tracking by the DAC gain alone leaves the bandwidth proportional to 1/IL, spread 2.5 to 3.2
+       times over corners.
+     - Costs margin
+     - R1 holds IL within ±20 %; the gain is normalised on the phase per LSB measured in acquisition.
+     - Not built yet: the gain normalisation and the bandwidth rows wait for the model (open item model).
+   * - R8
+     - Reading the divider state at ck_ref when it may be changing lets lock rise in 7.6 % of windows.
+     - Blocks lock in silicon
+     - A Gray-coded count in the divider's domain, snapshotted and synchronised.
+     - Not built yet: lock detection is open (logic-lock).
+   * - R9
+     - A 1 µs reference loss starts a search whose probe frequencies are forwarded down the array.
+     - Breaks array coherence
+     - Keep band and code and re-qualify; search only on a 0.5 % count error; park the forwarded clocks.
+     - Not built yet (logic-lock, logic-search).
+   * - R10
+     - The search ends ±0.5 % off, outside a ±0.5 % locking range at ff_cold, 3.2 GHz, and bang-bang tracking
+       gives no pull-in while the ring beats.
+     - Blocks lock_time
+     - R1's locking range of at least ±1 %, and longer counts on the last search steps (±0.15 %).
+     - Not built yet: the search is open (logic-search).
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 25 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - C1
+     - In lock, the divider's edge used for the lock snapshot can fall on ck_ref's capture edge, so captures
+       read 0 or 2 and a locked tile restarts its search.
+     - Blocks lock in use
+     - On entering qualification, snapshot on whichever divider edge is farther from capture, and hold it.
+     - Not built yet: lock detection is open (review-c1, logic-lock).
+   * - C2
+     - A short loop run preset at zero detuning measures the phase before tracking has walked to the sampler's
+       balance point, so phase error and spur can pass falsely.
+     - Hides a row
+     - The loop bench stays in the acquisition gear (one LSB a decision) through its run and calls the loop locked only when the window's decisions hold both signs, so its figures are taken at the sampler's own null. The open-loop sweep brackets the balance code from both sides.
+     - The loop bench's judgement (tests/test_loop.py checks the decision reads) and make r2-tt.
+   * - C3
+     - An even ring can power up with equal levels in each pair, a state every inverter satisfies; injection
+       doesn't break it.
+     - Blocks start-up
+     - ring's en low holds p0 and p7 low so the pairs start opposite; released by the logic.
+     - make ring-start-tt, -ss_hot, -ff_cold: from equal pair levels the ring oscillates after release at every corner and point tried. With en low it still runs at band 20 and 31, code 511 (open item ring-hold).
+   * - C4
+     - A ±4 ps trim can't cancel the 8 ps worst-seed skew plus 2 ps from the upstream tile; the residual gives
+       −32 dBc at half the injection rate.
+     - Blocks a row
+     - rx's trim has seven bits, at least ±11 ps at every corner in steps of 0.4 ps or less.
+     - rx's trim measured in the loop bench: 0.271 ps a code at tt (±17 ps) and 0.105 ps at ff_cold (±6.7 ps), so ff_cold misses ±11 ps (open item rx-trim). spur_half runs with 2 ps of upstream skew of the worse sign.
+   * - C5
+     - Parking the forwarded clocks during a search with an unretimed gate can send a runt or swapped I/Q edges
+       to the next tile.
+     - Corrupts the next tile
+     - A park gate retimed by the divider: park each output while it is low, release so a whole I pulse comes
+       first.
+     - Not built yet: parking belongs to the search (logic-search); the codes bench must test parking and
+       release at all divider phases (bench-codes).
