@@ -62,9 +62,10 @@ class Bench:
     def spice(self, name, body):
         """Run one deck in the bench's folder and return its log."""
         deck = self.folder / f"{name}.sp"
-        # rshunt: without it the operating point at -40 C fails on a NaN in the first Newton step
+        # rshunt: without it the operating point at -40 C fails on a NaN in the first Newton step, and 1e10
+        # still left the I-path seeds' deck without one at tt, 200 MHz
         deck.write_text(f"* sourcelock loop bench: {name}\n.include {self.header}\n"
-                        f".option method=trap rshunt=1e10\n{body}\n.end\n")
+                        f".option method=trap rshunt=1e9\n{body}\n.end\n")
         before = os.times()
         begun = time.time()
         run = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, stdout=subprocess.PIPE,

@@ -163,3 +163,9 @@ With the inj-gated input switches, the gm pair's gates float at the operating po
 with "Timestep too small" at the initial point. The sampler benches now set rshunt=1e10 as the tile's decks do,
 and the null search spans ±40 ps in ten steps, because the bench's rail-to-rail sines now put the nominal null
 near +5 ps.
+
+## Loop bench: operating points at tt 200 MHz and ff_cold
+In CI's first run the deck of I-path seeds 25 to 32 at tt, 200 MHz, and the whole deck at ff_cold stopped on
+"Transient op failed" (singular matrix at internal nodes of the seeded pulse generators) with rshunt=1e10. With
+rshunt=1e9 the same I-path deck finds its operating point. That is at most 0.7 nA a node, 0.14 mV of droop on a
+1 fF dynamic node over 200 ps.
