@@ -28,9 +28,9 @@ RATIO = 16
 WINDOW_CYCLES = 8
 SETTLE_CYCLES = 4
 UPSTREAM_SKEW = 2e-12
-# 50 steps a ring period, but no more than 4 ps: at 3.2 GHz steps of 6.25 ps stop on "Timestep too small"
-# when the ring starts
-MAX_STEP = 4e-12
+# 50 steps a ring period, but no more than 2 ps: steps of 6.25 ps at 3.2 GHz stopped on "Timestep too small"
+# when the ring started, and steps of 4 ps at 4.8 GHz 89 ns into the run
+MAX_STEP = 2e-12
 TRIM_MID = 64
 TRIM_PROBE = 16
 SETTLED_PS = 1.0
