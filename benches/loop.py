@@ -59,13 +59,13 @@ class Bench:
         self.log.append(text)
         print(f"* {text}", flush=True)
 
-    def spice(self, name, body):
+    def spice(self, name, body, method="trap"):
         """Run one deck in the bench's folder and return its log."""
         deck = self.folder / f"{name}.sp"
         # rshunt: without it the operating point at -40 C fails on a NaN in the first Newton step, and 1e10
         # still left the I-path seeds' deck without one at tt, 200 MHz
         deck.write_text(f"* sourcelock loop bench: {name}\n.include {self.header}\n"
-                        f".option method=trap rshunt=1e9\n{body}\n.end\n")
+                        f".option method={method} rshunt=1e9\n{body}\n.end\n")
         before = os.times()
         begun = time.time()
         run = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, stdout=subprocess.PIPE,
@@ -412,7 +412,15 @@ run
 wrdata {name}.dat v(ck_ref) v(xtile.p0) v(xtile.inj) v(xtile.smp) v(ck0) v(pol) v(dec) v(inj_en) i(vdd)
 .endc
 """
-        self.spice(name, deck)
+        try:
+            self.spice(name, deck)
+        except SimulationFailed as error:
+            # trap can ring itself into "Timestep too small" on the whole deck; gear at the same steps damps
+            # that, and the run is repeated once with it
+            if "Timestep too small" not in str(error):
+                raise
+            self.note(f"{name}: trap stopped ({error}); repeated with gear")
+            self.spice(name, deck, method="gear")
         names = ["time", "v(ck_ref)", "v(xtile.p0)", "v(xtile.inj)", "v(xtile.smp)", "v(ck0)", "v(inj_en)", "v(dec)",
                  "i(vdd)"]
         return measure.read_wrdata(self.folder / f"{name}.dat", names)
