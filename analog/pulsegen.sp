@@ -53,7 +53,7 @@ Ngpb2 vdd ob2 vdd vdd pmos_rvt l=20n nfin=40 ; as Ngp2
 Ngnb2 vss ob2 vss vss nmos_rvt l=20n nfin=30 ; as Ngn2
 
 * Each pair is read by a small pseudo-differential buffer, so its outputs switch at the pair's crossing.
-* Single-ended gates would not: a replica node rises more slowly than it falls, which cut 40 % off the pulse.
+* Single-ended gates would not: a replica node rises more slowly than it falls, which cut the pulse to half.
 .subckt sense in inb t c vdd vss
 Npc c in vdd vdd pmos_rvt l=20n nfin=2 ; 2+2 fins on each replica node, as the ring's output buffers
 Nnc c in vss vss nmos_rvt l=20n nfin=2 ; as Npc

@@ -32,7 +32,7 @@ Nin6 s6 t6 vss vss nmos_rvt l=20n nfin=16 ; as Nip6
 * trim legs, 2^k fins for bit k
 * A one adds leg k to the pull-up, a zero to the pull-down. The switches are pass gates and idle legs
 * are tied off, because a leg node held only through a PMOS passing low stops the operating point at -40 C.
-Nua0 u0 mid vdd vdd pmos_rvt l=20n nfin=1 ; one fin, the step is 0.25 ps of skew at tt
+Nua0 u0 mid vdd vdd pmos_rvt l=20n nfin=1 ; one fin, a step of 0.23 to 0.38 ps at tt
 Nus0 out s0 u0 vdd pmos_rvt l=20n nfin=1 ; switch as wide as its leg
 Nut0 out t0 u0 vss nmos_rvt l=20n nfin=1 ; NMOS half of the switch, as wide
 Nuk0 u0 t0 vdd vdd pmos_rvt l=20n nfin=1 ; tie-off, minimum, static

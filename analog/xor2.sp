@@ -5,7 +5,7 @@
 * Every rising y then comes from a falling gate input on the a side: ac after a rises, at after a falls.
 Nac_p ac a vdd vdd pmos_rvt l=20n nfin=2 ; 2 fins, so its delay into the gate matches the pass gate's
 Nac_n ac a vss vss nmos_rvt l=20n nfin=2 ; as Nac_p
-Nat_n a vdd at vss nmos_rvt l=20n nfin=2 ; pass gate as wide as the inverter, I path skew 3 ps the other way to rx's
+Nat_n a vdd at vss nmos_rvt l=20n nfin=2 ; as wide as the inverter, 3 ps faster at tt, which offsets rx's own skew
 Nat_p a vss at vdd pmos_rvt l=20n nfin=2 ; as Nat_n
 Nbc_p bc b vdd vdd pmos_rvt l=20n nfin=2 ; Q side as the I side, so both receivers see the same load
 Nbc_n bc b vss vss nmos_rvt l=20n nfin=2 ; as Nbc_p

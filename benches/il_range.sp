@@ -125,13 +125,20 @@ meas tran tc2e when d=0 rise=17 td=$&ti2
 let drift1_ps = (tc2 - ti2 - tc1 + ti1)*1e12
 let drift2_ps = (tc3 - ti3 - tc2 + ti2)*1e12
 let period_err_ps = (tc2e - tc2 - tref)*1e12
+* Locked: 16 ring periods fill the last reference period within 1 ps and the ring's phase after the
+* I edge moved less than 1 ps over that period. A point just outside the range slips slowly and can pass
+* for locked in six cycles, so an edge found this way may be a little optimistic.
 let locked = 0
 if abs(period_err_ps) < 1
   if abs(drift2_ps) < 1
     let locked = 1
   end
 end
+* pulse width against the ring period over the last cycle
+meas tran tp0 when v(inj)=$&half rise=1 td=$&ti2
+meas tran tp1 when v(inj)=$&half fall=1 td=$&tp0
+let width_ratio = (tp1 - tp0)/((tc2e - tc2)/16)
 let f_free_ghz = f_free/1e9
-print f_free_ghz detune_pct drift1_ps drift2_ps period_err_ps locked
+print f_free_ghz detune_pct drift1_ps drift2_ps period_err_ps locked width_ratio
 .endc
 .end

@@ -3,6 +3,7 @@
 LOOP_COMMAND := python3 benches/loop.py
 LOOP_R4_ERRORS := 0 150
 LOOP_SWAP_STEPS := 0 1 2 3 4 5
+LOOP_SWAP_SEEDS := 2
 
 # Blocks still behavioural at each step of the swap, from all twins down to none
 LOOP_SWAP_0 := rx,xor2,pulsegen,ring,capbank,idac,bias,sampler,div16,outbuf,fwdrv
@@ -21,5 +22,5 @@ $(LOOP_R4_ERRORS:%=loop-r4-%): loop-r4-%:
 
 loop-swap: $(LOOP_SWAP_STEPS:%=loop-swap-%)
 $(LOOP_SWAP_STEPS:%=loop-swap-%): loop-swap-%:
-	benches/ngrun "$(LOOP_COMMAND) --behavioural '$(LOOP_SWAP_$*)'" --command --corner tt --param fref=3e8 \
-		--out build/bench/loop_swap.$*
+	benches/ngrun "$(LOOP_COMMAND) --seeds $(LOOP_SWAP_SEEDS) --behavioural '$(LOOP_SWAP_$*)'" --command \
+		--corner tt --param fref=3e8 --out build/bench/loop_swap.$*

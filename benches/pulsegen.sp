@@ -2,6 +2,8 @@ pulsegen testbench: width against the ring period, smp and stb timing, power
 .include header.spice
 .include cells.spice
 .option method=trap
+* 10 Gohm on every node: the idac and bias operating point is missed at ff_cold without it
+.option rshunt=1e10
 * band, code and fref come from the command line (--param band=20 code=46 fref=300e6)
 
 * supplies: pulsegen alone, ring, idac and bias, loads
@@ -90,16 +92,16 @@ Cw_iref iref 0 {cw}
 
 .control
 let tx = 1/(2*@vfref[dc])
-let tstop = 0.5e-9 + 2*tx
+let tstop = 0.5e-9 + 3*tx
 tran 1p $&tstop
 meas tran vh find v(vddp) at=1n
 let half = vh/2
 
-* ring period over eight cycles
+* ring period over four cycles, so the slowest band at ss_hot fits in the run
 let d = v(p0) - v(p4)
-meas tran ta when d=0 rise=4
-meas tran tb when d=0 rise=12
-let tout = (tb - ta)/8
+meas tran ta when d=0 rise=3
+meas tran tb when d=0 rise=7
+let tout = (tb - ta)/4
 
 * the second pulse: x rising, inj, smp, stb, and the next x edge
 meas tran tx0 when v(x)=$&half rise=2

@@ -3,7 +3,8 @@
 
 * Replica frequency from ictl and the band, exactly as the ring twin computes it.
 Bband band vss V = (v(b0,vss) + 2*v(b1,vss) + 4*v(b2,vss))/v(vdd,vss)
-Bfout fout vss V = 1.9230769*exp(0.045164*v(band,vss) + (v(vdd,vss) - v(ictl,vss) - 0.25)/0.08)
+Bfout fout vss V = 3.835*exp(0.045164*v(band,vss))
++ * pwr(max(ln(1 + exp(min((v(vdd,vss) - v(ictl,vss) - 0.416)/0.023, 50))), 1e-12), 0.354)
 
 * The ramp runs from -0.2 to 1 at 4·fout while x is high: the pulse lasts while it is under 0.8,
 * smp rises at 0.3 and stb at 0.8. Everything falls with x.

@@ -1,10 +1,11 @@
 * ring twin: quadrature phase integrator with the injection's pull towards the nearer p0 crossing
 .subckt ring inj en ictl b0 b1 b2 p0 p1 p2 p3 p4 p5 p6 p7 vdd vss
 
-* Free-running frequency in GHz: 1.92 GHz at band 0 and unit current, 4.62 % a band step, and the
-* current read back from ictl through the idac twin's 80 mV a factor e.
+* Free-running frequency in GHz from ictl, by the transistor ring's law (see the idac twin), and
+* 4.62 % a band step.
 Bband band vss V = (v(b0,vss) + 2*v(b1,vss) + 4*v(b2,vss))/v(vdd,vss)
-Bfout fout vss V = 1.9230769*exp(0.045164*v(band,vss) + (v(vdd,vss) - v(ictl,vss) - 0.25)/0.08)
+Bfout fout vss V = 3.835*exp(0.045164*v(band,vss))
++ * pwr(max(ln(1 + exp(min((v(vdd,vss) - v(ictl,vss) - 0.416)/0.023, 50))), 1e-12), 0.354)
 Ben run vss V = v(en,vss)/v(vdd,vss)
 Binj pull vss V = max(min(v(inj,vss)/v(vdd,vss), 1), 0)
 

@@ -32,8 +32,9 @@ ref_q ─50Ω─▶[rx]────────┴─▶[xor2]─x─▶[pulsege
 Every figure below is from transistor-level schematic runs on the ASAP7 models, except where the run says model.
 Run A is `signoff sim signoff/sourcelock.toml ring` at each corner (before the divider joined the oscillator
 deck). Run B is `signoff sim signoff/sourcelock.toml loop --corner tt` of 10:06, with the sampler of that time
-(always-on inputs), trim 64 and no upstream skew. Run C is the same command on the current design; its figures
-are in the table below when it has finished, and CI prints its own run in full.
+(always-on inputs), trim 64 and no upstream skew. No whole loop run of the current design (inj-gated sampler
+inputs, preset trim, acquisition gear through the run, 2 ps steps) had finished when this was written; CI prints
+its own run in full.
 
 | row | limit | tt | ss_hot | ff_cold | run |
 |---|---|---|---|---|---|
@@ -46,8 +47,6 @@ are in the table below when it has finished, and CI prints its own run in full.
 | spur_half, 300 MHz (dBc) | ≤ −35 | −26.4 (worst seed's −8.5 ps skew untrimmed) | not run | not run | B |
 | power, 300 MHz (mW) | ≤ 8 | 0.86 | | | B |
 | sampler_offset (ps, reported) | | 1.30 | | | B |
-
-RUN_C
 
 The model rows (jitter, tracking bandwidth, peaking, lock time, step agreement), the codes bench, the logic's
 bench and flow, and every row at ss_hot and ff_cold for the loop are open; signoff/pending lists each with its

@@ -35,8 +35,8 @@ polarity read), `make loop-swap` runs the block-by-block swap from behavioural t
 ## Run cost
 
 The whole deck holds 867 devices (859 in the assembly and the two receiver inputs of the next tile). CPU per point
-at tt, from `signoff sim signoff/sourcelock.toml loop --corner tt`, with the step capped at 1/50 of the ring
-period:
+at tt, 300 MHz, from `signoff sim signoff/sourcelock.toml loop --corner tt` (10:06 run, earlier sampler), with the
+step capped at 1/50 of the ring period:
 
 | part | 300 MHz |
 |---|---|
@@ -45,9 +45,11 @@ period:
 | sampler seeds | about 330 s |
 | whole deck, 100 ns simulated | 789 s |
 
-At 200 MHz the whole deck simulates 150 ns, and the run stopped on "Timestep too small" with 6.25 ps steps when the
-ring started; the step is now capped at 4 ps, which a 14 ns trial passed. The aim of 20 minutes a point is
-missed: a point takes about 30 minutes, and the bench's limit is set to 60.
+At 200 MHz the whole deck simulates 150 ns. Steps of 6.25 ps stopped on "Timestep too small" when the ring started
+there, and steps of 4 ps stopped 89 ns into the 300 MHz run, so the step is now capped at 2 ps, about twice the
+whole deck's CPU above; a whole run that trap still stops is repeated once with gear. The I-path seeds now run
+as four decks of eight (62 s each at tt) and the sampler seeds take about 15 s each. The aim of 20 minutes a point
+is missed: a point is expected to take 40 to 55 minutes, and the bench's limit is set to 90.
 
 ## Behavioural loop
 
