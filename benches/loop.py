@@ -39,6 +39,37 @@ BANDS = 32
 BLOCKS = ["rx", "xor2", "pulsegen", "ring", "capbank", "idac", "bias", "sampler", "div16", "outbuf", "fwdrv"]
 
 
+# The tile with its loads: phase outputs into 10 fF, forwarded clocks into the bond model and the next
+# tile's receiver inputs (rx's input inverter; its trim legs sit behind it)
+TILE = """Xtile ref_i_pad ref_q_pad ck0 ck90 ck180 ck270 fwd_i fwd_q ck_ref dec pol
++ band0 band1 band2 band3 band4 code0 code1 code2 code3 code4 code5 code6 code7 code8 gain0 gain1
++ trim0 trim1 trim2 trim3 trim4 trim5 trim6 inj_en ring_en bias_en div_rst_n
++ st0 st1 st2 st3 st4 st5 st6 st7 vdd 0 sourcelock
+C0 ck0 0 10f
+C90 ck90 0 10f
+C180 ck180 0 10f
+C270 ck270 0 10f
+* bond wires and the next tile's receiver inputs
+.subckt rxinput in vdd vss
+Np mid in vdd vdd pmos_rvt l=20n nfin=4
+Nn mid in vss vss nmos_rvt l=20n nfin=3
+Nns mid in stack vss nmos_rvt l=20n nfin=1
+Nnt stack in vss vss nmos_rvt l=20n nfin=1
+Cmid mid vss 2f
+.ends rxinput
+Cnear_i fwd_i 0 100f
+Lbond_i fwd_i bond_i 1n
+Rbond_i bond_i far_i 0.5
+Cfar_i far_i 0 100f
+Xnext_i far_i vdd_load 0 rxinput
+Cnear_q fwd_q 0 100f
+Lbond_q fwd_q bond_q 1n
+Rbond_q bond_q far_q 0.5
+Cfar_q far_q 0 100f
+Xnext_q far_q vdd_load 0 rxinput
+"""
+
+
 class SimulationFailed(Exception):
     pass
 
@@ -377,32 +408,7 @@ Vdd_load vdd_load 0 {self.vdd}
 {self.reference("ref_i", 0.1e-9, shift_at, shift, stop, rise_late)}
 {self.reference("ref_q", 0.1e-9 + period / 4, shift_at, shift, stop)}
 Vrst rst_n 0 PWL(0 0 {reset:.4e} 0 {reset + 20e-12:.4e} {self.vdd})
-Xtile ref_i_pad ref_q_pad ck0 ck90 ck180 ck270 fwd_i fwd_q ck_ref dec pol
-+ band0 band1 band2 band3 band4 code0 code1 code2 code3 code4 code5 code6 code7 code8 gain0 gain1
-+ trim0 trim1 trim2 trim3 trim4 trim5 trim6 inj_en ring_en bias_en div_rst_n
-+ st0 st1 st2 st3 st4 st5 st6 st7 vdd 0 sourcelock
-C0 ck0 0 10f
-C90 ck90 0 10f
-C180 ck180 0 10f
-C270 ck270 0 10f
-* bond wires and the next tile's receiver inputs (rx's input inverter; its trim legs sit behind it)
-.subckt rxinput in vdd vss
-Np mid in vdd vdd pmos_rvt l=20n nfin=4
-Nn mid in vss vss nmos_rvt l=20n nfin=3
-Nns mid in stack vss nmos_rvt l=20n nfin=1
-Nnt stack in vss vss nmos_rvt l=20n nfin=1
-Cmid mid vss 2f
-.ends rxinput
-Cnear_i fwd_i 0 100f
-Lbond_i fwd_i bond_i 1n
-Rbond_i bond_i far_i 0.5
-Cfar_i far_i 0 100f
-Xnext_i far_i vdd_load 0 rxinput
-Cnear_q fwd_q 0 100f
-Lbond_q fwd_q bond_q 1n
-Rbond_q bond_q far_q 0.5
-Cfar_q far_q 0 100f
-Xnext_q far_q vdd_load 0 rxinput
+{TILE}
 .save v(ck_ref) v(xtile.p0) v(xtile.inj) v(xtile.smp) v(ck0) v(pol) v(dec) v(inj_en) i(vdd)
 .tran {min(0.02 / self.fout, MAX_STEP):.3e} {stop:.6e}
 .control

@@ -72,27 +72,7 @@ Ven ring_en_src 0 PWL(0 0 50p 0 70p {self.vdd})
 Rring_en ring_en_src ring_en 100
 {bench.reference("ref_i", delay, stop, 0.0, stop)}
 {bench.reference("ref_q", delay + self.period / 4, stop, 0.0, stop)}
-Xtile ref_i_pad ref_q_pad ck0 ck90 ck180 ck270 fwd_i fwd_q ck_ref dec pol
-+ band0 band1 band2 band3 band4 code0 code1 code2 code3 code4 code5 code6 code7 code8 gain0 gain1
-+ trim0 trim1 trim2 trim3 trim4 trim5 trim6 inj_en ring_en bias_en div_rst_n
-+ st0 st1 st2 st3 st4 st5 st6 st7 vdd 0 sourcelock
-C0 ck0 0 10f
-C90 ck90 0 10f
-C180 ck180 0 10f
-C270 ck270 0 10f
-
-* bond wires and the next tile's receivers
-Cnear_i fwd_i 0 100f
-Lbond_i fwd_i bond_i 1n
-Rbond_i bond_i far_i 0.5
-Cfar_i far_i 0 100f
-Xnext_i far_i next_i 0 0 0 0 0 0 vdd_load vdd_load 0 rx
-Cnear_q fwd_q 0 100f
-Lbond_q fwd_q bond_q 1n
-Rbond_q bond_q far_q 0.5
-Cfar_q far_q 0 100f
-Xnext_q far_q next_q 0 0 0 0 0 0 vdd_load vdd_load 0 rx
-
+{loop.TILE}
 {bench.ring_ic("xtile.")}
 .save v(xtile.p0) v(xtile.inj) v(xtile.smp) v(xtile.stb) v(dec) v(pol)
 .tran 1p {stop:.6e}
