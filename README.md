@@ -31,7 +31,7 @@ ref_q ─50Ω─▶[rx]────────┴─▶[xor2]─x─▶[pulsege
 
 Every figure below is from transistor-level schematic runs on the ASAP7 models, except where the run says model.
 Run A is `signoff sim signoff/sourcelock.toml ring` at each corner (before the divider joined the oscillator
-deck). Run B is `signoff sim signoff/sourcelock.toml loop --corner tt` of 10:06, with the sampler of that time
+deck). Run B is the first `signoff sim signoff/sourcelock.toml loop --corner tt` of the whole loop, with the sampler of that time
 (always-on inputs), trim 64 and no upstream skew. No whole loop run of the current design (inj-gated sampler
 inputs, preset trim, acquisition gear through the run, 2 ps steps) had finished when this was written; CI prints
 its own run in full.

@@ -35,7 +35,7 @@ polarity read), `make loop-swap` runs the block-by-block swap from behavioural t
 ## Run cost
 
 The whole deck holds 867 devices (859 in the assembly and the two receiver inputs of the next tile). CPU per point
-at tt, 300 MHz, from `signoff sim signoff/sourcelock.toml loop --corner tt` (10:06 run, earlier sampler), with the
+at tt, 300 MHz, from the first `signoff sim signoff/sourcelock.toml loop --corner tt` (earlier sampler), with the
 step capped at 1/50 of the ring period:
 
 | part | 300 MHz |
