@@ -23,7 +23,7 @@ First review
        corners and range, and the locking range falls to about ±0.5 % at ff_cold, 3.2 GHz.
      - Blocks rows
      - pulsegen's two delay cells are replica ring stages on ictl and the band's capacitors.
-     - pulsegen's benches at tt (make pulsegen-tt, il-tt) print width/T_out and the locking range at 3.2 and 4.8 GHz. Other corners are not run yet.
+     - make pulsegen-tt and il-tt at tt: width/T_out 0.264 at 4.8 GHz and 0.262 at 3.2 GHz; locking range +1.77/-1.01 % at 4.8 GHz and +2.71/-1.25 % at 3.2 GHz, lopsided and wider than the plan's target on the upper side. make pulsegen-span-CORNER: 0.248 to 0.266 over bands 0 to 31 at all three corners.
    * - R2
      - A sampler strobed at the pulse centre nulls the ring's voltage there, not the injection's correction; an
        8 ps null error gives a −34 dBc spur.
@@ -111,7 +111,7 @@ Second review
        −32 dBc at half the injection rate.
      - Blocks a row
      - rx's trim has seven bits, at least ±11 ps at every corner in steps of 0.4 ps or less.
-     - rx's trim measured in the loop bench: 0.271 ps a code at tt (±17 ps) and 0.105 ps at ff_cold (±6.7 ps), so ff_cold misses ±11 ps (open item rx-trim). spur_half runs with 2 ps of upstream skew of the worse sign.
+     - At rx's output (make rx-CORNER) the trim spans +18.3/-17.7 ps at tt and +12.0/-11.8 ps at ff_cold with steps up to 0.38 ps. At the injection instants the loop bench measured 0.271 ps a code at tt but 0.105 ps at ff_cold near mid-code (about ±6.7 ps), so ff_cold stays open (rx-trim). spur_half runs with 2 ps of upstream skew of the worse sign.
    * - C5
      - Parking the forwarded clocks during a search with an unretimed gate can send a runt or swapped I/Q edges
        to the next tile.

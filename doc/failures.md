@@ -169,3 +169,25 @@ In CI's first run the deck of I-path seeds 25 to 32 at tt, 200 MHz, and the whol
 "Transient op failed" (singular matrix at internal nodes of the seeded pulse generators) with rshunt=1e10. With
 rshunt=1e9 the same I-path deck finds its operating point. That is at most 0.7 nA a node, 0.14 mV of droop on a
 1 fF dynamic node over 200 ps.
+
+## rx: trim step at the major carry
+Code 63 to 64 moved the skew 5 ps the wrong way, because 1-fin bit inverters could not hold the 64-fin switch
+gates against the legs' channel charge. The bit inverters are now 1/8 of the switch gates they drive
+(benches/rx.sp, all 128 codes monotonic at every corner).
+
+## rx: step spread
+A 4-fin fixed output inverter gave end steps 1.8 times the average. The fixed part is now as strong as all the
+legs (64 fins), and the range comes from the slow internal edge plus 50 fF.
+
+## rx: operating point at -40 C
+Decks holding rx fail their operating point at ff_cold for about one trim code in five (28 of 128), with NaN on
+every node; rshunt from 1e9 to 1e15, gmin, KLU, srcsteps and gminsteps don't cure it. The rx and xor2 benches
+ramp the supplies from zero with uic. The loop bench does not yet, so its ff_cold points may stop there.
+
+## pulsegen: pulse half as wide
+Reading the replica stages single-ended made the pulse 0.12 of T_out, because those outputs rise more slowly
+than they fall. Pseudo-differential crossing buffers with 2-fin keepers read each pair at its crossing.
+
+## pulsegen: early smp and stb
+Plain buffers put smp and stb 7 to 12 ps ahead of the matching inj edges, because inj's driver is heavily
+loaded. The smp and stb paths now copy inj's gate and driver.
