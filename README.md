@@ -32,9 +32,9 @@ ref_q ─50Ω─▶[rx]────────┴─▶[xor2]─x─▶[pulsege
 Every figure below is from transistor-level schematic runs on the ASAP7 models, except where the run says model.
 Run A is `signoff sim signoff/sourcelock.toml ring` at each corner (before the divider joined the oscillator
 deck). Run B is the first `signoff sim signoff/sourcelock.toml loop --corner tt` of the whole loop, with the sampler of that time
-(always-on inputs), trim 64 and no upstream skew. No whole loop run of the current design (inj-gated sampler
-inputs, preset trim, acquisition gear through the run, 2 ps steps) had finished when this was written; CI prints
-its own run in full.
+(always-on inputs), trim 64 and no upstream skew. Run C is the same command on the current design (inj-gated sampler inputs,
+preset trim, acquisition gear through the run, 2 ps steps); its 200 MHz point had not finished when this was
+written. CI prints its own run in full.
 
 | row | limit | tt | ss_hot | ff_cold | run |
 |---|---|---|---|---|---|
@@ -47,6 +47,12 @@ its own run in full.
 | spur_half, 300 MHz (dBc) | ≤ −35 | −26.4 (worst seed's −8.5 ps skew untrimmed) | not run | not run | B |
 | power, 300 MHz (mW) | ≤ 8 | 0.86 | | | B |
 | sampler_offset (ps, reported) | | 1.30 | | | B |
+| lock_tt, 300 MHz | 1 | 0: 16 ring cycles every reference cycle, decisions of both signs, but the phase moves 2.4 ps between windows (limit 1 ps) | | | C |
+| phase_error, 300 MHz (ps) | ≤ 15 | 4.48 | | | C |
+| spur_inj, 300 MHz (dBc) | ≤ −35 | −34.3 | | | C |
+| spur_half, 300 MHz (dBc) | ≤ −35 | −42.5 | | | C |
+| power, 300 MHz (mW) | ≤ 8 | 0.86 | | | C |
+| sampler_offset, 300 MHz (ps, reported) | | 3.83 | | | C |
 
 The model rows (jitter, tracking bandwidth, peaking, lock time, step agreement), the codes bench, the logic's
 bench and flow, and every row at ss_hot and ff_cold for the loop are open; signoff/pending lists each with its
