@@ -191,3 +191,10 @@ than they fall. Pseudo-differential crossing buffers with 2-fin keepers read eac
 ## pulsegen: early smp and stb
 Plain buffers put smp and stb 7 to 12 ps ahead of the matching inj edges, because inj's driver is heavily
 loaded. The smp and stb paths now copy inj's gate and driver.
+
+## Loop: not settled under the one-LSB acquisition gear
+With the gated sampler inputs, the whole loop at tt, 300 MHz (signoff sim) held 16 ring cycles in every reference
+cycle and its decisions in the window held both signs (0.625 early), so tracking reached the sampler's null. But
+the one-LSB steps of the acquisition gear moved the mean phase 2.4 ps between the window and the four cycles
+before it (limit 1 ps), and their limit cycle put the injection-rate spur at -34.3 dBc. The bench reads
+locked = 0. The next step is a finer gear for the last cycles before the window. Not fixed yet.
