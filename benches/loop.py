@@ -10,312 +10,25 @@ import math
 import os
 import pathlib
 import re
-import shlex
 import subprocess
 import sys
-import time
 
 import numpy
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import measure  # noqa: E402
-import mismatch  # noqa: E402
+from tile import (MAX_STEP, RATIO, ROOT, TILE, TRIM_MID, SimulationFailed, Tile,  # noqa: E402
+                  behavioural)
 
-ROOT = pathlib.Path(__file__).resolve().parent.parent
 SEEDS = range(1, 33)
-SIGMA_V = 0.010
-RATIO = 16
 WINDOW_CYCLES = 8
 SETTLE_CYCLES = 4
 UPSTREAM_SKEW = 2e-12
-# 50 steps a ring period, but no more than 2 ps: steps of 6.25 ps at 3.2 GHz stopped on "Timestep too small"
-# when the ring started, and steps of 4 ps at 4.8 GHz 89 ns into the run
-MAX_STEP = 2e-12
-TRIM_MID = 64
 TRIM_PROBE = 16
 SETTLED_PS = 1.0
-CODE_BITS = 9
-BANDS = 32
-BLOCKS = ["rx", "xor2", "pulsegen", "ring", "capbank", "idac", "bias", "sampler", "div16", "outbuf", "fwdrv"]
 
 
-# The tile with its loads: phase outputs into 10 fF, forwarded clocks into the bond model and the next
-# tile's receiver inputs (rx's input inverter; its trim legs sit behind it)
-TILE = """Xtile ref_i_pad ref_q_pad ck0 ck90 ck180 ck270 fwd_i fwd_q ck_ref dec pol
-+ band0 band1 band2 band3 band4 code0 code1 code2 code3 code4 code5 code6 code7 code8 gain0 gain1
-+ trim0 trim1 trim2 trim3 trim4 trim5 trim6 inj_en ring_en bias_en div_rst_n
-+ st0 st1 st2 st3 st4 st5 st6 st7 vdd 0 sourcelock
-C0 ck0 0 10f
-C90 ck90 0 10f
-C180 ck180 0 10f
-C270 ck270 0 10f
-* bond wires and the next tile's receiver inputs
-.subckt rxinput in vdd vss
-Np mid in vdd vdd pmos_rvt l=20n nfin=4
-Nn mid in vss vss nmos_rvt l=20n nfin=3
-Nns mid in stack vss nmos_rvt l=20n nfin=1
-Nnt stack in vss vss nmos_rvt l=20n nfin=1
-Cmid mid vss 2f
-.ends rxinput
-Cnear_i fwd_i 0 100f
-Lbond_i fwd_i bond_i 1n
-Rbond_i bond_i far_i 0.5
-Cfar_i far_i 0 100f
-Xnext_i far_i vdd_load 0 rxinput
-Cnear_q fwd_q 0 100f
-Lbond_q fwd_q bond_q 1n
-Rbond_q bond_q far_q 0.5
-Cfar_q far_q 0 100f
-Xnext_q far_q vdd_load 0 rxinput
-"""
-
-
-class SimulationFailed(Exception):
-    pass
-
-
-class Bench:
-    def __init__(self, folder, header, netlist, vdd, fref):
-        self.folder = pathlib.Path(folder)
-        self.header = pathlib.Path(header)
-        self.netlist = pathlib.Path(netlist)
-        self.cells = self.netlist.read_text()
-        self.vdd = vdd
-        self.fref = fref
-        self.fout = RATIO * fref
-        self.log = []
-        self.cpu = {}
-
-    def note(self, text):
-        self.log.append(text)
-        print(f"* {text}", flush=True)
-
-    def spice(self, name, body, method="trap"):
-        """Run one deck in the bench's folder and return its log."""
-        deck = self.folder / f"{name}.sp"
-        # rshunt: without it the operating point at -40 C fails on a NaN in the first Newton step, and 1e10
-        # still left the I-path seeds' deck without one at tt, 200 MHz
-        deck.write_text(f"* sourcelock loop bench: {name}\n.include {self.header}\n"
-                        f".option method={method} rshunt=1e9\n{body}\n.end\n")
-        before = os.times()
-        begun = time.time()
-        run = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, stdout=subprocess.PIPE,
-                             stderr=subprocess.STDOUT, text=True)
-        after = os.times()
-        self.cpu[name] = (time.time() - begun, after.children_user + after.children_system
-                          - before.children_user - before.children_system)
-        log = run.stdout
-        (self.folder / f"{name}.log").write_text(log)
-        bad = [line for line in log.splitlines() if not re.search(r"Error: measure|meas.*failed", line)
-               and re.search(r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep too small|"
-                            r"no such command|Unable to open|^Too (few|many) parameters", line)]
-        if run.returncode != 0 or bad:
-            raise SimulationFailed(f"{name}: " + (bad[0] if bad else f"exit {run.returncode}"))
-        return log
-
-    def values(self, log, names):
-        found = {}
-        for line in log.splitlines():
-            match = re.match(r"\s*(\w+)\s*=\s*([-+0-9.eE]+)", line)
-            if match and match.group(1).lower() in names:
-                found[match.group(1).lower()] = float(match.group(2))
-        missing = [name for name in names if name not in found]
-        if missing:
-            raise SimulationFailed(f"no value for {', '.join(missing)}")
-        return found
-
-    # ---- deck pieces
-
-    def bits(self, prefix, value, width):
-        return {f"{prefix}{index}": (value >> index) & 1 for index in range(width)}
-
-    def sources(self, levels):
-        """Static logic levels, each behind 100 ohm like a logic output."""
-        lines = []
-        for node, level in levels.items():
-            lines.append(f"V{node}_src {node}_src 0 {self.vdd if level else 0}")
-            lines.append(f"R{node}_src {node}_src {node} 100")
-        return "\n".join(lines)
-
-    def oscillator(self, band, code, gain):
-        """The ring with its DAC, bias and every load it sees in the assembly; injection and sampler idle.
-
-        The divider stays in: its kick through the buffer makes the period repeat every four cycles (207.8 to
-        208.8 ps at 4.8 GHz), which biases a count of a few periods by several LSB.
-        """
-        levels = {**self.bits("band", band, 5), **self.bits("code", code, CODE_BITS), **self.bits("gain", gain, 2),
-                  "bias_en": 1}
-        return f"""
-.include {self.netlist}
-{self.sources(levels)}
-Vdd vdd 0 {self.vdd}
-Ven en_src 0 PWL(0 0 50p 0 70p {self.vdd})
-Ren en_src ring_en 100
-Xbias iref bias_en vdd 0 bias
-Xdac code0 code1 code2 code3 code4 code5 code6 code7 code8 gain0 gain1 band3 band4 iref ictl vdd 0 idac
-Xring 0 ring_en ictl band0 band1 band2 p0 p1 p2 p3 p4 p5 p6 p7 vdd 0 ring
-Xsampler p0 p4 p2 p6 0 0 0 dec pol vdd 0 sampler
-Xb0 p0 ck0 vdd 0 outbuf
-Xb1 p1 ck_div vdd 0 outbuf
-Xb2 p2 ck90 vdd 0 outbuf
-Xb3 p3 d3 vdd 0 outbuf
-Xb4 p4 ck180 vdd 0 outbuf
-Xb5 p5 d5 vdd 0 outbuf
-Xb6 p6 ck270 vdd 0 outbuf
-Xb7 p7 d7 vdd 0 outbuf
-Xdiv ck_div vdd div_i div_q s0 s1 s2 s3 s4 s5 s6 s7 vdd 0 div16
-Xfwd_i div_i fwd_i vdd 0 fwdrv
-Xfwd_q div_q fwd_q vdd 0 fwdrv
-C0 ck0 0 10f
-C90 ck90 0 10f
-C180 ck180 0 10f
-C270 ck270 0 10f
-Cfwd_i fwd_i 0 100f
-Cfwd_q fwd_q 0 100f
-"""
-
-    def ring_ic(self, prefix=""):
-        """The ring's held state (en low pulls p0 and p7 low) as initial conditions.
-
-        The operating point with the ring held by en alone does not converge once the output buffers load it,
-        so the held levels are given as .ic.
-        """
-        levels = [0] * 4 + [self.vdd] * 3 + [0]
-        return ".ic " + " ".join(f"v({prefix}p{index})={level}" for index, level in enumerate(levels))
-
-    def frequency(self, band, code, gain, periods=4):
-        """Free-running ring frequency at one band and code, over a whole number of periods after it settles.
-
-        Searches take 4 periods; the final codes take 16, a whole reference cycle, which averages the
-        divider's four-cycle pattern. A ring much slower than 16 f_ref shows too few periods and reads as 0.
-        """
-        stop = 0.5e-9 + (periods + 3) / self.fout
-        log = self.spice(f"freq_b{band}_c{code}_p{periods}", self.oscillator(band, code, gain) + f"""
-{self.ring_ic()}
-.tran {0.01 / self.fout:.3e} {stop:.4e} 0 1p
-.meas tran tstart when v(p0)={self.vdd / 2} rise=2
-.meas tran tend when v(p0)={self.vdd / 2} rise={2 + periods}
-""")
-        found = {name: float(value) for name, value in re.findall(r"^(tstart|tend)\s*=\s*([-+0-9.eE]+)", log, re.M)}
-        if "tstart" not in found:
-            raise SimulationFailed(f"band {band} code {code}: the ring did not oscillate")
-        if "tend" not in found:
-            return 0.0
-        return periods / (found["tend"] - found["tstart"])
-
-    # ---- presets
-
-    def preset(self, gain):
-        """Band and code whose free-running frequency is 16 f_ref, to within half an LSB."""
-        target = self.fout
-        low, high = 0, BANDS - 1
-        mid_code = 1 << (CODE_BITS - 1)
-        seen = {}
-        while low < high:
-            band = (low + high) // 2
-            seen[band] = self.frequency(band, mid_code, gain)
-            if seen[band] < target:
-                low = band + 1
-            else:
-                high = band
-        candidates = sorted({max(0, low - 1), low})
-        best = None
-        for band in candidates:
-            slow = self.frequency(band, 0, gain)
-            fast = self.frequency(band, (1 << CODE_BITS) - 1, gain)
-            self.note(f"band {band}: {slow / 1e9:.4f} to {fast / 1e9:.4f} GHz over the DAC")
-            if slow <= target <= fast:
-                estimate = (target - slow) / (fast - slow) * ((1 << CODE_BITS) - 1)
-                if best is None or abs(estimate - mid_code) < abs(best[1] - mid_code):
-                    best = (band, estimate)
-        if best is None:
-            raise SimulationFailed(f"no band reaches {target / 1e9:.3f} GHz at this corner")
-        band, estimate = best
-
-        # two measured codes bracketing the target, refined by secant steps
-        code_a = int(min(max(round(estimate) - 2, 0), (1 << CODE_BITS) - 2))
-        code_b = code_a + 4 if code_a + 4 < (1 << CODE_BITS) else code_a + 1
-        f_a, f_b = self.frequency(band, code_a, gain, 16), self.frequency(band, code_b, gain, 16)
-        for _ in range(3):
-            lsb_hz = (f_b - f_a) / (code_b - code_a)
-            if lsb_hz <= 0:
-                raise SimulationFailed(f"band {band}: frequency does not rise with the DAC code")
-            exact = code_a + (target - f_a) / lsb_hz
-            code = int(numpy.clip(numpy.floor(exact), 0, (1 << CODE_BITS) - 2))
-            if {code, code + 1} == {code_a, code_b}:
-                break
-            f_a, f_b = self.frequency(band, code, gain, 16), self.frequency(band, code + 1, gain, 16)
-            code_a, code_b = code, code + 1
-        lsb_hz = f_b - f_a
-        exact = code_a + (target - f_a) / lsb_hz
-        self.note(f"preset band {band}, code {exact:.2f} (LSB {100 * lsb_hz / target:.4f} % of f_out)")
-        return band, exact, lsb_hz
-
-    # ---- mismatch
-
-    def seeded(self, subckt, seed):
-        return mismatch.with_mismatch(self.cells, subckt, seed, SIGMA_V, rename=f"{subckt}_s{seed}")
-
-    def injection_skew(self, band, code, gain, seeds, trim=64, name="iskew"):
-        """Rise/fall skew of the injection instants on I's edges for seeds of the I path (rx, xor2, pulsegen)."""
-        # I high for 0.5 ns with Q rising in between: x rises on both of I's edges as at f_ref, and the run
-        # holds the two injections without the idle part of a reference cycle.
-        rise_at, fall_at, q_at = 0.3e-9, 0.8e-9, 0.55e-9
-        edge = 20e-12
-        stop = 1.25e-9
-        copies, lines = [], []
-        for seed in seeds:
-            copies += [self.seeded("rx", seed), self.seeded("xor2", seed), self.seeded("pulsegen", seed)]
-            lines.append(f"""Xrxi{seed} ri_pad ri{seed} t0 t1 t2 t3 t4 t5 t6 vdd 0 rx_s{seed}
-Xxor{seed} ri{seed} rq x{seed} vdd 0 xor2_s{seed}
-Xpg{seed} x{seed} vdd ictl band0 band1 band2 inj{seed} smp{seed} stb{seed} vdd 0 pulsegen_s{seed}
-Xinjload{seed} inj{seed} vdd 0 injload""")
-        levels = {**self.bits("band", band, 5), **self.bits("code", code, CODE_BITS), **self.bits("gain", gain, 2),
-                  "bias_en": 1, **self.bits("t", trim, 7)}
-        saves = " ".join(f"v(inj{seed})" for seed in seeds)
-        log = self.spice(name, f"""
-.include {self.netlist}
-{''.join(copies)}
-{chr(10).join(lines)}
-.subckt injload inj vdd vss
-* the ring's short and the sampler's gate on inj, as in the assembly
-Nshort a inj b vss nmos_rvt l=20n nfin=4
-Ngate c inj vss vss nmos_rvt l=20n nfin=4
-Ra a vss 1k
-Rb b vdd 1k
-Rc c vdd 1k
-.ends injload
-{self.sources(levels)}
-Vdd vdd 0 {self.vdd}
-Xbias iref bias_en vdd 0 bias
-Xdac code0 code1 code2 code3 code4 code5 code6 code7 code8 gain0 gain1 band3 band4 iref ictl vdd 0 idac
-Vri ri_src 0 PWL(0 0 {rise_at:.4e} 0 {rise_at + edge:.4e} {self.vdd} {fall_at:.4e} {self.vdd} {fall_at + edge:.4e} 0)
-Vrq rq_src 0 PWL(0 0 {q_at:.4e} 0 {q_at + edge:.4e} {self.vdd})
-Rri ri_src ri_pad 50
-Rrq rq_src rq_pad 50
-* One Q receiver serves every seed: x rises on I's edges while Q stands still, so Q's slower edges under the
-* shared load move neither injection.
-Xrxq rq_pad rq 0 0 0 0 0 0 vdd vdd 0 rx
-.tran 1p {stop:.5e}
-.control
-set wr_singlescale
-set wr_vecnames
-run
-wrdata {name}.dat {saves}
-.endc
-""")
-        del log
-        data = measure.read_wrdata(self.folder / f"{name}.dat", [f"v(inj{seed})" for seed in seeds] + ["time"])
-        skews = {}
-        for seed in seeds:
-            centres = measure.pulse_centres(data["time"], data[f"v(inj{seed})"], self.vdd / 2)
-            after_rise = centres[(centres > rise_at) & (centres < fall_at)]
-            after_fall = centres[centres > fall_at]
-            if not len(after_rise) or not len(after_fall):
-                raise SimulationFailed(f"I path seed {seed}: no injection on one of I's edges")
-            skews[seed] = (after_rise[0] - rise_at) - (after_fall[0] - fall_at)
-        return skews
-
+class Bench(Tile):
     def sampler_offsets(self):
         """Each seed's sampler null in seconds, from the sampler's own offset bench."""
         script = ROOT / "benches/sampler_offset.py"
@@ -339,49 +52,8 @@ wrdata {name}.dat {saves}
         return offsets
 
 
+
     # ---- the whole transistor deck
-
-    def assembly(self, rx_seed, sampler_seed):
-        """The assembly with its I path and sampler swapped for the seeded copies."""
-        text = (ROOT / "analog/sourcelock.sp").read_text()
-        swaps = {"Xrx_i": ("rx", rx_seed), "Xxor": ("xor2", rx_seed), "Xpulse": ("pulsegen", rx_seed),
-                 "Xsampler": ("sampler", sampler_seed)}
-        lines = []
-        for line in text.splitlines():
-            name = line.split()[0] if line.strip() else ""
-            if name in swaps:
-                block, seed = swaps.pop(name)
-                if not line.rstrip().endswith(f" {block}"):
-                    raise SimulationFailed(f"assembly line {name} does not end in {block}")
-                line = f"{line.rstrip()}_s{seed}"
-            lines.append(line)
-        if swaps:
-            raise SimulationFailed(f"assembly lacks {', '.join(swaps)}")
-        copies = [self.seeded("rx", rx_seed), self.seeded("xor2", rx_seed), self.seeded("pulsegen", rx_seed),
-                  self.seeded("sampler", sampler_seed)]
-        return "\n".join(copies) + "\n".join(lines) + "\n"
-
-    def reference(self, name, delay, shift_at, shift, stop, rise_late=0.0):
-        """A 0/vdd square wave at f_ref with 20 ps edges, every edge after shift_at moved by shift.
-
-        rise_late delays the rising edges against the falling ones, as the upstream tile's duty error does.
-        """
-        half, edge = 0.5 / self.fref, 20e-12
-        points, level, moment = ["0 0"], 0.0, delay
-        while moment < stop:
-            start = moment + (shift if moment > shift_at else 0.0) + (rise_late / 2 if level == 0 else -rise_late / 2)
-            points += [f"{start:.6e} {level}", f"{start + edge:.6e} {self.vdd - level}"]
-            level = self.vdd - level
-            moment += half
-        return f"V{name} {name}_src 0 PWL({' '.join(points)})\nR{name} {name}_src {name}_pad 50"
-
-    def compile_logic(self):
-        command = shlex.split((ROOT / "benches/cosim.cmd").read_text())
-        run = subprocess.run([word.replace("$RUN", str(self.folder)) for word in command],
-                             cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-        (self.folder / "iverilog.log").write_text(run.stdout)
-        if run.returncode != 0:
-            raise SimulationFailed("the logic did not compile: " + run.stdout.strip()[:400])
 
     def whole(self, band, exact, lsb_hz, rx_seed, sampler_seed, shift, timing, name="whole", rise_late=0.0,
               trim=TRIM_MID):
@@ -487,21 +159,6 @@ wrdata {name}.dat v(ck_ref) v(xtile.p0) v(xtile.inj) v(xtile.smp) v(ck0) v(pol) 
             t, data["v(ck0)"], window[0], self.fref, window_cycles, self.fout)
         figures["power_mw"] = measure.mean_power(t, data["i(vdd)"], self.vdd, window[0], window[-1]) * 1e3
         return figures, window
-
-
-def behavioural(netlist, twins, folder):
-    """A copy of the cells with some blocks swapped for their behavioural twins of model/spice."""
-    text = netlist.read_text()
-    for name in twins:
-        if name not in BLOCKS:
-            raise ValueError(f"no block {name}")
-        lines = text.splitlines()
-        start, end = mismatch.subckt_span(lines, name)
-        twin = (ROOT / "model/spice" / f"{name}.sp").read_text()
-        text = "\n".join(lines[:start] + lines[end + 1:]) + "\n" + twin + "\n"
-    copy = folder / "cells_behavioural.spice"
-    copy.write_text(text)
-    return copy
 
 
 def main():

@@ -13,7 +13,7 @@ import numpy
 HERE = pathlib.Path(__file__).resolve().parent
 ROOT = HERE.parent
 sys.path.insert(0, str(HERE))
-import loop  # noqa: E402
+import tile  # noqa: E402
 import measure  # noqa: E402
 
 LIMIT_LSB = 1.4
@@ -57,9 +57,9 @@ class Sweep:
         self.t_out = 1.0 / bench.fout
 
     def deck(self, code, inj_en, delay, stop):
-        """The tile with static controls, references through 50 ohm and its loads from loop.py's whole deck."""
+        """The tile with static controls, references through 50 ohm and its loads from the tile module."""
         bench = self.bench
-        levels = {**bench.bits("band", self.band, 5), **bench.bits("code", code, loop.CODE_BITS),
+        levels = {**bench.bits("band", self.band, 5), **bench.bits("code", code, tile.CODE_BITS),
                   **bench.bits("gain", GAIN, 2), **bench.bits("trim", TRIM, 7),
                   "inj_en": inj_en, "bias_en": 1, "div_rst_n": 1}
         return f"""
@@ -72,7 +72,7 @@ Ven ring_en_src 0 PWL(0 0 50p 0 70p {self.vdd})
 Rring_en ring_en_src ring_en 100
 {bench.reference("ref_i", delay, stop, 0.0, stop)}
 {bench.reference("ref_q", delay + self.period / 4, stop, 0.0, stop)}
-{loop.TILE}
+{tile.TILE}
 {bench.ring_ic("xtile.")}
 .save v(xtile.p0) v(xtile.inj) v(xtile.smp) v(xtile.stb) v(dec) v(pol)
 .tran 1p {stop:.6e}
@@ -106,17 +106,17 @@ wrdata tile.dat v(xtile.p0) v(xtile.inj) v(xtile.smp) v(xtile.stb) v(dec) v(pol)
         half = self.vdd / 2
         rises = measure.crossings(data["time"], data["v(xtile.p0)"], half, "rise")
         centres = measure.crossings(data["time"], data["v(xtile.smp)"], half, "rise")
-        if len(rises) < loop.RATIO + 4 or not len(centres):
-            raise loop.SimulationFailed("free-running tile: too few ring cycles or no smp")
+        if len(rises) < tile.RATIO + 4 or not len(centres):
+            raise tile.SimulationFailed("free-running tile: too few ring cycles or no smp")
         if len(measure.crossings(data["time"], data["v(xtile.stb)"], half, "rise")) < 2:
-            raise loop.SimulationFailed("free-running tile: stb does not strobe, so the sampler would make no decision")
+            raise tile.SimulationFailed("free-running tile: stb does not strobe, so the sampler would make no decision")
 
         # 16 periods, so the kicks of both pulse-generator edges in a reference cycle are averaged in
-        frequency = loop.RATIO / (rises[-1] - rises[-1 - loop.RATIO])
+        frequency = tile.RATIO / (rises[-1] - rises[-1 - tile.RATIO])
         first = centres[0]
         after = rises[rises > first]
         if not len(after):
-            raise loop.SimulationFailed("free-running tile: no ring crossing after the first smp")
+            raise tile.SimulationFailed("free-running tile: no ring crossing after the first smp")
         shift = (after[0] - first) % self.t_out
         return frequency, shift, cpu
 
@@ -128,7 +128,7 @@ wrdata tile.dat v(xtile.p0) v(xtile.inj) v(xtile.smp) v(xtile.stb) v(dec) v(pol)
         t = data["time"]
         strobes = measure.crossings(t, data["v(xtile.stb)"], half, "rise")
         if len(strobes) < 2:
-            raise loop.SimulationFailed(f"code {code}: stb does not strobe, so the sampler makes no decision")
+            raise tile.SimulationFailed(f"code {code}: stb does not strobe, so the sampler makes no decision")
         centres = measure.pulse_centres(t, data["v(xtile.inj)"], half)
         rises = measure.crossings(t, data["v(xtile.p0)"], half, "rise")
         start = stop - window * self.period
@@ -154,7 +154,7 @@ wrdata tile.dat v(xtile.p0) v(xtile.inj) v(xtile.smp) v(xtile.stb) v(dec) v(pol)
         return {"code": code, "ones": ones, "decisions": int(inside.sum()), "pol": rising,
                 "mean_ps": float(numpy.mean(offsets)) * 1e12,
                 "drift_ps": float(numpy.mean(late) - numpy.mean(early)) * 1e12,
-                "locked": bool(numpy.all(counts == loop.RATIO)), "cpu_s": cpu}
+                "locked": bool(numpy.all(counts == tile.RATIO)), "cpu_s": cpu}
 
 
 def usable(rows):
@@ -209,9 +209,9 @@ def main():
     folder = pathlib.Path(args.out or ROOT / "build/bench" / f"r2_sweep.{args.corner}").resolve()
     try:
         entry = prepare(folder, args.corner, args.cells)
-        bench = loop.Bench(folder, folder / "header.spice", folder / "cells.spice", float(entry["vdd"]), args.fref)
+        bench = tile.Tile(folder, folder / "header.spice", folder / "cells.spice", float(entry["vdd"]), args.fref)
         sys.exit(run(bench, args))
-    except (loop.SimulationFailed, ValueError) as error:
+    except (tile.SimulationFailed, ValueError) as error:
         sys.exit(f"r2_sweep: {error}")
 
 
@@ -239,7 +239,7 @@ def run(bench, args):
     rows = {}
 
     def run_point(code):
-        if code in rows or not 0 <= code < (1 << loop.CODE_BITS):
+        if code in rows or not 0 <= code < (1 << tile.CODE_BITS):
             return
         row = sweep.point(code, delay, args.cycles, args.window)
         rows[code] = row
@@ -263,7 +263,7 @@ def run(bench, args):
             code = rows_ok[0]["code"] - args.step
         else:
             break
-        if code in rows or not 0 <= code < (1 << loop.CODE_BITS):
+        if code in rows or not 0 <= code < (1 << tile.CODE_BITS):
             break
         run_point(code)
         if not rows[code]["locked"]:

@@ -6,13 +6,13 @@ import pathlib
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
-import loop  # noqa: E402
+import tile  # noqa: E402
 
 LOW_HZ = 3.2e9
 HIGH_HZ = 4.8e9
 GAIN = 1
-TOP_CODE = (1 << loop.CODE_BITS) - 1
-LAST_BAND = loop.BANDS - 1
+TOP_CODE = (1 << tile.CODE_BITS) - 1
+LAST_BAND = tile.BANDS - 1
 STEP_BANDS = 8
 # the DAC spans about 3.5 band steps at tt; only the guesses use it
 DAC_BANDS = 3.5
@@ -74,11 +74,11 @@ class Ring:
         if (band, code) in self.measured:
             return self.measured[(band, code)]
 
-        # loop's run length and step follow 16 f_ref, so f_ref is set a little above the expected frequency;
+        # the oscillator deck's run length and step follow 16 f_ref, so f_ref is set a little above the expected frequency;
         # a ring too slow for the run reads 0 and is run again with a lower guess
         guess = 1.1 * self.estimate(band, code)
         for _ in range(ATTEMPTS):
-            bench = loop.Bench(self.folder, self.header, self.netlist, self.vdd, guess / loop.RATIO)
+            bench = tile.Tile(self.folder, self.header, self.netlist, self.vdd, guess / tile.RATIO)
             before = os.times()
             found = bench.frequency(band, code, GAIN)
             after = os.times()
@@ -93,7 +93,7 @@ class Ring:
                 self.measured[(band, code)] = found
                 print(f"* band {band} code {code}: {found / 1e9:.4f} GHz", flush=True)
                 return found
-        raise loop.SimulationFailed(f"band {band} code {code}: no steady frequency in {ATTEMPTS} runs")
+        raise tile.SimulationFailed(f"band {band} code {code}: no steady frequency in {ATTEMPTS} runs")
 
     def start_band(self):
         """The band whose DAC middle sits nearest the centre of the range, by the estimate."""
@@ -109,12 +109,12 @@ def measure(ring):
 
     # the coarse current steps need not line up at every corner, so each step is searched on its own
     bands = []
-    for first in range(0, loop.BANDS, STEP_BANDS):
+    for first in range(0, tile.BANDS, STEP_BANDS):
         bands += reaching_bands(lambda band: ring.frequency(band, 0), lambda band: ring.frequency(band, TOP_CODE),
                                 ring.start_band(), first, first + STEP_BANDS - 1)
     pairs = [band for band in bands if band + 1 in bands]
     if not pairs:
-        raise loop.SimulationFailed(f"no two adjacent bands reach into {LOW_HZ / 1e9:.1f}-{HIGH_HZ / 1e9:.1f} GHz")
+        raise tile.SimulationFailed(f"no two adjacent bands reach into {LOW_HZ / 1e9:.1f}-{HIGH_HZ / 1e9:.1f} GHz")
 
     spans = {band: (ring.frequency(band, 0), ring.frequency(band, TOP_CODE)) for band in bands}
     overlaps = {band: overlap_pct(spans[band], spans[band + 1]) for band in pairs}
@@ -137,7 +137,7 @@ def main():
         sys.exit(f"ring: {missing} is not set")
     try:
         measure(ring)
-    except loop.SimulationFailed as error:
+    except tile.SimulationFailed as error:
         sys.exit(f"ring: {error}")
 
 
