@@ -10,8 +10,10 @@ Ben run vss V = v(en,vss)/v(vdd,vss)
 Binj pull vss V = max(min(v(inj,vss)/v(vdd,vss), 1), 0)
 
 * The state (px, py) turns at 2·pi·fout; p0 - p4 follows py, so p0 rises at angle 0 and falls at pi.
-* While inj is high the angle is pulled towards the nearer of the two at 0.309·omega per radian of error,
-* which corrects 0.38 of the error for a pulse of a quarter period and gives an IL range near 1.2 %.
+* While inj is high the angle is pulled towards the nearer of the two at 0.386·omega per radian of error,
+* which corrects 0.45 of the error for a pulse of a quarter period. That gives the twin an IL range of
+* about -1.4/+1.3 % at 4.8 GHz, as wide as the transistor ring's -1.0/+1.8 %, so the loop sees the same
+* phase stiffness.
 * The error is taken at the pulse centre (the angle less the quarter turn that the pulse sweeps,
 * counted by a ramp across the pulse), so the range comes out the same on both sides. With en low
 * the state relaxes in 20 ps to angle -pi/2 (p0 low, p4 high).
@@ -19,10 +21,10 @@ Cx px vss 1p
 Cy py vss 1p
 Rx px vss 1e12
 Ry py vss 1e12
-Bx vss px I = 1p*(v(run,vss)*(-6.2831853e9*v(fout,vss)*(1 - 0.309*v(pull,vss)*v(error,vss))*v(py,vss)
+Bx vss px I = 1p*(v(run,vss)*(-6.2831853e9*v(fout,vss)*(1 - 0.386*v(pull,vss)*v(error,vss))*v(py,vss)
 + + 1e9*v(fout,vss)*v(px,vss)*(1 - v(px,vss)*v(px,vss) - v(py,vss)*v(py,vss)))
 + - (1 - v(run,vss))*v(px,vss)/20p)
-By vss py I = 1p*(v(run,vss)*(6.2831853e9*v(fout,vss)*(1 - 0.309*v(pull,vss)*v(error,vss))*v(px,vss)
+By vss py I = 1p*(v(run,vss)*(6.2831853e9*v(fout,vss)*(1 - 0.386*v(pull,vss)*v(error,vss))*v(px,vss)
 + + 1e9*v(fout,vss)*v(py,vss)*(1 - v(px,vss)*v(px,vss) - v(py,vss)*v(py,vss)))
 + - (1 - v(run,vss))*(v(py,vss) + 1)/20p)
 Csweep sweep vss 1p
