@@ -12,7 +12,7 @@ Ntnb gate_b inj p4 vss nmos_lvt l=20n nfin=6 ; matches Ntna
 
 * gm pair, integrating while inj is high
 Nts tail inj vss vss nmos_rvt l=20n nfin=16 ; strong, so the tail settles within a few ps of each inj edge
-Nga1 int_a gate_a tail vss nmos_rvt l=20n nfin=1 ; one of six units, which average the pair's threshold mismatch
+Nga1 int_a gate_a tail vss nmos_rvt l=20n nfin=1 ; one of six 1-fin lines that form one 6-fin transistor
 Nga2 int_a gate_a tail vss nmos_rvt l=20n nfin=1 ; unit
 Nga3 int_a gate_a tail vss nmos_rvt l=20n nfin=1 ; unit
 Nga4 int_a gate_a tail vss nmos_rvt l=20n nfin=1 ; unit

@@ -6,7 +6,7 @@ LOGIC_COSIM := rtl/cosim/loop_cosim.sv
 # Presets of the twins' band and code for 16·fref, with the code 10 LSB high so tracking has to walk it down
 LOOP_PRESET_200M := band=11 code=315 frac=990
 LOOP_PRESET_300M := band=20 code=311 frac=875
-LOOP_PRESET := gain=1 trim=64 slip_step=40 settle_cycles=1 acq_cycles=48 acq_shift=8 track_shift=5 servo=0
+LOOP_PRESET := gain=1 trim=64 slip_step=40 settle_cycles=1 acq_cycles=48 acq_shift=8 track_shift=5 servo=0 restore=0 restore_inj=0
 
 LOOP_BEHAVIOURAL_CASES := 200M-0 200M-150p 300M-0 300M-150p
 LOOP_BEHAVIOURAL := $(addprefix loop-behavioural-,$(LOOP_BEHAVIOURAL_CASES))

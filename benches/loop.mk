@@ -1,7 +1,6 @@
-# The whole loop outside signoff: polarity from two start phases, and the block-by-block swap
+# The whole loop outside signoff: the block-by-block swap
 
 LOOP_COMMAND := python3 benches/loop.py
-LOOP_R4_ERRORS := 0 150
 LOOP_SWAP_STEPS := 0 1 2 3 4 5
 LOOP_SWAP_SEEDS := 2
 
@@ -13,12 +12,7 @@ LOOP_SWAP_3 := pulsegen,sampler
 LOOP_SWAP_4 := sampler
 LOOP_SWAP_5 :=
 
-.PHONY: loop-r4 $(LOOP_R4_ERRORS:%=loop-r4-%) loop-swap $(LOOP_SWAP_STEPS:%=loop-swap-%)
-
-loop-r4: $(LOOP_R4_ERRORS:%=loop-r4-%)
-$(LOOP_R4_ERRORS:%=loop-r4-%): loop-r4-%:
-	benches/ngrun "$(LOOP_COMMAND) --phase-error-ps $*" --command --corner tt --param fref=3e8 \
-		--out build/bench/loop_r4.$*
+.PHONY: loop-swap $(LOOP_SWAP_STEPS:%=loop-swap-%)
 
 loop-swap: $(LOOP_SWAP_STEPS:%=loop-swap-%)
 $(LOOP_SWAP_STEPS:%=loop-swap-%): loop-swap-%:

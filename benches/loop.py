@@ -16,16 +16,41 @@ import sys
 import numpy
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "model"))
 import measure  # noqa: E402
-from tile import (MAX_STEP, RATIO, ROOT, TILE, TRIM_MID, SimulationFailed, Tile,  # noqa: E402
+import tile_model  # noqa: E402
+from tile import (CODE_BITS, MAX_STEP, RATIO, ROOT, TILE, TRIM_MID, SimulationFailed, Tile,  # noqa: E402
                   behavioural)
 
 SEEDS = range(1, 33)
-WINDOW_CYCLES = 8
-SETTLE_CYCLES = 4
 UPSTREAM_SKEW = 2e-12
 TRIM_PROBE = 16
 SETTLED_PS = 1.0
+FRAC_BITS = 10
+
+# settling run on the model: preset 10 LSB off, as a search can leave it
+SETTLE_START_LSB = 10
+SETTLE_WINDOW = 256
+SETTLE_MIN_CYCLES = 4000
+SETTLE_MAX_CYCLES = 100000
+# Correction per injection near lock, and the sampler's nominal null in the tile (ring late), both from the
+# transistor window at tt, 4.8 GHz: the ring's offset rose 0.55 ps an LSB as tracking walked, where
+# 8 LSB T_out/beta gives 0.60 ps at beta 1, and the decisions turned near +5.7 ps with the worst seed 3.2 ps
+# late of the seeds' mean. The model bench will measure both at each corner.
+MODEL_BETA = 1.0
+TILE_NULL = 2.5e-12
+
+# transistor window: ten reference cycles in the acquisition gear at one LSB a decision, starting 5 LSB off
+WINDOW_CYCLES = 10
+WINDOW_WALK = 5
+WINDOW_SHIFT = 10
+SPUR_CYCLES = 6
+# The logic's outputs are low at the operating point, so bias and DAC settle for about 3.5 ns before the ring
+# runs within 0.1 % of its code's frequency; the first reference edge comes after that.
+START_DELAY = 4.0e-9
+START_SPAN = 0.4e-9
+WHOLE_SAVES = ["v(ck_ref)", "v(xtile.p0)", "v(xtile.inj)", "v(xtile.smp)", "v(ck0)", "v(pol)", "v(dec)", "v(inj_en)",
+               "i(vdd)"] + [f"v(code{bit})" for bit in range(9)]
 
 
 class Bench(Tile):
@@ -55,39 +80,40 @@ class Bench(Tile):
 
     # ---- the whole transistor deck
 
-    def whole(self, band, exact, lsb_hz, rx_seed, sampler_seed, shift, timing, name="whole", rise_late=0.0,
-              trim=TRIM_MID):
-        frac_bits = 10
-        code = int(numpy.floor(exact))
-        presets = {"band": band, "code": code, "frac": int((exact - code) * (1 << frac_bits)), "gain": 1,
-                   "trim": trim, "slip_step": max(1, round(0.01 * self.fout / lsb_hz)),
-                   "settle_cycles": timing["settle"], "acq_cycles": timing["acquire"],
-                   "acq_shift": 10, "track_shift": 5, "servo": 1}
+    def whole(self, band, level, lsb_hz, trim, rx_seed, sampler_seed, delay, stop, inject, name, rise_late=0.0):
+        """The assembly with the logic restored in INJECT at the given codes, references from delay on.
+
+        The ring starts from its held levels as the bias comes up, so the run needs no reset, search or polarity
+        cycles.
+        """
+        code = int(numpy.floor(level))
+        presets = {"band": band, "code": code, "frac": int((level - code) * (1 << FRAC_BITS)), "gain": 1,
+                   "trim": trim, "slip_step": max(1, round(0.01 * self.fout / lsb_hz)), "settle_cycles": 1,
+                   "acq_cycles": 65535, "acq_shift": WINDOW_SHIFT, "track_shift": 5, "servo": 1,
+                   "restore": 1, "restore_inj": int(inject)}
         (self.folder / "preset.txt").write_text("".join(f"{key} {value}\n" for key, value in presets.items()))
         self.compile_logic()
         (self.folder / "tile.sp").write_text(self.assembly(rx_seed, sampler_seed))
         period = 1.0 / self.fref
-        reset = 0.2e-9
-        stop = reset + timing["cycles"] * period
-        # after ring_en (third ck_ref edge) and before the first polarity read
-        shift_at = reset + 2.5 * period
+        saves = " ".join(WHOLE_SAVES)
         deck = f"""
 .include {self.netlist}
 .include tile.sp
 .include {ROOT / "benches/cosim.inc"}
 Vdd vdd 0 {self.vdd}
 Vdd_load vdd_load 0 {self.vdd}
-{self.reference("ref_i", 0.1e-9, shift_at, shift, stop, rise_late)}
-{self.reference("ref_q", 0.1e-9 + period / 4, shift_at, shift, stop)}
-Vrst rst_n 0 PWL(0 0 {reset:.4e} 0 {reset + 20e-12:.4e} {self.vdd})
+{self.reference("ref_i", delay, stop, 0.0, stop, rise_late)}
+{self.reference("ref_q", delay + period / 4, stop, 0.0, stop)}
+Vrst rst_n 0 {self.vdd}
 {TILE}
-.save v(ck_ref) v(xtile.p0) v(xtile.inj) v(xtile.smp) v(ck0) v(pol) v(dec) v(inj_en) i(vdd)
+{self.ring_ic("xtile.")}
+.save {saves}
 .tran {min(0.02 / self.fout, MAX_STEP):.3e} {stop:.6e}
 .control
 set wr_singlescale
 set wr_vecnames
 run
-wrdata {name}.dat v(ck_ref) v(xtile.p0) v(xtile.inj) v(xtile.smp) v(ck0) v(pol) v(dec) v(inj_en) i(vdd)
+wrdata {name}.dat {saves}
 .endc
 """
         try:
@@ -99,73 +125,79 @@ wrdata {name}.dat v(ck_ref) v(xtile.p0) v(xtile.inj) v(xtile.smp) v(ck0) v(pol) 
                 raise
             self.note(f"{name}: trap stopped ({error}); repeated with gear")
             self.spice(name, deck, method="gear")
-        names = ["time", "v(ck_ref)", "v(xtile.p0)", "v(xtile.inj)", "v(xtile.smp)", "v(ck0)", "v(inj_en)", "v(dec)",
-                 "i(vdd)"]
-        return measure.read_wrdata(self.folder / f"{name}.dat", names)
+        return measure.read_wrdata(self.folder / f"{name}.dat", ["time"] + WHOLE_SAVES)
 
-    def natural_offset(self, band, exact, lsb_hz, rx_seed, sampler_seed, timing, **options):
-        """Offset of p0's rising crossing from the pulse centre (smp) at the first polarity read, unshifted."""
-        short = dict(timing, cycles=timing["settle"] + 5)
-        data = self.whole(band, exact, lsb_hz, rx_seed, sampler_seed, 0.0, short, name="start", **options)
+    def aligned_delay(self, data, delay, offset):
+        """Reference delay that puts the first pulse centre offset ahead of a p0 rising crossing.
+
+        data is a run with injection off and references from delay on. Nothing reaches the ring before the first
+        injection, so moving the references moves the first centre and leaves the ring's crossings where they were.
+        """
+        half = self.vdd / 2
         t = data["time"]
-        reference = measure.crossings(t, data["v(ck_ref)"], self.vdd / 2, "rise")
-        strobes = measure.crossings(t, data["v(xtile.smp)"], self.vdd / 2, "rise")
-        strobes = strobes[strobes > reference[timing["settle"] + 3]]
-        ring = measure.crossings(t, data["v(xtile.p0)"], self.vdd / 2, "rise")
-        if not len(strobes):
-            raise SimulationFailed("no strobe at the first polarity read")
-        return float(measure.phase_offsets(ring, strobes[:1])[0])
+        centres = measure.crossings(t, data["v(xtile.smp)"], half, "rise")
+        centres = centres[centres > delay]
+        rises = measure.crossings(t, data["v(xtile.p0)"], half, "rise")
+        if not len(centres) or len(rises) < 3:
+            raise SimulationFailed("start run: no pulse centre or too few ring crossings")
+        period = rises[-1] - rises[-2]
+        # extend the crossings a few periods past the run at the last period
+        ahead = rises[-1] + period * numpy.arange(1, 4)
+        crossings = numpy.concatenate([rises, ahead])
+        target = crossings[numpy.abs(crossings - offset - centres[0]).argmin()] - offset
+        return delay + target - centres[0]
 
-    def decisions(self, t, dec, window):
-        """dec as the logic reads it, at both edges of ck_ref, over the window."""
-        edges = numpy.sort(numpy.concatenate([window, (window[:-1] + window[1:]) / 2]))
-        return (numpy.interp(edges[1:], t, dec) > self.vdd / 2).astype(float)
-
-    def judge(self, data, window_cycles=WINDOW_CYCLES):
-        """Lock, phase error, spurs and power over the last window of whole reference cycles."""
+    def window(self, data, start_code):
+        """Lock and figures over the run's reference cycles; spurs, phase and power over the last ones."""
         half = self.vdd / 2
         t = data["time"]
         reference = measure.crossings(t, data["v(ck_ref)"], half, "rise")
-        if len(reference) < window_cycles + SETTLE_CYCLES + 1:
+        if len(reference) < WINDOW_CYCLES + 1:
             raise SimulationFailed("the run holds too few reference cycles")
-        window = reference[-(window_cycles + 1):]
-        before = reference[-(window_cycles + SETTLE_CYCLES + 1):-window_cycles]
+        edges = reference[:WINDOW_CYCLES + 1]
         ring = measure.crossings(t, data["v(xtile.p0)"], half, "rise")
-        counts = measure.cycles_per_reference(ring, window)
-        centres = measure.pulse_centres(t, data["v(xtile.inj)"], half)
-        inside = centres[(centres > window[0]) & (centres < window[-1])]
-        earlier = centres[(centres > before[0]) & (centres < before[-1])]
-        figures = {"counts": counts.tolist(), "injections": len(inside)}
-        if len(inside) < 2 * window_cycles or len(earlier) < 2 * SETTLE_CYCLES:
-            figures.update(locked=0, reason="injection did not run through the window")
-            return figures, window
-        offsets = measure.phase_offsets(ring, inside)
-        previous = measure.phase_offsets(ring, earlier)
-        mean, drift = float(numpy.mean(offsets)), float(numpy.mean(offsets) - numpy.mean(previous))
-        figures.update(mean_ps=mean * 1e12, drift_ps=drift * 1e12,
-                       spread_ps=float(numpy.ptp(offsets)) * 1e12)
+        counts = measure.cycles_per_reference(ring, edges)
+        rise_reads, fall_reads = self.decisions(t, data["v(dec)"], edges)
+        pols = self.decisions(t, data["v(pol)"], edges)
+        codes = sum((numpy.interp(edges[1:], t, data[f"v(code{bit})"]) > half) * (1 << bit)
+                    for bit in range(CODE_BITS))
+        figures = {"counts": counts.tolist(), "rise_early": rise_reads.tolist(), "fall_early": fall_reads.tolist(),
+                   "codes": codes.tolist()}
+
+        # the first cycle's reads are the restore's and the first injection's
+        rise_both = 0 < rise_reads[1:].mean() < 1
+        fall_both = 0 < fall_reads[1:].mean() < 1
+        pol_right = bool(numpy.all(pols[0][1:] == 1) and numpy.all(pols[1][1:] == 1))
+        tail = edges[-(SPUR_CYCLES + 1):]
+        right_sign = numpy.mean(codes[-SPUR_CYCLES:]) <= start_code - WINDOW_WALK / 2
         every_sixteen = bool(numpy.all(counts == RATIO))
-        settled = abs(drift) * 1e12 <= SETTLED_PS
-        # tracking at its own equilibrium dithers about the sampler's null, so the window holds decisions of
-        # both signs; a loop still walking towards it reads one sign only
-        decisions = self.decisions(t, data["v(dec)"], window)
-        balanced = 0 < decisions.mean() < 1
-        figures.update(decisions_early=float(decisions.mean()))
-        figures["locked"] = int(every_sixteen and settled and balanced)
-        figures["reason"] = ("" if every_sixteen else "a reference cycle without 16 ring cycles; ") + \
-                            ("" if settled else "phase error still moving; ") + \
-                            ("" if balanced else "decisions of one sign only, tracking still walking; ")
+        figures.update(every_sixteen=every_sixteen, rise_both=bool(rise_both), fall_both=bool(fall_both),
+                       pol_right=pol_right, right_sign=bool(right_sign))
+
+        centres = measure.pulse_centres(t, data["v(xtile.inj)"], half)
+        inside = centres[(centres > tail[0]) & (centres < tail[-1])]
+        if len(inside) < 2 * SPUR_CYCLES:
+            figures.update(window_locked=0, reason="injection did not run through the window")
+            return figures
+        offsets = measure.phase_offsets(ring, inside)
+        figures.update(mean_ps=float(numpy.mean(offsets)) * 1e12, spread_ps=float(numpy.ptp(offsets)) * 1e12)
+        figures["window_locked"] = int(every_sixteen and rise_both and fall_both and pol_right and right_sign)
         figures["spur_inj_dbc"], figures["spur_half_dbc"] = measure.sidebands(
-            t, data["v(ck0)"], window[0], self.fref, window_cycles, self.fout)
-        figures["power_mw"] = measure.mean_power(t, data["i(vdd)"], self.vdd, window[0], window[-1]) * 1e3
-        return figures, window
+            t, data["v(ck0)"], tail[0], self.fref, SPUR_CYCLES, self.fout)
+        figures["power_mw"] = measure.mean_power(t, data["i(vdd)"], self.vdd, tail[0], tail[-1]) * 1e3
+        return figures
+
+    def decisions(self, t, level, edges):
+        """A latch output as the logic reads it: at each falling edge of ck_ref (the injection on I rising) and at
+        each rising edge after the first (the injection on I falling), over the cycles between edges."""
+        middles = (edges[:-1] + edges[1:]) / 2
+        rise = (numpy.interp(middles, t, level) > self.vdd / 2).astype(float)
+        fall = (numpy.interp(edges[1:], t, level) > self.vdd / 2).astype(float)
+        return rise, fall
 
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--phase-error-ps", type=float,
-                        help="start injection from this phase error, set by a reference delay before the "
-                             "first polarity read (a short run without it measures the natural one)")
     parser.add_argument("--behavioural", default="", help="comma-separated blocks taken from model/spice")
     parser.add_argument("--preset", help="BAND:CODE:LSB_HZ from an earlier run, only while designing")
     parser.add_argument("--seeds", type=int, default=len(SEEDS), help="mismatch seeds, fewer only while designing")
@@ -185,19 +217,43 @@ def main():
         sys.exit(f"loop: {error}")
     try:
         run(bench, args)
-    except (SimulationFailed, ValueError) as error:
+    except (SimulationFailed, tile_model.ModelFailed, ValueError) as error:
         sys.exit(f"loop: {error}")
+
+
+def settle(bench, band, exact, lsb_hz, iskew, trim_gain, rise_late, null):
+    """The settling run on the model fitted at this corner: search, polarity, acquisition, tracking, servo."""
+    # the servo moves a trim code every 256 one-sided decisions, so the run holds twice what it needs
+    codes = abs(iskew + rise_late) / abs(trim_gain)
+    cycles = int(min(max(SETTLE_MIN_CYCLES, 2 * 256 * codes + SETTLE_MIN_CYCLES), SETTLE_MAX_CYCLES))
+    start = exact + SETTLE_START_LSB
+    fit = {"fref_hz": bench.fref, "cycles": cycles, "fit_band": band, "fit_code": exact, "fit_hz": bench.fout,
+           "lsb_hz": lsb_hz, "beta": MODEL_BETA, "share": 0.25, "iskew_ps": iskew * 1e12,
+           "trim_ps": trim_gain * 1e12, "upstream_ps": rise_late * 1e12, "null_ps": null * 1e12,
+           "start_phase": -0.25, "preset_code": int(start), "preset_frac": int((start % 1) * 1024),
+           "preset_trim": TRIM_MID, "slip_step": max(1, round(0.01 * bench.fout / lsb_hz)), "settle_cycles": 1,
+           "acq_cycles": 48, "acq_shift": 8, "track_shift": 5, "servo": 1, "path_delay_ps": 20.0, "step_ps": 0.0}
+    trace = tile_model.run(bench.folder / "model", fit)
+    figures = tile_model.settled(trace, SETTLE_WINDOW)
+    figures["cycles"] = cycles
+    figures["settled"] = int(figures["injecting"] and figures["tracking_gear"] and figures["every_sixteen"]
+                             and figures["pol_right"] and abs(figures["drift_ps"]) <= SETTLED_PS
+                             and 0 < figures["rise_early"] < 1 and 0 < figures["fall_early"] < 1
+                             and figures["trim_span"] <= 1 and 0 < figures["trim"] < 127)
+    return figures
 
 
 def run(bench, args):
     global SEEDS
+    started = os.times()
     SEEDS = range(1, args.seeds + 1)
     gain = 1
     if args.preset:
         band, exact, lsb_hz = (kind(value) for kind, value in zip((int, float, float), args.preset.split(":")))
     else:
         band, exact, lsb_hz = bench.preset(gain)
-    # eight seeds a deck: at tt one deck of 32 took about 400 s, one of eight 62 s
+
+    # I path seeds, eight a deck: at tt one deck of 32 took about 400 s, one of eight 62 s
     skews = {}
     for first in range(0, len(SEEDS), 8):
         chunk = list(SEEDS[first:first + 8])
@@ -207,42 +263,46 @@ def run(bench, args):
 
     # the upstream tile's rise/fall skew, of the sign that adds to the worst seed's
     rise_late = math.copysign(UPSTREAM_SKEW, skews[worst_skew_seed])
-
-    # The skew servo is far slower than this run, so the run starts from the trim it settles at: the code
-    # that cancels the worst seed's skew and the upstream one, from the trim's measured gain.
     probe = TRIM_MID + TRIM_PROBE
     moved = bench.injection_skew(band, int(round(exact)), gain, [worst_skew_seed], trim=probe, name="iskew_trim")
-    per_code = (moved[worst_skew_seed] - skews[worst_skew_seed]) / TRIM_PROBE
-    if per_code == 0:
+    trim_gain = (moved[worst_skew_seed] - skews[worst_skew_seed]) / TRIM_PROBE
+    if trim_gain == 0:
         raise SimulationFailed("the rx trim does not move the injection skew")
-    trim = int(numpy.clip(round(TRIM_MID - (skews[worst_skew_seed] + rise_late) / per_code), 0, 127))
-    bench.note(f"rx trim {per_code * 1e12:.3f} ps a code; preset trim {trim}")
+    bench.note(f"rx trim {trim_gain * 1e12:.3f} ps a code")
+
+    # sampler seeds
     offsets = bench.sampler_offsets()
     sigma3 = measure.three_sigma(list(offsets.values()))
     worst_offset_seed = max(offsets, key=lambda seed: abs(offsets[seed]))
-    bench.note(f"sampler: worst seed {worst_offset_seed}, null {offsets[worst_offset_seed] * 1e12:.2f} ps")
+    deviation = offsets[worst_offset_seed] - numpy.mean(list(offsets.values()))
+    bench.note(f"sampler: worst seed {worst_offset_seed}, null {offsets[worst_offset_seed] * 1e12:.2f} ps, "
+               f"{deviation * 1e12:.2f} ps from the seeds' mean")
     print(f"sampler_offset_ps = {sigma3 * 1e12:.3f}")
 
-    # The run stays in the acquisition gear (one LSB a decision), so it walks from the zero-detuning preset to
-    # the sampler's own null within the run; the tracking gear's 1/32 LSB needs microseconds.
-    timing = {"settle": 1, "acquire": 30, "cycles": 30}
-    shift = 0.0
-    if args.phase_error_ps is not None:
-        natural = bench.natural_offset(band, exact, lsb_hz, worst_skew_seed, worst_offset_seed, timing,
-                                       rise_late=rise_late, trim=trim)
-        period = 1.0 / bench.fout
-        shift = (natural - args.phase_error_ps * 1e-12 + period / 2) % period - period / 2
-        bench.note(f"natural start offset {natural * 1e12:.1f} ps, reference delayed {shift * 1e12:.1f} ps")
-    data = bench.whole(band, exact, lsb_hz, worst_skew_seed, worst_offset_seed, shift, timing, rise_late=rise_late,
-                       trim=trim)
-    figures, _ = bench.judge(data)
+    # settling on the model
+    model = settle(bench, band, exact, lsb_hz, skews[worst_skew_seed], trim_gain, rise_late, TILE_NULL + deviation)
+    for key, value in model.items():
+        bench.note(f"model {key}: {value}")
+
+    # the transistor window: the settled trim, the settled level WINDOW_WALK LSB high, the ring from its held
+    # levels and the first injection on the settled offset
+    start_level = model["level"] + WINDOW_WALK
+    stop_start = START_DELAY + START_SPAN
+    probe_run = bench.whole(band, start_level, lsb_hz, model["trim"], worst_skew_seed, worst_offset_seed,
+                            START_DELAY, stop_start, False, "start", rise_late)
+    delay = bench.aligned_delay(probe_run, START_DELAY, model["offset_ps"] * 1e-12)
+    bench.note(f"first reference edge at {delay * 1e9:.4f} ns")
+    stop = delay + (WINDOW_CYCLES + 0.25) / bench.fref
+    data = bench.whole(band, start_level, lsb_hz, model["trim"], worst_skew_seed, worst_offset_seed, delay, stop,
+                       True, "whole", rise_late)
+    figures = bench.window(data, int(numpy.floor(start_level)))
     for key, value in figures.items():
-        bench.note(f"{key}: {value}")
-    print(f"locked = {figures['locked']}")
+        bench.note(f"window {key}: {value}")
+
+    print(f"locked = {int(model['settled'] and figures['window_locked'])}")
     if "mean_ps" in figures:
         # the run holds the worst sampler seed; take its deviation from the seeds' mean null out and put the
         # 3-sigma back, of either sign
-        deviation = offsets[worst_offset_seed] - numpy.mean(list(offsets.values()))
         nominal = figures["mean_ps"] - deviation * 1e12
         print(f"phase_err_ps = {abs(nominal) + sigma3 * 1e12:.3f}")
         print(f"spur_inj_dbc = {figures['spur_inj_dbc']:.2f}")
@@ -250,6 +310,9 @@ def run(bench, args):
         print(f"power_mw = {figures['power_mw']:.4f}")
     for name, (wall, cpu) in bench.cpu.items():
         bench.note(f"run {name}: {wall:.1f} s wall, {cpu:.1f} s CPU")
+    ended = os.times()
+    children = ended.children_user + ended.children_system - started.children_user - started.children_system
+    bench.note(f"CPU of every simulation of this point: {children:.1f} s")
 
 
 if __name__ == "__main__":

@@ -8,7 +8,6 @@ import subprocess
 import sys
 import time
 
-import numpy
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import measure  # noqa: E402
@@ -23,6 +22,7 @@ MAX_STEP = 2e-12
 TRIM_MID = 64
 CODE_BITS = 9
 BANDS = 32
+PAIR_SPAN = 8
 BLOCKS = ["rx", "xor2", "pulsegen", "ring", "capbank", "idac", "bias", "sampler", "div16", "outbuf", "fwdrv"]
 
 
@@ -173,8 +173,8 @@ Cfwd_q fwd_q 0 100f
     def frequency(self, band, code, gain, periods=4):
         """Free-running ring frequency at one band and code, over a whole number of periods after it settles.
 
-        Searches take 4 periods; the final codes take 16, a whole reference cycle, which averages the
-        divider's four-cycle pattern. A ring much slower than 16 f_ref shows too few periods and reads as 0.
+        Searches take 4 periods and the final codes 8, two turns of the divider's four-cycle pattern. A ring
+        much slower than 16 f_ref shows too few periods and reads as 0.
         """
         stop = 0.5e-9 + (periods + 3) / self.fout
         log = self.spice(f"freq_b{band}_c{code}_p{periods}", self.oscillator(band, code, gain) + f"""
@@ -193,7 +193,7 @@ Cfwd_q fwd_q 0 100f
     # ---- presets
 
     def preset(self, gain):
-        """Band and code whose free-running frequency is 16 f_ref, to within half an LSB."""
+        """Band, fractional code and LSB in Hz for a free-running frequency of 16 f_ref."""
         target = self.fout
         low, high = 0, BANDS - 1
         mid_code = 1 << (CODE_BITS - 1)
@@ -219,22 +219,21 @@ Cfwd_q fwd_q 0 100f
             raise SimulationFailed(f"no band reaches {target / 1e9:.3f} GHz at this corner")
         band, estimate = best
 
-        # two measured codes bracketing the target, refined by secant steps
-        code_a = int(min(max(round(estimate) - 2, 0), (1 << CODE_BITS) - 2))
-        code_b = code_a + 4 if code_a + 4 < (1 << CODE_BITS) else code_a + 1
-        f_a, f_b = self.frequency(band, code_a, gain, 16), self.frequency(band, code_b, gain, 16)
-        for _ in range(3):
-            lsb_hz = (f_b - f_a) / (code_b - code_a)
+        # Two codes PAIR_SPAN apart around the estimate, eight periods each (two turns of the divider's
+        # four-cycle pattern), interpolated; a target outside the pair is measured again around it.
+        top = (1 << CODE_BITS) - 1
+        centre = estimate
+        for _ in range(2):
+            code_a = int(min(max(round(centre) - PAIR_SPAN // 2, 0), top - PAIR_SPAN))
+            code_b = code_a + PAIR_SPAN
+            f_a, f_b = self.frequency(band, code_a, gain, 8), self.frequency(band, code_b, gain, 8)
+            lsb_hz = (f_b - f_a) / PAIR_SPAN
             if lsb_hz <= 0:
                 raise SimulationFailed(f"band {band}: frequency does not rise with the DAC code")
             exact = code_a + (target - f_a) / lsb_hz
-            code = int(numpy.clip(numpy.floor(exact), 0, (1 << CODE_BITS) - 2))
-            if {code, code + 1} == {code_a, code_b}:
+            if code_a - 1 <= exact <= code_b + 1:
                 break
-            f_a, f_b = self.frequency(band, code, gain, 16), self.frequency(band, code + 1, gain, 16)
-            code_a, code_b = code, code + 1
-        lsb_hz = f_b - f_a
-        exact = code_a + (target - f_a) / lsb_hz
+            centre = exact
         self.note(f"preset band {band}, code {exact:.2f} (LSB {100 * lsb_hz / target:.4f} % of f_out)")
         return band, exact, lsb_hz
 
@@ -283,7 +282,8 @@ Rrq rq_src rq_pad 50
 * One Q receiver serves every seed: x rises on I's edges while Q stands still, so Q's slower edges under the
 * shared load move neither injection.
 Xrxq rq_pad rq 0 0 0 0 0 0 vdd vdd 0 rx
-.tran 1p {stop:.5e}
+* 2 ps steps move a seed's skew by at most 0.11 ps from 1 ps steps, for 0.63 of the CPU (tt, eight seeds)
+.tran 2p {stop:.5e}
 .control
 set wr_singlescale
 set wr_vecnames

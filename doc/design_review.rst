@@ -35,19 +35,19 @@ First review
        and mismatch make a spur at half the injection rate (3 ps gives −30.8 dBc).
      - Blocks a row
      - A signed trim in rx_i and a slow servo on the difference of the rise and fall decisions.
-     - The loop bench presets the trim that cancels the worst I-path seed plus 2 ps of upstream skew and measures spur_half at that seed. The servo is in rtl/skew_servo.sv. Its convergence case waits for the model.
+     - The loop bench's settling run (model) starts the trim at mid-code and shows the servo (rtl/skew_servo.sv) cancelling the worst I-path seed plus 2 ps of upstream skew. The transistor window starts from the settled trim and measures spur_half at that seed.
    * - R4
      - Shorting p0 to p4 is symmetric, so the ring can lock with p0 falling at the pulse, where the decision's
        sign is inverted and tracking runs away.
      - Blocks rows
      - A polarity comparator on p2/p6; injection is enabled only on p0's rising crossing and a wrong lock is
        slipped by half a period.
-     - tests/loop_control_tb.sv (40 start phases at three code offsets, logic around a phase model) and the behavioural loop from 0 and 150 ps (make loop-behavioural) lock on the rising crossing. The transistor runs from 0 and 150 ps (make loop-r4) are written and not run yet.
+     - tests/loop_control_tb.sv (40 start phases at three code offsets, logic around a phase model), the behavioural loop from 0 and 150 ps (make loop-behavioural) and the loop bench's settling run (model, polarity search from the ring's held phase) lock on the rising crossing. The transistor window starts in lock and checks pol at every injection. Transistor runs from several start phases are not run; the logic bench's cold start from 16 phases is open (bench-logic).
    * - R5
      - The first bench plan needed over 490 CPU-minutes and a ring bench over signoff's 30-minute limit.
      - Blocks rows
      - Each bench simulates only what its rows judge; a point stays under 20 minutes.
-     - A loop point takes about 30 minutes of CPU at tt (doc/loop.md), over the 20-minute aim (open item bench-time). CI's wall time is in the README.
+     - The CPU of every bench point is in doc/loop.md and CI's wall time in the README.
    * - R6
      - Stepping a band and re-centring the code jumps the frequency by up to 2 %, outside the locking range.
      - Blocks lock in use
@@ -98,7 +98,8 @@ Second review
      - A short loop run preset at zero detuning measures the phase before tracking has walked to the sampler's
        balance point, so phase error and spur can pass falsely.
      - Hides a row
-     - The loop bench stays in the acquisition gear (one LSB a decision) through its run and calls the loop locked only when the window's decisions hold both signs, so its figures are taken at the sampler's own null. The open-loop sweep brackets the balance code from both sides.
+     - The transistor window starts 5 LSB off the level the model settled at and calls the loop locked only with
+       decisions of both signs among the rising and among the falling injections separately (L4).
      - The loop bench's judgement (tests/test_loop.py checks the decision reads) and make r2-tt.
    * - C3
      - An even ring can power up with equal levels in each pair, a state every inverter satisfies; injection
@@ -120,3 +121,71 @@ Second review
        first.
      - Not built yet: parking belongs to the search (logic-search); the codes bench must test parking and
        release at all divider phases (bench-codes).
+
+Review of the first transistor loop
+-----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 25 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - L1
+     - idac's bit buffers are one fin each, so at the major carry bit 8 switches 0.2 to 0.5 ns after the low
+       bits and the ring takes a phase hit near 10 ps.
+     - Blocks a row
+     - Unary upper bits with tapered buffers, every code bit retimed midway between injections.
+     - Not built yet (open item review-l1); the codes bench that measures ck0's phase hit is open (bench-codes).
+   * - L2
+     - The sampler's 3-sigma offset and its late nominal null leave a null error of 5 to 6 ps, so spur_inj
+       reaches -33 dBc, and the seeds' nulls come from a bench without the ring's short.
+     - Blocks a row
+     - Cancel the offset in the loop (chopping or a start-up calibration) and measure the seeds in the tile's
+       own conditions.
+     - Not built yet (review-l2). The loop bench still takes the seeds from the sampler's own bench and adds the
+       tile's nominal null, estimated once at tt.
+   * - L3
+     - The mismatch copy drew one offset a device line, so a transistor written as parallel lines averaged its
+       draws.
+     - Hides a row
+     - One draw a transistor: parallel lines on the same four nodes and model share it (benches/mismatch.py).
+     - tests/test_mismatch.py: a transistor split into lines, or with drain and source swapped, keeps its draw.
+       The loop bench's seed sets run under the rule.
+   * - L4
+     - A short loop run preset at zero detuning can hold both decision signs while the code stands still, the
+       rise and fall injections pulling apart.
+     - Hides a row
+     - The transistor window starts 5 LSB off the model's settled level and needs both signs among the rising
+       and among the falling decisions separately; the servo's convergence is shown in the settling run.
+     - benches/loop.py (window and settle), tests/test_loop.py and tests/test_tile_model.py.
+   * - L5
+     - The locking range is +1.77/-1.01 % at 4.8 GHz and +2.71/-1.25 % at 3.2 GHz at tt, wider and lopsided,
+       and untested at the other corners.
+     - Costs margin
+     - Switch injection segments with the coarse band or size the pulse to hold ±1 to ±1.5 %.
+     - Not built yet (review-l5); R1 stays open until it holds.
+   * - L6
+     - A loop point took 40 to 75 CPU-minutes and the whole signoff run 91 minutes.
+     - Blocks CI
+     - The loop bench settles on the model fitted at the corner, then runs ten reference cycles of the whole
+       transistor tile from the settled state.
+     - The CPU of each bench point in doc/loop.md, CI's wall time in the README.
+   * - L7
+     - At ss_hot band 16 sits wholly below band 15, so a binary search lands in a band that can't reach.
+     - Blocks rows
+     - Bands that rise and overlap by 10 % at every corner.
+     - Row band_overlap (ring bench); open at ss_hot.
+   * - L8
+     - With en low the ring keeps running at band 20 and 31, code 511, at every corner.
+     - Blocks start-up
+     - en also cuts the ring's current, so the holds fight nothing.
+     - Not built yet (ring-hold); make ring-start-CORNER is the test.
+   * - L9
+     - At ff_cold rx's trim moves the injection skew 0.105 ps a code (±6.7 ps), short of ±11 ps.
+     - Blocks a row
+     - More trim range where it is weakest, the input stage's edge.
+     - Not built yet (rx-trim); the loop bench measures the trim's gain at the injection instants at every corner.

@@ -43,14 +43,40 @@ def test_reference_shift_applies_after_its_time(bench):
     assert moved[plain_rises > 5e-9] == pytest.approx([30e-12] * int(numpy.sum(plain_rises > 5e-9)))
 
 
-def test_decisions_read_at_both_edges(bench):
+def test_decisions_split_by_the_injection_they_follow(bench):
     period = 1 / F_REF
-    window = numpy.arange(5) * period
+    edges = numpy.arange(5) * period
     t = numpy.linspace(0, 4 * period, 4001)
-    # dec high over the first half of each cycle: the falling-edge reads see 1, the rising-edge reads 0
-    dec = numpy.where((t % period) < period / 2 - 0.1 * period, 0.0, 0.7)
-    dec = numpy.where((t % period) < 0.1 * period, 0.0, dec)
-    reads = bench.decisions(t, dec, window)
-    assert len(reads) == 8
-    assert list(reads) == [1, 0] * 4
-    assert bench.decisions(t, numpy.zeros_like(t), window).mean() == 0
+    # high from a tenth to six tenths of each cycle: the falling-edge reads (I rising) see 1, the rising-edge
+    # reads (I falling) see 0, and the other way round for the complement
+    high = ((t % period) > 0.1 * period) & ((t % period) < 0.6 * period)
+    rise, fall = bench.decisions(t, numpy.where(high, 0.7, 0.0), edges)
+    assert list(rise) == [1, 1, 1, 1] and list(fall) == [0, 0, 0, 0]
+    rise, fall = bench.decisions(t, numpy.where(high, 0.0, 0.7), edges)
+    assert list(rise) == [0, 0, 0, 0] and list(fall) == [1, 1, 1, 1]
+
+
+def ring_and_strobe(first_rise, strobe_at, period=208e-12, stop=0.9e-9):
+    t = numpy.linspace(0, stop, 90001)
+    p0 = 0.35 + 0.35 * numpy.sin(2 * numpy.pi * (t - first_rise) / period)
+    smp = numpy.where((t > strobe_at) & (t < strobe_at + 50e-12), 0.7, 0.0)
+    return {"time": t, "v(xtile.p0)": p0, "v(xtile.smp)": smp}
+
+
+@pytest.mark.parametrize("offset", [-12e-12, 0.0, 7e-12])
+def test_aligned_delay_puts_the_centre_offset_ahead_of_a_crossing(bench, offset):
+    period = 208e-12
+    data = ring_and_strobe(0.05e-9, 0.7e-9, period)
+    delay = bench.aligned_delay(data, 0.6e-9, offset)
+    centre = 0.7e-9 + (delay - 0.6e-9)
+    # the centre lands offset ahead of a whole number of periods after the first crossing
+    phase = ((centre + offset - 0.05e-9) / period) % 1
+    assert min(phase, 1 - phase) == pytest.approx(0, abs=2e-3)
+    assert abs(delay - 0.6e-9) <= period / 2 + 1e-13
+
+
+def test_aligned_delay_needs_a_strobe(bench):
+    data = ring_and_strobe(0.05e-9, 0.7e-9)
+    data["v(xtile.smp)"] = numpy.zeros_like(data["time"])
+    with pytest.raises(loop.SimulationFailed):
+        bench.aligned_delay(data, 0.6e-9, 0.0)

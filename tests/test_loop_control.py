@@ -1,5 +1,4 @@
 import pathlib
-import shutil
 import subprocess
 
 import pytest
@@ -8,7 +7,6 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 SOURCES = ["tests/loop_control_tb.sv", "rtl/loop_control.sv", "rtl/tracker.sv", "rtl/skew_servo.sv"]
 
 
-@pytest.mark.skipif(shutil.which("iverilog") is None, reason="no Icarus Verilog")
 def test_search_lands_in_the_right_basin_and_locks(tmp_path):
     binary = tmp_path / "loop_control_tb.vvp"
     subprocess.run(["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-s", "loop_control_tb", "-o", str(binary),

@@ -7,7 +7,7 @@ module loop_cosim (
 );
 
     localparam int FRAC = 10;
-    localparam int KEYS = 11;
+    localparam int KEYS = 13;
 
     wire ck_ref = in[0];
     wire dec    = in[1];
@@ -39,6 +39,8 @@ module loop_cosim (
     reg [3:0]      acq_shift;
     reg [3:0]      track_shift;
     reg            servo;
+    reg            restore;
+    reg            restore_inj;
 
     integer          file, fields, value, index;
     reg [8*16-1:0]   key;
@@ -71,6 +73,8 @@ module loop_cosim (
         names[8] = "acq_shift";      limits[8] = 15;
         names[9] = "track_shift";    limits[9] = 15;
         names[10] = "servo";         limits[10] = 1;
+        names[11] = "restore";       limits[11] = 1;
+        names[12] = "restore_inj";   limits[12] = 1;
         seen = '0;
 
         file = $fopen("preset.txt", "r");
@@ -95,7 +99,9 @@ module loop_cosim (
                     7: acq_cycles = value[15:0];
                     8: acq_shift = value[3:0];
                     9: track_shift = value[3:0];
-                    default: servo = value[0];
+                    10: servo = value[0];
+                    11: restore = value[0];
+                    default: restore_inj = value[0];
                 endcase
             end else if (fields > 0 || !$feof(file)) begin
                 fail($sformatf("preset.txt: unreadable line after %0s", key));
@@ -109,7 +115,34 @@ module loop_cosim (
                  preset_band, preset_code, preset_frac, preset_gain, preset_trim, slip_step, settle_cycles);
         $display("loop_cosim: acq_cycles %0d acq_shift %0d track_shift %0d servo %0d",
                  acq_cycles, acq_shift, track_shift, servo);
+        if (restore) restore_state();
     end
+
+    // Restore: the logic starts injecting from the preset codes, as it stood in a settled run, so a short
+    // transistor window needs no reset, search or polarity cycles. rst_n must stay high from time 0. INJECT is
+    // the state enum's last member, which the name check below confirms. As on entering INJECT, the first
+    // cycle takes no decision of the injection on I rising.
+    task automatic restore_state();
+        control.sync = 2'b11;
+        control.state = control.state.last();
+        if (control.state.name() != "INJECT") fail("loop_cosim: restore did not reach INJECT");
+        control.settled = 1'b0;
+        control.tracking = 1'b0;
+        control.count = acq_cycles;
+        control.inj_en = restore_inj;
+        control.ring_en = 1'b1;
+        control.bias_en = 1'b1;
+        control.div_rst_n = 1'b1;
+        control.band = preset_band;
+        control.gain = preset_gain;
+        control.rise_dec = 1'b0;
+        control.rise_pol = 1'b1;
+        control.integrator.level = {preset_code, preset_frac};
+        control.integrator.dither = '0;
+        control.integrator.code = preset_code;
+        control.servo_loop.level = {preset_trim, 1'b1, 7'd0};
+        $display("loop_cosim: restored in INJECT, inj_en %0d", restore_inj);
+    endtask
 
     loop_control #(.FRAC(FRAC)) control (
         .ck_ref(ck_ref),

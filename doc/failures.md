@@ -43,8 +43,9 @@ the latch's input load changes with its state. Isolating inverters and a NOR lat
 ## sampler: offset 1.64 ps
 The first offset run (32 seeds, 10 mV sigma, tt) gave a 3-sigma of 1.64 ps against the 1.5 ps budget. Moving one
 device at a time by 10 mV showed the comparator's 2-fin latch NMOS moved the null most (0.27 ps). Its latch pair
-is now four 1-fin units a side, which gives 1.30 ps at 4.8 GHz and 1.42 ps at 3.2 GHz. The mismatch run draws one
-offset for each device line, so a pair built of unit devices averages their draws as a wider device would.
+is now four 1-fin units a side, which gave 1.30 ps at 4.8 GHz and 1.42 ps at 3.2 GHz. That run drew one offset
+for each device line, so a pair built of unit lines averaged their draws, which understated the offset (see
+"Mismatch drawn a line, not a transistor" below).
 
 ## sampler bench pitfalls
 - PULSE's width parameter is the flat top only, so the first bench pulse was 15 ps too wide.

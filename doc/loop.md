@@ -1,61 +1,83 @@
 # The closed loop
 
-The loop bench (`benches/loop.py`, bench `loop` of `signoff/sourcelock.toml`) runs the whole tile on transistors
-with the loop's logic co-simulated from `rtl/` through ngspice's d_cosim and Icarus. It works in four steps, all
-at the corner and f_ref it is given, and shares no result with any other bench.
+The loop bench (`benches/loop.py`, bench `loop` of `signoff/sourcelock.toml`) judges the tile at one corner and
+one reference frequency in two runs, because the whole transistor deck takes far too long to settle by itself.
+The settling run is the tile's real-number model (`model/sv/`, driven by `model/tile_model.py`) around the loop's
+own logic from `rtl/`, fitted to transistor measurements made by the same bench at that corner. The transistor
+window then runs ten reference cycles of the whole transistor tile, started from the state the model settled
+at. The bench shares no result with any other bench.
 
-1. Presets. The free-running ring (ring, capbank, idac, bias, the eight output buffers and the sampler on its
-   nodes, injection off) is measured at a few band and code points: a binary search of the band at mid-code, both
-   DAC ends of the two candidate bands, then secant steps on adjacent codes. The band nearer mid-code is taken
-   and the code is interpolated between two measured adjacent codes, so it sits within half an LSB of 16 f_ref.
-2. Mismatch. 32 fixed seeds of 10 mV sigma (delvtrand on every device line, `benches/mismatch.py`) on the I path
-   (rx, xor2 and pulsegen of I) give each seed's rise/fall skew of the injection instants, and 32 seeds on the
-   sampler give each seed's null (`benches/sampler_offset.py`). The seeds of largest magnitude are the worst.
-   The rx trim's gain is measured on the worst I-path seed.
-3. The whole deck. The assembly with the worst I-path seed and the worst sampler seed, started from the preset
-   band, code and fraction, with the rx trim preset to the code that cancels the worst seed's skew plus 2 ps of
-   upstream rise/fall skew of the worse sign (the skew servo is far slower than the run). The logic brings up
-   bias, ring and divider, searches the polarity with injection off, then injects with the acquisition gear for
-   six cycles and tracks. References come through 50 ohm with 20 ps edges, each phase output drives 10 fF and
-   the forwarded clocks drive the bond model and the next tile's receiver input. The run is 30 reference cycles.
-4. Judgement, over the last eight reference cycles.
+## Steps
+
+1. Presets. The free-running ring with every load it has in the assembly (injection off) is measured at a few
+   band and code points: a binary search of the band at mid-code, both DAC ends of the two candidate bands, then
+   two codes 8 apart, eight periods each. The band nearer mid-code is taken, and the two codes give the line of
+   frequency against code that the model's DAC uses.
+2. Mismatch. 32 fixed seeds of 10 mV sigma (one draw a transistor, `benches/mismatch.py`) on the I path (rx,
+   xor2 and pulsegen of I) give each seed's rise/fall skew of the injection instants, and 32 seeds on the sampler
+   give each seed's null (`benches/sampler_offset.py`). The seeds of largest magnitude are the worst. The rx
+   trim's gain at the injection instants is measured on the worst I-path seed.
+3. Settling on the model. The model starts 10 LSB high with the trim at mid-code and goes through reset, the
+   polarity search, acquisition (1/4 LSB a decision for 48 cycles), the tracking gear (1/32 LSB) and the skew
+   servo, for twice the cycles the servo needs to cancel the worst I-path seed plus 2 ps of upstream skew of the
+   worse sign (at least 4,000). Its fit is the band line, the I path's skew and the trim's gain, the sampler's
+   null (the tile's nominal null plus the worst seed's deviation from the seeds' mean) and the correction per
+   injection (beta). The last two are fixed estimates from the tt transistor window (see below) until the model
+   bench measures them at each corner.
+4. The transistor window. The assembly with the worst I-path and sampler seeds, the logic restored in its
+   injecting state (`rtl/cosim/loop_cosim.sv`, preset `restore`) at the settled trim and the settled level plus
+   5 LSB, in the acquisition gear at one LSB a decision. The logic's outputs are low at the operating point, so
+   bias and DAC come up for 4 ns while the ring starts from its held levels. A short run with injection off finds
+   the first pulse centre and the ring's crossings, and the references are then moved so the first injection
+   meets p0's rising crossing at the model's settled offset. The window is the ten reference cycles that follow.
+   References come through 50 ohm with 20 ps edges, each phase output drives 10 fF and the forwarded clocks drive
+   the bond model and the next tile's receiver input.
+
+## Figures
 
 | figure | definition |
 |---|---|
-| locked | every reference cycle holds exactly 16 rising crossings of p0, the mean phase offset moved less than 1 ps from the four cycles before, and the sampler decisions read by the logic hold both signs (tracking dithers about its own null rather than still walking) |
-| phase_err_ps | the mean offset of p0's rising crossing from the inj pulse centre, less the worst sampler seed's own null, plus the sampler's 3-sigma |
-| spur_inj_dbc, spur_half_dbc | the larger sideband of ck0 at f_out ± 2 f_ref and at f_out ± f_ref, from an FFT over exactly eight reference periods |
-| power_mw | mean supply power of the tile over the window, the next tile's receiver excluded |
+| locked | the model settled (its last 256 cycles injecting in the tracking gear with 16 ring cycles each, pol right, the mean offset moved at most 1 ps from the 256 before, both signs among the rising and among the falling decisions, the trim still and off its rails), and in the transistor window every reference cycle holds exactly 16 rising crossings of p0, pol reads right at every injection, the decisions of the rising injections and those of the falling ones each hold both signs, and the code falls by at least half the 5 LSB start error over the window (a correction of the right sign) |
+| phase_err_ps | the mean offset of p0's rising crossing from the inj pulse centre over the window's last six cycles, less the worst sampler seed's deviation from the seeds' mean null, plus the sampler's 3-sigma |
+| spur_inj_dbc, spur_half_dbc | the larger sideband of ck0 at f_out ± 2 f_ref and at f_out ± f_ref, from an FFT over exactly the last six reference periods |
+| power_mw | mean supply power of the tile over the last six cycles, the next tile's receiver excluded |
 | sampler_offset_ps | 3-sigma of the 32 sampler nulls |
 
-`make loop-r4` starts the loop from phase errors of 0 and 150 ps (a reference delay applied before the first
-polarity read), `make loop-swap` runs the block-by-block swap from behavioural twins to transistors, and
-`make loop-behavioural` runs the loop on the twins alone (`benches/loop_behavioural.sp`).
+The window reads the decisions as the logic does: the injection on I rising at ck_ref's falling edge, the one on
+I falling at the next rising edge.
+
+## Estimates the model takes from the transistor window
+
+At tt, 4.8 GHz, the first transistor window (8 seeds, beta 0.45 in the model) walked the code 16 LSB down from
+its start, where the model had said 5. Over the walk the ring's offset rose 0.55 ps an LSB, against 0.60/beta ps
+an LSB for 8 injections of 0.0363 % each, so the transistor ring corrects about all of its error in one
+injection (beta near 1, where the locking range alone suggested 0.45). The decisions turned near +5.7 ps with the
+worst seed 3.2 ps late of the seeds' mean, so the sampler's nominal null in the tile sits about 2.5 ps late. With
+beta 1 and that null the next window walked about 9 LSB. Both figures are schematic estimates at tt only.
 
 ## Run cost
 
-The whole deck holds 867 devices (859 in the assembly and the two receiver inputs of the next tile). CPU per point
-at tt, 300 MHz, from the first `signoff sim signoff/sourcelock.toml loop --corner tt` (earlier sampler), with the
-step capped at 1/50 of the ring period:
+The whole deck holds 867 devices (859 in the assembly and the two receiver inputs of the next tile). CPU per part
+at tt from `benches/ngrun "python3 benches/loop.py --seeds 8" --command --corner tt` (one core, while other runs
+shared the machine), before the preset and seed runs were made cheaper:
 
-| part | 300 MHz |
-|---|---|
-| presets, 13 free-running runs | 255 s |
-| I-path seeds, one deck of 32 seeds | 401 s |
-| sampler seeds | about 330 s |
-| whole deck, 100 ns simulated | 789 s |
+| part | 300 MHz | 200 MHz |
+|---|---|---|
+| presets, 13 free-running runs | about 300 s | 520 s |
+| I-path seeds, one deck of eight seeds at 1 ps steps | 65 to 75 s | 62 s |
+| trim gain, one seed | 8 to 12 s | 8 s |
+| sampler seeds, eight, one run each | about 120 s | about 120 s |
+| model, settling run in Icarus | under 5 s | under 5 s |
+| start run, 4.4 ns | 49 s | 56 s |
+| transistor window, ten reference cycles | 475 s (37 ns) | 649 s (53 ns) |
 
-At 200 MHz the whole deck simulates 150 ns. Steps of 6.25 ps stopped on "Timestep too small" when the ring started
-there, and steps of 4 ps stopped 89 ns into the 300 MHz run, so the step is now capped at 2 ps, about twice the
-whole deck's CPU above; a whole run that trap still stops is repeated once with gear. The I-path seeds now run
-as four decks of eight (62 s each at tt) and the sampler seeds take about 15 s each. The aim of 20 minutes a point
-is missed: a point is expected to take 40 to 55 minutes, and the bench's limit is set to 90.
+RESULTS_COST
 
 ## Behavioural loop
 
-`make loop-behavioural` closes the loop on the twins of model/spice with the co-simulated logic, at tt (model, not
-transistors). Presets start the code about 10 LSB high, settle_cycles 1, acquisition 0.25 LSB a decision for 48
-cycles, then tracking.
+`make loop-behavioural` closes the loop on the SPICE twins of model/spice with the co-simulated logic, at tt
+(model, not transistors). Presets start the code about 10 LSB high, settle_cycles 1, acquisition 0.25 LSB a
+decision for 48 cycles, then tracking.
 
 | case | injection on | phase at injection on | phase error, last 8 cycles | ring cycles a reference cycle |
 |---|---|---|---|---|
@@ -64,8 +86,10 @@ cycles, then tracking.
 | 200 MHz, start 0 | 40.5 ns | +19.0 ps | 0.63 ps | 16 |
 | 200 MHz, start 150 ps | 60.7 ns | +25.5 ps | 0.56 ps | 16 |
 
-Every case locks with p0 rising at the pulse, after one polarity search each.
+Every case locks with p0 rising at the pulse, after one polarity search each. These runs predate the ring
+twin's stronger pull and have not been repeated with it.
 
 ## Block-by-block swap
 
-RESULTS_SWAP
+`make loop-swap` runs the loop bench with blocks taken from their twins, from all twins down to none. It has not
+been run since the loop bench became the settling run and the transistor window, so no result is recorded.
