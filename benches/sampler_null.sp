@@ -42,6 +42,8 @@ Cpol pol 0 1f
 
 Xsampler p0 p4 p2 p6 inj smp stb dec pol vdd 0 sampler
 
+* benches/sampler_offset.py runs this netlist with its own control block, on this bisection's grid and with
+* the same measures, so a change to either belongs in both.
 .control
 set lo = -40e-12
 set hi = 40e-12
@@ -66,10 +68,10 @@ repeat 10
   end
 end
 if $lo = -40e-12
-  echo "Error: the null lies above the bisection range"
+  echo "Error: the null lies below the bisection range"
 end
 if $hi = 40e-12
-  echo "Error: the null lies below the bisection range"
+  echo "Error: the null lies above the bisection range"
 end
 let null_ps = 1e12*($lo_shift + $hi_shift)/2
 echo "null_ps = $&null_ps"

@@ -1,6 +1,8 @@
 #!/usr/bin/env python3
-"""Sampler null for fixed mismatch seeds, bisected by benches/sampler_null.sp."""
+"""Sampler null for fixed mismatch seeds, on the grid of benches/sampler_null.sp's bisection."""
 import argparse
+import dataclasses
+import math
 import os
 import pathlib
 import re
@@ -13,7 +15,53 @@ sys.path.insert(0, str(HERE))
 from mismatch import with_mismatch  # noqa: E402
 
 PDK = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7"
-NULL = re.compile(r"^null_ps = (\S+)$", re.M)
+DECK = HERE / "sampler_null.sp"
+
+# bisection grid of sampler_null.sp
+LOW_PS = -40.0
+HIGH_PS = 40.0
+STEPS = 10
+POINTS = 1 << STEPS
+
+# The comparator's output difference grows as exp(t/tau) from a start proportional to the distance from the
+# null, so the time it takes to reach vdd/2 after the strobe places a run against the null.
+TAU_PS = 4.5
+NEAR_STEPS = 1.5
+FAR_STEPS = 32
+
+# Scouting runs take a longer time step and only choose where the exact runs go. The null comes from exact runs
+# alone, which repeat the bisection's own transient.
+EXACT_STEP = "0.5p"
+SCOUT_STEP = "2p"
+SCOUT_LIMIT = 4
+OVERSHOOT = 0.3
+BIAS_STEPS = 4
+GUIDED_LIMIT = 6
+PROBE_LIMIT = 24
+
+PROBE = """.control
+alterparam toff = {toff}
+reset
+tran {step} $&tfinish
+meas tran inj_rise when v(inj)=$&vhalf rise=1
+meas tran inj_fall when v(inj)=$&vhalf fall=1
+let split = v(p0)-v(p4)
+meas tran cross when split=0 rise=1 td=$&tsearch
+meas tran decision find v(dec) at=$&tread
+meas tran strobe_rise when v(xsampler.strobe)=$&vhalf rise=1 td=$&tsearch
+let spread = abs(v(xsampler.d_op)-v(xsampler.d_om))
+meas tran resolved when spread=$&vhalf rise=1 td=$&strobe_rise
+let shift = cross - (inj_rise + inj_fall)/2
+let threshold = vhalf
+let resolve = resolved - strobe_rise
+print shift decision threshold resolve
+.endc
+.end
+"""
+
+
+def toff_ps(point):
+    return LOW_PS + (HIGH_PS - LOW_PS) * point / POINTS
 
 
 def seed_list(text):
@@ -27,22 +75,266 @@ def seed_list(text):
     return seeds
 
 
-def null_ps(cells, header, folder, seed, sigma):
-    """Bisected null of one seed in ps; raises RuntimeError if ngspice fails or the null is out of range."""
+@dataclasses.dataclass
+class Probe:
+    early: bool
+    shift: float
+    resolve: float
+
+
+def parse_probe(text):
+    """One run's printed values; raises ValueError if any is missing or not a number."""
+    values = {}
+    for name in ("shift", "decision", "threshold", "resolve"):
+        found = re.findall(rf"^{name} = (\S+)$", text, re.M)
+        if len(found) != 1:
+            raise ValueError(f"{name} is missing or repeated")
+        try:
+            values[name] = float(found[0])
+        except ValueError:
+            raise ValueError(f"{name} is not a number: {found[0]}") from None
+        if not math.isfinite(values[name]):
+            raise ValueError(f"{name} is not finite: {found[0]}")
+    return Probe(early=values["decision"] > values["threshold"], shift=values["shift"], resolve=values["resolve"])
+
+
+@dataclasses.dataclass
+class Sighting:
+    position: float
+    early: bool
+    weight: float
+
+
+def locate(sightings, scale):
+    """Fractional grid point of the null from the two sightings nearest to it, or None.
+
+    A sighting's distance from the null is scale * weight. Two sightings give the scale themselves, one leans
+    on SCALE from the earlier seeds.
+    """
+    early = sorted((sighting for sighting in sightings if sighting.early), key=lambda s: -s.position)
+    late = sorted((sighting for sighting in sightings if not sighting.early), key=lambda s: s.position)
+    if early and late:
+        if early[0].position >= late[0].position:
+            return None
+        pair = [early[0], late[0]]
+    else:
+        pair = (early or late)[:2]
+    if not pair:
+        return None
+
+    def sign(sighting):
+        return 1 if sighting.early else -1
+
+    near = pair[0]
+    found = None
+    if len(pair) == 2:
+        far = pair[1]
+        across = sign(far) * far.weight - sign(near) * near.weight
+        if across != 0:
+            found = (near.position - far.position) / across
+    if found is None or found <= 0:
+        found = scale
+    if found is None:
+        return None
+    return near.position + sign(near) * near.weight * found
+
+
+class Prior:
+    """Starting point, time constant, scale and scouting bias for the next seed, from the seeds already found."""
+
+    def __init__(self):
+        self.points = []
+        self.fits = []
+        self.biases = []
+
+    def start(self):
+        return round(statistics.median(self.points)) if self.points else POINTS // 2
+
+    def tau(self):
+        """Regeneration time constant in ps, from a line with one intercept a seed."""
+        cross = square = 0.0
+        for fit in self.fits:
+            mean_time = statistics.fmean(time for time, _ in fit)
+            mean_log = statistics.fmean(log for _, log in fit)
+            cross += sum((time - mean_time) * (log - mean_log) for time, log in fit)
+            square += sum((time - mean_time) ** 2 for time, _ in fit)
+        if square == 0 or cross >= 0:
+            return TAU_PS
+        return min(max(-square / cross, TAU_PS / 2), TAU_PS * 2)
+
+    def scale(self):
+        """Median distance in grid steps that a resolve time of zero stands for, or None."""
+        tau = self.tau()
+        logs = [statistics.fmean(log + time / tau for time, log in fit) for fit in self.fits]
+        return math.exp(statistics.median(logs)) if logs else None
+
+    def bias(self):
+        """Median of the exact null less the scouts' null, in grid steps."""
+        return statistics.median(self.biases) if self.biases else 0.0
+
+    def learn(self, search):
+        low, _ = search.bracket()
+        self.points.append(low)
+        centre = locate(search.sightings(exact=True, scouts=False), None)
+        low, high = bracket(search.scouts)
+        if 0 < low < high < POINTS and max(centre - low, high - centre) <= FAR_STEPS:
+            scouted = locate(search.sightings(exact=False, bias=0.0), None)
+            self.biases.append(min(max(centre - scouted, -BIAS_STEPS), BIAS_STEPS))
+        fit = [(time, math.log(abs(position - centre)))
+               for position, time in search.times()
+               if NEAR_STEPS <= abs(position - centre) <= FAR_STEPS]
+        if fit:
+            self.fits.append(fit)
+
+
+def bracket(probes):
+    """Last early and first late grid point, with the grid ends standing in for missing ones."""
+    low = max((point for point, probe in probes.items() if probe.early), default=0)
+    high = min((point for point, probe in probes.items() if not probe.early), default=POINTS)
+    return low, high
+
+
+class Search:
+    """One seed's pair of neighbouring grid points where the decision turns from early to late.
+
+    The bisection keeps an early point below a late one and halves the gap until they are neighbours, so with
+    decisions monotonic in toff it ends on this same pair. Scouting runs and resolve times only choose which
+    points to run.
+    """
+
+    def __init__(self, prior):
+        self.prior = prior
+        self.probes = {}
+        self.scouts = {}
+
+    def bracket(self):
+        low, high = bracket(self.probes)
+        if low >= high:
+            raise RuntimeError("decisions are not monotonic in toff: "
+                               f"early at {toff_ps(low):g} ps, late at {toff_ps(high):g} ps")
+        return low, high
+
+    def add(self, point, probe, exact=True):
+        runs = self.probes if exact else self.scouts
+        if point in runs or not 0 < point < POINTS:
+            raise ValueError(f"grid point {point} is taken or outside the grid")
+        runs[point] = probe
+        self.bracket()
+
+    def done(self):
+        low, high = self.bracket()
+        return high - low == 1
+
+    def null_ps(self):
+        low, high = self.bracket()
+        if high - low != 1:
+            raise RuntimeError("the search has not ended")
+        if low == 0:
+            raise RuntimeError("the null lies below the bisection range")
+        if high == POINTS:
+            raise RuntimeError("the null lies above the bisection range")
+        return 1e12 * (self.probes[low].shift + self.probes[high].shift) / 2
+
+    def sightings(self, exact=True, scouts=True, bias=None):
+        """Runs as sightings, scouts moved by the scouting bias."""
+        tau = self.prior.tau()
+        bias = self.prior.bias() if bias is None else bias
+        found = []
+        for runs, offset, wanted in ((self.scouts, bias, scouts), (self.probes, 0.0, exact)):
+            if wanted:
+                found += [Sighting(point + offset, probe.early, math.exp(-probe.resolve * 1e12 / tau))
+                          for point, probe in runs.items()]
+        return found
+
+    def times(self):
+        """Position and resolve time in ps of every run, scouts moved by the scouting bias."""
+        bias = self.prior.bias()
+        return ([(point + bias, probe.resolve * 1e12) for point, probe in self.scouts.items()]
+                + [(point, probe.resolve * 1e12) for point, probe in self.probes.items()])
+
+    def next_run(self):
+        """Grid point of the next run and whether it is exact."""
+        scale = self.prior.scale()
+
+        # scouting, until the scouts have seen both sides
+        low, high = bracket(self.scouts)
+        one_sided = low == 0 or high == POINTS
+        if not self.probes and high - low > 1 and one_sided and len(self.scouts) < SCOUT_LIMIT:
+            if not self.scouts:
+                return min(max(self.prior.start(), 1), POINTS - 1), False
+            guess = locate(self.sightings(exact=False, bias=0.0), scale)
+            if guess is None:
+                return (low + high) // 2, False
+            # aim past the estimate, so that the next scout most likely lands on the other side
+            side = low if low else high
+            guess += OVERSHOOT * (guess - side) + (1 if low else -1)
+            return min(max(round(guess), low + 1), high - 1), False
+
+        # exact runs
+        if len(self.probes) >= PROBE_LIMIT:
+            raise RuntimeError(f"no null after {PROBE_LIMIT} runs")
+        low, high = self.bracket()
+        guess = None
+        if len(self.probes) < GUIDED_LIMIT:
+            guess = locate(self.sightings(), scale)
+            if guess is None:
+                guess = locate(self.sightings(scouts=False), scale)
+        if guess is None:
+            return (low + high) // 2, True
+        return min(max(round(guess), low + 1), high - 1), True
+
+
+def probe_deck(netlist, point, exact):
+    return netlist + PROBE.format(toff=f"{toff_ps(point)!r}e-12", step=EXACT_STEP if exact else SCOUT_STEP)
+
+
+def run_probe(folder, netlist, point, exact):
+    """One transient at one grid point; raises RuntimeError if ngspice fails."""
+    name = f"{'probe' if exact else 'scout'}{point:04d}"
+    (folder / f"{name}.sp").write_text(probe_deck(netlist, point, exact))
+    try:
+        run = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder,
+                             env=dict(os.environ, SPICE_USERINIT_DIR=str(folder)),
+                             stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    except OSError as error:
+        raise RuntimeError(f"ngspice did not start: {error}") from None
+    (folder / f"{name}.log").write_text(run.stdout)
+    failed = run.returncode != 0 or any(
+        marker in run.stdout for marker in ("Error", "ERROR", "aborted", "Timestep too small"))
+    if failed:
+        raise RuntimeError(f"ngspice failed at toff {toff_ps(point):g} ps; see {folder / name}.log")
+    try:
+        return parse_probe(run.stdout)
+    except ValueError as error:
+        raise RuntimeError(f"{error}; see {folder / name}.log") from None
+
+
+def null_ps(cells, header, netlist, folder, seed, sigma, prior):
+    """Null of one seed in ps; raises RuntimeError if a run fails or the null is out of range."""
     folder.mkdir(parents=True, exist_ok=True)
+    for stale in [*folder.glob("probe*"), *folder.glob("scout*")]:
+        stale.unlink()
     (folder / ".spiceinit").write_text(
         "set num_threads=1\nset ng_nomodcheck\nset numdgt=10\n"
         f"osdi {PDK}/models/osdi/bsimcmg.osdi\n")
     (folder / "header.spice").write_text(header)
     (folder / "cells.spice").write_text(with_mismatch(cells, "sampler", seed, sigma))
-    run = subprocess.run(["ngspice", "-b", str(HERE / "sampler_null.sp")], cwd=folder,
-                         env=dict(os.environ, SPICE_USERINIT_DIR=str(folder)),
-                         stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    (folder / "run.log").write_text(run.stdout)
-    found = NULL.search(run.stdout)
-    if run.returncode != 0 or "Error" in run.stdout or "aborted" in run.stdout or not found:
-        raise RuntimeError(f"seed {seed} failed; see {folder / 'run.log'}")
-    return float(found.group(1))
+    search = Search(prior)
+    runs = []
+    try:
+        while not search.done():
+            point, exact = search.next_run()
+            probe = run_probe(folder, netlist, point, exact)
+            search.add(point, probe, exact)
+            runs.append(f"{toff_ps(point):+.6f} {'exact' if exact else 'scout'} "
+                        f"{'early' if probe.early else 'late'} {probe.resolve * 1e12:.3f}\n")
+        value = search.null_ps()
+    except RuntimeError as error:
+        raise RuntimeError(f"seed {seed}: {error}") from None
+    finally:
+        (folder / "runs.txt").write_text("".join(runs))
+    prior.learn(search)
+    return value
 
 
 def main():
@@ -62,14 +354,18 @@ def main():
         header = pathlib.Path(args.header).read_text()
         if args.fring:
             header += f".param fring={args.fring:g}\n"
+        netlist, control, _ = DECK.read_text().partition("\n.control\n")
+        if not control:
+            raise ValueError(f"{DECK.name} has no control block")
     except (OSError, ValueError) as error:
         sys.exit(f"sampler_offset: {error}")
     out = pathlib.Path(args.out or HERE.parent / "build/bench" / f"sampler_offset.{args.corner}").resolve()
 
     nulls = {}
+    prior = Prior()
     for seed in seeds:
         try:
-            nulls[seed] = null_ps(cells, header, out / f"seed{seed}", seed, args.sigma)
+            nulls[seed] = null_ps(cells, header, netlist + "\n", out / f"seed{seed}", seed, args.sigma, prior)
         except (RuntimeError, ValueError) as error:
             sys.exit(f"sampler_offset: {error}")
         print(f"seed{seed}_null_ps = {nulls[seed]:.3f}", flush=True)
