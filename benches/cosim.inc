@@ -1,9 +1,10 @@
 * loop logic: rtl/ in Icarus through d_cosim, run folder holds loop.vvp and preset.txt
 
-* The bridges switch at vdd/2 with 1 ps delays and drive 10 ps edges. A dac_bridge output is an ideal
-* source, which is acceptable only because every analog block buffers its own digital inputs.
+* The bridges switch at vdd/2 with 1 ps delays and drive 20 ps edges, as a logic cell would. A dac_bridge output
+* is an ideal source, which is acceptable only because every analog block buffers its own digital inputs. With
+* 10 ps edges the restored outputs switching together stopped the whole deck at ff_cold on "Timestep too small".
 .model cosim_sense adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
-.model cosim_drive dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=10p t_fall=10p
+.model cosim_drive dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=20p t_fall=20p
 .model cosim_logic d_cosim simulation="ivlng" sim_args=["loop.vvp"] delay=1p
 
 Asense [ck_ref dec pol rst_n] [logic_ck_ref logic_dec logic_pol logic_rst_n] cosim_sense

@@ -147,7 +147,7 @@ wrdata {name}.dat {saves}
         target = crossings[numpy.abs(crossings - offset - centres[0]).argmin()] - offset
         return delay + target - centres[0]
 
-    def window(self, data, start_code):
+    def window(self, data):
         """Lock and figures over the run's reference cycles; spurs, phase and power over the last ones."""
         half = self.vdd / 2
         t = data["time"]
@@ -169,12 +169,18 @@ wrdata {name}.dat {saves}
         fall_both = 0 < fall_reads[1:].mean() < 1
         pol_right = bool(numpy.all(pols[0][1:] == 1) and numpy.all(pols[1][1:] == 1))
         tail = edges[-(SPUR_CYCLES + 1):]
-        right_sign = numpy.mean(codes[-SPUR_CYCLES:]) <= start_code - WINDOW_WALK / 2
+        centres = measure.pulse_centres(t, data["v(xtile.inj)"], half)
+        cycle_offsets = numpy.array([numpy.mean(measure.phase_offsets(ring, centres[(centres > edges[k])
+                                                                                    & (centres < edges[k + 1])]))
+                                     if numpy.sum((centres > edges[k]) & (centres < edges[k + 1])) else numpy.nan
+                                     for k in range(WINDOW_CYCLES)])
+        dac_right, logic_right = correction_sign(codes, cycle_offsets * 1e12, rise_reads, fall_reads)
+        right_sign = dac_right and logic_right
         every_sixteen = bool(numpy.all(counts == RATIO))
         figures.update(every_sixteen=every_sixteen, rise_both=bool(rise_both), fall_both=bool(fall_both),
-                       pol_right=pol_right, right_sign=bool(right_sign))
+                       pol_right=pol_right, dac_right=dac_right, logic_right=logic_right,
+                       offsets_ps=numpy.round(cycle_offsets * 1e12, 2).tolist())
 
-        centres = measure.pulse_centres(t, data["v(xtile.inj)"], half)
         inside = centres[(centres > tail[0]) & (centres < tail[-1])]
         if len(inside) < 2 * SPUR_CYCLES:
             figures.update(window_locked=0, reason="injection did not run through the window")
@@ -194,6 +200,34 @@ wrdata {name}.dat {saves}
         rise = (numpy.interp(middles, t, level) > self.vdd / 2).astype(float)
         fall = (numpy.interp(edges[1:], t, level) > self.vdd / 2).astype(float)
         return rise, fall
+
+
+def correction_sign(codes, offsets, rise, fall):
+    """Whether the window's corrections have the right sign, as (DAC, logic).
+
+    codes[k] is the DAC code during cycle k, offsets[k] the ring's mean offset from the pulse centres in that cycle
+    (late positive), rise[k] and fall[k] its decisions (1 early). A higher code must make the ring earlier, so the
+    offsets fall against the code over the cycles after the first. The tracker turns a cycle's decisions into a
+    code two cycles later (read at the next edge, applied at the one after), so a cycle whose two decisions agree
+    must be followed by a code step down if they read early and up if late. Either answer is False where the
+    window holds no such evidence (a code that moved less than 2 LSB, or no cycle of agreeing decisions).
+    """
+    codes, offsets = numpy.asarray(codes, dtype=float), numpy.asarray(offsets, dtype=float)
+    rise, fall = numpy.asarray(rise), numpy.asarray(fall)
+    if not len(codes) == len(offsets) == len(rise) == len(fall) or len(codes) < 4:
+        raise ValueError("the window's codes, offsets and decisions must be of one length of four or more")
+    used = slice(1, None)
+    known = numpy.isfinite(offsets[used])
+    spread = numpy.ptp(codes[used][known]) if numpy.any(known) else 0
+    dac_right = bool(spread >= 2 and numpy.polyfit(codes[used][known], offsets[used][known], 1)[0] < 0)
+
+    steps = []
+    for cycle in range(1, len(codes) - 2):
+        if rise[cycle] == fall[cycle]:
+            step = codes[cycle + 2] - codes[cycle + 1]
+            steps.append(step < 0 if rise[cycle] else step > 0)
+    logic_right = bool(steps) and all(steps)
+    return dac_right, logic_right
 
 
 def main():
@@ -295,7 +329,7 @@ def run(bench, args):
     stop = delay + (WINDOW_CYCLES + 0.25) / bench.fref
     data = bench.whole(band, start_level, lsb_hz, model["trim"], worst_skew_seed, worst_offset_seed, delay, stop,
                        True, "whole", rise_late)
-    figures = bench.window(data, int(numpy.floor(start_level)))
+    figures = bench.window(data)
     for key, value in figures.items():
         bench.note(f"window {key}: {value}")
 

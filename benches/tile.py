@@ -16,9 +16,10 @@ import mismatch  # noqa: E402
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 RATIO = 16
 SIGMA_V = 0.010
-# 50 steps a ring period, but no more than 2 ps: steps of 6.25 ps at 3.2 GHz stopped on "Timestep too small"
-# when the ring started, and steps of 4 ps at 4.8 GHz 89 ns into the run
-MAX_STEP = 2e-12
+# 50 steps a ring period, but no more than 3 ps: steps of 6.25 ps at 3.2 GHz stopped on "Timestep too small"
+# when the ring started, and steps of 4 ps at 4.8 GHz 89 ns into a run. A ten-cycle window at tt, 200 MHz ran
+# through at 3 ps in 478 CPU-seconds, where one at 2 ps took 649.
+MAX_STEP = 3e-12
 TRIM_MID = 64
 CODE_BITS = 9
 BANDS = 32
@@ -259,7 +260,7 @@ Xinjload{seed} inj{seed} vdd 0 injload""")
         levels = {**self.bits("band", band, 5), **self.bits("code", code, CODE_BITS), **self.bits("gain", gain, 2),
                   "bias_en": 1, **self.bits("t", trim, 7)}
         saves = " ".join(f"v(inj{seed})" for seed in seeds)
-        log = self.spice(name, f"""
+        deck = f"""
 .include {self.netlist}
 {''.join(copies)}
 {chr(10).join(lines)}
@@ -282,16 +283,23 @@ Rrq rq_src rq_pad 50
 * One Q receiver serves every seed: x rises on I's edges while Q stands still, so Q's slower edges under the
 * shared load move neither injection.
 Xrxq rq_pad rq 0 0 0 0 0 0 vdd vdd 0 rx
-* 2 ps steps move a seed's skew by at most 0.11 ps from 1 ps steps, for 0.63 of the CPU (tt, eight seeds)
-.tran 2p {stop:.5e}
+.tran STEP {stop:.5e}
 .control
 set wr_singlescale
 set wr_vecnames
 run
 wrdata {name}.dat {saves}
 .endc
-""")
-        del log
+"""
+        # 2 ps steps move a seed's skew by at most 0.11 ps from 1 ps steps, for 0.63 of the CPU (tt, eight seeds),
+        # but stopped on "Timestep too small" at ff_cold, where the deck is run again at 1 ps
+        try:
+            self.spice(name, deck.replace(".tran STEP ", ".tran 2p "))
+        except SimulationFailed as error:
+            if "Timestep too small" not in str(error):
+                raise
+            self.note(f"{name}: stopped at 2 ps steps ({error}); repeated at 1 ps")
+            self.spice(name, deck.replace(".tran STEP ", ".tran 1p "))
         data = measure.read_wrdata(self.folder / f"{name}.dat", [f"v(inj{seed})" for seed in seeds] + ["time"])
         skews = {}
         for seed in seeds:

@@ -80,3 +80,40 @@ def test_aligned_delay_needs_a_strobe(bench):
     data["v(xtile.smp)"] = numpy.zeros_like(data["time"])
     with pytest.raises(loop.SimulationFailed):
         bench.aligned_delay(data, 0.6e-9, 0.0)
+
+
+# the tt 4.8 GHz window of the loop bench's development run: a walk down, then back up
+WALK_CODES = [278, 277, 276, 273, 272, 269, 268, 267, 270, 271]
+WALK_RISE = [1, 1, 1, 1, 1, 1, 0, 0, 0, 0]
+WALK_FALL = [1, 1, 1, 1, 1, 0, 0, 0, 0, 0]
+
+
+def walk_offsets(codes, ps_per_lsb=-0.55):
+    return [3.0 + ps_per_lsb * (code - 270) for code in codes]
+
+
+def test_correction_sign_of_a_walk_down_and_back():
+    assert loop.correction_sign(WALK_CODES, walk_offsets(WALK_CODES), WALK_RISE, WALK_FALL) == (True, True)
+
+
+def test_correction_sign_sees_a_dac_of_the_wrong_sign():
+    dac, logic = loop.correction_sign(WALK_CODES, walk_offsets(WALK_CODES, 0.55), WALK_RISE, WALK_FALL)
+    assert not dac and logic
+
+
+def test_correction_sign_sees_swapped_decisions():
+    swapped = [1 - value for value in WALK_RISE], [1 - value for value in WALK_FALL]
+    dac, logic = loop.correction_sign(WALK_CODES, walk_offsets(WALK_CODES), *swapped)
+    assert dac and not logic
+
+
+def test_correction_sign_needs_a_moving_code_and_agreeing_decisions():
+    still = [270] * 10
+    assert loop.correction_sign(still, walk_offsets(still), WALK_RISE, WALK_FALL)[0] is False
+    alternate = [1, 0] * 5
+    assert loop.correction_sign(WALK_CODES, walk_offsets(WALK_CODES), alternate, alternate[::-1])[1] is False
+
+
+def test_correction_sign_rejects_unequal_lengths():
+    with pytest.raises(ValueError):
+        loop.correction_sign(WALK_CODES, walk_offsets(WALK_CODES)[:-1], WALK_RISE, WALK_FALL)

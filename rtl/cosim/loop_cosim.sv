@@ -9,6 +9,10 @@ module loop_cosim (
     localparam int FRAC = 10;
     localparam int KEYS = 13;
 
+    // The restored outputs switch a while after time 0, so the operating point and the first steps see the
+    // outputs low, as they are before the first call.
+    localparam int RESTORE_PS = 50;
+
     wire ck_ref = in[0];
     wire dec    = in[1];
     wire pol    = in[2];
@@ -19,9 +23,10 @@ module loop_cosim (
     wire [1:0] gain;
     wire [6:0] trim;
     wire       inj_en, ring_en, bias_en, div_rst_n;
+    reg        holding = 1'b0;
 
-    // node order of benches/cosim.inc, each bus least significant bit first
-    assign out = {band[0], band[1], band[2], band[3], band[4],
+    // node order of benches/cosim.inc, each bus least significant bit first; all low until a restore
+    assign out = holding ? '0 : {band[0], band[1], band[2], band[3], band[4],
                   code[0], code[1], code[2], code[3], code[4], code[5], code[6], code[7], code[8],
                   gain[0], gain[1],
                   trim[0], trim[1], trim[2], trim[3], trim[4], trim[5], trim[6],
@@ -115,7 +120,11 @@ module loop_cosim (
                  preset_band, preset_code, preset_frac, preset_gain, preset_trim, slip_step, settle_cycles);
         $display("loop_cosim: acq_cycles %0d acq_shift %0d track_shift %0d servo %0d",
                  acq_cycles, acq_shift, track_shift, servo);
-        if (restore) restore_state();
+        if (restore) begin
+            holding = 1'b1;
+            #(RESTORE_PS) restore_state();
+            holding = 1'b0;
+        end
     end
 
     // Restore: the logic starts injecting from the preset codes, as it stood in a settled run, so a short

@@ -199,3 +199,36 @@ cycle and its decisions in the window held both signs (0.625 early), so tracking
 the one-LSB steps of the acquisition gear moved the mean phase 2.4 ps between the window and the four cycles
 before it (limit 1 ps), and their limit cycle put the injection-rate spur at -34.3 dBc. The bench reads
 locked = 0. The next step is a finer gear for the last cycles before the window. Not fixed yet.
+
+## Mismatch drawn a line, not a transistor
+The mismatch copy gave every device line its own 10 mV draw, so a transistor written as six 1-fin lines averaged
+to about 4 mV while one 6-fin line kept 10 mV, and the sampler's and rx's seed figures depended on how their
+lines were written. benches/mismatch.py now draws once a transistor, keyed on its model, gate, bulk and its
+unordered drain and source, so parallel lines share the draw. Under the new rule the sampler's 3-sigma at tt is
+6.2 ps at 4.8 GHz and 7.7 ps at 3.2 GHz (eight seeds, the loop bench's development runs), where the old rule gave
+1.30 and 1.42 ps. Cancelling that offset in the loop is open (review-l2).
+
+## Loop bench: a point took up to an hour
+The whole transistor deck from reset through polarity, acquisition and tracking took 100 to 150 ns of simulated
+time, 29 to 44 CPU-minutes alone, and a clean-clone `make test` ran 91 minutes. The loop bench now settles on
+the tile's real-number model in Icarus (a second or two for 17,000 reference cycles) and runs ten reference
+cycles of the transistor tile from the settled state.
+
+## Loop bench: locked without tracking
+A run preset at zero detuning held both decision signs while the code stood still, because the rising
+injections read early and the falling ones late. The model shows the same thing before its skew servo has
+cancelled the I path's skew. The transistor window now starts 5 LSB off the model's settled level and counts as
+locked only with both signs among the rising decisions and among the falling ones separately.
+
+## Transistor window: the ring still speeding up at the first injection
+The cosim bridge holds the logic's outputs low at the operating point, so bias and DAC start from zero when the
+restored logic drives them. With the first reference edge at 3 ns, the ring's period was still 0.5 ps long and
+shrinking, and tracking spent the window following it. The first edge now comes at 4 ns.
+
+## Model: correction per injection too weak
+With beta 0.45 (from the locking range at tt) the model settled 11 LSB away from where the transistor window's
+decisions balanced, so a window meant to start 5 LSB off walked 16 LSB (tt, 300 MHz, eight seeds). The walk showed
+the transistor ring's offset moving 0.55 ps an LSB, which is beta near 1, and the decisions turning about 2.5 ps
+later than the worst seed's deviation alone. With beta 1 and a 2.5 ps tile null the window walked about 9 LSB,
+so a 4 LSB gap remains. Both are tt estimates until the model bench measures the correction and the null at
+each corner.
