@@ -95,6 +95,7 @@ class Bench(Tile):
         self.compile_logic()
         (self.folder / "tile.sp").write_text(self.assembly(rx_seed, sampler_seed))
         period = 1.0 / self.fref
+        step = min(0.02 / self.fout, MAX_STEP)
         saves = " ".join(WHOLE_SAVES)
         deck = f"""
 .include {self.netlist}
@@ -108,7 +109,7 @@ Vrst rst_n 0 {self.vdd}
 {TILE}
 {self.ring_ic("xtile.")}
 .save {saves}
-.tran {min(0.02 / self.fout, MAX_STEP):.3e} {stop:.6e}
+.tran {step:.3e} {stop:.6e}
 .control
 set wr_singlescale
 set wr_vecnames
@@ -116,15 +117,18 @@ run
 wrdata {name}.dat {saves}
 .endc
 """
-        try:
-            self.spice(name, deck)
-        except SimulationFailed as error:
-            # trap can ring itself into "Timestep too small" on the whole deck; gear at the same steps damps
-            # that, and the run is repeated once with it
-            if "Timestep too small" not in str(error):
-                raise
-            self.note(f"{name}: trap stopped ({error}); repeated with gear")
-            self.spice(name, deck, method="gear")
+        # "Timestep too small" on the whole deck: at ff_cold with the rx trim at its top code, trap and gear both
+        # stop at 3 ps steps and trap gets through at 1 ps; elsewhere trap could ring itself to a stop on long runs,
+        # which gear at the same steps damps.
+        attempts = [("trap", deck), ("trap", deck.replace(f".tran {step:.3e} ", ".tran 1.000e-12 ")), ("gear", deck)]
+        for number, (method, text) in enumerate(attempts):
+            try:
+                self.spice(name, text, method=method)
+                break
+            except SimulationFailed as error:
+                if "Timestep too small" not in str(error) or number == len(attempts) - 1:
+                    raise
+                self.note(f"{name}: stopped ({error}); attempt {number + 2} of {len(attempts)}")
         return measure.read_wrdata(self.folder / f"{name}.dat", ["time"] + WHOLE_SAVES)
 
     def aligned_delay(self, data, delay, offset):

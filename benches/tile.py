@@ -24,6 +24,9 @@ TRIM_MID = 64
 CODE_BITS = 9
 BANDS = 32
 PAIR_SPAN = 8
+# The band search reads frequencies to about 0.1 % at 2 ps steps, which is all it needs; the final pair of codes
+# runs at 1 ps.
+SEARCH_STEP = "2p"
 BLOCKS = ["rx", "xor2", "pulsegen", "ring", "capbank", "idac", "bias", "sampler", "div16", "outbuf", "fwdrv"]
 
 
@@ -171,19 +174,30 @@ Cfwd_q fwd_q 0 100f
         levels = [0] * 4 + [self.vdd] * 3 + [0]
         return ".ic " + " ".join(f"v({prefix}p{index})={level}" for index, level in enumerate(levels))
 
-    def frequency(self, band, code, gain, periods=4):
+    def frequency(self, band, code, gain, periods=4, step="1p"):
         """Free-running ring frequency at one band and code, over a whole number of periods after it settles.
 
         Searches take 4 periods and the final codes 8, two turns of the divider's four-cycle pattern. A ring
-        much slower than 16 f_ref shows too few periods and reads as 0.
+        much slower than 16 f_ref shows too few periods and reads as 0. A run at a step over 1 ps that stops
+        on "Timestep too small" is run again at 1 ps.
         """
         stop = 0.5e-9 + (periods + 3) / self.fout
-        log = self.spice(f"freq_b{band}_c{code}_p{periods}", self.oscillator(band, code, gain) + f"""
+        name = f"freq_b{band}_c{code}_p{periods}"
+
+        def deck(cap):
+            return self.oscillator(band, code, gain) + f"""
 {self.ring_ic()}
-.tran {0.01 / self.fout:.3e} {stop:.4e} 0 1p
+.tran {0.01 / self.fout:.3e} {stop:.4e} 0 {cap}
 .meas tran tstart when v(p0)={self.vdd / 2} rise=2
 .meas tran tend when v(p0)={self.vdd / 2} rise={2 + periods}
-""")
+"""
+        try:
+            log = self.spice(name, deck(step))
+        except SimulationFailed as error:
+            if step == "1p" or "Timestep too small" not in str(error):
+                raise
+            self.note(f"{name}: stopped at {step} steps; repeated at 1p")
+            log = self.spice(name, deck("1p"))
         found = {name: float(value) for name, value in re.findall(r"^(tstart|tend)\s*=\s*([-+0-9.eE]+)", log, re.M)}
         if "tstart" not in found:
             raise SimulationFailed(f"band {band} code {code}: the ring did not oscillate")
@@ -201,7 +215,7 @@ Cfwd_q fwd_q 0 100f
         seen = {}
         while low < high:
             band = (low + high) // 2
-            seen[band] = self.frequency(band, mid_code, gain)
+            seen[band] = self.frequency(band, mid_code, gain, step=SEARCH_STEP)
             if seen[band] < target:
                 low = band + 1
             else:
@@ -209,8 +223,8 @@ Cfwd_q fwd_q 0 100f
         candidates = sorted({max(0, low - 1), low})
         best = None
         for band in candidates:
-            slow = self.frequency(band, 0, gain)
-            fast = self.frequency(band, (1 << CODE_BITS) - 1, gain)
+            slow = self.frequency(band, 0, gain, step=SEARCH_STEP)
+            fast = self.frequency(band, (1 << CODE_BITS) - 1, gain, step=SEARCH_STEP)
             self.note(f"band {band}: {slow / 1e9:.4f} to {fast / 1e9:.4f} GHz over the DAC")
             if slow <= target <= fast:
                 estimate = (target - slow) / (fast - slow) * ((1 << CODE_BITS) - 1)
