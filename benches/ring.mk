@@ -4,7 +4,7 @@ RING_CORNERS := tt ss_hot ff_cold
 RING_TUNE_BANDS := 0 7 8 15 16 20 23 24 31
 
 .PHONY: ring-tt idac-tt $(RING_CORNERS:%=ring-start-%) ring-power-tt ring-tune-tt ring-bands-tt ring-ends \
-	$(RING_CORNERS:%=ring-ends-%) $(RING_TUNE_BANDS:%=ring-tune-band%-tt) plot-tuning r2-tt
+	$(RING_CORNERS:%=ring-ends-%) $(RING_CORNERS:%=ring-bench-%) $(RING_TUNE_BANDS:%=ring-tune-band%-tt) plot-tuning r2-tt
 
 ring-tt: ring-start-tt ring-power-tt ring-tune-tt
 
@@ -42,3 +42,8 @@ idac-tt: benches/idac.sp
 # Open-loop DAC sweep of the whole tile at 4.8 GHz: decisions balance against zero correction, about 25 CPU-minutes.
 r2-tt: benches/r2_sweep.py
 	$(PYTHON) benches/r2_sweep.py --corner tt --fref 300e6
+
+# The signoff ring bench (range ends and band overlap) outside signoff, one corner a target; about 45 runs of a
+# few seconds each at ss_hot, fewer elsewhere. Its runs and CPU are on the line before the figures.
+$(RING_CORNERS:%=ring-bench-%): ring-bench-%: benches/ring_bench.py benches/tile.py
+	benches/ngrun "$(PYTHON) benches/ring_bench.py" --command --corner $* --out build/bench/ring_bench.$*

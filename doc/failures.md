@@ -117,8 +117,17 @@ rise more at ss_hot. Not fixed yet; the row stays open.
 ## Ring bench: time step at ff_cold
 At ff_cold, band 0 at code 0 stopped on "Timestep too small" with steps of 3 ps and more (a hundredth of the
 expected period is 4 ps there). Gear, a different .ic, or a resistor or capacitor on band0 did not help. The
-free-running runs of the loop and ring benches cap the step at 1 ps, which costs 1.8 times the CPU at tt and
-moves no frequency by more than 0.02 %.
+free-running runs of the loop and ring benches capped the step at 1 ps, which cost 1.8 times the CPU at tt and
+moved no frequency by more than 0.02 %. The ring bench now caps it at 2 ps or 1 % of the expected period,
+whichever is smaller (3 ps also stopped at ff_cold band 12 code 0, again on band0), and a run that fails is
+repeated at 1 ps. The loop bench's band search runs at 2 ps and its final pair of codes at 1 ps.
+
+## Ring bench: 24 to 45 CPU-minutes a corner
+Every run took 1 ps steps, went on 25 to 35 % past its window, saved every node and found its operating point
+only after a failed first attempt (4,000 iterations at ss_hot). The ring bench now stops each run when its window
+is measured, saves p0 alone, starts Newton from the nearest measured point's operating point and caps the step
+as above. At the three corners it took 287, 322 and 287 CPU-seconds here (signoff sim, other runs sharing the
+machine), with no figure moved by more than 0.05 % in frequency or 0.1 point of overlap.
 
 ## pulsegen: stb stuck high in the tile
 The inner nodes of stb's NAND stack were named b1 and b2, the names of pulsegen's band ports. In the tile at band

@@ -81,13 +81,14 @@ decision for 48 cycles, then tracking.
 
 | case | injection on | phase at injection on | phase error, last 8 cycles | ring cycles a reference cycle |
 |---|---|---|---|---|
-| 300 MHz, start 0 | 37.2 ns | +18.5 ps | 0.19 ps | 16 |
+| 300 MHz, start 0 | 37.2 ns | +18.5 ps | 0.38 ps | 16 |
 | 300 MHz, start 150 ps | 30.7 ns | +24.0 ps | 0.44 ps | 16 |
 | 200 MHz, start 0 | 40.5 ns | +19.0 ps | 0.63 ps | 16 |
 | 200 MHz, start 150 ps | 60.7 ns | +25.5 ps | 0.56 ps | 16 |
 
-Every case locks with p0 rising at the pulse, after one polarity search each. These runs predate the ring
-twin's stronger pull and have not been repeated with it.
+Every case locks with p0 rising at the pulse, after one polarity search each. The 300 MHz case from 0 was run
+again with the ring twin's pull at 0.386 and the current logic, before the bridge edges went to 20 ps; the other three rows are from
+the earlier twins and have not been repeated.
 
 ## Block-by-block swap
 
