@@ -24,7 +24,6 @@ from tile import (CODE_BITS, MAX_STEP, RATIO, ROOT, TILE, TRIM_MID, SimulationFa
 
 SEEDS = range(1, 33)
 UPSTREAM_SKEW = 2e-12
-TRIM_PROBE = 16
 SETTLED_PS = 1.0
 FRAC_BITS = 10
 
@@ -49,6 +48,8 @@ SPUR_CYCLES = 6
 # runs within 0.1 % of its code's frequency; the first reference edge comes after that.
 START_DELAY = 4.0e-9
 START_SPAN = 0.4e-9
+# The start run only places the first injection, which the ring's locking range forgives by tens of ps.
+START_STEP = 6e-12
 WHOLE_SAVES = ["v(ck_ref)", "v(xtile.p0)", "v(xtile.inj)", "v(xtile.smp)", "v(ck0)", "v(pol)", "v(dec)", "v(inj_en)",
                "i(vdd)"] + [f"v(code{bit})" for bit in range(9)]
 
@@ -80,7 +81,8 @@ class Bench(Tile):
 
     # ---- the whole transistor deck
 
-    def whole(self, band, level, lsb_hz, trim, rx_seed, sampler_seed, delay, stop, inject, name, rise_late=0.0):
+    def whole(self, band, level, lsb_hz, trim, rx_seed, sampler_seed, delay, stop, inject, name, rise_late=0.0,
+              cap=MAX_STEP):
         """The assembly with the logic restored in INJECT at the given codes, references from delay on.
 
         The ring starts from its held levels as the bias comes up, so the run needs no reset, search or polarity
@@ -95,7 +97,7 @@ class Bench(Tile):
         self.compile_logic()
         (self.folder / "tile.sp").write_text(self.assembly(rx_seed, sampler_seed))
         period = 1.0 / self.fref
-        step = min(0.02 / self.fout, MAX_STEP)
+        step = min(0.02 / self.fout, cap)
         saves = " ".join(WHOLE_SAVES)
         deck = f"""
 .include {self.netlist}
@@ -160,7 +162,9 @@ wrdata {name}.dat {saves}
             raise SimulationFailed("the run holds too few reference cycles")
         edges = reference[:WINDOW_CYCLES + 1]
         ring = measure.crossings(t, data["v(xtile.p0)"], half, "rise")
-        counts = measure.cycles_per_reference(ring, edges)
+        # The ring's cycles are counted on the buffered output: while the short holds p0 at mid-supply, p0 itself
+        # can cross vdd/2 twice in one pulse (tt, 200 MHz, first injection).
+        counts = measure.cycles_per_reference(measure.crossings(t, data["v(ck0)"], half, "rise"), edges)
         rise_reads, fall_reads = self.decisions(t, data["v(dec)"], edges)
         pols = self.decisions(t, data["v(pol)"], edges)
         codes = sum((numpy.interp(edges[1:], t, data[f"v(code{bit})"]) > half) * (1 << bit)
@@ -259,15 +263,23 @@ def main():
         sys.exit(f"loop: {error}")
 
 
-def settle(bench, band, exact, lsb_hz, iskew, trim_gain, rise_late, null):
-    """The settling run on the model fitted at this corner: search, polarity, acquisition, tracking, servo."""
+def settle(bench, band, exact, lsb_hz, trim_curve, rise_late, null):
+    """The settling run on the model fitted at this corner: search, polarity, acquisition, tracking, servo.
+
+    trim_curve maps the trim codes of tile_model.TRIM_POINTS to the worst I-path seed's skew in seconds.
+    """
     # the servo moves a trim code every 256 one-sided decisions, so the run holds twice what it needs
-    codes = abs(iskew + rise_late) / abs(trim_gain)
-    cycles = int(min(max(SETTLE_MIN_CYCLES, 2 * 256 * codes + SETTLE_MIN_CYCLES), SETTLE_MAX_CYCLES))
+    codes = numpy.array(tile_model.TRIM_POINTS, dtype=float)
+    skews = numpy.array([trim_curve[code] for code in tile_model.TRIM_POINTS])
+    order = numpy.argsort(skews)
+    needed = numpy.interp(-rise_late, skews[order], codes[order])
+    cycles = int(min(max(SETTLE_MIN_CYCLES, 2 * 256 * abs(needed - TRIM_MID) + SETTLE_MIN_CYCLES),
+                     SETTLE_MAX_CYCLES))
     start = exact + SETTLE_START_LSB
     fit = {"fref_hz": bench.fref, "cycles": cycles, "fit_band": band, "fit_code": exact, "fit_hz": bench.fout,
-           "lsb_hz": lsb_hz, "beta": MODEL_BETA, "share": 0.25, "iskew_ps": iskew * 1e12,
-           "trim_ps": trim_gain * 1e12, "upstream_ps": rise_late * 1e12, "null_ps": null * 1e12,
+           "lsb_hz": lsb_hz, "beta": MODEL_BETA, "share": 0.25,
+           **{f"skew_trim{code}_ps": trim_curve[code] * 1e12 for code in tile_model.TRIM_POINTS},
+           "upstream_ps": rise_late * 1e12, "null_ps": null * 1e12,
            "start_phase": -0.25, "preset_code": int(start), "preset_frac": int((start % 1) * 1024),
            "preset_trim": TRIM_MID, "slip_step": max(1, round(0.01 * bench.fout / lsb_hz)), "settle_cycles": 1,
            "acq_cycles": 48, "acq_shift": 8, "track_shift": 5, "servo": 1, "path_delay_ps": 20.0, "step_ps": 0.0}
@@ -299,14 +311,18 @@ def run(bench, args):
     worst_skew_seed = max(skews, key=lambda seed: abs(skews[seed]))
     bench.note(f"I path: worst seed {worst_skew_seed}, rise/fall skew {skews[worst_skew_seed] * 1e12:.2f} ps")
 
-    # the upstream tile's rise/fall skew, of the sign that adds to the worst seed's
+    # the upstream tile's rise/fall skew, of the sign that adds to the worst seed's, and the worst seed's skew
+    # across the trim, which is steeper at its ends than near mid-code
     rise_late = math.copysign(UPSTREAM_SKEW, skews[worst_skew_seed])
-    probe = TRIM_MID + TRIM_PROBE
-    moved = bench.injection_skew(band, int(round(exact)), gain, [worst_skew_seed], trim=probe, name="iskew_trim")
-    trim_gain = (moved[worst_skew_seed] - skews[worst_skew_seed]) / TRIM_PROBE
-    if trim_gain == 0:
+    trim_curve = {TRIM_MID: skews[worst_skew_seed]}
+    for code in tile_model.TRIM_POINTS:
+        if code not in trim_curve:
+            trim_curve[code] = bench.injection_skew(band, int(round(exact)), gain, [worst_skew_seed], trim=code,
+                                                    name=f"iskew_trim{code}")[worst_skew_seed]
+    if trim_curve[0] == trim_curve[127]:
         raise SimulationFailed("the rx trim does not move the injection skew")
-    bench.note(f"rx trim {trim_gain * 1e12:.3f} ps a code")
+    bench.note("rx trim, worst seed: " + ", ".join(f"{code} {trim_curve[code] * 1e12:.2f} ps"
+                                                   for code in tile_model.TRIM_POINTS))
 
     # sampler seeds
     offsets = bench.sampler_offsets()
@@ -318,7 +334,7 @@ def run(bench, args):
     print(f"sampler_offset_ps = {sigma3 * 1e12:.3f}")
 
     # settling on the model
-    model = settle(bench, band, exact, lsb_hz, skews[worst_skew_seed], trim_gain, rise_late, TILE_NULL + deviation)
+    model = settle(bench, band, exact, lsb_hz, trim_curve, rise_late, TILE_NULL + deviation)
     for key, value in model.items():
         bench.note(f"model {key}: {value}")
 
@@ -327,7 +343,7 @@ def run(bench, args):
     start_level = model["level"] + WINDOW_WALK
     stop_start = START_DELAY + START_SPAN
     probe_run = bench.whole(band, start_level, lsb_hz, model["trim"], worst_skew_seed, worst_offset_seed,
-                            START_DELAY, stop_start, False, "start", rise_late)
+                            START_DELAY, stop_start, False, "start", rise_late, START_STEP)
     delay = bench.aligned_delay(probe_run, START_DELAY, model["offset_ps"] * 1e-12)
     bench.note(f"first reference edge at {delay * 1e9:.4f} ns")
     stop = delay + (WINDOW_CYCLES + 0.25) / bench.fref

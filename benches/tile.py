@@ -23,7 +23,7 @@ MAX_STEP = 3e-12
 TRIM_MID = 64
 CODE_BITS = 9
 BANDS = 32
-PAIR_SPAN = 8
+PAIR_SPAN = 16
 # The band search reads frequencies to about 0.1 % at 2 ps steps, which is all it needs; the final pair of codes
 # runs at 1 ps.
 SEARCH_STEP = "2p"
@@ -235,7 +235,8 @@ Cfwd_q fwd_q 0 100f
         band, estimate = best
 
         # Two codes PAIR_SPAN apart around the estimate, eight periods each (two turns of the divider's
-        # four-cycle pattern), interpolated; a target outside the pair is measured again around it.
+        # four-cycle pattern), interpolated; a target more than a quarter span outside the pair is measured again
+        # around it.
         top = (1 << CODE_BITS) - 1
         centre = estimate
         for _ in range(2):
@@ -246,7 +247,7 @@ Cfwd_q fwd_q 0 100f
             if lsb_hz <= 0:
                 raise SimulationFailed(f"band {band}: frequency does not rise with the DAC code")
             exact = code_a + (target - f_a) / lsb_hz
-            if code_a - 1 <= exact <= code_b + 1:
+            if code_a - PAIR_SPAN / 4 <= exact <= code_b + PAIR_SPAN / 4:
                 break
             centre = exact
         self.note(f"preset band {band}, code {exact:.2f} (LSB {100 * lsb_hz / target:.4f} % of f_out)")

@@ -7,8 +7,9 @@ import numpy
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 SOURCES = sorted((ROOT / "model/sv").glob("*.sv")) + [ROOT / "rtl/loop_control.sv", ROOT / "rtl/tracker.sv",
                                                      ROOT / "rtl/skew_servo.sv"]
-KEYS = ["fref_hz", "cycles", "fit_band", "fit_code", "fit_hz", "lsb_hz", "beta", "share", "iskew_ps", "trim_ps",
-        "upstream_ps", "null_ps", "start_phase", "preset_code", "preset_frac", "preset_trim", "slip_step",
+TRIM_POINTS = [0, 32, 64, 96, 127]
+KEYS = ["fref_hz", "cycles", "fit_band", "fit_code", "fit_hz", "lsb_hz", "beta", "share",
+        *[f"skew_trim{code}_ps" for code in TRIM_POINTS], "upstream_ps", "null_ps", "start_phase", "preset_code", "preset_frac", "preset_trim", "slip_step",
         "settle_cycles", "acq_cycles", "acq_shift", "track_shift", "servo", "path_delay_ps", "step_ps"]
 COLUMNS = ["cycle", "time_ps", "state", "inj_en", "tracking", "code", "level", "trim", "ring_cycles",
            "rise_offset_ps", "fall_offset_ps", "rise_early", "fall_early", "rise_pol", "fall_pol"]

@@ -69,7 +69,8 @@ def test_fit_must_hold_every_key(tmp_path):
 
 def test_model_locks_and_the_servo_cancels_the_skew(tmp_path):
     fit = {"fref_hz": 3e8, "cycles": 6000, "fit_band": 20, "fit_code": 46.0, "fit_hz": 4.8e9, "lsb_hz": 2.0e6,
-           "beta": 0.45, "share": 0.25, "iskew_ps": 3.0, "trim_ps": -0.3, "upstream_ps": 2.0, "null_ps": 0.5,
+           "beta": 0.45, "share": 0.25, "skew_trim0_ps": 22.2, "skew_trim32_ps": 12.6, "skew_trim64_ps": 3.0,
+           "skew_trim96_ps": -6.6, "skew_trim127_ps": -15.9, "upstream_ps": 2.0, "null_ps": 0.5,
            "start_phase": -0.25, "preset_code": 56, "preset_frac": 0, "preset_trim": 64, "slip_step": 24,
            "settle_cycles": 1, "acq_cycles": 48, "acq_shift": 8, "track_shift": 5, "servo": 1,
            "path_delay_ps": 20.0, "step_ps": 0.0}

@@ -3,10 +3,11 @@
 
 module settle_tb;
 
-    localparam int KEYS = 24;
+    localparam int KEYS = 27;
 
     string names [KEYS] = '{"fref_hz", "cycles", "fit_band", "fit_code", "fit_hz", "lsb_hz", "beta", "share",
-                            "iskew_ps", "trim_ps", "upstream_ps", "null_ps", "start_phase", "preset_code",
+                            "skew_trim0_ps", "skew_trim32_ps", "skew_trim64_ps", "skew_trim96_ps",
+                            "skew_trim127_ps", "upstream_ps", "null_ps", "start_phase", "preset_code",
                             "preset_frac", "preset_trim", "slip_step", "settle_cycles", "acq_cycles",
                             "acq_shift", "track_shift", "servo", "path_delay_ps", "step_ps"};
     real   values [KEYS];
@@ -80,8 +81,11 @@ module settle_tb;
         tile.ring.phase = value("start_phase");
         tile.pulse.share = value("share");
         tile.pulse.delay_ps = value("path_delay_ps");
-        tile.rx_i.skew_ps = value("iskew_ps");
-        tile.rx_i.trim_ps = value("trim_ps");
+        tile.rx_i.skew_ps[0] = value("skew_trim0_ps");
+        tile.rx_i.skew_ps[1] = value("skew_trim32_ps");
+        tile.rx_i.skew_ps[2] = value("skew_trim64_ps");
+        tile.rx_i.skew_ps[3] = value("skew_trim96_ps");
+        tile.rx_i.skew_ps[4] = value("skew_trim127_ps");
         tile.sampler.null_ps = value("null_ps");
         preset_code = 9'(int'(value("preset_code")));
         preset_frac = 10'(int'(value("preset_frac")));
