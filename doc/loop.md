@@ -11,16 +11,17 @@ at. The bench shares no result with any other bench.
 
 1. Presets. The free-running ring with every load it has in the assembly (injection off) is measured at a few
    band and code points: a binary search of the band at mid-code, both DAC ends of the two candidate bands, then
-   two codes 8 apart, eight periods each. The band nearer mid-code is taken, and the two codes give the line of
+   two codes 16 apart, eight periods each. The band nearer mid-code is taken, and the two codes give the line of
    frequency against code that the model's DAC uses.
 2. Mismatch. 32 fixed seeds of 10 mV sigma (one draw a transistor, `benches/mismatch.py`) on the I path (rx,
    xor2 and pulsegen of I) give each seed's rise/fall skew of the injection instants, and 32 seeds on the sampler
-   give each seed's null (`benches/sampler_offset.py`). The seeds of largest magnitude are the worst. The rx
-   trim's gain at the injection instants is measured on the worst I-path seed.
+   give each seed's null (`benches/sampler_offset.py`). The seeds of largest magnitude are the worst. The worst
+   I-path seed's skew is measured again at trim codes 0, 32, 96 and 127, because the trim is steeper at its ends
+   than near mid-code.
 3. Settling on the model. The model starts 10 LSB high with the trim at mid-code and goes through reset, the
    polarity search, acquisition (1/4 LSB a decision for 48 cycles), the tracking gear (1/32 LSB) and the skew
    servo, for twice the cycles the servo needs to cancel the worst I-path seed plus 2 ps of upstream skew of the
-   worse sign (at least 4,000). Its fit is the band line, the I path's skew and the trim's gain, the sampler's
+   worse sign (at least 4,000). Its fit is the band line, the worst I-path seed's skew against the trim, the sampler's
    null (the tile's nominal null plus the worst seed's deviation from the seeds' mean) and the correction per
    injection (beta). The last two are fixed estimates from the tt transistor window (see below) until the model
    bench measures them at each corner.
