@@ -48,8 +48,6 @@ SPUR_CYCLES = 6
 # runs within 0.1 % of its code's frequency; the first reference edge comes after that.
 START_DELAY = 4.0e-9
 START_SPAN = 0.4e-9
-# The start run only places the first injection, which the ring's locking range forgives by tens of ps.
-START_STEP = 6e-12
 WHOLE_SAVES = ["v(ck_ref)", "v(xtile.p0)", "v(xtile.inj)", "v(xtile.smp)", "v(ck0)", "v(pol)", "v(dec)", "v(inj_en)",
                "i(vdd)"] + [f"v(code{bit})" for bit in range(9)]
 
@@ -81,8 +79,7 @@ class Bench(Tile):
 
     # ---- the whole transistor deck
 
-    def whole(self, band, level, lsb_hz, trim, rx_seed, sampler_seed, delay, stop, inject, name, rise_late=0.0,
-              cap=MAX_STEP):
+    def whole(self, band, level, lsb_hz, trim, rx_seed, sampler_seed, delay, stop, inject, name, rise_late=0.0):
         """The assembly with the logic restored in INJECT at the given codes, references from delay on.
 
         The ring starts from its held levels as the bias comes up, so the run needs no reset, search or polarity
@@ -97,7 +94,7 @@ class Bench(Tile):
         self.compile_logic()
         (self.folder / "tile.sp").write_text(self.assembly(rx_seed, sampler_seed))
         period = 1.0 / self.fref
-        step = min(0.02 / self.fout, cap)
+        step = min(0.02 / self.fout, MAX_STEP)
         saves = " ".join(WHOLE_SAVES)
         deck = f"""
 .include {self.netlist}
@@ -343,7 +340,7 @@ def run(bench, args):
     start_level = model["level"] + WINDOW_WALK
     stop_start = START_DELAY + START_SPAN
     probe_run = bench.whole(band, start_level, lsb_hz, model["trim"], worst_skew_seed, worst_offset_seed,
-                            START_DELAY, stop_start, False, "start", rise_late, START_STEP)
+                            START_DELAY, stop_start, False, "start", rise_late)
     delay = bench.aligned_delay(probe_run, START_DELAY, model["offset_ps"] * 1e-12)
     bench.note(f"first reference edge at {delay * 1e9:.4f} ns")
     stop = delay + (WINDOW_CYCLES + 0.25) / bench.fref

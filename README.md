@@ -4,7 +4,7 @@ sourcelock is the clock multiplier in each tile of a scalable phased-array trans
 quadrature clock for the tile's element DACs and phase rotators, injection-locked to the 200 to 300 MHz I/Q
 reference that the neighbouring tile forwards over a wire bond, so every tile stays phase coherent with the
 others. It is built on the ASAP7 predictive kit at 0.7 V ±5 % from −40 to 125 °C, as hand-written SPICE
-blocks around SystemVerilog logic. It is a pre-layout design.
+blocks around SystemVerilog logic. It is a pre-layout design on predictive models.
 
 An XOR of the received I and Q doubles the reference (the CMOS counterpart of cos² − sin² = cos 2ωt). On every
 rising edge of the XOR output a pulse generator shorts one pair of a four-stage pseudo-differential ring, which
@@ -39,7 +39,39 @@ and among the falling injections, and corrections of the right sign. doc/loop.md
 
 ## Results
 
-RESULTS_TABLE
+Every figure is from transistor-level schematic runs on the ASAP7 models; the loop rows also rest on the model's
+settling run at the same point. Run D is the whole `signoff run signoff/sourcelock.toml` on this machine before
+this commit's CI, with the loop bench's start run at up to 6 ps steps. The table below was generated from its
+bench folders by `doc/results_table.py build/signoff/sourcelock/spec`, and shows each figure as the bench
+printed it. Signoff voided the ff_cold loop points and tt 200 MHz in run D, because ngspice stopped on
+"Timestep too small" in a run that the bench then repeated at finer steps. Run E is `signoff sim signoff/sourcelock.toml loop
+--corner tt` after the start run took the window's own step: both tt points gave the figures of run D to the last
+digit, with no repeated run, so row lock_tt is met at 200 and 300 MHz.
+
+| row | limit | tt | ss_hot | ff_cold |
+|---|---|---|---|---|
+| range_low (GHz) | ≤ 3.2 | 1.8524 | 2.0526 | 1.9926 |
+| range_high (GHz) | ≥ 4.8 | 9.2398 | 6.8499 | 11.5029 |
+| band_overlap (%) | ≥ 10 | 73.78 | -33.01 | 51.76 |
+| lock_tt, 200 MHz | ≥ 1 | 1 |  |  |
+| lock_tt, 300 MHz | ≥ 1 | 1 |  |  |
+| lock, 200 MHz | ≥ 1 | 1 | 1 | 0 |
+| lock, 300 MHz | ≥ 1 | 1 | 0 | 1 |
+| phase_error, 200 MHz (ps) | ≤ 15 | 13.732 | 11.6 | 12.579 |
+| phase_error, 300 MHz (ps) | ≤ 15 | 8.363 | 37.585 | 8.704 |
+| spur_inj, 200 MHz (dBc) | ≤ -35 | -36.59 | -32.98 | -32.46 |
+| spur_inj, 300 MHz (dBc) | ≤ -35 | -28.47 | -23.05 | -34.78 |
+| spur_half, 200 MHz (dBc) | ≤ -35 | -38.55 | -45.97 | -39.59 |
+| spur_half, 300 MHz (dBc) | ≤ -35 | -43.43 | -19.75 | -41.3 |
+| power, 300 MHz (mW) | ≤ 8 | 0.8596 |  |  |
+| step_agree, 200 MHz (%) | ≤ 20 | not printed | not printed | not printed |
+| step_agree, 300 MHz (%) | ≤ 20 | not printed | not printed | not printed |
+| sampler_offset, 200 MHz (ps) | reported | 5.883 | 8.26 | 5.778 |
+| sampler_offset, 300 MHz (ps) | reported | 5.385 | 10.831 | 3.906 |
+
+The model rows (jitter, tracking bandwidth, peaking, lock time, step agreement), the codes, skew, model and logic
+benches and the flow are not built yet. signoff/pending lists every open item with its reason, and
+doc/design_review.rst the review findings with their tests.
 
 ## Commands
 
@@ -57,10 +89,9 @@ Blocks have their own benches at the typical corner (`make ring-tt`, `make sampl
 - The ASAP7 kit under `$PDK_ROOT/asap7`.
 - Python 3 with NumPy and pytest (`.ci/run` installs them), and matplotlib for `make plot-tuning` only.
 
-CI runs `make test`. The loop bench runs at six points (three corners, two references) side by side, and a point
-takes 30 to 55 minutes of CPU (doc/loop.md), so CI's signoff run misses its 30-minute aim. Its wall time has not
-been measured whole on the current design yet: the last whole attempt was stopped after 30 minutes to mend the
-failures it showed (doc/failures.md).
+CI runs `make test`. The ring bench runs at three corners and the loop bench at six points (three corners, two
+references), side by side. Run D took 43 minutes of wall time on 8 cores, the ff_cold loop points
+(37 and 42 CPU-minutes) the longest; every loop point is over the 20-minute aim (doc/loop.md).
 
 ## Layout
 
@@ -68,7 +99,8 @@ failures it showed (doc/failures.md).
 |---|---|
 | analog/ | one block a file, and `sourcelock.sp`, the assembly |
 | rtl/ | the loop's logic and its co-simulation wrapper |
-| model/spice/ | behavioural twins of the blocks, same names and ports |
+| model/sv/ | the tile's real-number model around the loop's logic, and its settling testbench |
+| model/spice/ | behavioural SPICE twins of the blocks, same names and ports |
 | benches/ | decks and bench scripts, make fragments |
 | signoff/ | the configuration, the locked limits and the open items |
 | doc/ | block ports, design review, failures |

@@ -241,3 +241,22 @@ the transistor ring's offset moving 0.55 ps an LSB, which is beta near 1, and th
 later than the worst seed's deviation alone. With beta 1 and a 2.5 ps tile null the window walked about 9 LSB,
 so a 4 LSB gap remains. Both are tt estimates until the model bench measures the correction and the null at
 each corner.
+
+## ring: en does not hold at high current (attempt 1, not kept)
+en low switched the headers' gates from ictl to vdd (a 4-fin transmission gate and a 2-fin pull-up on a new
+gate node), so the holds fought nothing. make ring-start-CORNER then held the ring still at band 0 code 0,
+band 20 and band 31 code 511 and restarted it at every corner. But on release the header gates' charge lifted
+ictl by about 22 mV for 2 ns, and the ring bench, which times p0's rises 2 to 6 right after release, read fmax
+4.7 % low at tt (the settled frequency moved 0.02 %). The change was not kept. The next attempt is a series
+switch in each header's supply path with the gates left on ictl, and a matching change in pulsegen's replica.
+
+## Loop model: the rx trim taken as a straight line
+The settling run took the trim's gain from codes 64 and 80 of the worst I-path seed and extrapolated it. The trim
+is steeper at its ends, so at ff_cold the model's servo ran into code 127 while the transistor trim reaches
+-5.8 ps there (seed 4, 4.8 GHz), and at tt 200 MHz the model's trim 27 left the transistor window's rising and
+falling injections 7.5 ps apart (spur_half -27.1 dBc). The model now takes the worst seed's skew at codes 0, 32,
+64, 96 and 127. Measured at the injection instants (seed 4, 4.8 GHz) the trim spans 39.8 ps at tt, 64.2 ps at
+ss_hot and 26.5 ps at ff_cold, so ±11 ps holds at 4.8 GHz. At rx's own output the step reaches 0.64 ps at
+ss_hot (budget 0.4 ps), and with mismatch the step at the major carry (63 to 64) goes 1.2 to 2.3 ps the wrong
+way at the injection instants, because the 64-fin bit-6 leg carries one 10 mV draw like a 1-fin leg. Both stay
+open (rx-trim).

@@ -58,21 +58,24 @@ beta 1 and that null the next window walked about 9 LSB. Both figures are schema
 
 ## Run cost
 
-The whole deck holds 867 devices (859 in the assembly and the two receiver inputs of the next tile). CPU per part
-at tt from `benches/ngrun "python3 benches/loop.py --seeds 8" --command --corner tt` (one core, while other runs
-shared the machine), before the preset and seed runs were made cheaper:
+The whole deck holds 867 devices (859 in the assembly and the two receiver inputs of the next tile). CPU of each
+loop point in seconds, from the whole `signoff run signoff/sourcelock.toml` made before this commit's CI (run D
+of the README), with all nine bench points sharing 8 cores. A part that was repeated counts its last run; the
+runs that stopped are in the third line.
 
-| part | 300 MHz | 200 MHz |
-|---|---|---|
-| presets, 13 free-running runs | about 300 s | 520 s |
-| I-path seeds, one deck of eight seeds at 1 ps steps | 65 to 75 s | 62 s |
-| trim gain, one seed | 8 to 12 s | 8 s |
-| sampler seeds, eight, one run each | about 120 s | about 120 s |
-| model, settling run in Icarus | under 5 s | under 5 s |
-| start run, 4.4 ns | 49 s | 56 s |
-| transistor window, ten reference cycles | 475 s (37 ns) | 649 s (53 ns) |
+| part | tt 300 MHz | tt 200 MHz | ss_hot 300 MHz | ss_hot 200 MHz | ff_cold 300 MHz | ff_cold 200 MHz |
+|---|---|---|---|---|---|---|
+| presets, 11 to 13 free-running runs | 246 | 217 | 332 | 304 | 187 | 236 |
+| I-path seeds (four decks of eight) and the trim curve | 305 | 232 | 226 | 233 | 447 | 394 |
+| sampler seeds (32), the model (a few seconds) and runs that stopped and were repeated | 215 | 222 | 211 | 193 | 526 | 376 |
+| start run, 4.4 ns | 51 | 124 | 49 | 43 | 141 | 144 |
+| transistor window, ten reference cycles | 481 | 670 | 498 | 642 | 933 | 1399 |
+| whole point | 1298 | 1464 | 1316 | 1415 | 2233 | 2549 |
 
-RESULTS_COST
+Every point is over the 20-minute aim. At ff_cold the I-path decks stop on "Timestep too small" at 2 ps steps
+(in rx's input stage) and the whole deck at 3 ps, and each runs again at 1 ps, which costs the most. At tt
+200 MHz the start run stopped once at 6 ps steps; it now takes the window's step. The ring bench took 243, 362
+and 247 CPU-seconds at tt, ss_hot and ff_cold in the same run.
 
 ## Behavioural loop
 
