@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""loop bench: presets the codes, runs the mismatch seeds, then the whole transistor loop at one corner.
+"""loop bench: presets and mismatch seeds, the settling run on the tile model, then the transistor window.
 
 Runs under signoff (SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_CORNER, SIGNOFF_VDD, SIGNOFF_FREF)
 or by hand through benches/ngrun's folder layout. Writes only in SIGNOFF_DIR and exits non-zero when a
@@ -33,9 +33,9 @@ SETTLE_WINDOW = 256
 SETTLE_MIN_CYCLES = 4000
 SETTLE_MAX_CYCLES = 100000
 # Correction per injection near lock, and the sampler's nominal null in the tile (ring late), both from the
-# transistor window at tt, 4.8 GHz: the ring's offset rose 0.55 ps an LSB as tracking walked, where
-# 8 LSB T_out/beta gives 0.60 ps at beta 1, and the decisions turned near +5.7 ps with the worst seed 3.2 ps
-# late of the seeds' mean. The model bench will measure both at each corner.
+# transistor window at tt, 4.8 GHz: the ring's offset rose 0.55 ps an LSB as tracking walked, where eight
+# injections of one 0.0363 % LSB of a 208 ps period give 0.60 ps at beta 1, and the decisions turned near
+# +5.7 ps with the worst seed 3.2 ps late of the seeds' mean. The model bench will measure both at each corner.
 MODEL_BETA = 1.0
 TILE_NULL = 2.5e-12
 
@@ -116,8 +116,8 @@ run
 wrdata {name}.dat {saves}
 .endc
 """
-        # "Timestep too small" on the whole deck: at ff_cold with the rx trim at its top code, trap and gear both
-        # stop at 3 ps steps and trap gets through at 1 ps; elsewhere trap could ring itself to a stop on long runs,
+        # "Timestep too small" on the whole deck: at ff_cold with the rx trim high, trap and gear both stop at 3 ps
+        # steps and trap gets through at 1 ps; elsewhere trap could ring itself to a stop on long runs,
         # which gear at the same steps damps.
         attempts = [("trap", deck), ("trap", deck.replace(f".tran {step:.3e} ", ".tran 1.000e-12 ")), ("gear", deck)]
         for number, (method, text) in enumerate(attempts):

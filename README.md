@@ -90,8 +90,10 @@ Blocks have their own benches at the typical corner (`make ring-tt`, `make sampl
 - Python 3 with NumPy and pytest (`.ci/run` installs them), and matplotlib for `make plot-tuning` only.
 
 CI runs `make test`. The ring bench runs at three corners and the loop bench at six points (three corners, two
-references), side by side. Run D took 43 minutes of wall time on 8 cores, the ff_cold loop points
-(37 and 42 CPU-minutes) the longest; every loop point is over the 20-minute aim (doc/loop.md).
+references), side by side. `.ci/run` on a fresh clone of this work, with an empty HOME, passed in
+41.5 minutes on 8 cores (signoff run 2487 s, SIGNOFF OPEN, lock_tt met at both references), over the 30-minute
+aim; the ff_cold loop points (36 and 41 CPU-minutes) set it, and every loop point is over the 20-minute aim
+(doc/loop.md).
 
 ## Layout
 
