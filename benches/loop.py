@@ -20,7 +20,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "model")
 import measure  # noqa: E402
 import tile_model  # noqa: E402
 from tile import (CODE_BITS, MAX_STEP, RATIO, ROOT, TILE, TRIM_MID, SimulationFailed, Tile,  # noqa: E402
-                  behavioural)
+                  behavioural, waves)
 
 SEEDS = range(1, 33)
 UPSTREAM_SKEW = 2e-12
@@ -109,12 +109,7 @@ Vrst rst_n 0 {self.vdd}
 {self.ring_ic("xtile.")}
 .save {saves}
 .tran {step:.3e} {stop:.6e}
-.control
-set wr_singlescale
-set wr_vecnames
-run
-wrdata {name}.dat {saves}
-.endc
+{waves(name, saves)}
 """
         # "Timestep too small" on the whole deck: at ff_cold with the rx trim high, trap and gear both stop at 3 ps
         # steps and trap gets through at 1 ps; elsewhere trap could ring itself to a stop on long runs,

@@ -76,12 +76,7 @@ Rring_en ring_en_src ring_en 100
 {bench.ring_ic("xtile.")}
 .save v(xtile.p0) v(xtile.inj) v(xtile.smp) v(xtile.stb) v(dec) v(pol)
 .tran 1p {stop:.6e}
-.control
-set wr_singlescale
-set wr_vecnames
-run
-wrdata tile.dat v(xtile.p0) v(xtile.inj) v(xtile.smp) v(xtile.stb) v(dec) v(pol)
-.endc
+{tile.waves("tile", "v(xtile.p0) v(xtile.inj) v(xtile.smp) v(xtile.stb) v(dec) v(pol)")}
 """
 
     def simulate(self, name, code, inj_en, delay, stop):

@@ -65,6 +65,16 @@ class SimulationFailed(Exception):
     pass
 
 
+def waves(name, saves):
+    """The control block that runs a deck and writes the saved vectors to NAME.dat for measure.read_wrdata."""
+    return f""".control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata {name}.dat {saves}
+.endc"""
+
+
 class Tile:
     def __init__(self, folder, header, netlist, vdd, fref):
         self.folder = pathlib.Path(folder)
@@ -103,17 +113,6 @@ class Tile:
         if run.returncode != 0 or bad:
             raise SimulationFailed(f"{name}: " + (bad[0] if bad else f"exit {run.returncode}"))
         return log
-
-    def values(self, log, names):
-        found = {}
-        for line in log.splitlines():
-            match = re.match(r"\s*(\w+)\s*=\s*([-+0-9.eE]+)", line)
-            if match and match.group(1).lower() in names:
-                found[match.group(1).lower()] = float(match.group(2))
-        missing = [name for name in names if name not in found]
-        if missing:
-            raise SimulationFailed(f"no value for {', '.join(missing)}")
-        return found
 
     # ---- deck pieces
 
@@ -299,12 +298,7 @@ Rrq rq_src rq_pad 50
 * shared load move neither injection.
 Xrxq rq_pad rq 0 0 0 0 0 0 vdd vdd 0 rx
 .tran STEP {stop:.5e}
-.control
-set wr_singlescale
-set wr_vecnames
-run
-wrdata {name}.dat {saves}
-.endc
+{waves(name, saves)}
 """
         # 2 ps steps move a seed's skew by at most 0.11 ps from 1 ps steps, for 0.63 of the CPU (tt, eight seeds),
         # but stopped on "Timestep too small" at ff_cold, where the deck is run again at 1 ps
