@@ -112,7 +112,7 @@ Second review
        −32 dBc at half the injection rate.
      - Blocks a row
      - rx's trim has seven bits, at least ±11 ps at every corner in steps of 0.4 ps or less.
-     - At rx's output (make rx-CORNER) the trim spans +18.3/-17.7 ps at tt and +12.0/-11.8 ps at ff_cold with steps up to 0.38 ps. At the injection instants the loop bench measured 0.271 ps a code at tt but 0.105 ps at ff_cold near mid-code (about ±6.7 ps), so ff_cold stays open (rx-trim). spur_half runs with 2 ps of upstream skew of the worse sign.
+     - At rx's output (make rx-CORNER, schematic) the trim spans +18.3/-17.7 ps at tt, +31.3/-30.0 ps at ss_hot and +12.0/-11.8 ps at ff_cold, with steps up to 0.38 ps at tt but 0.64 ps at ss_hot, over the 0.4 ps budget (rx-trim). At the injection instants (worst I-path seed, 4.8 GHz, a one-off script over Tile.injection_skew that is not committed) it spans 39.8, 64.2 and 26.5 ps at tt, ss_hot and ff_cold, so ±11 ps holds there. The loop bench measures the worst seed's curve at five codes at every point and runs spur_half with 2 ps of upstream skew of the worse sign.
    * - C5
      - Parking the forwarded clocks during a search with an unretimed gate can send a runt or swapped I/Q edges
        to the next tile.
@@ -188,4 +188,6 @@ Review of the first transistor loop
      - At ff_cold rx's trim moves the injection skew 0.105 ps a code (±6.7 ps), short of ±11 ps.
      - Blocks a row
      - More trim range where it is weakest, the input stage's edge.
-     - Not built yet (rx-trim); the loop bench measures the trim's gain at the injection instants at every corner.
+     - No change made: the span at the injection instants is 26.5 ps at ff_cold (see C4); the narrow range came
+       from extrapolating the slope near mid-code, and the loop bench now measures the curve at five codes. The
+       step over budget at ss_hot and the wrong-way major carry under mismatch stay open (rx-trim).

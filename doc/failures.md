@@ -213,9 +213,9 @@ locked = 0. The next step is a finer gear for the last cycles before the window.
 The mismatch copy gave every device line its own 10 mV draw, so a transistor written as six 1-fin lines averaged
 to about 4 mV while one 6-fin line kept 10 mV, and the sampler's and rx's seed figures depended on how their
 lines were written. benches/mismatch.py now draws once a transistor, keyed on its model, gate, bulk and its
-unordered drain and source, so parallel lines share the draw. Under the new rule the sampler's 3-sigma at tt is
-6.2 ps at 4.8 GHz and 7.7 ps at 3.2 GHz (eight seeds, the loop bench's development runs), where the old rule gave
-1.30 and 1.42 ps. Cancelling that offset in the loop is open (review-l2).
+unordered drain and source, so parallel lines share the draw. Under the new rule the sampler's 3-sigma (32 seeds,
+schematic, the loop bench in run D of the README) is 5.4 ps at 4.8 GHz and 5.9 ps at 3.2 GHz at tt and up to
+10.8 ps at ss_hot, where the old rule gave 1.30 and 1.42 ps at tt. Cancelling that offset in the loop is open (review-l2).
 
 ## Loop bench: a point took up to an hour
 The whole transistor deck from reset through polarity, acquisition and tracking took 100 to 150 ns of simulated

@@ -49,7 +49,8 @@ I falling at the next rising edge.
 
 ## Estimates the model takes from the transistor window
 
-At tt, 4.8 GHz, the first transistor window (8 seeds, beta 0.45 in the model) walked the code 16 LSB down from
+At tt, 4.8 GHz, the first transistor window (schematic, a development run of the loop bench with 8 seeds,
+beta 0.45 in the model) walked the code 16 LSB down from
 its start, where the model had said 5. Over the walk the ring's offset rose 0.55 ps an LSB, against 0.60/beta ps
 an LSB for 8 injections of 0.0363 % each, so the transistor ring corrects about all of its error in one
 injection (beta near 1, where the locking range alone suggested 0.45). The decisions turned near +5.7 ps with the
