@@ -231,12 +231,12 @@ locked only with both signs among the rising decisions and among the falling one
 
 ## Transistor window: the ring still speeding up at the first injection
 The cosim bridge holds the logic's outputs low at the operating point, so bias and DAC start from zero when the
-restored logic drives them. With the first reference edge at 3 ns, the ring's period was still 0.5 ps long and
+restored logic drives them. With the first reference edge at 3 ns (schematic, tt, 300 MHz), the ring's period was still 0.5 ps long and
 shrinking, and tracking spent the window following it. The first edge now comes at 4 ns.
 
 ## Model: correction per injection too weak
 With beta 0.45 (from the locking range at tt) the model settled 11 LSB away from where the transistor window's
-decisions balanced, so a window meant to start 5 LSB off walked 16 LSB (tt, 300 MHz, eight seeds). The walk showed
+decisions balanced, so a window meant to start 5 LSB off walked 16 LSB (schematic, tt, 300 MHz, eight seeds). The walk showed
 the transistor ring's offset moving 0.55 ps an LSB, which is beta near 1, and the decisions turning about 2.5 ps
 later than the worst seed's deviation alone. With beta 1 and a 2.5 ps tile null the window walked about 9 LSB,
 so a 4 LSB gap remains. Both are tt estimates until the model bench measures the correction and the null at
