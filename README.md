@@ -91,7 +91,7 @@ Blocks have their own benches at the typical corner (`make ring-tt`, `make sampl
 
 CI runs `make test`. The ring bench runs at three corners and the loop bench at six points (three corners, two
 references), side by side. `.ci/run` on a fresh clone of this work, with an empty HOME, passed in
-41.5 minutes on 8 cores (signoff run 2487 s, SIGNOFF OPEN, lock_tt met at both references), over the 30-minute
+41.5 and 43.3 minutes on 8 cores in two runs (SIGNOFF OPEN, lock_tt met at both references), over the 30-minute
 aim; the ff_cold loop points (36 and 41 CPU-minutes) set it, and every loop point is over the 20-minute aim
 (doc/loop.md).
 
