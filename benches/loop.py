@@ -304,13 +304,12 @@ def run(bench, args):
     bench.note(f"I path: worst seed {worst_skew_seed}, rise/fall skew {skews[worst_skew_seed] * 1e12:.2f} ps")
 
     # the upstream tile's rise/fall skew, of the sign that adds to the worst seed's, and the worst seed's skew
-    # across the trim, which is steeper at its ends than near mid-code
+    # across the trim, which is steeper at its ends than near mid-code, in one deck
     rise_late = math.copysign(UPSTREAM_SKEW, skews[worst_skew_seed])
     trim_curve = {TRIM_MID: skews[worst_skew_seed]}
-    for code in tile_model.TRIM_POINTS:
-        if code not in trim_curve:
-            trim_curve[code] = bench.injection_skew(band, int(round(exact)), gain, [worst_skew_seed], trim=code,
-                                                    name=f"iskew_trim{code}")[worst_skew_seed]
+    cases = [(worst_skew_seed, code) for code in tile_model.TRIM_POINTS if code not in trim_curve]
+    found = bench.injection_skew_cases(band, int(round(exact)), gain, cases, name="iskew_trim")
+    trim_curve.update({code: skew for (_, code), skew in found.items()})
     if trim_curve[0] == trim_curve[127]:
         raise SimulationFailed("the rx trim does not move the injection skew")
     bench.note("rx trim, worst seed: " + ", ".join(f"{code} {trim_curve[code] * 1e12:.2f} ps"

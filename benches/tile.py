@@ -257,23 +257,35 @@ Cfwd_q fwd_q 0 100f
     def seeded(self, subckt, seed):
         return mismatch.with_mismatch(self.cells, subckt, seed, SIGMA_V, rename=f"{subckt}_s{seed}")
 
-    def injection_skew(self, band, code, gain, seeds, trim=64, name="iskew"):
-        """Rise/fall skew of the injection instants on I's edges for seeds of the I path (rx, xor2, pulsegen)."""
+    def injection_skew(self, band, code, gain, seeds, trim=TRIM_MID, name="iskew"):
+        """Rise/fall skew of the injection instants on I's edges for seeds of the I path at one trim code."""
+        found = self.injection_skew_cases(band, code, gain, [(seed, trim) for seed in seeds], name)
+        return {seed: skew for (seed, _), skew in found.items()}
+
+    def injection_skew_cases(self, band, code, gain, cases, name="iskew"):
+        """Rise/fall skew of the injection instants on I's edges, for (seed, trim) cases of the I path.
+
+        Each case is a seeded copy of rx, xor2 and pulsegen with its own trim code; the result maps each case to
+        its skew in seconds.
+        """
         # I high for 0.5 ns with Q rising in between: x rises on both of I's edges as at f_ref, and the run
         # holds the two injections without the idle part of a reference cycle.
         rise_at, fall_at, q_at = 0.3e-9, 0.8e-9, 0.55e-9
         edge = 20e-12
         stop = 1.25e-9
         copies, lines = [], []
-        for seed in seeds:
+        for seed in sorted({seed for seed, _ in cases}):
             copies += [self.seeded("rx", seed), self.seeded("xor2", seed), self.seeded("pulsegen", seed)]
-            lines.append(f"""Xrxi{seed} ri_pad ri{seed} t0 t1 t2 t3 t4 t5 t6 vdd 0 rx_s{seed}
-Xxor{seed} ri{seed} rq x{seed} vdd 0 xor2_s{seed}
-Xpg{seed} x{seed} vdd ictl band0 band1 band2 inj{seed} smp{seed} stb{seed} vdd 0 pulsegen_s{seed}
-Xinjload{seed} inj{seed} vdd 0 injload""")
         levels = {**self.bits("band", band, 5), **self.bits("code", code, CODE_BITS), **self.bits("gain", gain, 2),
-                  "bias_en": 1, **self.bits("t", trim, 7)}
-        saves = " ".join(f"v(inj{seed})" for seed in seeds)
+                  "bias_en": 1}
+        for index, (seed, trim) in enumerate(cases):
+            levels.update(self.bits(f"trim{trim}_", trim, 7))
+            taps = " ".join(f"trim{trim}_{bit}" for bit in range(7))
+            lines.append(f"""Xrxi{index} ri_pad ri{index} {taps} vdd 0 rx_s{seed}
+Xxor{index} ri{index} rq x{index} vdd 0 xor2_s{seed}
+Xpg{index} x{index} vdd ictl band0 band1 band2 inj{index} smp{index} stb{index} vdd 0 pulsegen_s{seed}
+Xinjload{index} inj{index} vdd 0 injload""")
+        saves = " ".join(f"v(inj{index})" for index in range(len(cases)))
         deck = f"""
 .include {self.netlist}
 {''.join(copies)}
@@ -294,7 +306,7 @@ Vri ri_src 0 PWL(0 0 {rise_at:.4e} 0 {rise_at + edge:.4e} {self.vdd} {fall_at:.4
 Vrq rq_src 0 PWL(0 0 {q_at:.4e} 0 {q_at + edge:.4e} {self.vdd})
 Rri ri_src ri_pad 50
 Rrq rq_src rq_pad 50
-* One Q receiver serves every seed: x rises on I's edges while Q stands still, so Q's slower edges under the
+* One Q receiver serves every case: x rises on I's edges while Q stands still, so Q's slower edges under the
 * shared load move neither injection.
 Xrxq rq_pad rq 0 0 0 0 0 0 vdd vdd 0 rx
 .tran STEP {stop:.5e}
@@ -309,15 +321,16 @@ Xrxq rq_pad rq 0 0 0 0 0 0 vdd vdd 0 rx
                 raise
             self.note(f"{name}: stopped at 2 ps steps ({error}); repeated at 1 ps")
             self.spice(name, deck.replace(".tran STEP ", ".tran 1p "))
-        data = measure.read_wrdata(self.folder / f"{name}.dat", [f"v(inj{seed})" for seed in seeds] + ["time"])
+        data = measure.read_wrdata(self.folder / f"{name}.dat",
+                                   [f"v(inj{index})" for index in range(len(cases))] + ["time"])
         skews = {}
-        for seed in seeds:
-            centres = measure.pulse_centres(data["time"], data[f"v(inj{seed})"], self.vdd / 2)
+        for index, case in enumerate(cases):
+            centres = measure.pulse_centres(data["time"], data[f"v(inj{index})"], self.vdd / 2)
             after_rise = centres[(centres > rise_at) & (centres < fall_at)]
             after_fall = centres[centres > fall_at]
             if not len(after_rise) or not len(after_fall):
-                raise SimulationFailed(f"I path seed {seed}: no injection on one of I's edges")
-            skews[seed] = (after_rise[0] - rise_at) - (after_fall[0] - fall_at)
+                raise SimulationFailed(f"I path seed {case[0]} at trim {case[1]}: no injection on one of I's edges")
+            skews[case] = (after_rise[0] - rise_at) - (after_fall[0] - fall_at)
         return skews
 
     def assembly(self, rx_seed, sampler_seed):
