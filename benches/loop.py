@@ -79,12 +79,14 @@ class Bench(Tile):
 
     # ---- the whole transistor deck
 
-    def whole(self, band, level, lsb_hz, trim, rx_seed, sampler_seed, delay, stop, inject, name, rise_late=0.0):
+    def whole(self, band, level, lsb_hz, trim, rx_seed, sampler_seed, delay, stop, inject, name, rise_late=0.0,
+              step=None):
         """The assembly with the logic restored in INJECT at the given codes, references from delay on.
 
         The ring starts from its held levels as the bias comes up, so the run needs no reset, search or polarity
-        cycles.
+        cycles. step = (moment, shift) moves every reference edge after moment by shift.
         """
+        step_at, shift = step or (stop, 0.0)
         code = int(numpy.floor(level))
         presets = {"band": band, "code": code, "frac": int((level - code) * (1 << FRAC_BITS)), "gain": 1,
                    "trim": trim, "slip_step": max(1, round(0.01 * self.fout / lsb_hz)), "settle_cycles": 1,
@@ -102,8 +104,8 @@ class Bench(Tile):
 .include {ROOT / "benches/cosim.inc"}
 Vdd vdd 0 {self.vdd}
 Vdd_load vdd_load 0 {self.vdd}
-{self.reference("ref_i", delay, stop, 0.0, stop, rise_late)}
-{self.reference("ref_q", delay + period / 4, stop, 0.0, stop)}
+{self.reference("ref_i", delay, step_at, shift, stop, rise_late)}
+{self.reference("ref_q", delay + period / 4, step_at, shift, stop)}
 Vrst rst_n 0 {self.vdd}
 {TILE}
 {self.ring_ic("xtile.")}
@@ -193,6 +195,19 @@ Vrst rst_n 0 {self.vdd}
         figures["power_mw"] = measure.mean_power(t, data["i(vdd)"], self.vdd, tail[0], tail[-1]) * 1e3
         return figures
 
+    def step(self, data, step_at):
+        """The ring's response to the reference step at step_at, from the window's last two cycles on."""
+        half = self.vdd / 2
+        t = data["time"]
+        reference = measure.crossings(t, data["v(ck_ref)"], half, "rise")
+        ring = measure.crossings(t, data["v(xtile.p0)"], half, "rise")
+        centres = measure.pulse_centres(t, data["v(xtile.inj)"], half)
+        centres = centres[centres > reference[WINDOW_CYCLES - 2]]
+        first = int(numpy.sum(centres < step_at))
+        if len(centres) - first < STEP_INJECTIONS:
+            raise SimulationFailed("the run holds too few injections after the reference step")
+        return step_response(measure.phase_offsets(ring, centres), first, STEP_PS * 1e-12)
+
     def decisions(self, t, level, edges):
         """A latch output as the logic reads it: at each falling edge of ck_ref (the injection on I rising) and at
         each rising edge after the first (the injection on I falling), over the cycles between edges."""
@@ -255,8 +270,8 @@ def main():
         sys.exit(f"loop: {error}")
 
 
-def settle(bench, band, exact, lsb_hz, trim_curve, rise_late, null):
-    """The settling run on the model fitted at this corner: search, polarity, acquisition, tracking, servo.
+def model_fit(bench, band, exact, lsb_hz, trim_curve, rise_late, null):
+    """The model's parameters at this corner, for a settling run from the preset 10 LSB off.
 
     trim_curve maps the trim codes of tile_model.TRIM_POINTS to the worst I-path seed's skew in seconds.
     """
@@ -268,21 +283,67 @@ def settle(bench, band, exact, lsb_hz, trim_curve, rise_late, null):
     cycles = int(min(max(SETTLE_MIN_CYCLES, 2 * 256 * abs(needed - TRIM_MID) + SETTLE_MIN_CYCLES),
                      SETTLE_MAX_CYCLES))
     start = exact + SETTLE_START_LSB
-    fit = {"fref_hz": bench.fref, "cycles": cycles, "fit_band": band, "fit_code": exact, "fit_hz": bench.fout,
-           "lsb_hz": lsb_hz, "beta": MODEL_BETA, "share": 0.25,
-           **{f"skew_trim{code}_ps": trim_curve[code] * 1e12 for code in tile_model.TRIM_POINTS},
-           "upstream_ps": rise_late * 1e12, "null_ps": null * 1e12,
-           "start_phase": -0.25, "preset_code": int(start), "preset_frac": int((start % 1) * 1024),
-           "preset_trim": TRIM_MID, "slip_step": max(1, round(0.01 * bench.fout / lsb_hz)), "settle_cycles": 1,
-           "acq_cycles": 48, "acq_shift": 8, "track_shift": 5, "servo": 1, "path_delay_ps": 20.0, "step_ps": 0.0}
+    return {"fref_hz": bench.fref, "cycles": cycles, "fit_band": band, "fit_code": exact, "fit_hz": bench.fout,
+            "lsb_hz": lsb_hz, "beta": MODEL_BETA, "share": 0.25,
+            **{f"skew_trim{code}_ps": trim_curve[code] * 1e12 for code in tile_model.TRIM_POINTS},
+            "upstream_ps": rise_late * 1e12, "null_ps": null * 1e12,
+            "start_phase": -0.25, "preset_code": int(start), "preset_frac": int((start % 1) * 1024),
+            "preset_trim": TRIM_MID, "slip_step": max(1, round(0.01 * bench.fout / lsb_hz)), "settle_cycles": 1,
+            "acq_cycles": 48, "acq_shift": 8, "track_shift": 5, "servo": 1, "path_delay_ps": 20.0, "step_ps": 0.0}
+
+
+def settle(bench, fit):
+    """The settling run on the model fitted at this corner: search, polarity, acquisition, tracking, servo."""
     trace = tile_model.run(bench.folder / "model", fit)
     figures = tile_model.settled(trace, SETTLE_WINDOW)
-    figures["cycles"] = cycles
+    figures["cycles"] = fit["cycles"]
     figures["settled"] = int(figures["injecting"] and figures["tracking_gear"] and figures["every_sixteen"]
                              and figures["pol_right"] and abs(figures["drift_ps"]) <= SETTLED_PS
                              and 0 < figures["rise_early"] < 1 and 0 < figures["fall_early"] < 1
                              and figures["trim_span"] <= 1 and 0 < figures["trim"] < 127)
     return figures
+
+
+def model_step(bench, fit):
+    """The model's response to a STEP_PS reference step, made half way through the settling run."""
+    trace = tile_model.run(bench.folder / "model_step", {**fit, "step_ps": STEP_PS})
+    middle = fit["cycles"] // 2
+    rows = slice(middle - 8, middle + 8)
+    offsets = numpy.column_stack([trace["rise_offset_ps"][rows], trace["fall_offset_ps"][rows]]).ravel()
+    return step_response(offsets, first_moved(offsets, STEP_PS), STEP_PS)
+
+
+def first_moved(offsets, step):
+    """Index of the first injection whose offset fell by more than half the step against the two before it of
+    its own kind (rise and fall injections alternate)."""
+    offsets = numpy.asarray(offsets, dtype=float)
+    for index in range(4, len(offsets)):
+        if offsets[index] - numpy.mean(offsets[index - 4:index:2]) < -step / 2:
+            return index
+    raise ValueError("no injection moved with the reference step")
+
+
+def step_response(offsets, first, step):
+    """The ring's output phase after a reference step, as a share of the step, from the first injection moved.
+
+    offsets holds the ring's offset from each injection centre (late positive) with rise and fall injections
+    alternating, first the index of the first injection whose reference edge moved by step (late positive). Each
+    kind's baseline is the mean of its last two injections before the step, so a residual rise/fall skew drops
+    out. 0 is a ring that has not moved yet and 1 one that has followed the whole step.
+    """
+    offsets = numpy.asarray(offsets, dtype=float)
+    if step == 0 or first < 4 or first >= len(offsets):
+        raise ValueError("a step response needs a step and four injections before the first one moved")
+    base = {parity: numpy.mean([offsets[index] for index in range(first - 4, first) if index % 2 == parity])
+            for parity in (0, 1)}
+    return numpy.array([1 + (offsets[index] - base[index % 2]) / step for index in range(first, len(offsets))])
+
+
+def step_error(model, transistors, count):
+    """Largest difference of two step responses over their first count injections, in % of the step."""
+    if len(model) < count or len(transistors) < count:
+        raise ValueError(f"a step response holds fewer than {count} injections")
+    return 100.0 * float(numpy.max(numpy.abs(numpy.asarray(model[:count]) - numpy.asarray(transistors[:count]))))
 
 
 def run(bench, args):
@@ -325,7 +386,8 @@ def run(bench, args):
     print(f"sampler_offset_ps = {sigma3 * 1e12:.3f}")
 
     # settling on the model
-    model = settle(bench, band, exact, lsb_hz, trim_curve, rise_late, TILE_NULL + deviation)
+    fit = model_fit(bench, band, exact, lsb_hz, trim_curve, rise_late, TILE_NULL + deviation)
+    model = settle(bench, fit)
     for key, value in model.items():
         bench.note(f"model {key}: {value}")
 
@@ -337,10 +399,15 @@ def run(bench, args):
                             START_DELAY, stop_start, False, "start", rise_late)
     delay = bench.aligned_delay(probe_run, START_DELAY, model["offset_ps"] * 1e-12)
     bench.note(f"first reference edge at {delay * 1e9:.4f} ns")
-    stop = delay + (WINDOW_CYCLES + 0.25) / bench.fref
+    stop = delay + (WINDOW_CYCLES + STEP_CYCLES + 0.25) / bench.fref
+    step_at = delay + (WINDOW_CYCLES + 0.3) / bench.fref
     data = bench.whole(band, start_level, lsb_hz, model["trim"], worst_skew_seed, worst_offset_seed, delay, stop,
-                       True, "whole", rise_late)
+                       True, "whole", rise_late, (step_at, STEP_PS * 1e-12))
     figures = bench.window(data)
+    transistors = bench.step(data, step_at)
+    expected = model_step(bench, fit)
+    bench.note("step response, transistors: " + ", ".join(f"{value:.3f}" for value in transistors[:STEP_INJECTIONS]))
+    bench.note("step response, model: " + ", ".join(f"{value:.3f}" for value in expected[:STEP_INJECTIONS]))
     for key, value in figures.items():
         bench.note(f"window {key}: {value}")
 
@@ -353,6 +420,7 @@ def run(bench, args):
         print(f"spur_inj_dbc = {figures['spur_inj_dbc']:.2f}")
         print(f"spur_half_dbc = {figures['spur_half_dbc']:.2f}")
         print(f"power_mw = {figures['power_mw']:.4f}")
+    print(f"step_err_pct = {step_error(expected, transistors, STEP_INJECTIONS):.2f}")
     for name, (wall, cpu) in bench.cpu.items():
         bench.note(f"run {name}: {wall:.1f} s wall, {cpu:.1f} s CPU")
     ended = os.times()

@@ -117,3 +117,57 @@ def test_correction_sign_needs_a_moving_code_and_agreeing_decisions():
 def test_correction_sign_rejects_unequal_lengths():
     with pytest.raises(ValueError):
         loop.correction_sign(WALK_CODES, walk_offsets(WALK_CODES)[:-1], WALK_RISE, WALK_FALL)
+
+
+def ring_after_step(beta, step, base=(1.0, -1.0), before=6, after=6):
+    """Offsets of a ring that follows a reference step by beta of its error at each injection."""
+    offsets = [base[index % 2] for index in range(before)]
+    error = step
+    for index in range(before, before + after):
+        offsets.append(base[index % 2] - error)
+        error *= 1 - beta
+    return numpy.array(offsets)
+
+
+def test_step_response_of_a_known_ring():
+    offsets = ring_after_step(0.6, 10.0)
+    response = loop.step_response(offsets, 6, 10.0)
+    assert response == pytest.approx([0.0, 0.6, 0.84, 0.936, 0.9744, 0.98976])
+
+
+def test_step_response_drops_the_rise_fall_skew_and_keeps_the_sign():
+    late = loop.step_response(ring_after_step(0.5, 10.0, base=(4.0, -3.0)), 6, 10.0)
+    early = loop.step_response(ring_after_step(0.5, -10.0, base=(-2.0, 5.0)), 6, -10.0)
+    assert late == pytest.approx([0.0, 0.5, 0.75, 0.875, 0.9375, 0.96875])
+    assert early == pytest.approx(late)
+
+
+def test_first_moved_finds_the_step_in_either_kind():
+    assert loop.first_moved(ring_after_step(0.6, 10.0, before=7), 10.0) == 7
+    assert loop.first_moved(ring_after_step(0.6, 10.0, before=8), 10.0) == 8
+
+
+def test_first_moved_needs_a_step():
+    with pytest.raises(ValueError):
+        loop.first_moved(ring_after_step(0.6, 0.0), 10.0)
+
+
+def test_step_response_needs_injections_before_the_step():
+    with pytest.raises(ValueError):
+        loop.step_response(ring_after_step(0.6, 10.0, before=3), 3, 10.0)
+    with pytest.raises(ValueError):
+        loop.step_response(ring_after_step(0.6, 10.0), 6, 0.0)
+
+
+def test_step_error_is_the_worst_difference_either_way():
+    slow = loop.step_response(ring_after_step(0.5, 10.0), 6, 10.0)
+    fast = loop.step_response(ring_after_step(1.0, 10.0), 6, 10.0)
+    assert loop.step_error(fast, slow, 4) == pytest.approx(50.0)
+    assert loop.step_error(slow, fast, 4) == pytest.approx(50.0)
+    assert loop.step_error(fast, fast, 4) == 0.0
+
+
+def test_step_error_needs_enough_injections():
+    response = loop.step_response(ring_after_step(0.5, 10.0), 6, 10.0)
+    with pytest.raises(ValueError):
+        loop.step_error(response, response[:3], 4)
