@@ -44,6 +44,13 @@ WINDOW_CYCLES = 10
 WINDOW_WALK = 5
 WINDOW_SHIFT = 10
 SPUR_CYCLES = 6
+# A reference phase step after the window: both references STEP_PS late from the injection on I falling in the
+# cycle after the tenth, and the ring's response over STEP_INJECTIONS injections against the model's. The window's
+# acquisition gear walks the code 2 LSB a cycle, which the response takes out as a line, and later injections would
+# hold the tracking's reply to the step as well.
+STEP_PS = 10.0
+STEP_CYCLES = 2
+STEP_INJECTIONS = 4
 # The logic's outputs are low at the operating point, so bias and DAC settle for about 3.5 ns before the ring
 # runs within 0.1 % of its code's frequency; the first reference edge comes after that.
 START_DELAY = 4.0e-9
@@ -327,23 +334,30 @@ def step_response(offsets, first, step):
     """The ring's output phase after a reference step, as a share of the step, from the first injection moved.
 
     offsets holds the ring's offset from each injection centre (late positive) with rise and fall injections
-    alternating, first the index of the first injection whose reference edge moved by step (late positive). Each
-    kind's baseline is the mean of its last two injections before the step, so a residual rise/fall skew drops
-    out. 0 is a ring that has not moved yet and 1 one that has followed the whole step.
+    alternating, first the index of the first injection whose reference edge moved by step (late positive). The
+    baseline is a line through the injections before the step with its own level for each kind, so a residual
+    rise/fall skew and the drift of a code that is still walking drop out. 0 is a ring that has not moved yet and
+    1 one that has followed the whole step.
     """
     offsets = numpy.asarray(offsets, dtype=float)
     if step == 0 or first < 4 or first >= len(offsets):
         raise ValueError("a step response needs a step and four injections before the first one moved")
-    base = {parity: numpy.mean([offsets[index] for index in range(first - 4, first) if index % 2 == parity])
-            for parity in (0, 1)}
-    return numpy.array([1 + (offsets[index] - base[index % 2]) / step for index in range(first, len(offsets))])
+    index = numpy.arange(len(offsets), dtype=float)
+    kinds = index % 2
+    basis = numpy.column_stack([numpy.ones_like(index), index, kinds])
+    line = numpy.linalg.lstsq(basis[:first], offsets[:first], rcond=None)[0]
+    base = basis[first:] @ line
+    return 1 + (offsets[first:] - base) / step
 
 
 def step_error(model, transistors, count):
-    """Largest difference of two step responses over their first count injections, in % of the step."""
-    if len(model) < count or len(transistors) < count:
+    """Largest difference of two step responses over the injections after the first moved one, up to count, in % of
+    the step. The first moved injection is left out: in the transistors the ring's crossing falls inside that
+    injection's own pulse and holds part of its correction, where the model reads the ring before it."""
+    if len(model) < count or len(transistors) < count or count < 2:
         raise ValueError(f"a step response holds fewer than {count} injections")
-    return 100.0 * float(numpy.max(numpy.abs(numpy.asarray(model[:count]) - numpy.asarray(transistors[:count]))))
+    model, transistors = numpy.asarray(model[1:count]), numpy.asarray(transistors[1:count])
+    return 100.0 * float(numpy.max(numpy.abs(model - transistors)))
 
 
 def run(bench, args):

@@ -119,12 +119,13 @@ def test_correction_sign_rejects_unequal_lengths():
         loop.correction_sign(WALK_CODES, walk_offsets(WALK_CODES)[:-1], WALK_RISE, WALK_FALL)
 
 
-def ring_after_step(beta, step, base=(1.0, -1.0), before=6, after=6):
-    """Offsets of a ring that follows a reference step by beta of its error at each injection."""
-    offsets = [base[index % 2] for index in range(before)]
+def ring_after_step(beta, step, base=(1.0, -1.0), before=6, after=6, drift=0.0):
+    """Offsets of a ring that follows a reference step by beta of its error at each injection, drifting by drift
+    an injection."""
+    offsets = [base[index % 2] + drift * index for index in range(before)]
     error = step
     for index in range(before, before + after):
-        offsets.append(base[index % 2] - error)
+        offsets.append(base[index % 2] + drift * index - error)
         error *= 1 - beta
     return numpy.array(offsets)
 
@@ -135,11 +136,12 @@ def test_step_response_of_a_known_ring():
     assert response == pytest.approx([0.0, 0.6, 0.84, 0.936, 0.9744, 0.98976])
 
 
-def test_step_response_drops_the_rise_fall_skew_and_keeps_the_sign():
-    late = loop.step_response(ring_after_step(0.5, 10.0, base=(4.0, -3.0)), 6, 10.0)
-    early = loop.step_response(ring_after_step(0.5, -10.0, base=(-2.0, 5.0)), 6, -10.0)
+def test_step_response_drops_the_rise_fall_skew_and_a_drift_and_keeps_the_sign():
+    late = loop.step_response(ring_after_step(0.5, 10.0, base=(4.0, -3.0), drift=-0.8), 6, 10.0)
+    early = loop.step_response(ring_after_step(0.5, -10.0, base=(-2.0, 5.0), before=7, after=5, drift=1.1), 7,
+                                  -10.0)
     assert late == pytest.approx([0.0, 0.5, 0.75, 0.875, 0.9375, 0.96875])
-    assert early == pytest.approx(late)
+    assert early == pytest.approx([0.0, 0.5, 0.75, 0.875, 0.9375])
 
 
 def test_first_moved_finds_the_step_in_either_kind():
@@ -159,12 +161,15 @@ def test_step_response_needs_injections_before_the_step():
         loop.step_response(ring_after_step(0.6, 10.0), 6, 0.0)
 
 
-def test_step_error_is_the_worst_difference_either_way():
+def test_step_error_is_the_worst_difference_either_way_after_the_first():
     slow = loop.step_response(ring_after_step(0.5, 10.0), 6, 10.0)
     fast = loop.step_response(ring_after_step(1.0, 10.0), 6, 10.0)
     assert loop.step_error(fast, slow, 4) == pytest.approx(50.0)
     assert loop.step_error(slow, fast, 4) == pytest.approx(50.0)
     assert loop.step_error(fast, fast, 4) == 0.0
+    first_only = numpy.array(fast)
+    first_only[0] = 0.7
+    assert loop.step_error(first_only, fast, 4) == 0.0
 
 
 def test_step_error_needs_enough_injections():
