@@ -1,6 +1,7 @@
-# Loop logic: lint, and the closed loop on the behavioural twins at both ends of the reference range
+# Logic: lint, synthesis, its bench, and the closed loop on the behavioural twins at both ends of the reference range
 
 LOGIC_RTL := rtl/loop_control.sv rtl/tracker.sv rtl/skew_servo.sv
+LOGIC_TOP := rtl/sourcelock_logic.sv rtl/divider_count.sv $(LOGIC_RTL)
 LOGIC_COSIM := rtl/cosim/loop_cosim.sv
 
 # Presets of the twins' band and code for 16·fref, with the code 10 LSB high so tracking has to walk it down
@@ -11,10 +12,11 @@ LOOP_PRESET := gain=1 trim=64 slip_step=40 settle_cycles=1 acq_cycles=48 acq_shi
 LOOP_BEHAVIOURAL_CASES := 200M-0 200M-150p 300M-0 300M-150p
 LOOP_BEHAVIOURAL := $(addprefix loop-behavioural-,$(LOOP_BEHAVIOURAL_CASES))
 
-.PHONY: rtl-lint logic-test loop-behavioural $(LOOP_BEHAVIOURAL)
+.PHONY: rtl-lint logic-test logic-bench logic-synth loop-behavioural $(LOOP_BEHAVIOURAL)
 
 rtl-lint:
 	verilator --lint-only -Wall --top-module loop_control $(LOGIC_RTL)
+	verilator --lint-only -Wall --top-module sourcelock_logic $(LOGIC_TOP)
 	mkdir -p build/logic
 	iverilog -g2012 -Wall -Wno-timescale -s loop_cosim -o build/logic/lint.vvp $(LOGIC_COSIM) $(LOGIC_RTL)
 
@@ -24,6 +26,16 @@ logic-test:
 	iverilog -g2012 -Wall -Wno-timescale -s loop_control_tb -o build/logic/loop_control_tb.vvp \
 		tests/loop_control_tb.sv $(LOGIC_RTL)
 	vvp -n build/logic/loop_control_tb.vvp
+
+# the logic's own bench, as signoff runs it
+logic-bench:
+	$(PYTHON) benches/logic_bench.py --out build/logic/bench
+
+# generic synthesis of the top, with its cell count
+logic-synth:
+	mkdir -p build/logic
+	yosys -p "read_slang $(LOGIC_TOP); synth -top sourcelock_logic; stat" > build/logic/synth.log
+	grep -E "^ +[0-9]+ cells$$" build/logic/synth.log | tail -1
 
 loop-behavioural: $(LOOP_BEHAVIOURAL)
 

@@ -6,7 +6,8 @@
 // right again, where injection starts with p0's crossing one to two ramp steps inside that edge. While
 // injecting, the tracker integrates every decision whose own pol read is right, in the acquisition gear for
 // acq_cycles and then in the tracking gear, where the skew servo also runs, and two wrong pol reads in a row
-// stop injection and search again.
+// stop injection and search again. Near a rail of the DAC the tracking gear hands over to the next band, with
+// the code shifted by step_up or step_down so the frequency stays put, and reload takes new presets while running.
 module loop_control #(
     parameter int FRAC = 10,
     parameter int SERVO_FRAC = 8
@@ -36,7 +37,15 @@ module loop_control #(
     output logic            inj_en,
     output logic            ring_en,
     output logic            bias_en,
-    output logic            div_rst_n
+    output logic            div_rst_n,
+
+    // run-time controls
+    input  logic            reload,
+    input  logic            freeze,
+    input  logic [8:0]      step_up,
+    input  logic [8:0]      step_down,
+    output logic            tracking,
+    output logic            pol_right
 );
 
     typedef enum logic [1:0] {IDLE, SETTLE, SEARCH, INJECT} state_t;
@@ -51,7 +60,6 @@ module loop_control #(
     seek_t       seek_next;
     logic [15:0] count;
     logic        settled;
-    logic        tracking;
     logic [1:0]  sync;
     logic        reset_n;
     logic        rise_dec;
@@ -64,6 +72,17 @@ module loop_control #(
     logic        rising;
     logic        armed;
     logic        load;
+    logic [8:0]  whole;
+    logic        hand_up;
+    logic        hand_down;
+    logic        hand_pending;
+    logic [4:0]  hand_band;
+    logic [5:0]  holdoff;
+
+    // Codes at which the tracking gear hands over to the next band. The shift keeps the fraction, and the
+    // band moves on the edge after the level's shift, which is the edge where the code follows it.
+    localparam logic [8:0] RAIL_LOW = 9'd32;
+    localparam logic [8:0] RAIL_HIGH = 9'd479;
 
     // reset synchroniser, asserted at once and released on ck_ref
     always_ff @(posedge ck_ref or negedge rst_n) begin
@@ -111,7 +130,14 @@ module loop_control #(
 
     // The tracker and servo take their presets on the edge that turns the ring on, so the DAC never starts
     // from code 0.
-    assign load = state == IDLE;
+    assign load = state == IDLE || reload;
+
+    // hand-over
+    assign hand_up = state == INJECT && tracking && !hand_pending && holdoff == 0 && step_up != 0
+                     && band != 5'd31 && whole >= RAIL_HIGH;
+    assign hand_down = state == INJECT && tracking && !hand_pending && holdoff == 0 && step_down != 0
+                       && band != 5'd0 && whole <= RAIL_LOW;
+    assign pol_right = right;
 
     // sequencer
     always_ff @(posedge ck_ref or negedge reset_n) begin
@@ -129,7 +155,21 @@ module loop_control #(
             div_rst_n <= 1'b0;
             band      <= '0;
             gain      <= '0;
+            hand_pending <= 1'b0;
+            hand_band <= '0;
+            holdoff   <= '0;
         end else begin
+            if (holdoff != 0) holdoff <= holdoff - 1'b1;
+            hand_pending <= hand_up || hand_down;
+            if (hand_up) hand_band <= band + 1'b1;
+            else if (hand_down) hand_band <= band - 1'b1;
+            if (hand_up || hand_down) holdoff <= '1;
+            if (hand_pending) band <= hand_band;
+            if (reload && state != IDLE) begin
+                band <= preset_band;
+                gain <= preset_gain;
+            end
+
             case (state)
                 IDLE: begin
                     bias_en   <= 1'b1;
@@ -205,6 +245,11 @@ module loop_control #(
         .slip(ramp),
         .slip_down(seek_next == DOWN),
         .slip_step(slip_step),
+        .freeze(freeze),
+        .shift_up(hand_down),
+        .shift_down(hand_up),
+        .shift_lsb(hand_up ? step_up : step_down),
+        .whole(whole),
         .code(code)
     );
 

@@ -4,7 +4,8 @@
 // LSBs, down when the ring is early (dec = 1) and up when it is late. The integer part is held off both
 // rails so the sigma-delta carry never wraps, and the fraction is dithered onto the LSB by a first-order
 // accumulator. A slip request adds slip_step to the code that leaves the block, or takes it off with
-// slip_down, without touching the state.
+// slip_down, without touching the state. A shift moves the level by whole LSBs and keeps its fraction, and
+// freeze holds the level while the dither runs on.
 module tracker #(
     parameter int FRAC = 10
 ) (
@@ -21,6 +22,11 @@ module tracker #(
     input  logic            slip,
     input  logic            slip_down,
     input  logic [7:0]      slip_step,
+    input  logic            freeze,
+    input  logic            shift_up,
+    input  logic            shift_down,
+    input  logic [8:0]      shift_lsb,
+    output logic [8:0]      whole,
     output logic [8:0]      code
 );
 
@@ -31,18 +37,23 @@ module tracker #(
     logic [WIDTH-1:0]        level;
     logic [FRAC-1:0]         dither;
     logic signed [WIDTH+1:0] step;
+    logic signed [WIDTH+1:0] shift_level;
     logic signed [WIDTH+1:0] sum;
     logic [FRAC:0]           dither_sum;
     logic [9:0]              raised;
     logic [9:0]              lowered;
 
     assign step = (WIDTH + 2)'(1) << shift;
+    assign shift_level = {2'b00, shift_lsb, {FRAC{1'b0}}};
+    assign whole = level[WIDTH-1:FRAC];
 
     // decisions into the integrator, saturated at the rails
     always_comb begin
         sum = {2'b00, level};
-        if (rise_valid) sum = rise_early ? sum - step : sum + step;
-        if (fall_valid) sum = fall_early ? sum - step : sum + step;
+        if (rise_valid && !freeze) sum = rise_early ? sum - step : sum + step;
+        if (fall_valid && !freeze) sum = fall_early ? sum - step : sum + step;
+        if (shift_up) sum = sum + shift_level;
+        else if (shift_down) sum = sum - shift_level;
         if (sum < LOW) sum = LOW;
         else if (sum > HIGH) sum = HIGH;
     end

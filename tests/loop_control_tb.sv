@@ -52,7 +52,13 @@ module loop_control_tb #(
         .inj_en(inj_en),
         .ring_en(ring_en),
         .bias_en(bias_en),
-        .div_rst_n(div_rst_n)
+        .div_rst_n(div_rst_n),
+        .reload(1'b0),
+        .freeze(1'b0),
+        .step_up(9'd0),
+        .step_down(9'd0),
+        .tracking(),
+        .pol_right()
     );
 
     always #(PERIOD / 2) ck_ref = !ck_ref;

@@ -22,7 +22,7 @@ module tile_model (
     logic [8:0] code;
     logic [1:0] gain;
     logic [6:0] trim;
-    logic       inj_en, ring_en, bias_en, div_rst_n;
+    logic       inj_en, ring_en, bias_en, div_rst_n, tracking, pol_right;
     real        freq_hz, phase, phase_ps, rate, offset_ps;
 
     rx_model rx_i (.in(ref_i), .trim(trim), .out(ri));
@@ -36,6 +36,7 @@ module tile_model (
     sampler_model sampler (.smp(smp), .stb(stb), .phase(phase), .phase_ps(phase_ps), .rate(rate),
                            .offset_ps(offset_ps), .dec(dec), .pol(pol));
 
-    loop_control control (.*, .preset_gain(2'd1));
+    loop_control control (.*, .preset_gain(2'd1), .reload(1'b0), .freeze(1'b0), .step_up(9'd0),
+                          .step_down(9'd0));
 
 endmodule

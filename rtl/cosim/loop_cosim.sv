@@ -176,7 +176,13 @@ module loop_cosim (
         .inj_en(inj_en),
         .ring_en(ring_en),
         .bias_en(bias_en),
-        .div_rst_n(div_rst_n)
+        .div_rst_n(div_rst_n),
+        .reload(1'b0),
+        .freeze(1'b0),
+        .step_up(9'd0),
+        .step_down(9'd0),
+        .tracking(),
+        .pol_right()
     );
 
 endmodule

@@ -1,0 +1,161 @@
+"""logic bench: the logic's scenarios around the chip model and the reset test, in Icarus."""
+import argparse
+import os
+import pathlib
+import re
+import resource
+import subprocess
+import sys
+import time
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+RTL = ["rtl/sourcelock_logic.sv", "rtl/divider_count.sv", "rtl/loop_control.sv", "rtl/tracker.sv",
+       "rtl/skew_servo.sv"]
+IVERILOG = ["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-Wno-sensitivity-entire-vector"]
+RESULT = re.compile(r"^result (\w+) (pass|FAIL) failures (\d+)$", re.MULTILINE)
+RESET = re.compile(r"^reset_unknowns (\d+)$", re.MULTILINE)
+LOCK = re.compile(r"^lock_us (-?[\d.]+) at (\d+) MHz", re.MULTILINE)
+
+# Ring start phases in cycles: -0.25 is the phase that en low holds.
+PHASES = [-0.25 + index / 16 for index in range(16)]
+
+# The divider's delay runs over a ring period at 4.8 GHz in the position cases.
+SCENARIOS = (
+    [("cold", {"fref": 3e8, "phase": phase}) for phase in PHASES]
+    + [("cold", {"fref": 2e8, "phase": phase}) for phase in PHASES[::2]]
+    + [("position", {"fref": 3e8, "skip": skip, "jitter_ps": 8.0, "delay_ps": 20.0 + 16.0 * skip})
+       for skip in (0, 4, 8, 12)]
+    + [("positions", {"fref": 3e8, "jitter_ps": 8.0, "delay_ps": 30.0}),
+       ("positions", {"fref": 2e8, "jitter_ps": 8.0, "delay_ps": 150.0})]
+    + [("parking", {"fref": 3e8, "jitter_ps": 8.0, "delay_ps": 30.0})]
+    + [("hold", {"fref": 3e8, "skip": skip, "jitter_ps": 8.0, "delay_ps": 20.0 + 13.0 * skip,
+                 "metastable_ps": 10.0}) for skip in (3, 11)]
+    + [("sweep", {"fref": fref, "jitter_ps": 8.0, "delay_ps": 20.0, "metastable_ps": 10.0}) for fref in (3e8, 2e8)]
+    + [("loss", {"fref": 3e8}), ("loss", {"fref": 2e8}), ("jump", {"fref": 3e8}), ("ramp", {"fref": 3e8}),
+       ("registers", {"fref": 3e8}), ("unreachable", {"fref": 3e8, "band_low_hz": 0.9e9}),
+       ("unreachable", {"fref": 3e8, "band_low_hz": 5.5e9}),
+       ("calibration", {"offset_ps": 7.3}), ("calibration", {"offset_ps": -9.1}),
+       ("calibration", {"offset_ps": 14.0}), ("calibration", {"offset_ps": -14.0})]
+)
+
+
+class BenchFailed(Exception):
+    pass
+
+
+def compile_bench(folder, top, sources, binary):
+    build = subprocess.run([*IVERILOG, "-s", top, "-o", str(binary), *map(str, sources)], cwd=ROOT,
+                           stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    (folder / f"{top}.iverilog.log").write_text(build.stdout)
+    if build.returncode != 0 or not binary.exists():
+        raise BenchFailed(f"{top} did not compile: " + build.stdout.strip()[-600:])
+
+
+def simulate(binary, plusargs):
+    run = subprocess.run(["vvp", "-n", str(binary), *plusargs], cwd=ROOT, stdout=subprocess.PIPE,
+                         stderr=subprocess.STDOUT, text=True)
+    if run.returncode != 0 or re.search(r"^(ERROR|FATAL|VVP ERROR)|\$fatal", run.stdout, re.MULTILINE):
+        raise BenchFailed(f"vvp {' '.join(plusargs)} failed: " + run.stdout.strip()[-600:])
+    return run.stdout
+
+
+def scenario_result(text, name):
+    """(passed, failed checks) from a scenario's log; a missing or second result line is an error."""
+    found = RESULT.findall(text)
+    if len(found) != 1 or found[0][0] != name:
+        raise BenchFailed(f"scenario {name}: no single result line in its log")
+    _, verdict, checks = found[0]
+    if (verdict == "pass") != (int(checks) == 0):
+        raise BenchFailed(f"scenario {name}: result line contradicts itself")
+    return verdict == "pass", int(checks)
+
+
+def reset_unknowns(text):
+    found = RESET.findall(text)
+    if len(found) != 1:
+        raise BenchFailed("reset test: no single reset_unknowns line")
+    return int(found[0])
+
+
+def lock_time(text):
+    """(MHz, microseconds) of a cold start; a start that never locked reads as None."""
+    found = LOCK.findall(text)
+    if len(found) != 1:
+        raise BenchFailed("cold start: no single lock_us line")
+    value, megahertz = float(found[0][0]), int(found[0][1])
+    return megahertz, (value if value >= 0.0 else None)
+
+
+def worst_lock(times):
+    """The longest lock time, or None when any start never locked or there was none."""
+    if not times or any(value is None for value in times):
+        return None
+    return max(times)
+
+
+def label(name, values):
+    return " ".join([name] + [f"{key}={value:g}" for key, value in values.items()])
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--out", default=os.environ.get("SIGNOFF_DIR", "build/logic_bench"))
+    parser.add_argument("--sampler", help="a sampler model file in place of model/sv/sampler.sv, only while "
+                                          "designing")
+    parser.add_argument("--only", help="run only the scenarios of this name, only while designing")
+    args = parser.parse_args()
+    folder = pathlib.Path(args.out).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    begun = time.time()
+
+    model = sorted((ROOT / "model/sv").glob("*.sv"))
+    if args.sampler:
+        model = [path for path in model if path.name != "sampler.sv"] + [pathlib.Path(args.sampler).resolve()]
+    rtl = [ROOT / path for path in RTL]
+    scenarios_binary = folder / "logic_tb.vvp"
+    reset_binary = folder / "logic_reset_tb.vvp"
+    compile_bench(folder, "logic_tb", [ROOT / "tests/logic_tb.sv", *model, *rtl], scenarios_binary)
+    compile_bench(folder, "logic_reset_tb", [ROOT / "tests/logic_reset_tb.sv", *rtl], reset_binary)
+
+    failures = 0
+    locks = {}
+    log = []
+    for name, values in SCENARIOS:
+        if args.only and name != args.only:
+            continue
+        plusargs = [f"+scenario={name}"] + [f"+{key}={value}" for key, value in values.items()]
+        text = simulate(scenarios_binary, plusargs)
+        log.append(f"==== {label(name, values)}\n{text}")
+        passed, checks = scenario_result(text, name)
+        if not passed:
+            failures += 1
+        if name == "cold":
+            megahertz, microseconds = lock_time(text)
+            locks.setdefault(megahertz, []).append(microseconds)
+        details = [line for line in text.splitlines() if line.startswith(("check failed", f"{name}:", "lock_us"))]
+        print(f"scenario {label(name, values)}: {'pass' if passed else f'FAIL ({checks} checks)'}")
+        for line in details:
+            print(f"    {line}")
+
+    text = simulate(reset_binary, [])
+    log.append(f"==== reset\n{text}")
+    unknowns = reset_unknowns(text)
+    (folder / "logic_bench.log").write_text("\n".join(log))
+
+    for megahertz, times in sorted(locks.items()):
+        worst = worst_lock(times)
+        worst = "never" if worst is None else f"{worst:.3f}"
+        print(f"cold start, reset release to lock, model, {megahertz} MHz: lock_us {worst} (worst of {len(times)} "
+              "ring phases)")
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu {usage.ru_utime + usage.ru_stime:.1f} s, wall {time.time() - begun:.1f} s")
+    print(f"failures = {failures}")
+    print(f"reset_unknowns = {unknowns}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except BenchFailed as error:
+        print(f"logic bench: {error}", file=sys.stderr)
+        sys.exit(1)

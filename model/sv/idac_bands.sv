@@ -1,0 +1,29 @@
+// idac model over every band: a band table, the DAC's gain select and a temperature drift
+`timescale 1ps / 1fs
+
+module idac_bands_model (
+    input  logic [4:0] band,
+    input  logic [8:0] code,
+    input  logic [1:0] gain,
+    input  logic       bias_en,
+    output real        freq_hz
+);
+
+    // Bands rise geometrically from band_low_hz, and one LSB moves the frequency by lsb_share[gain] of the
+    // band's mid-code frequency. A warmer ring runs slower by drift_per_c a degree.
+    real band_low_hz = 1.9e9;
+    real band_ratio = 1.0515;
+    real lsb_share [4] = '{1.5e-4, 2.5e-4, 3.5e-4, 4.5e-4};
+    real drift_per_c = 8.5e-4;
+    real temperature_c = 27.0;
+    real delay_ps = 50.0;
+
+    function automatic real frequency(input int band_index, input int code_value, input int gain_index);
+        return band_low_hz * (band_ratio ** band_index) * (1.0 + lsb_share[gain_index] * (code_value - 256))
+               * (1.0 - drift_per_c * (temperature_c - 27.0));
+    endfunction
+
+    always @(band or code or gain or bias_en or temperature_c)
+        freq_hz <= #(delay_ps) bias_en ? frequency(int'(band), int'(code), int'(gain)) : 0.0;
+
+endmodule

@@ -1,0 +1,540 @@
+// Self-checking scenarios of the sourcelock logic around the chip model, one a run, chosen by +scenario
+`timescale 1ps / 1fs
+
+module logic_tb;
+
+    logic       ref_i = 1'b0;
+    logic       ref_q = 1'b0;
+    logic       rst_n = 1'bx;
+    logic       reg_we = 1'b0;
+    logic [3:0] reg_addr = '0;
+    logic [7:0] reg_wdata = '0;
+    logic [7:0] reg_rdata;
+    logic       lock, fwd_i, fwd_q;
+
+    chip_model chip (.*);
+
+    string scenario;
+    real   fref_hz = 3e8;
+    real   period_ps;
+    bit    ref_on = 1'b1;
+    int    failures = 0;
+    real   reset_release_ps = 0.0;
+
+    task automatic check(input bit ok, input string message);
+        if (!ok) begin
+            failures++;
+            $display("check failed: %s", message);
+        end
+    endtask
+
+    // references, I leading Q by a quarter period
+    initial begin
+        #1;
+        period_ps = 1e12 / fref_hz;
+        forever begin
+            if (ref_on) begin
+                ref_i = 1'b1;
+                #(period_ps / 4.0) ref_q = 1'b1;
+                #(period_ps / 4.0) ref_i = 1'b0;
+                #(period_ps / 4.0) ref_q = 1'b0;
+                #(period_ps / 4.0);
+            end else begin
+                #(period_ps);
+            end
+        end
+    end
+
+    // register port, on ck_ref
+    task automatic write_register(input logic [3:0] address, input logic [7:0] value);
+        @(negedge chip.ck_ref);
+        reg_we = 1'b1;
+        reg_addr = address;
+        reg_wdata = value;
+        @(negedge chip.ck_ref);
+        reg_we = 1'b0;
+    endtask
+
+    task automatic read_register(input logic [3:0] address, output logic [7:0] value);
+        @(negedge chip.ck_ref);
+        reg_addr = address;
+        #1 value = reg_rdata;
+    endtask
+
+    // forwarded clocks: order I rise, Q rise, I fall, Q fall, whole pulses, no edge while parked
+    int  order_errors = 0;
+    int  runts = 0;
+    int  parked_edges = 0;
+    int  forwarded_edges = 0;
+    int  expected = 0;
+    real i_rise_ps = -1.0, i_fall_ps = -1.0, q_rise_ps = -1.0, q_fall_ps = -1.0, park_ps = 0.0;
+    real fwd_rise_ps = 0.0, fwd_period_low = 1e9, fwd_period_high = 0.0;
+    bit  measure_forwarded = 1'b0;
+
+    always @(posedge chip.div_i) i_rise_ps = $realtime;
+    always @(negedge chip.div_i) i_fall_ps = $realtime;
+    always @(posedge chip.div_q) q_rise_ps = $realtime;
+    always @(negedge chip.div_q) q_fall_ps = $realtime;
+    always @(chip.park) park_ps = $realtime;
+
+    task automatic forwarded_edge(input int kind, input bit whole);
+        if (reset_release_ps == 0.0) return;
+        forwarded_edges++;
+        if (kind != expected) order_errors++;
+        expected = (kind + 1) % 4;
+        if (!whole) runts++;
+        if (chip.park && $realtime - park_ps > 3.0 * period_ps + 20000.0) parked_edges++;
+        if ($test$plusargs("trace") && (kind != expected || !whole || chip.park))
+            $display("%.4f us: forwarded edge %0d, whole %0d, park %0d", $realtime * 1e-6, kind, whole, chip.park);
+    endtask
+
+    always @(posedge fwd_i) begin
+        forwarded_edge(0, i_rise_ps == $realtime);
+        if (measure_forwarded && fwd_rise_ps > 0.0) begin
+            if ($realtime - fwd_rise_ps < fwd_period_low) fwd_period_low = $realtime - fwd_rise_ps;
+            if ($realtime - fwd_rise_ps > fwd_period_high) fwd_period_high = $realtime - fwd_rise_ps;
+        end
+        fwd_rise_ps = $realtime;
+    end
+    always @(posedge fwd_q) forwarded_edge(1, q_rise_ps == $realtime);
+    always @(negedge fwd_i) forwarded_edge(2, i_fall_ps == $realtime);
+    always @(negedge fwd_q) forwarded_edge(3, q_fall_ps == $realtime);
+
+    // Lock holds only with 16 ring cycles a reference cycle and p0 rising at the injection, never during a
+    // search, and with the copy of the divider count chosen when qualification began, which must stay two
+    // ring cycles or more from where ck_ref captures. The logic sees a slip through two synchroniser flops,
+    // so lock may stay up for three cycles after the cycle that went wrong.
+    int  lock_errors = 0;
+    real last_phase = 0.0;
+    real now_phase;
+    int  ring_cycles;
+    bit [3:0] wrong_history = '0;
+    logic [1:0] select_seen;
+    logic [3:0] copy_distance;
+    logic lock_last = 1'b0;
+
+    always @(posedge chip.ck_ref) begin
+        now_phase = chip.ring.phase + chip.ring.rate * ($realtime - chip.ring.phase_ps);
+        ring_cycles = int'($floor(now_phase) - $floor(last_phase));
+        last_phase = now_phase;
+        wrong_history = {wrong_history[2:0], lock === 1'b1 && (ring_cycles != 16 || !chip.ring.rising)};
+        if (lock === 1'b1 && chip.logic_top.state != chip.logic_top.LOOP) lock_errors++;
+        if (lock === 1'b1 && wrong_history[3]) lock_errors++;
+        if (lock === 1'b1 && lock_last === 1'b1 && chip.logic_top.lock_select != select_seen) lock_errors++;
+        copy_distance = 4'({chip.logic_top.lock_select, 2'b00} - chip.logic_top.now_position);
+        if (lock === 1'b1 && (copy_distance < 4'd2 || copy_distance > 4'd14)) lock_errors++;
+        if ($test$plusargs("trace") && lock === 1'b1 && (copy_distance < 4'd2 || copy_distance > 4'd14
+                                                         || wrong_history[3]))
+            $display("%.4f us: locked with copy %0d at %0d ring cycles from I, wrong %b", $realtime * 1e-6,
+                     chip.logic_top.lock_select, chip.logic_top.now_position, wrong_history);
+        select_seen = chip.logic_top.lock_select;
+        if ($test$plusargs("trace") && lock === 1'b1 && (ring_cycles != 16 || !chip.ring.rising))
+            $display("%.4f us: locked with %0d ring cycles, rising %0d", $realtime * 1e-6, ring_cycles,
+                     chip.ring.rising);
+    end
+
+    // lock rises and falls
+    real lock_rise_ps = -1.0;
+    int  lock_falls = 0;
+    always @(posedge lock) if (lock_rise_ps < 0.0) lock_rise_ps = $realtime;
+    always @(lock) begin
+        if (lock_last === 1'b1 && lock !== 1'b1) lock_falls++;
+        lock_last = lock;
+    end
+
+    // searches started after the first
+    int searches = 0;
+    always @(posedge chip.park) searches++;
+
+    // hand-overs
+    int bands_up = 0, bands_down = 0;
+    logic [4:0] band_seen;
+    always @(chip.band) begin
+        if (chip.logic_top.state == chip.logic_top.LOOP && chip.logic_top.loop_ring_en) begin
+            if (chip.band == band_seen + 5'd1) bands_up++;
+            else if (chip.band == band_seen - 5'd1) bands_down++;
+        end
+        band_seen = chip.band;
+    end
+
+    // sequencer trace with +trace
+    always @(chip.logic_top.state) if ($test$plusargs("trace"))
+        $display("%.3f us: state %0d band %0d code %0d gain %0d sum %0d target %0d otrim %0d step_down %0d slip %0d",
+                 $realtime * 1e-6, chip.logic_top.state, chip.band, chip.code, chip.gain,
+                 chip.logic_top.measure_sum, chip.logic_top.target, chip.otrim, chip.logic_top.step_down,
+                 chip.logic_top.slip_step);
+    always @(posedge chip.logic_top.measured) if ($test$plusargs("trace"))
+        $display("%.3f us:   measured band %0d code %0d gain %0d: %0d against %0d (f %.4g GHz)", $realtime * 1e-6,
+                 chip.band, chip.code, chip.gain, chip.logic_top.measure_sum, chip.logic_top.target,
+                 chip.freq_hz * 1e-9);
+
+    // worst offset of the ring's crossing from the injection while watched
+    bit  watch_offset = 1'b0;
+    real worst_offset_ps = 0.0;
+    always @(negedge chip.inj) if (watch_offset && chip.inj_en) begin
+        #1;
+        if ($test$plusargs("trace") && (chip.offset_ps > 4.0 || chip.offset_ps < -4.0))
+            $display("%.4f us: offset %.2f ps, band %0d code %0d", $realtime * 1e-6, chip.offset_ps, chip.band,
+                     chip.code);
+        if ((chip.offset_ps < 0.0 ? -chip.offset_ps : chip.offset_ps) > worst_offset_ps)
+            worst_offset_ps = chip.offset_ps < 0.0 ? -chip.offset_ps : chip.offset_ps;
+    end
+
+    task automatic run_for(input real microseconds);
+        #(microseconds * 1e6);
+    endtask
+
+    // Reset starts from an unknown pin, so its fall is an event for every flop.
+    task automatic start(input real phase);
+        chip.ring.start_phase = phase;
+        chip.ring.phase = phase;
+        rst_n = 1'b0;
+        #(2.0 * period_ps) rst_n = 1'b1;
+        reset_release_ps = $realtime;
+        lock_rise_ps = -1.0;
+    endtask
+
+    task automatic wait_lock(input real limit_us, output bit locked);
+        real begun;
+        begun = $realtime;
+        while (lock !== 1'b1 && $realtime - begun < limit_us * 1e6) #(period_ps);
+        locked = lock === 1'b1;
+    endtask
+
+    function automatic real since_release_us();
+        return (lock_rise_ps - reset_release_ps) * 1e-6;
+    endfunction
+
+    task automatic common_checks();
+        check(order_errors == 0, $sformatf("%0d forwarded edges out of order", order_errors));
+        check(runts == 0, $sformatf("%0d forwarded pulses not whole", runts));
+        check(parked_edges == 0, $sformatf("%0d forwarded edges while parked", parked_edges));
+        check(lock_errors == 0, $sformatf("%0d cycles locked without 16 ring cycles or with pol wrong",
+                                          lock_errors));
+    endtask
+
+    // scenarios
+    initial begin : scenarios
+        real    phase, offset_ps, residual_ps;
+        int     skip;
+        bit     locked;
+        logic [7:0] value, value_high;
+        logic [4:0] band_before;
+        logic [8:0] written;
+        int         frozen_misses;
+        bit [15:0]  visited;
+        logic [3:0] wanted;
+        int     falls_before, searches_before;
+        real    lost_ps;
+        real    scale;
+        int     steps;
+
+        if (!$value$plusargs("scenario=%s", scenario)) $fatal(1, "logic_tb: no +scenario");
+        void'($value$plusargs("fref=%f", fref_hz));
+        if (!$value$plusargs("phase=%f", phase)) phase = -0.25;
+        if (!$value$plusargs("skip=%d", skip)) skip = 0;
+        if (!$value$plusargs("offset_ps=%f", offset_ps)) offset_ps = 0.0;
+        void'($value$plusargs("jitter_ps=%f", chip.divider.jitter_ps));
+        void'($value$plusargs("delay_ps=%f", chip.divider.delay_ps));
+        chip.divider.skip = skip;
+        chip.divider.seed = 7 + skip;
+        chip.sampler.input_offset_ps = offset_ps;
+        if ($value$plusargs("lsb_scale=%f", scale))
+            for (int index = 0; index < 4; index++) chip.dac.lsb_share[index] = chip.dac.lsb_share[index] * scale;
+        void'($value$plusargs("band_ratio=%f", chip.dac.band_ratio));
+        void'($value$plusargs("metastable_ps=%f", chip.metastable_ps));
+        #2;
+
+        // cold start: lock within 10 us, then held for 3 us
+        if (scenario == "cold") begin
+            start(phase);
+            wait_lock(15.0, locked);
+            check(locked, "no lock within 15 us");
+            check(!locked || since_release_us() <= 10.0,
+                  $sformatf("lock after %.3f us", since_release_us()));
+            run_for(3.0);
+            check(lock === 1'b1 && lock_falls == 0, $sformatf("lock fell %0d times", lock_falls));
+            common_checks();
+            $display("lock_us %.3f at %.0f MHz, phase %.4f, band %0d code %0d gain %0d otrim %0d",
+                     locked ? since_release_us() : -1.0, fref_hz * 1e-6, phase, chip.band, chip.code,
+                     chip.gain, chip.otrim);
+
+        // lock at a divider position, a restart parks and releases the forwarded clocks at that phase
+        end else if (scenario == "position") begin
+            start(phase);
+            wait_lock(15.0, locked);
+            check(locked, "no lock within 15 us");
+            run_for(2.0);
+            check(lock === 1'b1 && lock_falls == 0, $sformatf("lock fell %0d times", lock_falls));
+            searches_before = searches;
+            write_register(4'd0, 8'b0000_0111);
+            run_for(0.2);
+            check(chip.park, "a restart did not park");
+            wait_lock(15.0, locked);
+            check(locked, "no lock after the restart");
+            run_for(1.0);
+            check(!chip.park, "still parked after the restart");
+            common_checks();
+            $display("position: skip %0d, lock select %0d, at %0d ring cycles from I, %0d forwarded edges",
+                     skip, chip.logic_top.lock_select, chip.logic_top.now_position, forwarded_edges);
+
+        // Lock at all 16 divider positions: the divider swallows one p0 edge at a time, lock falls and
+        // qualifies again with the copy chosen for the new position.
+        end else if (scenario == "positions") begin
+            start(phase);
+            wait_lock(15.0, locked);
+            check(locked, "no lock within 15 us");
+            run_for(0.5);
+            visited = '0;
+            for (int slip = 0; slip < 16; slip++) begin
+                visited[chip.logic_top.now_position] = 1'b1;
+                $display("positions: at %0d ring cycles from I, copy %0d", chip.logic_top.now_position,
+                         chip.logic_top.lock_select);
+                falls_before = lock_falls;
+                chip.divider.skip = chip.divider.skip + 1;
+                lost_ps = $realtime;
+                while (lock_falls == falls_before && $realtime - lost_ps < 2e6) #(period_ps);
+                wait_lock(5.0, locked);
+                check(locked, $sformatf("no lock after slip %0d", slip + 1));
+                run_for(0.3);
+            end
+            check(&visited, $sformatf("positions %b visited", visited));
+            common_checks();
+
+        // Park and release at every divider position. Before each restart the divider swallows single ring
+        // edges, a quarter microsecond apart so the frequency check lets them pass, until ck_ref captures at
+        // the nearest position not parked from yet.
+        end else if (scenario == "parking") begin
+            start(phase);
+            wait_lock(15.0, locked);
+            check(locked, "no lock within 15 us");
+            visited = '0;
+            for (int restart = 0; restart < 16; restart++) begin
+                wanted = chip.logic_top.now_position;
+                while (visited[wanted]) wanted = 4'(wanted - 4'd1);
+                for (int swallow = 0; swallow < 16 && chip.logic_top.now_position != wanted; swallow++) begin
+                    chip.divider.skip = chip.divider.skip + 1;
+                    run_for(0.25);
+                end
+                wait_lock(3.0, locked);
+                check(locked && chip.logic_top.now_position == wanted,
+                      $sformatf("no lock at position %0d", wanted));
+                visited[chip.logic_top.now_position] = 1'b1;
+                $display("parking: restart at %0d ring cycles from I", chip.logic_top.now_position);
+                write_register(4'd0, 8'b0000_0111);
+                run_for(0.2);
+                check(chip.park, "a restart did not park");
+                wait_lock(15.0, locked);
+                check(locked, "no lock after a restart");
+            end
+            check(&visited, $sformatf("restarts at positions %b", visited));
+            common_checks();
+
+        // The divider's delay swept over a ring period in 5 ps steps, 10^4 cycles in all, with 8 ps of jitter
+        // and the metastable model of the first synchroniser flops: no lock loss.
+        end else if (scenario == "sweep") begin
+            start(phase);
+            wait_lock(15.0, locked);
+            check(locked, "no lock within 15 us");
+            falls_before = lock_falls;
+            chip.metastable_events = 0;
+            steps = int'($ceil(period_ps / 16.0 / 5.0));
+            for (int step = 0; step < steps; step++) begin
+                chip.divider.delay_ps = chip.divider.delay_ps + 5.0;
+                #($ceil(10000.0 / steps) * period_ps);
+            end
+            check(lock === 1'b1 && lock_falls == falls_before,
+                  $sformatf("lock fell %0d times in the sweep", lock_falls - falls_before));
+            check(chip.metastable_events > 0, "no sampled bit was metastable");
+            $display("sweep: %0d lock falls over %0d delays, %0d bits metastable, lock select %0d",
+                     lock_falls - falls_before, steps, chip.metastable_events, chip.logic_top.lock_select);
+            common_checks();
+
+        // lock held for 10^4 cycles at a divider position, with jitter: no false slip
+        end else if (scenario == "hold") begin
+            start(phase);
+            wait_lock(15.0, locked);
+            check(locked, "no lock within 15 us");
+            falls_before = lock_falls;
+            #(10000.0 * period_ps);
+            check(lock === 1'b1 && lock_falls == falls_before,
+                  $sformatf("lock fell %0d times in 10^4 cycles", lock_falls - falls_before));
+            $display("hold: skip %0d, %0d lock falls in 10^4 cycles, lock select %0d at %0d ring cycles from I, %0d bits metastable",
+                     skip, lock_falls - falls_before, chip.logic_top.lock_select, chip.logic_top.now_position,
+                     chip.metastable_events);
+            common_checks();
+
+        // a 2 us reference loss: lock falls within 1 us, band and code stay, forwarded within 1 %
+        end else if (scenario == "loss") begin
+            start(phase);
+            wait_lock(15.0, locked);
+            check(locked, "no lock before the loss");
+            run_for(1.0);
+            band_before = chip.band;
+            searches_before = searches;
+            falls_before = lock_falls;
+            lost_ps = $realtime;
+            ref_on = 1'b0;
+            fwd_rise_ps = 0.0;
+            measure_forwarded = 1'b1;
+            while (lock === 1'b1 && $realtime - lost_ps < 2e6) #100;
+            check(lock !== 1'b1 && $realtime - lost_ps <= 1e6,
+                  $sformatf("lock still high %.3f us after the loss", ($realtime - lost_ps) * 1e-6));
+            $display("loss: lock fell %.3f us after the reference stopped", ($realtime - lost_ps) * 1e-6);
+            #(lost_ps + 2e6 - $realtime);
+            measure_forwarded = 1'b0;
+            check(fwd_period_low > 0.99 * period_ps && fwd_period_high < 1.01 * period_ps,
+                  $sformatf("forwarded period %.1f to %.1f ps against %.1f", fwd_period_low,
+                            fwd_period_high, period_ps));
+            $display("loss: forwarded period %.1f to %.1f ps during the loss, reference %.1f ps",
+                     fwd_period_low, fwd_period_high, period_ps);
+            ref_on = 1'b1;
+            lost_ps = $realtime;
+            wait_lock(10.0, locked);
+            check(locked, "no lock after the reference returned");
+            check(chip.band == band_before, $sformatf("band %0d after the loss, %0d before", chip.band,
+                                                      band_before));
+            check(searches == searches_before, "the returning reference started a search");
+            $display("loss: lock back %.3f us after the reference returned", ($realtime - lost_ps) * 1e-6);
+            common_checks();
+
+        // -40 to 125 C and back in 60 us each way, 0.24 %/us of drift: two hand-overs each way, no lock loss
+        end else if (scenario == "ramp") begin
+            chip.dac.temperature_c = -40.0;
+            start(phase);
+            wait_lock(15.0, locked);
+            check(locked, "no lock at -40 C");
+            searches_before = searches;
+            falls_before = lock_falls;
+            bands_up = 0;
+            bands_down = 0;
+            watch_offset = 1'b1;
+            run_for(2.0);
+            $display("ramp: worst offset %.2f ps over 2 us at -40 C, shifts %0d up and %0d down", worst_offset_ps,
+                     chip.logic_top.step_up, chip.logic_top.step_down);
+            worst_offset_ps = 0.0;
+            for (int step = 0; step < 330; step++) begin
+                #(0.18e6) chip.dac.temperature_c = chip.dac.temperature_c + 0.5;
+            end
+            for (int step = 0; step < 330; step++) begin
+                #(0.18e6) chip.dac.temperature_c = chip.dac.temperature_c - 0.5;
+            end
+            run_for(2.0);
+            watch_offset = 1'b0;
+            check(worst_offset_ps <= 5.0, $sformatf("offset reached %.2f ps", worst_offset_ps));
+            check(bands_up >= 2 && bands_down >= 2,
+                  $sformatf("%0d hand-overs up and %0d down", bands_up, bands_down));
+            check(lock_falls == falls_before, $sformatf("lock fell %0d times", lock_falls - falls_before));
+            check(searches == searches_before, "a search restarted");
+            $display("ramp: %0d hand-overs up, %0d down, %0d lock falls, worst offset %.2f ps, band %0d code %0d",
+                     bands_up, bands_down, lock_falls - falls_before, worst_offset_ps, chip.band, chip.code);
+            common_checks();
+
+        // A 3 % step of every band is beyond the locking range: the count error restarts the search once,
+        // which locks again.
+        end else if (scenario == "jump") begin
+            start(phase);
+            wait_lock(15.0, locked);
+            check(locked, "no lock before the step");
+            run_for(1.0);
+            searches_before = searches;
+            lost_ps = $realtime;
+            chip.dac.band_low_hz = chip.dac.band_low_hz * 1.03;
+            while (searches == searches_before && $realtime - lost_ps < 5e6) #(period_ps);
+            check(searches == searches_before + 1, "the step did not restart the search");
+            $display("jump: search restarted %.3f us after the step", ($realtime - lost_ps) * 1e-6);
+            wait_lock(15.0, locked);
+            check(locked, "no lock after the restarted search");
+            run_for(2.0);
+            check(searches == searches_before + 1, $sformatf("%0d searches after the step",
+                                                             searches - searches_before));
+            check(lock === 1'b1, "lock not held after the restarted search");
+            $display("jump: lock %.3f us after the step, band %0d code %0d", ($realtime - lost_ps) * 1e-6 - 2.0,
+                     chip.band, chip.code);
+            common_checks();
+
+        // overrides through the registers, with the tracking frozen
+        end else if (scenario == "registers") begin
+            start(phase);
+            wait_lock(15.0, locked);
+            check(locked, "no lock before the overrides");
+            read_register(4'd2, value);
+            check(value == {3'd0, chip.band}, "band read-back");
+            write_register(4'd0, 8'b0000_1101);
+            repeat (2) @(posedge chip.ck_ref);
+            read_register(4'd3, value);
+            read_register(4'd4, value_high);
+            check({value_high[0], value} == chip.code || {value_high[0], value} + 9'd1 == chip.code
+                  || {value_high[0], value} == chip.code + 9'd1, "code read-back");
+            written = chip.code - 9'd3;
+            write_register(4'd1, 8'b0000_0111);
+            write_register(4'd2, {3'd0, chip.band});
+            write_register(4'd3, written[7:0]);
+            write_register(4'd4, {5'd0, chip.gain, written[8]});
+            repeat (4) @(posedge chip.ck_ref);
+            #1;
+            check(chip.code == written || chip.code == written + 9'd1,
+                  $sformatf("code %0d after writing %0d", chip.code, written));
+            frozen_misses = 0;
+            repeat (200) begin
+                @(posedge chip.ck_ref);
+                #1;
+                if (chip.code != written && chip.code != written + 9'd1) frozen_misses++;
+            end
+            check(frozen_misses == 0, $sformatf("code left %0d in %0d of 200 frozen cycles", written,
+                                                frozen_misses));
+            write_register(4'd5, 8'd40);
+            repeat (4) @(posedge chip.ck_ref);
+            #1;
+            check(chip.trim == 7'd40 || chip.trim == 7'd39 || chip.trim == 7'd41,
+                  $sformatf("trim %0d after writing 40", chip.trim));
+            write_register(4'd6, 8'd17);
+            repeat (2) @(posedge chip.ck_ref);
+            check(chip.otrim == 6'd17, $sformatf("otrim %0d after writing 17", chip.otrim));
+            read_register(4'd7, value);
+            check(value[0] == lock && value[2] == 1'b1 && value[5] == 1'b0,
+                  $sformatf("status %b", value));
+            write_register(4'd0, 8'b0000_0101);
+            write_register(4'd1, 8'b0000_0000);
+            run_for(3.0);
+            check(lock === 1'b1, "no lock after the overrides were released");
+            $display("registers: band %0d code %0d trim %0d otrim %0d status %b", chip.band, chip.code,
+                     chip.trim, chip.otrim, value);
+            common_checks();
+
+        // no band reaches 16 f_ref, all too slow or all too fast: status says so, never locks, stays parked,
+        // retries
+        end else if (scenario == "unreachable") begin
+            if (!$value$plusargs("band_low_hz=%f", chip.dac.band_low_hz)) chip.dac.band_low_hz = 0.9e9;
+            start(phase);
+            run_for(30.0);
+            read_register(4'd7, value);
+            check(value[1] == 1'b1, $sformatf("status %b does not show the failed search", value));
+            check(lock_rise_ps < 0.0, "lock rose");
+            check(forwarded_edges == 0, $sformatf("%0d forwarded edges", forwarded_edges));
+            read_register(4'd11, value_high);
+            check(value_high >= 8'd2, $sformatf("%0d retries in 30 us", value_high));
+            $display("unreachable: status %b, %0d retries, band %0d code %0d", value, value_high, chip.band,
+                     chip.code);
+            common_checks();
+
+        // the sampler's offset calibration, one offset a run
+        end else if (scenario == "calibration") begin
+            start(phase);
+            while (!chip.logic_top.cal_done && $realtime - reset_release_ps < 3e6) #(period_ps);
+            check(chip.logic_top.cal_done, "calibration did not finish");
+            residual_ps = offset_ps + chip.sampler.otrim_step_ps * (31.5 - chip.otrim);
+            check(residual_ps > -chip.sampler.otrim_step_ps && residual_ps <= chip.sampler.otrim_step_ps,
+                  $sformatf("residual %.3f ps with otrim %0d", residual_ps, chip.otrim));
+            $display("calibration: offset %+.2f ps, otrim %0d, residual %+.3f ps, %.3f us", offset_ps,
+                     chip.otrim, residual_ps, ($realtime - reset_release_ps) * 1e-6);
+
+        end else begin
+            $fatal(1, "logic_tb: unknown scenario %s", scenario);
+        end
+
+        $display("result %s %s failures %0d", scenario, failures == 0 ? "pass" : "FAIL", failures);
+        $finish;
+    end
+
+endmodule

@@ -1,0 +1,160 @@
+# The logic
+
+The logic (`rtl/`, top `sourcelock_logic`) runs on ck_ref, the received I reference, with a small counter in the
+divider's domain. It starts the tile, calibrates the sampler's offset, finds the band, DAC gain and code that put
+the ring at 16 f_ref, hands over to the loop that finds the polarity, injects and tracks, and tells when the tile
+is locked. Every write from the register port reaches the analog codes through the loop's own update path.
+
+## Ports
+
+| port | dir | what |
+|---|---|---|
+| ck_ref, rst_n | in | reference clock, reset asserted at once and released on ck_ref |
+| reg_we, reg_addr[3:0], reg_wdata[7:0], reg_rdata[7:0] | in/out | register port on ck_ref, read-back combinational |
+| dec, pol | in | the sampler's decision (1 when the ring is early) and polarity (1 when p0 rises at the pulse) |
+| div_i, div_q, st[7:0] | in | the divider's I and Q and its Johnson state, s0 rising first after reset |
+| band[4:0], code[8:0], gain[1:0] | out | capacitor band, DAC code and DAC gain select |
+| trim[6:0] | out | rx_i's rise/fall trim |
+| inj_en, ring_en, bias_en, div_rst_n | out | injection, ring and bias enables, divider reset |
+| park | out | forwarded clocks parked, retimed by the divider (each output parks while low, Q after I) |
+| cal, otrim[5:0] | out | sampler inputs tied together, sampler offset trim |
+| lock | out | locked, cleared at once by the divider-domain watchdog when ck_ref stops |
+
+## Sequencer
+
+After reset the bias settles for 128 reference cycles. The sampler's offset is then calibrated with cal high and
+injection pulses running, the ring still off. This is a SAR over otrim from the MSB. Each bit waits one cycle for
+the new code and takes a majority of the eight decisions of the next four cycles (both injections of each). A
+majority of ones means the residual offset is still positive, so the bit stays set, because raising otrim lowers
+the offset. The calibration takes 30 cycles (0.1 to 0.15 µs) and otrim holds afterwards.
+
+The ring and divider then start, and after 16 cycles the search begins with the forwarded clocks parked.
+
+## Search
+
+Every measurement changes the codes, waits five cycles and sums the ring cycles of a window of reference cycles.
+The divider-domain counter steps a 4-bit Gray count on I rising, and three copies of it are taken on Q rising, I
+falling and Q falling. On ck_ref we read st and the copies through the same two synchroniser flops, decode the
+position within the divider cycle from st, and take the copy that changed farthest from that position, at least
+four ring cycles away. Sixteen times that count plus the position gives the ring cycles, which are unambiguous
+from 2 to 8 GHz because no more than 40 ring cycles pass in a reference cycle.
+
+| step | codes | window |
+|---|---|---|
+| band, binary from the MSB at mid-code | band | 16 cycles |
+| the band found and the one above | band | 64 cycles |
+| DAC gain in the lower band of the pair, codes 32 and 480, a higher gain while 512 LSB span less than 1.1 band steps and 4 % | gain | 64 cycles |
+| code, binary from the MSB | code | 16 cycles for bits 8 to 5, 64 for bits 4 to 0 |
+| check at the code found | | 64 cycles |
+
+Among the two bands of the pair we take the one whose mid-code count lies nearer 16 f_ref. We treat the LSB as
+a fixed share of its band's frequency, which holds where the bands step the ring's capacitance. The band step in
+LSB is then the same number in every band, as long as the DAC's gain is measured in the band whose count the
+step is divided by, which is the lower one. A 64-cycle window
+reads to 1/1024, so the code search ends within about ±0.1 % of 16 f_ref. From the pair and the DAC gain a
+serial divider gives the band step in LSB, the LSB count of 1 % of f_out (the polarity slip) and the code shifts
+for the hand-overs. Because the LSB scales with the band, a hand-over at the low rail (code 32) shifts by the
+mid-code step less about 11 LSB at 5 % a band, and one at the high rail (code 479) by about the step itself.
+
+When the check is more than 2 % off, or the code sits on a rail and misses by more than 0.5 %, no band reaches
+16 f_ref. The status register then shows the failed search, lock stays low, the forwarded clocks stay parked, and
+the search runs again after 1024 cycles, counting its retries.
+
+## Loop
+
+`loop_control` takes the band, code, gain and the slip from the search, and then finds the polarity, injects
+and tracks as the loop document describes. Its gears are shifted up by one when 1 % of f_out takes more than 48
+LSB and down by one when it takes fewer than 20 (28 is nominal), so the tracking step holds roughly in
+frequency. Near a rail in the tracking gear it steps the band and shifts the code's integer part by the measured
+shift, keeping the fraction. The level shifts on one edge and the band moves on the next, which is the edge
+where the code follows the level.
+
+## Lock
+
+On entering qualification we choose the copy of the divider count farthest from where ck_ref captures and hold
+that choice. Lock rises after 256 cycles (the window field) in which that copy advanced by exactly one each
+cycle, loop_control was tracking with both polarity reads right, the code stayed 8 LSB off either rail, and the
+capture position read from st stayed within one step of where it was when the copy was chosen. A slip of the
+ring moves that position without changing the count, so the last condition keeps the held copy two ring cycles
+or more from the capture edge. Any cycle that misses drops lock and starts qualification again with a new
+choice of copy, keeping band and code.
+
+A reference that stops is seen by the watchdog on the divider's I within 16 divider cycles, which clears lock at
+once. When the reference returns, samples taken across the gap are dropped and qualification starts again. The
+watchdog samples a toggle of ck_ref on I, so a divider running at exactly half the reference rate would look
+like a lost reference. That only happens far from lock, where the watchdog's verdict is not used.
+
+Over every 64 cycles in the loop, the polarity ramps included, the ring cycles are summed. Only an error over
+0.5 % (more than 5 ring cycles in 1024) restarts the search.
+
+## Registers
+
+| addr | name | access | bits |
+|---|---|---|---|
+| 0 | control | rw | 0 servo on (1), 1 restart (reads 0), 2 hand-over on (1), 3 freeze tracking, 5:4 lock window (256, 64, 1024, 4096 cycles), 7 manual (skip the search and start from band, code and gain) |
+| 1 | override | rw | 0 band, code and gain, 1 trim, 2 otrim |
+| 2 | band | rw | written value 4:0, reads the band output |
+| 3 | code low | rw | code 7:0, reads the code output |
+| 4 | code high | rw | 0 code 8, 2:1 gain. A write applies band, code and gain when override 0 is set |
+| 5 | trim | rw | 6:0. A write applies the trim when override 1 is set |
+| 6 | otrim | rw | 5:0. A write sets otrim when override 2 is set |
+| 7 | status | r | 0 lock, 1 search failed, 2 calibrated, 3 tracking, 4 polarity right, 5 parked |
+| 8 | state | r | 3:0 sequencer state, 5:4 copy chosen for lock |
+| 9 | band step | r | band step in LSB, divided by 2 |
+| 10 | slip | r | LSB of 1 % of f_out |
+| 11 | retries | r | searches repeated after a failed one |
+| 12 | losses | r | locks lost |
+| 13 | DAC | r | ring cycles per 448 LSB in 64 cycles |
+
+A write of band, code or trim with its override set goes through the loop's reload, which loads band, code,
+gain and trim on one ck_ref edge, as the tracking gear's own updates do. To change the band, write band and code
+low first and code high last.
+
+## Bench
+
+The `logic` bench (`benches/logic_bench.py`) runs the scenarios of `tests/logic_tb.sv` in Icarus around the
+chip model (`model/sv/chip.sv`): the blocks' models with a band table, a DAC gain select and a temperature drift
+(`idac_bands.sv`) and a divider with its park gate (`div16.sv`). The chip model can also make the logic's first
+synchroniser flops metastable: a bit of st or of a divider-count copy that changed less than 10 ps before
+ck_ref rose is captured at a random level. Each scenario prints its own result line, and a
+failed one counts in `failures`. The reset test (`tests/logic_reset_tb.sv`) counts outputs and register
+addresses that are still unknown after reset, with no clock and with clocks running.
+
+| scenario | what passes |
+|---|---|
+| cold | 16 ring start phases at 300 MHz and 8 at 200 MHz: lock within 10 µs, held 3 µs |
+| position | four start offsets of the divider, delays of 20 to 212 ps with 8 ps jitter: lock, held 2 µs, then a restart parks and releases the forwarded clocks and locks again |
+| positions | the divider swallows one ring edge at a time until lock has stood at all 16 positions, at 300 MHz (30 ps delay) and 200 MHz (150 ps delay), with 8 ps jitter |
+| parking | 16 restarts in a row, each parking the forwarded clocks from a different divider position (the divider swallows single ring edges in between to reach it), each followed by lock |
+| hold | 10^4 cycles of lock at two positions (delays 59 and 163 ps, 8 ps jitter, metastable model on) with no lock loss |
+| sweep | the divider's delay swept over a ring period in 5 ps steps, 10^4 cycles in all, 8 ps jitter, metastable model on, at 300 and 200 MHz: no lock loss |
+| loss | a 2 µs reference loss: lock falls within 1 µs, the forwarded period stays within 1 %, lock returns with the same band and no search |
+| jump | every band 3 % faster: one search restart, lock again |
+| ramp | −40 to 125 °C and back in 60 µs each way: two hand-overs or more each way, no lock loss, no search, ring offset within 5 ps |
+| registers | read-back, then with tracking frozen band, code, trim and otrim overrides, the code held for 200 cycles |
+| unreachable | every band too slow (lowest 0.9 GHz) or too fast (lowest 5.5 GHz): status shows the failed search, lock never rises, no forwarded edge, the search retries |
+| calibration | sampler offsets of +7.3, −9.1, +14 and −14 ps: residual within one trim step |
+
+In every scenario the forwarded clocks must keep the order I rise, Q rise, I fall, Q fall with whole pulses and
+no edge while parked. Lock may never stand during a search or over a cycle without 16 ring cycles and p0
+rising at the injection (allowing the three cycles the synchroniser takes), and while it stands the copy of
+the divider count it reads must not change and must stay two ring cycles or more from the capture edge. The
+bench also prints the worst cold-start time from reset release to lock at 200 and 300 MHz (lock_us) of the
+model.
+
+## Results
+
+Model figures from `python3 benches/logic_bench.py --sampler tests/cases/sampler_stand_in.sv` in Icarus. The
+stand-in is a sampler model with the calibration inputs, which the sampler's own model does not have yet.
+
+| figure | value |
+|---|---|
+| failures | 0 of 46 scenarios |
+| reset_unknowns | 0 |
+| cold start to lock, 300 MHz, worst of 16 ring phases | 5.49 µs |
+| cold start to lock, 200 MHz, worst of 8 ring phases | 8.22 µs |
+| lock fall after the reference stops, 300 and 200 MHz | 0.06 and 0.09 µs |
+| forwarded period during a 2 µs loss, 300 and 200 MHz | 3333.7 and 4999.0 to 4999.2 ps |
+| hand-overs in the temperature ramp | 3 up, 2 down, worst ring offset 2.5 ps |
+| calibration residual, offsets from −14 to +14 ps | 0.05 to 0.25 ps (trim step 0.5 ps) |
+| CPU of the whole bench | 94 s |
