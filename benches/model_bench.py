@@ -1,0 +1,500 @@
+#!/usr/bin/env python3
+"""model bench: the blocks measured on transistors at the corner, then the noise budget and the tracking loop."""
+import math
+import os
+import pathlib
+import re
+import sys
+
+import numpy
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "model"))
+import measure  # noqa: E402
+import noise_budget as budget  # noqa: E402
+from tile import CODE_BITS, RATIO, SimulationFailed, Tile, waves  # noqa: E402
+
+INJECTION_RATIO = RATIO // 2
+BANDS = 32
+MID_CODE = 1 << (CODE_BITS - 1)
+TOP_CODE = (1 << CODE_BITS) - 1
+GAIN = 1
+DAC_SPAN = 64
+TRIM_MID = 64
+
+# tracking gear of rtl/loop_control.sv as the loop bench runs it: 2^5 of 2^10 fractional LSB a decision
+FRAC_BITS = 10
+TRACK_SHIFT = 5
+# A decision is read half a reference cycle after its injection and reaches the code at the next edge.
+DECISION_DELAY = 3
+
+KICKS = 20
+KICK_SPACING = 3
+# Shifts of up to about 1.3 ps at tt, well above the crossings' numerical noise at 200 steps a period
+KICK_CHARGE = 0.5e-15
+KICK_WIDTH = 4e-12
+INJECTIONS = 24
+INJECTION_SPACING = 2.5
+INJECTION_SEED = 1
+SETTLE_PERIODS = 5
+BIAS_POINTS = 16
+STEPS_PER_PERIOD = 200
+CORRECTION_STEPS_PER_PERIOD = 100
+JITTER_BAND = (1e4, 1e8)
+# the jitter budget's total, at which the bang-bang sampler is linearised
+BUDGETED_JITTER = 1e-12
+EDGE = 20e-12
+
+# the phase outputs' buffers into their loads, and the sampler's input gates on the even phases
+PHASE_LOADS = """Xb0 p0 ck0 vdd 0 outbuf
+Xb1 p1 ck_div vdd 0 outbuf
+Xb2 p2 ck90 vdd 0 outbuf
+Xb3 p3 d3 vdd 0 outbuf
+Xb4 p4 ck180 vdd 0 outbuf
+Xb5 p5 d5 vdd 0 outbuf
+Xb6 p6 ck270 vdd 0 outbuf
+Xb7 p7 d7 vdd 0 outbuf
+C0 ck0 0 10f
+C90 ck90 0 10f
+C180 ck180 0 10f
+C270 ck270 0 10f
+Cdiv ck_div 0 2f
+Ns0 0 p0 0 0 nmos_rvt l=20n nfin=2
+Ns2 0 p2 0 0 nmos_rvt l=20n nfin=2
+Ns4 0 p4 0 0 nmos_rvt l=20n nfin=2
+Ns6 0 p6 0 0 nmos_rvt l=20n nfin=2
+"""
+
+# the sampler's gates on the pulse generator's outputs
+PULSE_LOADS = """Nli1 0 inj 0 0 nmos_rvt l=20n nfin=16
+Nli2 vdd inj vdd vdd pmos_rvt l=20n nfin=2
+Nls1 0 smp 0 0 nmos_rvt l=20n nfin=2
+Nls2 vdd smp vdd vdd pmos_rvt l=20n nfin=4
+Nlt1 0 stb 0 0 nmos_rvt l=20n nfin=1
+Nlt2 vdd stb vdd vdd pmos_rvt l=20n nfin=3
+"""
+
+RING = "Xring {inj} ring_en ictl band0 band1 band2 p0 p1 p2 p3 p4 p5 p6 p7 vdd 0 ring"
+PHASES = " ".join(f"v(p{index})" for index in range(8))
+
+
+class Bench(Tile):
+    def oscillator(self, band, code, gain):
+        """The ring on its DAC and bias with its phase loads, without the divider and sampler behind them.
+
+        Leaving those out halves the devices of every frequency run. The divider's kick through p1's buffer is
+        then missing, which moved the period by about 0.5 ps every fourth cycle in the whole oscillator.
+        """
+        levels = {**self.bits("band", band, 5), **self.bits("code", code, CODE_BITS), **self.bits("gain", gain, 2),
+                  "bias_en": 1}
+        # Without the divider and sampler the direct operating point failed at tt on the bias's start-up node
+        # (band 17); gmin stepping finds it.
+        return f"""
+.options noopiter
+.include {self.netlist}
+{self.sources(levels)}
+Vdd vdd 0 {self.vdd}
+Ven en_src 0 PWL(0 0 50p 0 70p {self.vdd})
+Ren en_src ring_en 100
+Xbias iref bias_en vdd 0 bias
+Xdac code0 code1 code2 code3 code4 code5 code6 code7 code8 gain0 gain1 band3 band4 iref ictl vdd 0 idac
+{RING.format(inj=0)}
+{PHASE_LOADS}"""
+
+    def place(self):
+        """Band, code and DAC gain (Hz an LSB) for a free-running 16 f_ref, from mid-code runs and one more code."""
+        target = self.fout
+        low, high, seen = 0, BANDS - 1, {}
+        while low < high:
+            band = (low + high) // 2
+            seen[band] = self.frequency(band, MID_CODE, GAIN, step="2p")
+            if seen[band] < target:
+                low = band + 1
+            else:
+                high = band
+        if low not in seen:
+            seen[low] = self.frequency(low, MID_CODE, GAIN, step="2p")
+        for band in sorted(seen):
+            self.note(f"band {band} at mid-code: {seen[band] / 1e9:.4f} GHz")
+        # The nearer band at mid-code first; where the bands are out of order (ss_hot) its DAC may not reach the
+        # target, and the next band is tried.
+        candidates = sorted((band for band in (low - 1, low, low + 1) if 0 <= band < BANDS),
+                            key=lambda band: abs(seen[band] - target) if band in seen else float("inf"))
+        for band in candidates[:2]:
+            if band not in seen:
+                seen[band] = self.frequency(band, MID_CODE, GAIN, step="2p")
+            other = MID_CODE + (DAC_SPAN if seen[band] < target else -DAC_SPAN)
+            f_other = self.frequency(band, other, GAIN, step="2p")
+            lsb_hz = (f_other - seen[band]) / (other - MID_CODE)
+            if lsb_hz <= 0:
+                raise SimulationFailed(f"band {band}: frequency does not rise with the DAC code")
+            code = MID_CODE + (target - seen[band]) / lsb_hz
+            self.note(f"band {band}, code {code:.1f}, DAC gain {lsb_hz / 1e6:.4f} MHz an LSB")
+            if 0 <= code <= TOP_CODE:
+                return {"band": band, "code": code, "lsb_hz": lsb_hz, "f_mid_hz": seen[band], "f_other_hz": f_other,
+                        "other_code": other}
+        raise SimulationFailed(f"no band reaches {target / 1e9:.3f} GHz within the DAC")
+
+    def dac(self, band, code):
+        """ictl at the code and 16 LSB above, and the noise of bias and DAC on ictl (V^2/Hz)."""
+        def deck(value, noise):
+            levels = {**self.bits("band", band, 5), **self.bits("code", value, CODE_BITS),
+                      **self.bits("gain", GAIN, 2), "bias_en": 1}
+            analysis = "noise v(ictl) vprobe dec 5 1e3 1e11\nsetplot noise1\nwrdata dac_noise.dat onoise_spectrum" \
+                if noise else ""
+            return f"""
+.options sparse
+.include {self.netlist}
+{self.sources(levels)}
+Vdd vdd 0 {self.vdd}
+Xbias iref bias_en vdd 0 bias
+Xdac code0 code1 code2 code3 code4 code5 code6 code7 code8 gain0 gain1 band3 band4 iref ictl vdd 0 idac
+* the gates of the ring's and the pulse generator's headers on ictl
+Nheaders vdd ictl vdd vdd pmos_rvt l=20n nfin=1320
+Vprobe probe 0 dc 0 ac 1
+Rprobe probe 0 1k noisy=0
+.control
+set sqrnoise
+op
+print v(ictl)
+{analysis}
+.endc"""
+
+        values = []
+        for value, noise, name in ((code, True, "dac"), (min(code + 16, TOP_CODE), False, "dac_step")):
+            log = self.spice(name, deck(value, noise))
+            found = re.search(r"^v\(ictl\)\s*=\s*([-+0-9.eE]+)", log, re.M)
+            if not found:
+                raise SimulationFailed(f"{name}: no ictl in the log")
+            values.append(float(found.group(1)))
+        data = numpy.loadtxt(self.folder / "dac_noise.dat", ndmin=2)
+        step = (values[1] - values[0]) / (min(code + 16, TOP_CODE) - code)
+        if step >= 0:
+            raise SimulationFailed("ictl does not fall as the code rises")
+        return values[0], step, data[:, 0], data[:, 1]
+
+    def core(self, band, ictl):
+        levels = self.bits("band", band, 5)
+        return f"""
+.include {self.netlist}
+{self.sources(levels)}
+Vdd vdd 0 {self.vdd}
+Victl ictl 0 {ictl}
+Ven en_src 0 PWL(0 0 50p 0 70p {self.vdd})
+Ren en_src ring_en 100
+{PHASE_LOADS}"""
+
+    def step(self, period, steps=STEPS_PER_PERIOD, most=None):
+        return period / steps if most is None else min(period / steps, most)
+
+    def kicks(self, band, ictl, period):
+        """Charge kicks into p0 at phases spread over the period, one every KICK_SPACING periods."""
+        start = 0.5e-9 + SETTLE_PERIODS * period
+        times = start + numpy.arange(KICKS) * KICK_SPACING * period + (numpy.arange(KICKS) + 0.5) / KICKS * period
+        peak = 2 * KICK_CHARGE / KICK_WIDTH
+        points = ["0 0"] + [f"{moment:.6e} 0 {moment + KICK_WIDTH / 2:.6e} {peak:.6e} {moment + KICK_WIDTH:.6e} 0"
+                            for moment in times]
+        stop = times[-1] + KICK_SPACING * period
+        step = self.step(period)
+        deck = self.core(band, ictl) + f"""
+{RING.format(inj=0)}
+Ikick 0 p0 PWL({' '.join(points)})
+{self.ring_ic()}
+.tran {step:.3e} {stop:.5e} 0 {step:.3e}
+{waves("isf", PHASES)}"""
+        self.spice("isf", deck)
+        data = measure.read_wrdata(self.folder / "isf.dat", ["time"] + [f"v(p{index})" for index in range(8)])
+        return data, times + KICK_WIDTH / 2
+
+    def injections(self, band, ictl, period):
+        """Single injections through the pulse generator into the free-running ring, INJECTION_SPACING periods
+        and a share of a period drawn from a fixed seed apart.
+
+        Each injection moves the ring, so evenly spaced phases would not stay even: a step of T/24 a time locked
+        every injection onto the same phase at tt. Steps drawn uniformly over the period give phases that are
+        uniform over the period whatever the corrections are.
+        """
+        start = 0.5e-9 + SETTLE_PERIODS * period
+        gaps = INJECTION_SPACING + numpy.random.default_rng(INJECTION_SEED).random(INJECTIONS)
+        rises = start + (numpy.cumsum(gaps) - gaps[0]) * period
+        points = ["0 0"]
+        for moment in rises:
+            points += [f"{moment:.6e} 0", f"{moment + EDGE:.6e} {self.vdd}", f"{moment + 1.5 * period:.6e} {self.vdd}",
+                       f"{moment + 1.5 * period + EDGE:.6e} 0"]
+        stop = rises[-1] + 3 * period
+        # The injection run stopped on "Timestep too small" at ff_cold, 3.2 GHz, with steps of 3.1 ps.
+        step = self.step(period, CORRECTION_STEPS_PER_PERIOD, 2e-12)
+        deck = self.core(band, ictl) + f"""
+{RING.format(inj="inj")}
+Vx x_src 0 PWL({' '.join(points)})
+Rx x_src x 200
+Vpen pen 0 {self.vdd}
+Xpulse x pen ictl band0 band1 band2 inj smp stb vdd 0 pulsegen
+{PULSE_LOADS}
+{self.ring_ic()}
+.tran {step:.3e} {stop:.5e} 0 {step:.3e}
+{waves("correction", "v(p0) v(p4) v(inj)")}"""
+        self.spice("correction", deck)
+        data = measure.read_wrdata(self.folder / "correction.dat", ["time", "v(p0)", "v(p4)", "v(inj)"])
+        centres = measure.pulse_centres(data["time"], data["v(inj)"], self.vdd / 2)
+        if len(centres) != INJECTIONS:
+            raise SimulationFailed(f"correction run: {len(centres)} injections, not {INJECTIONS}")
+        return data, centres
+
+    def node_noise(self, band, ictl, levels, index):
+        """Noise current into p0 (A^2/Hz) with every ring node held at one point of the cycle."""
+        holds = "\n".join(f"Vh{node} p{node} 0 dc {level:.6f}" for node, level in enumerate(levels))
+        deck = f"""
+.options sparse
+.include {self.netlist}
+{self.sources(self.bits("band", band, 5))}
+Vdd vdd 0 {self.vdd}
+Victl ictl 0 {ictl}
+Vren ring_en 0 {self.vdd}
+{RING.format(inj=0)}
+{PHASE_LOADS}
+{holds}
+Hsense sense 0 Vh0 1
+Vprobe probe 0 dc 0 ac 1
+Rprobe probe 0 1k noisy=0
+.control
+set sqrnoise
+noise v(sense) vprobe dec 5 1e3 1e11
+setplot noise1
+wrdata bias{index}.dat onoise_spectrum
+.endc"""
+        self.spice(f"bias{index}", deck)
+        data = numpy.loadtxt(self.folder / f"bias{index}.dat", ndmin=2)
+        return data[:, 0], data[:, 1]
+
+    def path_noise(self):
+        """Input-referred noise (V^2/Hz) of the I receiver and the XOR held at their trip point."""
+        trim = self.bits("t", TRIM_MID, 7)
+        deck = f"""
+.options sparse
+.include {self.netlist}
+{self.sources(trim)}
+Vdd vdd 0 {self.vdd}
+Vin in_src 0 dc 0 ac 1
+Rin in_src ref_i 50 noisy=0
+Xrx_i ref_i ri t0 t1 t2 t3 t4 t5 t6 vdd 0 rx
+Xck ri ck_ref vdd 0 outbuf
+* Q stands still while I's edge passes
+Vq rq 0 {self.vdd}
+Xxor ri rq x vdd 0 xor2
+* the pulse generator's input inverter
+Nxp xn x vdd vdd pmos_rvt l=20n nfin=3
+Nxn xn x 0 0 nmos_rvt l=20n nfin=3
+.control
+set sqrnoise
+dc vin 0 {self.vdd} 0.0005
+meas dc trip when v(x)={self.vdd / 2} cross=1
+alter vin dc = $&trip
+noise v(x) vin dec 5 1e3 1e11
+setplot noise1
+wrdata path_noise.dat inoise_spectrum
+.endc"""
+        self.spice("path", deck)
+        data = numpy.loadtxt(self.folder / "path_noise.dat", ndmin=2)
+        return data[:, 0], data[:, 1]
+
+
+def ring_crossings(data):
+    difference = data["v(p0)"] - data["v(p4)"]
+    return measure.crossings(data["time"], difference, 0.0, "rise")
+
+
+def measure_blocks(bench):
+    """Every fit the model takes, measured on transistors at the bench's corner; a dict of plain numbers."""
+    placed = bench.place()
+    band, code = placed["band"], int(round(placed["code"]))
+    ictl, ictl_per_lsb, dac_frequency, dac_psd = bench.dac(band, code)
+    period_guess = 1.0 / bench.fout
+
+    data, kick_times = bench.kicks(band, ictl, period_guess)
+    crossings = ring_crossings(data)
+    crossings = crossings[crossings > 0.5e-9 + 2 * period_guess]
+    start, period, shifts, phases = budget.step_fit(crossings, kick_times, 0.0, 1.05 * period_guess)
+    isf = shifts / KICK_CHARGE
+
+    # bias points: the ring's node voltages over one undisturbed period before the first kick
+    reference = crossings[crossings < kick_times[0] - 2 * period][-1]
+    grid = numpy.arange(BIAS_POINTS) / BIAS_POINTS
+    flicker, white, noise_frequency = [], [], None
+    for index, phase in enumerate(grid):
+        moment = reference + phase * period
+        levels = [float(numpy.interp(moment, data["time"], data[f"v(p{node})"])) for node in range(8)]
+        noise_frequency, psd = bench.node_noise(band, ictl, levels, index)
+        parts = budget.flicker_white(noise_frequency, psd)
+        flicker.append(parts[0])
+        white.append(parts[1])
+
+    data, centres = bench.injections(band, ictl, period)
+    crossings = ring_crossings(data)
+    crossings = crossings[crossings > 0.5e-9 + 2 * period]
+    _, injected_period, corrections, injection_phases = budget.step_fit(crossings, centres, 0.3 * period,
+                                                                         1.1 * period)
+    error, corr = budget.correction(injection_phases, corrections, injected_period)
+    zero, beta = budget.zero_crossing(error, corr, 0.0, period / 4)
+    wrapped = numpy.where(error < 0, error + injected_period, error)
+    zero_fall, beta_fall = budget.zero_crossing(wrapped, corr, injected_period / 2, period / 4)
+    il_slow, il_fast = budget.locking_range(error, corr, zero, injected_period, INJECTION_RATIO)
+
+    path_frequency, path_psd = bench.path_noise()
+    return {"fref_hz": bench.fref, "fout_hz": bench.fout, "band": band, "code": placed["code"],
+            "lsb_hz": placed["lsb_hz"], "f_mid_hz": placed["f_mid_hz"], "f_other_hz": placed["f_other_hz"],
+            "other_code": placed["other_code"], "ictl_v": ictl, "ictl_per_lsb_v": ictl_per_lsb,
+            "period_s": period, "isf_phase": phases.tolist(), "isf_s_per_c": isf.tolist(),
+            "bias_phase": grid.tolist(), "flicker_a2": flicker, "white_a2_hz": white,
+            "dac_frequency": dac_frequency.tolist(), "dac_psd": dac_psd.tolist(),
+            "path_frequency": path_frequency.tolist(), "path_psd": path_psd.tolist(),
+            "error_s": error.tolist(), "correction_s": corr.tolist(), "beta": beta, "beta_fall": beta_fall,
+            "zero_s": zero, "zero_fall_s": zero_fall - injected_period / 2, "il_slow": il_slow, "il_fast": il_fast, "vdd": bench.vdd}
+
+
+def fit_parameters(folder, header, netlist, vdd, fref):
+    """The model's fits at one corner and reference, from transistor runs in folder."""
+    bench = Bench(folder, header, netlist, vdd, fref)
+    return measure_blocks(bench)
+
+
+def sources(fit, frequency):
+    """Timing noise densities (s^2/Hz) of each source before the loop, as (name, kind, density); kind is "ring"
+    for noise that moves the ring's own period and "injection" for noise on the injection instant."""
+    fout, rate = fit["fout_hz"], 2 * fit["fref_hz"]
+    isf = budget.periodic(fit["isf_phase"], fit["isf_s_per_c"], fit["bias_phase"])
+    white, flicker = budget.ring_spectrum(frequency, isf, numpy.array(fit["flicker_a2"]),
+                                          numpy.array(fit["white_a2_hz"]))
+    dac_v = numpy.interp(frequency, fit["dac_frequency"], fit["dac_psd"])
+    hz_per_volt = fit["lsb_hz"] / fit["ictl_per_lsb_v"]
+    dac = budget.frequency_noise(frequency, dac_v * (hz_per_volt / fout) ** 2)
+    quantisation = budget.frequency_noise(frequency, budget.sigma_delta(frequency, fit["fref_hz"])
+                                          * (fit["lsb_hz"] / fout) ** 2)
+
+    # receiver and XOR: their input-referred noise over the input edge's slope; the white part taken over the
+    # edge's bandwidth and folded into the injection rate's band
+    slope = fit["vdd"] / EDGE
+    path_frequency = numpy.array(fit["path_frequency"])
+    path_psd = numpy.array(fit["path_psd"])
+    path_flicker, path_white = budget.flicker_white(path_frequency, path_psd, 1e8, 1e9)
+    edge_band = 0.35 / EDGE * math.pi / 2
+    path = (path_flicker / frequency) / slope ** 2 + budget.sampled_white(path_white * edge_band / slope ** 2, rate,
+                                                                            frequency)
+
+    # the pulse generator's replica stages, as a quarter period of the ring's own white noise
+    diffusion = budget.NODES * float(numpy.mean(isf ** 2 * numpy.array(fit["white_a2_hz"]))) / 2
+    pulse = budget.sampled_white(diffusion * fit["period_s"] / 4, rate, frequency)
+    return [("ring, white", "ring", white), ("ring, flicker", "ring", flicker), ("bias and DAC", "ring", dac),
+            ("sigma-delta", "ring", quantisation), ("receiver and XOR", "injection", path),
+            ("pulse generator", "injection", pulse)]
+
+
+def evaluate(fit, sigma=BUDGETED_JITTER):
+    """Jitter, its parts, and the tracking loop's bandwidth and peaking, with the sampler linearised at an rms
+    error of sigma (s), or at the jitter that the budget itself gives when sigma is None."""
+    rate = 2 * fit["fref_hz"]
+    frequency = numpy.geomspace(1e3, 0.49 * rate, 800)
+    parts = sources(fit, frequency)
+    seconds_per_lsb = fit["lsb_hz"] / fit["fout_hz"] ** 2
+    step = 2.0 ** TRACK_SHIFT / 2.0 ** FRAC_BITS
+
+    def at(rms):
+        gain = budget.bang_bang_gain(rms) * step * INJECTION_RATIO * seconds_per_lsb
+        ring, reference, tracking = budget.loop(frequency, rate, fit["beta"], gain, DECISION_DELAY)
+        shaped = [(name, density * numpy.abs(ring if kind == "ring" else reference) ** 2)
+                  for name, kind, density in parts]
+        total = sum(density for _, density in shaped)
+        return budget.integrate(frequency, total, *JITTER_BAND), shaped, tracking
+
+    if sigma is None:
+        low, high = math.log(1e-16), math.log(1e-9)
+        if (at(math.exp(low))[0] - math.exp(low)) * (at(math.exp(high))[0] - math.exp(high)) > 0:
+            raise budget.BudgetFailed("no rms error at which the linearised loop gives that jitter")
+        for _ in range(80):
+            middle = (low + high) / 2
+            if (at(math.exp(middle))[0] - math.exp(middle)) * (at(math.exp(low))[0] - math.exp(low)) > 0:
+                low = middle
+            else:
+                high = middle
+        sigma = math.exp((low + high) / 2)
+    jitter, shaped, tracking = at(sigma)
+    bw, peaking = budget.bandwidth(frequency, tracking)
+    figures = {"jitter_ps": jitter * 1e12, "bw_mhz": bw / 1e6, "peaking_db": peaking, "sigma_e_ps": sigma * 1e12}
+    for name, density in shaped:
+        key = "jitter_" + re.sub(r"[^a-z]+", "_", name.lower()).strip("_") + "_ps"
+        figures[key] = budget.integrate(frequency, density, *JITTER_BAND) * 1e12
+    return figures, frequency, shaped
+
+
+def plot(path, fit, frequency, shaped):
+    """Phase noise of each source at the output; needs matplotlib."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as pyplot
+    figure, axes = pyplot.subplots(figsize=(6, 4), dpi=80)
+    scale = (2 * math.pi * fit["fout_hz"]) ** 2 / 2
+    for name, density in shaped:
+        axes.semilogx(frequency, 10 * numpy.log10(numpy.maximum(density * scale, 1e-30)), label=name)
+    axes.set_xlabel("offset (Hz)")
+    axes.set_ylabel("L(f) (dBc/Hz)")
+    axes.set_xlim(*JITTER_BAND)
+    axes.grid(True, which="both", alpha=0.3)
+    axes.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(path)
+
+
+def main():
+    env = os.environ
+    try:
+        folder, header, netlist = env["SIGNOFF_DIR"], env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"]
+        vdd, fref = float(env["SIGNOFF_VDD"]), float(env["SIGNOFF_FREF"])
+    except KeyError as missing:
+        sys.exit(f"model: {missing} is not set")
+    except ValueError as error:
+        sys.exit(f"model: {error}")
+
+    started = os.times()
+    bench = Bench(folder, header, netlist, vdd, fref)
+    try:
+        fit = measure_blocks(bench)
+        figures, frequency, shaped = evaluate(fit)
+        consistent = evaluate(fit, None)[0]
+    except (SimulationFailed, budget.BudgetFailed, ValueError) as error:
+        sys.exit(f"model: {error}")
+
+    isf = numpy.array(fit["isf_s_per_c"])
+    lines = {"jitter_ps": figures["jitter_ps"], "bw_mhz": figures["bw_mhz"], "peaking_db": figures["peaking_db"],
+             "il_range_pct": 100 * min(fit["il_slow"], fit["il_fast"]),
+             "il_slow_pct": 100 * fit["il_slow"], "il_fast_pct": 100 * fit["il_fast"],
+             "beta": fit["beta"], "beta_fall": fit["beta_fall"], "zero_ps": 1e12 * fit["zero_s"],
+             "zero_fall_ps": 1e12 * fit["zero_fall_s"], "sigma_e_ps": figures["sigma_e_ps"],
+             "band": fit["band"], "code": fit["code"], "dac_lsb_mhz": fit["lsb_hz"] / 1e6,
+             "band_mid_ghz": fit["f_mid_hz"] / 1e9, "band_other_ghz": fit["f_other_hz"] / 1e9,
+             "ring_free_ghz": 1e-9 / fit["period_s"], "ictl_mv_per_lsb": 1e3 * fit["ictl_per_lsb_v"],
+             "isf_max_ps_per_fc": 1e-3 * float(numpy.max(numpy.abs(isf))),
+             "isf_mean_ps_per_fc": 1e-3 * float(numpy.mean(isf))}
+    lines.update({key: value for key, value in figures.items() if key.startswith("jitter_") and key != "jitter_ps"})
+    lines.update({"jitter_consistent_ps": consistent["jitter_ps"], "bw_consistent_mhz": consistent["bw_mhz"],
+                  "peaking_consistent_db": consistent["peaking_db"]})
+    for key, value in lines.items():
+        print(f"{key} = {value:.6g}")
+    for name, values in (("isf", zip(fit["isf_phase"], fit["isf_s_per_c"])),
+                         ("correction", zip(fit["error_s"], fit["correction_s"]))):
+        print(f"* {name}: " + ", ".join(f"{first:.4g} {second:.4g}" for first, second in values))
+
+    plot_path = env.get("MODEL_PLOT")
+    if plot_path:
+        try:
+            plot(plot_path, fit, frequency, shaped)
+        except ImportError:
+            print("* no matplotlib here: the phase noise plot was not drawn")
+    ended = os.times()
+    cpu = ended.children_user + ended.children_system - started.children_user - started.children_system
+    for name, (wall, used) in bench.cpu.items():
+        print(f"* run {name}: {wall:.1f} s wall, {used:.1f} s CPU")
+    print(f"* CPU of every simulation of this point: {cpu:.1f} s")
+
+
+if __name__ == "__main__":
+    main()

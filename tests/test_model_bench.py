@@ -1,0 +1,198 @@
+import math
+import os
+import pathlib
+import subprocess
+import sys
+
+import numpy
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "model"))
+import measure  # noqa: E402
+import noise_budget as budget  # noqa: E402
+
+PERIOD = 208e-12
+
+
+def kicked_waveform(events, shifts, periods=60, points=100):
+    """A sine oscillator whose phase jumps by shifts[k] (seconds, positive late) at events[k]."""
+    t = numpy.arange(periods * points) * PERIOD / points
+    delay = sum(numpy.where(t > event, shift, 0.0) for event, shift in zip(events, shifts))
+    return t, numpy.sin(2 * math.pi * (t - delay) / PERIOD)
+
+
+def test_kicks_give_back_a_known_isf():
+    phases = (numpy.arange(12) + 0.5) / 12
+    isf = 0.8e-12 * numpy.sin(2 * math.pi * phases) + 0.1e-12
+    events = 5 * PERIOD + numpy.arange(12) * 3 * PERIOD + phases * PERIOD
+    # each kick lands a phase after the shifted crossing, so place it against the shifted oscillator
+    events = events + numpy.concatenate([[0.0], numpy.cumsum(isf)[:-1]])
+    t, v = kicked_waveform(events, isf)
+    crossings = measure.crossings(t, v, 0.0, "rise")
+    _, period, shifts, found = budget.step_fit(crossings, events, 0.0, 1.05 * PERIOD)
+    assert period == pytest.approx(PERIOD, rel=1e-5)
+    assert numpy.allclose(shifts, isf, atol=0.01e-12)
+    assert numpy.allclose(found, phases, atol=1e-3)
+
+
+def test_a_late_shift_is_not_read_as_early():
+    events = 5 * PERIOD + numpy.array([0.3, 3.6]) * PERIOD
+    t, v = kicked_waveform(events, [2e-12, -5e-12], periods=12)
+    _, _, shifts, _ = budget.step_fit(measure.crossings(t, v, 0.0, "rise"), events, 0.0, 1.05 * PERIOD)
+    assert shifts == pytest.approx([2e-12, -5e-12], abs=0.02e-12)
+
+
+def test_kicks_without_enough_crossings_or_with_a_number_missing_fail():
+    crossings = numpy.arange(20) * PERIOD
+    with pytest.raises(budget.BudgetFailed):
+        budget.step_fit(crossings, [1.5 * PERIOD], 0.0, 1.05 * PERIOD)
+    with pytest.raises(budget.BudgetFailed):
+        budget.step_fit(crossings, [10.2 * PERIOD, 10.6 * PERIOD], 0.0, 1.05 * PERIOD)
+    with pytest.raises(budget.BudgetFailed):
+        budget.step_fit(numpy.append(crossings, numpy.nan), [10.2 * PERIOD], 0.0, 1.05 * PERIOD)
+
+
+def correction_curve(slow, fast, zero=6e-12, beta=0.75):
+    """A correction that rises through zero at `zero` with slope beta and saturates at +slow and -fast."""
+    error = numpy.linspace(-0.5, 0.5, 41, endpoint=False) * PERIOD
+    corr = numpy.clip(beta * (error - zero), -fast, slow)
+    return error, corr
+
+
+def test_correction_zero_slope_and_both_ranges():
+    error, corr = correction_curve(16e-12, 23e-12)
+    zero, beta = budget.zero_crossing(error, corr, 0.0, PERIOD / 4)
+    assert zero == pytest.approx(6e-12, abs=0.01e-12)
+    assert beta == pytest.approx(0.75, rel=1e-6)
+    slow, fast = budget.locking_range(error, corr, zero, PERIOD, 8)
+    assert slow == pytest.approx(16e-12 / (8 * PERIOD))
+    assert fast == pytest.approx(23e-12 / (8 * PERIOD))
+
+    error, corr = correction_curve(23e-12, 16e-12)
+    zero, _ = budget.zero_crossing(error, corr, 0.0, PERIOD / 4)
+    slow, fast = budget.locking_range(error, corr, zero, PERIOD, 8)
+    assert (slow, fast) == pytest.approx((23e-12 / (8 * PERIOD), 16e-12 / (8 * PERIOD)))
+
+
+def test_isolated_injections_read_as_correction():
+    # a ring 10 ps early (injection centre a phase 10/208 after its crossing) pulled 7.5 ps later
+    error, corr = budget.correction([10e-12 / PERIOD, 1 - 4e-12 / PERIOD], [7.5e-12, -3e-12], PERIOD)
+    assert error == pytest.approx([-10e-12, 4e-12])
+    assert corr == pytest.approx([-7.5e-12, 3e-12])
+
+
+def test_a_correction_that_pushes_away_has_no_stable_zero():
+    error, corr = correction_curve(16e-12, 23e-12)
+    with pytest.raises(budget.BudgetFailed):
+        budget.zero_crossing(error, -corr, 0.0, PERIOD / 4)
+
+
+def test_integration_of_known_spectra():
+    frequency = numpy.geomspace(1e3, 1e9, 200)
+    assert budget.integrate(frequency, numpy.full(200, 1e-30), 1e4, 1e8) == pytest.approx(
+        math.sqrt(1e-30 * (1e8 - 1e4)), rel=1e-6)
+    assert budget.integrate(frequency, 1e-20 / frequency ** 2, 1e4, 1e8) == pytest.approx(
+        math.sqrt(1e-20 * (1 / 1e4 - 1 / 1e8)), rel=1e-6)
+    assert budget.integrate(frequency, 1e-26 / frequency, 1e4, 1e8) == pytest.approx(
+        math.sqrt(1e-26 * math.log(1e4)), rel=1e-6)
+
+
+def test_integration_outside_its_grid_or_of_garbled_values_fails():
+    frequency = numpy.geomspace(1e3, 1e9, 20)
+    with pytest.raises(budget.BudgetFailed):
+        budget.integrate(frequency, numpy.ones(20), 1e2, 1e8)
+    with pytest.raises(budget.BudgetFailed):
+        budget.integrate(frequency, numpy.ones(19), 1e4, 1e8)
+    with pytest.raises(budget.BudgetFailed):
+        budget.integrate(frequency, -numpy.ones(20), 1e4, 1e8)
+    with pytest.raises(budget.BudgetFailed):
+        budget.integrate(frequency[::-1], numpy.ones(20), 1e4, 1e8)
+
+
+def test_first_order_loop_bandwidth():
+    # beta 1 and no delay leave L = g / (z - 1): a first-order loop with its -3 dB point near g rate / 2 pi
+    rate = 600e6
+    frequency = numpy.geomspace(1e3, 0.49 * rate, 4000)
+    for gain in (0.01, 0.02):
+        _, _, tracking = budget.loop(frequency, rate, 1.0, gain, 0)
+        bw, peaking = budget.bandwidth(frequency, tracking)
+        exact = rate / (2 * math.pi) * math.acos(1 - gain ** 2 / (2 * (1 - gain)))
+        assert bw == pytest.approx(exact, rel=2e-3)
+        assert bw == pytest.approx(gain * rate / (2 * math.pi), rel=0.02)
+        assert peaking == 0.0
+
+
+def test_delay_brings_peaking_and_injection_high_passes_the_ring():
+    rate = 600e6
+    frequency = numpy.geomspace(1e3, 0.49 * rate, 4000)
+    _, _, tracking = budget.loop(frequency, rate, 1.0, 0.3, 3)
+    assert budget.bandwidth(frequency, tracking)[1] > 3
+    ring, reference, _ = budget.loop(frequency, rate, 0.5, 0.0, 0)
+    assert abs(ring[0]) == pytest.approx(2 * math.pi * 1e3 / rate / 0.5, rel=1e-3)
+    assert abs(reference[0]) == pytest.approx(1, abs=1e-6)
+    with pytest.raises(budget.BudgetFailed):
+        budget.loop(frequency, rate, 2.5, 0.1, 3)
+
+
+def test_bandwidth_of_a_response_that_never_falls_fails():
+    frequency = numpy.geomspace(1e3, 1e8, 50)
+    with pytest.raises(budget.BudgetFailed):
+        budget.bandwidth(frequency, numpy.ones(50))
+    with pytest.raises(budget.BudgetFailed):
+        budget.bandwidth(frequency, numpy.full(50, 0.3))
+
+
+def test_ring_spectrum_from_a_flat_isf():
+    frequency = numpy.array([1e6, 1e7])
+    isf = numpy.full(16, 2e3)
+    white, flicker = budget.ring_spectrum(frequency, isf, numpy.full(16, 1e-18), numpy.full(16, 1e-23))
+    assert white == pytest.approx(8 * 4e6 * 1e-23 / (2 * math.pi * frequency) ** 2)
+    assert flicker == pytest.approx(8 * 4e6 * 1e-18 / frequency / (2 * math.pi * frequency) ** 2)
+    # an ISF that averages to zero turns no flicker into phase noise
+    _, flicker = budget.ring_spectrum(frequency, isf * numpy.tile([1, -1], 8), numpy.full(16, 1e-18),
+                                      numpy.full(16, 1e-23))
+    assert flicker == pytest.approx([0, 0], abs=1e-40)
+
+
+def test_flicker_and_white_split():
+    frequency = numpy.geomspace(1e3, 1e11, 41)
+    flicker, white = budget.flicker_white(frequency, 3e-18 / frequency + 2e-23)
+    assert flicker == pytest.approx(3e-18, rel=1e-3)
+    assert white == pytest.approx(2e-23, rel=1e-3)
+    with pytest.raises(budget.BudgetFailed):
+        budget.flicker_white(frequency[:10], numpy.ones(10))
+
+
+def test_sigma_delta_and_sampled_white():
+    rate = 300e6
+    assert budget.sigma_delta([rate / 2], rate)[0] == pytest.approx(4 / 12 * 2 / rate)
+    assert budget.sampled_white(1e-24, 600e6, [1e6, 1e7]) == pytest.approx([2e-24 / 600e6] * 2)
+
+
+def test_periodic_interpolation_wraps():
+    values = budget.periodic([0.1, 0.4, 0.6, 0.9], [1.0, 2.0, 3.0, 5.0], [0.0, 0.95, 1.5])
+    assert values == pytest.approx([3.0, 4.0, 2.5])
+    with pytest.raises(budget.BudgetFailed):
+        budget.periodic([0.1, 0.2], [1.0, 2.0], [0.5])
+
+
+def test_bench_without_its_environment_fails():
+    env = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    run = subprocess.run([sys.executable, str(ROOT / "benches/model_bench.py")], env=env,
+                         stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    assert run.returncode != 0
+    assert "is not set" in run.stdout
+
+
+def test_results_table_reads_a_point_and_refuses_a_garbled_one():
+    import model_table
+    figures, cpu = model_table.read_point("* note\njitter_ps = 11.67\nbw_mhz = 2.01\n"
+                                          "* CPU of every simulation of this point: 212.9 s\n")
+    assert figures == {"jitter_ps": 11.67, "bw_mhz": 2.01}
+    assert cpu == 212.9
+    with pytest.raises(ValueError):
+        model_table.read_point("jitter_ps = 11.6 ps\n* CPU of every simulation of this point: 1.0 s\n")
+    with pytest.raises(ValueError):
+        model_table.read_point("jitter_ps = 11.6\n")

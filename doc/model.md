@@ -1,0 +1,107 @@
+# The model bench and the noise budget
+
+The model bench (`benches/model_bench.py`, with its arithmetic in `model/noise_budget.py`) measures the blocks
+that the model needs on transistors at one corner and reference, then works out the jitter budget, the tracking
+loop's bandwidth and peaking, and the injection-locking range. Every figure it prints is a model figure built on
+those transistor runs. The jitter is an estimate, because ngspice has no periodic noise analysis and its devices
+are silent in transient. The bench shares no result with any other bench and writes only in its own folder.
+`fit_parameters()` returns the fits as a dict, so the loop bench can take them.
+
+## Block fits
+
+| fit | how it is measured |
+|---|---|
+| band and code | binary search of the band at mid-code for a free-running 16 f_ref, then one code 64 LSB towards the target; the band nearer the target at mid-code is taken, or the next one when its DAC can't reach |
+| DAC gain (Hz an LSB) | the two codes of that band, four periods each |
+| ictl and its step | operating points of bias and DAC at the code and 16 LSB above |
+| ring ISF | 20 charge kicks of 0.5 fC into p0 of the free-running ring in one transient, three periods apart, each read as the lasting shift of the crossings of p0 − p4 |
+| correction c(e) | 24 single injections through the pulse generator into the free-running ring, 2.5 to 3.5 periods apart, each read the same way |
+| beta | the slope of c(e) between the two points that straddle its stable zero near the rising crossing (and near the falling one, for the other lock point) |
+| noise of the ring | `.noise` with the eight ring nodes held at 16 points of the cycle, the current into p0 |
+| noise of bias and DAC | `.noise` of ictl with the headers' gates as its load |
+| noise of receiver and XOR | `.noise` of the I receiver and the XOR held at their trip point, referred to the input |
+
+The ring's frequency runs use the ring, DAC, bias and phase loads without the divider and sampler, which halves
+their cost. The kick and injection runs hold ictl at its operating point, so the DAC is out of them. The
+injection phases are drawn from a fixed seed. Evenly spaced phases do not work, because each injection moves the
+ring and the next one then lands on the same phase.
+
+A kick at phase θ of the cycle gives the ISF h(θ) in seconds a coulomb. One injection that meets a ring early by
+e gives the correction c(e), with e after the injection equal to e − c(e). At lock, c(e*) equals the detuning N·ΔT
+of one injection interval, so the largest correction on each side of the stable zero, over N periods, gives the
+one-sided locking range. The smaller side is printed as `il_range_pct`.
+
+## Noise budget
+
+Each node of the ring is taken alike, shifted by an eighth of a period, so the ring's white noise gives a timing
+density of 8·⟨h²·S_white⟩/(2πf)² and its flicker 8·⟨h·√A⟩²/f/(2πf)², where S = A/f + S_white is the noise
+current into p0 at each bias point. The noise of bias and DAC on ictl moves the ring's frequency through the
+measured gain in Hz a volt (the DAC gain over ictl's step an LSB). The sigma-delta quantises the code at f_ref.
+The receiver and XOR give the input-referred noise over the input edge's slope, whose white part is taken over
+the edge's bandwidth and sampled at the injection rate. The pulse generator's replica stages are taken as a
+quarter period of the ring's own white noise.
+
+The loop is linear at the injection rate, with e = x_out − x_inj:
+
+    x_out[k+1] = x_out[k] − β·e[k] + N·ΔT[k] + w[k]
+    N·ΔT = −N·(K_dac/f_out²)·code,   code = K_bb·step·z^−3/(1 − z⁻¹)·e,   K_bb = √(2/π)/σ_e
+
+The step is the tracking gear's 1/32 LSB a decision, and a decision reaches the code three injections later.
+The ring's own noise and the frequency noise reach the output through (z − 1)/(z − 1 + β + C(z)), which is the
+injection's high-pass (1 − z⁻¹)/(1 − (1 − β)·z⁻¹) with the tracking added. The injection path's timing reaches it
+through (β + C(z))/(z − 1 + β + C(z)). The jitter is the output timing integrated from 10 kHz to 100 MHz, at the
+point's own f_out, and the reference's own jitter is left out.
+
+The bandwidth and peaking are those of the tracking path, L/(1 + L) with L = C(z)/(z − 1 + β), which is how the
+ring's phase follows a reference phase sinusoid through the DAC. The bang-bang gain is linearised at the jitter
+budget's total of 1 ps (the architecture's Budgets section), and the jitter is worked out with the loop
+linearised there too. The bench also prints the figures with σ_e solved together with the jitter it gives
+(`jitter_consistent_ps`, `bw_consistent_mhz`, `peaking_consistent_db`), which is how the sampler would see the
+noise that the budget finds.
+
+## Results
+
+Schematic transistor runs on the ASAP7 models for the fits, then the model, from
+`benches/ngrun "python3 benches/model_bench.py" --command --corner C --param fref=F --out build/model/POINT`, one
+point at a time. The table is generated by `python3 model/model_table.py build/model` from the points' printed
+output. The jitter row of the specification is judged at 300 MHz only.
+
+<!-- results: generated by model/model_table.py, do not edit by hand -->
+| corner | f_ref (MHz) | jitter (ps) | bandwidth (MHz) | peaking (dB) | IL range (%) | beta | bias and DAC (ps) | ring white (ps) | ring flicker (ps) | receiver and XOR (ps) | DAC LSB (MHz) | CPU (s) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 300 | 12.07 | 2.072 | 0.00 | 1.00 | 0.74 | 12.06 | 0.38 | 0.022 | 0.03 | 1.700 | 216 |
+| ss_hot | 300 | 8.90 | 1.928 | 0.00 | 0.58 | 0.44 | 8.89 | 0.51 | 0.004 | 0.03 | 0.929 | 207 |
+| ff_cold | 300 | 10.15 | 1.662 | 0.00 | 1.23 | 1.12 | 10.14 | 0.27 | 0.016 | 0.22 | 2.118 | 229 |
+| tt | 200 | 16.13 | 1.534 | 0.00 | 1.23 | 1.04 | 16.12 | 0.54 | 0.025 | 0.04 | 1.183 | 264 |
+| ss_hot | 200 | 17.45 | 1.976 | 0.00 | 1.21 | 0.84 | 17.43 | 0.76 | 0.035 | 0.04 | 1.198 | 214 |
+| ff_cold | 200 | 13.93 | 1.347 | 0.00 | 1.68 | 1.22 | 13.91 | 0.49 | 0.017 | 0.28 | 1.236 | 269 |
+<!-- end of results -->
+
+The bias and DAC dominate the budget by far, and the jitter row is over its limit at every corner. Their noise
+on ictl is nearly white up to the pole of the DAC's decoupling capacitor, and the ring's headers turn it into
+frequency noise at about 40 GHz a volt (tt, 4.8 GHz). Injection takes out frequency noise as a high-pass, so
+white frequency noise S_y leaves a flat timing density S_y/(β·f_inj)² at the output over the whole band. The
+ring's own devices give 0.3 to 0.8 ps, and the receiver and XOR and the sigma-delta up to 0.4 ps each. An
+ngspice noise summary of the tt 300 MHz DAC deck at 10 MHz puts 88 % of ictl's noise in the bias (Np1, Rset,
+Nout, Nn1, Np2 and Nn2, mirrored up to the ring's current) and 10 % in idac's Nref. A low-pass on the bias's
+output mirror, where no signal passes, would remove most of it. That is a change to the bias and idac, which
+this bench does not make.
+
+The bandwidth row is met at every point except tt, 300 MHz (2.07 MHz), and ss_hot sits close to its upper
+limit at both references. The tracking step is the fixed 1/32 LSB of the tracking gear, not yet normalised on
+the measured phase per LSB, so the bandwidth follows K_dac/β over corners. Peaking stays at 0 dB, because the
+loop crosses over far below the injection's own pole and the decision delay. Linearised at the jitter that the
+budget gives instead of 1 ps, the bandwidth falls to 0.09 to 0.20 MHz.
+
+A planted fault guards the bandwidth row. `tests/faults/model-injection-pmos.patch` ties the gate of the ring's
+injection PMOS to vdd, as in its off copies, so the short runs on the NMOS alone. On a copy at ss_hot, 300 MHz,
+beta fell from 0.44 to 0.34 and the bandwidth rose from 1.93 to 2.65 MHz, past the limit (schematic fits, model).
+
+## Limits of the estimate
+
+The ISF is measured on p0 alone and used for every node, although stage 0 carries the injection switch and the
+start-up hold. Flicker is combined as if every source at a node were one device, which is exact for a single
+dominant device. The pulse generator is scaled from the ring, and the sampler's own noise is not included. The
+correction comes from isolated injections into a free-running ring, not from a ring that has been locked for
+many injections. Beta is a secant across the zero, and c(e) bends there, so it moves with the drawn phases. Three
+sets of draws at tt, 300 MHz gave 0.69 to 0.75.
