@@ -5,7 +5,7 @@
 Np1 mid in vdd vdd pmos_rvt l=20n nfin=4 ; slow edge on mid gives most of the trim range for no extra charge
 Nn1 mid in vss vss nmos_rvt l=20n nfin=3 ; with the 2-stack below about 3.5 fins, so the I path is centred at code 64
 Nn1s mid in n1 vss nmos_rvt l=20n nfin=1 ; half a fin's worth, the fine part of the centring
-Nn1t n1 in vss vss nmos_rvt l=20n nfin=1 ; as Nn1s
+Nn1t n1 vdd vss vss nmos_rvt l=20n nfin=1 ; always on, so n1 never floats
 
 * output inverter, fixed part
 Np2 out mid vdd vdd pmos_rvt l=20n nfin=64 ; as strong as all legs together, so the step stays within 1.5x of its mean

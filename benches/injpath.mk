@@ -13,10 +13,16 @@ IL_3G2_CODES := 375 382 418 496 503
 IL_4G8 := $(IL_4G8_CODES:%=il-4g8-c%)
 IL_3G2 := $(IL_3G2_CODES:%=il-3g2-c%)
 
-.PHONY: $(INJPATH_CORNERS:%=rx-%) xor2-tt pulsegen-tt pulsegen-4g8-tt pulsegen-3g2-tt il-tt $(IL_4G8) $(IL_3G2)
+RX_CORNERS := $(INJPATH_CORNERS) ss_cold ff_hot
 
-$(INJPATH_CORNERS:%=rx-%): rx-%: benches/rx.sp
+.PHONY: $(RX_CORNERS:%=rx-%) rx-cold xor2-tt pulsegen-tt pulsegen-4g8-tt pulsegen-3g2-tt il-tt $(IL_4G8) $(IL_3G2)
+
+$(RX_CORNERS:%=rx-%): rx-%: benches/rx.sp
 	benches/ngrun benches/rx.sp --corner $*
+
+# both receivers at every trim code from the operating point at -40 C, trap at steps of at most 2 ps
+rx-cold: benches/rx_cold.sp
+	benches/ngrun benches/rx_cold.sp --corner ff_cold
 
 xor2-tt: benches/xor2.sp
 	benches/ngrun benches/xor2.sp --corner tt

@@ -5,7 +5,7 @@ rx testbench: rise/fall delay, trim range and step, power at 300 MHz
 .param code=64 tper=0.5n
 
 * Supplies ramp from zero and every run starts with uic: at -40 C the operating point of this deck
-* fails with NaN for about one code in five, while the ramp settles it every time.
+* still fails with NaN at an odd code, while the ramp settles it every time.
 vsup vdd 0 pwl(0 0 50p {vdd})
 vrx vddr 0 pwl(0 0 50p {vdd})
 
@@ -65,6 +65,16 @@ while c < 127
   end
   let c = c + 1
 end
+
+* steps at the carries into bits 4, 5 and 6
+let step_15_ps = skew[15] - skew[16]
+let step_31_ps = skew[31] - skew[32]
+let step_47_ps = skew[47] - skew[48]
+let step_63_ps = skew[63] - skew[64]
+let step_79_ps = skew[79] - skew[80]
+let step_95_ps = skew[95] - skew[96]
+let step_111_ps = skew[111] - skew[112]
+print step_15_ps step_31_ps step_47_ps step_63_ps step_79_ps step_95_ps step_111_ps
 
 let rise_64_ps = rise[64]
 let fall_64_ps = fall[64]
