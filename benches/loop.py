@@ -20,7 +20,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "model")
 import measure  # noqa: E402
 import tile_model  # noqa: E402
 from tile import (CODE_BITS, MAX_STEP, RATIO, ROOT, TILE, TRIM_MID, SimulationFailed, Tile,  # noqa: E402
-                  behavioural, waves)
+                  behavioural, stopped_on_timestep, waves)
 
 SEEDS = range(1, 33)
 UPSTREAM_SKEW = 2e-12
@@ -129,7 +129,7 @@ Vrst rst_n 0 {self.vdd}
                 self.spice(name, text, method=method)
                 break
             except SimulationFailed as error:
-                if "Timestep too small" not in str(error) or number == len(attempts) - 1:
+                if not stopped_on_timestep(error) or number == len(attempts) - 1:
                     raise
                 self.note(f"{name}: stopped ({error}); attempt {number + 2} of {len(attempts)}")
         return measure.read_wrdata(self.folder / f"{name}.dat", ["time"] + WHOLE_SAVES)

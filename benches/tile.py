@@ -45,7 +45,7 @@ C270 ck270 0 10f
 Np mid in vdd vdd pmos_rvt l=20n nfin=4
 Nn mid in vss vss nmos_rvt l=20n nfin=3
 Nns mid in stack vss nmos_rvt l=20n nfin=1
-Nnt stack in vss vss nmos_rvt l=20n nfin=1
+Nnt stack vdd vss vss nmos_rvt l=20n nfin=1
 Cmid mid vss 2f
 .ends rxinput
 Cnear_i fwd_i 0 100f
@@ -63,6 +63,11 @@ Xnext_q far_q vdd_load 0 rxinput
 
 class SimulationFailed(Exception):
     pass
+
+
+def stopped_on_timestep(error):
+    """Whether a run stopped on ngspice's "Timestep too small", in a transient or in its operating point."""
+    return "timestep too small" in str(error).lower()
 
 
 def waves(name, saves):
@@ -108,10 +113,10 @@ class Tile:
         log = run.stdout
         (self.folder / f"{name}.log").write_text(log)
         bad = [line for line in log.splitlines() if not re.search(r"Error: measure|meas.*failed", line)
-               and re.search(r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep too small|"
+               and re.search(r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|[Tt]imestep too small|"
                             r"no such command|Unable to open|^Too (few|many) parameters", line)]
         if run.returncode != 0 or bad:
-            raise SimulationFailed(f"{name}: " + (bad[0] if bad else f"exit {run.returncode}"))
+            raise SimulationFailed(f"{name}: " + ("; ".join(bad[:3]) if bad else f"exit {run.returncode}"))
         return log
 
     # ---- deck pieces
@@ -193,7 +198,7 @@ Cfwd_q fwd_q 0 100f
         try:
             log = self.spice(name, deck(step))
         except SimulationFailed as error:
-            if step == "1p" or "Timestep too small" not in str(error):
+            if step == "1p" or not stopped_on_timestep(error):
                 raise
             self.note(f"{name}: stopped at {step} steps; repeated at 1p")
             log = self.spice(name, deck("1p"))
@@ -317,7 +322,7 @@ Xrxq rq_pad rq 0 0 0 0 0 0 vdd vdd 0 rx
         try:
             self.spice(name, deck.replace(".tran STEP ", ".tran 2p "))
         except SimulationFailed as error:
-            if "Timestep too small" not in str(error):
+            if not stopped_on_timestep(error):
                 raise
             self.note(f"{name}: stopped at 2 ps steps ({error}); repeated at 1 ps")
             self.spice(name, deck.replace(".tran STEP ", ".tran 1p "))
