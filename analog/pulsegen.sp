@@ -15,6 +15,8 @@ Nkpb outb out hb vdd pmos_rvt l=20n nfin=15
 Nknb outb out vss vss nmos_rvt l=20n nfin=15
 Nholda out vss vss vss nmos_rvt l=20n nfin=10 ; the ring's start-up hold, off
 Nholdb outb vss vss vss nmos_rvt l=20n nfin=10 ; as Nholda
+Ncuta ha vss vss vss nmos_rvt l=20n nfin=20 ; the ring's supply cut, off
+Ncutb hb vss vss vss nmos_rvt l=20n nfin=20 ; as Ncuta
 Cw_ha ha vss {cw}
 Cw_hb hb vss {cw}
 .ends replica

@@ -15,6 +15,8 @@ Nkpb outb out hb vdd pmos_rvt l=20n nfin=15 ; as Nkpa
 Nknb outb out vss vss nmos_rvt l=20n nfin=15 ; as Nkna
 Nholda out holda vss vss nmos_rvt l=20n nfin=10 ; start-up hold, outweighs the starved pull-up
 Nholdb outb holdb vss vss nmos_rvt l=20n nfin=10 ; as Nholda
+Ncuta ha holda vss vss nmos_rvt l=20n nfin=20 ; en low empties the held side's header node, so the hold fights no pull-up; 15 fins left p0 at 89 mV
+Ncutb hb holdb vss vss nmos_rvt l=20n nfin=20 ; as Ncuta
 Cw_ha ha vss {cw}
 Cw_hb hb vss {cw}
 .ends stage
@@ -28,7 +30,7 @@ Xs3 p6 p2 p3 p7 ictl vss enb vdd vss stage
 * injection: a transmission gate shorts p0 to p4, off copies on the other pairs
 Nib injb inj vdd vdd pmos_rvt l=20n nfin=4 ; local inverter for the PMOS gate, fast against the T_out/4 pulse
 Nia injb inj vss vss nmos_rvt l=20n nfin=4 ; as Nib
-Ninjn p0 inj p4 vss nmos_lvt l=20n nfin=6 ; sets the injection strength: with a T_out/4 pulse at 4.8 GHz the ring locks 1.1 % above and 1.9 % below its free frequency
+Ninjn p0 inj p4 vss nmos_lvt l=20n nfin=6 ; sets the injection strength: at tt, 4.8 GHz, a ring up to 1.8 % fast or 1.0 % slow locks
 Ninjp p0 injb p4 vdd pmos_lvt l=20n nfin=6 ; as Ninjn, conducts where the NMOS is weak near vdd
 Ndn1 p1 vss p5 vss nmos_lvt l=20n nfin=6 ; off copy of Ninjn
 Ndp1 p1 vdd p5 vdd pmos_lvt l=20n nfin=6 ; off copy of Ninjp
@@ -37,7 +39,7 @@ Ndp2 p2 vdd p6 vdd pmos_lvt l=20n nfin=6 ; off copy of Ninjp
 Ndn3 p3 vss p7 vss nmos_lvt l=20n nfin=6 ; off copy of Ninjn
 Ndp3 p3 vdd p7 vdd pmos_lvt l=20n nfin=6 ; off copy of Ninjp
 
-* start-up hold: en low pulls p0 and p7 low, so p4 goes high and no pair starts equal
+* start-up hold: en low pulls p0 and p7 low and cuts their pull-ups' supply, so p4 goes high and no pair starts equal
 Nep enb en vdd vdd pmos_rvt l=20n nfin=2 ; local inverter, static
 Nen enb en vss vss nmos_rvt l=20n nfin=2 ; as Nep
 

@@ -2,6 +2,8 @@ injection-locking range: receivers, XOR, pulsegen and ring on a DAC code, free-r
 .include header.spice
 .include cells.spice
 .option method=trap
+* 10 Gohm on every node: the idac and bias operating point is missed at ff_cold without it
+.option rshunt=1e10
 * band, code and fref come from the command line (--param band=19 code=160 fref=300e6)
 
 vsup vdd 0 {vdd}
@@ -98,7 +100,8 @@ Cw_iref iref 0 {cw}
 let tref = 1/@vfref[dc]
 let cycles = 6
 let tstop = 4.1e-9 + cycles*tref
-tran 1p $&tstop
+* Steps of 2 ps, about 100 a period at 4.8 GHz: at 1 ps a point took 400 CPU-seconds at tt, 300 MHz.
+tran 2p $&tstop
 meas tran vh find v(vdd) at=1n
 let half = vh/2
 let d = v(p0) - v(p4)
