@@ -61,7 +61,8 @@ WHOLE_SAVES = ["v(ck_ref)", "v(xtile.p0)", "v(xtile.inj)", "v(xtile.smp)", "v(ck
 
 class Bench(Tile):
     def sampler_offsets(self):
-        """Each seed's sampler null in seconds, from the sampler's own offset bench."""
+        """Each seed's sampler null in seconds after its offset calibration, from the sampler's own offset bench;
+        each seed's calibrated otrim goes to self.otrim for the transistor window."""
         script = ROOT / "benches/sampler_offset.py"
         if not script.exists():
             raise SimulationFailed("benches/sampler_offset.py is missing")
@@ -73,13 +74,16 @@ class Bench(Tile):
         if run.returncode != 0:
             last = run.stdout.strip().splitlines()[-1:] or ["no output"]
             raise SimulationFailed(f"sampler offset run failed: {last[0]}")
-        offsets = {}
+        offsets, self.otrim = {}, {}
         for line in run.stdout.splitlines():
             match = re.match(r"\s*seed(\d+)_null_ps\s*=\s*([-+0-9.eE]+)", line)
             if match:
                 offsets[int(match.group(1))] = float(match.group(2)) * 1e-12
-        if set(offsets) != set(SEEDS):
-            raise SimulationFailed("sampler offset run gave no null for some seeds")
+            match = re.match(r"\s*seed(\d+)_otrim\s*=\s*(\d+)\s*$", line)
+            if match:
+                self.otrim[int(match.group(1))] = int(match.group(2))
+        if set(offsets) != set(SEEDS) or set(self.otrim) != set(SEEDS):
+            raise SimulationFailed("sampler offset run gave no null or no otrim for some seeds")
         return offsets
 
 
@@ -114,6 +118,7 @@ Vdd_load vdd_load 0 {self.vdd}
 {self.reference("ref_i", delay, step_at, shift, stop, rise_late)}
 {self.reference("ref_q", delay + period / 4, step_at, shift, stop)}
 Vrst rst_n 0 {self.vdd}
+{self.sources({"cal": 0, **self.bits("otrim", self.otrim[sampler_seed], 6)})}
 {TILE}
 {self.ring_ic("xtile.")}
 .save {saves}
@@ -393,8 +398,9 @@ def run(bench, args):
     # sampler seeds
     offsets = bench.sampler_offsets()
     sigma3 = measure.three_sigma(list(offsets.values()))
-    worst_offset_seed = max(offsets, key=lambda seed: abs(offsets[seed]))
-    deviation = offsets[worst_offset_seed] - numpy.mean(list(offsets.values()))
+    mean_offset = numpy.mean(list(offsets.values()))
+    worst_offset_seed = max(offsets, key=lambda seed: abs(offsets[seed] - mean_offset))
+    deviation = offsets[worst_offset_seed] - mean_offset
     bench.note(f"sampler: worst seed {worst_offset_seed}, null {offsets[worst_offset_seed] * 1e12:.2f} ps, "
                f"{deviation * 1e12:.2f} ps from the seeds' mean")
     print(f"sampler_offset_ps = {sigma3 * 1e12:.3f}")

@@ -1,9 +1,10 @@
-# sampler benches at each corner, and its mismatch seeds
+# sampler benches at each corner and at the crossings, and its mismatch seeds after the offset calibration
 
 SAMPLER_CORNERS := tt ss_hot ff_cold
+SAMPLER_CROSSINGS := ss_cold ff_hot
 
-.PHONY: $(SAMPLER_CORNERS:%=sampler-%) $(SAMPLER_CORNERS:%=sampler-offset-%)
-$(SAMPLER_CORNERS:%=sampler-%): sampler-%: benches/sampler.sp analog/sampler.sp
+.PHONY: $(SAMPLER_CORNERS:%=sampler-%) $(SAMPLER_CROSSINGS:%=sampler-%) $(SAMPLER_CORNERS:%=sampler-offset-%)
+$(SAMPLER_CORNERS:%=sampler-%) $(SAMPLER_CROSSINGS:%=sampler-%): sampler-%: benches/sampler.sp analog/sampler.sp
 	benches/ngrun benches/sampler.sp --corner $*
 
 # The nominal null run leaves the corner's header and cells for the seeds.

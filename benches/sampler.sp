@@ -1,4 +1,4 @@
-* sampler testbench: null, decision time, polarity and power at 16 x f_ref
+* sampler testbench: null, decision time, polarity, power and the calibration's reach at 16 x f_ref
 * ring frequency ahead of the header, so that a header's own fring wins
 .param fring=4.8e9
 .include header.spice
@@ -11,6 +11,8 @@
 .param period={1/fring} width={period/4} tinj={8*period}
 .param tc1=150p tc2={tc1+tinj} tsplit={tc1+tinj/2} tstop={tc2+200p}
 .param toff=0 preset=5p
+* A mismatch-free sampler calibrates to code 31, the last code whose offset reads positive.
+.param cal=0 otrim=31
 .param rsource=300 edge=15p delay=8p
 .csparam tsearch={tc2-period/2} tread={tc2+150p} tstart={tc1-100p} tend={tc2-100p} tfinish={tstop} halfperiod={period/2}
 
@@ -43,20 +45,30 @@ Cinj inj 0 1f
 Cdec dec 0 1f
 Cpol pol 0 1f
 
-Xsampler p0 p4 p2 p6 inj smp stb dec pol vsampler 0 sampler
+* calibration and trim code
+Vcal cal 0 {vdd*cal}
+Vo0 o0 0 {vdd*(otrim - 2*floor(otrim/2))}
+Vo1 o1 0 {vdd*(floor(otrim/2) - 2*floor(otrim/4))}
+Vo2 o2 0 {vdd*(floor(otrim/4) - 2*floor(otrim/8))}
+Vo3 o3 0 {vdd*(floor(otrim/8) - 2*floor(otrim/16))}
+Vo4 o4 0 {vdd*(floor(otrim/16) - 2*floor(otrim/32))}
+Vo5 o5 0 {vdd*(floor(otrim/32) - 2*floor(otrim/64))}
+
+Xsampler p0 p4 p2 p6 inj smp stb dec pol cal o0 o1 o2 o3 o4 o5 vsampler 0 sampler
 
 .control
-* null: bisect toff over 16 ps, each point with the opposite decision preset
+* null: bisect toff over 32 ps about +8 ps, where the calibrated nulls sit, each point with the first injection
+* 5 ps to the other side of +8 ps. A first injection 13 ps away moved the null by about 2 ps (tt), so it stays near.
 set lo = -8e-12
-set hi = 8e-12
-repeat 8
+set hi = 24e-12
+repeat 9
   let mid = ($lo + $hi)/2
   set midv = "$&mid"
   alterparam toff = $midv
-  if mid > 0
-    alterparam preset = -5e-12
+  if mid > 8e-12
+    alterparam preset = 3e-12
   else
-    alterparam preset = 5e-12
+    alterparam preset = 13e-12
   end
   reset
   tran 0.5p $&tfinish
@@ -76,10 +88,10 @@ repeat 8
   echo "step toff $midv shift $&shift decision $&decision"
 end
 if $lo = -8e-12
-  echo "Error: the null lies above the bisection range"
-end
-if $hi = 8e-12
   echo "Error: the null lies below the bisection range"
+end
+if $hi = 24e-12
+  echo "Error: the null lies above the bisection range"
 end
 let nullpoint = ($lo_shift + $hi_shift)/2
 let null_ps = 1e12*nullpoint
@@ -125,5 +137,21 @@ tran 0.5p $&tfinish
 meas tran pol_falling find v(pol) at=$&tread
 let pol_falling = pol_falling gt vhalf
 echo "pol_falling = $&pol_falling"
+
+* calibration reach: with the inputs tied, code 0 must read early and code 63 late
+alterparam toff = 0
+alterparam cal = 1
+alterparam otrim = 0
+reset
+tran 0.5p $&tfinish
+meas tran cal_low find v(dec) at=$&tread
+let cal_low = cal_low gt vhalf
+echo "cal_low = $&cal_low"
+alterparam otrim = 63
+reset
+tran 0.5p $&tfinish
+meas tran cal_high find v(dec) at=$&tread
+let cal_high = cal_high gt vhalf
+echo "cal_high = $&cal_high"
 .endc
 .end

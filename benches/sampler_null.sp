@@ -1,14 +1,16 @@
-* sampler null: one injection a point, bisected, for the mismatch seeds
+* sampler null after the offset calibration: one injection a point, bisected, for the mismatch seeds
 * ring frequency ahead of the header, so that a header's own fring wins
 .param fring=4.8e9
 .include header.spice
 .include cells.spice
-.option method=trap rshunt=1e10
+* rshunt 1e9: with 1e10 one seed found no operating point at ff_cold (code 38, cal high)
+.option method=trap rshunt=1e9
 .csparam vhalf={vdd/2}
 
 * timing
 .param period={1/fring} width={period/4} tinj={8*period}
 .param tc=250p tstop={tc+200p} toff=0
+.param cal=0 otrim=32
 .param rsource=300 edge=15p delay=8p
 .csparam tsearch={tc-period/2} tread={tc+180p} tfinish={tstop}
 
@@ -40,19 +42,52 @@ Cinj inj 0 1f
 Cdec dec 0 1f
 Cpol pol 0 1f
 
-Xsampler p0 p4 p2 p6 inj smp stb dec pol vdd 0 sampler
+* calibration and trim code
+Vcal cal 0 {vdd*cal}
+Vo0 o0 0 {vdd*(otrim - 2*floor(otrim/2))}
+Vo1 o1 0 {vdd*(floor(otrim/2) - 2*floor(otrim/4))}
+Vo2 o2 0 {vdd*(floor(otrim/4) - 2*floor(otrim/8))}
+Vo3 o3 0 {vdd*(floor(otrim/8) - 2*floor(otrim/16))}
+Vo4 o4 0 {vdd*(floor(otrim/16) - 2*floor(otrim/32))}
+Vo5 o5 0 {vdd*(floor(otrim/32) - 2*floor(otrim/64))}
 
-* benches/sampler_offset.py runs this netlist with its own control block, on this bisection's grid and with
-* the same measures, so a change to either belongs in both.
+Xsampler p0 p4 p2 p6 inj smp stb dec pol cal o0 o1 o2 o3 o4 o5 vdd 0 sampler
+
+* benches/sampler_offset.py runs this netlist with its own control blocks, on this calibration's steps and this
+* bisection's grid and with the same measures, so a change to either belongs in both.
 .control
+* calibration: a SAR over otrim from the MSB with cal high, one decision a bit
+alterparam toff = 0
+alterparam cal = 1
+let code = 0
+let weight = 32
+repeat 6
+  setplot const
+  let trial = code + weight
+  alterparam otrim = $&trial
+  reset
+  tran 2p $&tfinish
+  meas tran decision find v(dec) at=$&tread
+  if decision > vhalf
+    let code = trial
+  end
+  let weight = weight/2
+end
+setplot const
+echo "otrim = $&code"
+
+* null at the calibrated code
+alterparam cal = 0
+alterparam otrim = $&code
 set lo = -40e-12
 set hi = 40e-12
-repeat 10
+repeat 9
+  setplot const
   let mid = ($lo + $hi)/2
   set midv = "$&mid"
   alterparam toff = $midv
   reset
-  tran 0.5p $&tfinish
+  tran 2p $&tfinish
   meas tran inj_rise when v(inj)=$&vhalf rise=1
   meas tran inj_fall when v(inj)=$&vhalf fall=1
   let split = v(p0)-v(p4)

@@ -1,11 +1,13 @@
 #!/usr/bin/env python3
-"""Sampler null for fixed mismatch seeds, on the grid of benches/sampler_null.sp's bisection."""
+"""Sampler null for fixed mismatch seeds after the start-up offset calibration, on the grid of
+benches/sampler_null.sp's bisection."""
 import argparse
 import dataclasses
 import math
 import os
 import pathlib
 import re
+import resource
 import statistics
 import subprocess
 import sys
@@ -17,10 +19,10 @@ from mismatch import with_mismatch  # noqa: E402
 PDK = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7"
 DECK = HERE / "sampler_null.sp"
 
-# bisection grid of sampler_null.sp
+# bisection grid of sampler_null.sp; a 0.16 ps grid leaves 0.05 ps rms in a null, against a 1.5 ps 3-sigma limit
 LOW_PS = -40.0
 HIGH_PS = 40.0
-STEPS = 10
+STEPS = 9
 POINTS = 1 << STEPS
 
 # The comparator's output difference grows as exp(t/tau) from a start proportional to the distance from the
@@ -30,17 +32,53 @@ NEAR_STEPS = 1.5
 FAR_STEPS = 32
 
 # Scouting runs take a longer time step and only choose where the exact runs go. The null comes from exact runs
-# alone, which repeat the bisection's own transient.
-EXACT_STEP = "0.5p"
+# alone, which repeat the bisection's own transient. At 2 ps the exact runs moved the nominal null by 0.005 ps from
+# 0.5 ps steps (tt), so they take the scouts' step and nothing is scouted.
+EXACT_STEP = "2p"
 SCOUT_STEP = "2p"
-SCOUT_LIMIT = 4
+SCOUT_LIMIT = 0
 OVERSHOOT = 0.3
 BIAS_STEPS = 4
 GUIDED_LIMIT = 6
 PROBE_LIMIT = 24
 
+# offset trim, searched as the logic does it: a SAR from the MSB with cal high and p0 crossing at the pulse centre
+TRIM_BITS = 6
+TRIM_TOP = (1 << TRIM_BITS) - 1
+CAL_STEP = "2p"
+
+# The runs are noiseless and each starts from the operating point, so every decision of a bit's majority would be
+# the same; one decision a bit stands for the majority.
+CALIBRATE = """.control
+alterparam toff = 0
+alterparam cal = 1
+let code = 0
+let weight = {top}
+repeat {bits}
+  setplot const
+  let trial = code + weight
+  alterparam otrim = $&trial
+  reset
+  tran {step} $&tfinish
+  meas tran decision find v(dec) at=$&tread
+  let early = decision gt vhalf
+  echo "trial = $&trial"
+  echo "early = $&early"
+  if early
+    let code = trial
+  end
+  let weight = weight/2
+end
+setplot const
+echo "code = $&code"
+.endc
+.end
+"""
+
 PROBE = """.control
 alterparam toff = {toff}
+alterparam cal = 0
+alterparam otrim = {code}
 reset
 tran {step} $&tfinish
 meas tran inj_rise when v(inj)=$&vhalf rise=1
@@ -96,6 +134,47 @@ def parse_probe(text):
         if not math.isfinite(values[name]):
             raise ValueError(f"{name} is not finite: {found[0]}")
     return Probe(early=values["decision"] > values["threshold"], shift=values["shift"], resolve=values["resolve"])
+
+
+def sar(decide):
+    """Trim code from a SAR over the bits from the MSB; decide(code) is True while the offset reads positive."""
+    code = 0
+    for bit in reversed(range(TRIM_BITS)):
+        trial = code + (1 << bit)
+        if decide(trial):
+            code = trial
+    return code
+
+
+def parse_calibration(text):
+    """Trim code of one calibration run; raises ValueError unless its printed trials and decisions make a SAR
+    that ends on its printed code."""
+    values = {}
+    for name in ("trial", "early", "code"):
+        found = re.findall(rf"^{name} = (\S+)$", text, re.M)
+        try:
+            values[name] = [float(value) for value in found]
+        except ValueError:
+            raise ValueError(f"{name} is not a number") from None
+        if not all(math.isfinite(value) and value == round(value) for value in values[name]):
+            raise ValueError(f"{name} is not a whole number")
+    if len(values["trial"]) != TRIM_BITS or len(values["early"]) != TRIM_BITS or len(values["code"]) != 1:
+        raise ValueError(f"expected {TRIM_BITS} trials and decisions and one code")
+    if any(early not in (0.0, 1.0) for early in values["early"]):
+        raise ValueError("a decision is neither 0 nor 1")
+    decisions = dict(zip((int(trial) for trial in values["trial"]), (bool(early) for early in values["early"])))
+    asked = []
+
+    def decide(trial):
+        asked.append(trial)
+        if trial not in decisions:
+            raise ValueError(f"trial {trial} was not run")
+        return decisions[trial]
+
+    code = sar(decide)
+    if asked != [int(trial) for trial in values["trial"]] or code != int(values["code"][0]):
+        raise ValueError("the trials do not follow the SAR")
+    return code
 
 
 @dataclasses.dataclass
@@ -279,19 +358,24 @@ class Search:
             guess = locate(self.sightings(), scale)
             if guess is None:
                 guess = locate(self.sightings(scouts=False), scale)
+        if guess is None and not self.probes:
+            guess = self.prior.start()
         if guess is None:
             return (low + high) // 2, True
         return min(max(round(guess), low + 1), high - 1), True
 
 
-def probe_deck(netlist, point, exact):
-    return netlist + PROBE.format(toff=f"{toff_ps(point)!r}e-12", step=EXACT_STEP if exact else SCOUT_STEP)
+def probe_deck(netlist, point, exact, code):
+    return netlist + PROBE.format(toff=f"{toff_ps(point)!r}e-12", step=EXACT_STEP if exact else SCOUT_STEP, code=code)
 
 
-def run_probe(folder, netlist, point, exact):
-    """One transient at one grid point; raises RuntimeError if ngspice fails."""
-    name = f"{'probe' if exact else 'scout'}{point:04d}"
-    (folder / f"{name}.sp").write_text(probe_deck(netlist, point, exact))
+def calibration_deck(netlist):
+    return netlist + CALIBRATE.format(top=1 << (TRIM_BITS - 1), bits=TRIM_BITS, step=CAL_STEP)
+
+
+def run_deck(folder, name, deck, what):
+    """One ngspice run in folder; its log, or RuntimeError if ngspice fails."""
+    (folder / f"{name}.sp").write_text(deck)
     try:
         run = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder,
                              env=dict(os.environ, SPICE_USERINIT_DIR=str(folder)),
@@ -302,39 +386,72 @@ def run_probe(folder, netlist, point, exact):
     failed = run.returncode != 0 or any(
         marker in run.stdout for marker in ("Error", "ERROR", "aborted", "Timestep too small"))
     if failed:
-        raise RuntimeError(f"ngspice failed at toff {toff_ps(point):g} ps; see {folder / name}.log")
+        raise RuntimeError(f"ngspice failed {what}; see {folder / name}.log")
+    return run.stdout
+
+
+def run_probe(folder, netlist, point, exact, code):
+    """One transient at one grid point; raises RuntimeError if ngspice fails."""
+    name = f"{'probe' if exact else 'scout'}{point:04d}"
+    log = run_deck(folder, name, probe_deck(netlist, point, exact, code), f"at toff {toff_ps(point):g} ps")
     try:
-        return parse_probe(run.stdout)
+        return parse_probe(log)
     except ValueError as error:
         raise RuntimeError(f"{error}; see {folder / name}.log") from None
 
 
-def null_ps(cells, header, netlist, folder, seed, sigma, prior):
-    """Null of one seed in ps; raises RuntimeError if a run fails or the null is out of range."""
+def calibrate(folder, netlist):
+    """Trim code that the start-up calibration finds; raises RuntimeError if a run fails."""
+    log = run_deck(folder, "calibration", calibration_deck(netlist), "in the calibration")
+    try:
+        return parse_calibration(log)
+    except ValueError as error:
+        raise RuntimeError(f"{error}; see {folder / 'calibration'}.log") from None
+
+
+def calibrated_null(cells, header, netlist, folder, seed, sigma, prior):
+    """Trim code and null in ps of one seed (None: no mismatch); raises RuntimeError if a run fails or the
+    null is out of range."""
+    name = "nominal" if seed is None else f"seed {seed}"
     folder.mkdir(parents=True, exist_ok=True)
-    for stale in [*folder.glob("probe*"), *folder.glob("scout*")]:
+    for stale in [*folder.glob("probe*"), *folder.glob("scout*"), *folder.glob("calibration*")]:
         stale.unlink()
     (folder / ".spiceinit").write_text(
         "set num_threads=1\nset ng_nomodcheck\nset numdgt=10\n"
         f"osdi {PDK}/models/osdi/bsimcmg.osdi\n")
     (folder / "header.spice").write_text(header)
-    (folder / "cells.spice").write_text(with_mismatch(cells, "sampler", seed, sigma))
+    (folder / "cells.spice").write_text(cells if seed is None else with_mismatch(cells, "sampler", seed, sigma))
     search = Search(prior)
     runs = []
     try:
+        code = calibrate(folder, netlist)
+        runs.append(f"otrim {code}\n")
         while not search.done():
             point, exact = search.next_run()
-            probe = run_probe(folder, netlist, point, exact)
+            probe = run_probe(folder, netlist, point, exact, code)
             search.add(point, probe, exact)
             runs.append(f"{toff_ps(point):+.6f} {'exact' if exact else 'scout'} "
                         f"{'early' if probe.early else 'late'} {probe.resolve * 1e12:.3f}\n")
         value = search.null_ps()
     except RuntimeError as error:
-        raise RuntimeError(f"seed {seed}: {error}") from None
+        raise RuntimeError(f"{name}: {error}") from None
     finally:
         (folder / "runs.txt").write_text("".join(runs))
     prior.learn(search)
-    return value
+    return code, value
+
+
+def summary(nulls, codes):
+    """Printed figures of the seeds' residual nulls in ps and their trim codes."""
+    values = list(nulls.values())
+    worst = max(nulls, key=lambda seed: abs(nulls[seed] - statistics.fmean(values)))
+    return {"null_mean_ps": f"{statistics.fmean(values):.3f}",
+            "sampler_offset_ps": f"{3 * statistics.stdev(values):.3f}",
+            "worst_seed": f"{worst}",
+            "worst_null_ps": f"{nulls[worst]:.3f}",
+            "otrim_low": f"{min(codes.values())}",
+            "otrim_high": f"{max(codes.values())}",
+            "saturated_seeds": f"{sum(code in (0, TRIM_TOP) for code in codes.values())}"}
 
 
 def main():
@@ -361,21 +478,25 @@ def main():
         sys.exit(f"sampler_offset: {error}")
     out = pathlib.Path(args.out or HERE.parent / "build/bench" / f"sampler_offset.{args.corner}").resolve()
 
-    nulls = {}
     prior = Prior()
-    for seed in seeds:
-        try:
-            nulls[seed] = null_ps(cells, header, netlist + "\n", out / f"seed{seed}", seed, args.sigma, prior)
-        except (RuntimeError, ValueError) as error:
-            sys.exit(f"sampler_offset: {error}")
-        print(f"seed{seed}_null_ps = {nulls[seed]:.3f}", flush=True)
+    nulls, codes = {}, {}
+    try:
+        code, nominal = calibrated_null(cells, header, netlist + "\n", out / "nominal", None, args.sigma, prior)
+        print(f"nominal_otrim = {code}", flush=True)
+        print(f"nominal_null_ps = {nominal:.3f}", flush=True)
+        for seed in seeds:
+            codes[seed], nulls[seed] = calibrated_null(cells, header, netlist + "\n", out / f"seed{seed}", seed,
+                                                       args.sigma, prior)
+            print(f"seed{seed}_otrim = {codes[seed]}", flush=True)
+            print(f"seed{seed}_null_ps = {nulls[seed]:.3f}", flush=True)
+    except (RuntimeError, ValueError) as error:
+        sys.exit(f"sampler_offset: {error}")
 
     if len(nulls) > 1:
-        worst = max(nulls, key=lambda seed: abs(nulls[seed]))
-        print(f"null_mean_ps = {statistics.fmean(nulls.values()):.3f}")
-        print(f"sampler_offset_ps = {3 * statistics.stdev(nulls.values()):.3f}")
-        print(f"worst_seed = {worst}")
-        print(f"worst_null_ps = {nulls[worst]:.3f}")
+        for name, value in summary(nulls, codes).items():
+            print(f"{name} = {value}")
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {used.ru_utime + used.ru_stime:.1f}")
 
 
 if __name__ == "__main__":

@@ -35,7 +35,7 @@ BLOCKS = ["rx", "xor2", "pulsegen", "ring", "capbank", "idac", "bias", "sampler"
 TILE = """Xtile ref_i_pad ref_q_pad ck0 ck90 ck180 ck270 fwd_i fwd_q ck_ref dec pol
 + band0 band1 band2 band3 band4 code0 code1 code2 code3 code4 code5 code6 code7 code8 gain0 gain1
 + trim0 trim1 trim2 trim3 trim4 trim5 trim6 inj_en ring_en bias_en div_rst_n
-+ st0 st1 st2 st3 st4 st5 st6 st7 vdd 0 sourcelock
++ st0 st1 st2 st3 st4 st5 st6 st7 cal otrim0 otrim1 otrim2 otrim3 otrim4 otrim5 vdd 0 sourcelock
 C0 ck0 0 10f
 C90 ck90 0 10f
 C180 ck180 0 10f
@@ -149,7 +149,7 @@ Ren en_src ring_en 100
 Xbias iref bias_en vdd 0 bias
 Xdac code0 code1 code2 code3 code4 code5 code6 code7 code8 gain0 gain1 band3 band4 iref ictl vdd 0 idac
 Xring 0 ring_en ictl band0 band1 band2 p0 p1 p2 p3 p4 p5 p6 p7 vdd 0 ring
-Xsampler p0 p4 p2 p6 0 0 0 dec pol vdd 0 sampler
+Xsampler p0 p4 p2 p6 0 0 0 dec pol 0 0 0 0 0 0 0 vdd 0 sampler
 Xb0 p0 ck0 vdd 0 outbuf
 Xb1 p1 ck_div vdd 0 outbuf
 Xb2 p2 ck90 vdd 0 outbuf

@@ -46,7 +46,8 @@ def search(null, prior, bias=0.4, scale=100.0):
 def test_grid_matches_the_bisection_range():
     assert offset.toff_ps(0) == -40.0
     assert offset.toff_ps(offset.POINTS) == 40.0
-    assert offset.toff_ps(1) - offset.toff_ps(0) == 0.078125
+    assert offset.toff_ps(1) - offset.toff_ps(0) == 0.15625
+    assert f"repeat {offset.STEPS}\n  setplot const\n  let mid" in offset.DECK.read_text()
 
 
 def test_seed_list():
@@ -91,7 +92,7 @@ def test_locate_from_two_sides_and_from_one():
 def test_search_ends_on_the_bisection_pair():
     prior = offset.Prior()
     generator = numpy.random.default_rng(3)
-    for null in list(generator.uniform(560, 660, 24)) + [600.02, 600.98, 601.5]:
+    for null in list(generator.uniform(280, 330, 24)) + [300.02, 300.98, 301.5]:
         found = search(null, prior)
         assert found.bracket() == bisection(null)
         low, high = found.bracket()
@@ -105,17 +106,28 @@ def test_search_needs_few_exact_runs_once_it_has_learned():
     generator = numpy.random.default_rng(5)
     exact = []
     scouts = []
-    for null in generator.normal(610, 25, 32):
+    for null in generator.normal(305, 12, 32):
         found = search(null, prior, scale=generator.uniform(50, 200))
         exact.append(len(found.probes))
         scouts.append(len(found.scouts))
         prior.learn(found)
-    assert numpy.mean(exact[4:]) <= 2.5
-    assert numpy.mean(scouts[4:]) <= 3
+    assert numpy.mean(exact[4:]) <= 4.5
+    assert numpy.mean(scouts[4:]) <= offset.SCOUT_LIMIT
     assert max(exact) <= offset.GUIDED_LIMIT + offset.STEPS
 
 
-@pytest.mark.parametrize("null, message", [(0.5, "below"), (1023.5, "above")])
+def test_calibrated_seeds_need_about_three_runs():
+    prior = offset.Prior()
+    generator = numpy.random.default_rng(7)
+    runs = []
+    for null in generator.normal(330, 2, 32):
+        found = search(null, prior, scale=generator.uniform(50, 200))
+        runs.append(len(found.probes) + len(found.scouts))
+        prior.learn(found)
+    assert numpy.mean(runs[4:]) <= 3.5
+
+
+@pytest.mark.parametrize("null, message", [(0.5, "below"), (offset.POINTS - 0.5, "above")])
 def test_null_outside_the_range_fails(null, message):
     found = search(null, offset.Prior())
     with pytest.raises(RuntimeError, match=message):
@@ -124,20 +136,98 @@ def test_null_outside_the_range_fails(null, message):
 
 def test_decisions_out_of_order_fail():
     found = offset.Search(offset.Prior())
-    found.add(600, fake(600, 610.5))
+    found.add(300, fake(300, 305.5))
     with pytest.raises(RuntimeError, match="monotonic"):
-        found.add(580, fake(580, 570.5))
+        found.add(290, fake(290, 285.5))
 
 
 def test_a_point_is_run_once():
     found = offset.Search(offset.Prior())
-    found.add(600, fake(600, 590.5))
+    found.add(300, fake(300, 295.5))
     with pytest.raises(ValueError):
-        found.add(600, fake(600, 590.5))
+        found.add(300, fake(300, 295.5))
 
 
 def test_exact_runs_repeat_the_bisection_transient():
-    deck = offset.probe_deck("* netlist\n", 603, exact=True)
-    assert "alterparam toff = 7.109375e-12\n" in deck
-    assert "tran 0.5p $&tfinish\n" in deck
-    assert f"tran {offset.SCOUT_STEP} $&tfinish\n" in offset.probe_deck("* netlist\n", 603, exact=False)
+    deck = offset.probe_deck("* netlist\n", 301, exact=True, code=37)
+    assert "alterparam toff = 7.03125e-12\n" in deck
+    assert "alterparam otrim = 37\n" in deck
+    assert "alterparam cal = 0\n" in deck
+    assert f"tran {offset.EXACT_STEP} $&tfinish\n" in deck
+    assert f"tran {offset.EXACT_STEP} $&tfinish\n" in offset.DECK.read_text()
+    assert f"tran {offset.SCOUT_STEP} $&tfinish\n" in offset.probe_deck("* netlist\n", 301, exact=False, code=37)
+
+
+def test_calibration_deck_matches_the_bisection_deck():
+    deck = offset.calibration_deck("* netlist\n")
+    assert "alterparam cal = 1\n" in deck
+    assert "let weight = 32\n" in deck
+    assert "repeat 6\n" in deck
+    assert f"tran {offset.CAL_STEP} $&tfinish\n" in deck
+    bisection = (offset.DECK.read_text())
+    assert "let weight = 32\n" in bisection
+    assert f"tran {offset.CAL_STEP} $&tfinish\n" in bisection
+
+
+def offset_reader(offset_lsb):
+    """Decisions of a sampler whose offset falls one unit a code and crosses zero at code OFFSET_LSB."""
+    return lambda code: offset_lsb - code > 0
+
+
+@pytest.mark.parametrize("offset_lsb, code", [(37.5, 37), (31.5, 31), (0.5, 0), (-4.0, 0), (62.5, 62), (70.0, 63),
+                                              (16.5, 16), (15.5, 15)])
+def test_sar_ends_on_the_last_code_that_reads_positive(offset_lsb, code):
+    assert offset.sar(offset_reader(offset_lsb)) == code
+
+
+def test_sar_asks_from_the_msb():
+    asked = []
+
+    def decide(code):
+        asked.append(code)
+        return code < 20
+
+    assert offset.sar(decide) == 19
+    assert asked == [32, 16, 24, 20, 18, 19]
+
+
+def calibration_log(offset_lsb, final=None):
+    lines = ["Doing analysis at TEMP = 25.000000 and TNOM = 27.000000"]
+    code = offset.sar(lambda trial: lines.extend([f"trial = {trial}", f"early = {int(offset_lsb - trial > 0)}"])
+                      or offset_lsb - trial > 0)
+    lines.append(f"code = {code if final is None else final}")
+    return "\n".join(lines) + "\n"
+
+
+def test_calibration_log_is_read():
+    assert offset.parse_calibration(calibration_log(37.5)) == 37
+    assert offset.parse_calibration(calibration_log(5.2)) == 5
+
+
+@pytest.mark.parametrize("text", [
+    calibration_log(37.5, final=36),
+    calibration_log(37.5).replace("trial = 40", "trial = 41"),
+    calibration_log(37.5).replace("early = 0", "early = 1", 1),
+    calibration_log(37.5).replace("early = 1", "early = 0.5", 1),
+    calibration_log(37.5).replace("trial = 32", "trial = x"),
+    "\n".join(line for line in calibration_log(37.5).splitlines() if not line.startswith("trial = 36")),
+    calibration_log(37.5) + "code = 37\n",
+    "",
+])
+def test_garbled_or_inconsistent_calibration_fails(text):
+    with pytest.raises(ValueError):
+        offset.parse_calibration(text)
+
+
+def test_summary_picks_the_seed_farthest_from_the_mean_of_either_sign():
+    nulls = {1: 4.0, 2: 5.0, 3: 2.5, 4: 4.5}
+    codes = {1: 31, 2: 30, 3: 0, 4: 63}
+    figures = offset.summary(nulls, codes)
+    assert figures["worst_seed"] == "3"
+    assert figures["null_mean_ps"] == "4.000"
+    assert float(figures["sampler_offset_ps"]) == pytest.approx(3 * numpy.std([4.0, 5.0, 2.5, 4.5], ddof=1), abs=1e-3)
+    assert figures["saturated_seeds"] == "2"
+    assert (figures["otrim_low"], figures["otrim_high"]) == ("0", "63")
+    flipped = offset.summary({1: 4.0, 2: 3.0, 3: 5.5, 4: 3.5}, {1: 31, 2: 32, 3: 33, 4: 30})
+    assert flipped["worst_seed"] == "3"
+    assert flipped["saturated_seeds"] == "0"

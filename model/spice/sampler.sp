@@ -1,5 +1,6 @@
 * sampler twin: sign of p0 - p4 integrated over inj, decided at stb; polarity read at smp
-.subckt sampler p0 p4 p2 p6 inj smp stb dec pol vdd vss
+.subckt sampler p0 p4 p2 p6 inj smp stb dec pol cal o0 o1 o2 o3 o4 o5 vdd vss
+* The twin has no offset, so cal and otrim only load their nets.
 
 * The integrator is cleared while inj and smp are both low, which is between one pulse's x edge
 * falling and the next pulse.

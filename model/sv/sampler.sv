@@ -1,29 +1,50 @@
-// sampler model: decision and polarity latches
+// sampler model: decision and polarity latches, with the offset and its start-up trim
 `timescale 1ps / 1fs
 
 module sampler_model (
-    input  logic smp,
-    input  logic stb,
-    input  real  phase,
-    input  real  phase_ps,
-    input  real  rate,
-    input  real  offset_ps,
-    output logic dec,
-    output logic pol
+    input  logic       smp,
+    input  logic       stb,
+    input  real        phase,
+    input  real        phase_ps,
+    input  real        rate,
+    input  real        offset_ps,
+    input  logic       cal,
+    input  logic [5:0] otrim,
+    output logic       dec,
+    output logic       pol
 );
 
-    real null_ps = 0.0;             // the ring offset at which decisions balance
+    real null_ps = 0.0;             // the ring offset at which decisions balance once calibrated
     real delay_ps = 10.0;
+    real input_offset_ps = 0.0;     // the untrimmed offset; positive reads early more often
+    real otrim_step_ps = 0.5;       // offset removed by one code: 0.40 ps at tt, 0.96 at ss_hot, 0.20 at ff_cold
+    real otrim_mid = 31.5;          // the code that leaves the offset untrimmed
 
     real now_phase;
+    real residual_ps;
 
     initial begin
         dec = 1'b0;
         pol = 1'b0;
     end
 
-    // early (dec high) when the injected crossing comes before the null
-    always @(posedge stb) dec <= #(delay_ps) offset_ps < null_ps;
+    // residual offset
+    // A wrapper that leaves otrim or cal open (unknown) gets the untrimmed offset and normal decisions.
+    always @* begin
+        if (^otrim === 1'bx)
+            residual_ps = input_offset_ps;
+        else
+            residual_ps = input_offset_ps - otrim_step_ps * (otrim - otrim_mid);
+    end
+
+    // early (dec high) when the injected crossing comes before the null; with cal high the inputs are tied and
+    // dec shows the residual's sign alone
+    always @(posedge stb) begin
+        if (cal === 1'b1)
+            dec <= #(delay_ps) residual_ps > 0.0;
+        else
+            dec <= #(delay_ps) offset_ps < null_ps + residual_ps;
+    end
 
     // p2 - p6 at the pulse centre tells which crossing of p0 is nearer
     always @(posedge smp) begin

@@ -34,7 +34,7 @@ module tile_model (
     ring_model ring (.inj(inj), .en(ring_en), .freq_hz(freq_hz), .phase(phase), .phase_ps(phase_ps),
                      .rate(rate), .offset_ps(offset_ps), .rising(rising));
     sampler_model sampler (.smp(smp), .stb(stb), .phase(phase), .phase_ps(phase_ps), .rate(rate),
-                           .offset_ps(offset_ps), .dec(dec), .pol(pol));
+                           .offset_ps(offset_ps), .cal(1'b0), .otrim(), .dec(dec), .pol(pol));
 
     loop_control control (.*, .preset_gain(2'd1), .reload(1'b0), .freeze(1'b0), .step_up(9'd0),
                           .step_down(9'd0));

@@ -24,7 +24,7 @@ significant bit first. The assembly `analog/sourcelock.sp` wires the blocks toge
 | capbank | n b0 b1 b2 | switched capacitor on one ring or replica node; a higher code means less capacitance |
 | idac | c0 c1 c2 c3 c4 c5 c6 c7 c8 g0 g1 k0 k1 iref ictl | fine current code c[8:0], gain g[1:0], coarse current k[1:0] (band bits 3 and 4); ictl is the gate voltage of the diode-connected PMOS that carries the total current; the ring and pulsegen mirror it |
 | bias | iref en | sources the reference current into idac's iref; en high runs it, with its own start-up |
-| sampler | p0 p4 p2 p6 inj smp stb dec pol | dec: sign of p0 − p4 integrated over the inj pulse, decided at stb; pol: p2 < p6 read at smp (p0 rising at the pulse); both held from their strobe until the next one |
+| sampler | p0 p4 p2 p6 inj smp stb dec pol cal o0 o1 o2 o3 o4 o5 | dec: sign of p0 − p4 integrated over the inj pulse, decided at stb; pol: p2 < p6 read at smp (p0 rising at the pulse); both held from their strobe until the next one; cal high ties both gm inputs to p0, so dec shows the offset alone; o[5:0] (otrim) is the offset trim, 0 the most positive offset and 63 the most negative |
 | div16 | clk rst_n i q s0 s1 s2 s3 s4 s5 s6 s7 | eight-stage TSPC Johnson counter; i = s0, q = s4 buffered, so q lags i by a quarter of the divided period |
 | outbuf | in out | ring phase into 10 fF |
 | fwdrv | in out | forwarded clock into the 100 fF, 1 nH (0.5 Ω), 100 fF bond model and the next tile's rx |
