@@ -2,7 +2,7 @@
 
 .subckt sourcelock ref_i ref_q ck0 ck90 ck180 ck270 fwd_i fwd_q ck_ref dec pol
 + band0 band1 band2 band3 band4 code0 code1 code2 code3 code4 code5 code6 code7 code8 gain0 gain1
-+ trim0 trim1 trim2 trim3 trim4 trim5 trim6 inj_en ring_en bias_en div_rst_n
++ trim0 trim1 trim2 trim3 trim4 trim5 trim6 inj_en ring_en bias_en div_rst_n park
 + st0 st1 st2 st3 st4 st5 st6 st7 cal otrim0 otrim1 otrim2 otrim3 otrim4 otrim5 vdd vss
 
 * receivers, Q trim held at mid-code
@@ -32,8 +32,9 @@ Xbuf7 p7 dummy7 vdd vss outbuf
 
 * forwarded clocks
 Xdiv ck_div div_rst_n div_i div_q st0 st1 st2 st3 st4 st5 st6 st7 vdd vss div16
-Xfwd_i div_i fwd_i vdd vss fwdrv
-Xfwd_q div_q fwd_q vdd vss fwdrv
+Xpark park div_i div_q gate_i gate_q vdd vss fwpark
+Xfwd_i gate_i fwd_i vdd vss fwdrv
+Xfwd_q gate_q fwd_q vdd vss fwdrv
 
 * wire loads
 Cw_ri ri vss {cw}
@@ -50,4 +51,6 @@ Cw_dummy5 dummy5 vss {cw}
 Cw_dummy7 dummy7 vss {cw}
 Cw_div_i div_i vss {cw}
 Cw_div_q div_q vss {cw}
+Cw_gate_i gate_i vss {cw}
+Cw_gate_q gate_q vss {cw}
 .ends sourcelock

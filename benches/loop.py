@@ -118,7 +118,7 @@ Vdd_load vdd_load 0 {self.vdd}
 {self.reference("ref_i", delay, step_at, shift, stop, rise_late)}
 {self.reference("ref_q", delay + period / 4, step_at, shift, stop)}
 Vrst rst_n 0 {self.vdd}
-{self.sources({"cal": 0, **self.bits("otrim", self.otrim[sampler_seed], 6)})}
+{self.sources({"cal": 0, "park": 0, **self.bits("otrim", self.otrim[sampler_seed], 6)})}
 {TILE}
 {self.ring_ic("xtile.")}
 .save {saves}

@@ -63,7 +63,7 @@ class Sweep:
         bench = self.bench
         levels = {**bench.bits("band", self.band, 5), **bench.bits("code", code, tile.CODE_BITS),
                   **bench.bits("gain", GAIN, 2), **bench.bits("trim", TRIM, 7),
-                  "inj_en": inj_en, "bias_en": 1, "div_rst_n": 1, "cal": 0, **bench.bits("otrim", OTRIM, 6)}
+                  "inj_en": inj_en, "bias_en": 1, "div_rst_n": 1, "park": 0, "cal": 0, **bench.bits("otrim", OTRIM, 6)}
         return f"""
 .include {bench.netlist}
 .include {ROOT / "analog/sourcelock.sp"}

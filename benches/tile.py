@@ -34,7 +34,7 @@ BLOCKS = ["rx", "xor2", "pulsegen", "ring", "capbank", "idac", "bias", "sampler"
 # tile's receiver inputs (rx's input inverter; its trim legs sit behind it)
 TILE = """Xtile ref_i_pad ref_q_pad ck0 ck90 ck180 ck270 fwd_i fwd_q ck_ref dec pol
 + band0 band1 band2 band3 band4 code0 code1 code2 code3 code4 code5 code6 code7 code8 gain0 gain1
-+ trim0 trim1 trim2 trim3 trim4 trim5 trim6 inj_en ring_en bias_en div_rst_n
++ trim0 trim1 trim2 trim3 trim4 trim5 trim6 inj_en ring_en bias_en div_rst_n park
 + st0 st1 st2 st3 st4 st5 st6 st7 cal otrim0 otrim1 otrim2 otrim3 otrim4 otrim5 vdd 0 sourcelock
 C0 ck0 0 10f
 C90 ck90 0 10f
@@ -159,8 +159,9 @@ Xb5 p5 d5 vdd 0 outbuf
 Xb6 p6 ck270 vdd 0 outbuf
 Xb7 p7 d7 vdd 0 outbuf
 Xdiv ck_div vdd div_i div_q s0 s1 s2 s3 s4 s5 s6 s7 vdd 0 div16
-Xfwd_i div_i fwd_i vdd 0 fwdrv
-Xfwd_q div_q fwd_q vdd 0 fwdrv
+Xpark 0 div_i div_q gate_i gate_q vdd 0 fwpark
+Xfwd_i gate_i fwd_i vdd 0 fwdrv
+Xfwd_q gate_q fwd_q vdd 0 fwdrv
 C0 ck0 0 10f
 C90 ck90 0 10f
 C180 ck180 0 10f

@@ -1,0 +1,7 @@
+# codes bench at each corner and crossing, outside signoff
+
+CODES_CORNERS := tt ss_hot ff_cold ss_cold ff_hot
+
+.PHONY: $(CODES_CORNERS:%=codes-%)
+$(CODES_CORNERS:%=codes-%): codes-%:
+	benches/ngrun "python3 benches/codes.py" --command --corner $* --out build/codes/$*

@@ -1,0 +1,165 @@
+import pathlib
+import sys
+
+import numpy
+import pytest
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "benches"))
+import clock_edges  # noqa: E402
+
+PERIOD = 200e-12
+
+
+def square(edges, stop, step=0.5e-12, vdd=0.7):
+    """A waveform that toggles at each of edges, starting low, with 2 ps ramps."""
+    t = numpy.arange(0, stop, step)
+    v = numpy.zeros_like(t)
+    level = 0.0
+    for index, edge in enumerate(edges):
+        level = vdd - level
+        ramp = numpy.clip((t - edge) / 2e-12 + 0.5, 0, 1)
+        v = v + (ramp if index % 2 == 0 else -ramp) * vdd
+    return t, v
+
+
+def clock_edges_at(period, count, start=100e-12, width=None):
+    width = period / 2 if width is None else width
+    return [moment for k in range(count) for moment in (start + k * period, start + k * period + width)]
+
+
+# pulses
+
+def test_pulses_widths_and_polarity():
+    t, v = square([100e-12, 160e-12, 300e-12], 400e-12)
+    starts, widths, high = clock_edges.pulses(t, v, 0.35)
+    assert starts == pytest.approx([100e-12, 160e-12], abs=0.2e-12)
+    assert widths == pytest.approx([60e-12, 140e-12], abs=0.2e-12)
+    assert list(high) == [True, False]
+
+
+def test_pulses_garbled_input_fails():
+    with pytest.raises(ValueError):
+        clock_edges.pulses([0, 1e-12], [0.0, float("nan")], 0.35)
+    with pytest.raises(ValueError):
+        clock_edges.pulses([0.0], [0.0], 0.35)
+
+
+# runts
+
+def runt_count(width_share):
+    edges = clock_edges_at(PERIOD, 6)
+    edges[5] = edges[4] + width_share * PERIOD
+    t, v = square(edges, 1.5e-9)
+    starts, widths, _ = clock_edges.pulses(t, v, 0.35)
+    return clock_edges.runts(starts, widths, [(0.0, PERIOD)])
+
+
+def test_runt_of_34_percent_is_found_and_36_is_not():
+    assert len(runt_count(0.34)) == 1
+    assert runt_count(0.36) == []
+
+
+def test_runt_limit_takes_the_shorter_period_of_both_codes():
+    # a 40 ps pulse across a change from 100 ps to 200 ps: 35 % of 100 is 35 ps, so it passes; in both orders
+    starts, widths = [1e-9], [40e-12]
+    assert clock_edges.runts(starts, widths, [(0.0, 200e-12), (1.02e-9, 100e-12)]) == []
+    assert clock_edges.runts(starts, widths, [(0.0, 100e-12), (1.02e-9, 200e-12)]) == []
+    # 30 ps fails against both
+    assert clock_edges.runts(starts, [30e-12], [(0.0, 200e-12), (1.02e-9, 100e-12)]) == [0]
+    assert clock_edges.runts(starts, [30e-12], [(0.0, 100e-12), (1.02e-9, 200e-12)]) == [0]
+    # 60 ps sits under 35 % of 200 ps: a runt where both codes are slow
+    assert clock_edges.runts(starts, [60e-12], [(0.0, 200e-12)]) == [0]
+
+
+def test_runt_ratio_scales_to_the_forwarded_period():
+    # a 1 ns pulse is fine against a 200 ps ring but a runt against its 3.2 ns forwarded clock
+    assert clock_edges.runts([1e-9], [1e-9], [(0.0, PERIOD)]) == []
+    assert clock_edges.runts([1e-9], [1e-9], [(0.0, PERIOD)], ratio=16) == [0]
+
+
+def test_runts_garbled_input_fails():
+    with pytest.raises(ValueError):
+        clock_edges.runts([0.0], [1e-12], [])
+    with pytest.raises(ValueError):
+        clock_edges.runts([0.0, 1.0], [1e-12], [(0.0, PERIOD)])
+    with pytest.raises(ValueError):
+        clock_edges.runts([0.0], [1e-12], [(1.0, PERIOD), (0.5, PERIOD)])
+    with pytest.raises(ValueError):
+        clock_edges.runts([0.0], [1e-12], [(0.0, -PERIOD)])
+
+
+# I/Q order
+
+def iq(period=3.2e-9, count=4, q_lag=0.25):
+    i_rises = numpy.arange(count) * period
+    return i_rises, i_rises + period / 2, i_rises + q_lag * period, i_rises + (0.5 + q_lag) * period
+
+
+def test_iq_in_order_has_no_swaps():
+    assert clock_edges.iq_swaps(*iq()) == 0
+
+
+def test_swapped_iq_pair_is_found():
+    i_rises, i_falls, q_rises, q_falls = iq()
+    # Q ahead of I: every edge follows the wrong one, and the first edge is not I's rise
+    assert clock_edges.iq_swaps(q_rises, q_falls, i_rises, i_falls) == 16
+    # one Q rise moved ahead of its I rise: two edges out of order
+    q_rises = q_rises.copy()
+    q_rises[2] = i_rises[2] - 10e-12
+    assert clock_edges.iq_swaps(i_rises, i_falls, q_rises, q_falls) == 3
+
+
+def test_a_missing_q_pulse_is_a_swap_and_a_whole_parked_cycle_is_not():
+    i_rises, i_falls, q_rises, q_falls = iq()
+    assert clock_edges.iq_swaps(i_rises, i_falls, numpy.delete(q_rises, 1), numpy.delete(q_falls, 1)) == 2
+    parked = [numpy.delete(edges, 1) for edges in (i_rises, i_falls, q_rises, q_falls)]
+    assert clock_edges.iq_swaps(*parked) == 0
+
+
+def test_iq_garbled_input_fails():
+    with pytest.raises(ValueError):
+        clock_edges.iq_swaps([], [], [], [])
+    with pytest.raises(ValueError):
+        clock_edges.iq_swaps([float("nan")], [1.0], [0.5], [1.5])
+
+
+# phase step
+
+def ring(period, count, change=None, step=0.0, period_after=None):
+    """Rising crossings of a ring whose phase runs on at period_after from change, plus a step in time."""
+    moments = numpy.arange(count) * period
+    if change is not None:
+        after = moments >= change
+        cycles = numpy.arange(count)[after] - change / period
+        moments[after] = change + cycles * (period_after or period) + step
+    return moments
+
+
+def test_phase_step_known_answers_of_both_signs():
+    late = ring(PERIOD, 40, change=3.05e-9, step=10e-12)
+    early = ring(PERIOD, 40, change=3.05e-9, step=-4e-12)
+    assert clock_edges.phase_step(late, 3.05e-9, 1e-9, 0.3e-9, 2e-9) == pytest.approx(10e-12, abs=0.01e-12)
+    assert clock_edges.phase_step(early, 3.05e-9, 1e-9, 0.3e-9, 2e-9) == pytest.approx(-4e-12, abs=0.01e-12)
+
+
+def test_phase_step_of_a_clean_frequency_change_is_zero():
+    moments = ring(PERIOD, 40, change=3.05e-9, period_after=0.98 * PERIOD)
+    assert clock_edges.phase_step(moments, 3.05e-9, 1e-9, 0.3e-9, 2e-9) == pytest.approx(0.0, abs=0.05e-12)
+
+
+def test_phase_step_garbled_input_fails():
+    moments = ring(PERIOD, 40)
+    with pytest.raises(ValueError):
+        clock_edges.phase_step(moments, 3.05e-9, 0.3e-9, 0.3e-9, 2e-9)
+    with pytest.raises(ValueError):
+        clock_edges.phase_step(moments[::-1], 3.05e-9, 1e-9, 0.3e-9, 2e-9)
+    with pytest.raises(ValueError):
+        clock_edges.phase_step(moments, 3.05e-9, 1e-9, 2e-9, 1e-9)
+
+
+def test_ring_phase():
+    moments = ring(PERIOD, 10)
+    assert clock_edges.ring_phase(moments, 450e-12) == pytest.approx(0.25)
+    assert clock_edges.ring_phase(moments, 590e-12) == pytest.approx(0.95)
+    with pytest.raises(ValueError):
+        clock_edges.ring_phase(moments, -1e-12)
