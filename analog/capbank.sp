@@ -11,9 +11,9 @@ Nin2 s2 b2 vss vss nmos_rvt l=20n nfin=1 ; minimum, static
 
 * fixed part and binary switched part, bottom-plate switches
 Cfix n vss {5f*cs} ; with the devices, about 20 fF at code 7, for 8.3 GHz at the top band
-C0 n x0 {1.02f*cs} ; one step, about 4.7 % of the frequency
-C1 n x1 {1.907f*cs} ; 1.87 units, not 2, trimmed in simulation so every code step is alike
-C2 n x2 {3.672f*cs} ; 3.6 units, not 4, as C1
+C0 n x0 {0.816f*cs} ; one step, about 4 % of the frequency: at 4.7 % seven steps spanned more than a coarse current step at ss_hot, where cs is 1.2, and band 16 fell below band 15
+C1 n x1 {1.526f*cs} ; 1.87 units, not 2, trimmed in simulation so every code step is alike
+C2 n x2 {2.938f*cs} ; 3.6 units, not 4, as C1
 Nsw0 x0 s0 vss vss nmos_rvt l=20n nfin=2 ; on-resistance well under 1/(2 pi f C) at 9 GHz
 Nsw1 x1 s1 vss vss nmos_rvt l=20n nfin=4 ; scaled with its capacitor
 Nsw2 x2 s2 vss vss nmos_rvt l=20n nfin=8 ; scaled with its capacitor
