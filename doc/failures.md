@@ -260,3 +260,128 @@ ss_hot and 26.5 ps at ff_cold, so ±11 ps holds at 4.8 GHz. At rx's own output t
 ss_hot (budget 0.4 ps), and with mismatch the step at the major carry (63 to 64) goes 1.2 to 2.3 ps the wrong
 way at the injection instants, because the 64-fin bit-6 leg carries one 10 mV draw like a 1-fin leg. Both stay
 open (rx-trim).
+
+## ring: en does not hold at high current (fixed)
+With en low, two 20-fin NMOS in each stage now pull the header node of the held sides (p0's and p7's) to ground,
+so the pull-ups that fought the holds get no current while every header gate stays on ictl. Every side carries
+the same device, off, and so do pulsegen's replicas. ring-start at tt, ss_hot, ff_cold and both crossings held
+the ring with p0 at 54 mV or less and started it; the ring bench's band ends moved 0.37 % or less (schematic).
+15 fins left p0 at 89 mV at ss_hot band 31.
+
+## ring: series switch in the pull-up supply (attempt 2, not kept)
+A 60-fin lvt PMOS between each header and its inverter and keeper held the ring but slowed it at tt: band 31
+code 511 ran at 7.91 GHz against 9.24, and band 0 code 0 at 1.765 against 1.852 (schematic). A switch small
+against the header's own resistance was out of reach, so the supply path was left alone.
+
+## Locking range over corners (open)
+With one transmission gate the range at 4.8 GHz runs from below +0.74 % at ss_hot to above +1.5 % at ff_cold
+(make il-range-CORNER, schematic). The gate's conductance at the crossing spreads 2.15 times from ss_hot to
+ff_cold, while the ring's drive at a fixed frequency moves far less, and 4.8 GHz sits on the same coarse step at
+every corner, so switching segments with the band can't tell the corners apart. The next step is a switch
+whose resistance is set mainly by a series resistor ({rs}), which spreads only about ±20 %. The IL range deck
+also needed rshunt to find its operating point at ff_cold.
+
+## rx at -40 C: a floating stack node
+In rx's input stage the node between the two stacked NMOS floated whenever the input was low, and a deck of rx,
+xor2 and outbuf failed its operating point with NaN at 39 of 128 trim codes at ff_cold. The lower device's gate
+now goes to vdd, so the node is held to vss; 2 codes of 128 still fail, and the I-path seed decks still stop at
+2 ps steps at ff_cold with the fixed rx. Removing the pulse generators or using one seed also made them pass,
+and turning off the kit's gate tunnelling let the operating point through but not the 2 ps run, so the rest
+looks numerical. Open (rx-trim).
+
+## rx: trim step at ss_hot (three attempts)
+The step must stay under 0.4 ps everywhere while the span at the injection instants keeps ±11 ps at ff_cold.
+1. The rx as it was: 0.64 ps at ss_hot, 23.8 ps span at ff_cold's output.
+2. The ideal 50 fF load replaced by two 360-fin MOS capacitors, whose charge follows the device corner: 0.515 ps
+   at ss_hot with ±11.6 ps at ff_cold, but the ff_cold I-path seed deck for seeds 25 to 32 then failed its
+   operating point. Reverted.
+3. A larger fixed stage (96 fins) and 900-fin capacitors: 0.463 ps at ss_hot and 22.9 ps at ff_cold, but
+   23.6 µW at ff_cold, over the 20 µW budget. Not kept.
+The span at ss_hot is 2.1 to 2.6 times the span at ff_cold and the largest step 1.2 to 1.3 times the mean, so
+about 0.43 ps is the best this trim reaches. Under mismatch the 63 to 64 step went the wrong way for 2 of the 8
+worst seeds at ss_hot; a unary upper segment of 16-fin legs would cut the spread only about fourfold. Open.
+
+## Sampler offset trim (three tries)
+1. Integrator capacitors switched at their bottom plates: only 7 ps of reach at tt.
+2. Banks on the comparator's nodes: not monotonic (31 to 32 moved 3.75 ps the wrong way), because floating
+   plates went below vss and each bit net's wire load outweighed its small capacitor.
+3. Kept: capacitors that stay on the integrators, their bottom plates stepped by NANDs of the bit and an
+   inj/stb window. With 1-fin NANDs the steps were incomplete at the strobe (+1.1 ps at 31 to 32); with sized
+   gates every carry steps −0.38 ps at tt.
+
+## Sampler: residual offset after calibration (open)
+After the start-up calibration the 32 seeds' residual 3-sigma is 1.79 ps at tt, 2.63 at ss_hot and 1.16 at
+ff_cold against 1.5 ps (benches/sampler_offset.py, schematic, ideal ring phases at 4.8 GHz), from 5.4 and 10.8
+uncalibrated. With cal high both gm gates see the same rising p0, so the gm pair's and the track switches'
+mismatch weigh differently than in normal operation, and at tt the residual follows the found code (−0.065 ps a
+code). The ss_hot step reaches 1.13 ps in the upper codes; a smaller unit would leave ff_cold short of reach.
+One seed at ff_cold found no operating point at rshunt 1e10 with cal high; the offset decks run at 1e9 as the
+loop bench's do.
+
+## Sampler bench: first injection far from the null
+Starting the bench 13 ps from the null moved the null about 2 ps and lost the decision time, and at ss_cold the
+integrators kept ±0.56 mV from the previous integration. The bench now presets 5 ps away.
+
+## Noise budget: bias and DAC noise on ictl (open)
+The model bench's budget gives 8.9 to 12.1 ps at 4.8 GHz against 4 ps (model, from schematic fits). The noise
+of bias and idac on ictl, about 70 nV/√Hz up to the decoupling pole, moves the ring at about 40 GHz a volt, and
+injection leaves that as white frequency noise at the output. At tt, 10 MHz, 88 % of ictl's noise comes from
+the bias mirror and 10 % from idac's reference device. Open: a low-pass on the bias's output mirror, and a
+quieter reference device. No design attempt yet.
+
+## Codes bench: band steps kick the ring
+A band step between 15 and 16 moves ck0 by −105 ps one way and +88 ps the other, and leaves 73 to 80 ps high
+pulses on the phase outputs at tt against an 80 ps limit (codes bench, schematic): 39 runts at tt, 34 at
+ss_cold, 24 at ff_hot, none at ss_hot. Open, no fix tried.
+
+## Codes bench: change placement
+Changes one sixteenth of a ring cycle apart bunched the DAC carries, leaving a third of the cycle unvisited;
+three sixteenths without correction left up to two thirds at ss_cold. They now go three sixteenths plus the
+measured mean carry hit apart, which leaves at most 0.12 of a cycle. Park toggles a sixteenth of a divided period
+apart left a quarter of the divider cycle untested, because the hits stretch the divided period; a twelfth
+covers it. A band's period read 0.6 ns after a band step was 3 % off, so each band is held 2 ns and fitted over
+the last 1 ns.
+
+## Codes bench at ff_cold (open)
+ngspice stops on "Timestep too small" at node band0: trap at 1.0 ns, gear at 39 ns at a band step, and gear with
+50 fF on the stepped inputs again at 39 ns. The bench exits non-zero there.
+
+## Logic: hand-over shift from the mid-code step
+Shifting the code at a hand-over by the band step measured at mid-code left the ring 9.4 ps off the injection in
+the model's −40 to 125 °C ramp, because the LSB scales with the band, so the shift at the low rail is about
+11 LSB smaller; measuring the DAC gain in the upper band of the pair added 4 to 6 %. The logic now corrects each
+rail's shift by the measured band ratio and measures the gain in the lower band over the hand-over codes: 2.5 ps
+in the bench's ramp, and 5.6 ps with the LSB 1.6 times larger and 6 % bands, which the 64-cycle count resolution
+limits (logic bench, model).
+
+## Logic: restart check blind to a slipping ring
+The 64-cycle count that restarts the search was cleared whenever injection stopped, so with every band 3 % fast
+the ring slipped, ramped and injected again every ten cycles and the count never reached a verdict. Counting only
+injecting cycles failed too, since the ring counts exactly 16 while it injects. The count now runs through the
+polarity ramps (one ramp adds at most 1.3 ring cycles against a limit of 5), and the search restarts once,
+0.12 µs after the step (logic bench, model).
+
+## Logic: held lock copy drifting to the capture edge
+With the divider-count copy held while locked, a divider losing single ring edges moved ck_ref's capture onto
+the held copy's own edge with lock still high. Lock now also needs the position read from st to stay within one
+step of where it was when the copy was chosen, which keeps the copy two ring cycles or more away (logic bench,
+model).
+
+## Bands at ss_hot: capacitor steps too large (L7, fixed for overlap)
+At ss_hot seven capacitor steps spanned more than one coarse current step, so band 16 sat wholly below band 15.
+An NMOS footer in the ring's stage (band 16 still at 0.86 times band 15) and a 120-fin header with doubled
+diodes (0.908 times) did not help and were not kept. Capacitor steps 0.8 times as large brought the least overlap
+to 32 % at ss_hot, 53 % at tt and 23 % at ff_cold (ring bench, schematic, before the sampler's calibration
+inputs were added). At ss_hot band 16 at code 0 (3.91 GHz) still starts below band 15 at code 0 (4.19 GHz), so
+the bands overlap but do not all rise (logic-band-order).
+
+## idac: retimed DAC with unary upper bits (L1, not integrated)
+An idac with binary legs for c0 to c5, seven unary 64-fin legs from a thermometer decode, 17 static master-slave
+flops latching every code bit on x's falling edge and two-stage drivers tapered to their legs read ck0 phase
+hits of +0.11 to +0.41 ps on upward carries and -0.49 to -1.13 ps on downward ones at tt (band 12, a development
+carry bench), over the 1 ps budget at 64 to 63 and 128 to 127. A 4-fin dump diode gave +1.39/+0.72 ps at 255/256;
+copying the ictl diode network into the dump node brought that to +0.37/-0.76 ps, and symmetric drivers did not
+help further. The flops made the ring bench 2.9 times slower (1045 CPU-seconds at ss_hot) and changed idac's ports,
+so the design was kept out of the tree until its flops are lighter (latches and single-stage drivers, about 400
+transistors instead of 700). The idac DC bench needed gear, because trap left the probe current off by up to
+0.17 uA between step sizes.
