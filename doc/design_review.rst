@@ -42,7 +42,7 @@ First review
      - Blocks rows
      - A polarity comparator on p2/p6; injection is enabled only on p0's rising crossing and a wrong lock is
        slipped by half a period.
-     - tests/loop_control_tb.sv (40 start phases at three code offsets, logic around a phase model), the behavioural loop from 0 and 150 ps (make loop-behavioural) and the loop bench's settling run (model, polarity search from the ring's held phase) lock on the rising crossing. The transistor window starts in lock and checks pol at every injection. Transistor runs from several start phases are not run; the logic bench's cold start from 16 phases is open (bench-logic).
+     - tests/loop_control_tb.sv (40 start phases at three code offsets, logic around a phase model), the behavioural loop from 0 and 150 ps (make loop-behavioural) and the loop bench's settling run (model, polarity search from the ring's held phase) lock on the rising crossing. The transistor window starts in lock and checks pol at every injection. Transistor runs from several start phases are not run. The logic bench's cold start locks with p0 rising from 16 ring phases at 300 MHz and 8 at 200 MHz (model).
    * - R5
      - The first bench plan needed over 490 CPU-minutes and a ring bench over signoff's 30-minute limit.
      - Blocks rows
@@ -52,29 +52,38 @@ First review
      - Stepping a band and re-centring the code jumps the frequency by up to 2 %, outside the locking range.
      - Blocks lock in use
      - Shift the code by the measured band step, keeping the fraction; the DAC's gain select holds its range.
-     - Not built yet: the rail hand-over belongs to the search and lock logic (open item logic-lock).
+     - rtl/loop_control.sv shifts the code by the band step measured in search, corrected for the band ratio,
+       and keeps the fraction. The logic bench's -40 to 125 °C ramp and back (0.24 %/µs) makes three hand-overs
+       up and two down with the ring at most 2.5 ps off the injection and no loss of lock (model). R6's 8 % in
+       20 µs was not run.
    * - R7
      - Normalising tracking by the DAC gain alone leaves the bandwidth proportional to 1/IL, spread 2.5 to 3.2
        times over corners.
      - Costs margin
      - R1 holds IL within ±20 %; the gain is normalised on the phase per LSB measured in acquisition.
-     - Not built yet: the gain normalisation and the bandwidth rows wait for the model (open item model).
+     - Partly built: the gear is normalised on the DAC's frequency per LSB from the search, not on the phase per
+       LSB (logic-r7). The model bench reads 1.35 to 2.07 MHz and 0 dB of peaking at the six points, over 2 MHz
+       at tt 300 MHz (track_bw).
    * - R8
      - Reading the divider state at ck_ref when it may be changing lets lock rise in 7.6 % of windows.
      - Blocks lock in silicon
      - A Gray-coded count in the divider's domain, snapshotted and synchronised.
-     - Not built yet: lock detection is open (logic-lock).
+     - rtl/divider_count.sv and rtl/sourcelock_logic.sv. The logic bench sweeps the divider's delay over a ring
+       period in 5 ps steps with 8 ps of jitter and metastable first flops, and holds 10^4 cycles at 300 and
+       200 MHz without a loss of lock (model).
    * - R9
      - A 1 µs reference loss starts a search whose probe frequencies are forwarded down the array.
      - Breaks array coherence
      - Keep band and code and re-qualify; search only on a 0.5 % count error; park the forwarded clocks.
-     - Not built yet (logic-lock, logic-search).
+     - The logic bench drops the reference for 2 µs: the band stays, no search runs, the forwarded period stays
+       within 0.03 %, and a 3 % frequency step restarts exactly one search (model).
    * - R10
      - The search ends ±0.5 % off, outside a ±0.5 % locking range at ff_cold, 3.2 GHz, and bang-bang tracking
        gives no pull-in while the ring beats.
      - Blocks lock_time
      - R1's locking range of at least ±1 %, and longer counts on the last search steps (±0.15 %).
-     - Not built yet: the search is open (logic-search).
+     - The search ends within ±0.1 % with 64-cycle counts on its last five bits in the logic bench (model); the
+       ff_cold case at 0.5 % is not run. The locking range itself is open (L5).
 
 Second review
 -------------
@@ -93,7 +102,9 @@ Second review
        read 0 or 2 and a locked tile restarts its search.
      - Blocks lock in use
      - On entering qualification, snapshot on whichever divider edge is farther from capture, and hold it.
-     - Not built yet: lock detection is open (review-c1, logic-lock).
+     - Three copies of the divider count, the farthest from capture chosen on entering qualification and held
+       while the position read from st stays within one step. The logic bench locks at all 16 divider positions
+       at 300 and 200 MHz with jitter and delay (model).
    * - C2
      - A short loop run preset at zero detuning measures the phase before tracking has walked to the sampler's
        balance point, so phase error and spur can pass falsely.
@@ -106,7 +117,7 @@ Second review
        doesn't break it.
      - Blocks start-up
      - ring's en low holds p0 and p7 low so the pairs start opposite; released by the logic.
-     - make ring-start-tt, -ss_hot, -ff_cold: from equal pair levels the ring oscillates after release at every corner and point tried. With en low it still runs at band 20 and 31, code 511 (open item ring-hold).
+     - make ring-start-tt, -ss_hot, -ff_cold: from equal pair levels the ring oscillates after release at every corner and point tried. With en low the ring now holds at band 0, 20 and 31 (L8).
    * - C4
      - A ±4 ps trim can't cancel the 8 ps worst-seed skew plus 2 ps from the upstream tile; the residual gives
        −32 dBc at half the injection rate.
@@ -119,8 +130,10 @@ Second review
      - Corrupts the next tile
      - A park gate retimed by the divider: park each output while it is low, release so a whole I pulse comes
        first.
-     - Not built yet: parking belongs to the search (logic-search); the codes bench must test parking and
-       release at all divider phases (bench-codes).
+     - fwpark (in analog/fwdrv.sp) samples park on Q's falling edge. The codes bench toggles park 16 times over
+       the divider's phases with no runt or I/Q swap on the forwarded clocks at tt, ss_hot and both crossings
+       (schematic); ff_cold does not run (review-c5). The logic bench tests the logic's park with the model's
+       retimed gate at all 16 divider positions.
 
 Review of the first transistor loop
 -----------------------------------
@@ -139,15 +152,21 @@ Review of the first transistor loop
        bits and the ring takes a phase hit near 10 ps.
      - Blocks a row
      - Unary upper bits with tapered buffers, every code bit retimed midway between injections.
-     - Not built yet (open item review-l1); the codes bench that measures ck0's phase hit is open (bench-codes).
+     - The codes bench measures ck0's phase step at 16 DAC carries each way: +5 to +33 ps on today's idac
+       (schematic). A retimed idac with unary upper bits read up to 1.13 ps at tt but is not in the tree
+       (review-l1, doc/failures.md).
    * - L2
      - The sampler's 3-sigma offset and its late nominal null leave a null error of 5 to 6 ps, so spur_inj
        reaches -33 dBc, and the seeds' nulls come from a bench without the ring's short.
      - Blocks a row
      - Cancel the offset in the loop (chopping or a start-up calibration) and measure the seeds in the tile's
        own conditions.
-     - Not built yet (review-l2). The loop bench still takes the seeds from the sampler's own bench and adds the
-       tile's nominal null, estimated once at tt.
+     - A start-up calibration (cal ties both gm inputs to p0, a six-bit capacitive trim, a SAR in the logic);
+       chopping was not chosen, because a bang-bang sampler chopped without noise larger than its offset gets a
+       dead zone as wide as the offset. benches/sampler_offset.py calibrates the 32 seeds as the logic does:
+       residual 3-sigma 1.79, 2.63 and 1.16 ps at tt, ss_hot and ff_cold against 1.5 ps (schematic, ideal ring
+       phases). The loop bench runs its worst calibrated seed with the found code. The seeds in the tile's own
+       conditions are not measured (review-l2, sampler-null).
    * - L3
      - The mismatch copy drew one offset a device line, so a transistor written as parallel lines averaged its
        draws.
@@ -167,7 +186,9 @@ Review of the first transistor loop
        and untested at the other corners.
      - Costs margin
      - Switch injection segments with the coarse band or size the pulse to hold ±1 to ±1.5 %.
-     - Not built yet (review-l5); R1 stays open until it holds.
+     - make il-range-CORNER (benches/il_range.py) at tt, ss_hot and ff_cold: ss_hot 4.8 GHz +0.36..0.74/
+       -0.51..1.08 %, ff_cold 4.8 GHz +1.53..3.06/-1.02..1.51 % (schematic). No design change yet: the switch's
+       conductance spreads 2.15 times over the corners (review-l5). R1 stays open.
    * - L6
      - A loop point took 40 to 75 CPU-minutes and the whole signoff run 91 minutes.
      - Blocks CI
@@ -178,16 +199,22 @@ Review of the first transistor loop
      - At ss_hot band 16 sits wholly below band 15, so a binary search lands in a band that can't reach.
      - Blocks rows
      - Bands that rise and overlap by 10 % at every corner.
-     - Row band_overlap (ring bench); open at ss_hot.
+     - Capacitor steps 0.8 times as large. Row band_overlap (ring bench): 32 %, 53 % and 23 % at ss_hot, tt and
+       ff_cold in development runs. At ss_hot band 16 still starts below band 15 at code 0, and the logic's
+       search assumes order (logic-band-order).
    * - L8
      - With en low the ring keeps running at band 20 and 31, code 511, at every corner.
      - Blocks start-up
      - en also cuts the ring's current, so the holds fight nothing.
-     - Not built yet (ring-hold); make ring-start-CORNER is the test.
+     - en low empties the held sides' header nodes. make ring-start-CORNER holds the ring at band 0, 20 and 31
+       (p0 at 54 mV or less) and starts it at tt, ss_hot, ff_cold and both crossings; the ring bench's band ends
+       moved 0.37 % or less (schematic).
    * - L9
      - At ff_cold rx's trim moves the injection skew 0.105 ps a code (±6.7 ps), short of ±11 ps.
      - Blocks a row
      - More trim range where it is weakest, the input stage's edge.
      - No change made: the span at the injection instants is 26.5 ps at ff_cold (see C4); the narrow range came
        from extrapolating the slope near mid-code, and the loop bench now measures the curve at five codes. The
-       step over budget at ss_hot and the wrong-way major carry under mismatch stay open (rx-trim).
+       step over budget at ss_hot and the wrong-way major carry under mismatch stay open (rx-trim). rx's input
+       stack no longer floats at -40 C; re-measured at ff_cold with the loop bench's four-copy trim deck the span
+       is 26.7 ps (+13.2/-13.6 ps, worst seed 4).

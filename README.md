@@ -69,9 +69,10 @@ digit, with no repeated run, so row lock_tt is met at 200 and 300 MHz.
 | sampler_offset, 200 MHz (ps) | reported | 5.883 | 8.26 | 5.778 |
 | sampler_offset, 300 MHz (ps) | reported | 5.385 | 10.831 | 3.906 |
 
-The model rows (jitter, tracking bandwidth, peaking, lock time, step agreement), the codes, skew, model and logic
-benches and the flow are not built yet. signoff/pending lists every open item with its reason, and
-doc/design_review.rst the review findings with their tests.
+The skew bench, the model bench's lock time and the logic's flow are not built yet. signoff/pending lists every
+open item with its reason, and doc/design_review.rst the review findings with their tests. The logic is described
+in doc/logic.md, the model bench and noise budget in doc/model.md, the codes bench in doc/codes.md and the
+sampler's offset calibration in doc/sampler.md.
 
 ## Commands
 
@@ -100,8 +101,9 @@ aim; the ff_cold loop points (36 and 41 CPU-minutes) set it, and every loop poin
 | folder | holds |
 |---|---|
 | analog/ | one block a file, and `sourcelock.sp`, the assembly |
-| rtl/ | the loop's logic and its co-simulation wrapper |
-| model/sv/ | the tile's real-number model around the loop's logic, and its settling testbench |
+| rtl/ | the logic (top `sourcelock_logic`) and the loop's co-simulation wrapper |
+| model/ | the noise budget and the model bench's arithmetic |
+| model/sv/ | the tile's and the chip's real-number models around the logic, and the settling testbench |
 | model/spice/ | behavioural SPICE twins of the blocks, same names and ports |
 | benches/ | decks and bench scripts, make fragments |
 | signoff/ | the configuration, the locked limits and the open items |

@@ -15,9 +15,10 @@ at. The bench shares no result with any other bench.
    frequency against code that the model's DAC uses.
 2. Mismatch. 32 fixed seeds of 10 mV sigma (one draw a transistor, `benches/mismatch.py`) on the I path (rx,
    xor2 and pulsegen of I) give each seed's rise/fall skew of the injection instants, and 32 seeds on the sampler
-   give each seed's null (`benches/sampler_offset.py`). The seeds of largest magnitude are the worst. The worst
-   I-path seed's skew is measured again at trim codes 0, 32, 96 and 127, because the trim is steeper at its ends
-   than near mid-code.
+   are calibrated as the logic does at start-up and give each seed's null at its found trim code
+   (`benches/sampler_offset.py`, doc/sampler.md). The worst I-path seed is the one of largest skew, the worst
+   sampler seed the one farthest from the seeds' mean null. The worst I-path seed's skew is measured again at trim
+   codes 0, 32, 96 and 127 in one deck of four copies, because the trim is steeper at its ends than near mid-code.
 3. Settling on the model. The model starts 10 LSB high with the trim at mid-code and goes through reset, the
    polarity search, acquisition (1/4 LSB a decision for 48 cycles), the tracking gear (1/32 LSB) and the skew
    servo, for twice the cycles the servo needs to cancel the worst I-path seed plus 2 ps of upstream skew of the
@@ -31,6 +32,15 @@ at. The bench shares no result with any other bench.
    bias and DAC come up for 4 ns while the ring starts from its held levels. A short run with injection off finds
    the first pulse centre and the ring's crossings, and the references are then moved so the first injection
    meets p0's rising crossing at the model's settled offset. The window is the ten reference cycles that follow.
+   The sampler runs at its seed's calibrated trim code, and the forwarded clocks are released (park low).
+5. The phase step. After the window both references move 10 ps late, from the injection on I falling in the
+   eleventh cycle, and the run goes on for two more cycles. The ring's offset at each injection, less a line
+   through the injections before the step with its own level for rising and falling injections (the code is
+   still walking in the acquisition gear), gives its response as a share of the step. The model runs again with
+   the same step half way through its settling run, and step_err_pct is the largest difference of the two
+   responses over the second to fourth injections after the step. The first moved injection is left out: in the
+   transistors the ring's crossing falls inside that injection's own pulse and holds part of its correction,
+   where the model reads the ring before it.
    References come through 50 ohm with 20 ps edges, each phase output drives 10 fF and the forwarded clocks drive
    the bond model and the next tile's receiver input.
 
@@ -42,7 +52,8 @@ at. The bench shares no result with any other bench.
 | phase_err_ps | the mean offset of p0's rising crossing from the inj pulse centre over the window's last six cycles, less the worst sampler seed's deviation from the seeds' mean null, plus the sampler's 3-sigma |
 | spur_inj_dbc, spur_half_dbc | the larger sideband of ck0 at f_out ± 2 f_ref and at f_out ± f_ref, from an FFT over exactly the last six reference periods |
 | power_mw | mean supply power of the tile over the last six cycles, the next tile's receiver excluded |
-| sampler_offset_ps | 3-sigma of the 32 sampler nulls |
+| sampler_offset_ps | 3-sigma of the 32 calibrated sampler nulls |
+| step_err_pct | the largest difference of the model's and the transistors' responses to the 10 ps reference step, in % of the step |
 
 The window reads the decisions as the logic does: the injection on I rising at ck_ref's falling edge, the one on
 I falling at the next rising edge.
