@@ -10,6 +10,7 @@ import numpy
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "model"))
+import logic_bench  # noqa: E402
 import measure  # noqa: E402
 import noise_budget as budget  # noqa: E402
 from tile import CODE_BITS, RATIO, SimulationFailed, Tile, waves  # noqa: E402
@@ -21,6 +22,11 @@ TOP_CODE = (1 << CODE_BITS) - 1
 GAIN = 1
 DAC_SPAN = 64
 TRIM_MID = 64
+
+# cold start on the chip model: four of the logic bench's ring start phases, and the DAC's share of a band's
+# frequency an LSB at gain 1 in model/sv/idac_bands.sv, which the fitted gain scales
+COLD_PHASES = logic_bench.PHASES[::4]
+MODEL_LSB_SHARE = 2.5e-4
 
 # tracking gear of rtl/loop_control.sv as the loop bench runs it: 2^5 of 2^10 fractional LSB a decision
 FRAC_BITS = 10
@@ -132,7 +138,7 @@ Xdac code0 code1 code2 code3 code4 code5 code6 code7 code8 gain0 gain1 band3 ban
             self.note(f"band {band}, code {code:.1f}, DAC gain {lsb_hz / 1e6:.4f} MHz an LSB")
             if 0 <= code <= TOP_CODE:
                 return {"band": band, "code": code, "lsb_hz": lsb_hz, "f_mid_hz": seen[band], "f_other_hz": f_other,
-                        "other_code": other}
+                        "other_code": other, "seen_mid_hz": dict(seen)}
         raise SimulationFailed(f"no band reaches {target / 1e9:.3f} GHz within the DAC")
 
     def dac(self, band, code):
@@ -343,6 +349,7 @@ def measure_blocks(bench):
     path_frequency, path_psd = bench.path_noise()
     return {"fref_hz": bench.fref, "fout_hz": bench.fout, "band": band, "code": placed["code"],
             "lsb_hz": placed["lsb_hz"], "f_mid_hz": placed["f_mid_hz"], "f_other_hz": placed["f_other_hz"],
+            "seen_mid_hz": placed["seen_mid_hz"],
             "other_code": placed["other_code"], "ictl_v": ictl, "ictl_per_lsb_v": ictl_per_lsb,
             "period_s": period, "isf_phase": phases.tolist(), "isf_s_per_c": isf.tolist(),
             "bias_phase": grid.tolist(), "flicker_a2": flicker, "white_a2_hz": white,
@@ -356,6 +363,43 @@ def fit_parameters(folder, header, netlist, vdd, fref):
     """The model's fits at one corner and reference, from transistor runs in folder."""
     bench = Bench(folder, header, netlist, vdd, fref)
     return measure_blocks(bench)
+
+
+def band_table(seen, band, f_mid_hz):
+    """(lowest band's frequency, ratio a band) of a geometric band table through the probed bands' mid-code
+    frequencies, anchored at the chosen band."""
+    bands = sorted(seen)
+    if len(bands) < 2 or any(seen[probed] <= 0 for probed in bands):
+        raise ValueError("a band table needs two probed bands of positive frequency")
+    ratio = math.exp(numpy.polyfit(bands, numpy.log([seen[probed] for probed in bands]), 1)[0])
+    if ratio <= 1:
+        raise ValueError(f"the probed bands do not rise (ratio {ratio:.4f} a band)")
+    return f_mid_hz / ratio ** band, ratio
+
+
+def cold_start(folder, fit):
+    """Reset release to lock (us) of the logic around the chip model, with its band table, DAC gain and
+    correction per injection fitted at this corner; the worst of COLD_PHASES, or None when a start did not lock
+    within the testbench's 15 us, which is a result and not a failed simulation."""
+    low_hz, ratio = band_table(fit["seen_mid_hz"], fit["band"], fit["f_mid_hz"])
+    scale = fit["lsb_hz"] / fit["f_mid_hz"] / MODEL_LSB_SHARE
+    folder = pathlib.Path(folder)
+    binary = folder / "logic_tb.vvp"
+    sources = [logic_bench.ROOT / "tests/logic_tb.sv", *sorted((logic_bench.ROOT / "model/sv").glob("*.sv")),
+               *(logic_bench.ROOT / path for path in logic_bench.RTL)]
+    logic_bench.compile_bench(folder, "logic_tb", sources, binary)
+    times = []
+    for phase in COLD_PHASES:
+        text = logic_bench.simulate(binary, ["+scenario=cold", f"+fref={fit['fref_hz']}", f"+phase={phase}",
+                                             f"+band_low_hz={low_hz}", f"+band_ratio={ratio}",
+                                             f"+lsb_scale={scale}", f"+beta={fit['beta']}"])
+        (folder / f"cold_{phase:+.4f}.log").write_text(text)
+        _, microseconds = logic_bench.lock_time(text)
+        if microseconds is None:
+            print(f"* the chip model's cold start from ring phase {phase:.4f} did not lock within 15 us")
+            return None
+        times.append(microseconds)
+    return max(times)
 
 
 def sources(fit, frequency):
@@ -460,11 +504,13 @@ def main():
         fit = measure_blocks(bench)
         figures, frequency, shaped = evaluate(fit)
         consistent = evaluate(fit, None)[0]
-    except (SimulationFailed, budget.BudgetFailed, ValueError) as error:
+        lock_us = cold_start(folder, fit)
+    except (SimulationFailed, budget.BudgetFailed, logic_bench.BenchFailed, ValueError) as error:
         sys.exit(f"model: {error}")
 
     isf = numpy.array(fit["isf_s_per_c"])
     lines = {"jitter_ps": figures["jitter_ps"], "bw_mhz": figures["bw_mhz"], "peaking_db": figures["peaking_db"],
+
              "il_range_pct": 100 * min(fit["il_slow"], fit["il_fast"]),
              "il_slow_pct": 100 * fit["il_slow"], "il_fast_pct": 100 * fit["il_fast"],
              "beta": fit["beta"], "beta_fall": fit["beta_fall"], "zero_ps": 1e12 * fit["zero_s"],
@@ -477,6 +523,8 @@ def main():
     lines.update({key: value for key, value in figures.items() if key.startswith("jitter_") and key != "jitter_ps"})
     lines.update({"jitter_consistent_ps": consistent["jitter_ps"], "bw_consistent_mhz": consistent["bw_mhz"],
                   "peaking_consistent_db": consistent["peaking_db"]})
+    if lock_us is not None:
+        lines["lock_us"] = lock_us
     for key, value in lines.items():
         print(f"{key} = {value:.6g}")
     for name, values in (("isf", zip(fit["isf_phase"], fit["isf_s_per_c"])),

@@ -242,6 +242,8 @@ module logic_tb;
         if ($value$plusargs("lsb_scale=%f", scale))
             for (int index = 0; index < 4; index++) chip.dac.lsb_share[index] = chip.dac.lsb_share[index] * scale;
         void'($value$plusargs("band_ratio=%f", chip.dac.band_ratio));
+        void'($value$plusargs("band_low_hz=%f", chip.dac.band_low_hz));
+        void'($value$plusargs("beta=%f", chip.ring.beta));
         void'($value$plusargs("metastable_ps=%f", chip.metastable_ps));
         #2;
 

@@ -11,6 +11,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "model"))
 import measure  # noqa: E402
+import model_bench  # noqa: E402
 import noise_budget as budget  # noqa: E402
 
 PERIOD = 208e-12
@@ -196,3 +197,19 @@ def test_results_table_reads_a_point_and_refuses_a_garbled_one():
         model_table.read_point("jitter_ps = 11.6 ps\n* CPU of every simulation of this point: 1.0 s\n")
     with pytest.raises(ValueError):
         model_table.read_point("jitter_ps = 11.6\n")
+
+
+def test_band_table_recovers_a_geometric_table_anchored_at_the_band():
+    seen = {band: 2.0e9 * 1.05 ** band for band in (11, 15, 13, 14)}
+    low, ratio = model_bench.band_table(seen, 14, seen[14] * 1.01)
+    assert ratio == pytest.approx(1.05)
+    assert low * ratio ** 14 == pytest.approx(seen[14] * 1.01)
+
+
+def test_band_table_needs_two_rising_bands():
+    with pytest.raises(ValueError):
+        model_bench.band_table({12: 4.0e9}, 12, 4.0e9)
+    with pytest.raises(ValueError):
+        model_bench.band_table({12: 4.0e9, 13: 3.9e9}, 12, 4.0e9)
+    with pytest.raises(ValueError):
+        model_bench.band_table({12: 4.0e9, 13: -1.0}, 12, 4.0e9)
