@@ -1,0 +1,65 @@
+#!/usr/bin/env python3
+"""doc/crossings.md from the crossing runs' folders: each block's shortest bench at ss_cold and ff_hot."""
+import argparse
+import pathlib
+import re
+import sys
+
+CROSSINGS = ["ss_cold", "ff_hot"]
+FIGURE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$", re.M)
+
+HEADER = """# Crossings
+
+Each block's shortest bench runs once at the two crossings of the corners: ss at -40 °C and ff at 125 °C, both at
+0.665 V, with the passives at the opposite spread (rs and cs 0.8 with ss, 1.2 with ff). They are not sign-off
+rows. `make crossings` runs them and this page is generated from their folders by `doc/crossings_table.py`
+(`make crossings-table`); every figure is from a schematic (transistor) run, printed as the bench printed it.
+A bench missing here was not run at that crossing.
+"""
+
+
+def figures(text):
+    """The bench's own figure lines, in order; a name printed twice keeps its last value."""
+    found = {}
+    for name, value in FIGURE.findall(text):
+        found[name] = float(value)
+    return found
+
+
+def runs(folder):
+    """{(bench, crossing): figures} from folders named BENCH.CROSSING holding run.log or command.log; a run that
+    printed no figure maps to an empty dict."""
+    table = {}
+    for path in sorted(pathlib.Path(folder).iterdir()):
+        if not path.is_dir() or "." not in path.name:
+            continue
+        bench, crossing = path.name.rsplit(".", 1)
+        if crossing not in CROSSINGS:
+            continue
+        logs = [path / name for name in ("command.log", "run.log") if (path / name).exists()]
+        if not logs:
+            continue
+        table[(bench, crossing)] = figures(logs[0].read_text())
+    return table
+
+
+def markdown(table):
+    lines = [HEADER, "| bench | crossing | figures |", "|---|---|---|"]
+    for (bench, crossing), found in sorted(table.items(), key=lambda item: (item[0][0], CROSSINGS.index(item[0][1]))):
+        shown = ", ".join(f"{name} {value:g}" for name, value in found.items()) or "no figure: the run stopped"
+        lines.append(f"| {bench} | {crossing} | {shown} |")
+    return "\n".join(lines) + "\n"
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("folder", help="the folder holding the crossing runs, such as build/bench")
+    args = parser.parse_args()
+    try:
+        print(markdown(runs(args.folder)), end="")
+    except (OSError, ValueError) as error:
+        sys.exit(f"crossings_table: {error}")
+
+
+if __name__ == "__main__":
+    main()
