@@ -59,6 +59,16 @@ linearised there too. The bench also prints the figures with σ_e solved togethe
 (`jitter_consistent_ps`, `bw_consistent_mhz`, `peaking_consistent_db`), which is how the sampler would see the
 noise that the budget finds.
 
+## Cold start
+
+lock_us is the logic's cold start on the chip model (`model/sv/chip.sv`, the testbench `tests/logic_tb.sv`), from
+reset release to lock, the worst of four ring start phases. The chip model takes the corner's fits: a geometric
+band table through the bands probed at mid-code, anchored at the chosen band, the DAC's gain an LSB and the
+correction per injection. Everything else keeps the model's defaults (the receivers' delays, the sampler's
+offset, the divider). A start that does not lock within the testbench's 15 µs leaves lock_us unprinted, so the
+row fails. The bands are not geometric across the coarse current steps (at ss_hot they are not even in order),
+so the band search in this run is easier than on the transistors.
+
 ## Results
 
 Schematic transistor runs on the ASAP7 models for the fits, then the model, from
