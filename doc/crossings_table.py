@@ -8,6 +8,19 @@ import sys
 CROSSINGS = ["ss_cold", "ff_hot"]
 FIGURE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$", re.M)
 
+# the figures each bench is judged by at the typical corner; a bench not named here shows all it printed
+KEYS = {
+    "codes": ["runts", "iq_swaps", "phase_dev_ps"],
+    "div16": ["fclk_ghz", "ratio", "duty", "iq_quarter", "div_ok", "power_uw"],
+    "fwdrv": ["edge_ps", "skew_ps", "power_two_uw"],
+    "idac": ["carry_step_min_lsb", "idac_bias_power_mw"],
+    "outbuf": ["delay_ps", "duty_err_pct", "power_four_uw"],
+    "pulsegen.4g8": ["width_ratio", "smp_from_centre_ps", "stb_from_end_ps", "power_uw"],
+    "ring_bench": ["fmin_ghz", "fmax_ghz", "overlap_pct"],
+    "sampler": ["null_ps", "decision_ps", "pol_rising", "pol_falling", "cal_low", "cal_high", "power_uw"],
+    "xor2": ["asymmetry_ps", "xor_power_uw"],
+}
+
 HEADER = """# Crossings
 
 Each block's shortest bench runs once at the two crossings of the corners: ss at -40 °C and ff at 125 °C, both at
@@ -46,7 +59,9 @@ def runs(folder):
 def markdown(table):
     lines = [HEADER, "| bench | crossing | figures |", "|---|---|---|"]
     for (bench, crossing), found in sorted(table.items(), key=lambda item: (item[0][0], CROSSINGS.index(item[0][1]))):
-        shown = ", ".join(f"{name} {value:g}" for name, value in found.items()) or "no figure: the run stopped"
+        names = KEYS.get(bench, list(found))
+        shown = ", ".join(f"{name} {found[name]:g}" if name in found else f"{name} not printed" for name in names)
+        shown = shown if found else "no figure: the run stopped"
         lines.append(f"| {bench} | {crossing} | {shown} |")
     return "\n".join(lines) + "\n"
 
