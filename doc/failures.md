@@ -385,3 +385,12 @@ help further. The flops made the ring bench 2.9 times slower (1045 CPU-seconds a
 so the design was kept out of the tree until its flops are lighter (latches and single-stage drivers, about 400
 transistors instead of 700). The idac DC bench needed gear, because trap left the probe current off by up to
 0.17 uA between step sizes.
+
+## Loop at tt 200 MHz: the calibrated sampler's null out of the window's reach (open)
+With the sampler calibrated, the loop bench at tt (run F, commit 3430b66, before the capacitor steps and the park
+gate) locked at 300 MHz with the ring 3.3 ps off its null (phase_err_ps 3.3) but not at 200 MHz: there the
+decisions read late from -3 to -8 ps while the code walked 16 LSB in the window, so the tile's null at 3.2 GHz
+sits below -8 ps, where the model took 3.7 ps (the sampler bench's null with ideal ring phases plus the 2.5 ps
+estimate from a tt 300 MHz window of the uncalibrated sampler). At 300 MHz the decisions balanced near -3 ps
+against the model's 1.1 ps. The null of the integrated p0 - p4 in the tile, with the ring's short shaping both
+nodes, has to be measured at each corner and reference (sampler-null) before the window can start near it.

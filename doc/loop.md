@@ -68,6 +68,15 @@ injection (beta near 1, where the locking range alone suggested 0.45). The decis
 worst seed 3.2 ps late of the seeds' mean, so the sampler's nominal null in the tile sits about 2.5 ps late. With
 beta 1 and that null the next window walked about 9 LSB. Both figures are schematic estimates at tt only.
 
+## Run F
+
+Run F is the loop bench at tt on commit 3430b66 (the calibrated sampler, before the smaller capacitor steps and
+the park gate), both references, 32 seeds, schematic, run by `benches/ngrun ... --command` on an export of that
+commit. At 300 MHz it locked: phase_err_ps 3.30, spur_inj_dbc -28.62, spur_half_dbc -37.21, power_mw 0.8485,
+step_err_pct 8.78, sampler 3-sigma 1.78 ps. At 200 MHz it did not lock (doc/failures.md): phase_err_ps 9.49,
+spur_inj_dbc -28.17, spur_half_dbc -38.39, step_err_pct 8.90. The points took 1764 and 2011 CPU-seconds, of which
+the whole deck with the phase step took 611 and 801 and the 32 calibrated sampler seeds about 470.
+
 ## Run cost
 
 The whole deck holds 867 devices (859 in the assembly and the two receiver inputs of the next tile). CPU of each
