@@ -17,6 +17,8 @@ KEYS = {
     "outbuf": ["delay_ps", "duty_err_pct", "power_four_uw"],
     "pulsegen.4g8": ["width_ratio", "smp_from_centre_ps", "stb_from_end_ps", "power_uw"],
     "ring_bench": ["fmin_ghz", "fmax_ghz", "overlap_pct"],
+    "ring_start": ["hold_p0", "start_ok"],
+    "rx": ["range_up_ps", "range_down_ps", "step_max_ps", "power_uw"],
     "sampler": ["null_ps", "decision_ps", "pol_rising", "pol_falling", "cal_low", "cal_high", "power_uw"],
     "xor2": ["asymmetry_ps", "xor_power_uw"],
 }
