@@ -28,7 +28,7 @@ significant bit first. The assembly `analog/sourcelock.sp` wires the blocks toge
 | div16 | clk rst_n i q s0 s1 s2 s3 s4 s5 s6 s7 | eight-stage TSPC Johnson counter; i = s0, q = s4 buffered, so q lags i by a quarter of the divided period |
 | outbuf | in out | ring phase into 10 fF |
 | fwdrv | in out | forwarded clock into the 100 fF, 1 nH (0.5 Ω), 100 fF bond model and the next tile's rx |
-| fwpark | park i q gi gq | parks fwd_i and fwd_q low: park is sampled on Q's falling edge, so pulses stay whole and I leads after a release; in fwdrv's file |
+| fwpark | park i q gi gq | parks fwd_i and fwd_q low: park is sampled on Q's falling edge, so pulses stay whole and I leads after a release |
 
 ## Signs
 

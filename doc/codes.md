@@ -3,7 +3,7 @@
 ## Park gate
 
 During a search the forwarded clocks are held low, so the next tile never sees the probe frequencies. The logic
-raises `park` on ck_ref, which is asynchronous to the divider, so the gate `fwpark` (in the fwdrv file) samples
+raises `park` on ck_ref, which is asynchronous to the divider, so the gate `fwpark` (analog/fwpark.sp) samples
 it in a static flip-flop on the falling edge of the divider's Q. That is the one instant of the divided cycle when
 both I and Q are low and I is the next to rise. A park therefore never cuts a pulse short, and after a release
 the first edge out is a whole I pulse, followed by Q. The sample has four ring periods to settle before I can
