@@ -39,35 +39,48 @@ and among the falling injections, and corrections of the right sign. doc/loop.md
 
 ## Results
 
-Every figure is from transistor-level schematic runs on the ASAP7 models; the loop rows also rest on the model's
-settling run at the same point. Run D is the whole `signoff run signoff/sourcelock.toml` on this machine before
-this commit's CI, with the loop bench's start run at up to 6 ps steps. The table below was generated from its
-bench folders by `doc/results_table.py build/signoff/sourcelock/spec`, and shows each figure as the bench
-printed it. Signoff voided the ff_cold loop points and tt 200 MHz in run D, because ngspice stopped on
-"Timestep too small" in a run that the bench then repeated at finer steps. Run E is `signoff sim signoff/sourcelock.toml loop
---corner tt` after the start run took the window's own step: both tt points gave the figures of run D to the last
-digit, with no repeated run, so row lock_tt is met at 200 and 300 MHz.
+Every transistor figure is from schematic runs on the ASAP7 models; the loop rows also rest on the model's
+settling run at the same point, and the model rows (jitter to lock_time) are the model bench's, fitted to
+transistor runs at that corner. Run G is the `make test` of `.ci/run` on a fresh clone of commit 7def635 with an
+empty HOME, and the table below was generated from its bench folders by
+`doc/results_table.py build/signoff/sourcelock/spec`, each figure as the bench printed it. Signoff voids the ff_cold
+loop points, because ngspice stopped on "Timestep too small" in runs that the bench then repeated at finer steps,
+and the codes bench stops at ff_cold, so those figures are printed but not judged.
 
 | row | limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| range_low (GHz) | ≤ 3.2 | 1.8524 | 2.0526 | 1.9926 |
-| range_high (GHz) | ≥ 4.8 | 9.2398 | 6.8499 | 11.5029 |
-| band_overlap (%) | ≥ 10 | 73.78 | -33.01 | 51.76 |
-| lock_tt, 200 MHz | ≥ 1 | 1 |  |  |
+| range_low (GHz) | ≤ 3.2 | 1.956 | 2.177 | 2.0859 |
+| range_high (GHz) | ≥ 4.8 | 9.167 | 6.802 | 11.3931 |
+| band_overlap (%) | ≥ 10 | 52.17 | 35.41 | 22.44 |
+| lock_tt, 200 MHz | ≥ 1 | 0 |  |  |
 | lock_tt, 300 MHz | ≥ 1 | 1 |  |  |
-| lock, 200 MHz | ≥ 1 | 1 | 1 | 0 |
-| lock, 300 MHz | ≥ 1 | 1 | 0 | 1 |
-| phase_error, 200 MHz (ps) | ≤ 15 | 13.732 | 11.6 | 12.579 |
-| phase_error, 300 MHz (ps) | ≤ 15 | 8.363 | 37.585 | 8.704 |
-| spur_inj, 200 MHz (dBc) | ≤ -35 | -36.59 | -32.98 | -32.46 |
-| spur_inj, 300 MHz (dBc) | ≤ -35 | -28.47 | -23.05 | -34.78 |
-| spur_half, 200 MHz (dBc) | ≤ -35 | -38.55 | -45.97 | -39.59 |
-| spur_half, 300 MHz (dBc) | ≤ -35 | -43.43 | -19.75 | -41.3 |
-| power, 300 MHz (mW) | ≤ 8 | 0.8596 |  |  |
-| step_agree, 200 MHz (%) | ≤ 20 | not printed | not printed | not printed |
-| step_agree, 300 MHz (%) | ≤ 20 | not printed | not printed | not printed |
-| sampler_offset, 200 MHz (ps) | reported | 5.883 | 8.26 | 5.778 |
-| sampler_offset, 300 MHz (ps) | reported | 5.385 | 10.831 | 3.906 |
+| lock, 200 MHz | ≥ 1 | 0 | 0 | 0 |
+| lock, 300 MHz | ≥ 1 | 1 | 1 | 0 |
+| phase_error, 200 MHz (ps) | ≤ 15 | 9.947 | 9.656 | 7.4 |
+| phase_error, 300 MHz (ps) | ≤ 15 | 3.952 | 4.482 | 6.007 |
+| spur_inj, 200 MHz (dBc) | ≤ -35 | -28.73 | -26.23 | -28.2 |
+| spur_inj, 300 MHz (dBc) | ≤ -35 | -42.43 | -53.08 | -24.9 |
+| spur_half, 200 MHz (dBc) | ≤ -35 | -35.69 | -37.64 | -31.11 |
+| spur_half, 300 MHz (dBc) | ≤ -35 | -39.48 | -44.43 | -34.22 |
+| power, 300 MHz (mW) | ≤ 8 | 0.8617 |  |  |
+| step_agree, 200 MHz (%) | ≤ 20 | 15.17 | 9.44 | 7.38 |
+| step_agree, 300 MHz (%) | ≤ 20 | 3.98 | 22.24 | 11.67 |
+| sampler_offset, 200 MHz (ps) | reported | 1.781 | 2.446 | 1.277 |
+| sampler_offset, 300 MHz (ps) | reported | 1.777 | 2.664 | 1.16 |
+| no_glitch | ≤ 0 | 39 | 0 | not printed |
+| iq_order | ≤ 0 | 0 | 0 | not printed |
+| jitter, 300 MHz (ps) | ≤ 4 | 12.0653 | 8.90235 | 10.1459 |
+| jitter_stretch, 300 MHz (ps) | ≤ 3 | 12.0653 | 8.90235 | 10.1459 |
+| track_bw, 200 MHz (MHz) | 0.5 to 2 | 1.53443 | 1.9757 | 1.34682 |
+| track_bw, 300 MHz (MHz) | 0.5 to 2 | 2.07168 | 1.9282 | 1.66225 |
+| peaking, 200 MHz (dB) | ≤ 1 | 0 | 0 | 0 |
+| peaking, 300 MHz (dB) | ≤ 1 | 0 | 0 | 0 |
+| il_range, 200 MHz (%) | reported | 1.23125 | 1.21296 | 1.6767 |
+| il_range, 300 MHz (%) | reported | 0.998383 | 0.579029 | 1.22774 |
+| lock_time, 200 MHz (us) | ≤ 10 | 7.505 | 7.52 | 7.505 |
+| lock_time, 300 MHz (us) | ≤ 10 | 5.003 | 5.477 | 5.003 |
+| logic_bench | ≤ 0 | 0 |  |  |
+| logic_reset | ≤ 0 | 0 |  |  |
 
 The skew bench, the model bench's lock time and the logic's flow are not built yet. signoff/pending lists every
 open item with its reason, and doc/design_review.rst the review findings with their tests. The logic is described
@@ -93,11 +106,10 @@ bench at the crossings of the corners (doc/crossings.md).
 - The ASAP7 kit under `$PDK_ROOT/asap7`.
 - Python 3 with NumPy and pytest (`.ci/run` installs them), and matplotlib for `make plot-tuning` only.
 
-CI runs `make test`. The ring bench runs at three corners and the loop bench at six points (three corners, two
-references), side by side. `.ci/run` on a fresh clone of this work, with an empty HOME, passed in
-41.5 and 43.3 minutes on 8 cores in two runs (SIGNOFF OPEN, lock_tt met at both references), over the 30-minute
-aim; the ff_cold loop points (36 and 41 CPU-minutes) set it, and every loop point is over the 20-minute aim
-(doc/loop.md).
+CI runs `make test`. The ring and codes benches run at three corners, the loop and model benches at six points
+(three corners, two references) and the logic bench once, side by side. Run G passed (`.ci/run` exit 0,
+SIGNOFF OPEN) in 76 minutes on 8 cores, over the 60-minute aim: the ff_cold loop points took 59 and 74
+CPU-minutes and set it, and every loop point is over the 20-minute aim (doc/loop.md).
 
 ## Layout
 
