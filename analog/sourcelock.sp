@@ -29,6 +29,9 @@ Xbuf1 p1 ck_div vdd vss outbuf
 Xbuf3 p3 dummy3 vdd vss outbuf
 Xbuf5 p5 dummy5 vdd vss outbuf
 Xbuf7 p7 dummy7 vdd vss outbuf
+Cd3 dummy3 vss 10f ; the dummies carry a phase output's load, so each ring node sees the same buffer
+Cd5 dummy5 vss 10f ; as Cd3
+Cd7 dummy7 vss 10f ; as Cd3
 
 * forwarded clocks
 Xdiv ck_div div_rst_n div_i div_q st0 st1 st2 st3 st4 st5 st6 st7 vdd vss div16

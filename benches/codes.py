@@ -112,6 +112,9 @@ Xb4 p4 ck180 vdd 0 outbuf
 Xb5 p5 dummy5 vdd 0 outbuf
 Xb6 p6 ck270 vdd 0 outbuf
 Xb7 p7 dummy7 vdd 0 outbuf
+Cd3 dummy3 0 10f
+Cd5 dummy5 0 10f
+Cd7 dummy7 0 10f
 C0 ck0 0 10f
 C90 ck90 0 10f
 C180 ck180 0 10f
@@ -163,12 +166,12 @@ Cw_gate_q gate_q 0 {{cw}}
 
 
 def run(bench, name, body, saves):
-    """Run a deck at the bench's step, and once more under gear where trap stops on "Timestep too small"."""
+    """Run a deck at the bench's step, and once more under gear where trap stops on a timestep too small."""
     text = body + tile.waves(name, " ".join(saves))
     try:
         bench.spice(name, text)
     except tile.SimulationFailed as error:
-        if "Timestep too small" not in str(error):
+        if not tile.stopped_on_timestep(error):
             raise
         bench.note(f"{error}; run again under gear")
         bench.spice(name, text, method="gear")
@@ -289,8 +292,10 @@ def judge(bench, data, plan):
     for label, part in (("DAC", slice(0, CHANGES)), ("band", slice(CHANGES, 2 * CHANGES))):
         bench.note(f"{label} changes: phase step {measure.worst(steps[part]) * 1e12:+.2f} ps at worst, "
                    f"largest gap between ring phases {largest_gap(phases[part]):.3f} of a cycle")
-    for label, value in (("up", steps[0:CHANGES:2]), ("down", steps[1:CHANGES:2])):
-        bench.note(f"DAC {label}: phase steps " + " ".join(f"{step * 1e12:+.1f}" for step in value) + " ps")
+    for label, value in (("DAC up", steps[0:CHANGES:2]), ("DAC down", steps[1:CHANGES:2]),
+                         (f"band {BANDS[0]} to {BANDS[1]}", steps[CHANGES::2]),
+                         (f"band {BANDS[1]} to {BANDS[0]}", steps[CHANGES + 1::2])):
+        bench.note(f"{label}: phase steps " + " ".join(f"{step * 1e12:+.1f}" for step in value) + " ps")
 
     # each park must hold the outputs for a divided cycle, and each release let I rise within the next one
     divider_rises = rises(data, DIVIDER, vdd)

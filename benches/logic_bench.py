@@ -32,6 +32,7 @@ SCENARIOS = (
                  "metastable_ps": 10.0}) for skip in (3, 11)]
     + [("sweep", {"fref": fref, "jitter_ps": 8.0, "delay_ps": 20.0, "metastable_ps": 10.0}) for fref in (3e8, 2e8)]
     + [("loss", {"fref": 3e8}), ("loss", {"fref": 2e8}), ("jump", {"fref": 3e8}), ("ramp", {"fref": 3e8}),
+       ("order", {"fref": 3e8, "band_low_hz": 3.369e9, "coarse_step": 0.83}),
        ("registers", {"fref": 3e8}), ("unreachable", {"fref": 3e8, "band_low_hz": 0.9e9}),
        ("unreachable", {"fref": 3e8, "band_low_hz": 5.5e9}),
        ("calibration", {"offset_ps": 7.3}), ("calibration", {"offset_ps": -9.1}),

@@ -19,8 +19,9 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "model"))
 import measure  # noqa: E402
 import tile_model  # noqa: E402
-from tile import (CODE_BITS, MAX_STEP, RATIO, ROOT, TILE, TRIM_MID, SimulationFailed, Tile,  # noqa: E402
-                  behavioural, stopped_on_timestep, waves)
+from sampler_offset import TAU_PS  # noqa: E402
+from tile import (CODE_BITS, MAX_STEP, RATIO, ROOT, SEARCH_STEP, TILE, TRIM_MID, SimulationFailed, Tile,  # noqa: E402
+                  behavioural, waves)
 
 SEEDS = range(1, 33)
 UPSTREAM_SKEW = 2e-12
@@ -32,12 +33,22 @@ SETTLE_START_LSB = 10
 SETTLE_WINDOW = 256
 SETTLE_MIN_CYCLES = 4000
 SETTLE_MAX_CYCLES = 100000
-# Correction per injection near lock, and the sampler's nominal null in the tile (ring late), both from the
-# transistor window at tt, 4.8 GHz: the ring's offset rose 0.55 ps an LSB as tracking walked, where eight
-# injections of one 0.0363 % LSB of a 208 ps period give 0.60 ps at beta 1, and the decisions turned near
-# +5.7 ps with the worst seed 3.2 ps late of the seeds' mean. The model bench will measure both at each corner.
-MODEL_BETA = 1.0
-TILE_NULL = 2.5e-12
+# balance run: the core of the tile at the preset code with injections whose spacing sweeps the detuning an
+# injection from BALANCE_HIGH to BALANCE_LOW ring periods, one step an injection, after a first one that locks
+INJECTION_RATIO = RATIO // 2
+BALANCE_HIGH = 0.03
+BALANCE_LOW = -0.18
+BALANCE_STEPS = 15
+BALANCE_FIRST = 1.0e-9
+# ring crossings that place the ring's phase between injections: from the second to the sixth period after one,
+# clear of the short's disturbance and a whole turn of the divider's four-period pattern
+FREE_SKIP = 2
+FREE_SPAN = 5
+BALANCE_SAVES = ["v(p0)", "v(inj)", "v(dec)", "v(pol)", "v(xsampler.strobe)", "v(xsampler.d_op)",
+                 "v(xsampler.d_om)"]
+BALANCE_USED = 6
+# injections nearest the turn that the local correction fit takes
+BALANCE_LOCAL = 5
 
 # transistor window: ten reference cycles in the acquisition gear at one LSB a decision, starting 5 LSB off
 WINDOW_CYCLES = 10
@@ -88,6 +99,26 @@ class Bench(Tile):
 
 
 
+    def balance_run(self, band, code, gain, free_hz, first_crossing, pulse_seed, sampler_seed, name="balance"):
+        """The core of the tile (Tile.core_deck) at a held code, with injections whose spacing sweeps the detuning.
+
+        free_hz and first_crossing predict the free-running ring's rising crossings of p0 (from the preset's run
+        at a nearby code); the first injection is placed on the one nearest BALANCE_FIRST, and each later one
+        INJECTION_RATIO ring periods after it less a detuning from chirp(). Returns the sweep's figures.
+        """
+        period = 1.0 / free_hz
+        delay = self.pulse_delay.get((pulse_seed, TRIM_MID))
+        if delay is None:
+            raise SimulationFailed(f"no pulse generator delay for I path seed {pulse_seed}")
+        crossing = first_crossing + round((BALANCE_FIRST - first_crossing) / period) * period
+        centres, _ = chirp(crossing, period, BALANCE_HIGH, BALANCE_LOW, BALANCE_STEPS)
+        intervals = numpy.diff(centres)
+        highs = numpy.append(intervals / 2, intervals[-1] / 2)
+        stop = centres[-1] + (FREE_SKIP + FREE_SPAN + 0.5) * period
+        data = self.core_deck(band, code, gain, pulse_seed, sampler_seed, self.otrim[sampler_seed],
+                              centres - delay, highs, stop, name, BALANCE_SAVES)
+        return read_balance(data, self.vdd, period)
+
     # ---- the whole transistor deck
 
     def whole(self, band, level, lsb_hz, trim, rx_seed, sampler_seed, delay, stop, inject, name, rise_late=0.0,
@@ -125,18 +156,7 @@ Vrst rst_n 0 {self.vdd}
 .tran {step:.3e} {stop:.6e}
 {waves(name, saves)}
 """
-        # "Timestep too small" on the whole deck: at ff_cold with the rx trim high, trap and gear both stop at 3 ps
-        # steps and trap gets through at 1 ps; elsewhere trap could ring itself to a stop on long runs,
-        # which gear at the same steps damps.
-        attempts = [("trap", deck), ("trap", deck.replace(f".tran {step:.3e} ", ".tran 1.000e-12 ")), ("gear", deck)]
-        for number, (method, text) in enumerate(attempts):
-            try:
-                self.spice(name, text, method=method)
-                break
-            except SimulationFailed as error:
-                if not stopped_on_timestep(error) or number == len(attempts) - 1:
-                    raise
-                self.note(f"{name}: stopped ({error}); attempt {number + 2} of {len(attempts)}")
+        self.spice_stepped(name, deck, step)
         return measure.read_wrdata(self.folder / f"{name}.dat", ["time"] + WHOLE_SAVES)
 
     def aligned_delay(self, data, delay, offset):
@@ -208,7 +228,12 @@ Vrst rst_n 0 {self.vdd}
         return figures
 
     def step(self, data, step_at):
-        """The ring's response to the reference step at step_at, from the window's last two cycles on."""
+        """The ring's response to the reference step at step_at, from the window's last two cycles on.
+
+        The ring's phase before each injection comes from its free-running crossings between injections, as the
+        balance run reads it and as the model reports it. The crossing inside a pulse holds part of that pulse's
+        correction, which made the response read ahead of the model's wherever beta is below 1.
+        """
         half = self.vdd / 2
         t = data["time"]
         reference = measure.crossings(t, data["v(ck_ref)"], half, "rise")
@@ -218,7 +243,11 @@ Vrst rst_n 0 {self.vdd}
         first = int(numpy.sum(centres < step_at))
         if len(centres) - first < STEP_INJECTIONS:
             raise SimulationFailed("the run holds too few injections after the reference step")
-        return step_response(measure.phase_offsets(ring, centres), first, STEP_PS * 1e-12)
+        try:
+            before = injection_phases(ring, centres, 1.0 / self.fout)[0]
+        except ValueError as error:
+            raise SimulationFailed(f"step response: {error}") from None
+        return step_response(before, first, STEP_PS * 1e-12)
 
     def decisions(self, t, level, edges):
         """A latch output as the logic reads it: at each falling edge of ck_ref (the injection on I rising) and at
@@ -227,6 +256,155 @@ Vrst rst_n 0 {self.vdd}
         rise = (numpy.interp(middles, t, level) > self.vdd / 2).astype(float)
         fall = (numpy.interp(edges[1:], t, level) > self.vdd / 2).astype(float)
         return rise, fall
+
+
+def chirp(first, period, high, low, steps):
+    """Injection centres from first on, and the detuning of each interval: steps intervals of INJECTION_RATIO
+    periods less a detuning falling evenly from high to low periods (positive: the ring slower than the
+    injections), after a first interval at high."""
+    detunings = numpy.concatenate([[high], numpy.linspace(high, low, steps)]) * period
+    centres = first + numpy.concatenate([[0.0], numpy.cumsum(INJECTION_RATIO * period - detunings)])
+    return centres, detunings
+
+
+def free_line(rises, start, stop, period):
+    """Line through the ring's rising crossings between start and stop: (crossing at start's count 0, period)."""
+    rises = numpy.asarray(rises, dtype=float)
+    inside = rises[(rises > start) & (rises < stop)]
+    if len(inside) < 3:
+        raise ValueError(f"{len(inside)} ring crossings between {start * 1e9:.4f} and {stop * 1e9:.4f} ns")
+    counts = numpy.round((inside - inside[0]) / period)
+    if len(set(counts)) != len(counts):
+        raise ValueError("two ring crossings within one period")
+    slope, intercept = numpy.polyfit(counts, inside, 1)
+    return intercept, slope
+
+
+def injection_phases(rises, centres, period):
+    """The ring's phase at each injection centre, before and after its correction (late positive), and the ring
+    period and whole cycles of each interval.
+
+    Between injections the ring runs free, so a line through its crossings FREE_SKIP to FREE_SKIP + FREE_SPAN - 1
+    periods after injection k gives the phase that injection k left (the line at the crossing nearest the centre)
+    and, carried on to the next centre, the phase that injection k + 1 meets. The phase before the first
+    injection comes from the crossings before it, and is nan where there are fewer than three, as is the phase
+    after the last one where the run ends too soon after it.
+    """
+    centres = numpy.asarray(centres, dtype=float)
+    count = len(centres)
+    before, after = numpy.full(count, numpy.nan), numpy.full(count, numpy.nan)
+    periods, cycles = numpy.full(count - 1, numpy.nan), numpy.zeros(count - 1, dtype=int)
+
+    # the ring may have run too few periods before the first injection to give it a phase
+    try:
+        start, slope = free_line(rises, centres[0] - (FREE_SKIP + FREE_SPAN) * period, centres[0] - 1.5 * period,
+                                 period)
+        before[0] = start + round((centres[0] - start) / slope) * slope - centres[0]
+    except ValueError:
+        pass
+    for k in range(count):
+        low = centres[k] + (FREE_SKIP - 0.5) * period
+        high = centres[k] + (FREE_SKIP + FREE_SPAN - 0.5) * period
+        try:
+            first, slope = free_line(rises, low, high, period)
+        except ValueError:
+            if k + 1 < count:
+                raise
+            break
+        left = first - FREE_SKIP * slope
+        after[k] = left - centres[k]
+        if k + 1 < count:
+            turns = round((centres[k + 1] - left) / slope)
+            before[k + 1] = left + turns * slope - centres[k + 1]
+            periods[k], cycles[k] = slope, turns
+    return before, after, periods, cycles
+
+
+def correction_fit(before, after, phase, count=BALANCE_LOCAL):
+    """Correction per injection (beta) and the detuning an injection that holds the ring at phase, from a line
+    after = before - beta (before - zero) through the count injections whose phase before lies nearest phase.
+
+    The correction saturates towards the ends of the locking range, so the line is taken where the loop locks.
+    """
+    before, after = numpy.asarray(before, dtype=float), numpy.asarray(after, dtype=float)
+    if len(before) != len(after) or len(before) < 3:
+        raise ValueError("a correction fit needs three injections or more")
+    nearest = numpy.argsort(numpy.abs(before - phase))[:count]
+    if numpy.ptp(before[nearest]) <= 0:
+        raise ValueError("a correction fit needs injections at different phases")
+    slope, intercept = numpy.polyfit(before[nearest], after[nearest], 1)
+    beta = 1.0 - slope
+    if beta <= 0:
+        raise ValueError(f"the injections do not correct the ring (beta {beta:.3f})")
+    return beta, phase - (intercept + slope * phase)
+
+
+def balance_phase(phases, early, resolves=None, tau=TAU_PS * 1e-12):
+    """Phase at which the decisions turn from early (ring ahead, lower phases) to late, and the gap around it.
+
+    The turn lies between the neighbouring phases where the fewest decisions fall on the wrong side. Where those
+    two read early below and late above, their comparator's regeneration times (resolves, s) place it, since the
+    time to resolve falls as the log of the comparator's input, which grows with the distance from the turn.
+    Otherwise, or without resolves, it is the midpoint. Raises ValueError if the decisions hold one sign only.
+    """
+    phases = numpy.asarray(phases, dtype=float)
+    early = numpy.asarray(early, dtype=bool)
+    if len(phases) != len(early) or not len(phases):
+        raise ValueError("phases and decisions must be of one length, and not empty")
+    if early.all() or not early.any():
+        raise ValueError(f"every decision reads {'early' if early.all() else 'late'} from "
+                         f"{phases.min() * 1e12:+.2f} to {phases.max() * 1e12:+.2f} ps")
+    order = numpy.argsort(phases)
+    phases, early = phases[order], early[order]
+    # wrong decisions for a turn between index - 1 and index: late ones below, early ones above
+    wrong = [int(numpy.sum(~early[:index]) + numpy.sum(early[index:])) for index in range(1, len(phases))]
+    index = 1 + int(numpy.argmin(wrong))
+    low, high = phases[index - 1], phases[index]
+    share = 0.5
+    if resolves is not None and early[index - 1] and not early[index]:
+        times = numpy.asarray(resolves, dtype=float)[order]
+        if numpy.all(numpy.isfinite(times[index - 1:index + 1])):
+            ratio = math.exp(min(max((times[index] - times[index - 1]) / tau, -30.0), 30.0))
+            share = ratio / (1.0 + ratio)
+    return low + share * (high - low), high - low
+
+
+def resolve_times(t, strobe, plus, minus, vdd, after):
+    """Time from each strobe after the given moments to the comparator's outputs parting by vdd/2, or nan."""
+    half = vdd / 2
+    strobes = measure.crossings(t, strobe, half, "rise")
+    parted = measure.crossings(t, numpy.abs(numpy.asarray(plus) - numpy.asarray(minus)), half, "rise")
+    times = []
+    for moment in after:
+        began = strobes[strobes > moment]
+        if not len(began):
+            times.append(numpy.nan)
+            continue
+        ended = parted[parted > began[0]]
+        times.append(ended[0] - began[0] if len(ended) else numpy.nan)
+    return numpy.array(times)
+
+
+def read_balance(data, vdd, period):
+    """Each injection's phases, decision, polarity and regeneration time in a balance run, and how many come
+    before the first slip or wrong polarity."""
+    half = vdd / 2
+    t = data["time"]
+    centres = measure.pulse_centres(t, data["v(inj)"], half)
+    rises = measure.crossings(t, data["v(p0)"], half, "rise")
+    if len(centres) < 4:
+        raise SimulationFailed(f"balance run: {len(centres)} injections")
+    before, after, periods, cycles = injection_phases(rises, centres, period)
+    # a decision and pol are held from the injection's strobe to the next one's
+    reads = centres + INJECTION_RATIO * period / 2
+    early = numpy.interp(reads, t, data["v(dec)"]) > half
+    pol = numpy.interp(reads, t, data["v(pol)"]) > half
+    resolves = resolve_times(t, data["v(xsampler.strobe)"], data["v(xsampler.d_op)"], data["v(xsampler.d_om)"],
+                             vdd, centres)
+    good = numpy.insert(cycles == INJECTION_RATIO, 0, True) & pol
+    used = int(numpy.argmin(good)) if not good.all() else len(good)
+    return {"centres": centres, "before": before, "after": after, "periods": periods, "cycles": cycles,
+            "early": early, "pol": pol, "resolves": resolves, "used": used}
 
 
 def correction_sign(codes, offsets, rise, fall):
@@ -282,10 +460,11 @@ def main():
         sys.exit(f"loop: {error}")
 
 
-def model_fit(bench, band, exact, lsb_hz, trim_curve, rise_late, null):
-    """The model's parameters at this corner, for a settling run from the preset 10 LSB off.
+def model_fit(bench, band, tile, lsb_hz, trim_curve, rise_late):
+    """The model's parameters at this corner, for a settling run from 10 LSB above the code of zero detuning.
 
-    trim_curve maps the trim codes of tile_model.TRIM_POINTS to the worst I-path seed's skew in seconds.
+    tile holds the balance run's fit (code, free_hz, beta, null), trim_curve maps the trim codes of
+    tile_model.TRIM_POINTS to the worst I-path seed's skew in seconds.
     """
     # the servo moves a trim code every 256 one-sided decisions, so the run holds twice what it needs
     codes = numpy.array(tile_model.TRIM_POINTS, dtype=float)
@@ -294,14 +473,37 @@ def model_fit(bench, band, exact, lsb_hz, trim_curve, rise_late, null):
     needed = numpy.interp(-rise_late, skews[order], codes[order])
     cycles = int(min(max(SETTLE_MIN_CYCLES, 2 * 256 * abs(needed - TRIM_MID) + SETTLE_MIN_CYCLES),
                      SETTLE_MAX_CYCLES))
-    start = exact + SETTLE_START_LSB
-    return {"fref_hz": bench.fref, "cycles": cycles, "fit_band": band, "fit_code": exact, "fit_hz": bench.fout,
-            "lsb_hz": lsb_hz, "beta": MODEL_BETA, "share": 0.25,
+    start = tile["code"] + (bench.fout - tile["free_hz"]) / lsb_hz + SETTLE_START_LSB
+    return {"fref_hz": bench.fref, "cycles": cycles, "fit_band": band, "fit_code": tile["code"],
+            "fit_hz": tile["free_hz"], "lsb_hz": lsb_hz, "beta": tile["beta"], "share": 0.25,
             **{f"skew_trim{code}_ps": trim_curve[code] * 1e12 for code in tile_model.TRIM_POINTS},
-            "upstream_ps": rise_late * 1e12, "null_ps": null * 1e12,
+            "upstream_ps": rise_late * 1e12, "null_ps": tile["null"] * 1e12,
             "start_phase": -0.25, "preset_code": int(start), "preset_frac": int((start % 1) * 1024),
             "preset_trim": TRIM_MID, "slip_step": max(1, round(0.01 * bench.fout / lsb_hz)), "settle_cycles": 1,
             "acq_cycles": 48, "acq_shift": 8, "track_shift": 5, "servo": 1, "path_delay_ps": 20.0, "step_ps": 0.0}
+
+
+def tile_fit(sweep, code, lsb_hz, fout):
+    """The model's view of the tile at the held code from a balance run: the free-running frequency, the
+    correction per injection, the null against zero correction, and the code where the decisions balance at
+    16 f_ref.
+
+    The first injection meets the free-running ring and is left out of the correction fit. The model locks
+    where beta times its offset equals the detuning of eight ring periods, so its null is the detuning that
+    holds the tile at the turn, over beta.
+    """
+    used = sweep["used"]
+    if used < BALANCE_USED:
+        raise SimulationFailed(f"balance run: a slip or a wrong polarity after {used} injections")
+    known = numpy.isfinite(sweep["before"][:used])
+    phase, gap = balance_phase(sweep["before"][:used][known], sweep["early"][:used][known],
+                               sweep["resolves"][:used][known])
+    beta, detuning = correction_fit(sweep["before"][1:used], sweep["after"][1:used], phase)
+    free_hz = 1.0 / float(numpy.median(sweep["periods"][:used - 1]))
+    locked_hz = 1.0 / (1.0 / fout + detuning / INJECTION_RATIO)
+    null = detuning / beta
+    return {"code": code, "free_hz": free_hz, "beta": beta, "phase": phase, "gap": gap, "detuning": detuning,
+            "null": null, "zero": phase - null, "balance_code": code + (locked_hz - free_hz) / lsb_hz}
 
 
 def settle(bench, fit):
@@ -373,13 +575,14 @@ def run(bench, args):
     if args.preset:
         band, exact, lsb_hz = (kind(value) for kind, value in zip((int, float, float), args.preset.split(":")))
     else:
-        band, exact, lsb_hz = bench.preset(gain)
+        band, exact, lsb_hz = bench.quick_preset(gain)
+    code = int(round(exact))
 
     # I path seeds, eight a deck: at tt one deck of 32 took about 400 s, one of eight 62 s
     skews = {}
     for first in range(0, len(SEEDS), 8):
         chunk = list(SEEDS[first:first + 8])
-        skews.update(bench.injection_skew(band, int(round(exact)), gain, chunk, name=f"iskew{chunk[0]}"))
+        skews.update(bench.injection_skew(band, code, gain, chunk, name=f"iskew{chunk[0]}"))
     worst_skew_seed = max(skews, key=lambda seed: abs(skews[seed]))
     bench.note(f"I path: worst seed {worst_skew_seed}, rise/fall skew {skews[worst_skew_seed] * 1e12:.2f} ps")
 
@@ -388,7 +591,7 @@ def run(bench, args):
     rise_late = math.copysign(UPSTREAM_SKEW, skews[worst_skew_seed])
     trim_curve = {TRIM_MID: skews[worst_skew_seed]}
     cases = [(worst_skew_seed, code) for code in tile_model.TRIM_POINTS if code not in trim_curve]
-    found = bench.injection_skew_cases(band, int(round(exact)), gain, cases, name="iskew_trim")
+    found = bench.injection_skew_cases(band, code, gain, cases, name="iskew_trim")
     trim_curve.update({code: skew for (_, code), skew in found.items()})
     if trim_curve[0] == trim_curve[127]:
         raise SimulationFailed("the rx trim does not move the injection skew")
@@ -405,8 +608,27 @@ def run(bench, args):
                f"{deviation * 1e12:.2f} ps from the seeds' mean")
     print(f"sampler_offset_ps = {sigma3 * 1e12:.3f}")
 
+    # the tile's own null and correction: the balance run at the preset code with the worst seeds, its first
+    # injection placed from a free-running run of the preset
+    known = [known_code for known_band, known_code in bench.starts if known_band == band]
+    if not known:
+        bench.frequency(band, code, gain, step=SEARCH_STEP)
+        known = [code]
+    nearest = min(known, key=lambda known_code: abs(known_code - code))
+    sweep = bench.balance_run(band, code, gain, bench.fout + (code - exact) * lsb_hz, bench.starts[(band, nearest)],
+                              worst_skew_seed, worst_offset_seed)
+    tile = tile_fit(sweep, code, lsb_hz, bench.fout)
+    bench.note("balance run: " + "; ".join(
+        f"{before * 1e12:+.2f} to {after * 1e12:+.2f} ps {'early' if early else 'late'}"
+        for before, after, early in zip(sweep["before"], sweep["after"], sweep["early"])))
+    bench.note(f"balance run: {sweep['used']} of {len(sweep['before'])} injections used, beta {tile['beta']:.3f}, "
+               f"zero correction at {tile['zero'] * 1e12:+.2f} ps, decisions turn at {tile['phase'] * 1e12:+.2f} ps "
+               f"(gap {tile['gap'] * 1e12:.2f} ps), null {tile['null'] * 1e12:+.2f} ps, "
+               f"{tile['free_hz'] / 1e9:.5f} GHz at code {code}, balance at code {tile['balance_code']:.1f}")
+    bench.note(f"nominal sampler's null in the tile: {(tile['null'] - deviation) * 1e12:+.2f} ps")
+
     # settling on the model
-    fit = model_fit(bench, band, exact, lsb_hz, trim_curve, rise_late, TILE_NULL + deviation)
+    fit = model_fit(bench, band, tile, lsb_hz, trim_curve, rise_late)
     model = settle(bench, fit)
     for key, value in model.items():
         bench.note(f"model {key}: {value}")
@@ -417,7 +639,8 @@ def run(bench, args):
     stop_start = START_DELAY + START_SPAN
     probe_run = bench.whole(band, start_level, lsb_hz, model["trim"], worst_skew_seed, worst_offset_seed,
                             START_DELAY, stop_start, False, "start", rise_late)
-    delay = bench.aligned_delay(probe_run, START_DELAY, model["offset_ps"] * 1e-12)
+    # the model's offset counts from zero correction, the free-running crossing from the centre
+    delay = bench.aligned_delay(probe_run, START_DELAY, model["offset_ps"] * 1e-12 + tile["zero"])
     bench.note(f"first reference edge at {delay * 1e9:.4f} ns")
     stop = delay + (WINDOW_CYCLES + STEP_CYCLES + 0.25) / bench.fref
     step_at = delay + (WINDOW_CYCLES + 0.3) / bench.fref

@@ -24,13 +24,17 @@ DAC_SPAN = 64
 TRIM_MID = 64
 
 # cold start on the chip model: four of the logic bench's ring start phases, and the DAC's share of a band's
-# frequency an LSB at gain 1 in model/sv/idac_bands.sv, which the fitted gain scales
+# frequency an LSB at each gain select in model/sv/idac_bands.sv, which the fitted gain at GAIN scales
 COLD_PHASES = logic_bench.PHASES[::4]
-MODEL_LSB_SHARE = 2.5e-4
+MODEL_LSB_SHARES = (1.5e-4, 2.5e-4, 3.5e-4, 4.5e-4)
+MODEL_LSB_SHARE = MODEL_LSB_SHARES[1]
+COLD_STEP = re.compile(r"^track_step (\d+) reach (\d+) tracking ([01])$", re.MULTILINE)
+COLD_GAIN = re.compile(r"^lock_us .* gain (\d) ", re.MULTILINE)
 
-# tracking gear of rtl/loop_control.sv as the loop bench runs it: 2^5 of 2^10 fractional LSB a decision
+# The logic's tracking step is in 2^-10 LSB of the gain it chose. The bandwidth is judged by its distance from
+# the specification's 0.5 to 2 MHz geometric middle when the cold starts chose different steps.
 FRAC_BITS = 10
-TRACK_SHIFT = 5
+BANDWIDTH_MIDDLE_HZ = 1e6
 # A decision is read half a reference cycle after its injection and reaches the code at the next edge.
 DECISION_DELAY = 3
 
@@ -64,6 +68,9 @@ C0 ck0 0 10f
 C90 ck90 0 10f
 C180 ck180 0 10f
 C270 ck270 0 10f
+Cd3 d3 0 10f
+Cd5 d5 0 10f
+Cd7 d7 0 10f
 Cdiv ck_div 0 2f
 Ns0 0 p0 0 0 nmos_rvt l=20n nfin=2
 Ns2 0 p2 0 0 nmos_rvt l=20n nfin=2
@@ -356,7 +363,16 @@ def measure_blocks(bench):
             "dac_frequency": dac_frequency.tolist(), "dac_psd": dac_psd.tolist(),
             "path_frequency": path_frequency.tolist(), "path_psd": path_psd.tolist(),
             "error_s": error.tolist(), "correction_s": corr.tolist(), "beta": beta, "beta_fall": beta_fall,
-            "zero_s": zero, "zero_fall_s": zero_fall - injected_period / 2, "il_slow": il_slow, "il_fast": il_fast, "vdd": bench.vdd}
+            "zero_s": zero, "zero_fall_s": zero_fall - injected_period / 2, "il_slow": il_slow, "il_fast": il_fast,
+            "span": span(il_slow, beta), "vdd": bench.vdd}
+
+
+def span(il_slow, beta):
+    """The error in cycles at which the ring model's correction stops growing, so that its locking range with the
+    ring slow (beta span over 8 ring cycles an injection) is the transistors'."""
+    if not beta > 0 or not il_slow > 0:
+        raise ValueError(f"no span from a locking range of {il_slow} and beta {beta}")
+    return min(INJECTION_RATIO * il_slow / beta, 0.25)
 
 
 def fit_parameters(folder, header, netlist, vdd, fref):
@@ -377,10 +393,23 @@ def band_table(seen, band, f_mid_hz):
     return f_mid_hz / ratio ** band, ratio
 
 
+def cold_step(text):
+    """The tracking step a cold start's logic took, in LSB of the fitted DAC gain (GAIN), from the testbench's
+    lines; a start that never reached the tracking gear, or a missing line, fails."""
+    steps, gains = COLD_STEP.findall(text), COLD_GAIN.findall(text)
+    if len(steps) != 1 or len(gains) != 1:
+        raise logic_bench.BenchFailed("cold start: no single track_step and gain line")
+    step, _, tracking = steps[0]
+    if tracking != "1" or int(step) == 0:
+        raise logic_bench.BenchFailed("cold start: the logic never reached the tracking gear")
+    return int(step) / 2.0 ** FRAC_BITS * MODEL_LSB_SHARES[int(gains[0])] / MODEL_LSB_SHARES[GAIN]
+
+
 def cold_start(folder, fit):
-    """Reset release to lock (us) of the logic around the chip model, with its band table, DAC gain and
-    correction per injection fitted at this corner; the worst of COLD_PHASES, or None when a start did not lock
-    within the testbench's 15 us, which is a result and not a failed simulation."""
+    """Reset release to lock (us) of the logic around the chip model, with its band table, DAC gain,
+    correction per injection and locking range fitted at this corner, and the tracking steps the logic took.
+    The time is the worst of COLD_PHASES, or None when a start did not lock within the testbench's 15 us, which is
+    a result and not a failed simulation."""
     low_hz, ratio = band_table(fit["seen_mid_hz"], fit["band"], fit["f_mid_hz"])
     scale = fit["lsb_hz"] / fit["f_mid_hz"] / MODEL_LSB_SHARE
     folder = pathlib.Path(folder)
@@ -388,18 +417,19 @@ def cold_start(folder, fit):
     sources = [logic_bench.ROOT / "tests/logic_tb.sv", *sorted((logic_bench.ROOT / "model/sv").glob("*.sv")),
                *(logic_bench.ROOT / path for path in logic_bench.RTL)]
     logic_bench.compile_bench(folder, "logic_tb", sources, binary)
-    times = []
+    times, steps = [], []
     for phase in COLD_PHASES:
         text = logic_bench.simulate(binary, ["+scenario=cold", f"+fref={fit['fref_hz']}", f"+phase={phase}",
                                              f"+band_low_hz={low_hz}", f"+band_ratio={ratio}",
-                                             f"+lsb_scale={scale}", f"+beta={fit['beta']}"])
+                                             f"+lsb_scale={scale}", f"+beta={fit['beta']}",
+                                             f"+span={fit['span']}"])
         (folder / f"cold_{phase:+.4f}.log").write_text(text)
         _, microseconds = logic_bench.lock_time(text)
+        steps.append(cold_step(text))
         if microseconds is None:
             print(f"* the chip model's cold start from ring phase {phase:.4f} did not lock within 15 us")
-            return None
         times.append(microseconds)
-    return max(times)
+    return logic_bench.worst_lock(times), steps
 
 
 def sources(fit, frequency):
@@ -433,14 +463,16 @@ def sources(fit, frequency):
             ("pulse generator", "injection", pulse)]
 
 
-def evaluate(fit, sigma=BUDGETED_JITTER):
-    """Jitter, its parts, and the tracking loop's bandwidth and peaking, with the sampler linearised at an rms
-    error of sigma (s), or at the jitter that the budget itself gives when sigma is None."""
+def evaluate(fit, step, sigma=BUDGETED_JITTER):
+    """Jitter, its parts, and the tracking loop's bandwidth and peaking, with a tracking step of step LSB (of the
+    fitted DAC gain) a decision and the sampler linearised at an rms error of sigma (s), or at the jitter that the
+    budget itself gives when sigma is None."""
+    if not step > 0:
+        raise budget.BudgetFailed(f"a tracking step of {step} LSB")
     rate = 2 * fit["fref_hz"]
     frequency = numpy.geomspace(1e3, 0.49 * rate, 800)
     parts = sources(fit, frequency)
     seconds_per_lsb = fit["lsb_hz"] / fit["fout_hz"] ** 2
-    step = 2.0 ** TRACK_SHIFT / 2.0 ** FRAC_BITS
 
     def at(rms):
         gain = budget.bang_bang_gain(rms) * step * INJECTION_RATIO * seconds_per_lsb
@@ -468,6 +500,20 @@ def evaluate(fit, sigma=BUDGETED_JITTER):
         key = "jitter_" + re.sub(r"[^a-z]+", "_", name.lower()).strip("_") + "_ps"
         figures[key] = budget.integrate(frequency, density, *JITTER_BAND) * 1e12
     return figures, frequency, shaped
+
+
+def worst(results):
+    """Of (figures, ...) evaluated at each step the logic took: the largest jitter and peaking, and the bandwidth
+    farthest from BANDWIDTH_MIDDLE_HZ by ratio, with the spread of the bandwidths."""
+    if not results:
+        raise budget.BudgetFailed("no tracking step to evaluate")
+    figures = [result[0] for result in results]
+    bandwidths = [entry["bw_mhz"] for entry in figures]
+    chosen = dict(max(figures, key=lambda entry: entry["jitter_ps"]))
+    chosen["peaking_db"] = max(entry["peaking_db"] for entry in figures)
+    chosen["bw_mhz"] = max(bandwidths, key=lambda value: abs(math.log(value * 1e6 / BANDWIDTH_MIDDLE_HZ)))
+    chosen["bw_low_mhz"], chosen["bw_high_mhz"] = min(bandwidths), max(bandwidths)
+    return chosen
 
 
 def plot(path, fit, frequency, shaped):
@@ -502,14 +548,18 @@ def main():
     bench = Bench(folder, header, netlist, vdd, fref)
     try:
         fit = measure_blocks(bench)
-        figures, frequency, shaped = evaluate(fit)
-        consistent = evaluate(fit, None)[0]
-        lock_us = cold_start(folder, fit)
+        lock_us, steps = cold_start(folder, fit)
+        results = [evaluate(fit, step) for step in sorted(set(steps))]
+        figures = worst(results)
+        _, frequency, shaped = max(results, key=lambda result: result[0]["jitter_ps"])
+        consistent = worst([evaluate(fit, step, None) for step in sorted(set(steps))])
     except (SimulationFailed, budget.BudgetFailed, logic_bench.BenchFailed, ValueError) as error:
         sys.exit(f"model: {error}")
 
     isf = numpy.array(fit["isf_s_per_c"])
     lines = {"jitter_ps": figures["jitter_ps"], "bw_mhz": figures["bw_mhz"], "peaking_db": figures["peaking_db"],
+             "bw_low_mhz": figures["bw_low_mhz"], "bw_high_mhz": figures["bw_high_mhz"],
+             "track_step_lsb": min(steps), "track_step_high_lsb": max(steps), "span": fit["span"],
 
              "il_range_pct": 100 * min(fit["il_slow"], fit["il_fast"]),
              "il_slow_pct": 100 * fit["il_slow"], "il_fast_pct": 100 * fit["il_fast"],

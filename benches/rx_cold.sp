@@ -1,7 +1,9 @@
 rx at every trim code from its operating point, trap at steps of at most 2 ps; run it at ff_cold
 .include header.spice
 .include cells.spice
-.option method=trap
+* rshunt as in every deck at -40 C: without it the operating point failed with NaN at one code of 128
+* (99 at ff_cold), and a bare two-inverter chain fails or passes with its fin counts alone
+.option method=trap rshunt=1e9
 .param code=64
 
 vsup vdd 0 {vdd}

@@ -8,6 +8,7 @@ import subprocess
 import sys
 import time
 
+import numpy
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import measure  # noqa: E402
@@ -27,6 +28,12 @@ PAIR_SPAN = 16
 # The band search reads frequencies to about 0.1 % at 2 ps steps, which is all it needs; the final pair of codes
 # runs at 1 ps.
 SEARCH_STEP = "2p"
+# Free-running frequency at mid-code of the bands around 3.2-4.8 GHz at tt (ring bench and loop presets, 4 periods
+# at 2 ps); the quick preset scales it by the corner's measured ratio, so only its band-to-band steps matter.
+BAND_TABLE = {7: 2.850e9, 8: 3.182e9, 9: 3.293e9, 10: 3.397e9, 11: 3.541e9, 12: 3.668e9, 13: 3.813e9, 14: 3.974e9,
+              15: 4.162e9, 16: 4.545e9, 17: 4.743e9, 18: 4.918e9, 19: 5.097e9, 20: 5.261e9, 21: 5.44e9, 22: 5.70e9,
+              23: 5.976e9}
+QUICK_SPAN = 64
 BLOCKS = ["rx", "xor2", "pulsegen", "ring", "capbank", "idac", "bias", "sampler", "div16", "outbuf", "fwdrv"]
 
 
@@ -91,10 +98,28 @@ class Tile:
         self.fout = RATIO * fref
         self.log = []
         self.cpu = {}
+        self.starts = {}
+        self.pulse_delay = {}
 
     def note(self, text):
         self.log.append(text)
         print(f"* {text}", flush=True)
+
+    def spice_stepped(self, name, deck, step):
+        """A transient deck run at its step, then on "Timestep too small" at 1 ps and then under gear at its step.
+
+        At ff_cold with the rx trim high, trap and gear both stopped the whole deck at 3 ps and trap got through at
+        1 ps; elsewhere trap could ring itself to a stop on long runs, which gear at the same steps damps.
+        """
+        attempts = [("trap", deck), ("trap", deck.replace(f".tran {step:.3e} ", ".tran 1.000e-12 ")), ("gear", deck)]
+        for number, (method, text) in enumerate(attempts):
+            try:
+                self.spice(name, text, method=method)
+                return
+            except SimulationFailed as error:
+                if not stopped_on_timestep(error) or number == len(attempts) - 1:
+                    raise
+                self.note(f"{name}: stopped ({error}); attempt {number + 2} of {len(attempts)}")
 
     def spice(self, name, body, method="trap"):
         """Run one deck in the bench's folder and return its log."""
@@ -158,6 +183,9 @@ Xb4 p4 ck180 vdd 0 outbuf
 Xb5 p5 d5 vdd 0 outbuf
 Xb6 p6 ck270 vdd 0 outbuf
 Xb7 p7 d7 vdd 0 outbuf
+Cd3 d3 0 10f
+Cd5 d5 0 10f
+Cd7 d7 0 10f
 Xdiv ck_div vdd div_i div_q s0 s1 s2 s3 s4 s5 s6 s7 vdd 0 div16
 Xpark 0 div_i div_q gate_i gate_q vdd 0 fwpark
 Xfwd_i gate_i fwd_i vdd 0 fwdrv
@@ -208,6 +236,7 @@ Cfwd_q fwd_q 0 100f
             raise SimulationFailed(f"band {band} code {code}: the ring did not oscillate")
         if "tend" not in found:
             return 0.0
+        self.starts[(band, code)] = found["tstart"]
         return periods / (found["tend"] - found["tstart"])
 
     # ---- presets
@@ -258,6 +287,44 @@ Cfwd_q fwd_q 0 100f
         self.note(f"preset band {band}, code {exact:.2f} (LSB {100 * lsb_hz / target:.4f} % of f_out)")
         return band, exact, lsb_hz
 
+    def quick_preset(self, gain):
+        """Band, fractional code and LSB in Hz for 16 f_ref from two to four runs of 4 periods at 2 ps steps.
+
+        The band comes from BAND_TABLE scaled by the ratio measured at mid-code of a guessed band, the code and
+        LSB from a second code QUICK_SPAN away. It is coarser than preset(), which is enough where the loop bench
+        measures the tile's own frequency at the code later.
+        """
+        target = self.fout
+        mid_code = 1 << (CODE_BITS - 1)
+        top = (1 << CODE_BITS) - 1
+
+        def nearest(scale):
+            return min(BAND_TABLE, key=lambda band: abs(BAND_TABLE[band] * scale - target))
+
+        seen = {}
+        band = nearest(1.0)
+        for _ in range(3):
+            seen[band] = self.frequency(band, mid_code, gain, step=SEARCH_STEP)
+            if seen[band] <= 0:
+                raise SimulationFailed(f"band {band}: the ring runs too slow to time at mid-code")
+            guess = nearest(seen[band] / BAND_TABLE[band])
+            if guess in seen:
+                break
+            band = guess
+        band = min(seen, key=lambda probed: abs(seen[probed] - target))
+        self.note("mid-code: " + ", ".join(f"band {probed} {seen[probed] / 1e9:.4f} GHz" for probed in sorted(seen)))
+
+        other = mid_code + (QUICK_SPAN if seen[band] < target else -QUICK_SPAN)
+        f_other = self.frequency(band, other, gain, step=SEARCH_STEP)
+        lsb_hz = (f_other - seen[band]) / (other - mid_code)
+        if lsb_hz <= 0:
+            raise SimulationFailed(f"band {band}: frequency does not rise with the DAC code")
+        exact = mid_code + (target - seen[band]) / lsb_hz
+        if not 0 <= exact <= top:
+            raise SimulationFailed(f"band {band} reaches {target / 1e9:.3f} GHz only at code {exact:.0f}")
+        self.note(f"preset band {band}, code {exact:.2f} (LSB {100 * lsb_hz / target:.4f} % of f_out)")
+        return band, exact, lsb_hz
+
     # ---- mismatch
 
     def seeded(self, subckt, seed):
@@ -290,19 +357,22 @@ Cfwd_q fwd_q 0 100f
             lines.append(f"""Xrxi{index} ri_pad ri{index} {taps} vdd 0 rx_s{seed}
 Xxor{index} ri{index} rq x{index} vdd 0 xor2_s{seed}
 Xpg{index} x{index} vdd ictl band0 band1 band2 inj{index} smp{index} stb{index} vdd 0 pulsegen_s{seed}
-Xinjload{index} inj{index} vdd 0 injload""")
-        saves = " ".join(f"v(inj{index})" for index in range(len(cases)))
+Xinjload{index} inj{index} smp{index} stb{index} vdd 0 injload""")
+        saves = " ".join(f"v(inj{index}) v(x{index})" for index in range(len(cases)))
         deck = f"""
 .include {self.netlist}
 {''.join(copies)}
 {chr(10).join(lines)}
-.subckt injload inj vdd vss
-* the ring's short and the sampler's gate on inj, as in the assembly
+.subckt injload inj smp stb vdd vss
+* the ring's short and the sampler's gate on inj, and the sampler's gates and wire on smp and stb, as in the
+* assembly; with smp and stb bare, stb was kicked beyond the rails and the deck stopped at 2 ps at ff_cold
 Nshort a inj b vss nmos_rvt l=20n nfin=4
 Ngate c inj vss vss nmos_rvt l=20n nfin=4
 Ra a vss 1k
 Rb b vdd 1k
 Rc c vdd 1k
+Csmp smp vss 1f
+Cstb stb vss 1f
 .ends injload
 {self.sources(levels)}
 Vdd vdd 0 {self.vdd}
@@ -318,8 +388,8 @@ Xrxq rq_pad rq 0 0 0 0 0 0 vdd vdd 0 rx
 .tran STEP {stop:.5e}
 {waves(name, saves)}
 """
-        # 2 ps steps move a seed's skew by at most 0.11 ps from 1 ps steps, for 0.63 of the CPU (tt, eight seeds),
-        # but stopped on "Timestep too small" at ff_cold, where the deck is run again at 1 ps
+        # 2 ps steps move a seed's skew by at most 0.11 ps from 1 ps steps, for 0.63 of the CPU (tt, eight seeds);
+        # the 1 ps repeat stays as a fallback, from when the deck stopped at 2 ps at ff_cold with smp and stb bare
         try:
             self.spice(name, deck.replace(".tran STEP ", ".tran 2p "))
         except SimulationFailed as error:
@@ -328,7 +398,8 @@ Xrxq rq_pad rq 0 0 0 0 0 0 vdd vdd 0 rx
             self.note(f"{name}: stopped at 2 ps steps ({error}); repeated at 1 ps")
             self.spice(name, deck.replace(".tran STEP ", ".tran 1p "))
         data = measure.read_wrdata(self.folder / f"{name}.dat",
-                                   [f"v(inj{index})" for index in range(len(cases))] + ["time"])
+                                   [f"v(inj{index})" for index in range(len(cases))]
+                                   + [f"v(x{index})" for index in range(len(cases))] + ["time"])
         skews = {}
         for index, case in enumerate(cases):
             centres = measure.pulse_centres(data["time"], data[f"v(inj{index})"], self.vdd / 2)
@@ -337,7 +408,72 @@ Xrxq rq_pad rq 0 0 0 0 0 0 vdd vdd 0 rx
             if not len(after_rise) or not len(after_fall):
                 raise SimulationFailed(f"I path seed {case[0]} at trim {case[1]}: no injection on one of I's edges")
             skews[case] = (after_rise[0] - rise_at) - (after_fall[0] - fall_at)
+
+            # the pulse generator's own delay, from x's rise to the pulse centre
+            x_rises = measure.crossings(data["time"], data[f"v(x{index})"], self.vdd / 2, "rise")
+            delays = [centre - x_rises[x_rises < centre][-1] for centre in (after_rise[0], after_fall[0])
+                      if numpy.any(x_rises < centre)]
+            if len(delays) == 2:
+                self.pulse_delay[case] = sum(delays) / 2
         return skews
+
+    def core_deck(self, band, code, gain, pulse_seed, sampler_seed, otrim, x_rises, x_highs, stop, name, saves):
+        """The ring with its DAC and bias, the seeded pulse generator and sampler, the phase buffers and the divider,
+        wired and loaded as in the assembly, with the pulse generator's input x from a source.
+
+        The receivers and XOR are left out, as a run that reads each injection's own centre needs no reference
+        path, and so are the forwarded clocks' park gate and drivers, which reach the ring only through the
+        divider's outputs. Bias and DAC are on from the operating point and the ring starts from its held levels
+        as in the oscillator deck.
+        """
+        levels = {**self.bits("band", band, 5), **self.bits("code", code, CODE_BITS), **self.bits("gain", gain, 2),
+                  **self.bits("otrim", otrim, 6), "bias_en": 1, "inj_en": 1, "div_rst_n": 1, "cal": 0}
+        points = ["0 0"]
+        edge = 20e-12
+        for rise, high in zip(x_rises, x_highs):
+            points += [f"{rise:.6e} 0", f"{rise + edge:.6e} {self.vdd}", f"{rise + high:.6e} {self.vdd}",
+                       f"{rise + high + edge:.6e} 0"]
+        step = min(0.02 / self.fout, MAX_STEP)
+        deck = f"""
+.include {self.netlist}
+{self.seeded("pulsegen", pulse_seed)}
+{self.seeded("sampler", sampler_seed)}
+{self.sources(levels)}
+Vdd vdd 0 {self.vdd}
+Ven en_src 0 PWL(0 0 50p 0 70p {self.vdd})
+Ren en_src ring_en 100
+Vx x_src 0 PWL({' '.join(points)})
+Rx x_src x 100
+Xbias iref bias_en vdd 0 bias
+Xdac code0 code1 code2 code3 code4 code5 code6 code7 code8 gain0 gain1 band3 band4 iref ictl vdd 0 idac
+Xring inj ring_en ictl band0 band1 band2 p0 p1 p2 p3 p4 p5 p6 p7 vdd 0 ring
+Xpulse x inj_en ictl band0 band1 band2 inj smp stb vdd 0 pulsegen_s{pulse_seed}
+Xsampler p0 p4 p2 p6 inj smp stb dec pol cal otrim0 otrim1 otrim2 otrim3 otrim4 otrim5 vdd 0 sampler_s{sampler_seed}
+Xbuf0 p0 ck0 vdd 0 outbuf
+Xbuf2 p2 ck90 vdd 0 outbuf
+Xbuf4 p4 ck180 vdd 0 outbuf
+Xbuf6 p6 ck270 vdd 0 outbuf
+Xbuf1 p1 ck_div vdd 0 outbuf
+Xbuf3 p3 dummy3 vdd 0 outbuf
+Xbuf5 p5 dummy5 vdd 0 outbuf
+Xbuf7 p7 dummy7 vdd 0 outbuf
+Cd3 dummy3 0 10f
+Cd5 dummy5 0 10f
+Cd7 dummy7 0 10f
+Xdiv ck_div div_rst_n div_i div_q st0 st1 st2 st3 st4 st5 st6 st7 vdd 0 div16
+C0 ck0 0 10f
+C90 ck90 0 10f
+C180 ck180 0 10f
+C270 ck270 0 10f
+""" + "\n".join(f"Cw_{node} {node} 0 {{cw}}" for node in ("x", "inj", "smp", "stb", "iref", "ictl", "ck_div", "dummy3",
+                                                          "dummy5", "dummy7", "div_i", "div_q")) + f"""
+{self.ring_ic()}
+.save {" ".join(saves)}
+.tran {step:.3e} {stop:.6e}
+{waves(name, " ".join(saves))}
+"""
+        self.spice_stepped(name, deck, step)
+        return measure.read_wrdata(self.folder / f"{name}.dat", ["time"] + saves)
 
     def assembly(self, rx_seed, sampler_seed):
         """The assembly with its I path and sampler swapped for the seeded copies."""

@@ -11,6 +11,9 @@ TRIM_POINTS = [0, 32, 64, 96, 127]
 KEYS = ["fref_hz", "cycles", "fit_band", "fit_code", "fit_hz", "lsb_hz", "beta", "share",
         *[f"skew_trim{code}_ps" for code in TRIM_POINTS], "upstream_ps", "null_ps", "start_phase", "preset_code", "preset_frac", "preset_trim", "slip_step",
         "settle_cycles", "acq_cycles", "acq_shift", "track_shift", "servo", "path_delay_ps", "step_ps"]
+# Keys a fit may leave out, with the values that keep the older model: a correction that grows up to the quarter
+# cycle, and the tracking step of track_shift rather than the one from the measured reach.
+DEFAULTS = {"span": 0.25, "reach_on": 0}
 COLUMNS = ["cycle", "time_ps", "state", "inj_en", "tracking", "code", "level", "trim", "ring_cycles",
            "rise_offset_ps", "fall_offset_ps", "rise_early", "fall_early", "rise_pol", "fall_pol"]
 FRAC_BITS = 10
@@ -26,10 +29,11 @@ def run(folder, fit):
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     missing = [key for key in KEYS if key not in fit]
-    extra = [key for key in fit if key not in KEYS]
+    extra = [key for key in fit if key not in KEYS and key not in DEFAULTS]
     if missing or extra:
         raise ModelFailed(f"model fit: missing {missing}, unknown {extra}")
-    (folder / "model.fit").write_text("".join(f"{key} {float(fit[key])!r}\n" for key in KEYS))
+    fit = {**DEFAULTS, **fit}
+    (folder / "model.fit").write_text("".join(f"{key} {float(fit[key])!r}\n" for key in [*KEYS, *DEFAULTS]))
     build = subprocess.run(["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-s", "settle_tb", "-o", "settle.vvp",
                             *map(str, SOURCES)], cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
                            text=True)

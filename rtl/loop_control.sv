@@ -6,8 +6,13 @@
 // right again, where injection starts with p0's crossing one to two ramp steps inside that edge. While
 // injecting, the tracker integrates every decision whose own pol read is right, in the acquisition gear for
 // acq_cycles and then in the tracking gear, where the skew servo also runs, and two wrong pol reads in a row
-// stop injection and search again. Near a rail of the DAC the tracking gear hands over to the next band, with
-// the code shifted by step_up or step_down so the frequency stays put, and reload takes new presets while running.
+// stop injection and search again. With reach_on, the first acquisition is followed by a pull of the code
+// down at the acquisition step until a pol read goes wrong. The LSBs pulled (the reach) measure the locking
+// range, and the tracking step is taken in proportion to them; the code then returns and acquires again.
+// Sixteen cycles of decisions that all ask the same way double the tracking step, up to four times, until a
+// decision asks the other way, so a fast drift is followed with a step sized for the bandwidth. Near a rail of
+// the DAC the tracking gear hands over to the next band, with the code shifted by step_up or step_down so the
+// frequency stays put, and reload takes new presets while running.
 module loop_control #(
     parameter int FRAC = 10,
     parameter int SERVO_FRAC = 8
@@ -45,7 +50,12 @@ module loop_control #(
     input  logic [8:0]      step_up,
     input  logic [8:0]      step_down,
     output logic            tracking,
-    output logic            pol_right
+    output logic            pol_right,
+
+    // tracking step from the measured reach
+    input  logic            reach_on = 1'b0,
+    output logic [7:0]      reach,
+    output logic [7:0]      track_step
 );
 
     typedef enum logic [1:0] {IDLE, SETTLE, SEARCH, INJECT} state_t;
@@ -54,6 +64,20 @@ module loop_control #(
     // Ramp cycles before injection is enabled whatever pol says. A search at 1 % a cycle takes at most 8,
     // for a ring that starts on the bottom edge and has to go round once.
     localparam logic [15:0] SEARCH_CYCLES = 16'd8;
+
+    // Tracking step in fractional LSBs for an LSB of reach, in 32nds. The loop's gain goes as the step times
+    // the phase an LSB of detuning makes, and that phase is about the locking range's share of a cycle over its
+    // LSBs, so a step in proportion to the reach holds the bandwidth whatever the correction per injection is.
+    // The value puts the model bench's bandwidth near 1 MHz.
+    localparam logic [7:0] STEP_PER_REACH = 8'd15;
+    // slew boost
+    localparam logic [3:0] BOOST_RUN = 4'd15;
+    localparam logic [1:0] BOOST_MOST = 2'd2;
+    // After the pull the code is back at its acquired level, and a short acquisition lets the ring settle.
+    localparam logic [15:0] RETURN_CYCLES = 16'd8;
+    // The pull stops short of the DAC's bottom, and a reach this long saturates.
+    localparam logic [8:0] PULL_FLOOR = 9'd8;
+    localparam logic [8:0] REACH_MOST = 9'd255;
 
     state_t      state;
     seek_t       seek;
@@ -78,6 +102,17 @@ module loop_control #(
     logic        hand_pending;
     logic [4:0]  hand_band;
     logic [5:0]  holdoff;
+    logic        measured;
+    logic        pulling;
+    logic        reach_end;
+    logic [8:0]  kept;
+    logic [8:0]  pulled;
+    logic [7:0]  scaled;
+    logic        agree;
+    logic        run_early;
+    logic [3:0]  run_cycles;
+    logic [1:0]  boost;
+    logic [15:0] base_step;
 
     // Codes at which the tracking gear hands over to the next band. The shift keeps the fraction, and the
     // band moves on the edge after the level's shift, which is the edge where the code follows it.
@@ -139,6 +174,40 @@ module loop_control #(
                        && band != 5'd0 && whole <= RAIL_LOW;
     assign pol_right = right;
 
+    // reach: the pull ends at the first wrong pol read, the ring having left the locking range
+    assign pulled = kept > whole ? kept - whole : 9'd0;
+    assign reach_end = state == INJECT && pulling
+                       && (!pol || !rise_pol || whole <= PULL_FLOOR || pulled >= REACH_MOST);
+    assign scaled = 8'((13'(reach) * 13'(STEP_PER_REACH)) >> 5);
+    assign track_step = scaled == 0 ? 8'd1 : scaled;
+
+    // Runs count cycles whose two decisions agree with each other and with the run; anything else ends a run.
+    assign agree = tracking && rise_valid && fall_valid && rise_dec == dec;
+    assign base_step = reach_on ? 16'(track_step) : 16'd1 << track_shift;
+
+    always_ff @(posedge ck_ref or negedge reset_n) begin
+        if (!reset_n) begin
+            run_early  <= 1'b0;
+            run_cycles <= '0;
+            boost      <= '0;
+        end else if (agree && (dec == run_early || (run_cycles == 0 && boost == 0))) begin
+            run_early <= dec;
+            if (run_cycles == BOOST_RUN) begin
+                run_cycles <= '0;
+                if (boost != BOOST_MOST) boost <= boost + 1'b1;
+            end else begin
+                run_cycles <= run_cycles + 1'b1;
+            end
+        end else if (agree) begin
+            run_early  <= dec;
+            run_cycles <= 4'd1;
+            boost      <= '0;
+        end else begin
+            run_cycles <= '0;
+            boost      <= '0;
+        end
+    end
+
     // sequencer
     always_ff @(posedge ck_ref or negedge reset_n) begin
         if (!reset_n) begin
@@ -158,7 +227,15 @@ module loop_control #(
             hand_pending <= 1'b0;
             hand_band <= '0;
             holdoff   <= '0;
+            measured  <= 1'b0;
+            pulling   <= 1'b0;
+            reach     <= '0;
         end else begin
+            if (reach_end) begin
+                pulling  <= 1'b0;
+                measured <= 1'b1;
+                reach    <= pulled >= REACH_MOST ? 8'd255 : pulled[7:0];
+            end
             if (holdoff != 0) holdoff <= holdoff - 1'b1;
             hand_pending <= hand_up || hand_down;
             if (hand_up) hand_band <= band + 1'b1;
@@ -219,8 +296,12 @@ module loop_control #(
                         armed    <= 1'b0;
                         count    <= SEARCH_CYCLES;
                         state    <= SEARCH;
+                    end else if (reach_end) begin
+                        count <= acq_cycles < RETURN_CYCLES ? acq_cycles : RETURN_CYCLES;
                     end else if (count != 0) begin
                         count <= count - 1'b1;
+                    end else if (reach_on && !measured) begin
+                        pulling <= 1'b1;
                     end else begin
                         tracking <= 1'b1;
                     end
@@ -241,7 +322,9 @@ module loop_control #(
         .rise_early(rise_dec),
         .fall_valid(fall_valid),
         .fall_early(dec),
-        .shift(tracking ? track_shift : acq_shift),
+        .step(tracking ? base_step << boost : 16'd1 << acq_shift),
+        .pull(pulling),
+        .recall(reach_end),
         .slip(ramp),
         .slip_down(seek_next == DOWN),
         .slip_step(slip_step),
@@ -250,6 +333,7 @@ module loop_control #(
         .shift_down(hand_up),
         .shift_lsb(hand_up ? step_up : step_down),
         .whole(whole),
+        .kept(kept),
         .code(code)
     );
 

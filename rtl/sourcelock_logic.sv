@@ -36,9 +36,9 @@ module sourcelock_logic #(
     output logic       lock
 );
 
-    typedef enum logic [3:0] {
+    typedef enum logic [4:0] {
         BIAS, CALIBRATE, RING, BAND_SEARCH, PAIR_LOW, PAIR_HIGH, GAIN_LOW, GAIN_HIGH, DIVIDE_STEP, DIVIDE_SLIP,
-        DIVIDE_DOWN, DIVIDE_UP, CODE_SEARCH, CHECK, LOOP, FAIL
+        DIVIDE_DOWN, DIVIDE_UP, CODE_SEARCH, CHECK, LOOP, FAIL, NEIGHBOUR
     } state_t;
 
     localparam int FRAC = 10;
@@ -70,6 +70,8 @@ module sourcelock_logic #(
     localparam logic [3:0] ADDR_RETRIES = 4'd11;
     localparam logic [3:0] ADDR_LOSSES = 4'd12;
     localparam logic [3:0] ADDR_DAC = 4'd13;
+    localparam logic [3:0] ADDR_REACH = 4'd14;
+    localparam logic [3:0] ADDR_TRACK_STEP = 4'd15;
 
     state_t      state;
     logic [1:0]  reset_sync;
@@ -304,6 +306,13 @@ module sourcelock_logic #(
     logic [4:0]  pair_base;
     logic [4:0]  chosen_band;
     logic [12:0] count_low;
+    logic [12:0] count_high;
+    logic [12:0] count_chosen;
+    logic [4:0]  pick;
+    logic        nearer_high;
+    logic        hold_up;
+    logic        hold_down;
+    logic        neighbour_up;
     logic [12:0] gain_low;
     logic [12:0] gain_count;
     logic [8:0]  step_up;
@@ -347,6 +356,12 @@ module sourcelock_logic #(
     assign up_span = band_step > 9'd223 ? band_step - 9'd223 : 9'd223 - band_step;
     assign check_error = measure_sum > 13'd1024 ? measure_sum - 13'd1024 : 13'd1024 - measure_sum;
 
+    // the band of the pair nearer 16 f_ref at mid-code, while the upper one is measured
+    assign nearer_high = (measure_sum > target ? measure_sum - target : target - measure_sum)
+                         < (count_low > target ? count_low - target : target - count_low);
+    assign pick = nearer_high ? pair_base + 1'b1 : pair_base;
+    assign count_chosen = chosen_band == pair_base ? count_low : count_high;
+
     always_ff @(posedge ck_ref or negedge reset_n) begin
         if (!reset_n) begin
             state            <= BIAS;
@@ -358,6 +373,10 @@ module sourcelock_logic #(
             pair_base        <= '0;
             chosen_band      <= '0;
             count_low        <= '0;
+            count_high       <= '0;
+            hold_up          <= 1'b0;
+            hold_down        <= 1'b0;
+            neighbour_up     <= 1'b0;
             gain_low         <= '0;
             step_up          <= '0;
             step_down        <= '0;
@@ -485,13 +504,34 @@ module sourcelock_logic #(
                         state         <= PAIR_HIGH;
                     end
 
+                    // The pair's own order settles the hand-over between its bands. A neighbour outside the pair
+                    // across a step of the coarse current (band bits 3 and 4) can sit on the wrong side, so it is
+                    // measured, and a hand-over into a band out of order is held.
                     PAIR_HIGH: if (measured) begin
                         band_count_step <= measure_sum > count_low ? measure_sum - count_low : '0;
-                        if ((measure_sum > target ? measure_sum - target : target - measure_sum)
-                            < (count_low > target ? count_low - target : target - count_low))
-                            chosen_band <= pair_base + 1'b1;
-                        else
-                            chosen_band <= pair_base;
+                        count_high      <= measure_sum;
+                        chosen_band     <= pick;
+                        hold_up         <= nearer_high ? 1'b0 : measure_sum <= count_low;
+                        hold_down       <= nearer_high ? measure_sum <= count_low : 1'b0;
+                        measure_start   <= 1'b1;
+                        if (nearer_high && pick[2:0] == 3'b111 && pick != 5'd31) begin
+                            neighbour_up <= 1'b1;
+                            search_band  <= pick + 1'b1;
+                            state        <= NEIGHBOUR;
+                        end else if (!nearer_high && pick[2:0] == 3'b000 && pick != 5'd0) begin
+                            neighbour_up <= 1'b0;
+                            search_band  <= pick - 1'b1;
+                            state        <= NEIGHBOUR;
+                        end else begin
+                            search_band  <= pair_base;
+                            search_code  <= GAIN_LOW_CODE;
+                            state        <= GAIN_LOW;
+                        end
+                    end
+
+                    NEIGHBOUR: if (measured) begin
+                        if (neighbour_up) hold_up <= measure_sum <= count_chosen;
+                        else hold_down <= measure_sum >= count_chosen;
                         search_band   <= pair_base;
                         search_code   <= GAIN_LOW_CODE;
                         measure_start <= 1'b1;
@@ -546,7 +586,7 @@ module sourcelock_logic #(
                     end
 
                     DIVIDE_DOWN: if (!divide_start && !divide_wait && !dividing) begin
-                        step_down        <= band_step > saturate9(divide_quotient)
+                        step_down        <= band_step > saturate9(divide_quotient) && !hold_down
                                             ? band_step - saturate9(divide_quotient) : 9'd0;
                         divide_numerator <= 20'(band_count_step) * 20'(up_span);
                         divide_start     <= 1'b1;
@@ -554,7 +594,7 @@ module sourcelock_logic #(
                     end
 
                     DIVIDE_UP: if (!divide_start && !divide_wait && !dividing) begin
-                        if (band_step == 0)
+                        if (band_step == 0 || hold_up)
                             step_up <= '0;
                         else if (band_step > 9'd223)
                             step_up <= band_step > saturate9(divide_quotient) ? band_step - saturate9(divide_quotient)
@@ -636,7 +676,8 @@ module sourcelock_logic #(
     logic       loop_inj_en, loop_ring_en;
     logic       loop_tracking, loop_pol_right;
     logic       reload;
-    logic [3:0] acq_shift, track_shift;
+    logic [3:0] acq_shift;
+    logic [7:0] reach, track_step;
     logic [6:0] trim_hold;
 
     always_ff @(posedge ck_ref or negedge reset_n) begin
@@ -666,17 +707,12 @@ module sourcelock_logic #(
         end
     end
 
-    // gears scaled by the LSB measured in the search, so the step holds in frequency
+    // The acquisition gear is scaled by the LSB measured in the search, so its step holds in frequency. The
+    // tracking step comes from the reach that loop_control measures after the first acquisition.
     always_comb begin
         acq_shift = 4'd8;
-        track_shift = 4'd5;
-        if (slip_step > 8'd48) begin
-            acq_shift = 4'd9;
-            track_shift = 4'd6;
-        end else if (slip_step < 8'd20) begin
-            acq_shift = 4'd7;
-            track_shift = 4'd4;
-        end
+        if (slip_step > 8'd48) acq_shift = 4'd9;
+        else if (slip_step < 8'd20) acq_shift = 4'd7;
     end
 
     loop_control #(.FRAC(FRAC)) loop (
@@ -693,7 +729,7 @@ module sourcelock_logic #(
         .settle_cycles(8'd2),
         .acq_cycles(16'd48),
         .acq_shift(acq_shift),
-        .track_shift(track_shift),
+        .track_shift(4'd5),
         .servo(servo_enable),
         .band(loop_band),
         .code(loop_code),
@@ -710,7 +746,10 @@ module sourcelock_logic #(
         .step_up(step_up),
         .step_down(step_down),
         .tracking(loop_tracking),
-        .pol_right(loop_pol_right)
+        .pol_right(loop_pol_right),
+        .reach_on(1'b1),
+        .reach(reach),
+        .track_step(track_step)
     );
 
     // The search drives the codes until loop_control loads its presets, on the edge its ring_en rises.
@@ -825,13 +864,16 @@ module sourcelock_logic #(
             ADDR_CODE_HIGH: reg_rdata = {5'd0, gain, code[8]};
             ADDR_TRIM: reg_rdata = {1'b0, trim};
             ADDR_OTRIM: reg_rdata = {2'd0, otrim};
-            ADDR_STATUS: reg_rdata = {2'd0, park, loop_pol_right, loop_tracking, cal_done, search_failed, lock};
-            ADDR_STATE: reg_rdata = {2'd0, lock_select, state};
+            ADDR_STATUS: reg_rdata = {hold_down, hold_up, park, loop_pol_right, loop_tracking, cal_done, search_failed,
+                                      lock};
+            ADDR_STATE: reg_rdata = {1'b0, lock_select, state};
             ADDR_BAND_STEP: reg_rdata = band_step[8:1];
             ADDR_SLIP: reg_rdata = slip_step;
             ADDR_RETRIES: reg_rdata = retries;
             ADDR_LOSSES: reg_rdata = losses;
             ADDR_DAC: reg_rdata = |dac_count[12:8] ? 8'hff : dac_count[7:0];
+            ADDR_REACH: reg_rdata = reach;
+            ADDR_TRACK_STEP: reg_rdata = track_step;
             default: reg_rdata = 8'd0;
         endcase
     end

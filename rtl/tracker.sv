@@ -1,11 +1,12 @@
 // Tracking integrator with a first-order sigma-delta onto the DAC code.
 //
-// Every reference cycle takes up to two sampler decisions, each worth one gear step of 2^shift fractional
-// LSBs, down when the ring is early (dec = 1) and up when it is late. The integer part is held off both
-// rails so the sigma-delta carry never wraps, and the fraction is dithered onto the LSB by a first-order
-// accumulator. A slip request adds slip_step to the code that leaves the block, or takes it off with
-// slip_down, without touching the state. A shift moves the level by whole LSBs and keeps its fraction, and
-// freeze holds the level while the dither runs on.
+// Every reference cycle takes up to two sampler decisions, each worth step fractional LSBs, down when the
+// ring is early (dec = 1) and up when it is late. The integer part is held off both rails so the sigma-delta
+// carry never wraps, and the fraction is dithered onto the LSB by a first-order accumulator. A slip request
+// adds slip_step to the code that leaves the block, or takes it off with slip_down, without touching the
+// state. A shift moves the level by whole LSBs and keeps its fraction, and freeze holds the level while the
+// dither runs on. Pull moves the level down by two steps a cycle whatever the decisions say, the level from
+// before the pull is kept, and recall goes back to it.
 module tracker #(
     parameter int FRAC = 10
 ) (
@@ -18,7 +19,9 @@ module tracker #(
     input  logic            rise_early,
     input  logic            fall_valid,
     input  logic            fall_early,
-    input  logic [3:0]      shift,
+    input  logic [15:0]     step,
+    input  logic            pull,
+    input  logic            recall,
     input  logic            slip,
     input  logic            slip_down,
     input  logic [7:0]      slip_step,
@@ -27,6 +30,7 @@ module tracker #(
     input  logic            shift_down,
     input  logic [8:0]      shift_lsb,
     output logic [8:0]      whole,
+    output logic [8:0]      kept,
     output logic [8:0]      code
 );
 
@@ -36,22 +40,27 @@ module tracker #(
 
     logic [WIDTH-1:0]        level;
     logic [FRAC-1:0]         dither;
-    logic signed [WIDTH+1:0] step;
+    logic [WIDTH-1:0]        marked;
+    logic signed [WIDTH+1:0] amount;
     logic signed [WIDTH+1:0] shift_level;
     logic signed [WIDTH+1:0] sum;
     logic [FRAC:0]           dither_sum;
     logic [9:0]              raised;
     logic [9:0]              lowered;
 
-    assign step = (WIDTH + 2)'(1) << shift;
+    assign amount = (WIDTH + 2)'(step);
     assign shift_level = {2'b00, shift_lsb, {FRAC{1'b0}}};
     assign whole = level[WIDTH-1:FRAC];
+    assign kept = marked[WIDTH-1:FRAC];
 
     // decisions into the integrator, saturated at the rails
     always_comb begin
         sum = {2'b00, level};
-        if (rise_valid && !freeze) sum = rise_early ? sum - step : sum + step;
-        if (fall_valid && !freeze) sum = fall_early ? sum - step : sum + step;
+        if (pull && !freeze) sum = sum - (amount <<< 1);
+        else begin
+            if (rise_valid && !freeze) sum = rise_early ? sum - amount : sum + amount;
+            if (fall_valid && !freeze) sum = fall_early ? sum - amount : sum + amount;
+        end
         if (shift_up) sum = sum + shift_level;
         else if (shift_down) sum = sum - shift_level;
         if (sum < LOW) sum = LOW;
@@ -65,14 +74,17 @@ module tracker #(
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             level  <= '0;
+            marked <= '0;
             dither <= '0;
             code   <= '0;
         end else if (load) begin
             level  <= {preset_code, preset_frac};
+            marked <= {preset_code, preset_frac};
             dither <= '0;
             code   <= preset_code;
         end else begin
-            level  <= sum[WIDTH-1:0];
+            level  <= recall ? marked : sum[WIDTH-1:0];
+            if (!pull) marked <= level;
             dither <= dither_sum[FRAC-1:0];
             if (slip && slip_down) code <= lowered[9] ? 9'd0 : lowered[8:0];
             else if (slip) code <= raised[9] ? 9'd511 : raised[8:0];

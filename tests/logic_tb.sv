@@ -148,11 +148,16 @@ module logic_tb;
 
     // hand-overs
     int bands_up = 0, bands_down = 0;
+    int wrong_hand_overs = 0;
     logic [4:0] band_seen;
     always @(chip.band) begin
         if (chip.logic_top.state == chip.logic_top.LOOP && chip.logic_top.loop_ring_en) begin
             if (chip.band == band_seen + 5'd1) bands_up++;
             else if (chip.band == band_seen - 5'd1) bands_down++;
+            if ((chip.band == band_seen + 5'd1 || chip.band == band_seen - 5'd1)
+                && (chip.dac.frequency(chip.band, 256, 0) > chip.dac.frequency(band_seen, 256, 0))
+                   != (chip.band > band_seen))
+                wrong_hand_overs++;
         end
         band_seen = chip.band;
     end
@@ -243,7 +248,11 @@ module logic_tb;
             for (int index = 0; index < 4; index++) chip.dac.lsb_share[index] = chip.dac.lsb_share[index] * scale;
         void'($value$plusargs("band_ratio=%f", chip.dac.band_ratio));
         void'($value$plusargs("band_low_hz=%f", chip.dac.band_low_hz));
+        void'($value$plusargs("coarse_step=%f", chip.dac.coarse_step));
         void'($value$plusargs("beta=%f", chip.ring.beta));
+        // The transistor ring's correction stops growing about 0.09 to 0.13 cycles off its lock point (the model
+        // bench's fits), well inside the quarter cycle.
+        if (!$value$plusargs("span=%f", chip.ring.span)) chip.ring.span = 0.11;
         void'($value$plusargs("metastable_ps=%f", chip.metastable_ps));
         #2;
 
@@ -260,6 +269,9 @@ module logic_tb;
             $display("lock_us %.3f at %.0f MHz, phase %.4f, band %0d code %0d gain %0d otrim %0d",
                      locked ? since_release_us() : -1.0, fref_hz * 1e-6, phase, chip.band, chip.code,
                      chip.gain, chip.otrim);
+            read_register(4'd14, value);
+            read_register(4'd15, value_high);
+            $display("track_step %0d reach %0d tracking %0d", value_high, value, chip.logic_top.loop_tracking);
 
         // lock at a divider position, a restart parks and releases the forwarded clocks at that phase
         end else if (scenario == "position") begin
@@ -455,6 +467,35 @@ module logic_tb;
                      chip.band, chip.code);
             common_checks();
 
+        // Band 16 below band 15, as at ss_hot, with the search landing in band 16 at 300 MHz and 125 C: the
+        // search holds the hand-over down, and a ring cooling to -40 C that takes the code to its low rail searches
+        // again rather than jump into band 15.
+        end else if (scenario == "order") begin
+            chip.dac.temperature_c = 125.0;
+            start(phase);
+            wait_lock(15.0, locked);
+            check(locked, "no lock within 15 us");
+            read_register(4'd7, value);
+            check(chip.band == 5'd16 && value[7:6] == 2'b10,
+                  $sformatf("band %0d with status %b, not band 16 with the hand-over down held", chip.band, value));
+            check(chip.logic_top.step_down == 0 && chip.logic_top.step_up != 0,
+                  $sformatf("hand-over shifts %0d up and %0d down", chip.logic_top.step_up,
+                            chip.logic_top.step_down));
+            $display("order: band %0d code %0d gain %0d, status %b, shifts %0d up and %0d down", chip.band,
+                     chip.code, chip.gain, value, chip.logic_top.step_up, chip.logic_top.step_down);
+            searches_before = searches;
+            for (int step = 0; step < 330; step++) begin
+                #(0.18e6) chip.dac.temperature_c = chip.dac.temperature_c - 0.5;
+            end
+            wait_lock(15.0, locked);
+            check(locked, "no lock after cooling");
+            check(wrong_hand_overs == 0, $sformatf("%0d hand-overs into a band on the wrong side",
+                                                   wrong_hand_overs));
+            check(searches > searches_before, "cooling past the low rail did not search again");
+            $display("order: after cooling to %.1f C band %0d code %0d, %0d searches, %0d hand-overs down",
+                     chip.dac.temperature_c, chip.band, chip.code, searches - searches_before, bands_down);
+            common_checks();
+
         // overrides through the registers, with the tracking frozen
         end else if (scenario == "registers") begin
             start(phase);
@@ -535,6 +576,8 @@ module logic_tb;
             $fatal(1, "logic_tb: unknown scenario %s", scenario);
         end
 
+        check(chip.rules.violations == 0, $sformatf("%0d assertions failed in the model",
+                                                      chip.rules.violations));
         $display("result %s %s failures %0d", scenario, failures == 0 ? "pass" : "FAIL", failures);
         $finish;
     end

@@ -6,6 +6,8 @@ import pytest
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "benches"))
 import clock_edges  # noqa: E402
+import codes  # noqa: E402
+import tile  # noqa: E402
 
 PERIOD = 200e-12
 
@@ -163,3 +165,44 @@ def test_ring_phase():
     assert clock_edges.ring_phase(moments, 590e-12) == pytest.approx(0.95)
     with pytest.raises(ValueError):
         clock_edges.ring_phase(moments, -1e-12)
+
+
+# the repeat under gear
+
+class StubBench:
+    """Fails each run with the next of errors (None passes) and records the methods it was run with."""
+
+    def __init__(self, *errors):
+        self.errors = list(errors)
+        self.methods = []
+
+    def note(self, text):
+        pass
+
+    def spice(self, name, body, method="trap"):
+        self.methods.append(method)
+        error = self.errors.pop(0)
+        if error:
+            raise tile.SimulationFailed(f"{name}: {error}")
+
+
+@pytest.mark.parametrize("error", ["doAnalyses: TRAN:  Timestep too small; time = 3.9e-08",
+                                   "Transient op: timestep too small, trouble with node band0"])
+def test_a_timestep_stop_runs_again_under_gear(error):
+    bench = StubBench(error, None)
+    codes.run(bench, "codes", "", ["v(ck0)"])
+    assert bench.methods == ["trap", "gear"]
+
+
+def test_another_failure_is_not_repeated():
+    bench = StubBench("Error: unknown subckt: capbank", None)
+    with pytest.raises(tile.SimulationFailed):
+        codes.run(bench, "codes", "", ["v(ck0)"])
+    assert bench.methods == ["trap"]
+
+
+def test_a_stop_under_gear_fails():
+    bench = StubBench("Timestep too small", "Timestep too small")
+    with pytest.raises(tile.SimulationFailed):
+        codes.run(bench, "codes", "", ["v(ck0)"])
+    assert bench.methods == ["trap", "gear"]

@@ -1,3 +1,4 @@
+import math
 import pathlib
 import re
 import sys
@@ -7,6 +8,7 @@ import pytest
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "benches"))
 import loop  # noqa: E402
+import tile  # noqa: E402
 
 F_REF = 3.0e8
 
@@ -176,3 +178,197 @@ def test_step_error_needs_enough_injections():
     response = loop.step_response(ring_after_step(0.5, 10.0), 6, 10.0)
     with pytest.raises(ValueError):
         loop.step_error(response, response[:3], 4)
+
+
+# balance run: a ring of known period, correction and zero, under the sweep of chirp()
+PERIOD = 312.5e-12
+
+
+def swept_ring(beta, zero, period=PERIOD, first=1.0e-9, start_phase=4e-12, high=0.03, low=-0.11, steps=12):
+    """Centres and the ring's rising crossings of an ideal ring that each injection pulls beta of the way from its
+    phase towards zero."""
+    centres, _ = loop.chirp(first, period, high, low, steps)
+    rises, phase = [], start_phase
+    crossing = first + start_phase
+    rises += list(crossing - period * numpy.arange(6, 0, -1))
+    befores = []
+    for index, centre in enumerate(centres):
+        phase = crossing - centre
+        befores.append(phase)
+        crossing -= beta * (phase - zero)
+        nxt = centres[index + 1] if index + 1 < len(centres) else centre + 9 * period
+        while crossing < nxt - period / 2:
+            rises.append(crossing)
+            crossing += period
+    return centres, numpy.array(sorted(rises)), numpy.array(befores)
+
+
+def test_chirp_sweeps_the_detuning_from_high_to_low():
+    centres, detunings = loop.chirp(1e-9, PERIOD, 0.03, -0.11, 12)
+    assert len(centres) == 14 and len(detunings) == 13
+    assert numpy.diff(centres) == pytest.approx(8 * PERIOD - detunings)
+    assert detunings[0] == detunings[1] == pytest.approx(0.03 * PERIOD)
+    assert detunings[-1] == pytest.approx(-0.11 * PERIOD)
+
+
+@pytest.mark.parametrize("beta, zero", [(0.6, 5e-12), (1.0, -3e-12), (1.3, 0.0)])
+def test_injection_phases_and_correction_fit_recover_a_known_ring(beta, zero):
+    centres, rises, befores = swept_ring(beta, zero)
+    before, after, periods, cycles = loop.injection_phases(rises, centres, PERIOD)
+    assert before == pytest.approx(befores, abs=1e-15)
+    assert after == pytest.approx(befores - beta * (befores - zero), abs=1e-15)
+    assert periods == pytest.approx([PERIOD] * len(periods))
+    assert list(cycles) == [8] * len(cycles)
+    found_beta, detuning = loop.correction_fit(before[1:], after[1:], 2e-12)
+    assert found_beta == pytest.approx(beta, rel=1e-6)
+    assert detuning == pytest.approx(beta * (2e-12 - zero), abs=1e-16)
+
+
+def test_injection_phases_see_a_slip():
+    centres, rises, _ = swept_ring(0.0, 0.0, high=0.1, low=0.1, steps=12)
+    _, _, _, cycles = loop.injection_phases(rises, centres, PERIOD)
+    assert list(cycles[:2]) == [8, 8] and 7 in cycles
+
+
+def test_injection_phases_need_crossings_between_injections():
+    centres, rises, _ = swept_ring(1.0, 0.0)
+    before = loop.injection_phases(rises[rises > centres[0]], centres, PERIOD)[0]
+    assert numpy.isnan(before[0]) and numpy.all(numpy.isfinite(before[1:]))
+    with pytest.raises(ValueError):
+        loop.injection_phases(rises[(rises < centres[3]) | (rises > centres[4])], centres, PERIOD)
+
+
+def test_correction_fit_takes_the_injections_near_the_turn():
+    # full correction to +11 ps near the turn, saturating below -10 ps
+    before = numpy.array([12.0, 9.0, 6.0, 3.0, 0.0, -3.0, -6.0, -10.0, -14.0, -20.0])
+    after = numpy.where(before > -8.0, 11.0 + 0.1 * before, 11.0 + 0.1 * before + 0.5 * (before + 8.0))
+    beta, detuning = loop.correction_fit(before, after, 4.0, count=5)
+    assert beta == pytest.approx(0.9) and detuning == pytest.approx(4.0 - 11.4)
+    beta, _ = loop.correction_fit(before, after, -12.0, count=5)
+    assert beta < 0.8
+
+
+def test_correction_fit_rejects_a_ring_that_runs_away():
+    before = numpy.array([1.0, 2.0, 3.0, 4.0])
+    with pytest.raises(ValueError):
+        loop.correction_fit(before, 1.5 * before, 2.0)
+    with pytest.raises(ValueError):
+        loop.correction_fit(before[:2], before[:2], 2.0)
+
+
+def test_balance_phase_between_the_early_and_the_late_decisions_in_either_order():
+    phases = numpy.array([6.0, 2.0, -2.0, -6.0, -10.0]) * 1e-12
+    early = phases < -3e-12
+    middle, gap = loop.balance_phase(phases, early)
+    assert middle == pytest.approx(-4e-12) and gap == pytest.approx(4e-12)
+    middle, _ = loop.balance_phase(phases[::-1], early[::-1])
+    assert middle == pytest.approx(-4e-12)
+
+
+def test_balance_phase_takes_the_turn_with_fewest_wrong_decisions():
+    phases = numpy.array([-10.0, -8.0, -6.0, -4.0, -2.0, 0.0, 2.0]) * 1e-12
+    early = numpy.array([1, 1, 0, 1, 0, 0, 0], dtype=bool)
+    middle, _ = loop.balance_phase(phases, early)
+    assert middle in (pytest.approx(-7e-12), pytest.approx(-3e-12))
+
+
+def test_balance_phase_fails_on_one_sign():
+    with pytest.raises(ValueError):
+        loop.balance_phase([1e-12, 2e-12, 3e-12], [False, False, False])
+    with pytest.raises(ValueError):
+        loop.balance_phase([1e-12, 2e-12], [True])
+
+
+def test_balance_phase_leans_towards_the_slower_decision():
+    phases = numpy.array([6.0, 2.0, -2.0, -6.0]) * 1e-12
+    early = phases < 0
+    tau = 4.5e-12
+    # the turn at -1 ps: the early read 1 ps from it resolves tau * ln(3) later than the late one 3 ps away
+    resolves = numpy.array([20.0, 30.0, 30.0 + 4.5 * math.log(3.0), 20.0]) * 1e-12
+    middle, gap = loop.balance_phase(phases, early, resolves, tau)
+    assert middle == pytest.approx(-1e-12) and gap == pytest.approx(4e-12)
+    middle, _ = loop.balance_phase(phases[::-1], early[::-1], resolves[::-1], tau)
+    assert middle == pytest.approx(-1e-12)
+    middle, _ = loop.balance_phase(phases, early, numpy.array([20.0, 30.0, numpy.nan, 20.0]) * 1e-12, tau)
+    assert middle == pytest.approx(0.0)
+
+
+def test_resolve_times_from_the_strobe_to_the_outputs_parting():
+    t = numpy.linspace(0, 1e-9, 10001)
+    strobe = numpy.where((t > 0.2e-9) & (t < 0.3e-9), 0.7, 0.0)
+    plus = numpy.where(t > 0.24e-9, 0.7, 0.7 - 0.0)
+    minus = numpy.where(t > 0.24e-9, 0.0, 0.7)
+    times = loop.resolve_times(t, strobe, plus, minus, 0.7, [0.1e-9, 0.5e-9])
+    assert times[0] == pytest.approx(40e-12, abs=2e-13)
+    assert numpy.isnan(times[1])
+
+
+def test_tile_fit_puts_the_model_at_the_tile_balance():
+    centres, rises, _ = swept_ring(1.0, 11e-12, period=208e-12)
+    before, after, periods, cycles = loop.injection_phases(rises, centres, 208e-12)
+    early = before < 5e-12
+    sweep = {"before": before, "after": after, "periods": periods, "cycles": cycles, "early": early,
+             "resolves": numpy.full(len(before), numpy.nan), "used": len(before)}
+    fit = loop.tile_fit(sweep, 289, 1.69e6, 4.8e9)
+    assert fit["beta"] == pytest.approx(1.0) and fit["free_hz"] == pytest.approx(1 / 208e-12)
+    assert -4e-12 > fit["detuning"] > -11e-12 and fit["zero"] == pytest.approx(11e-12)
+    # eight periods at the balance code are a detuning longer than eight of 16 f_ref
+    period = 1 / (1 / 208e-12 + (fit["balance_code"] - 289) * 1.69e6)
+    assert 8 * (period - 1 / 4.8e9) == pytest.approx(fit["detuning"], rel=1e-3)
+    with pytest.raises(loop.SimulationFailed):
+        loop.tile_fit({**sweep, "used": 3}, 289, 1.69e6, 4.8e9)
+
+
+def banded(scale, share=3.6e-4, runs=None):
+    """A ring whose bands sit at the tile module's table times scale, each code share of a band higher."""
+    def frequency(band, code, gain, periods=4, step="1p"):
+        if runs is not None:
+            runs.append((band, code))
+        return tile.BAND_TABLE.get(band, 0.0) * scale * (1 + share * (code - 256))
+    return frequency
+
+
+@pytest.mark.parametrize("scale", [1.0, 0.93, 1.12])
+def test_quick_preset_finds_the_band_nearest_mid_code_in_few_runs(bench, monkeypatch, scale):
+    runs = []
+    monkeypatch.setattr(bench, "frequency", banded(scale, runs=runs))
+    band, exact, lsb_hz = bench.quick_preset(1)
+    target = bench.fout
+    best = min(tile.BAND_TABLE, key=lambda probed: abs(tile.BAND_TABLE[probed] * scale - target))
+    assert band == best and len(runs) <= 4
+    assert tile.BAND_TABLE[band] * scale * (1 + 3.6e-4 * (exact - 256)) == pytest.approx(target)
+    assert lsb_hz == pytest.approx(tile.BAND_TABLE[band] * scale * 3.6e-4)
+
+
+def test_quick_preset_fails_where_no_band_runs_or_the_dac_falls(bench, monkeypatch):
+    monkeypatch.setattr(bench, "frequency", banded(1.0, share=-3.6e-4))
+    with pytest.raises(loop.SimulationFailed):
+        bench.quick_preset(1)
+    monkeypatch.setattr(bench, "frequency", banded(0.0))
+    with pytest.raises(loop.SimulationFailed):
+        bench.quick_preset(1)
+
+
+def test_core_deck_runs_again_at_1_ps_only_on_a_timestep_stop(tmp_path):
+    (tmp_path / "cells.spice").write_text(".subckt pulsegen x en ictl b0 b1 b2 inj smp stb vdd vss\n.ends pulsegen\n"
+                                          ".subckt sampler p0 p4 p2 p6 inj smp stb dec pol cal o0 o1 o2 o3 o4 o5 "
+                                          "vdd vss\n.ends sampler\n")
+    core = tile.Tile(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", 0.7, F_REF)
+    runs = []
+
+    def spice(name, body, method="trap"):
+        runs.append([line for line in body.splitlines() if line.startswith(".tran")][0].split()[1])
+        if len(runs) == 1:
+            raise tile.SimulationFailed(f"{name}: doAnalyses: TRAN:  Timestep too small; time = 1e-10")
+        (tmp_path / f"{name}.dat").write_text("time v(p0)\n0 0\n1e-9 0.7\n")
+
+    core.spice = spice
+    data = core.core_deck(17, 289, 1, 4, 5, 30, [1e-9], [0.8e-9], 2e-9, "balance", ["v(p0)"])
+    assert runs == ["3.000e-12", "1.000e-12"] and list(data["v(p0)"]) == [0.0, 0.7]
+
+    def broken(name, body, method="trap"):
+        raise tile.SimulationFailed(f"{name}: exit 1")
+
+    core.spice = broken
+    with pytest.raises(tile.SimulationFailed):
+        core.core_deck(17, 289, 1, 4, 5, 30, [1e-9], [0.8e-9], 2e-9, "balance", ["v(p0)"])

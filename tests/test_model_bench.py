@@ -213,3 +213,57 @@ def test_band_table_needs_two_rising_bands():
         model_bench.band_table({12: 4.0e9, 13: 3.9e9}, 12, 4.0e9)
     with pytest.raises(ValueError):
         model_bench.band_table({12: 4.0e9, 13: -1.0}, 12, 4.0e9)
+
+
+def synthetic_fit(beta=0.8):
+    frequency = numpy.geomspace(1e3, 1e11, 41)
+    phases = (numpy.arange(16) + 0.5) / 16
+    return {"fref_hz": 3e8, "fout_hz": 4.8e9, "beta": beta, "lsb_hz": 1.7e6, "ictl_per_lsb_v": -1e-3,
+            "period_s": 1 / 4.8e9, "vdd": 0.7, "isf_phase": phases.tolist(),
+            "isf_s_per_c": (1e-12 * numpy.sin(2 * math.pi * phases)).tolist(), "bias_phase": phases.tolist(),
+            "flicker_a2": [1e-15] * 16, "white_a2_hz": [1e-24] * 16, "dac_frequency": frequency.tolist(),
+            "dac_psd": [1e-16] * 41, "path_frequency": frequency.tolist(), "path_psd": [1e-17] * 41}
+
+
+def test_bandwidth_follows_the_step_and_the_correction_per_injection():
+    fit = synthetic_fit()
+    one = model_bench.evaluate(fit, 0.015)[0]["bw_mhz"]
+    assert model_bench.evaluate(fit, 0.03)[0]["bw_mhz"] == pytest.approx(2 * one, rel=0.1)
+    # the linearised loop: bw near K_bb step N dT/dLSB rate / (2 pi beta)
+    expected = math.sqrt(2 / math.pi) / 1e-12 * 0.015 * 8 * 1.7e6 / 4.8e9 ** 2 * 6e8 / (2 * math.pi * 0.8)
+    assert one * 1e6 == pytest.approx(expected, rel=0.15)
+    assert model_bench.evaluate(synthetic_fit(0.4), 0.015)[0]["bw_mhz"] > 1.6 * one
+    with pytest.raises(budget.BudgetFailed):
+        model_bench.evaluate(fit, 0.0)
+
+
+def test_cold_step_in_lsb_of_the_fitted_gain():
+    text = "lock_us 5.5 at 300 MHz, phase 0.0, band 18 code 348 gain 0 otrim 31\ntrack_step 24 reach 51 tracking 1\n"
+    assert model_bench.cold_step(text) == pytest.approx(24 / 1024 * 1.5 / 2.5)
+    assert model_bench.cold_step(text.replace("gain 0", "gain 3")) == pytest.approx(24 / 1024 * 4.5 / 2.5)
+    for broken in ["", text.replace("tracking 1", "tracking 0"), text.replace("track_step 24", "track_step 0"),
+                   text.replace("gain 0 ", "gain x "), text + "track_step 20 reach 40 tracking 1\n"]:
+        with pytest.raises(model_bench.logic_bench.BenchFailed):
+            model_bench.cold_step(broken)
+
+
+def test_worst_takes_the_bandwidth_farthest_from_the_middle_in_both_orders():
+    low = ({"jitter_ps": 3.0, "bw_mhz": 0.6, "peaking_db": 0.2},)
+    high = ({"jitter_ps": 2.0, "bw_mhz": 1.5, "peaking_db": 0.0},)
+    for results in ([low, high], [high, low]):
+        chosen = model_bench.worst(results)
+        assert chosen["bw_mhz"] == 0.6 and chosen["jitter_ps"] == 3.0 and chosen["peaking_db"] == 0.2
+        assert (chosen["bw_low_mhz"], chosen["bw_high_mhz"]) == (0.6, 1.5)
+    faster = ({"jitter_ps": 2.0, "bw_mhz": 1.9, "peaking_db": 0.0},)
+    for results in ([low, faster], [faster, low]):
+        assert model_bench.worst(results)["bw_mhz"] == 1.9
+    with pytest.raises(budget.BudgetFailed):
+        model_bench.worst([])
+
+
+def test_span_from_the_locking_range():
+    assert model_bench.span(0.01, 0.8) == pytest.approx(0.1)
+    assert model_bench.span(0.05, 0.5) == 0.25
+    for il_slow, beta in ((0.01, 0.0), (0.0, 0.8), (-0.01, 0.8)):
+        with pytest.raises(ValueError):
+            model_bench.span(il_slow, beta)

@@ -1,4 +1,5 @@
 import pathlib
+import re
 import sys
 
 import numpy
@@ -82,3 +83,21 @@ def test_model_locks_and_the_servo_cancels_the_skew(tmp_path):
     # the decisions balance at the sampler's null, not at zero offset
     assert figures["offset_ps"] == pytest.approx(0.5, abs=0.5)
     assert numpy.isfinite(figures["level"])
+
+
+def test_reach_sets_the_tracking_step(tmp_path):
+    fit = {"fref_hz": 3e8, "cycles": 1500, "fit_band": 20, "fit_code": 200.0, "fit_hz": 4.8e9, "lsb_hz": 2.0e6,
+           "beta": 0.45, "share": 0.25, "skew_trim0_ps": 22.2, "skew_trim32_ps": 12.6, "skew_trim64_ps": 3.0,
+           "skew_trim96_ps": -6.6, "skew_trim127_ps": -15.9, "upstream_ps": 0.0, "null_ps": 0.5,
+           "start_phase": -0.25, "preset_code": 204, "preset_frac": 0, "preset_trim": 64, "slip_step": 24,
+           "settle_cycles": 1, "acq_cycles": 48, "acq_shift": 8, "track_shift": 5, "servo": 0,
+           "path_delay_ps": 20.0, "step_ps": 0.0, "span": 0.1, "reach_on": 1}
+    figures = tile_model.settled(tile_model.run(tmp_path, fit), 256)
+    assert figures["every_sixteen"] and figures["pol_right"] and figures["tracking_gear"]
+    # lock is lost at beta span / 8 of f_out, 13.5 LSB below the acquired code, and the pull overshoots a little
+    reach, step = map(int, re.search(r"reach (\d+) LSB, tracking step (\d+)", (tmp_path / "vvp.log").read_text())
+                      .groups())
+    assert 13 <= reach <= 20
+    assert step == reach * 15 // 32
+    with pytest.raises(tile_model.ModelFailed):
+        tile_model.run(tmp_path, {**fit, "spam": 1})

@@ -39,6 +39,11 @@ module chip_model (
 
     sourcelock_logic logic_top (.*);
 
+    invariants rules (.ck_ref(ck_ref), .inj(inj), .code(code), .band(band), .park(park), .lock(lock),
+                      .in_loop(logic_top.state == logic_top.LOOP), .reload(logic_top.reload),
+                      .ring_on(logic_top.loop_ring_en), .phase(phase), .phase_ps(phase_ps), .rate(rate),
+                      .rising(rising));
+
     // A bit of st or of a copy of the divider count that changed less than metastable_ps before ck_ref rose
     // leaves the logic's first synchroniser flop at a random level.
     real metastable_ps = 0.0;

@@ -10,16 +10,20 @@ module idac_bands_model (
 );
 
     // Bands rise geometrically from band_low_hz, and one LSB moves the frequency by lsb_share[gain] of the
-    // band's mid-code frequency. A warmer ring runs slower by drift_per_c a degree.
+    // band's mid-code frequency. Each step of the coarse current (band bits 3 and 4) multiplies the frequency by
+    // coarse_step besides, which below 1 / band_ratio puts a band below the one under it. A warmer ring runs
+    // slower by drift_per_c a degree.
     real band_low_hz = 1.9e9;
     real band_ratio = 1.0515;
     real lsb_share [4] = '{1.5e-4, 2.5e-4, 3.5e-4, 4.5e-4};
+    real coarse_step = 1.0;
     real drift_per_c = 8.5e-4;
     real temperature_c = 27.0;
     real delay_ps = 50.0;
 
     function automatic real frequency(input int band_index, input int code_value, input int gain_index);
-        return band_low_hz * (band_ratio ** band_index) * (1.0 + lsb_share[gain_index] * (code_value - 256))
+        return band_low_hz * (band_ratio ** band_index) * (coarse_step ** (band_index / 8))
+               * (1.0 + lsb_share[gain_index] * (code_value - 256))
                * (1.0 - drift_per_c * (temperature_c - 27.0));
     endfunction
 

@@ -2,7 +2,8 @@
 //
 // The phase advances at the DAC's frequency. Each injection pulls the nearer of the two lock points (p0 rising
 // at whole cycles, p0 falling at half cycles) towards the pulse centre by beta of the error, which is the
-// per-injection correction c(e) near zero; the correction flips at the quarter cycle between the lock points.
+// per-injection correction c(e) near zero. The correction stops growing at span cycles of error, which puts the
+// locking range at beta span / 8 of f_out, and flips at the quarter cycle between the lock points.
 // The offset of the nearer crossing from the centre is kept for the sampler, positive when the ring is late.
 `timescale 1ps / 1fs
 
@@ -18,6 +19,7 @@ module ring_model (
 );
 
     real beta = 0.45;
+    real span = 0.25;
     real start_phase = -0.25;       // en low holds p0 low and p4 high
 
     real inj_rise_ps;
@@ -50,7 +52,7 @@ module ring_model (
         error = centre - $floor(2.0 * centre + 0.5) / 2.0;
         rising = $floor(2.0 * centre + 0.5) == 2.0 * $floor(centre + 0.25);
         offset_ps = -error / rate;
-        phase = phase_at($realtime) - beta * error;
+        phase = phase_at($realtime) - beta * (error > span ? span : error < -span ? -span : error);
         phase_ps = $realtime;
     end
 

@@ -3,13 +3,14 @@
 
 module settle_tb;
 
-    localparam int KEYS = 27;
+    localparam int KEYS = 29;
 
     string names [KEYS] = '{"fref_hz", "cycles", "fit_band", "fit_code", "fit_hz", "lsb_hz", "beta", "share",
                             "skew_trim0_ps", "skew_trim32_ps", "skew_trim64_ps", "skew_trim96_ps",
                             "skew_trim127_ps", "upstream_ps", "null_ps", "start_phase", "preset_code",
                             "preset_frac", "preset_trim", "slip_step", "settle_cycles", "acq_cycles",
-                            "acq_shift", "track_shift", "servo", "path_delay_ps", "step_ps"};
+                            "acq_shift", "track_shift", "servo", "path_delay_ps", "step_ps", "span",
+                            "reach_on"};
     real   values [KEYS];
     integer trace;
     bit    seen [KEYS];
@@ -24,12 +25,14 @@ module settle_tb;
     logic [15:0] acq_cycles;
     logic [3:0]  acq_shift, track_shift;
     logic        servo;
+    logic        reach_on;
 
     tile_model tile (
         .ref_i(ref_i), .ref_q(ref_q), .rst_n(rst_n),
         .preset_band(5'(int'(values[2]))), .preset_code(preset_code), .preset_frac(preset_frac),
         .preset_trim(preset_trim), .slip_step(slip_step), .settle_cycles(settle_cycles),
-        .acq_cycles(acq_cycles), .acq_shift(acq_shift), .track_shift(track_shift), .servo(servo)
+        .acq_cycles(acq_cycles), .acq_shift(acq_shift), .track_shift(track_shift), .servo(servo),
+        .reach_on(reach_on)
     );
 
     task automatic fail(input string message);
@@ -77,6 +80,7 @@ module settle_tb;
         tile.dac.fit_hz = value("fit_hz");
         tile.dac.lsb_hz = value("lsb_hz");
         tile.ring.beta = value("beta");
+        tile.ring.span = value("span");
         tile.ring.start_phase = value("start_phase");
         tile.ring.phase = value("start_phase");
         tile.pulse.share = value("share");
@@ -96,6 +100,7 @@ module settle_tb;
         acq_shift = 4'(int'(value("acq_shift")));
         track_shift = 4'(int'(value("track_shift")));
         servo = value("servo") != 0.0;
+        reach_on = value("reach_on") != 0.0;
     end
 
     // references: Q a quarter period late, I's rising edges late by upstream_ps against its falling ones,
@@ -124,6 +129,7 @@ module settle_tb;
             end
         join
         $fclose(trace);
+        $display("settle_tb: reach %0d LSB, tracking step %0d", tile.control.reach, tile.control.track_step);
         $display("settle_tb: %0d cycles done", cycles);
         $finish;
     end

@@ -14,7 +14,8 @@ module tile_model (
     input  logic [15:0] acq_cycles,
     input  logic [3:0]  acq_shift,
     input  logic [3:0]  track_shift,
-    input  logic        servo
+    input  logic        servo,
+    input  logic        reach_on
 );
 
     logic       ri, rq, ck_ref, x, inj, smp, stb, dec, pol, rising;
@@ -37,6 +38,6 @@ module tile_model (
                            .offset_ps(offset_ps), .cal(1'b0), .otrim(), .dec(dec), .pol(pol));
 
     loop_control control (.*, .preset_gain(2'd1), .reload(1'b0), .freeze(1'b0), .step_up(9'd0),
-                          .step_down(9'd0));
+                          .step_down(9'd0), .reach(), .track_step());
 
 endmodule

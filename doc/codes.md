@@ -1,4 +1,4 @@
-# Code changes and the forwarded clocks' park gate
+# Code changes, band steps and the forwarded clocks' park gate
 
 ## Park gate
 
@@ -17,6 +17,48 @@ two fwdrv, so each forwarded path gains two gate delays and both stay matched.
 | gi, gq | out | gated I and Q, into the two fwdrv |
 | vdd, vss | supply | |
 
+## Band steps
+
+Band bits 0 to 2 switch the capacitors on every ring node (capbank), and bits 3 and 4 the coarse current in idac.
+The coarse current reaches the ring only as idac's ictl settles behind its decoupling capacitor, in about 0.3 ns
+with a slower tail, while a capacitor switch with a sharp gate acts within 50 to 65 ps. At a coarse boundary the
+two move the frequency by about 30 % each, in opposite directions. From band 16 to 15 the capacitance fell first,
+so the ring ran up to 20 % fast for a few cycles, and with the phase buffers' high time of 43 % of a period that
+left high pulses of 73 to 80 ps against the limit of 76 ps (run G, tt). The switched capacitors' charge is not the
+cause: the capacitor bits alone (band 16 to 23 and back) move ck0 by 15 ps at every ring phase, which is what
+their latency gives at that frequency change.
+
+Each switch's gate therefore follows its bit through an RC of 250 ps at tt, scaled with rs and cs, so the
+capacitance changes about as slowly as the current. We chose the time in a hand-over, where the code moves
+against the band and the frequency stays within 0.3 %, so any step of ck0 is a kick. A longer filter leaves the
+capacitance late and a shorter one early, and removing capacitance wants a shorter time than adding it.
+
+| development run (schematic) | filter at tt | ck0 step, band up (ps) | ck0 step, band down (ps) | shortest high pulse (ps) |
+|---|---|---|---|---|
+| tt, band 15 to 16 at code 255 and back | none | +98 to +105 | -101 to -107 | 74.3 (limit 75.7) |
+| tt, capacitor bits alone, band 16 to 23 and back | none | +15 | -15 | 70.5 (band 23, limit 57.9) |
+| tt, coarse bits alone, band 8 to 16 and back | none | +146 to +152 | -89 to -95 | 93.7 |
+| tt, band 15 to 16 at code 255 and back | 300 ps | +29 to +32 | -37 to -39 | 87.4 |
+| tt, band 15 to 16 at code 255 and back | 450 ps | -3 to -7 | -10 to -11 | 83.4 |
+| tt, hand-over, band 15 at code 480 and band 16 at 216 | 200 ps | +17 to +22 | +1 to +2 | 88.4 |
+| tt, hand-over, as above | 250 ps, the design | -2 to +1 | +18 to +19 | 87.1 |
+| tt, hand-over, as above | 300 ps | -4 to -7 | +19 to +21 | 85.5 |
+| tt, hand-over, as above | 450 ps | -44 to -47 | +50 to +52 | 79.3 |
+| ff_cold, hand-over, band 15 at code 480 and band 16 at 60 | 200 ps | -12 to -14 | +34 | 86.9 |
+| ff_cold, hand-over, as above | 250 ps, the design | -26 to -27 | +45 to +46 | 79.8 (limit 77.1) |
+| ff_cold, hand-over, as above | 300 ps | -25 | +45 to +46 | 79.0 |
+| ff_cold, hand-over, as above | 450 ps | -50 to -51 | +65 to +66 | 72.9 (limit 76.9) |
+| ss_hot, hand-over, band 14 at code 480 and band 15 at 309 | 300 ps | +4 | +4 | 91.5 |
+| ss_hot, hand-over, as above | 450 ps | +9 to +11 | +1 | 91.8 |
+
+Each row is six steps, three each way, landing at different ring phases, in the codes bench's circuit with
+nothing else changing (a scratch driver around `benches/codes.py`'s deck, not committed). Band up is the step to
+the higher band. At ff_cold the capacitance still comes late with the filter at 0.64 times its tt value, and
+even at 200 ps the step going down is +34 ps, which the filter alone does not explain. The hand-over there also
+moves six DAC bits at once, bit 8 among them (review-l1). A band step at a fixed code changes the frequency by 9 % at tt, and that change reaches
+the ring with ictl's delay, so about 30 ps of the codes bench's band step is the late frequency change itself and
+would remain with the two parts matched.
+
 ## Bench
 
 The codes bench (`benches/codes.py`, `make codes-CORNER`) runs the free-running ring with its capacitor banks,
@@ -26,11 +68,12 @@ tile's receiver inputs. The sampler idles without injection, so its input device
 A first run of 7.6 ns measures the settled periods of bands 16 and 15 at code 255 and the phase hit of one DAC
 carry each way. The main run then makes 16 DAC major carries (255 to 256 and back) and 16 band steps between 15
 and 16, which flip all five band bits and both coarse current bits. The changes come one period of x apart. We
-make x's period a whole number of band 16's ring periods and a sixteenth (with f_ref at most 300 MHz) plus the
-mean carry hit, so successive carries land a sixteenth of a ring cycle apart. The code inputs change 100 ps
+make x's period a whole number of band 16's ring periods and three sixteenths (with f_ref at most 300 MHz) plus
+the mean carry hit, so successive carries land three sixteenths of a ring cycle apart and 16 of them on every
+sixteenth. The code inputs change 100 ps
 before x falls, so the same run serves the present idac and one that retimes its bits on x. Throughout the run
 park toggles 16 times, a divided period and a twelfth apart, so its edges walk over the divider's phases and
-every park and release must take effect.
+every park and release must take effect. The bench's log lists ck0's phase step at every carry and band step.
 
 | figure | meaning |
 |---|---|
@@ -43,25 +86,29 @@ every park and release must take effect.
 
 ## Results
 
-Each figure below is from a schematic (transistor) run of `make codes-CORNER` on the working tree of this change,
-with idac's present bits (no retiming). CPU is the two ngspice runs of the point.
+Each figure below is from a schematic (transistor) run of `benches/ngrun "python3 benches/codes.py" --command
+--corner CORNER` on the working tree of this change, with the filtered capacitor switches and idac's present bits
+(no retiming). CPU is the two ngspice runs of the point. Run G's figures, before the filter, are in brackets.
 
-| corner | runts | iq_swaps | phase_dev_ps | phase_dev_dac_ps | parks_missed | phase_gap_dac | park_gap | CPU (min) |
-|---|---|---|---|---|---|---|---|---|
-| tt | 39 | 0 | -103.2 | 27.5 | 0 | 0.120 | 0.077 | 7.2 |
-| ss_hot | 0 | 0 | -75.6 | 17.1 | 0 | 0.109 | 0.153 | 7.5 |
-| ff_cold | not run to the end | | | | | | | 4.4 |
-| ss_cold | 34 | 0 | -95.5 | 32.8 | 0 | 0.079 | 0.077 | 5.2 |
-| ff_hot | 24 | 0 | -101.7 | 22.1 | 0 | 0.113 | 0.106 | 6.1 |
+| corner | runts | iq_swaps | phase_dev_ps | band 16 to 15 / 15 to 16, ck0 (ps) | phase_dev_dac_ps | parks_missed | phase_gap_dac | park_gap | CPU (min) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 0 (39) | 0 | -44.6 (-103.2) | -44.6 to -35.9 / +21.9 to +32.6 | 27.5 | 0 | 0.120 | 0.077 | 7.5 |
+| ss_hot | 0 (0) | 0 | -64.5 (-75.6) | +24.6 to +36.9 / -64.5 to -55.9 | 17.1 | 0 | 0.108 | 0.160 | 7.2 |
+| ff_cold | 0 (stopped) | 0 | +55.0 | -33.9 to -31.4 / +51.0 to +55.0 | 27.5 | 0 | 0.097 | 0.229 | 9.4 |
+| ss_cold | 0 (34) | 0 | -57.5 (-95.5) | -57.5 to -54.5 / +27.6 to +35.9 | 34.7 | 0 | 0.139 | 0.078 | 6.0 |
+| ff_hot | 0 (24) | 0 | +23.3 (-101.7) | -6.7 to +2.8 / -10.9 to -3.8 | 23.3 | 0 | 0.130 | 0.079 | 6.5 |
 
 The forwarded clocks kept their order everywhere, and every park and release took effect whole, at the pad and at
-the far end. The runts are all on the phase outputs, and in a development run at tt they all fell at the band
-steps. A step from band 16 to 15 and back moves ck0 by about 100 ps (early one way, late the other) and there
-left high pulses of 73 to 80 ps, against a limit of 35 % of the shorter period (80 ps). The DAC carries never made a runt, but each one costs ck0 between 5 and 33 ps,
-late in both directions and more going down, against the 1 ps budget for a major carry (sourcelock
-architecture, Blocks). Both stay open until the band step and the carry are mended in the ring's blocks.
+the far end. With the filter no band step leaves a runt at any corner or crossing. At ss_hot band 15 runs faster
+than band 16 at code 255 (4.65 against 4.15 GHz, logic-band-order), so there the step to band 16 slows the ring.
+The band steps' figures include the late frequency change itself, about 30 ps at tt (see Band steps above). The
+band steps land over less of the ring cycle than the carries (their largest gap is 0.15 of a cycle at tt, 0.24 at
+ss_hot and 0.63 at ss_cold), because x's period is set for the carries. The DAC carries never made a runt, but
+each one costs ck0 between 5 and 35 ps, late in both directions and more going down, against the 1 ps budget for
+a major carry (sourcelock architecture, Blocks), which stays open until idac's carry is mended (review-l1).
 
-At ff_cold ngspice stops on "Timestep too small" at band0 under trap within the first 1.2 ns, and again under
-gear at 39 ns, at a band step, so the bench exits with an error there and ff_cold stays open. Putting 50 fF on
-each stepped logic input did not help and was taken out again. The ff_hot run above still had it, which only
-shapes the input edges.
+At ff_cold trap still stops on "Timestep too small" at band0 within the first 1.5 ns of both runs, and the bench
+repeats them under gear, which now runs to the end. Run G's repeat stopped at 39 ns at a band step, before the
+filter. The bench's own cpu_min counts only the repeats, so the CPU above is the whole point's. Park's toggles
+at ff_cold bunch between 0.88 and 0.99 of the divided cycle (park_gap 0.229), so the walk over the divider's
+phases is coarser there than at tt.

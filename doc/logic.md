@@ -43,11 +43,19 @@ from 2 to 8 GHz because no more than 40 ring cycles pass in a reference cycle.
 |---|---|---|
 | band, binary from the MSB at mid-code | band | 16 cycles |
 | the band found and the one above | band | 64 cycles |
+| the neighbour across a coarse step, when the chosen band borders one | band | 64 cycles |
 | DAC gain in the lower band of the pair, codes 32 and 480, a higher gain while 512 LSB span less than 1.1 band steps and 4 % | gain | 64 cycles |
 | code, binary from the MSB | code | 16 cycles for bits 8 to 5, 64 for bits 4 to 0 |
 | check at the code found | | 64 cycles |
 
-Among the two bands of the pair we take the one whose mid-code count lies nearer 16 f_ref. We treat the LSB as
+Among the two bands of the pair we take the one whose mid-code count lies nearer 16 f_ref. The binary search
+always ends on a pair whose upper band counts more, even where the bands are out of order, but the band chosen
+can border one on the wrong side. Only a step of the coarse current (band bits 3 and 4) can put a band below the
+one under it, as band 16 sits below band 15 at ss_hot. When the chosen band is the last of its coarse step and
+its upper neighbour lies outside the pair, or the first and its lower neighbour does, that neighbour is measured
+at mid-code for 64 cycles too. A neighbour that is not faster above or slower below holds the hand-over that way,
+and the status register shows it. The loop then stays in its band at that rail, and a drift past it ends in a
+new search instead of a jump to the wrong side. We treat the LSB as
 a fixed share of its band's frequency, which holds where the bands step the ring's capacitance. The band step in
 LSB is then the same number in every band, as long as the DAC's gain is measured in the band whose count the
 step is divided by, which is the lower one. A 64-cycle window
@@ -63,9 +71,30 @@ the search runs again after 1024 cycles, counting its retries.
 ## Loop
 
 `loop_control` takes the band, code, gain and the slip from the search, and then finds the polarity, injects
-and tracks as the loop document describes. Its gears are shifted up by one when 1 % of f_out takes more than 48
-LSB and down by one when it takes fewer than 20 (28 is nominal), so the tracking step holds roughly in
-frequency. Near a rail in the tracking gear it steps the band and shifts the code's integer part by the measured
+and acquires as the loop document describes. The acquisition gear is shifted up by one when 1 % of f_out takes
+more than 48 LSB and down by one when it takes fewer than 20 (28 is nominal), so its step holds roughly in
+frequency.
+
+The tracking step is set by the loop gain, which is the step times the ring's phase shift an LSB of detuning.
+That phase is the detuning over the correction per injection (beta), so a step fixed in frequency leaves the
+bandwidth going as 1/beta, which spreads 2.8 times over the corners. After the first acquisition the loop
+measures its reach instead. It pulls the code down at the acquisition step, two steps a cycle whatever the
+decisions say, until a pol read goes wrong, which is where the ring has left its locking range and slipped.
+The LSBs pulled are the locking range with the ring slow, beta times the error at which the correction stops
+growing, over the LSB. The code then returns to its acquired level, and after 8 cycles of acquisition (or a new
+polarity search, when the ring slipped to the wrong crossing) the tracking gear takes 15/32 of the reach as its
+step in 2^-10 LSB. The step in frequency then goes as beta times that error, and its phase effect as the error
+alone, which depends on the pulse and the switch but not on beta. The pull takes 90 to 165 cycles at the model
+bench's fits and is made once a search. In the model bench's cold starts the reach came out at 45 to 82 LSB and
+the step at 21 to 38. A pull that reaches code 8 or 255 LSB stops there and takes that as its reach, so a search
+that ends near the bottom of the DAC gives a smaller step.
+
+Sixteen cycles in which both decisions ask the same way double the tracking step, up to four times, and any
+decision the other way returns it to its base. With the sampler's noise the decisions of a settled loop never
+run that long, so the boost only acts on a drift faster than the base step can follow, such as the temperature
+ramp of the bench. The bandwidth rows are the base step's.
+
+Near a rail in the tracking gear loop_control steps the band and shifts the code's integer part by the measured
 shift, keeping the fraction. The level shifts on one edge and the band moves on the next, which is the edge
 where the code follows the level.
 
@@ -98,13 +127,15 @@ Over every 64 cycles in the loop, the polarity ramps included, the ring cycles a
 | 4 | code high | rw | 0 code 8, 2:1 gain. A write applies band, code and gain when override 0 is set |
 | 5 | trim | rw | 6:0. A write applies the trim when override 1 is set |
 | 6 | otrim | rw | 5:0. A write sets otrim when override 2 is set |
-| 7 | status | r | 0 lock, 1 search failed, 2 calibrated, 3 tracking, 4 polarity right, 5 parked |
-| 8 | state | r | 3:0 sequencer state, 5:4 copy chosen for lock |
+| 7 | status | r | 0 lock, 1 search failed, 2 calibrated, 3 tracking, 4 polarity right, 5 parked, 6 hand-over up held, 7 hand-over down held |
+| 8 | state | r | 4:0 sequencer state, 6:5 copy chosen for lock |
 | 9 | band step | r | band step in LSB, divided by 2 |
 | 10 | slip | r | LSB of 1 % of f_out |
 | 11 | retries | r | searches repeated after a failed one |
 | 12 | losses | r | locks lost |
 | 13 | DAC | r | ring cycles per 448 LSB in 64 cycles |
+| 14 | reach | r | LSB pulled before the ring left its locking range (255 at most) |
+| 15 | tracking step | r | tracking gear's step in 2^-10 LSB a decision, before any boost |
 
 A write of band, code or trim with its override set goes through the loop's reload, which loads band, code,
 gain and trim on one ck_ref edge, as the tracking gear's own updates do. To change the band, write band and code
@@ -114,7 +145,9 @@ low first and code high last.
 
 The `logic` bench (`benches/logic_bench.py`) runs the scenarios of `tests/logic_tb.sv` in Icarus around the
 chip model (`model/sv/chip.sv`): the blocks' models with a band table, a DAC gain select and a temperature drift
-(`idac_bands.sv`) and a divider with its park gate (`div16.sv`). The chip model can also make the logic's first
+(`idac_bands.sv`) and a divider with its park gate (`div16.sv`). Its ring's correction stops growing 0.11 cycles
+off the lock point, inside the 0.09 to 0.13 that the model bench's fits give, so its locking range is the
+transistors' and not the quarter cycle's. The chip model can also make the logic's first
 synchroniser flops metastable: a bit of st or of a divider-count copy that changed less than 10 ps before
 ck_ref rose is captured at a random level. Each scenario prints its own result line, and a
 failed one counts in `failures`. The reset test (`tests/logic_reset_tb.sv`) counts outputs and register
@@ -130,12 +163,17 @@ addresses that are still unknown after reset, with no clock and with clocks runn
 | sweep | the divider's delay swept over a ring period in 5 ps steps, 10^4 cycles in all, 8 ps jitter, metastable model on, at 300 and 200 MHz: no lock loss |
 | loss | a 2 µs reference loss: lock falls within 1 µs, the forwarded period stays within 1 %, lock returns with the same band and no search |
 | jump | every band 3 % faster: one search restart, lock again |
+| order | bands beyond each coarse step 0.83 times slower, so band 16 sits below band 15; the search lands in band 16 at 125 °C: the hand-over down is held, and cooling to −40 °C takes the code to its low rail and into a new search, with no hand-over into a band on the wrong side |
 | ramp | −40 to 125 °C and back in 60 µs each way: two hand-overs or more each way, no lock loss, no search, ring offset within 5 ps |
 | registers | read-back, then with tracking frozen band, code, trim and otrim overrides, the code held for 200 cycles |
 | unreachable | every band too slow (lowest 0.9 GHz) or too fast (lowest 5.5 GHz): status shows the failed search, lock never rises, no forwarded edge, the search retries |
 | calibration | sampler offsets of +7.3, −9.1, +14 and −14 ps: residual within one trim step |
 
-In every scenario the forwarded clocks must keep the order I rise, Q rise, I fall, Q fall with whole pulses and
+The chip model holds assertions on the loop's invariants (`model/sv/invariants.sv`): the DAC's code moves only
+between injections, the band moves by one step a hand-over in the loop (a register reload excepted), the forwarded
+clocks stay parked and lock stays low outside the loop, and lock never stands three cycles after a reference
+cycle without 16 ring cycles or with p0 falling at the injection. Each violation is printed and counted, and any
+fails the scenario. In every scenario the forwarded clocks must keep the order I rise, Q rise, I fall, Q fall with whole pulses and
 no edge while parked. Lock may never stand during a search or over a cycle without 16 ring cycles and p0
 rising at the injection (allowing the three cycles the synchroniser takes), and while it stands the copy of
 the divider count it reads must not change and must stay two ring cycles or more from the capture edge. The
@@ -144,17 +182,21 @@ model.
 
 ## Results
 
-Model figures from `python3 benches/logic_bench.py --sampler tests/cases/sampler_stand_in.sv` in Icarus. The
-stand-in is a sampler model with the calibration inputs, which the sampler's own model does not have yet.
+Model figures from `benches/ngrun "python3 benches/logic_bench.py" --command --corner tt --out build/logic/lb2` in
+Icarus, with the sampler's own model.
 
 | figure | value |
 |---|---|
-| failures | 0 of 46 scenarios |
+| failures | 0 of 47 scenarios |
 | reset_unknowns | 0 |
-| cold start to lock, 300 MHz, worst of 16 ring phases | 5.49 µs |
-| cold start to lock, 200 MHz, worst of 8 ring phases | 8.22 µs |
+| cold start to lock, 300 MHz, worst of 16 ring phases | 5.89 µs |
+| cold start to lock, 200 MHz, worst of 8 ring phases | 8.82 µs |
 | lock fall after the reference stops, 300 and 200 MHz | 0.06 and 0.09 µs |
-| forwarded period during a 2 µs loss, 300 and 200 MHz | 3333.7 and 4999.0 to 4999.2 ps |
-| hand-overs in the temperature ramp | 3 up, 2 down, worst ring offset 2.5 ps |
+| forwarded period during a 2 µs loss, 300 and 200 MHz | 3333.6 to 3333.7 and 5000.1 to 5000.3 ps |
+| hand-overs in the temperature ramp | 3 up, 2 down, worst ring offset 2.55 ps |
+| band order | band 16 chosen, hand-over down held, one new search after cooling, none into band 15 |
 | calibration residual, offsets from −14 to +14 ps | 0.05 to 0.25 ps (trim step 0.5 ps) |
-| CPU of the whole bench | 94 s |
+| CPU of the whole bench | 110 s |
+
+The logic fault (`tests/faults/logic-calibration-sign.patch`) applied to a copy fails the four calibration
+scenarios and the temperature ramp (failures 5).

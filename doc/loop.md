@@ -9,38 +9,57 @@ at. The bench shares no result with any other bench.
 
 ## Steps
 
-1. Presets. The free-running ring with every load it has in the assembly (injection off) is measured at a few
-   band and code points: a binary search of the band at mid-code, both DAC ends of the two candidate bands, then
-   two codes 16 apart, eight periods each. The band nearer mid-code is taken, and the two codes give the line of
-   frequency against code that the model's DAC uses.
+1. Presets. The free-running ring with every load it has in the assembly (injection off) is measured at mid-code
+   of the band that a table of the bands' tt frequencies, scaled by the ratio each run measures, puts nearest
+   16 f_ref (one to three runs), then 64 codes towards the target, four periods each at 2 ps steps. The two codes
+   give the line of frequency against code. The preset code is the one nearest 16 f_ref on that line, and the
+   balance run measures the tile's own frequency there.
 2. Mismatch. 32 fixed seeds of 10 mV sigma (one draw a transistor, `benches/mismatch.py`) on the I path (rx,
-   xor2 and pulsegen of I) give each seed's rise/fall skew of the injection instants, and 32 seeds on the sampler
-   are calibrated as the logic does at start-up and give each seed's null at its found trim code
-   (`benches/sampler_offset.py`, doc/sampler.md). The worst I-path seed is the one of largest skew, the worst
-   sampler seed the one farthest from the seeds' mean null. The worst I-path seed's skew is measured again at trim
-   codes 0, 32, 96 and 127 in one deck of four copies, because the trim is steeper at its ends than near mid-code.
-3. Settling on the model. The model starts 10 LSB high with the trim at mid-code and goes through reset, the
-   polarity search, acquisition (1/4 LSB a decision for 48 cycles), the tracking gear (1/32 LSB) and the skew
-   servo, for twice the cycles the servo needs to cancel the worst I-path seed plus 2 ps of upstream skew of the
-   worse sign (at least 4,000). Its fit is the band line, the worst I-path seed's skew against the trim, the sampler's
-   null (the tile's nominal null plus the worst seed's deviation from the seeds' mean) and the correction per
-   injection (beta). The last two are fixed estimates from the tt transistor window (see below) until the model
-   bench measures them at each corner.
-4. The transistor window. The assembly with the worst I-path and sampler seeds, the logic restored in its
+   xor2 and pulsegen of I) give each seed's rise/fall skew of the injection instants and the pulse generator's
+   delay from x to the pulse centre, and 32 seeds on the sampler are calibrated as the logic does at start-up and
+   give each seed's null at its found trim code (`benches/sampler_offset.py`, doc/sampler.md). The worst I-path
+   seed is the one of largest skew, the worst sampler seed the one farthest from the seeds' mean null. The worst
+   I-path seed's skew is measured again at trim codes 0, 32, 96 and 127 in one deck of four copies, because the
+   trim is steeper at its ends than near mid-code.
+3. The balance run. The core of the tile runs at the preset code: ring, DAC and bias, the worst I-path seed's
+   pulse generator, the worst sampler seed at its calibrated trim, the phase buffers and the divider, wired and
+   loaded as in the assembly, with the pulse generator's input x from a source. The receivers and the XOR are
+   left out, because the run reads each injection's own centre, and so are the forwarded clocks' park gate and
+   drivers. The first injection lands on a free-running crossing of p0 (placed from the preset's run and the
+   pulse generator's delay), and each later one comes eight ring periods after the one before less a detuning
+   that falls from +0.03 to −0.18 ring periods in fifteen steps. Between injections the ring runs free, so a line
+   through p0's rising crossings two to six periods after an injection gives the phase that injection left and,
+   carried on, the phase that the next one meets. Each injection thus gives the ring's phase before and after
+   its correction and the sampler's decision. The decisions turn between two neighbouring phases, and the
+   comparator's regeneration times at those two place the turn between them (the time grows as the log of the
+   comparator's input). A line through the five injections nearest the turn gives the correction per injection
+   (beta) and the detuning that holds the ring at the turn, and with the tile's own period between injections
+   that detuning is the code at which the decisions balance at 16 f_ref. Injections after a slip (other than
+   eight ring periods between two) or a wrong pol are left out.
+4. Settling on the model. The model starts 10 LSB above the code of zero detuning with the trim at mid-code and
+   goes through reset, the polarity search, acquisition (1/4 LSB a decision for 48 cycles), the tracking gear
+   (1/32 LSB) and the skew servo, for twice the cycles the servo needs to cancel the worst I-path seed plus 2 ps
+   of upstream skew of the worse sign (at least 4,000). Its fit is the balance run's: the tile's frequency at the
+   preset code with the preset's LSB, beta, and the null (the detuning at the turn over beta, counted from the
+   phase of zero correction), so the model settles at the code where the tile's decisions balance. The worst
+   I-path seed's skew against the trim completes it.
+5. The transistor window. The assembly with the worst I-path and sampler seeds, the logic restored in its
    injecting state (`rtl/cosim/loop_cosim.sv`, preset `restore`) at the settled trim and the settled level plus
    5 LSB, in the acquisition gear at one LSB a decision. The logic's outputs are low at the operating point, so
    bias and DAC come up for 4 ns while the ring starts from its held levels. A short run with injection off finds
    the first pulse centre and the ring's crossings, and the references are then moved so the first injection
-   meets p0's rising crossing at the model's settled offset. The window is the ten reference cycles that follow.
-   The sampler runs at its seed's calibrated trim code, and the forwarded clocks are released (park low).
-5. The phase step. After the window both references move 10 ps late, from the injection on I falling in the
-   eleventh cycle, and the run goes on for two more cycles. The ring's offset at each injection, less a line
-   through the injections before the step with its own level for rising and falling injections (the code is
-   still walking in the acquisition gear), gives its response as a share of the step. The model runs again with
-   the same step half way through its settling run, and step_err_pct is the largest difference of the two
-   responses over the second to fourth injections after the step. The first moved injection is left out: in the
-   transistors the ring's crossing falls inside that injection's own pulse and holds part of its correction,
-   where the model reads the ring before it.
+   meets p0's rising crossing at the model's settled offset plus the phase of zero correction. The window is the
+   ten reference cycles that follow. The sampler runs at its seed's calibrated trim code, and the forwarded
+   clocks are released (park low).
+6. The phase step. After the window both references move 10 ps late, from the injection on I falling in the
+   eleventh cycle, and the run goes on for two more cycles. The ring's phase before each injection (from its
+   free-running crossings between injections, as in the balance run), less a line through the injections before
+   the step with its own level for rising and falling injections (the code is still walking in the acquisition
+   gear), gives its response as a share of the step. The model runs again with the same step half way through
+   its settling run, and step_err_pct is the largest difference of the two responses over the second to fourth
+   injections after the step. The bench used to read the transistors' response at p0's crossing inside each
+   pulse, which holds part of that pulse's correction, so it read ahead of the model's wherever beta is below 1
+   (ss_hot, 300 MHz: 0.78 against the ring's 0.59 at the second injection).
    References come through 50 ohm with 20 ps edges, each phase output drives 10 fF and the forwarded clocks drive
    the bond model and the next tile's receiver input.
 
@@ -58,15 +77,39 @@ at. The bench shares no result with any other bench.
 The window reads the decisions as the logic does: the injection on I rising at ck_ref's falling edge, the one on
 I falling at the next rising edge.
 
-## Estimates the model takes from the transistor window
+## The tile's null and correction
 
-At tt, 4.8 GHz, the first transistor window (schematic, a development run of the loop bench with 8 seeds,
-beta 0.45 in the model) walked the code 16 LSB down from
-its start, where the model had said 5. Over the walk the ring's offset rose 0.55 ps an LSB, against 0.60/beta ps
-an LSB for 8 injections of 0.0363 % each, so the transistor ring corrects about all of its error in one
-injection (beta near 1, where the locking range alone suggested 0.45). The decisions turned near +5.7 ps with the
-worst seed 3.2 ps late of the seeds' mean, so the sampler's nominal null in the tile sits about 2.5 ps late. With
-beta 1 and that null the next window walked about 9 LSB. Both figures are schematic estimates at tt only.
+The balance run replaces two fixed estimates from the first tt window, a null 2.5 ps late of the sampler bench's
+and a beta of 1.0. Runs of the loop bench on commit 32a4549 with this bench (schematic, `benches/ngrun "python3
+benches/loop.py" --command`, with 8 seeds while designing and with the 32 of sign-off) gave the figures below. The
+phases are p0's free-running crossing against the pulse centre, late positive. The predicted code is where the
+balance run puts the turn at 16 f_ref, and the window's turn is the lowest code of its walk, about 2 LSB past the
+balance because a decision reaches the code two edges later.
+
+| point | seeds | worst seeds (I path, sampler) | beta | zero correction (ps) | turn (ps) | detuning at the turn (ps) | predicted code | window's turn |
+|---|---|---|---|---|---|---|---|---|
+| tt, 300 MHz | 8 | 4, 5 | 0.99 | +11.6 | +5.6 | −6.0 | 290.4 | 286 |
+| tt, 300 MHz | 32 | 20, 5 | 0.91 | +11.9 | +7.8 | −3.7 | 286.5 | 282 |
+| ss_hot, 300 MHz | 8 | 6, 5 | 0.59 | +9.2 | +7.4 | −1.0 | 166.0 | 160 |
+| tt, 200 MHz | 8 | 6, 5 | 1.00 | +37.1 | −16.7 | −53.6 | 325.6 | 318 |
+| tt, 200 MHz | 32 | 20, 32 | 1.22 | +30.0 | +11.7 | −22.3 | 290.7 | 287 |
+| ss_hot, 200 MHz | 32 | 20, 5 | 0.78 | +17.3 | +10.1 | −5.7 | 138.5 | 134 |
+
+At 4.8 GHz the decisions balance 4 to 6 ps (tt) and 2 ps (ss_hot) of ring phase early of zero correction. At 3.2
+GHz they balance 18 and 54 ps early at tt for two pairs of worst seeds, the second with the tile held 1.7 % fast of
+its free-running frequency. The null in the tile thus lies far from zero correction at 3.2 GHz and moves by tens of
+ps from one pair of seeds to another, where the sampler's own bench gives a 3-sigma of 2 ps. The model's beta
+agrees with the windows' step responses (step_err_pct 7.6 to 16.8 % in the 32-seed runs). The predicted code sits 2
+to 6 LSB above the balance that the windows show, so the window starts 7 to 11 LSB from the transistors' balance
+rather than 5. The preset's LSB, a chord over 64 codes, turns the detuning at the turn into codes, and a 10 % error
+in it over the 55 LSB of the second tt 200 MHz point would give that much. The core deck's x from a source in place
+of the XOR is the other difference we know of.
+
+The balance run has no receivers, so it leaves the rise/fall skew to the I-path decks and the model's servo. In the
+32-seed run at tt, 200 MHz the window's rising and falling injections met the ring 7 ps apart at the settled trim
+36, where the I-path decks put the worst seed's skew with the upstream 2 ps near zero. The falling decisions turned
+and the rising ones read early in every cycle, so the window failed the rule of both signs on each edge (locked 0).
+With beta 1.22 an alternating skew is carried 1/(2 − beta) = 1.28 times into the ring.
 
 ## Run F
 

@@ -112,11 +112,23 @@ previous injection's phase moved the null by about 2 ps (tt: +0.91 against +2.40
 found no fall of dec, at tt as at the crossings. The crossings have not been run on the final bench. The
 sampler of the last commit measured 68.7 ps and 3.48 µW at tt; the trim's window gates add most of the power.
 
+## Null in the tile
+
+The loop bench's balance run (doc/loop.md) reads the worst seed's decisions in the tile's own conditions, with the
+ring's short and the pulse generator's own pulses, against the ring's phase before each injection. In the 32-seed
+runs the decisions balanced 4.1 ps of ring phase early of zero correction at tt, 4.8 GHz, 18.2 ps at tt, 3.2 GHz
+and 7.2 ps at ss_hot, 3.2 GHz. With the worst seed's deviation from the seeds' mean on this bench taken out, the
+nominal null sits 2.7, 19.4 and 5.5 ps early. A development run with other worst seeds at tt, 3.2 GHz put it 54 ps
+early. The short holds p0 and p4 together for most of the pulse, so the integrators may gain far fewer mV per ps in
+the tile than with ideal phases, which would turn the same offset in volts into a much larger one in time. We have
+not measured the sampler's gain in the tile.
+
 ## Open
 
 - The residual's 3-sigma misses 1.5 ps, for the reason above.
 - In the tile the calibration runs with the ring free-running, so p0's phase at the pulse changes from one
   decision to the next, and the majority averages over it. The bench calibrates at one phase.
-- The nominal null in the tile's own conditions, with the ring's short, is not measured.
+- In the tile the decisions balance 2 to 54 ps of ring phase early of zero correction (above), against the
+  architecture's 0.7 ps.
 - The crossings on the final block bench.
 - At ss_hot the upper codes step more than 1 ps.
