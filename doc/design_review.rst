@@ -29,7 +29,7 @@ First review
        8 ps null error gives a −34 dBc spur.
      - Blocks rows
      - The sampler integrates p0 − p4 over the pulse and decides at its trailing edge.
-     - make r2-tt (benches/r2_sweep.py), tt, 4.8 GHz. Before the sampler's inputs were gated the decisions balanced 23.6 LSB from the code of zero correction (limit 1.4 LSB). After it the null in the tile sits about 2.5 ps late. The sweep has not been run again, so the finding stays open (sampler-null).
+     - make r2-tt (benches/r2_sweep.py), tt, 4.8 GHz. Before the sampler's inputs were gated the decisions balanced 23.6 LSB from the code of zero correction (limit 1.4 LSB). After it the null in the tile sits about 2.5 ps late. The sweep has not been run again. The loop bench's balance run now reads the null in the tile's core at every point (doc/loop.md): 4.1 ps (tt, 4.8 GHz), 18.2 ps (tt, 3.2 GHz) and 7.2 ps (ss_hot, 3.2 GHz) early of zero correction, against 0.7 ps, so the finding stays open (sampler-null).
    * - R3
      - The two injections ride on I's rising and falling edges through different devices, so rise/fall skew
        and mismatch make a spur at half the injection rate (3 ps gives −30.8 dBc).
@@ -61,9 +61,11 @@ First review
        times over corners.
      - Costs margin
      - R1 holds IL within ±20 %; the gain is normalised on the phase per LSB measured in acquisition.
-     - Partly built: the gear is normalised on the DAC's frequency per LSB from the search, not on the phase per
-       LSB (logic-r7). The model bench reads 1.35 to 2.07 MHz and 0 dB of peaking at the six points, over 2 MHz
-       at tt 300 MHz (track_bw).
+     - After acquisition the logic pulls the code until the ring slips and takes its tracking step as 15/32 of
+       the LSBs pulled (the reach), so the step follows beta times the locking range. The model bench read 0.75
+       to 1.28 MHz and 0 dB of peaking at the six points in development runs (track_bw, model); run G, before
+       the change, read 1.35 to 2.07 MHz. A slew boost on runs of agreeing decisions holds the logic bench's
+       temperature ramp. The locking range forced to ±1 % and ±3 % has not been run.
    * - R8
      - Reading the divider state at ck_ref when it may be changing lets lock rise in 7.6 % of windows.
      - Blocks lock in silicon
@@ -130,9 +132,9 @@ Second review
      - Corrupts the next tile
      - A park gate retimed by the divider: park each output while it is low, release so a whole I pulse comes
        first.
-     - fwpark (in analog/fwdrv.sp) samples park on Q's falling edge. The codes bench toggles park 16 times over
-       the divider's phases with no runt or I/Q swap on the forwarded clocks at tt, ss_hot and both crossings
-       (schematic); ff_cold does not run (review-c5). The logic bench tests the logic's park with the model's
+     - fwpark (analog/fwpark.sp) samples park on Q's falling edge. The codes bench toggles park 16 times over
+       the divider's phases with no runt or I/Q swap on the forwarded clocks at tt, ss_hot, ff_cold and both
+       crossings (schematic, development runs); the whole deck holds park low (review-c5). The logic bench tests the logic's park with the model's
        retimed gate at all 16 divider positions.
 
 Review of the first transistor loop
@@ -165,8 +167,11 @@ Review of the first transistor loop
        chopping was not chosen, because a bang-bang sampler chopped without noise larger than its offset gets a
        dead zone as wide as the offset. benches/sampler_offset.py calibrates the 32 seeds as the logic does:
        residual 3-sigma 1.79, 2.63 and 1.16 ps at tt, ss_hot and ff_cold against 1.5 ps (schematic, ideal ring
-       phases). The loop bench runs its worst calibrated seed with the found code. The seeds in the tile's own
-       conditions are not measured (review-l2, sampler-null).
+       phases). The loop bench runs its worst calibrated seed with the found code, and its balance run measures
+       the null against zero correction in the tile with the ring's short at every point: 4.1 ps (tt, 4.8 GHz),
+       18.2 ps (tt, 3.2 GHz) and 7.2 ps (ss_hot, 3.2 GHz) early, far over the plan's 0.7 ps (review-l2,
+       sampler-null). spur_inj at the worst seed: -38.9 and -37.9 dBc at tt 300 MHz and ss_hot 200 MHz,
+       -23.7 dBc at tt 200 MHz, where the window does not lock.
    * - L3
      - The mismatch copy drew one offset a device line, so a transistor written as parallel lines averaged its
        draws.
@@ -194,14 +199,16 @@ Review of the first transistor loop
      - Blocks CI
      - The loop bench settles on the model fitted at the corner, then runs ten reference cycles of the whole
        transistor tile from the settled state.
-     - The CPU of each bench point in doc/loop.md, CI's wall time in the README.
+     - The CPU of each bench point in doc/loop.md, CI's wall time in the README. Loop points still cost 35 to 41
+       CPU-minutes at tt and ss_hot in this round's runs, over the aim of 20 (bench-time).
    * - L7
      - At ss_hot band 16 sits wholly below band 15, so a binary search lands in a band that can't reach.
      - Blocks rows
      - Bands that rise and overlap by 10 % at every corner.
      - Capacitor steps 0.8 times as large. Row band_overlap (ring bench): 32 %, 53 % and 23 % at ss_hot, tt and
-       ff_cold in development runs. At ss_hot band 16 still starts below band 15 at code 0, and the logic's
-       search assumes order (logic-band-order).
+       ff_cold in development runs. At ss_hot band 16 still starts below band 15 at code 0: the logic's binary
+       search ends on a rising pair, measures a neighbour across a coarse step and holds a hand-over into it when
+       it is out of order (logic bench, scenario order).
    * - L8
      - With en low the ring keeps running at band 20 and 31, code 511, at every corner.
      - Blocks start-up

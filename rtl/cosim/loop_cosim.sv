@@ -147,8 +147,15 @@ module loop_cosim (
         control.rise_dec = 1'b0;
         control.rise_pol = 1'b1;
         control.integrator.level = {preset_code, preset_frac};
+        control.integrator.marked = {preset_code, preset_frac};
         control.integrator.dither = '0;
         control.integrator.code = preset_code;
+        control.measured = 1'b0;
+        control.pulling = 1'b0;
+        control.reach = '0;
+        control.run_early = 1'b0;
+        control.run_cycles = '0;
+        control.boost = '0;
         control.servo_loop.level = {preset_trim, 1'b1, 7'd0};
         $display("loop_cosim: restored in INJECT, inj_en %0d", restore_inj);
     endtask

@@ -31,7 +31,7 @@ ref_q ─50Ω─▶[rx]────────┴─▶[xor2]─x─▶[pulsege
 
 The whole transistor tile takes far too long to settle by itself, so the loop bench judges it in two runs at each
 corner and reference. The settling run is the tile's real-number SystemVerilog model (`model/sv/`) around the
-loop's own logic, fitted to transistor runs that the same bench makes at that corner: search, polarity,
+loop's own logic, fitted to transistor runs that the same bench makes at that corner, its null and correction per injection from a balance run of the tile's core: search, polarity,
 acquisition, tracking and the skew servo until they settle. The transistor window then runs ten reference cycles
 of the whole transistor tile with its worst mismatch seeds, started from the settled trim and 5 LSB off the
 settled code, and must show 16 ring cycles in every reference cycle, decisions of both signs among the rising

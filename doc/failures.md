@@ -322,17 +322,35 @@ loop bench's do.
 Starting the bench 13 ps from the null moved the null about 2 ps and lost the decision time, and at ss_cold the
 integrators kept ±0.56 mV from the previous integration. The bench now presets 5 ps away.
 
-## Noise budget: bias and DAC noise on ictl (open)
-The model bench's budget gives 8.9 to 12.1 ps at 4.8 GHz against 4 ps (model, from schematic fits). The noise
-of bias and idac on ictl, about 70 nV/√Hz up to the decoupling pole, moves the ring at about 40 GHz a volt, and
-injection leaves that as white frequency noise at the output. At tt, 10 MHz, 88 % of ictl's noise comes from
-the bias mirror and 10 % from idac's reference device. Open: a low-pass on the bias's output mirror, and a
-quieter reference device. No design attempt yet.
+## Noise budget: bias and DAC noise on ictl (fixed)
+The model bench's budget gave 8.9 to 12.1 ps at 4.8 GHz against 4 ps (run G, model, from schematic fits). The
+noise of bias and idac on ictl, about 70 nV/√Hz up to the decoupling pole, moves the ring at about 40 GHz a volt,
+and injection leaves that as white frequency noise at the output; at tt, 10 MHz, 88 % of ictl's noise came from
+the bias mirror and 10 % from idac's reference device. Scaling the bias current 8, 16 and 32 times without a
+filter gave 4.5, 3.4 and 2.6 ps for the bias and DAC part at tt (a noise deck with the model's loop on run G's
+fits), too little margin for its power, so it was not kept. A low-pass of 20 MΩ and 0.5 pF, then 1 MΩ and 5 pF,
+from a reference diode in the bias to idac's mirrors gave about 1.6 ps, but the benches' 1 GΩ shunts then pulled
+iref 6 mV and 0.45 mV below the diode, and at 1 MΩ the ring ran 1.4 % slow in the model bench. The filter is now
+100 kΩ and 5 pF (0.06 mV), and the model bench reads 1.88, 1.53 and 1.64 ps at tt, ss_hot and ff_cold, 300 MHz
+(doc/model.md). A bypass switch of 4 fins settled ictl slowly; 16 fins left only 1.46 times the settling before
+release at ss_cold, and 32 fins give 2.3.
 
-## Codes bench: band steps kick the ring
-A band step between 15 and 16 moves ck0 by −105 ps one way and +88 ps the other, and leaves 73 to 80 ps high
-pulses on the phase outputs at tt against an 80 ps limit (codes bench, schematic): 39 runts at tt, 34 at
-ss_cold, 24 at ff_hot, none at ss_hot. Open, no fix tried.
+## Loop bench: an empty bias filter in the transistor window
+With the logic's outputs low at the operating point, the filtered iref starts at 0 V and reached 52 mV 4 ns after
+bias_en rose (ictl 0.594 V against 0.257 V). The whole deck now holds the bias on from the operating point, the
+state that the sequencer's bias-settle state reaches (benches/noise_start.sp).
+
+## Codes bench: band steps kick the ring (fixed)
+A band step between 15 and 16 moved ck0 by −105 ps one way and +88 ps the other, and left 73 to 80 ps high
+pulses on the phase outputs at tt against a 75.7 ps limit (run G: 39 runts at tt, 34 at ss_cold, 24 at ff_hot,
+none at ss_hot). The capacitor switches acted within 50 to 65 ps, while the coarse current reached the ring only
+as idac's ictl settled (0.3 ns and a slower tail), so from band 16 to 15 the ring ran 20 % fast for a few cycles.
+The capacitor bits stepped alone moved ck0 by only 15 ps, so their charge was not the cause. A 450 ps gate filter
+matched the fixed-code band step at tt best (−11 ps) but left a hand-over 44 to 52 ps off at tt and a 72.9 ps
+pulse (limit 76.9) at ff_cold. Splitting each capacitor in two behind 150 and 800 ps filters added floating-plate
+load that slowed band 15 by 2.3 %, which would take ff_cold's overlap below 10 %. Neither was kept. A 250 ps
+filter on each switch gate is in the tree: no runts at any corner or crossing in development runs of the codes
+bench, and hand-over kicks of up to 19 ps at tt and 46 ps at ff_cold (open, codes-handover).
 
 ## Codes bench: change placement
 Changes one sixteenth of a ring cycle apart bunched the DAC carries, leaving a third of the cycle unvisited;
@@ -342,49 +360,24 @@ apart left a quarter of the divider cycle untested, because the hits stretch the
 covers it. A band's period read 0.6 ns after a band step was 3 % off, so each band is held 2 ns and fitted over
 the last 1 ns.
 
-## Codes bench at ff_cold (open)
-ngspice stops on "Timestep too small" at node band0: trap at 1.0 ns, gear at 39 ns at a band step, and gear with
-50 fF on the stepped inputs again at 39 ns. The bench exits non-zero there.
+## Stops at ff_cold: NaN from bare nodes
+Every "Timestep too small" at ff_cold that was traced with ngdebug was a NaN filling the solution. The node that
+ngspice names is only the first node of the matrix (xrxi0.mid in the I-path decks, band0 in the codes deck,
+ck_ref in the whole deck), so the earlier blame on rx's input stage was wrong. Each time the trigger was a node
+with no capacitance of its own, kicked beyond the rails through a gate-drain overlap by a fast edge. In the
+I-path decks pulsegen's stb inverter drove nothing: 1 fF on smp and stb, as the sampler's gates in the assembly,
+lets all five decks run at 2 ps. In the codes bench the dummy phase buffers drove nothing: they now carry a
+phase output's 10 fF in the assembly and in every deck, and the bench runs under trap. In the whole deck rx's
+trim bits drove the leg switches directly: local buffers moved the stop from 64 ps to 1.73 ns, and to 4.25 ns
+with the dummies loaded, where dec sits above the rail and div16's q nodes fall together (open). Tried and not
+kept: the wire load alone on smp and stb (two of four seed groups still stopped), 2 fF on pulsegen's tm, KLU,
+xmu 0.4, and gear (stopped at 0.99 ns).
 
-## Logic: hand-over shift from the mid-code step
-Shifting the code at a hand-over by the band step measured at mid-code left the ring 9.4 ps off the injection in
-the model's −40 to 125 °C ramp, because the LSB scales with the band, so the shift at the low rail is about
-11 LSB smaller; measuring the DAC gain in the upper band of the pair added 4 to 6 %. The logic now corrects each
-rail's shift by the measured band ratio and measures the gain in the lower band over the hand-over codes: 2.5 ps
-in the bench's ramp, and 5.6 ps with the LSB 1.6 times larger and 6 % bands, which the 64-cycle count resolution
-limits (logic bench, model).
-
-## Logic: restart check blind to a slipping ring
-The 64-cycle count that restarts the search was cleared whenever injection stopped, so with every band 3 % fast
-the ring slipped, ramped and injected again every ten cycles and the count never reached a verdict. Counting only
-injecting cycles failed too, since the ring counts exactly 16 while it injects. The count now runs through the
-polarity ramps (one ramp adds at most 1.3 ring cycles against a limit of 5), and the search restarts once,
-0.12 µs after the step (logic bench, model).
-
-## Logic: held lock copy drifting to the capture edge
-With the divider-count copy held while locked, a divider losing single ring edges moved ck_ref's capture onto
-the held copy's own edge with lock still high. Lock now also needs the position read from st to stay within one
-step of where it was when the copy was chosen, which keeps the copy two ring cycles or more away (logic bench,
-model).
-
-## Bands at ss_hot: capacitor steps too large (L7, fixed for overlap)
-At ss_hot seven capacitor steps spanned more than one coarse current step, so band 16 sat wholly below band 15.
-An NMOS footer in the ring's stage (band 16 still at 0.86 times band 15) and a 120-fin header with doubled
-diodes (0.908 times) did not help and were not kept. Capacitor steps 0.8 times as large brought the least overlap
-to 32 % at ss_hot, 53 % at tt and 23 % at ff_cold (ring bench, schematic, before the sampler's calibration
-inputs were added). At ss_hot band 16 at code 0 (3.91 GHz) still starts below band 15 at code 0 (4.19 GHz), so
-the bands overlap but do not all rise (logic-band-order).
-
-## idac: retimed DAC with unary upper bits (L1, not integrated)
-An idac with binary legs for c0 to c5, seven unary 64-fin legs from a thermometer decode, 17 static master-slave
-flops latching every code bit on x's falling edge and two-stage drivers tapered to their legs read ck0 phase
-hits of +0.11 to +0.41 ps on upward carries and -0.49 to -1.13 ps on downward ones at tt (band 12, a development
-carry bench), over the 1 ps budget at 64 to 63 and 128 to 127. A 4-fin dump diode gave +1.39/+0.72 ps at 255/256;
-copying the ictl diode network into the dump node brought that to +0.37/-0.76 ps, and symmetric drivers did not
-help further. The flops made the ring bench 2.9 times slower (1045 CPU-seconds at ss_hot) and changed idac's ports,
-so the design was kept out of the tree until its flops are lighter (latches and single-stage drivers, about 400
-transistors instead of 700). The idac DC bench needed gear, because trap left the probe current off by up to
-0.17 uA between step sizes.
+## rx deck at -40 C: operating point
+benches/rx_cold.sp failed its operating point with a NaN at one trim code in 128. A bare chain of two inverters
+fails or passes on its fin counts alone, and passes with igcmod, gidlmod or rdsmod changed in a scratch copy of
+the model card, so this one is numerical. The deck now sets rshunt as every other -40 C deck does, and all 128
+codes pass.
 
 ## Loop at tt 200 MHz: the calibrated sampler's null out of the window's reach (open)
 With the sampler calibrated, the loop bench at tt (run F, commit 3430b66, before the capacitor steps and the park
@@ -394,3 +387,36 @@ sits below -8 ps, where the model took 3.7 ps (the sampler bench's null with ide
 estimate from a tt 300 MHz window of the uncalibrated sampler). At 300 MHz the decisions balanced near -3 ps
 against the model's 1.1 ps. The null of the integrated p0 - p4 in the tile, with the ring's short shaping both
 nodes, has to be measured at each corner and reference (sampler-null) before the window can start near it.
+
+This round the loop bench measures the null in the tile (the balance run, doc/loop.md). It sits 4.1 ps (tt,
+4.8 GHz), 18.2 ps (tt, 3.2 GHz) and 7.2 ps (ss_hot, 3.2 GHz) early of zero correction, and 54 ps with another
+seed pair at tt 3.2 GHz, where the sampler bench gives a 3-sigma of 2 ps. With the window started from it, tt
+200 MHz still does not lock (32 seeds): the falling decisions turn at code 287 to 288, but the rising ones read
+early in all ten cycles, because the two kinds of injection meet the ring about 7 ps apart at the model's settled
+trim. The balance run has no receivers, so the model's trim comes from the I-path decks alone, and beta 1.22
+carries the skew into the ring 1.28 times. Open.
+
+## Loop bench: balance sweep too short
+A sweep to −0.11 periods in 12 steps at tt 200 MHz with worst seeds 6 and 5 read late everywhere down to −3 ps.
+It now reaches −0.18 periods in 15 steps; the turn was at −16.7 ps.
+
+## Loop bench: cheaper sampler seeds (not kept)
+Operating-point nodesets for the sampler runs (about 40 % of each run) left a probe at 1273 Newton iterations
+against 1271, because each run's otrim and ring phase differ. Sampler seeds at 4 ps steps cost about 20 % less,
+but seed 4's otrim moved from 29 to 30 and nulls by up to 0.2 ps. Neither was kept, and a loop point still
+costs 35 to 41 CPU-minutes (bench-time).
+
+## Logic: tracking step sized for the bandwidth lost lock in the temperature ramp
+With the step taken from the reach (about 15/1024 LSB at the chip model's beta 0.45) the loop slewed about 15 kHz
+a decision, where the logic bench's ramp (0.24 %/µs) needs about 19 kHz. The ramp scenario lost lock 6 times
+and the ring strayed 52 ps. Sixteen cycles of agreeing decisions now double the step, up to four times, until a
+decision disagrees; the ramp then passed with 2.55 ps worst offset and no loss of lock. The bandwidth rows use
+the base step.
+
+## Loop bench: the restored wrapper left new registers unknown
+The whole deck never resets the logic: the co-simulation wrapper restores the registers that a settled run
+holds. The tracking step's reach and the slew boost added registers that the restore did not set, so the
+tracker's level went unknown on the first decision and the code left the DAC as 0 (a first fresh-clone run of
+this round at tt 200 MHz: code 297 then 0, 17 and 18 ring cycles a reference cycle). The restore now sets them,
+and tests/test_loop_control.py runs the wrapper from a preset and fails on an unknown code.
+
