@@ -1,4 +1,4 @@
-* idac: ring current, fine code, gain and coarse steps, mirrored from the gate line iref
+* idac: ring current, fine code, gain and coarse steps
 .subckt idac c0 c1 c2 c3 c4 c5 c6 c7 c8 g0 g1 k0 k1 iref ictl vdd vss
 
 * input buffers
@@ -79,7 +79,8 @@ Nsgc yc ictl vdd vdd pmos_rvt l=20n nfin=11 ; on at step 0, 31 fins in all, the 
 Nswc ictl t1 yc vdd pmos_rvt l=20n nfin=4 ; as Nswa
 Cdec ictl vdd {200f*cs} ; holds ictl against the headers' gate kicks, pole near 1 GHz
 
-* fixed current, mirrored from bias's reference diode through its filter on iref
+* reference and fixed current
+Nref iref iref vss vss nmos_rvt l=20n nfin=8 ; 0.5 uA a fin from the 4 uA of bias
 Nbase ictl iref vss vss nmos_rvt l=20n nfin=136 ; 68 uA, the ring current at code 0
 
 * gain: the DAC reference in steps of a fifth of its g = 1 value

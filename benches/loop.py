@@ -62,9 +62,8 @@ SPUR_CYCLES = 6
 STEP_PS = 10.0
 STEP_CYCLES = 2
 STEP_INJECTIONS = 4
-# The logic's outputs are low at the operating point, so the DAC settles for about 3.5 ns before the ring runs
-# within 0.1 % of its code's frequency; the first reference edge comes after that. The bias runs from the
-# operating point on, as after the sequencer's bias-settle state, because its filter takes 0.1 us to charge.
+# The logic's outputs are low at the operating point, so bias and DAC settle for about 3.5 ns before the ring
+# runs within 0.1 % of its code's frequency; the first reference edge comes after that.
 START_DELAY = 4.0e-9
 START_SPAN = 0.4e-9
 WHOLE_SAVES = ["v(ck_ref)", "v(xtile.p0)", "v(xtile.inj)", "v(xtile.smp)", "v(ck0)", "v(pol)", "v(dec)", "v(inj_en)",
@@ -151,8 +150,7 @@ Vdd_load vdd_load 0 {self.vdd}
 {self.reference("ref_q", delay + period / 4, step_at, shift, stop)}
 Vrst rst_n 0 {self.vdd}
 {self.sources({"cal": 0, "park": 0, **self.bits("otrim", self.otrim[sampler_seed], 6)})}
-{TILE.replace(" bias_en ", " bias_on ", 1)}
-Vbias_on bias_on 0 {self.vdd}
+{TILE}
 {self.ring_ic("xtile.")}
 .save {saves}
 .tran {step:.3e} {stop:.6e}

@@ -18,7 +18,3 @@ $(MODEL_POINTS:%=model-%): model-%:
 
 model-table:
 	$(PYTHON) model/model_table.py build/model --doc doc/model.md
-
-# The bias filter's start-up: when the bypass opens against when ictl has settled
-noise-start-%:
-	benches/ngrun benches/noise_start.sp --corner $*

@@ -322,7 +322,7 @@ loop bench's do.
 Starting the bench 13 ps from the null moved the null about 2 ps and lost the decision time, and at ss_cold the
 integrators kept ±0.56 mV from the previous integration. The bench now presets 5 ps away.
 
-## Noise budget: bias and DAC noise on ictl (fixed)
+## Noise budget: bias and DAC noise on ictl (open)
 The model bench's budget gave 8.9 to 12.1 ps at 4.8 GHz against 4 ps (run G, model, from schematic fits). The
 noise of bias and idac on ictl, about 70 nV/√Hz up to the decoupling pole, moves the ring at about 40 GHz a volt,
 and injection leaves that as white frequency noise at the output; at tt, 10 MHz, 88 % of ictl's noise came from
@@ -330,15 +330,19 @@ the bias mirror and 10 % from idac's reference device. Scaling the bias current 
 filter gave 4.5, 3.4 and 2.6 ps for the bias and DAC part at tt (a noise deck with the model's loop on run G's
 fits), too little margin for its power, so it was not kept. A low-pass of 20 MΩ and 0.5 pF, then 1 MΩ and 5 pF,
 from a reference diode in the bias to idac's mirrors gave about 1.6 ps, but the benches' 1 GΩ shunts then pulled
-iref 6 mV and 0.45 mV below the diode, and at 1 MΩ the ring ran 1.4 % slow in the model bench. The filter is now
-100 kΩ and 5 pF (0.06 mV), and the model bench reads 1.88, 1.53 and 1.64 ps at tt, ss_hot and ff_cold, 300 MHz
-(doc/model.md). A bypass switch of 4 fins settled ictl slowly; 16 fins left only 1.46 times the settling before
-release at ss_cold, and 32 fins give 2.3.
+iref 6 mV and 0.45 mV below the diode, and at 1 MΩ the ring ran 1.4 % slow in the model bench. At 100 kΩ and 5 pF
+(0.06 mV) the model bench read 1.88, 1.53 and 1.64 ps at tt, ss_hot and ff_cold, 300 MHz, in development runs,
+and 1.90 ps at tt in a fresh-clone run of this round. That bias was taken out again before landing: at ff_cold
+its operating point failed with a NaN in 3 of the ring bench's 28 runs (band 0 code 0, band 31 code 511 and
+band 24 code 0; the bench's retry from ngspice's own operating point recovered them, but the error stays in its
+output) and in an I-path deck of the loop bench, which then stopped. The cause is not found. The design is in
+the history (the commit that added benches/noise_start.sp), for the next round. Its start-up bypass took 32
+fins: 4 fins settled ictl slowly, and 16 left only 1.46 times the settling before release at ss_cold.
 
 ## Loop bench: an empty bias filter in the transistor window
-With the logic's outputs low at the operating point, the filtered iref starts at 0 V and reached 52 mV 4 ns after
-bias_en rose (ictl 0.594 V against 0.257 V). The whole deck now holds the bias on from the operating point, the
-state that the sequencer's bias-settle state reaches (benches/noise_start.sp).
+With the logic's outputs low at the operating point, the filtered iref started at 0 V and reached 52 mV 4 ns
+after bias_en rose (ictl 0.594 V against 0.257 V). With that bias the whole deck held the bias on from the
+operating point, the state that the sequencer's bias-settle state reaches.
 
 ## Codes bench: band steps kick the ring (fixed)
 A band step between 15 and 16 moved ck0 by −105 ps one way and +88 ps the other, and left 73 to 80 ps high

@@ -115,64 +115,12 @@ locking range adds a few LSB more where the LSB is small. The logic's cold start
 below the injection's own pole and the decision delay. Linearised at the jitter that the budget gives instead of
 1 ps, the bandwidth falls to 0.05 to 0.13 MHz.
 
-An earlier planted fault tied the gate of the ring's injection PMOS to vdd, as in its off copies, so the short
-ran on the NMOS alone. With the step fixed in frequency it raised the
+The planted fault `tests/faults/model-injection-pmos.patch` ties the gate of the ring's injection PMOS to vdd,
+as in its off copies, so the short runs on the NMOS alone. With the step fixed in frequency it raised the
 bandwidth at ss_hot, 300 MHz from 1.93 to 2.65 MHz. With the step taken from the reach, a copy at that point
 read beta 0.34 against 0.44, the locking range with the ring slow 0.48 % against 0.71 %, and a bandwidth of 1.23
 to 1.31 MHz against 1.22 to 1.28, because the logic measures the weaker switch and scales its step with it. The
-jitter rose from 8.85 to 10.36 ps (schematic fits, model). That fault no longer moved the bandwidth row, so it
-was dropped, and the model's fault is now the bias bypass below.
-
-## The bias filter
-
-The reference diode (Nref, 64 fins at 32 µA) now sits in the bias, and its voltage reaches idac's mirror gates on
-iref through a low-pass of 100 kΩ and 5 pF, with its corner near 320 kHz. No signal passes there, because the
-codes steer the DAC's legs at their drains and the gain and coarse bits switch legs whose gates stay on iref.
-From 10 MHz up the bias's noise falls by 30 dB and more. What is left on ictl comes from the
-devices after the filter (Nbase, the ictl diode and the DAC's gain mirror Npd, Npm and Nnd) and, below a few
-MHz, from the filter's resistor. The mirror ratios are those of before, so idac's currents are unchanged:
-`benches/idac.sp` read the same probe currents within 0.03 % at every coarse step and code end at tt, ss_hot
-and ff_cold, while the supply of idac and bias rose from 69 to 89 µW at tt. The ring bench on the same copy
-read 1.953, 2.174 and 2.083 GHz at its low end, 9.161, 6.801 and 11.381 GHz at its high end and a band overlap of
-52.1, 35.9 and 22.3 % at tt, ss_hot and ff_cold, within 0.2 % of run G's, in 523, 631 and 569 CPU-seconds.
-
-At start-up the filter must charge within the sequencer's bias-settle state, 128 reference cycles (0.43 µs at
-300 MHz). A switch (Nfast) shorts the resistor from en rising until a timer in the bias runs out, and the
-capacitor charges from the diode's 32 µA. The timer is a 1 µA copy of the core's current into 1.1 pF, so it
-scales with rs and cs as the charge does. The switch moves iref's noise and not its level, so a late release
-costs nothing but filtering, while an early one would leave the rest to charge through the resistor for about
-4 µs. `benches/noise_start.sp` brings bias and idac up from en and prints when the bypass opens, when ictl came
-within 0.1 mV of its final level (about 0.1 % of the ring current), and ictl's distance from that level at the
-release. The benches' 1 GΩ shunts (rshunt) pull iref about 0.06 mV below ref across the resistor, which each
-bench takes into its own fits. The mirror gates' own leakage, 0.4 to 2 pA, moves it by under 1 µV.
-
-Schematic runs of `benches/ngrun benches/noise_start.sp --corner C` on the tree with this bias and idac:
-
-| corner | bypass opens (ns) | ictl within 0.1 mV (ns) | ratio | ictl off its final level at the release (mV) | CPU (s) |
-|---|---|---|---|---|---|
-| tt | 354 | 83 | 4.3 | 0.11 | 72 |
-| ss_hot | 384 | 110 | 3.5 | 0.12 | 68 |
-| ff_cold | 277 | 57 | 4.9 | 0.08 | 65 |
-| ss_cold | 288 | 127 | 2.3 | 0.07 | 72 |
-| ff_hot | 360 | 83 | 4.3 | 0.11 | 71 |
-
-The step at the release is mostly the switch's own charge, about 2.5 LSB of the DAC at tt, and it fades with the
-filter's time constant of 0.5 µs.
-
-The model bench on the filtered bias gave the following, schematic fits and model, from
-`benches/ngrun "python3 benches/model_bench.py" --command --corner C --param fref=3e8` on a copy of the tree
-with this bias and idac, at 300 MHz.
-
-| corner | jitter (ps) | bias and DAC (ps) | ring white (ps) | sigma-delta (ps) | bandwidth (MHz) | lock (µs) | CPU (s) |
-|---|---|---|---|---|---|---|---|
-| tt | 1.88 | 1.83 | 0.37 | 0.18 | 0.914 | 5.55 | 240 |
-| ss_hot | 1.53 | 1.43 | 0.51 | 0.12 | 1.223 | 5.82 | 216 |
-| ff_cold | 1.64 | 1.60 | 0.26 | 0.17 | 0.756 | 5.55 | 224 |
-
-The planted fault `tests/faults/bias-bypass-polarity.patch` takes the bypass from the timer's first inverter,
-so the bypass stays on once the timer has run and the filter is shorted in lock. The capacitor then sits on the
-diode and the switch alone, a pole near 25 MHz by hand, and on a copy at tt, 300 MHz the jitter rose from 1.88 to
-6.53 ps (schematic fits, model, 282 CPU-seconds). It was not run at the other corners.
+jitter rose from 8.85 to 10.36 ps (schematic fits, model). The fault no longer moves the bandwidth row.
 
 ## Limits of the estimate
 
