@@ -41,48 +41,48 @@ and among the falling injections, and corrections of the right sign. doc/loop.md
 
 Every transistor figure is from schematic runs on the ASAP7 models; the loop rows also rest on the model's
 settling run at the same point, and the model rows (jitter to lock_time) are the model bench's, fitted to
-transistor runs at that corner. Run G is the `make test` of `.ci/run` on a fresh clone of commit 7def635 with an
+transistor runs at that corner. Run J is the `make test` of `.ci/run` on a fresh clone of commit ce48517 with an
 empty HOME, and the table below was generated from its bench folders by
 `doc/results_table.py build/signoff/sourcelock/spec`, each figure as the bench printed it. Signoff voids the ff_cold
-loop points, because ngspice stopped on "Timestep too small" in runs that the bench then repeated at finer steps,
-and the codes bench stops at ff_cold, so those figures are printed but not judged.
+loop points, because ngspice stopped the whole deck on "Timestep too small" at 3 ps before the bench repeated it
+at 1 ps, so those figures are printed but not judged.
 
 | row | limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| range_low (GHz) | ≤ 3.2 | 1.956 | 2.177 | 2.0859 |
-| range_high (GHz) | ≥ 4.8 | 9.167 | 6.802 | 11.3931 |
-| band_overlap (%) | ≥ 10 | 52.17 | 35.41 | 22.44 |
+| range_low (GHz) | ≤ 3.2 | 1.9559 | 2.1768 | 2.0859 |
+| range_high (GHz) | ≥ 4.8 | 9.1675 | 6.8019 | 11.3947 |
+| band_overlap (%) | ≥ 10 | 52.26 | 35.22 | 22.57 |
 | lock_tt, 200 MHz | ≥ 1 | 0 |  |  |
 | lock_tt, 300 MHz | ≥ 1 | 1 |  |  |
-| lock, 200 MHz | ≥ 1 | 0 | 0 | 0 |
+| lock, 200 MHz | ≥ 1 | 0 | 1 | 0 |
 | lock, 300 MHz | ≥ 1 | 1 | 1 | 0 |
-| phase_error, 200 MHz (ps) | ≤ 15 | 9.947 | 9.656 | 7.4 |
-| phase_error, 300 MHz (ps) | ≤ 15 | 3.952 | 4.482 | 6.007 |
-| spur_inj, 200 MHz (dBc) | ≤ -35 | -28.73 | -26.23 | -28.2 |
-| spur_inj, 300 MHz (dBc) | ≤ -35 | -42.43 | -53.08 | -24.9 |
-| spur_half, 200 MHz (dBc) | ≤ -35 | -35.69 | -37.64 | -31.11 |
-| spur_half, 300 MHz (dBc) | ≤ -35 | -39.48 | -44.43 | -34.22 |
-| power, 300 MHz (mW) | ≤ 8 | 0.8617 |  |  |
-| step_agree, 200 MHz (%) | ≤ 20 | 15.17 | 9.44 | 7.38 |
-| step_agree, 300 MHz (%) | ≤ 20 | 3.98 | 22.24 | 11.67 |
+| phase_error, 200 MHz (ps) | ≤ 15 | 13.938 | 7.619 | 47.051 |
+| phase_error, 300 MHz (ps) | ≤ 15 | 4.143 | 3.445 | 23.164 |
+| spur_inj, 200 MHz (dBc) | ≤ -35 | -22.36 | -40.62 | -14.83 |
+| spur_inj, 300 MHz (dBc) | ≤ -35 | -49.3 | -43.55 | -14.67 |
+| spur_half, 200 MHz (dBc) | ≤ -35 | -34.78 | -57.54 | -34.91 |
+| spur_half, 300 MHz (dBc) | ≤ -35 | -56.58 | -51.03 | -41.32 |
+| power, 300 MHz (mW) | ≤ 8 | 0.9333 |  |  |
+| step_agree, 200 MHz (%) | ≤ 20 | 9.33 | 18.81 | 8.15 |
+| step_agree, 300 MHz (%) | ≤ 20 | 20.22 | 40.31 | 2.82 |
 | sampler_offset, 200 MHz (ps) | reported | 1.781 | 2.446 | 1.277 |
 | sampler_offset, 300 MHz (ps) | reported | 1.777 | 2.664 | 1.16 |
-| no_glitch | ≤ 0 | 39 | 0 | not printed |
-| iq_order | ≤ 0 | 0 | 0 | not printed |
-| jitter, 300 MHz (ps) | ≤ 4 | 12.0653 | 8.90235 | 10.1459 |
-| jitter_stretch, 300 MHz (ps) | ≤ 3 | 12.0653 | 8.90235 | 10.1459 |
-| track_bw, 200 MHz (MHz) | 0.5 to 2 | 1.53443 | 1.9757 | 1.34682 |
-| track_bw, 300 MHz (MHz) | 0.5 to 2 | 2.07168 | 1.9282 | 1.66225 |
+| no_glitch | ≤ 0 | 0 | 0 | 0 |
+| iq_order | ≤ 0 | 0 | 0 | 0 |
+| jitter, 300 MHz (ps) | ≤ 4 | 11.9444 | 8.8521 | 10.0713 |
+| jitter_stretch, 300 MHz (ps) | ≤ 3 | 11.9444 | 8.8521 | 10.0713 |
+| track_bw, 200 MHz (MHz) | 0.5 to 2 | 0.772781 | 0.97936 | 0.913873 |
+| track_bw, 300 MHz (MHz) | 0.5 to 2 | 0.890196 | 1.286 | 0.755678 |
 | peaking, 200 MHz (dB) | ≤ 1 | 0 | 0 | 0 |
 | peaking, 300 MHz (dB) | ≤ 1 | 0 | 0 | 0 |
-| il_range, 200 MHz (%) | reported | 1.23125 | 1.21296 | 1.6767 |
-| il_range, 300 MHz (%) | reported | 0.998383 | 0.579029 | 1.22774 |
-| lock_time, 200 MHz (us) | ≤ 10 | 7.505 | 7.52 | 7.505 |
-| lock_time, 300 MHz (us) | ≤ 10 | 5.003 | 5.477 | 5.003 |
+| il_range, 200 MHz (%) | reported | 1.23038 | 1.21316 | 1.67662 |
+| il_range, 300 MHz (%) | reported | 0.998383 | 0.582037 | 1.2281 |
+| lock_time, 200 MHz (us) | ≤ 10 | 8.775 | 8.405 | 8.955 |
+| lock_time, 300 MHz (us) | ≤ 10 | 5.553 | 5.827 | 5.563 |
 | logic_bench | ≤ 0 | 0 |  |  |
 | logic_reset | ≤ 0 | 0 |  |  |
 
-The skew bench, the model bench's lock time and the logic's flow are not built yet. signoff/pending lists every
+The skew bench and the logic's flow are not built yet. signoff/pending lists every
 open item with its reason, and doc/design_review.rst the review findings with their tests. The logic is described
 in doc/logic.md, the model bench and noise budget in doc/model.md, the codes bench in doc/codes.md and the
 sampler's offset calibration in doc/sampler.md.
@@ -107,9 +107,9 @@ bench at the crossings of the corners (doc/crossings.md).
 - Python 3 with NumPy and pytest (`.ci/run` installs them), and matplotlib for `make plot-tuning` only.
 
 CI runs `make test`. The ring and codes benches run at three corners, the loop and model benches at six points
-(three corners, two references) and the logic bench once, side by side. Run G passed (`.ci/run` exit 0,
-SIGNOFF OPEN) in 76 minutes on 8 cores, over the 60-minute aim: the ff_cold loop points took 59 and 74
-CPU-minutes and set it, and every loop point is over the 20-minute aim (doc/loop.md).
+(three corners, two references) and the logic bench once, side by side. Run J passed (`.ci/run` exit 0,
+SIGNOFF OPEN) in 58.7 minutes on 8 cores, under the 60-minute aim, but every loop point is over the 20-minute
+aim (29.5 to 53.8 CPU-minutes, doc/loop.md).
 
 ## Layout
 
