@@ -62,8 +62,8 @@ First review
      - Costs margin
      - R1 holds IL within ±20 %; the gain is normalised on the phase per LSB measured in acquisition.
      - After acquisition the logic pulls the code until the ring slips and takes its tracking step as 15/32 of
-       the LSBs pulled (the reach), so the step follows beta times the locking range. The model bench read 0.75
-       to 1.28 MHz and 0 dB of peaking at the six points in development runs (track_bw, model); run G, before
+       the LSBs pulled (the reach), so the step follows beta times the locking range. The model bench read 0.76
+       to 1.29 MHz and 0 dB of peaking at the six points in run J (track_bw, model); run G, before
        the change, read 1.35 to 2.07 MHz. A slew boost on runs of agreeing decisions holds the logic bench's
        temperature ramp. The locking range forced to ±1 % and ±3 % has not been run.
    * - R8
@@ -170,8 +170,8 @@ Review of the first transistor loop
        phases). The loop bench runs its worst calibrated seed with the found code, and its balance run measures
        the null against zero correction in the tile with the ring's short at every point: 4.1 ps (tt, 4.8 GHz),
        18.2 ps (tt, 3.2 GHz) and 7.2 ps (ss_hot, 3.2 GHz) early, far over the plan's 0.7 ps (review-l2,
-       sampler-null). spur_inj at the worst seed: -38.9 and -37.9 dBc at tt 300 MHz and ss_hot 200 MHz,
-       -23.7 dBc at tt 200 MHz, where the window does not lock.
+       sampler-null). spur_inj at the worst seed in run J: -49.3 and -43.6 dBc at tt and ss_hot 300 MHz,
+       -40.6 dBc at ss_hot 200 MHz, and -22.4 dBc at tt 200 MHz, where the window does not lock.
    * - L3
      - The mismatch copy drew one offset a device line, so a transistor written as parallel lines averaged its
        draws.
@@ -199,8 +199,8 @@ Review of the first transistor loop
      - Blocks CI
      - The loop bench settles on the model fitted at the corner, then runs ten reference cycles of the whole
        transistor tile from the settled state.
-     - The CPU of each bench point in doc/loop.md, CI's wall time in the README. Loop points still cost 35 to 41
-       CPU-minutes at tt and ss_hot in this round's runs, over the aim of 20 (bench-time).
+     - The CPU of each bench point in doc/loop.md, CI's wall time in the README. Run J's loop points cost 29.5 to 53.8
+       CPU-minutes, over the aim of 20 (bench-time), and its `.ci/run` took 58.7 minutes.
    * - L7
      - At ss_hot band 16 sits wholly below band 15, so a binary search lands in a band that can't reach.
      - Blocks rows
