@@ -590,13 +590,13 @@ def run(bench, args):
     # across the trim, which is steeper at its ends than near mid-code, in one deck
     rise_late = math.copysign(UPSTREAM_SKEW, skews[worst_skew_seed])
     trim_curve = {TRIM_MID: skews[worst_skew_seed]}
-    cases = [(worst_skew_seed, code) for code in tile_model.TRIM_POINTS if code not in trim_curve]
+    cases = [(worst_skew_seed, trim) for trim in tile_model.TRIM_POINTS if trim not in trim_curve]
     found = bench.injection_skew_cases(band, code, gain, cases, name="iskew_trim")
-    trim_curve.update({code: skew for (_, code), skew in found.items()})
+    trim_curve.update({trim: skew for (_, trim), skew in found.items()})
     if trim_curve[0] == trim_curve[127]:
         raise SimulationFailed("the rx trim does not move the injection skew")
-    bench.note("rx trim, worst seed: " + ", ".join(f"{code} {trim_curve[code] * 1e12:.2f} ps"
-                                                   for code in tile_model.TRIM_POINTS))
+    bench.note("rx trim, worst seed: " + ", ".join(f"{trim} {trim_curve[trim] * 1e12:.2f} ps"
+                                                   for trim in tile_model.TRIM_POINTS))
 
     # sampler seeds
     offsets = bench.sampler_offsets()
