@@ -18,3 +18,8 @@ loop-swap: $(LOOP_SWAP_STEPS:%=loop-swap-%)
 $(LOOP_SWAP_STEPS:%=loop-swap-%): loop-swap-%:
 	benches/ngrun "$(LOOP_COMMAND) --seeds $(LOOP_SWAP_SEEDS) --behavioural '$(LOOP_SWAP_$*)'" --command \
 		--corner tt --param fref=3e8 --out build/bench/loop_swap.$*
+
+# The skew bench at tt, one ngspice run at a time
+.PHONY: skew-tt
+skew-tt:
+	signoff sim $(CONFIG) skew --corner tt -j 1 --out build/skew_tt

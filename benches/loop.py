@@ -67,7 +67,7 @@ STEP_INJECTIONS = 4
 START_DELAY = 4.0e-9
 START_SPAN = 0.4e-9
 WHOLE_SAVES = ["v(ck_ref)", "v(xtile.p0)", "v(xtile.inj)", "v(xtile.smp)", "v(ck0)", "v(pol)", "v(dec)", "v(inj_en)",
-               "i(vdd)"] + [f"v(code{bit})" for bit in range(9)]
+               "i(vdd)", "v(ref_i_pad)", "v(ref_q_pad)", "v(xtile.x)"] + [f"v(code{bit})" for bit in range(9)]
 
 
 class Bench(Tile):
@@ -113,7 +113,8 @@ class Bench(Tile):
         crossing = first_crossing + round((BALANCE_FIRST - first_crossing) / period) * period
         centres, _ = chirp(crossing, period, BALANCE_HIGH, BALANCE_LOW, BALANCE_STEPS)
         intervals = numpy.diff(centres)
-        highs = numpy.append(intervals / 2, intervals[-1] / 2)
+        # x is high from I's edge to Q's, so Q's lateness lengthens it
+        highs = numpy.append(intervals / 2, intervals[-1] / 2) + self.q_late
         stop = centres[-1] + (FREE_SKIP + FREE_SPAN + 0.5) * period
         data = self.core_deck(band, code, gain, pulse_seed, sampler_seed, self.otrim[sampler_seed],
                               centres - delay, highs, stop, name, BALANCE_SAVES)
@@ -137,7 +138,6 @@ class Bench(Tile):
         (self.folder / "preset.txt").write_text("".join(f"{key} {value}\n" for key, value in presets.items()))
         self.compile_logic()
         (self.folder / "tile.sp").write_text(self.assembly(rx_seed, sampler_seed))
-        period = 1.0 / self.fref
         step = min(0.02 / self.fout, MAX_STEP)
         saves = " ".join(WHOLE_SAVES)
         deck = f"""
@@ -146,8 +146,7 @@ class Bench(Tile):
 .include {ROOT / "benches/cosim.inc"}
 Vdd vdd 0 {self.vdd}
 Vdd_load vdd_load 0 {self.vdd}
-{self.reference("ref_i", delay, step_at, shift, stop, rise_late)}
-{self.reference("ref_q", delay + period / 4, step_at, shift, stop)}
+{self.references(delay, step_at, shift, stop, rise_late)}
 Vrst rst_n 0 {self.vdd}
 {self.sources({"cal": 0, "park": 0, **self.bits("otrim", self.otrim[sampler_seed], 6)})}
 {TILE}
@@ -158,6 +157,12 @@ Vrst rst_n 0 {self.vdd}
 """
         self.spice_stepped(name, deck, step)
         return measure.read_wrdata(self.folder / f"{name}.dat", ["time"] + WHOLE_SAVES)
+
+    def references(self, delay, step_at, shift, stop, rise_late=0.0):
+        """The sources of ref_i and ref_q, Q a quarter period plus q_late behind I."""
+        q_delay = delay + 0.25 / self.fref + self.q_late
+        return "\n".join([self.reference("ref_i", delay, step_at, shift, stop, rise_late),
+                          self.reference("ref_q", q_delay, step_at, shift, stop)])
 
     def aligned_delay(self, data, delay, offset):
         """Reference delay that puts the first pulse centre offset ahead of a p0 rising crossing.
@@ -227,6 +232,27 @@ Vrst rst_n 0 {self.vdd}
         figures["power_mw"] = measure.mean_power(t, data["i(vdd)"], self.vdd, tail[0], tail[-1]) * 1e3
         return figures
 
+    def reference_timing(self, data):
+        """Q's lag behind I past a quarter period at the pads, x's high time, and the delay from I's rising and
+        falling pad crossings to the injection centres, over the window's last cycles, in seconds."""
+        half = self.vdd / 2
+        t = data["time"]
+        reference = measure.crossings(t, data["v(ck_ref)"], half, "rise")
+        if len(reference) < WINDOW_CYCLES + 1:
+            raise SimulationFailed("the run holds too few reference cycles")
+        start, stop = reference[WINDOW_CYCLES - SPUR_CYCLES], reference[WINDOW_CYCLES]
+
+        def edges(name, kind):
+            found = measure.crossings(t, data[name], half, kind)
+            return found[(found > start) & (found < stop)]
+
+        centres = measure.pulse_centres(t, data["v(xtile.inj)"], half)
+        i_rises, i_falls = edges("v(ref_i_pad)", "rise"), edges("v(ref_i_pad)", "fall")
+        q_lag = (mean_delay(i_rises, edges("v(ref_q_pad)", "rise"))
+                 + mean_delay(i_falls, edges("v(ref_q_pad)", "fall"))) / 2 - 0.25 / self.fref
+        return {"q_late": q_lag, "x_high": mean_delay(edges("v(xtile.x)", "rise"), edges("v(xtile.x)", "fall")),
+                "inj_after_rise": mean_delay(i_rises, centres), "inj_after_fall": mean_delay(i_falls, centres)}
+
     def step(self, data, step_at):
         """The ring's response to the reference step at step_at, from the window's last two cycles on.
 
@@ -265,6 +291,16 @@ def chirp(first, period, high, low, steps):
     detunings = numpy.concatenate([[high], numpy.linspace(high, low, steps)]) * period
     centres = first + numpy.concatenate([[0.0], numpy.cumsum(INJECTION_RATIO * period - detunings)])
     return centres, detunings
+
+
+def mean_delay(starts, ends):
+    """Mean time from each start to the first end after it; a start with no end after it is left out."""
+    starts, ends = numpy.sort(numpy.asarray(starts, dtype=float)), numpy.sort(numpy.asarray(ends, dtype=float))
+    following = numpy.searchsorted(ends, starts, side="right")
+    kept = following < len(ends)
+    if not numpy.any(kept):
+        raise ValueError("no edge follows the edges it is timed from")
+    return float(numpy.mean(ends[following[kept]] - starts[kept]))
 
 
 def free_line(rises, start, stop, period):
@@ -435,12 +471,21 @@ def correction_sign(codes, offsets, rise, fall):
     return dac_right, logic_right
 
 
-def main():
+def arguments(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--behavioural", default="", help="comma-separated blocks taken from model/spice")
     parser.add_argument("--preset", help="BAND:CODE:LSB_HZ from an earlier run, only while designing")
     parser.add_argument("--seeds", type=int, default=len(SEEDS), help="mismatch seeds, fewer only while designing")
-    args = parser.parse_args()
+    parser.add_argument("--q-late", type=float, default=0.0, metavar="PS",
+                        help="Q this many ps later than a quarter period behind I (the skew bench)")
+    args = parser.parse_args(argv)
+    if not math.isfinite(args.q_late):
+        parser.error("--q-late must be a number of ps")
+    return args
+
+
+def main():
+    args = arguments()
 
     env = os.environ
     try:
@@ -571,6 +616,9 @@ def run(bench, args):
     global SEEDS
     started = os.times()
     SEEDS = range(1, args.seeds + 1)
+    bench.q_late = args.q_late * 1e-12
+    if bench.q_late:
+        bench.note(f"Q {args.q_late:+.2f} ps from a quarter period behind I in every deck that drives it")
     gain = 1
     if args.preset:
         band, exact, lsb_hz = (kind(value) for kind, value in zip((int, float, float), args.preset.split(":")))
@@ -647,6 +695,15 @@ def run(bench, args):
     data = bench.whole(band, start_level, lsb_hz, model["trim"], worst_skew_seed, worst_offset_seed, delay, stop,
                        True, "whole", rise_late, (step_at, STEP_PS * 1e-12))
     figures = bench.window(data)
+    # the edges are a note for the skew bench, so a window without injections still gives its figures
+    try:
+        timing = bench.reference_timing(data)
+        bench.note(f"window's last {SPUR_CYCLES} cycles: Q {timing['q_late'] * 1e12:+.2f} ps from a quarter period "
+                   f"behind I at the pads, x high {timing['x_high'] * 1e12:.2f} ps, injection centre "
+                   f"{timing['inj_after_rise'] * 1e12:.2f} ps after I rising and "
+                   f"{timing['inj_after_fall'] * 1e12:.2f} ps after I falling at the pad")
+    except ValueError as error:
+        bench.note(f"reference timing not read: {error}")
     transistors = bench.step(data, step_at)
     expected = model_step(bench, fit)
     bench.note("step response, transistors: " + ", ".join(f"{value:.3f}" for value in transistors[:STEP_INJECTIONS]))

@@ -100,6 +100,8 @@ class Tile:
         self.cpu = {}
         self.starts = {}
         self.pulse_delay = {}
+        # Q's lateness past a quarter period, in seconds, wherever a deck drives Q or stands in for it
+        self.q_late = 0.0
 
     def note(self, text):
         self.log.append(text)
@@ -343,7 +345,7 @@ Cfwd_q fwd_q 0 100f
         """
         # I high for 0.5 ns with Q rising in between: x rises on both of I's edges as at f_ref, and the run
         # holds the two injections without the idle part of a reference cycle.
-        rise_at, fall_at, q_at = 0.3e-9, 0.8e-9, 0.55e-9
+        rise_at, fall_at, q_at = 0.3e-9, 0.8e-9, 0.55e-9 + self.q_late
         edge = 20e-12
         stop = 1.25e-9
         copies, lines = [], []
