@@ -82,7 +82,7 @@ at 1 ps, so those figures are printed but not judged.
 | logic_bench | ≤ 0 | 0 |  |  |
 | logic_reset | ≤ 0 | 0 |  |  |
 
-The skew bench and the logic's flow are not built yet. signoff/pending lists every
+The logic's flow is not built yet. signoff/pending lists every
 open item with its reason, and doc/design_review.rst the review findings with their tests. The logic is described
 in doc/logic.md, the model bench and noise budget in doc/model.md, the codes bench in doc/codes.md and the
 sampler's offset calibration in doc/sampler.md.

@@ -111,6 +111,18 @@ The balance run has no receivers, so it leaves the rise/fall skew to the I-path 
 and the rising ones read early in every cycle, so the window failed the rule of both signs on each edge (locked 0).
 With beta 1.22 an alternating skew is carried 1/(2 − beta) = 1.28 times into the ring.
 
+## The skew bench
+
+Bench `skew` is the loop bench run as `python3 benches/loop.py --q-late 10` (`make skew-tt`): Q is placed a
+quarter period plus 10 ps behind I at the whole deck's ref_q and at the I-path decks' Q receiver, and the balance
+run's x, which stands in for I xor Q, stays high 10 ps longer. Because x rises on I's edges, Q's lateness moves
+only x's falling edges, and the pulse generator fires on x rising. Its phase_err_ps is computed exactly as the
+loop bench's. Run on commit 2108d85 (tt, 300 MHz, schematic, `signoff sim signoff/sourcelock.toml skew --corner tt
+-j 1`), it locked with phase_err_ps 4.32 in 2408 CPU-seconds, against 4.14 for the loop bench on the same commit.
+The injection centres came 209.00 and 206.99 ps after I's rising and falling pad edges, within 0.01 ps of the
+plain run, and the skew run's own whole deck rerun by hand with Q on time read 4.31 ps, so the 0.18 ps between the
+two benches comes from a different walk of the code (the balance runs differ by about 0.03 ps), not from Q.
+
 ## Run F
 
 Run F is the loop bench at tt on commit 3430b66 (the calibrated sampler, before the smaller capacitor steps and
