@@ -224,8 +224,16 @@ Vrst rst_n 0 {self.vdd}
         if len(inside) < 2 * SPUR_CYCLES:
             figures.update(window_locked=0, reason="injection did not run through the window")
             return figures
-        offsets = measure.phase_offsets(ring, inside)
-        figures.update(mean_ps=float(numpy.mean(offsets)) * 1e12, spread_ps=float(numpy.ptp(offsets)) * 1e12)
+        # The phase is read from p0's free-running crossings between injections, which the outputs carry. The
+        # crossing nearest each centre lies inside the short, where the gate holds p0 near mid-supply; its offset
+        # is kept for comparison only.
+        try:
+            _, phases = free_phases(ring, centres, 1.0 / self.fout, tail[0], tail[-1])
+        except ValueError as error:
+            raise SimulationFailed(f"window's phase from the free-running ring: {error}") from None
+        pinned = measure.phase_offsets(ring, inside)
+        figures.update(mean_ps=float(numpy.mean(phases)) * 1e12, spread_ps=float(numpy.ptp(phases)) * 1e12,
+                       pinned_ps=float(numpy.mean(pinned)) * 1e12)
         figures["window_locked"] = int(every_sixteen and rise_both and fall_both and pol_right and right_sign)
         figures["spur_inj_dbc"], figures["spur_half_dbc"] = measure.sidebands(
             t, data["v(ck0)"], tail[0], self.fref, SPUR_CYCLES, self.fout)
@@ -265,14 +273,13 @@ Vrst rst_n 0 {self.vdd}
         reference = measure.crossings(t, data["v(ck_ref)"], half, "rise")
         ring = measure.crossings(t, data["v(xtile.p0)"], half, "rise")
         centres = measure.pulse_centres(t, data["v(xtile.inj)"], half)
-        centres = centres[centres > reference[WINDOW_CYCLES - 2]]
+        try:
+            centres, before = free_phases(ring, centres, 1.0 / self.fout, reference[WINDOW_CYCLES - 2], numpy.inf)
+        except ValueError as error:
+            raise SimulationFailed(f"step response: {error}") from None
         first = int(numpy.sum(centres < step_at))
         if len(centres) - first < STEP_INJECTIONS:
             raise SimulationFailed("the run holds too few injections after the reference step")
-        try:
-            before = injection_phases(ring, centres, 1.0 / self.fout)[0]
-        except ValueError as error:
-            raise SimulationFailed(f"step response: {error}") from None
         return step_response(before, first, STEP_PS * 1e-12)
 
     def decisions(self, t, level, edges):
@@ -354,6 +361,25 @@ def injection_phases(rises, centres, period):
             before[k + 1] = left + turns * slope - centres[k + 1]
             periods[k], cycles[k] = slope, turns
     return before, after, periods, cycles
+
+
+def free_phases(rises, centres, period, start, stop):
+    """The injection centres between start and stop, and the ring's phase that each meets (late positive).
+
+    Each phase comes from the ring's free-running crossings after the injection before it, carried to the centre
+    as injection_phases reads them, so the injection just before start is read as well. Raises ValueError where
+    there is no such injection or too few free-running crossings between two of them.
+    """
+    centres = numpy.asarray(centres, dtype=float)
+    earlier = int(numpy.sum(centres <= start))
+    if not earlier:
+        raise ValueError(f"no injection before {start * 1e9:.4f} ns to carry the ring's phase from")
+    centres = centres[earlier - 1:]
+    centres = centres[centres < stop]
+    if len(centres) < 2:
+        raise ValueError(f"no injection between {start * 1e9:.4f} and {stop * 1e9:.4f} ns")
+    before = injection_phases(rises, centres, period)[0]
+    return centres[1:], before[1:]
 
 
 def correction_fit(before, after, phase, count=BALANCE_LOCAL):
@@ -716,6 +742,9 @@ def run(bench, args):
         # the run holds the worst sampler seed; take its deviation from the seeds' mean null out and put the
         # 3-sigma back, of either sign
         nominal = figures["mean_ps"] - deviation * 1e12
+        pinned = figures["pinned_ps"] - deviation * 1e12
+        bench.note(f"at the crossing that the short pins, for comparison: mean {figures['pinned_ps']:+.2f} ps, "
+                   f"phase error {abs(pinned) + sigma3 * 1e12:.3f} ps")
         print(f"phase_err_ps = {abs(nominal) + sigma3 * 1e12:.3f}")
         print(f"spur_inj_dbc = {figures['spur_inj_dbc']:.2f}")
         print(f"spur_half_dbc = {figures['spur_half_dbc']:.2f}")

@@ -372,3 +372,76 @@ def test_core_deck_runs_again_at_1_ps_only_on_a_timestep_stop(tmp_path):
     core.spice = broken
     with pytest.raises(tile.SimulationFailed):
         core.core_deck(17, 289, 1, 4, 5, 30, [1e-9], [0.8e-9], 2e-9, "balance", ["v(p0)"])
+
+
+# window: a ring that its short pins to each pulse centre and that runs free between pulses
+RING_PERIOD = 1 / (16 * F_REF)
+INJECTION_SPACING = 8 * RING_PERIOD
+
+
+def pinned_ring(offset, drift=0.0, starved=None, injections=26):
+    """Injection centres and rising crossings of p0: one at each centre, and seven between centres on a line of
+    period RING_PERIOD + drift that meets the next centre offset late. The interval after injection starved keeps
+    only its first and last free crossings, both outside the periods that place the ring."""
+    centres = 1e-9 + INJECTION_SPACING * numpy.arange(injections)
+    rises = list(centres[0] + offset - (RING_PERIOD + drift) * numpy.arange(4, 0, -1))
+    for index, centre in enumerate(centres):
+        rises.append(centre)
+        if index + 1 == injections:
+            rises += list(centre + RING_PERIOD * numpy.arange(1, 5))
+            break
+        free = range(1, 8) if index != starved else (1, 7)
+        rises += [centres[index + 1] + offset - (8 - count) * (RING_PERIOD + drift) for count in free]
+    return centres, numpy.array(rises)
+
+
+def window_data(centres, rises):
+    """Every waveform that Bench.window reads: p0 (and ck0) as a sine through the crossings, injection pulses
+    30 ps wide at mid-supply, ck_ref rising 0.3 of an injection spacing after every other centre, the logic's
+    outputs held."""
+    t = numpy.arange(rises[0] + 0.3 * RING_PERIOD, rises[-1] - 0.3 * RING_PERIOD, 0.5e-12)
+    p0 = 0.35 + 0.35 * numpy.sin(2 * numpy.pi * numpy.interp(t, rises, numpy.arange(len(rises))))
+    # ramps of 10 ps, so the pulse edges interpolate exactly between time points
+    distance = numpy.min(numpy.abs(t[:, None] - centres[None, :]), axis=1)
+    inj = numpy.clip(0.7 * (20e-12 - distance) / 10e-12, 0.0, 0.7)
+    first_edge = centres[1] + 0.3 * INJECTION_SPACING
+    ck_ref = numpy.where((t > first_edge - 0.5 / F_REF) & (((t - first_edge) * F_REF) % 1 < 0.5), 0.7, 0.0)
+    held = numpy.zeros_like(t)
+    data = {"time": t, "v(xtile.p0)": p0, "v(ck0)": p0, "v(xtile.inj)": inj, "v(ck_ref)": ck_ref,
+            "v(pol)": held + 0.7, "v(dec)": held, "i(vdd)": held - 1e-3}
+    data.update({f"v(code{bit})": held for bit in range(tile.CODE_BITS)})
+    return data
+
+
+@pytest.mark.parametrize("offset, drift", [(6e-12, 0.0), (-4e-12, 0.0), (6e-12, 0.5e-12), (-4e-12, -0.5e-12)])
+def test_window_phase_is_the_free_running_ring_carried_to_the_centre(bench, offset, drift):
+    figures = bench.window(window_data(*pinned_ring(offset, drift)))
+    assert figures["counts"] == [16] * loop.WINDOW_CYCLES
+    assert figures["mean_ps"] == pytest.approx(offset * 1e12, abs=0.05)
+    assert figures["spread_ps"] == pytest.approx(0.0, abs=0.1)
+    assert figures["pinned_ps"] == pytest.approx(0.0, abs=0.05)
+
+
+def test_free_phases_read_the_line_after_the_injection_before_each():
+    centres, rises = pinned_ring(6e-12, 0.5e-12)
+    start, stop = centres[5] - 1e-12, centres[9] + 1e-12
+    found, phases = loop.free_phases(rises, centres, RING_PERIOD, start, stop)
+    assert found == pytest.approx(centres[5:10])
+    assert phases == pytest.approx([6e-12] * 5, abs=1e-16)
+    # the phase each injection left is 8 drifts earlier than the one the next injection meets
+    after = loop.injection_phases(rises, centres[4:10], RING_PERIOD)[1]
+    assert after[:-1] == pytest.approx([2e-12] * 5, abs=1e-16)
+
+
+def test_free_phases_need_an_injection_before_the_window():
+    centres, rises = pinned_ring(6e-12)
+    with pytest.raises(ValueError, match="no injection before"):
+        loop.free_phases(rises, centres, RING_PERIOD, centres[0] - 1e-12, centres[3])
+    with pytest.raises(ValueError, match="no injection between"):
+        loop.free_phases(rises, centres, RING_PERIOD, centres[3] + 1e-12, centres[3] + 2e-12)
+
+
+def test_window_fails_without_free_running_crossings_between_injections(bench):
+    data = window_data(*pinned_ring(6e-12, starved=16))
+    with pytest.raises(loop.SimulationFailed, match="free-running ring: 0 ring crossings"):
+        bench.window(data)
