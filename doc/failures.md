@@ -424,3 +424,9 @@ tracker's level went unknown on the first decision and the code left the DAC as 
 this round at tt 200 MHz: code 297 then 0, 17 and 18 ring cycles a reference cycle). The restore now sets them,
 and tests/test_loop_control.py runs the wrapper from a preset and fails on an unknown code.
 
+## Loop bench: phase error read inside the short
+The loop bench read the phase error at p0's crossing nearest each pulse centre, which the injection switch holds
+near mid-supply. The free-running crossings that the phase outputs carry lie about 14 ps later at tt, 300 MHz:
+re-reading the whole decks of two finished runs on commit 2108d85 (schematic) gave 13.83 ps in place of 4.14
+(loop bench) and 13.52 ps in place of 4.32 (skew bench). The bench now reads the free-running crossings between
+injections, carried to each pulse centre, and notes the pinned crossing for comparison.

@@ -68,7 +68,7 @@ at. The bench shares no result with any other bench.
 | figure | definition |
 |---|---|
 | locked | the model settled (its last 256 cycles injecting in the tracking gear with 16 ring cycles each, pol right, the mean offset moved at most 1 ps from the 256 before, both signs among the rising and among the falling decisions, the trim still and off its rails), and in the transistor window every reference cycle holds exactly 16 rising crossings of ck0 (p0 buffered; p0 itself can cross twice while the short holds it at mid-supply), pol reads right at every injection, the decisions of the rising injections and those of the falling ones each hold both signs, and the corrections have the right sign (after the first cycle the ring's offset falls as the code rises, and every cycle whose two decisions agree is followed two edges later by a code step the way they ask) |
-| phase_err_ps | the mean offset of p0's rising crossing from the inj pulse centre over the window's last six cycles, less the worst sampler seed's deviation from the seeds' mean null, plus the sampler's 3-sigma |
+| phase_err_ps | the mean phase of p0's free-running rising crossings at each injection over the window's last six cycles, late positive from the inj pulse centre, less the worst sampler seed's deviation from the seeds' mean null, plus the sampler's 3-sigma. Each injection's phase is a line through p0's rising crossings from the second to the sixth ring period after the injection before, carried to its centre, as the step response reads it. The crossing nearest the centre lies inside the short, where the switch holds p0 near mid-supply, so it is only noted for comparison |
 | spur_inj_dbc, spur_half_dbc | the larger sideband of ck0 at f_out ± 2 f_ref and at f_out ± f_ref, from an FFT over exactly the last six reference periods |
 | power_mw | mean supply power of the tile over the last six cycles, the next tile's receiver excluded |
 | sampler_offset_ps | 3-sigma of the 32 calibrated sampler nulls |
