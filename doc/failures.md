@@ -430,3 +430,12 @@ near mid-supply. The free-running crossings that the phase outputs carry lie abo
 re-reading the whole decks of two finished runs on commit 2108d85 (schematic) gave 13.83 ps in place of 4.14
 (loop bench) and 13.52 ps in place of 4.32 (skew bench). The bench now reads the free-running crossings between
 injections, carried to each pulse centre, and notes the pinned crossing for comparison.
+
+## Lock-time fault: the first slip stopped the bench
+idac's Npm (the PMOS copy of the DAC reference) drawn at one fin cut the DAC gain about four times and failed
+lock_time at 200 MHz at all three corners (10.34, 10.65 and 10.43 µs, model bench, schematic fits), but two
+300 MHz points stopped rather than printing. At ss_hot no band reached 4.8 GHz within the DAC at gain select 1
+(band 20 needed code 527.5), and at tt the frequency deck at band 23, code 256 never started (model-op). A stopped
+bench is no catch, so it was not kept. Moving the fixed reference leg to the step-2 node cuts the gain only below
+band 16 and leaves the 300 MHz points running.
+

@@ -115,12 +115,15 @@ locking range adds a few LSB more where the LSB is small. The logic's cold start
 below the injection's own pole and the decision delay. Linearised at the jitter that the budget gives instead of
 1 ps, the bandwidth falls to 0.05 to 0.13 MHz.
 
-The planted fault `tests/faults/model-injection-pmos.patch` ties the gate of the ring's injection PMOS to vdd,
-as in its off copies, so the short runs on the NMOS alone. With the step fixed in frequency it raised the
-bandwidth at ss_hot, 300 MHz from 1.93 to 2.65 MHz. With the step taken from the reach, a copy at that point
-read beta 0.34 against 0.44, the locking range with the ring slow 0.48 % against 0.71 %, and a bandwidth of 1.23
-to 1.31 MHz against 1.22 to 1.28, because the logic measures the weaker switch and scales its step with it. The
-jitter rose from 8.85 to 10.36 ps (schematic fits, model). The fault no longer moves the bandwidth row.
+The planted fault `tests/faults/idac-fixed-reference-leg.patch` puts the drain of idac's fixed DAC reference
+leg (Ngf) on the step-2 leg's switch node, so in bands 0 to 15 the fine DAC keeps one of its five reference
+units at gain select 1. At 200 MHz the fitted DAC gain fell from 1.18 to 0.30 MHz an LSB at tt (1.20 to 0.25
+at ss_hot, 1.24 to 0.30 at ff_cold), the logic's gain search climbed from gain select 0 to 3 in every cold
+start, and lock_time rose from 8.775, 8.405 and 8.955 µs to 10.385, 10.68 and 10.46 µs at tt, ss_hot and
+ff_cold. The 300 MHz points lie in coarse step 2, where the leg is switched in, and read 5.56 to 5.82 µs with
+or without it (model bench, schematic fits, commit e14de11 with the patch on a copy, development runs). An
+earlier fault that tied the gate of the ring's injection PMOS to vdd moved only jitter and il_range once the
+tracking step came from the measured reach, and it was removed.
 
 ## Limits of the estimate
 
