@@ -51,7 +51,7 @@ BIAS_POINTS = 16
 STEPS_PER_PERIOD = 200
 CORRECTION_STEPS_PER_PERIOD = 100
 JITTER_BAND = (1e4, 1e8)
-# the jitter budget's total, at which the bang-bang sampler is linearised
+# the plan's jitter target: the sampler linearised there gives the extra 1 ps prints
 BUDGETED_JITTER = 1e-12
 EDGE = 20e-12
 
@@ -465,8 +465,9 @@ def sources(fit, frequency):
 
 def evaluate(fit, step, sigma=BUDGETED_JITTER):
     """Jitter, its parts, and the tracking loop's bandwidth and peaking, with a tracking step of step LSB (of the
-    fitted DAC gain) a decision and the sampler linearised at an rms error of sigma (s), or at the jitter that the
-    budget itself gives when sigma is None."""
+    fitted DAC gain) a decision and the sampler linearised at an rms error of sigma (s), or, when sigma is None, at
+    the rms error that the budget itself gives at the sampler's input: every source integrated over the whole
+    band up to half the injection rate, solved together with the loop it linearises."""
     if not step > 0:
         raise budget.BudgetFailed(f"a tracking step of {step} LSB")
     rate = 2 * fit["fref_hz"]
@@ -480,20 +481,24 @@ def evaluate(fit, step, sigma=BUDGETED_JITTER):
         shaped = [(name, density * numpy.abs(ring if kind == "ring" else reference) ** 2)
                   for name, kind, density in parts]
         total = sum(density for _, density in shaped)
-        return budget.integrate(frequency, total, *JITTER_BAND), shaped, tracking
+        return budget.integrate(frequency, total, *JITTER_BAND), shaped, tracking, \
+            budget.integrate(frequency, total, frequency[0], frequency[-1])
+
+    def excess(log_rms):
+        return at(math.exp(log_rms))[3] - math.exp(log_rms)
 
     if sigma is None:
         low, high = math.log(1e-16), math.log(1e-9)
-        if (at(math.exp(low))[0] - math.exp(low)) * (at(math.exp(high))[0] - math.exp(high)) > 0:
-            raise budget.BudgetFailed("no rms error at which the linearised loop gives that jitter")
+        if excess(low) * excess(high) > 0:
+            raise budget.BudgetFailed("no rms error at which the linearised loop gives that error")
         for _ in range(80):
             middle = (low + high) / 2
-            if (at(math.exp(middle))[0] - math.exp(middle)) * (at(math.exp(low))[0] - math.exp(low)) > 0:
+            if excess(middle) * excess(low) > 0:
                 low = middle
             else:
                 high = middle
         sigma = math.exp((low + high) / 2)
-    jitter, shaped, tracking = at(sigma)
+    jitter, shaped, tracking, _ = at(sigma)
     bw, peaking = budget.bandwidth(frequency, tracking)
     figures = {"jitter_ps": jitter * 1e12, "bw_mhz": bw / 1e6, "peaking_db": peaking, "sigma_e_ps": sigma * 1e12}
     for name, density in shaped:
@@ -549,10 +554,10 @@ def main():
     try:
         fit = measure_blocks(bench)
         lock_us, steps = cold_start(folder, fit)
-        results = [evaluate(fit, step) for step in sorted(set(steps))]
+        results = [evaluate(fit, step, None) for step in sorted(set(steps))]
         figures = worst(results)
         _, frequency, shaped = max(results, key=lambda result: result[0]["jitter_ps"])
-        consistent = worst([evaluate(fit, step, None) for step in sorted(set(steps))])
+        at_budget = worst([evaluate(fit, step) for step in sorted(set(steps))])
     except (SimulationFailed, budget.BudgetFailed, logic_bench.BenchFailed, ValueError) as error:
         sys.exit(f"model: {error}")
 
@@ -571,8 +576,8 @@ def main():
              "isf_max_ps_per_fc": 1e-3 * float(numpy.max(numpy.abs(isf))),
              "isf_mean_ps_per_fc": 1e-3 * float(numpy.mean(isf))}
     lines.update({key: value for key, value in figures.items() if key.startswith("jitter_") and key != "jitter_ps"})
-    lines.update({"jitter_consistent_ps": consistent["jitter_ps"], "bw_consistent_mhz": consistent["bw_mhz"],
-                  "peaking_consistent_db": consistent["peaking_db"]})
+    lines.update({"jitter_1ps_ps": at_budget["jitter_ps"], "bw_1ps_mhz": at_budget["bw_mhz"],
+                  "peaking_1ps_db": at_budget["peaking_db"]})
     if lock_us is not None:
         lines["lock_us"] = lock_us
     for key, value in lines.items():

@@ -237,6 +237,19 @@ def test_bandwidth_follows_the_step_and_the_correction_per_injection():
         model_bench.evaluate(fit, 0.0)
 
 
+def test_sampler_linearised_at_the_error_the_budget_gives_over_the_whole_band():
+    fit = synthetic_fit()
+    figures, frequency, shaped = model_bench.evaluate(fit, 0.015, None)
+    sigma = figures["sigma_e_ps"] * 1e-12
+    whole = budget.integrate(frequency, sum(density for _, density in shaped), frequency[0], frequency[-1])
+    assert whole == pytest.approx(sigma, rel=1e-3)
+    assert figures["sigma_e_ps"] >= figures["jitter_ps"]
+    # the same loop linearised at that error by hand, and the bandwidth falls as 1/sigma from the 1 ps figure
+    assert model_bench.evaluate(fit, 0.015, sigma)[0]["bw_mhz"] == pytest.approx(figures["bw_mhz"])
+    at_1ps = model_bench.evaluate(fit, 0.015)[0]["bw_mhz"]
+    assert figures["bw_mhz"] == pytest.approx(at_1ps * 1e-12 / sigma, rel=0.2)
+
+
 def test_cold_step_in_lsb_of_the_fitted_gain():
     text = "lock_us 5.5 at 300 MHz, phase 0.0, band 18 code 348 gain 0 otrim 31\ntrack_step 24 reach 51 tracking 1\n"
     assert model_bench.cold_step(text) == pytest.approx(24 / 1024 * 1.5 / 2.5)
