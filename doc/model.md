@@ -53,11 +53,14 @@ through (β + C(z))/(z − 1 + β + C(z)). The jitter is the output timing integ
 point's own f_out, and the reference's own jitter is left out.
 
 The bandwidth and peaking are those of the tracking path, L/(1 + L) with L = C(z)/(z − 1 + β), which is how the
-ring's phase follows a reference phase sinusoid through the DAC. The bang-bang gain is linearised at the jitter
-budget's total of 1 ps (the architecture's Budgets section), and the jitter is worked out with the loop
-linearised there too. The bench also prints the figures with σ_e solved together with the jitter it gives
-(`jitter_consistent_ps`, `bw_consistent_mhz`, `peaking_consistent_db`), which is how the sampler would see the
-noise that the budget finds.
+ring's phase follows a reference phase sinusoid through the DAC. The bang-bang gain √(2/π)/σ_e is linearised at
+the rms error σ_e that the budget itself gives at the sampler's input: every source shaped by the loop and
+integrated over the whole band up to half the injection rate, solved together with the loop it linearises. The
+jitter, bw_mhz and peaking_db all come from that solution. The bench also prints the figures with the sampler
+linearised at the plan's 1 ps (`jitter_1ps_ps`, `bw_1ps_mhz`, `peaking_1ps_db`), which is where the tracking step
+was designed. With ictl as noisy as it is today σ_e is about 15 ps and the bandwidth falls to about a sixteenth of
+the 1 ps figure (0.058 MHz against 0.89 MHz at tt, 300 MHz, model bench on schematic fits, a development run of the
+change), so track_bw waits on the jitter row.
 
 ## Cold start and the tracking step
 
@@ -106,7 +109,7 @@ and the receiver and XOR and the sigma-delta up to 0.4 ps each. An ngspice noise
 DAC deck at 10 MHz put 88 % of ictl's noise in the bias (Np1, Rset, Nout, Nn1, Np2 and Nn2, mirrored up to the
 ring's current) and 10 % in idac's reference diode. The next section describes the filter that now removes it.
 
-The bandwidth row is met at every point, from 0.75 MHz (ff_cold, 300 MHz) to 1.28 MHz (ss_hot, 300 MHz), with
+Linearised at 1 ps (run J, before the bench moved to the budget's own error), the bandwidth row was met at every point, from 0.75 MHz (ff_cold, 300 MHz) to 1.28 MHz (ss_hot, 300 MHz), with
 the four cold starts of a point within 6 % of each other. Where the tracking step was fixed in frequency, the
 same fits gave 1.35 to 2.07 MHz, spread as 1/beta. With the step taken from the reach the bandwidth goes as the
 span of the ring's correction, 0.088 to 0.129 cycles over the six points, and the pull's overshoot past the
