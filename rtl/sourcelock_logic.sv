@@ -1,9 +1,10 @@
 // The sourcelock logic: start-up sequencer, sampler calibration, band search, lock detection and registers.
 //
 // After reset we count the bias settling, calibrate the sampler's offset by a SAR over otrim with its inputs
-// tied, turn the ring on and search band, DAC gain and code by counting ring cycles against the reference,
-// with the forwarded clocks parked. loop_control then finds the polarity, injects and tracks, and lock rises
-// after a window of reference cycles that each hold exactly one divider cycle.
+// tied (retried a few times when the offset lies beyond the trim), turn the ring on and search band, DAC gain
+// and code by counting ring cycles against the reference, with the forwarded clocks parked. loop_control then
+// finds the polarity, injects and tracks, and lock rises after a window of reference cycles that each hold
+// exactly one divider cycle.
 module sourcelock_logic #(
     parameter int BIAS_CYCLES = 128,
     parameter int RETRY_CYCLES = 1024
@@ -38,7 +39,7 @@ module sourcelock_logic #(
 
     typedef enum logic [4:0] {
         BIAS, CALIBRATE, RING, BAND_SEARCH, PAIR_LOW, PAIR_HIGH, GAIN_LOW, GAIN_HIGH, DIVIDE_STEP, DIVIDE_SLIP,
-        DIVIDE_DOWN, DIVIDE_UP, CODE_SEARCH, CHECK, LOOP, FAIL, NEIGHBOUR
+        DIVIDE_DOWN, DIVIDE_UP, CODE_SEARCH, CHECK, LOOP, FAIL, NEIGHBOUR, CAL_CHECK, CAL_WAIT
     } state_t;
 
     localparam int FRAC = 10;
@@ -49,6 +50,7 @@ module sourcelock_logic #(
     localparam logic [8:0] GAIN_LOW_CODE = 9'd32;
     localparam logic [8:0] GAIN_HIGH_CODE = 9'd480;
     localparam logic [8:0] MID_CODE = 9'd256;
+    localparam logic [1:0] CAL_RETRIES = 2'd3;
 
     // Frequency error that restarts the search, in ring cycles of 64 reference cycles (0.5 %), and the error
     // after the search beyond which no band is taken to reach 16 f_ref (2 %).
@@ -330,9 +332,14 @@ module sourcelock_logic #(
     logic        rise_dec;
     logic        cal_done;
     logic        search_failed;
+    logic [1:0]  signs;
+    logic [1:0]  signs_seen;
+    logic        check_upper;
+    logic        cal_fault;
+    logic [1:0]  cal_retries;
     logic        loop_run;
     logic        divide_wait;
-    logic [7:0]  retries;
+    logic [5:0]  retries;
     logic        restart_search;
     logic [12:0] check_error;
 
@@ -351,6 +358,9 @@ module sourcelock_logic #(
     assign ones_total = ones + 4'(dec) + 4'(rise_dec);
     assign positive = ones_total > 4'd4;
     assign calibration_kept = positive ? calibration_code : calibration_code & ~(6'd1 << bit_index);
+
+    // decision signs seen at the code found and its neighbour, {positive, negative}
+    assign signs_seen = signs | {dec || rise_dec, !dec || !rise_dec};
 
     assign gain_count = measure_sum > gain_low ? measure_sum - gain_low : 13'd0;
     assign up_span = band_step > 9'd223 ? band_step - 9'd223 : 9'd223 - band_step;
@@ -388,6 +398,10 @@ module sourcelock_logic #(
             ones             <= '0;
             cal_done         <= 1'b0;
             search_failed    <= 1'b0;
+            signs            <= '0;
+            check_upper      <= 1'b0;
+            cal_fault        <= 1'b0;
+            cal_retries      <= '0;
             loop_run         <= 1'b0;
             divide_wait      <= 1'b0;
             retries          <= '0;
@@ -409,7 +423,7 @@ module sourcelock_logic #(
 
             if (reg_we && reg_addr == ADDR_OTRIM && override[2]) otrim <= reg_wdata[5:0];
 
-            if (restart && state != BIAS && state != CALIBRATE) begin
+            if (restart && state != BIAS && state != CALIBRATE && state != CAL_CHECK && state != CAL_WAIT) begin
                 loop_run       <= 1'b0;
                 park           <= 1'b1;
                 ring_en        <= 1'b1;
@@ -442,18 +456,61 @@ module sourcelock_logic #(
                             count <= '0;
                             ones  <= '0;
                             if (bit_index == 0) begin
-                                otrim     <= override[2] ? otrim : calibration_kept;
-                                cal       <= 1'b0;
-                                cal_done  <= 1'b1;
-                                ring_en   <= 1'b1;
-                                div_rst_n <= 1'b1;
-                                count     <= 16'd16;
-                                state     <= RING;
+                                calibration_code <= calibration_kept;
+                                otrim            <= calibration_kept == 6'd63 ? 6'd62 : calibration_kept;
+                                signs            <= '0;
+                                check_upper      <= 1'b0;
+                                state            <= CAL_CHECK;
                             end else begin
                                 otrim            <= calibration_kept | (6'd1 << (bit_index - 1'b1));
                                 calibration_code <= calibration_kept | (6'd1 << (bit_index - 1'b1));
                                 bit_index        <= bit_index - 1'b1;
                             end
+                        end
+                    end
+
+                    // The code found and the one above it (below at 63) get four cycles each. A residual that
+                    // keeps its sign over both is one the trim can't take through zero. We test this rather than
+                    // a code at a rail, because code 0 is the right code for offsets within a step of the
+                    // trim's end, and the test also fails a sampler whose decision is stuck.
+                    CAL_CHECK: begin
+                        count <= count + 1'b1;
+                        if (count[2:0] != 0) signs <= signs_seen;
+                        if (count[2:0] == 3'd4) begin
+                            count <= '0;
+                            if (!check_upper) begin
+                                check_upper <= 1'b1;
+                                otrim       <= otrim + 1'b1;
+                            end else if (signs_seen == 2'b11 || cal_retries == CAL_RETRIES) begin
+                                otrim     <= override[2] ? otrim : calibration_code;
+                                cal       <= 1'b0;
+                                cal_done  <= 1'b1;
+                                cal_fault <= signs_seen != 2'b11;
+                                ring_en   <= 1'b1;
+                                div_rst_n <= 1'b1;
+                                count     <= 16'd16;
+                                state     <= RING;
+                            end else begin
+                                cal         <= 1'b0;
+                                cal_fault   <= 1'b1;
+                                cal_retries <= cal_retries + 1'b1;
+                                state       <= CAL_WAIT;
+                            end
+                        end
+                    end
+
+                    // out of reach: injection off for a while, then the whole SAR again
+                    CAL_WAIT: begin
+                        if (count == 16'(RETRY_CYCLES)) begin
+                            count            <= '0;
+                            bit_index        <= 3'd5;
+                            calibration_code <= 6'b100000;
+                            otrim            <= 6'b100000;
+                            ones             <= '0;
+                            cal              <= 1'b1;
+                            state            <= CALIBRATE;
+                        end else begin
+                            count <= count + 1'b1;
                         end
                     end
 
@@ -650,7 +707,7 @@ module sourcelock_logic #(
                     // no band reaches 16 f_ref: parked, retried after a while
                     FAIL: begin
                         if (count == 16'(RETRY_CYCLES)) begin
-                            if (retries != 8'hff) retries <= retries + 1'b1;
+                            if (retries != 6'h3f) retries <= retries + 1'b1;
                             count <= 16'd4;
                             state <= RING;
                         end else begin
@@ -864,12 +921,12 @@ module sourcelock_logic #(
             ADDR_CODE_HIGH: reg_rdata = {5'd0, gain, code[8]};
             ADDR_TRIM: reg_rdata = {1'b0, trim};
             ADDR_OTRIM: reg_rdata = {2'd0, otrim};
-            ADDR_STATUS: reg_rdata = {hold_down, hold_up, park, loop_pol_right, loop_tracking, cal_done, search_failed,
-                                      lock};
-            ADDR_STATE: reg_rdata = {1'b0, lock_select, state};
+            ADDR_STATUS: reg_rdata = {hold_down, hold_up, cal_fault, loop_pol_right, loop_tracking, cal_done,
+                                      search_failed, lock};
+            ADDR_STATE: reg_rdata = {park, lock_select, state};
             ADDR_BAND_STEP: reg_rdata = band_step[8:1];
             ADDR_SLIP: reg_rdata = slip_step;
-            ADDR_RETRIES: reg_rdata = retries;
+            ADDR_RETRIES: reg_rdata = {cal_retries, retries};
             ADDR_LOSSES: reg_rdata = losses;
             ADDR_DAC: reg_rdata = |dac_count[12:8] ? 8'hff : dac_count[7:0];
             ADDR_REACH: reg_rdata = reach;

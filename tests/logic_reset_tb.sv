@@ -75,6 +75,10 @@ module logic_reset_tb;
         // clocks running in reset, then released
         running = 1'b1;
         #20000 survey("reset, clocks running");
+        for (int address = 0; address < 16; address++) begin
+            reg_addr = 4'(address);
+            #1 $display("reset value %0d %02h", address, reg_rdata);
+        end
         rst_n = 1'b1;
         repeat (8) @(posedge ck_ref);
         #100 survey("eight cycles after release");

@@ -1,4 +1,5 @@
 import pathlib
+import re
 import subprocess
 import sys
 
@@ -54,6 +55,17 @@ def test_reset_leaves_nothing_unknown(tmp_path):
                               [ROOT / "tests/logic_reset_tb.sv", *(ROOT / path for path in logic_bench.RTL)],
                               binary)
     assert logic_bench.reset_unknowns(logic_bench.simulate(binary, [])) == 0
+
+
+def test_status_state_and_retries_after_reset(tmp_path):
+    binary = tmp_path / "reset.vvp"
+    logic_bench.compile_bench(tmp_path, "logic_reset_tb",
+                              [ROOT / "tests/logic_reset_tb.sv", *(ROOT / path for path in logic_bench.RTL)],
+                              binary)
+    values = dict(re.findall(r"^reset value (\d+) ([0-9a-f]{2})$", logic_bench.simulate(binary, []), re.MULTILINE))
+    assert len(values) == 16
+    # status all clear, state parked in BIAS with copy 1, no retries of either kind
+    assert (values["7"], values["8"], values["11"]) == ("00", "a0", "00")
 
 
 def test_calibration_converges_for_both_signs(tmp_path):
