@@ -36,7 +36,10 @@ SCENARIOS = (
        ("registers", {"fref": 3e8}), ("unreachable", {"fref": 3e8, "band_low_hz": 0.9e9}),
        ("unreachable", {"fref": 3e8, "band_low_hz": 5.5e9}),
        ("calibration", {"offset_ps": 7.3}), ("calibration", {"offset_ps": -9.1}),
-       ("calibration", {"offset_ps": 14.0}), ("calibration", {"offset_ps": -14.0})]
+       ("calibration", {"offset_ps": 14.0}), ("calibration", {"offset_ps": -14.0}),
+       ("calibration", {"offset_ps": -15.5}),
+       ("saturated", {"offset_ps": 20.0}), ("saturated", {"offset_ps": -20.0}),
+       ("saturated", {"offset_ps": 20.0, "later_ps": 10.0})]
 )
 
 

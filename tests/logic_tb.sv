@@ -146,6 +146,10 @@ module logic_tb;
     int searches = 0;
     always @(posedge chip.park) searches++;
 
+    // calibration attempts
+    int attempts = 0;
+    always @(posedge chip.cal) attempts++;
+
     // hand-overs
     int bands_up = 0, bands_down = 0;
     int wrong_hand_overs = 0;
@@ -220,7 +224,7 @@ module logic_tb;
 
     // scenarios
     initial begin : scenarios
-        real    phase, offset_ps, residual_ps;
+        real    phase, offset_ps, residual_ps, later_ps;
         int     skip;
         bit     locked;
         logic [7:0] value, value_high;
@@ -537,6 +541,8 @@ module logic_tb;
             read_register(4'd7, value);
             check(value[0] == lock && value[2] == 1'b1 && value[5] == 1'b0,
                   $sformatf("status %b", value));
+            read_register(4'd8, value_high);
+            check(value_high[7] == 1'b0, $sformatf("state %b reads parked", value_high));
             write_register(4'd0, 8'b0000_0101);
             write_register(4'd1, 8'b0000_0000);
             run_for(3.0);
@@ -569,8 +575,58 @@ module logic_tb;
             residual_ps = offset_ps + chip.sampler.otrim_step_ps * (31.5 - chip.otrim);
             check(residual_ps > -chip.sampler.otrim_step_ps && residual_ps <= chip.sampler.otrim_step_ps,
                   $sformatf("residual %.3f ps with otrim %0d", residual_ps, chip.otrim));
+            read_register(4'd7, value);
+            read_register(4'd11, value_high);
+            check(value[5] == 1'b0 && value_high[7:6] == 2'd0 && attempts == 1,
+                  $sformatf("status %b, %0d calibration retries, %0d attempts", value, value_high[7:6], attempts));
             $display("calibration: offset %+.2f ps, otrim %0d, residual %+.3f ps, %.3f us", offset_ps,
                      chip.otrim, residual_ps, ($realtime - reset_release_ps) * 1e-6);
+
+        // An offset beyond the trim's reach: status shows it from the first check on, the calibration runs
+        // four times in all and then keeps its rail, and the loop locks with the rest of the offset. With
+        // +later_ps the offset comes into reach during the first wait, and the first retry clears the fault.
+        end else if (scenario == "saturated") begin
+            start(phase);
+            while (chip.logic_top.state != chip.logic_top.CAL_WAIT && $realtime - reset_release_ps < 3e6)
+                #(period_ps);
+            read_register(4'd7, value);
+            check(value[5] == 1'b1 && value[2] == 1'b0,
+                  $sformatf("status %b while waiting to calibrate again", value));
+            if ($value$plusargs("later_ps=%f", later_ps)) chip.sampler.input_offset_ps = later_ps;
+            else later_ps = offset_ps;
+            while (!chip.logic_top.cal_done && $realtime - reset_release_ps < 30e6) #(period_ps);
+            check(chip.logic_top.cal_done, "calibration did not finish");
+            residual_ps = later_ps + chip.sampler.otrim_step_ps * (31.5 - chip.otrim);
+            read_register(4'd7, value);
+            read_register(4'd11, value_high);
+            if (later_ps == offset_ps) begin
+                check(value[5] == 1'b1 && value[2] == 1'b1,
+                      $sformatf("status %b after the calibration gave up", value));
+                check(value_high[7:6] == 2'd3 && attempts == 4,
+                      $sformatf("%0d calibration retries, %0d attempts", value_high[7:6], attempts));
+                check(chip.otrim == (offset_ps > 0.0 ? 6'd63 : 6'd0), $sformatf("otrim %0d", chip.otrim));
+            end else begin
+                check(value[5] == 1'b0 && value[2] == 1'b1,
+                      $sformatf("status %b after the offset came into reach", value));
+                check(value_high[7:6] == 2'd1 && attempts == 2,
+                      $sformatf("%0d calibration retries, %0d attempts", value_high[7:6], attempts));
+                check(residual_ps > -chip.sampler.otrim_step_ps && residual_ps <= chip.sampler.otrim_step_ps,
+                      $sformatf("residual %.3f ps with otrim %0d", residual_ps, chip.otrim));
+            end
+            $display("saturated: offset %+.2f ps then %+.2f, otrim %0d, residual %+.3f ps, %0d attempts, status %b, %s",
+                     offset_ps, later_ps, chip.otrim, residual_ps, attempts, value,
+                     $sformatf("calibrated at %.3f us", ($realtime - reset_release_ps) * 1e-6));
+            wait_lock(15.0, locked);
+            check(locked, "no lock within 15 us of the calibration");
+            watch_offset = 1'b1;
+            run_for(2.0);
+            watch_offset = 1'b0;
+            check(lock === 1'b1 && lock_falls == 0, $sformatf("lock fell %0d times", lock_falls));
+            read_register(4'd7, value);
+            check(value[5] == (later_ps == offset_ps), $sformatf("status %b in lock", value));
+            $display("saturated: lock %.3f us after reset, status %b, ring offset %.2f ps at worst over 2 us",
+                     since_release_us(), value, worst_offset_ps);
+            common_checks();
 
         end else begin
             $fatal(1, "logic_tb: unknown scenario %s", scenario);

@@ -73,4 +73,4 @@ def test_calibration_converges_for_both_signs(tmp_path):
                           "calibration", "--sampler", "tests/cases/sampler_stand_in.sv"], cwd=ROOT,
                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     assert run.returncode == 0, run.stdout
-    assert "failures = 0" in run.stdout and run.stdout.count("scenario calibration") == 4, run.stdout
+    assert "failures = 0" in run.stdout and run.stdout.count("scenario calibration") == 5, run.stdout
