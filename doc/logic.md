@@ -26,7 +26,18 @@ After reset the bias settles for 128 reference cycles. The sampler's offset is t
 injection pulses running, the ring still off. This is a SAR over otrim from the MSB. Each bit waits one cycle for
 the new code and takes a majority of the eight decisions of the next four cycles (both injections of each). A
 majority of ones means the residual offset is still positive, so the bit stays set, because raising otrim lowers
-the offset. The calibration takes 30 cycles (0.1 to 0.15 µs) and otrim holds afterwards.
+the offset. otrim holds afterwards.
+
+The code found and the one above it (below it at code 63) are then held for four cycles each. Within the trim's
+reach the residual changes sign between them, so both decisions appear among the 16. When they all agree, the
+offset lies beyond the trim, and status bit 5 is set. We test the sign rather than a code at a rail, because
+code 0 is also the right code for an offset within one step of the trim's negative end. The calibration then
+waits 1024 cycles with cal low and runs again, up to three times, counting its retries. If the last one fails
+too, otrim stays at its rail, the bit stays set and the start-up goes on. Lock is not held back then. The ring
+still runs at 16 f_ref, and the loop settles where the decisions balance, which is the rest of the offset away
+from the null. That costs locking margin but not the clock, and the status bit tells the host. A calibration
+takes 40 cycles (0.13 to 0.2 µs). Four that fail take about 3240 cycles with their waits (11 µs at 300 MHz,
+16 µs at 200 MHz), so such a part does not lock within the cold-start time.
 
 The ring and divider then start, and after 16 cycles the search begins with the forwarded clocks parked.
 
@@ -118,24 +129,24 @@ Over every 64 cycles in the loop, the polarity ramps included, the ring cycles a
 
 ## Registers
 
-| addr | name | access | bits |
-|---|---|---|---|
-| 0 | control | rw | 0 servo on (1), 1 restart (reads 0), 2 hand-over on (1), 3 freeze tracking, 5:4 lock window (256, 64, 1024, 4096 cycles), 7 manual (skip the search and start from band, code and gain) |
-| 1 | override | rw | 0 band, code and gain, 1 trim, 2 otrim |
-| 2 | band | rw | written value 4:0, reads the band output |
-| 3 | code low | rw | code 7:0, reads the code output |
-| 4 | code high | rw | 0 code 8, 2:1 gain. A write applies band, code and gain when override 0 is set |
-| 5 | trim | rw | 6:0. A write applies the trim when override 1 is set |
-| 6 | otrim | rw | 5:0. A write sets otrim when override 2 is set |
-| 7 | status | r | 0 lock, 1 search failed, 2 calibrated, 3 tracking, 4 polarity right, 5 parked, 6 hand-over up held, 7 hand-over down held |
-| 8 | state | r | 4:0 sequencer state, 6:5 copy chosen for lock |
-| 9 | band step | r | band step in LSB, divided by 2 |
-| 10 | slip | r | LSB of 1 % of f_out |
-| 11 | retries | r | searches repeated after a failed one |
-| 12 | losses | r | locks lost |
-| 13 | DAC | r | ring cycles per 448 LSB in 64 cycles |
-| 14 | reach | r | LSB pulled before the ring left its locking range (255 at most) |
-| 15 | tracking step | r | tracking gear's step in 2^-10 LSB a decision, before any boost |
+| addr | name | access | reset | bits |
+|---|---|---|---|---|
+| 0 | control | rw | 0x05 | 0 servo on (1), 1 restart (reads 0), 2 hand-over on (1), 3 freeze tracking, 5:4 lock window (256, 64, 1024, 4096 cycles), 7 manual (skip the search and start from band, code and gain) |
+| 1 | override | rw | 0x00 | 0 band, code and gain, 1 trim, 2 otrim |
+| 2 | band | rw | 0x00 | written value 4:0, reads the band output |
+| 3 | code low | rw | 0x00 | code 7:0, reads the code output |
+| 4 | code high | rw | 0x01 | 0 code 8, 2:1 gain. A write applies band, code and gain when override 0 is set |
+| 5 | trim | rw | 0x40 | 6:0. A write applies the trim when override 1 is set |
+| 6 | otrim | rw | 0x00 | 5:0. A write sets otrim when override 2 is set |
+| 7 | status | r | 0x00 | 0 lock, 1 search failed, 2 calibration finished, 3 tracking, 4 polarity right, 5 calibration out of reach, 6 hand-over up held, 7 hand-over down held |
+| 8 | state | r | 0xa0 | 4:0 sequencer state, 6:5 copy chosen for lock, 7 parked |
+| 9 | band step | r | 0x00 | band step in LSB, divided by 2 |
+| 10 | slip | r | 0x1c | LSB of 1 % of f_out |
+| 11 | retries | r | 0x00 | 5:0 searches repeated after a failed one (63 at most), 7:6 calibrations repeated out of reach |
+| 12 | losses | r | 0x00 | locks lost |
+| 13 | DAC | r | 0x00 | ring cycles per 448 LSB in 64 cycles |
+| 14 | reach | r | 0x00 | LSB pulled before the ring left its locking range (255 at most) |
+| 15 | tracking step | r | 0x01 | tracking gear's step in 2^-10 LSB a decision, before any boost |
 
 A write of band, code or trim with its override set goes through the loop's reload, which loads band, code,
 gain and trim on one ck_ref edge, as the tracking gear's own updates do. To change the band, write band and code
