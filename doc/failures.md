@@ -439,3 +439,11 @@ lock_time at 200 MHz at all three corners (10.34, 10.65 and 10.43 µs, model ben
 bench is no catch, so it was not kept. Moving the fixed reference leg to the step-2 node cuts the gain only below
 band 16 and leaves the 300 MHz points running.
 
+## Logic: a calibration out of reach passed silently
+A sampler offset beyond the trim's ±15.75 ps ended the SAR at code 0 or 63, cal_done rose and lock followed with
+the rest of the offset tracked in, and no status bit said so. A rail code alone can't tell it, because code 0 is
+also right for an offset within one step of the trim's end (the bench's −15.5 ps case). After the SAR the logic
+now holds the code found and its neighbour for four cycles each; sixteen decisions of one sign mean the offset is
+out of reach. Status bit 5 is then set and the calibration retried after 1024 cycles, up to three times (logic
+bench scenario saturated, model).
+
