@@ -447,3 +447,11 @@ now holds the code found and its neighbour for four cycles each; sixteen decisio
 out of reach. Status bit 5 is then set and the calibration retried after 1024 cycles, up to three times (logic
 bench scenario saturated, model).
 
+## Loop bench: sampler seeds as copies in one deck (not kept)
+The 32 calibrated sampler seeds were run four to a deck, every copy at its own SAR code in lock-step and each
+transient started from nodesets of the seed's own operating point. Codes and nulls matched the one-run-a-seed
+bench at tt, ss_hot and ff_cold, 4.8 GHz, but the CPU fell only 8 to 18 % (631 to 585 s at tt). Eight copies a deck
+cost 41 % more, because a joint operating point needs far more gmin stepping, and ngspice's start-up (0.03 s) was
+never the cost: the nine transients a seed remain, about 1.5 s each. The change was not kept, as it adds a
+lock-step deck builder for a saving of about a minute a loop point and was not run at 3.2 GHz.
+
