@@ -78,14 +78,14 @@ bench's ring slope.
 
 | corner | nominal null (ps) | residual 3σ (ps) | worst seed, from the mean (ps) | otrim found | CPU (min) |
 |---|---|---|---|---|---|
-| tt | 2.13 | 1.79 | seed 5, −1.42 | 16 to 43 | 9.1 |
-| ss_hot | 1.79 | 2.63 | seed 32, +1.64 | 17 to 41 | 8.5 |
-| ff_cold | 2.04 | 1.16 | seed 5, −0.96 | 13 to 47 | 7.5 |
+| tt | 1.98 | 1.78 | seed 5, −1.39 | 16 to 43 | 10.5 |
+| ss_hot | 1.98 | 2.66 | seed 16, +1.59 | 17 to 41 | 10.5 |
+| ff_cold | 2.04 | 1.16 | seed 5, −0.96 | 13 to 47 | 10.8 |
 
-Before the calibration the same seeds' nulls spread 5.4 ps at tt and 10.8 ps at ss_hot (3-sigma). The ss_hot
-row is from the run before the grid went from 0.078 to 0.156 ps and the deck's rshunt from 1e10 to 1e9; the tt
-row is also at rshunt 1e10. The CPU at tt and ss_hot is over the 8 minutes we aim for, on a loaded machine; the
-SAR's six transients a seed are most of it.
+The table is from `benches/sampler_offset.py --seeds 1-32` on commit e14de11 at 4.8 GHz (schematic), each corner
+run once on a machine loaded with other benches. Before the calibration the same seeds' nulls spread 5.4 ps at tt
+and 10.8 ps at ss_hot (3-sigma). The CPU is over the 8 minutes we aim for, and the SAR's six transients a seed are
+most of it (doc/failures.md has a try at running the seeds as copies in one deck).
 
 The residual follows the seed's raw offset. Cal mode drives both gm gates with the same rising p0, where normal
 operation drives them in opposite directions, so a threshold offset in the gm pair or the track switches weighs
