@@ -50,7 +50,9 @@ BALANCE_USED = 6
 # injections nearest the turn that the local correction fit takes
 BALANCE_LOCAL = 5
 
-# transistor window: ten reference cycles in the acquisition gear at one LSB a decision, starting 5 LSB off
+# transistor window: ten reference cycles in the acquisition gear at one LSB a decision, starting 5 LSB off; the
+# logic goes to the tracking gear on the edge after the window, so the phase step meets the gear the model takes
+# it in
 WINDOW_CYCLES = 10
 WINDOW_WALK = 5
 WINDOW_SHIFT = 10
@@ -132,7 +134,7 @@ class Bench(Tile):
         code = int(numpy.floor(level))
         presets = {"band": band, "code": code, "frac": int((level - code) * (1 << FRAC_BITS)), "gain": 1,
                    "trim": trim, "slip_step": max(1, round(0.01 * self.fout / lsb_hz)), "settle_cycles": 1,
-                   "acq_cycles": 65535, "acq_shift": WINDOW_SHIFT, "track_shift": 5, "servo": 1,
+                   "acq_cycles": WINDOW_CYCLES, "acq_shift": WINDOW_SHIFT, "track_shift": 5, "servo": 1,
                    "restore": 1, "restore_inj": int(inject)}
         (self.folder / "preset.txt").write_text("".join(f"{key} {value}\n" for key, value in presets.items()))
         self.compile_logic()

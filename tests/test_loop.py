@@ -9,6 +9,7 @@ import pytest
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "benches"))
 import loop  # noqa: E402
 import tile  # noqa: E402
+import tile_model  # noqa: E402
 
 F_REF = 3.0e8
 
@@ -372,3 +373,42 @@ def test_core_deck_runs_again_at_1_ps_only_on_a_timestep_stop(tmp_path):
     core.spice = broken
     with pytest.raises(tile.SimulationFailed):
         core.core_deck(17, 289, 1, 4, 5, 30, [1e-9], [0.8e-9], 2e-9, "balance", ["v(p0)"])
+
+
+STEP_FIT = {"fref_hz": 3e8, "cycles": 4000, "fit_band": 20, "fit_code": 200.0, "fit_hz": 4.8e9, "lsb_hz": 2.0e6,
+            "beta": 0.6, "share": 0.25, "skew_trim0_ps": 22.2, "skew_trim32_ps": 12.6, "skew_trim64_ps": 3.0,
+            "skew_trim96_ps": -6.6, "skew_trim127_ps": -15.9, "upstream_ps": 0.0, "null_ps": 0.5,
+            "start_phase": -0.25, "preset_code": 210, "preset_frac": 0, "preset_trim": 64, "slip_step": 24,
+            "settle_cycles": 1, "acq_cycles": 48, "acq_shift": 8, "track_shift": 5, "servo": 1,
+            "path_delay_ps": 20.0, "step_ps": loop.STEP_PS}
+
+
+def model_response(folder, fit):
+    trace = tile_model.run(folder, fit)
+    rows = slice(fit["cycles"] // 2 - 8, fit["cycles"] // 2 + 8)
+    offsets = numpy.column_stack([trace["rise_offset_ps"][rows], trace["fall_offset_ps"][rows]]).ravel()
+    return loop.step_response(offsets, loop.first_moved(offsets, loop.STEP_PS), loop.STEP_PS)
+
+
+def test_the_same_model_in_two_gears_differs_by_the_gear_alone(tmp_path):
+    # The window used to take its step in the acquisition gear and the model in the tracking gear. The model
+    # against itself in the two gears shows what the gears alone made of step_err_pct.
+    tracking = model_response(tmp_path / "tracking", STEP_FIT)
+    acquiring = model_response(tmp_path / "acquiring", {**STEP_FIT, "acq_cycles": 65535,
+                                                         "acq_shift": loop.WINDOW_SHIFT})
+    again = model_response(tmp_path / "again", STEP_FIT)
+    assert loop.step_error(tracking, acquiring, loop.STEP_INJECTIONS) > 10
+    assert loop.step_error(tracking, again, loop.STEP_INJECTIONS) == 0
+
+
+def test_window_logic_tracks_from_the_edge_after_the_window(bench, monkeypatch):
+    monkeypatch.setattr(bench, "compile_logic", lambda: None)
+    monkeypatch.setattr(bench, "assembly", lambda rx_seed, sampler_seed: "")
+    monkeypatch.setattr(bench, "spice_stepped", lambda name, deck, step: None)
+    monkeypatch.setattr(loop.measure, "read_wrdata", lambda path, names: {})
+    bench.otrim = {1: 32}
+    bench.whole(20, 300.5, 2e6, 64, 1, 1, 4e-9, 40e-9, True, "whole")
+    presets = dict(line.split() for line in (bench.folder / "preset.txt").read_text().splitlines())
+    assert int(presets["acq_cycles"]) == loop.WINDOW_CYCLES
+    assert int(presets["acq_shift"]) == loop.WINDOW_SHIFT and int(presets["track_shift"]) == 5
+    assert int(presets["code"]) == 300 and int(presets["frac"]) == 512
