@@ -455,3 +455,17 @@ cost 41 % more, because a joint operating point needs far more gmin stepping, an
 never the cost: the nine transients a seed remain, about 1.5 s each. The change was not kept, as it adds a
 lock-step deck builder for a saving of about a minute a loop point and was not run at 3.2 GHz.
 
+## Step response: model and transistors apart (open)
+Row step_agree asks the model and the transistors to answer a 10 ps reference step within 20 %.
+1. Run G took the model's beta from a tt estimate (1.0): 22.2 % at ss_hot, 300 MHz.
+2. Run J took beta from the balance run at each corner and read the transistors' ring before each injection, as
+   the model does: 20.2 % at tt and 40.3 % at ss_hot, 300 MHz.
+3. The window took its step in the acquisition gear (one LSB a decision) and the model in the tracking gear, so
+   after the step the transistors' code walked and the model's stood still. The window's logic now goes to the
+   tracking gear on the edge after the window. At ss_hot, 300 MHz (commit fb6deda, schematic, development run)
+   the step error stayed at 40.1 %: the transistors read 0.72, 1.07 and 1.31 of the step over the compared
+   injections against the model's 0.54, 0.83 and 0.91. The window's code was still climbing about 2 LSB a cycle
+   before the step (159 to 167 over its last five cycles), and the baseline, a line through the injections
+   before the step, carries that drift on after the tracking gear has stopped the code. The next step is a few
+   cycles in the tracking gear before the step, with the baseline taken over them alone.
+

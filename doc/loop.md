@@ -55,8 +55,9 @@ at. The bench shares no result with any other bench.
    eleventh cycle, and the run goes on for two more cycles. The ring's phase before each injection (from its
    free-running crossings between injections, as in the balance run), less a line through the injections before
    the step with its own level for rising and falling injections (the code is still walking in the acquisition
-   gear), gives its response as a share of the step. The model runs again with the same step half way through
-   its settling run, and step_err_pct is the largest difference of the two responses over the second to fourth
+   gear), gives its response as a share of the step. The window's logic goes to the tracking gear on the edge
+   after the window, so the step meets the gear that the model takes it in. The model runs again with the same
+   step half way through its settling run, and step_err_pct is the largest difference of the two responses over the second to fourth
    injections after the step. The bench used to read the transistors' response at p0's crossing inside each
    pulse, which holds part of that pulse's correction, so it read ahead of the model's wherever beta is below 1
    (ss_hot, 300 MHz: 0.78 against the ring's 0.59 at the second injection).
