@@ -33,8 +33,9 @@ SETTLE_START_LSB = 10
 SETTLE_WINDOW = 256
 SETTLE_MIN_CYCLES = 4000
 SETTLE_MAX_CYCLES = 100000
-# balance run: the core of the tile at the preset code with injections whose spacing sweeps the detuning an
-# injection from BALANCE_HIGH to BALANCE_LOW ring periods, one step an injection, after a first one that locks
+# balance run: the reference path and core of the tile at the preset code with reference edges whose spacing
+# sweeps the detuning an injection from BALANCE_HIGH to BALANCE_LOW ring periods, one step an injection, after a
+# first one that locks
 INJECTION_RATIO = RATIO // 2
 BALANCE_HIGH = 0.03
 BALANCE_LOW = -0.18
@@ -47,8 +48,9 @@ FREE_SPAN = 5
 BALANCE_SAVES = ["v(p0)", "v(inj)", "v(dec)", "v(pol)", "v(xsampler.strobe)", "v(xsampler.d_op)",
                  "v(xsampler.d_om)"]
 BALANCE_USED = 6
-# injections nearest the turn that the local correction fit takes
+# injections nearest the turn that the local correction fit takes, and of each kind in the balance run's fit
 BALANCE_LOCAL = 5
+BALANCE_KIND_LOCAL = 4
 
 # transistor window: ten reference cycles in the acquisition gear at one LSB a decision, starting 5 LSB off
 WINDOW_CYCLES = 10
@@ -99,25 +101,33 @@ class Bench(Tile):
 
 
 
-    def balance_run(self, band, code, gain, free_hz, first_crossing, pulse_seed, sampler_seed, name="balance"):
-        """The core of the tile (Tile.core_deck) at a held code, with injections whose spacing sweeps the detuning.
+    def balance_run(self, band, code, gain, free_hz, first_crossing, rx_seed, sampler_seed, trim, rise_late,
+                    name="balance"):
+        """The tile's reference path and core (Tile.core_deck) at a held code and trim, with reference edges whose
+        spacing sweeps the detuning.
 
         free_hz and first_crossing predict the free-running ring's rising crossings of p0 (from the preset's run
         at a nearby code); the first injection is placed on the one nearest BALANCE_FIRST, and each later one
-        INJECTION_RATIO ring periods after it less a detuning from chirp(). Returns the sweep's figures.
+        INJECTION_RATIO ring periods after it less a detuning from chirp(). The injections alternate between I
+        rising and I falling as in the whole deck, I's rising edges rise_late late of the falling ones and Q's
+        edges half way between. Returns the sweep's figures.
         """
         period = 1.0 / free_hz
-        delay = self.pulse_delay.get((pulse_seed, TRIM_MID))
+        delay = self.pulse_delay.get((rx_seed, TRIM_MID))
         if delay is None:
-            raise SimulationFailed(f"no pulse generator delay for I path seed {pulse_seed}")
+            raise SimulationFailed(f"no pulse generator delay for I path seed {rx_seed}")
+        # The first injection must meet the ring near a rising crossing of p0, or it locks the ring the other way
+        # round; the receivers and XOR take about as long as the pulse generator (112 and 116 ps at tt).
+        path_delay = self.reference_delay(rx_seed, trim, f"{name}_path")
         crossing = first_crossing + round((BALANCE_FIRST - first_crossing) / period) * period
         centres, _ = chirp(crossing, period, BALANCE_HIGH, BALANCE_LOW, BALANCE_STEPS)
-        intervals = numpy.diff(centres)
-        highs = numpy.append(intervals / 2, intervals[-1] / 2)
+        nominal = centres - delay - path_delay
+        i_edges = nominal + numpy.where(numpy.arange(len(nominal)) % 2 == 0, rise_late / 2, -rise_late / 2)
+        q_edges = numpy.append((i_edges[:-1] + i_edges[1:]) / 2, i_edges[-1] + (i_edges[-1] - i_edges[-2]) / 2)
         stop = centres[-1] + (FREE_SKIP + FREE_SPAN + 0.5) * period
-        data = self.core_deck(band, code, gain, pulse_seed, sampler_seed, self.otrim[sampler_seed],
-                              centres - delay, highs, stop, name, BALANCE_SAVES)
-        return read_balance(data, self.vdd, period)
+        data = self.core_deck(band, code, gain, rx_seed, trim, sampler_seed, self.otrim[sampler_seed], i_edges,
+                              q_edges, stop, name, BALANCE_SAVES)
+        return {**read_balance(data, self.vdd, period, nominal), "path_delay": path_delay}
 
     # ---- the whole transistor deck
 
@@ -385,15 +395,30 @@ def resolve_times(t, strobe, plus, minus, vdd, after):
     return numpy.array(times)
 
 
-def read_balance(data, vdd, period):
-    """Each injection's phases, decision, polarity and regeneration time in a balance run, and how many come
-    before the first slip or wrong polarity."""
+def edge_kinds(centres, edges):
+    """For each injection centre, whether it follows one of I's rising edges (edges alternate from a rising
+    one), its delay from that edge, and whether it is the only injection since the edge before it."""
+    centres, edges = numpy.asarray(centres, dtype=float), numpy.asarray(edges, dtype=float)
+    index = numpy.searchsorted(edges, centres) - 1
+    if not len(centres) or index[0] < 0:
+        raise SimulationFailed("balance run: an injection before the first reference edge")
+    single = numpy.insert(numpy.diff(index) == 1, 0, index[0] == 0)
+    return index % 2 == 0, centres - edges[index], single
+
+
+def read_balance(data, vdd, period, edges):
+    """Each injection's phases, decision, polarity, regeneration time, kind (I rising or falling) and delay from
+    its edge of I in a balance run, and how many come before the first slip, wrong polarity or lost edge.
+
+    edges are I's edges without the upstream skew, so the delays of the two kinds differ by the whole skew.
+    """
     half = vdd / 2
     t = data["time"]
     centres = measure.pulse_centres(t, data["v(inj)"], half)
     rises = measure.crossings(t, data["v(p0)"], half, "rise")
     if len(centres) < 4:
         raise SimulationFailed(f"balance run: {len(centres)} injections")
+    rising, delays, single = edge_kinds(centres, edges)
     before, after, periods, cycles = injection_phases(rises, centres, period)
     # a decision and pol are held from the injection's strobe to the next one's
     reads = centres + INJECTION_RATIO * period / 2
@@ -401,10 +426,10 @@ def read_balance(data, vdd, period):
     pol = numpy.interp(reads, t, data["v(pol)"]) > half
     resolves = resolve_times(t, data["v(xsampler.strobe)"], data["v(xsampler.d_op)"], data["v(xsampler.d_om)"],
                              vdd, centres)
-    good = numpy.insert(cycles == INJECTION_RATIO, 0, True) & pol
+    good = numpy.insert(cycles == INJECTION_RATIO, 0, True) & pol & single
     used = int(numpy.argmin(good)) if not good.all() else len(good)
     return {"centres": centres, "before": before, "after": after, "periods": periods, "cycles": cycles,
-            "early": early, "pol": pol, "resolves": resolves, "used": used}
+            "early": early, "pol": pol, "resolves": resolves, "rising": rising, "delays": delays, "used": used}
 
 
 def correction_sign(codes, offsets, rise, fall):
@@ -460,50 +485,116 @@ def main():
         sys.exit(f"loop: {error}")
 
 
-def model_fit(bench, band, tile, lsb_hz, trim_curve, rise_late):
-    """The model's parameters at this corner, for a settling run from 10 LSB above the code of zero detuning.
-
-    tile holds the balance run's fit (code, free_hz, beta, null), trim_curve maps the trim codes of
-    tile_model.TRIM_POINTS to the worst I-path seed's skew in seconds.
-    """
-    # the servo moves a trim code every 256 one-sided decisions, so the run holds twice what it needs
+def curve_trim(trim_curve, skew):
+    """The fractional trim code at which the skew over tile_model.TRIM_POINTS reaches skew."""
     codes = numpy.array(tile_model.TRIM_POINTS, dtype=float)
     skews = numpy.array([trim_curve[code] for code in tile_model.TRIM_POINTS])
     order = numpy.argsort(skews)
-    needed = numpy.interp(-rise_late, skews[order], codes[order])
+    return float(numpy.interp(skew, skews[order], codes[order]))
+
+
+def model_fit(bench, band, tile, lsb_hz, trim_curve, rise_late, trim):
+    """The model's parameters at this corner, for a settling run from 10 LSB above the code of zero detuning.
+
+    tile holds the balance run's fit at the given trim (code, free_hz, beta, null, balance_skew), trim_curve maps
+    the trim codes of tile_model.TRIM_POINTS to the worst I-path seed's skew in seconds. The model's rx skew is
+    that curve moved to the balance run's skew at its trim, less the upstream skew that the model adds itself: the
+    model's servo then settles where the tile's rising and falling decisions each balance, as its sampler has one
+    null for both kinds.
+    """
+    shift = tile["balance_skew"] - rise_late - numpy.interp(trim, tile_model.TRIM_POINTS,
+                                                            [trim_curve[code] for code in tile_model.TRIM_POINTS])
+    skews = {code: trim_curve[code] + shift for code in tile_model.TRIM_POINTS}
+    # the servo moves a trim code every 256 one-sided decisions, so the run holds twice what it needs
+    needed = curve_trim(skews, -rise_late)
     cycles = int(min(max(SETTLE_MIN_CYCLES, 2 * 256 * abs(needed - TRIM_MID) + SETTLE_MIN_CYCLES),
                      SETTLE_MAX_CYCLES))
     start = tile["code"] + (bench.fout - tile["free_hz"]) / lsb_hz + SETTLE_START_LSB
     return {"fref_hz": bench.fref, "cycles": cycles, "fit_band": band, "fit_code": tile["code"],
             "fit_hz": tile["free_hz"], "lsb_hz": lsb_hz, "beta": tile["beta"], "share": 0.25,
-            **{f"skew_trim{code}_ps": trim_curve[code] * 1e12 for code in tile_model.TRIM_POINTS},
+            **{f"skew_trim{code}_ps": skews[code] * 1e12 for code in tile_model.TRIM_POINTS},
             "upstream_ps": rise_late * 1e12, "null_ps": tile["null"] * 1e12,
             "start_phase": -0.25, "preset_code": int(start), "preset_frac": int((start % 1) * 1024),
             "preset_trim": TRIM_MID, "slip_step": max(1, round(0.01 * bench.fout / lsb_hz)), "settle_cycles": 1,
             "acq_cycles": 48, "acq_shift": 8, "track_shift": 5, "servo": 1, "path_delay_ps": 20.0, "step_ps": 0.0}
 
 
+def paired_correction_fit(before, after, rising, turns, count=BALANCE_KIND_LOCAL):
+    """Correction per injection (beta) and the zero of each kind, from after = before - beta (before - zero) with
+    one beta and a zero for the injections on I rising and one for those on I falling, through the count
+    injections of each kind whose phase before lies nearest that kind's turn (turns = (rise, fall)).
+    """
+    before, after = numpy.asarray(before, dtype=float), numpy.asarray(after, dtype=float)
+    rising = numpy.asarray(rising, dtype=bool)
+    if not len(before) == len(after) == len(rising):
+        raise ValueError("a correction fit needs a phase after and a kind for each phase before")
+    rows = []
+    for members, turn in ((rising, turns[0]), (~rising, turns[1])):
+        index = numpy.flatnonzero(members & numpy.isfinite(before) & numpy.isfinite(after))
+        nearest = index[numpy.argsort(numpy.abs(before[index] - turn))[:count]]
+        if len(nearest) < 2 or numpy.ptp(before[nearest]) <= 0:
+            raise ValueError("a correction fit needs two injections of each kind at different phases")
+        rows.append(nearest)
+    chosen = numpy.concatenate(rows)
+    basis = numpy.column_stack([before[chosen], rising[chosen], ~rising[chosen]]).astype(float)
+    slope, rise_term, fall_term = numpy.linalg.lstsq(basis, after[chosen], rcond=None)[0]
+    beta = 1.0 - slope
+    if beta <= 0:
+        raise ValueError(f"the injections do not correct the ring (beta {beta:.3f})")
+    return beta, (rise_term / beta, fall_term / beta)
+
+
+def balance_skew(centre_skew, turns, nulls, beta):
+    """The skew of the rising injections' centres, late positive, less the skew at which the tile's rising and
+    falling decisions would each balance.
+
+    Injections of one beta whose centres alternate by a skew S leave the ring's phases before them, each against
+    its own centre, 2 S / (2 - beta) apart (rising less falling, negated). Both kinds balance where those phases
+    sit at their own turns, each null from its own zero, which holds at S = (fall turn - rise turn)
+    + beta (rise null - fall null) / 2. A model whose kinds share one null and whose skew is the result balances
+    at the same trim.
+    """
+    return centre_skew + (turns[0] - turns[1]) - beta * (nulls[0] - nulls[1]) / 2
+
+
 def tile_fit(sweep, code, lsb_hz, fout):
     """The model's view of the tile at the held code from a balance run: the free-running frequency, the
-    correction per injection, the null against zero correction, and the code where the decisions balance at
-    16 f_ref.
+    correction per injection, the null against zero correction, the rise/fall skew that the model's rx takes,
+    and the code where the decisions balance at 16 f_ref.
 
-    The first injection meets the free-running ring and is left out of the correction fit. The model locks
-    where beta times its offset equals the detuning of eight ring periods, so its null is the detuning that
-    holds the tile at the turn, over beta.
+    Each kind of injection (I rising, I falling) gets its own turn, zero and null; the model's null is their
+    mean. The first injection meets the free-running ring and is left out of the correction fit. The model
+    locks where beta times its offset equals the detuning of eight ring periods, so its null is the detuning
+    that holds the tile at the turn, over beta.
     """
     used = sweep["used"]
     if used < BALANCE_USED:
-        raise SimulationFailed(f"balance run: a slip or a wrong polarity after {used} injections")
-    known = numpy.isfinite(sweep["before"][:used])
-    phase, gap = balance_phase(sweep["before"][:used][known], sweep["early"][:used][known],
-                               sweep["resolves"][:used][known])
-    beta, detuning = correction_fit(sweep["before"][1:used], sweep["after"][1:used], phase)
+        raise SimulationFailed(f"balance run: a slip, a wrong polarity or a lost edge after {used} injections")
+    before, after = sweep["before"][:used], sweep["after"][:used]
+    rising = numpy.asarray(sweep["rising"][:used], dtype=bool)
+    known = numpy.isfinite(before)
+    turns, gaps = [], []
+    for label, members in (("rising", rising), ("falling", ~rising)):
+        pick = members & known
+        try:
+            turn, gap = balance_phase(before[pick], sweep["early"][:used][pick], sweep["resolves"][:used][pick])
+        except ValueError as error:
+            raise SimulationFailed(f"balance run, injections on I {label}: {error}") from None
+        turns.append(turn)
+        gaps.append(gap)
+    beta, zeros = paired_correction_fit(before[1:], after[1:], rising[1:], turns)
+    nulls = [turn - zero for turn, zero in zip(turns, zeros)]
+    delays = numpy.asarray(sweep["delays"][:used], dtype=float)
+    centre_skew = float(numpy.mean(delays[rising]) - numpy.mean(delays[~rising]))
+    null = (nulls[0] + nulls[1]) / 2
+    detuning = beta * null
     free_hz = 1.0 / float(numpy.median(sweep["periods"][:used - 1]))
     locked_hz = 1.0 / (1.0 / fout + detuning / INJECTION_RATIO)
-    null = detuning / beta
-    return {"code": code, "free_hz": free_hz, "beta": beta, "phase": phase, "gap": gap, "detuning": detuning,
-            "null": null, "zero": phase - null, "balance_code": code + (locked_hz - free_hz) / lsb_hz}
+    return {"code": code, "free_hz": free_hz, "beta": beta, "phase": (turns[0] + turns[1]) / 2, "gap": max(gaps),
+            "detuning": detuning, "null": null, "zero": (zeros[0] + zeros[1]) / 2, "turns": turns, "gaps": gaps,
+            "zeros": list(zeros), "nulls": nulls, "centre_skew": centre_skew,
+            "balance_skew": balance_skew(centre_skew, turns, nulls, beta),
+            "balance_code": code + (locked_hz - free_hz) / lsb_hz}
 
 
 def settle(bench, fit):
@@ -608,27 +699,37 @@ def run(bench, args):
                f"{deviation * 1e12:.2f} ps from the seeds' mean")
     print(f"sampler_offset_ps = {sigma3 * 1e12:.3f}")
 
-    # the tile's own null and correction: the balance run at the preset code with the worst seeds, its first
-    # injection placed from a free-running run of the preset
+    # the tile's own null and correction: the balance run at the preset code with the worst seeds and the trim
+    # that the I-path decks give, its first injection placed from a free-running run of the preset
     known = [known_code for known_band, known_code in bench.starts if known_band == band]
     if not known:
         bench.frequency(band, code, gain, step=SEARCH_STEP)
         known = [code]
     nearest = min(known, key=lambda known_code: abs(known_code - code))
+    balance_trim = int(min(max(round(curve_trim(trim_curve, -rise_late)), 0), 127))
     sweep = bench.balance_run(band, code, gain, bench.fout + (code - exact) * lsb_hz, bench.starts[(band, nearest)],
-                              worst_skew_seed, worst_offset_seed)
-    tile = tile_fit(sweep, code, lsb_hz, bench.fout)
+                              worst_skew_seed, worst_offset_seed, balance_trim, rise_late)
     bench.note("balance run: " + "; ".join(
-        f"{before * 1e12:+.2f} to {after * 1e12:+.2f} ps {'early' if early else 'late'}"
-        for before, after, early in zip(sweep["before"], sweep["after"], sweep["early"])))
-    bench.note(f"balance run: {sweep['used']} of {len(sweep['before'])} injections used, beta {tile['beta']:.3f}, "
-               f"zero correction at {tile['zero'] * 1e12:+.2f} ps, decisions turn at {tile['phase'] * 1e12:+.2f} ps "
-               f"(gap {tile['gap'] * 1e12:.2f} ps), null {tile['null'] * 1e12:+.2f} ps, "
-               f"{tile['free_hz'] / 1e9:.5f} GHz at code {code}, balance at code {tile['balance_code']:.1f}")
+        f"{'rise' if rising else 'fall'} {before * 1e12:+.2f} to {after * 1e12:+.2f} ps {'early' if early else 'late'}"
+        for before, after, early, rising in zip(sweep["before"], sweep["after"], sweep["early"], sweep["rising"])))
+    tile = tile_fit(sweep, code, lsb_hz, bench.fout)
+    bench.note(f"balance run: {sweep['used']} of {len(sweep['before'])} injections used at trim {balance_trim}, "
+               f"beta {tile['beta']:.3f}, {tile['free_hz'] / 1e9:.5f} GHz at code {code}, "
+               f"balance at code {tile['balance_code']:.1f}, receivers and XOR {sweep['path_delay'] * 1e12:.1f} ps, "
+               f"edge to centre {numpy.mean(sweep['delays']) * 1e12:.1f} ps")
+    for index, kind in enumerate(("rise", "fall")):
+        bench.note(f"balance run, {kind}: decisions turn at {tile['turns'][index] * 1e12:+.2f} ps "
+                   f"(gap {tile['gaps'][index] * 1e12:.2f} ps), zero correction at {tile['zeros'][index] * 1e12:+.2f} "
+                   f"ps, null {tile['nulls'][index] * 1e12:+.2f} ps")
+    predicted = numpy.interp(balance_trim, tile_model.TRIM_POINTS,
+                             [trim_curve[point] for point in tile_model.TRIM_POINTS])
+    bench.note(f"balance run: centres' rise/fall skew {tile['centre_skew'] * 1e12:+.2f} ps with the upstream "
+               f"{rise_late * 1e12:+.1f} ps (I-path decks {(predicted + rise_late) * 1e12:+.2f} ps), "
+               f"{tile['balance_skew'] * 1e12:+.2f} ps from where both kinds balance")
     bench.note(f"nominal sampler's null in the tile: {(tile['null'] - deviation) * 1e12:+.2f} ps")
 
     # settling on the model
-    fit = model_fit(bench, band, tile, lsb_hz, trim_curve, rise_late)
+    fit = model_fit(bench, band, tile, lsb_hz, trim_curve, rise_late, balance_trim)
     model = settle(bench, fit)
     for key, value in model.items():
         bench.note(f"model {key}: {value}")

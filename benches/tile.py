@@ -417,37 +417,85 @@ Xrxq rq_pad rq 0 0 0 0 0 0 vdd vdd 0 rx
                 self.pulse_delay[case] = sum(delays) / 2
         return skews
 
-    def core_deck(self, band, code, gain, pulse_seed, sampler_seed, otrim, x_rises, x_highs, stop, name, saves):
-        """The ring with its DAC and bias, the seeded pulse generator and sampler, the phase buffers and the divider,
-        wired and loaded as in the assembly, with the pulse generator's input x from a source.
+    def reference_delay(self, rx_seed, trim, name="refpath"):
+        """Delay from an edge of I at the source to x rising, through the seeded receiver of I at its trim and
+        the seeded XOR with the receiver of Q, loaded as in the assembly; the mean of I's two edges."""
+        rise_at, fall_at, q_at = 0.3e-9, 0.8e-9, 0.55e-9
+        edge = 20e-12
+        levels = self.bits("trim", trim, 7)
+        deck = f"""
+.include {self.netlist}
+{self.seeded("rx", rx_seed)}
+{self.seeded("xor2", rx_seed)}
+{self.sources(levels)}
+Vdd vdd 0 {self.vdd}
+Vi i_src 0 PWL(0 0 {rise_at:.4e} 0 {rise_at + edge:.4e} {self.vdd} {fall_at:.4e} {self.vdd} {fall_at + edge:.4e} 0)
+Vq q_src 0 PWL(0 0 {q_at:.4e} 0 {q_at + edge:.4e} {self.vdd})
+Ri i_src ref_i 50
+Rq q_src ref_q 50
+Xrx_i ref_i ri trim0 trim1 trim2 trim3 trim4 trim5 trim6 vdd 0 rx_s{rx_seed}
+Xrx_q ref_q rq 0 0 0 0 0 0 vdd vdd 0 rx
+Xck_ref ri ck_ref vdd 0 outbuf
+Xxor ri rq x vdd 0 xor2_s{rx_seed}
+* the pulse generator's input, about
+Cx x 0 1f
+""" + "\n".join(f"Cw_{node} {node} 0 {{cw}}" for node in ("ri", "rq", "x")) + f"""
+.tran 1p 1.25e-9
+{waves(name, "v(x)")}
+"""
+        self.spice(name, deck)
+        data = measure.read_wrdata(self.folder / f"{name}.dat", ["time", "v(x)"])
+        rises = measure.crossings(data["time"], data["v(x)"], self.vdd / 2, "rise")
+        after_rise, after_fall = rises[(rises > rise_at) & (rises < fall_at)], rises[rises > fall_at]
+        if not len(after_rise) or not len(after_fall):
+            raise SimulationFailed(f"reference path, I path seed {rx_seed}: x does not rise on one of I's edges")
+        return ((after_rise[0] - rise_at) + (after_fall[0] - fall_at)) / 2
 
-        The receivers and XOR are left out, as a run that reads each injection's own centre needs no reference
-        path, and so are the forwarded clocks' park gate and drivers, which reach the ring only through the
-        divider's outputs. Bias and DAC are on from the operating point and the ring starts from its held levels
-        as in the oscillator deck.
+    def core_deck(self, band, code, gain, rx_seed, trim, sampler_seed, otrim, i_edges, q_edges, stop, name, saves):
+        """The tile's reference path and core at a held code: the seeded receiver of I at its trim, the receiver of
+        Q, the seeded XOR and pulse generator, the seeded sampler, the ring with its DAC and bias, the phase buffers
+        and the divider, wired and loaded as in the assembly.
+
+        i_edges and q_edges are the moments of each reference's edges, the first of each rising; both references
+        come through 50 ohm with 20 ps edges as in the whole deck. The forwarded clocks' park gate and drivers are
+        left out, as they reach the ring only through the divider's outputs. Bias and DAC are on from the operating
+        point and the ring starts from its held levels as in the oscillator deck.
         """
         levels = {**self.bits("band", band, 5), **self.bits("code", code, CODE_BITS), **self.bits("gain", gain, 2),
-                  **self.bits("otrim", otrim, 6), "bias_en": 1, "inj_en": 1, "div_rst_n": 1, "cal": 0}
-        points = ["0 0"]
+                  **self.bits("trim", trim, 7), **self.bits("otrim", otrim, 6), "bias_en": 1, "inj_en": 1,
+                  "div_rst_n": 1, "cal": 0}
         edge = 20e-12
-        for rise, high in zip(x_rises, x_highs):
-            points += [f"{rise:.6e} 0", f"{rise + edge:.6e} {self.vdd}", f"{rise + high:.6e} {self.vdd}",
-                       f"{rise + high + edge:.6e} 0"]
+
+        def square(edges):
+            points, level = ["0 0"], 0.0
+            for moment in edges:
+                points += [f"{moment:.6e} {level}", f"{moment + edge:.6e} {self.vdd - level}"]
+                level = self.vdd - level
+            return " ".join(points)
+
         step = min(0.02 / self.fout, MAX_STEP)
         deck = f"""
 .include {self.netlist}
-{self.seeded("pulsegen", pulse_seed)}
+{self.seeded("rx", rx_seed)}
+{self.seeded("xor2", rx_seed)}
+{self.seeded("pulsegen", rx_seed)}
 {self.seeded("sampler", sampler_seed)}
 {self.sources(levels)}
 Vdd vdd 0 {self.vdd}
 Ven en_src 0 PWL(0 0 50p 0 70p {self.vdd})
 Ren en_src ring_en 100
-Vx x_src 0 PWL({' '.join(points)})
-Rx x_src x 100
+Vref_i ref_i_src 0 PWL({square(i_edges)})
+Rref_i ref_i_src ref_i 50
+Vref_q ref_q_src 0 PWL({square(q_edges)})
+Rref_q ref_q_src ref_q 50
+Xrx_i ref_i ri trim0 trim1 trim2 trim3 trim4 trim5 trim6 vdd 0 rx_s{rx_seed}
+Xrx_q ref_q rq 0 0 0 0 0 0 vdd vdd 0 rx
+Xck_ref ri ck_ref vdd 0 outbuf
+Xxor ri rq x vdd 0 xor2_s{rx_seed}
 Xbias iref bias_en vdd 0 bias
 Xdac code0 code1 code2 code3 code4 code5 code6 code7 code8 gain0 gain1 band3 band4 iref ictl vdd 0 idac
 Xring inj ring_en ictl band0 band1 band2 p0 p1 p2 p3 p4 p5 p6 p7 vdd 0 ring
-Xpulse x inj_en ictl band0 band1 band2 inj smp stb vdd 0 pulsegen_s{pulse_seed}
+Xpulse x inj_en ictl band0 band1 band2 inj smp stb vdd 0 pulsegen_s{rx_seed}
 Xsampler p0 p4 p2 p6 inj smp stb dec pol cal otrim0 otrim1 otrim2 otrim3 otrim4 otrim5 vdd 0 sampler_s{sampler_seed}
 Xbuf0 p0 ck0 vdd 0 outbuf
 Xbuf2 p2 ck90 vdd 0 outbuf
@@ -465,8 +513,9 @@ C0 ck0 0 10f
 C90 ck90 0 10f
 C180 ck180 0 10f
 C270 ck270 0 10f
-""" + "\n".join(f"Cw_{node} {node} 0 {{cw}}" for node in ("x", "inj", "smp", "stb", "iref", "ictl", "ck_div", "dummy3",
-                                                          "dummy5", "dummy7", "div_i", "div_q")) + f"""
+""" + "\n".join(f"Cw_{node} {node} 0 {{cw}}" for node in ("ri", "rq", "x", "inj", "smp", "stb", "iref", "ictl",
+                                                          "ck_div", "dummy3", "dummy5", "dummy7", "div_i",
+                                                          "div_q")) + f"""
 {self.ring_ic()}
 .save {" ".join(saves)}
 .tran {step:.3e} {stop:.6e}

@@ -9,6 +9,7 @@ import pytest
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "benches"))
 import loop  # noqa: E402
 import tile  # noqa: E402
+import tile_model  # noqa: E402
 
 F_REF = 3.0e8
 
@@ -184,10 +185,14 @@ def test_step_error_needs_enough_injections():
 PERIOD = 312.5e-12
 
 
-def swept_ring(beta, zero, period=PERIOD, first=1.0e-9, start_phase=4e-12, high=0.03, low=-0.11, steps=12):
+def swept_ring(beta, zero, period=PERIOD, first=1.0e-9, start_phase=4e-12, high=0.03, low=-0.11, steps=12,
+               skew=0.0, fall_zero=None):
     """Centres and the ring's rising crossings of an ideal ring that each injection pulls beta of the way from its
-    phase towards zero."""
+    phase towards zero. With skew, the even (I rising) centres sit skew / 2 late of the chirp and the odd ones
+    skew / 2 early, and the odd ones pull towards fall_zero."""
     centres, _ = loop.chirp(first, period, high, low, steps)
+    centres = centres + numpy.where(numpy.arange(len(centres)) % 2 == 0, skew / 2, -skew / 2)
+    zeros = numpy.where(numpy.arange(len(centres)) % 2 == 0, zero, zero if fall_zero is None else fall_zero)
     rises, phase = [], start_phase
     crossing = first + start_phase
     rises += list(crossing - period * numpy.arange(6, 0, -1))
@@ -195,7 +200,7 @@ def swept_ring(beta, zero, period=PERIOD, first=1.0e-9, start_phase=4e-12, high=
     for index, centre in enumerate(centres):
         phase = crossing - centre
         befores.append(phase)
-        crossing -= beta * (phase - zero)
+        crossing -= beta * (phase - zeros[index])
         nxt = centres[index + 1] if index + 1 < len(centres) else centre + 9 * period
         while crossing < nxt - period / 2:
             rises.append(crossing)
@@ -308,15 +313,108 @@ def test_tile_fit_puts_the_model_at_the_tile_balance():
     before, after, periods, cycles = loop.injection_phases(rises, centres, 208e-12)
     early = before < 5e-12
     sweep = {"before": before, "after": after, "periods": periods, "cycles": cycles, "early": early,
-             "resolves": numpy.full(len(before), numpy.nan), "used": len(before)}
+             "resolves": numpy.full(len(before), numpy.nan), "used": len(before),
+             "rising": numpy.arange(len(before)) % 2 == 0, "delays": numpy.full(len(before), 40e-12)}
     fit = loop.tile_fit(sweep, 289, 1.69e6, 4.8e9)
     assert fit["beta"] == pytest.approx(1.0) and fit["free_hz"] == pytest.approx(1 / 208e-12)
     assert -4e-12 > fit["detuning"] > -11e-12 and fit["zero"] == pytest.approx(11e-12)
+    assert fit["centre_skew"] == pytest.approx(0.0)
     # eight periods at the balance code are a detuning longer than eight of 16 f_ref
     period = 1 / (1 / 208e-12 + (fit["balance_code"] - 289) * 1.69e6)
     assert 8 * (period - 1 / 4.8e9) == pytest.approx(fit["detuning"], rel=1e-3)
     with pytest.raises(loop.SimulationFailed):
         loop.tile_fit({**sweep, "used": 3}, 289, 1.69e6, 4.8e9)
+
+
+def test_edge_kinds_follow_the_alternating_edges_of_i():
+    edges = numpy.array([0.0, 1.0, 2.0, 3.0]) * 1e-9
+    rising, delays, single = loop.edge_kinds(numpy.array([0.04, 1.05, 2.04, 3.05]) * 1e-9, edges)
+    assert list(rising) == [True, False, True, False] and all(single)
+    assert delays == pytest.approx(numpy.array([40, 50, 40, 50]) * 1e-12)
+    _, _, single = loop.edge_kinds(numpy.array([0.04, 1.05, 1.5, 3.05]) * 1e-9, edges)
+    assert list(single) == [True, True, False, False]
+    with pytest.raises(loop.SimulationFailed):
+        loop.edge_kinds(numpy.array([-0.1, 0.04]) * 1e-9, edges)
+
+
+def test_paired_correction_fit_recovers_beta_and_each_kinds_zero():
+    centres, rises, _ = swept_ring(0.9, 6e-12, skew=5e-12, fall_zero=-2e-12)
+    before, after, _, _ = loop.injection_phases(rises, centres, PERIOD)
+    rising = numpy.arange(len(before)) % 2 == 0
+    beta, zeros = loop.paired_correction_fit(before[1:], after[1:], rising[1:], (0.0, 0.0))
+    assert beta == pytest.approx(0.9, rel=1e-6)
+    assert zeros == pytest.approx((6e-12, -2e-12), abs=1e-16)
+    with pytest.raises(ValueError):
+        loop.paired_correction_fit(before[1:], after[1:], numpy.ones(len(before) - 1, dtype=bool), (0.0, 0.0))
+
+
+def steady_befores(beta, zeros, skew, detuning, period=PERIOD, count=400):
+    """The last rising and falling phases before injection of an ideal ring held at a detuning an interval, its
+    rising centres skew late of the falling ones."""
+    crossing, centre, befores = 0.0, 0.0, []
+    for index in range(count):
+        centre += 8 * period - detuning + (skew if index % 2 == 0 else -skew)
+        crossing += 8 * period * round((centre - crossing) / (8 * period))
+        befores.append(crossing - centre)
+        crossing -= beta * (befores[-1] - zeros[index % 2])
+    return befores[-2], befores[-1]
+
+
+@pytest.mark.parametrize("beta", [0.6, 1.0, 1.22])
+def test_balance_skew_is_zero_where_both_kinds_sit_at_their_turns(beta):
+    zeros, nulls = (3e-12, -1e-12), (-8e-12, -2e-12)
+    turns = (zeros[0] + nulls[0], zeros[1] + nulls[1])
+    target = -loop.balance_skew(0.0, turns, nulls, beta)
+    rise, fall = steady_befores(beta, zeros, target, beta * (nulls[0] + nulls[1]) / 2)
+    assert (rise, fall) == pytest.approx(turns, abs=1e-16)
+    # a skew off the target by 4 ps shows as a balance skew of 4 ps, and moves the kinds apart
+    assert loop.balance_skew(target + 4e-12, turns, nulls, beta) == pytest.approx(4e-12)
+    rise, fall = steady_befores(beta, zeros, target + 4e-12, beta * (nulls[0] + nulls[1]) / 2)
+    assert (rise - turns[0]) - (fall - turns[1]) == pytest.approx(-2 * 4e-12 / (2 - beta), abs=1e-16)
+    # kinds alike leave the centres' own skew
+    assert loop.balance_skew(5e-12, (1e-12, 1e-12), (2e-12, 2e-12), beta) == pytest.approx(5e-12)
+
+
+def test_tile_fit_reads_each_kind_of_injection():
+    period, beta, tau = 312.5e-12, 1.1, 4.5e-12
+    centres, rises, _ = swept_ring(beta, 8e-12, period=period, high=0.03, low=-0.18, steps=15, skew=4e-12,
+                                   fall_zero=2e-12)
+    before, after, periods, cycles = loop.injection_phases(rises, centres, period)
+    rising = numpy.arange(len(before)) % 2 == 0
+    turns = numpy.where(rising, -5e-12, 1e-12)
+    early = before < turns
+    assert early[rising].any() and not early[rising].all() and early[~rising].any() and not early[~rising].all()
+    resolves = 30e-12 - tau * numpy.log(numpy.abs(before - turns) / 1e-12)
+    sweep = {"before": before, "after": after, "periods": periods, "cycles": cycles, "early": early,
+             "resolves": resolves, "used": len(before), "rising": rising,
+             "delays": numpy.where(rising, 44e-12, 40e-12)}
+    fit = loop.tile_fit(sweep, 271, 1.18e6, 3.2e9)
+    assert fit["beta"] == pytest.approx(beta, rel=1e-6)
+    assert fit["turns"] == pytest.approx([-5e-12, 1e-12], abs=1e-15)
+    assert fit["zeros"] == pytest.approx([8e-12, 2e-12], abs=1e-15)
+    assert fit["nulls"] == pytest.approx([-13e-12, -1e-12], abs=1e-15)
+    assert fit["null"] == pytest.approx(-7e-12, abs=1e-15) and fit["detuning"] == pytest.approx(-7.7e-12)
+    assert fit["centre_skew"] == pytest.approx(4e-12)
+    assert fit["balance_skew"] == pytest.approx(4e-12 - 6e-12 + beta * 12e-12 / 2, abs=1e-15)
+    with pytest.raises(loop.SimulationFailed):
+        loop.tile_fit({**sweep, "early": numpy.where(rising, True, early)}, 271, 1.18e6, 3.2e9)
+
+
+class FitBench:
+    fref = 2e8
+    fout = 3.2e9
+
+
+def test_model_fit_moves_the_rx_curve_to_the_balance_skew():
+    curve = {0: 10e-12, 32: 5e-12, 64: 0.0, 96: -5e-12, 127: -12e-12}
+    tile_figures = {"code": 271, "free_hz": 3.2e9, "beta": 1.1, "null": -7e-12, "balance_skew": 3e-12}
+    fit = loop.model_fit(FitBench(), 8, tile_figures, 1.18e6, curve, 2e-12, 40)
+    skews = {code: fit[f"skew_trim{code}_ps"] * 1e-12 for code in tile_model.TRIM_POINTS}
+    # at the balance run's trim the model's skew with the upstream one is the tile's balance skew
+    assert numpy.interp(40, tile_model.TRIM_POINTS, list(skews.values())) + 2e-12 == pytest.approx(3e-12)
+    assert skews[96] - skews[64] == pytest.approx(-5e-12)
+    assert loop.curve_trim(skews, -2e-12) == pytest.approx(59.2)
+    assert fit["null_ps"] == pytest.approx(-7.0) and fit["upstream_ps"] == pytest.approx(2.0)
 
 
 def banded(scale, share=3.6e-4, runs=None):
@@ -349,10 +447,14 @@ def test_quick_preset_fails_where_no_band_runs_or_the_dac_falls(bench, monkeypat
         bench.quick_preset(1)
 
 
+CORE_CELLS = (".subckt pulsegen x en ictl b0 b1 b2 inj smp stb vdd vss\n.ends pulsegen\n"
+              ".subckt sampler p0 p4 p2 p6 inj smp stb dec pol cal o0 o1 o2 o3 o4 o5 vdd vss\n.ends sampler\n"
+              ".subckt rx in out t0 t1 t2 t3 t4 t5 t6 vdd vss\n.ends rx\n"
+              ".subckt xor2 a b y vdd vss\n.ends xor2\n")
+
+
 def test_core_deck_runs_again_at_1_ps_only_on_a_timestep_stop(tmp_path):
-    (tmp_path / "cells.spice").write_text(".subckt pulsegen x en ictl b0 b1 b2 inj smp stb vdd vss\n.ends pulsegen\n"
-                                          ".subckt sampler p0 p4 p2 p6 inj smp stb dec pol cal o0 o1 o2 o3 o4 o5 "
-                                          "vdd vss\n.ends sampler\n")
+    (tmp_path / "cells.spice").write_text(CORE_CELLS)
     core = tile.Tile(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", 0.7, F_REF)
     runs = []
 
@@ -363,7 +465,7 @@ def test_core_deck_runs_again_at_1_ps_only_on_a_timestep_stop(tmp_path):
         (tmp_path / f"{name}.dat").write_text("time v(p0)\n0 0\n1e-9 0.7\n")
 
     core.spice = spice
-    data = core.core_deck(17, 289, 1, 4, 5, 30, [1e-9], [0.8e-9], 2e-9, "balance", ["v(p0)"])
+    data = core.core_deck(17, 289, 1, 4, 40, 5, 30, [1e-9, 2.6e-9], [1.8e-9, 3.4e-9], 4e-9, "balance", ["v(p0)"])
     assert runs == ["3.000e-12", "1.000e-12"] and list(data["v(p0)"]) == [0.0, 0.7]
 
     def broken(name, body, method="trap"):
@@ -371,4 +473,73 @@ def test_core_deck_runs_again_at_1_ps_only_on_a_timestep_stop(tmp_path):
 
     core.spice = broken
     with pytest.raises(tile.SimulationFailed):
-        core.core_deck(17, 289, 1, 4, 5, 30, [1e-9], [0.8e-9], 2e-9, "balance", ["v(p0)"])
+        core.core_deck(17, 289, 1, 4, 40, 5, 30, [1e-9], [1.8e-9], 2e-9, "balance", ["v(p0)"])
+
+
+def test_core_deck_drives_the_seeded_reference_path(tmp_path):
+    (tmp_path / "cells.spice").write_text(CORE_CELLS)
+    core = tile.Tile(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", 0.7, F_REF)
+    bodies = []
+
+    def spice(name, body, method="trap"):
+        bodies.append(body)
+        (tmp_path / f"{name}.dat").write_text("time v(p0)\n0 0\n1e-9 0.7\n")
+
+    core.spice = spice
+    core.core_deck(17, 289, 1, 4, 40, 5, 30, [1e-9, 2.6e-9, 4.2e-9], [1.8e-9, 3.4e-9, 5.0e-9], 6e-9, "balance",
+                   ["v(p0)"])
+    lines = bodies[0].splitlines()
+    line = {text.split()[0]: text for text in lines if text.strip()}
+    assert line["Xrx_i"].split()[-1] == "rx_s4" and line["Xrx_i"].split()[1:3] == ["ref_i", "ri"]
+    assert line["Xrx_q"].split()[-1] == "rx" and line["Xxor"].split()[-1] == "xor2_s4"
+    assert line["Xpulse"].split()[-1] == "pulsegen_s4" and line["Xsampler"].split()[-1] == "sampler_s5"
+    assert line["Rref_i"].split()[-1] == "50" and line["Rref_q"].split()[-1] == "50"
+    # trim 40 on rx_i's taps
+    assert [float(line[f"Vtrim{bit}_src"].split()[-1]) > 0 for bit in range(7)] == [0, 0, 0, 1, 0, 1, 0]
+    rises, falls = edges(line["Vref_i"])
+    assert list(rises) == pytest.approx([1e-9, 4.2e-9]) and list(falls) == pytest.approx([2.6e-9])
+    rises, falls = edges(line["Vref_q"])
+    assert list(rises) == pytest.approx([1.8e-9, 5.0e-9]) and list(falls) == pytest.approx([3.4e-9])
+
+
+@pytest.mark.parametrize("rises, expected", [((0.42e-9, 0.93e-9), 125e-12), ((0.42e-9,), None)])
+def test_reference_delay_from_i_edges_to_x_rising(tmp_path, rises, expected):
+    (tmp_path / "cells.spice").write_text(CORE_CELLS)
+    core = tile.Tile(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", 0.7, F_REF)
+    t = numpy.linspace(0, 1.25e-9, 1251)
+    x = sum(numpy.where((t > moment) & (t < moment + 0.1e-9), 0.7, 0.0) for moment in rises)
+
+    def spice(name, body, method="trap"):
+        assert "rx_s4" in body and "xor2_s4" in body
+        (tmp_path / f"{name}.dat").write_text("time v(x)\n" + "".join(f"{a} {b}\n" for a, b in zip(t, x)))
+
+    core.spice = spice
+    if expected is None:
+        with pytest.raises(tile.SimulationFailed):
+            core.reference_delay(4, 40)
+    else:
+        assert core.reference_delay(4, 40) == pytest.approx(expected, abs=1e-12)
+
+
+def test_balance_run_places_i_and_q_as_the_whole_deck_does(bench, monkeypatch):
+    seen = {}
+
+    def core_deck(band, code, gain, rx_seed, trim, sampler_seed, otrim, i_edges, q_edges, stop, name, saves):
+        seen.update(i_edges=numpy.asarray(i_edges), q_edges=numpy.asarray(q_edges), trim=trim, otrim=otrim)
+        raise loop.SimulationFailed("stop here")
+
+    bench.pulse_delay[(6, tile.TRIM_MID)] = 116e-12
+    bench.otrim = {5: 45}
+    monkeypatch.setattr(bench, "reference_delay", lambda seed, trim, name: 120e-12)
+    monkeypatch.setattr(bench, "core_deck", core_deck)
+    with pytest.raises(loop.SimulationFailed):
+        bench.balance_run(8, 271, 1, 3.2e9, 0.47e-9, 6, 5, 45, -2e-12)
+    i_edges, q_edges = seen["i_edges"], seen["q_edges"]
+    centres, _ = loop.chirp(0.47e-9 + 2 / 3.2e9, 1 / 3.2e9, loop.BALANCE_HIGH, loop.BALANCE_LOW, loop.BALANCE_STEPS)
+    nominal = centres - 236e-12
+    # I's rising edges (the even ones) 2 ps early of its falling ones, as rise_late -2 ps; Q half way between
+    assert i_edges[0::2] - nominal[0::2] == pytest.approx([-1e-12] * len(i_edges[0::2]), abs=1e-16)
+    assert i_edges[1::2] - nominal[1::2] == pytest.approx([1e-12] * len(i_edges[1::2]), abs=1e-16)
+    assert q_edges[:-1] == pytest.approx((i_edges[:-1] + i_edges[1:]) / 2)
+    assert len(q_edges) == len(i_edges) and q_edges[-1] > i_edges[-1]
+    assert seen["trim"] == 45 and seen["otrim"] == 45
