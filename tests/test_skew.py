@@ -80,23 +80,26 @@ def test_references_keep_the_step_and_the_upstream_skew_on_i(bench):
 
 
 # decks that stand in for Q
-def test_balance_run_lengthens_x_by_q_late(bench, monkeypatch):
+def test_balance_run_moves_q_late_and_leaves_i(bench, monkeypatch):
     bench.pulse_delay[(4, loop.TRIM_MID)] = 30e-12
     bench.otrim = {5: 31}
+    monkeypatch.setattr(bench, "reference_delay", lambda rx_seed, trim, name: 120e-12)
     captured = []
 
-    def core_deck(band, code, gain, pulse_seed, sampler_seed, otrim, x_rises, x_highs, stop, name, saves):
-        captured.append(numpy.array(x_highs))
+    def core_deck(band, code, gain, rx_seed, trim, sampler_seed, otrim, i_edges, q_edges, stop, name, saves):
+        captured.append((numpy.array(i_edges), numpy.array(q_edges)))
         raise loop.SimulationFailed("captured")
 
     monkeypatch.setattr(bench, "core_deck", core_deck)
     for late in (0.0, LATE):
         bench.q_late = late
         with pytest.raises(loop.SimulationFailed):
-            bench.balance_run(17, 289, 1, 16 * F_REF, 0.3e-9, 4, 5)
-    plain, late = captured
-    assert late - plain == pytest.approx([LATE] * len(plain), abs=0.05e-12)
-    assert plain[1] == pytest.approx(PERIOD / 4, rel=0.01)
+            bench.balance_run(17, 289, 1, 16 * F_REF, 0.3e-9, 4, 5, 64, 0.0)
+    (i_plain, q_plain), (i_late, q_late) = captured
+    assert list(i_late) == list(i_plain)
+    assert q_late - q_plain == pytest.approx([LATE] * len(q_plain), abs=0.05e-12)
+    # Q half way between I's edges, a quarter reference period after each
+    assert q_plain[1] - i_plain[1] == pytest.approx(PERIOD / 4, rel=0.02)
 
 
 def test_injection_skew_deck_moves_its_q_edge_late(bench, monkeypatch):
