@@ -398,7 +398,16 @@ seed pair at tt 3.2 GHz, where the sampler bench gives a 3-sigma of 2 ps. With t
 200 MHz still does not lock (32 seeds): the falling decisions turn at code 287 to 288, but the rising ones read
 early in all ten cycles, because the two kinds of injection meet the ring about 7 ps apart at the model's settled
 trim. The balance run has no receivers, so the model's trim comes from the I-path decks alone, and beta 1.22
-carries the skew into the ring 1.28 times. Open.
+carries the skew into the ring 1.28 times.
+
+The balance run now holds both receivers and the XOR and reads the two kinds of injection apart (doc/loop.md).
+The 32-seed run at tt, 200 MHz (commit 313fb09, schematic) showed no rise/fall difference in the tile's null
+(0.1 ps), but the I-path decks' skew 1.2 ps off the tile's own, likely from loads those decks lack (the ck_ref
+buffer on ri). The model took the tile's skew, settled at trim 45 rather than 42, and the window locked with both
+signs on each edge: phase_err_ps 13.48 (at the pinned crossing), spur_half_dbc −37.7, step_err_pct 6.6. This is
+one run at one point, so it is not shown that the trim alone made the window lock, and spur_inj_dbc stays at
+−23.0 dBc (run J −22.4). Three attempts at this point are now recorded (the sampler bench's null, the balance
+run's null, the balance run through the reference path). Open for spur_inj.
 
 ## Loop bench: balance sweep too short
 A sweep to −0.11 periods in 12 steps at tt 200 MHz with worst seeds 6 and 5 read late everywhere down to −3 ps.

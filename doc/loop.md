@@ -106,11 +106,23 @@ rather than 5. The preset's LSB, a chord over 64 codes, turns the detuning at th
 in it over the 55 LSB of the second tt 200 MHz point would give that much. The core deck's x from a source in place
 of the XOR is the other difference we know of.
 
-The balance run has no receivers, so it leaves the rise/fall skew to the I-path decks and the model's servo. In the
-32-seed run at tt, 200 MHz the window's rising and falling injections met the ring 7 ps apart at the settled trim
-36, where the I-path decks put the worst seed's skew with the upstream 2 ps near zero. The falling decisions turned
-and the rising ones read early in every cycle, so the window failed the rule of both signs on each edge (locked 0).
-With beta 1.22 an alternating skew is carried 1/(2 − beta) = 1.28 times into the ring.
+The balance run drives the tile's own reference path: the seeded receiver of I at the trim that the I-path decks
+give, the receiver of Q and the seeded XOR, from ref_i and ref_q sources through 50 ohm with 20 ps edges and the
+upstream skew on I's rising edges, as in the whole deck. Its injections therefore alternate between I rising and I
+falling. The first reference edge is placed from a short deck of the receivers and XOR (122 ps at tt) plus the
+pulse generator's delay, so that the first injection meets a rising crossing of p0. Each kind of injection gets
+its own turn, zero and null, with one beta for both. Injections whose centres alternate by a skew S leave the two
+kinds' phases 2S/(2 − beta) apart, so both kinds balance at S = (fall turn − rise turn) + beta (rise null − fall
+null)/2. The model's sampler takes the mean null, and its rx skew is the I-path decks' curve moved to the balance
+run's skew at its trim, so the model's servo settles where the tile's rising and falling decisions each balance.
+
+In the 32-seed run at tt, 200 MHz (commit 313fb09, schematic, `signoff sim signoff/sourcelock.toml loop --corner
+tt --at fref=2e8`) the two kinds turned at +12.99 and +12.88 ps (nulls −18.07 and −18.16 ps, beta 1.236). The
+centres' skew with the upstream 2 ps was +1.04 ps where the I-path decks give −0.17 ps, so the model's trim moved
+from 42 to 45, and the window locked with both signs on each edge (locked 1, phase_err_ps 13.48 read at the
+pinned crossing, spur_inj_dbc −23.0, spur_half_dbc −37.7, step_err_pct 6.6). The balance run took 663
+CPU-seconds there, against 6 to 8 minutes without the receivers. Run J's window at this point, with the balance
+run's trim from the I-path decks alone, had its rising decisions read early in every cycle (locked 0).
 
 ## The skew bench
 
