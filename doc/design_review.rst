@@ -225,3 +225,120 @@ Review of the first transistor loop
        step over budget at ss_hot and the wrong-way major carry under mismatch stay open (rx-trim). rx's input
        stack no longer floats at -40 C; re-measured at ff_cold with the loop bench's four-copy trim deck the span
        is 26.7 ps (+13.2/-13.6 ps, worst seed 4).
+
+Review of the corners round
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 25 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - M1
+     - The logic calibrates the sampler with the ring stopped, so p0 sits near 0.1 V, the gm pair is off and the
+       SAR nulls the comparator alone, while the offset bench calibrates with p0 crossing mid-rail. Seven tt
+       seeds found codes 6 steps apart between the two conditions.
+     - False figure
+     - Calibrate with the whole path working as in normal operation, and have the offset bench follow the
+       chip's own sequence.
+     - Not fixed yet (review-m1). The co-simulated transistor run of the chip's calibration is not built.
+   * - M2
+     - The loop bench reads p0's crossing inside the short, where the switch pins p0 near mid-supply; the
+       free-running crossings that the outputs carry lie 4 to 18 ps away at tt.
+     - False figure
+     - Read the phase error from the free-running crossings between injections, carried to the injection
+       instant, as the step response does.
+     - The window reads each injection's phase from a line through p0's rising crossings two to six ring
+       periods after the injection before, carried to its centre, as the step response does. tests/test_loop.py
+       runs a synthetic ring pinned inside its pulses and offset by +6 and −4 ps outside them. Re-reading two
+       finished tt 300 MHz whole decks (commit 2108d85, schematic) gave phase_err_ps 13.83 in place of 4.14
+       (loop bench) and 13.52 in place of 4.32 (skew bench).
+   * - M3
+     - The tracking bandwidth is linearised at 1 ps of sampler-input error, where the budget's own jitter is
+       9 to 17 ps and gives 0.05 to 0.13 MHz.
+     - False pass
+     - Linearise at the rms error that the budget gives at the sampler's input, solved with the jitter.
+     - bw_mhz, peaking_db and jitter_ps come from σ_e solved with the loop over the whole band to f_inj/2, and
+       the 1 ps figures stay as extra prints (tests/test_model_bench.py checks the solution against its own
+       integral). A development run at tt, 300 MHz read σ_e 15.0 ps and track_bw 0.058 MHz against 0.89 at 1 ps
+       (model, schematic fits), and ff_cold 200 MHz 19.8 ps and 0.044 MHz; track_bw is on the open list with
+       the jitter row it waits on.
+   * - M4
+     - The transistor window takes the phase step in the acquisition gear and the model in the tracking gear,
+       so the comparison holds 6 to 18 % of gear difference.
+     - False figure
+     - Both steps in the same gear from the same state.
+     - The window's logic goes to the tracking gear on the edge after the window, the gear the model takes
+       its step in. tests/test_loop.py runs the model against itself in the two gears (over 10 % apart) and
+       checks the window's presets. At ss_hot, 300 MHz (commit fb6deda, schematic, development run) the error
+       stayed at 40.1 %: the window's code still climbs before the step and the baseline carries that drift
+       on (step_agree, doc/failures.md).
+   * - M5
+     - A sampler offset past the trim's reach ends the SAR at a rail, and lock follows with no status bit.
+     - Costs margin
+     - Detect a rail code or a missing sign at the code's neighbour, report it and retry.
+     - After the SAR the logic holds the code found and its neighbour for four cycles each, and sixteen
+       decisions of one sign set status bit 5 and retry the calibration after 1024 cycles, up to three times;
+       lock is not held back, because the ring still runs at 16 f_ref with the rest of the offset tracked in.
+       The logic bench's scenario saturated offers +20 and −20 ps (bit 5 from the first check, three retries,
+       otrim at its rail, lock at 16.5 µs) and +20 ps that comes to +10 ps during the first wait (one retry, bit
+       cleared); failures 0 of 51 in `make logic-bench` on commit e495a69 (model). A part out of trim thus
+       locks after the 10 µs cold start.
+   * - M6
+     - beta runs from 0.44 to 1.22 over the six loop points, and the tile's null sits 2 to 54 ps from zero
+       correction, farther where beta is larger; tt 200 MHz does not lock.
+     - Blocks rows
+     - An injection switch whose strength follows the ring, beta within ±20 % of one design point, the locking
+       range at least ±0.8 % on both sides, and the balance run with the receivers in it.
+     - Switch not changed yet (review-l5, review-m6). The balance run now drives the tile's receivers and XOR
+       from the references, so its injections alternate as in the whole deck, and it reads the rising and
+       falling injections apart: at tt, 200 MHz (32 seeds, commit 313fb09, schematic) beta 1.236, both kinds'
+       nulls −18.1 ps from zero correction and 0.1 ps apart, and the window locked (spur_inj −23.0 dBc).
+   * - M7
+     - The whole deck stops on "Timestep too small" at ff_cold before the bench repeats it at a finer step, and
+       signoff voids the run, so no ff_cold loop row has been judged.
+     - Blocks rows
+     - Load the remaining bare nodes so the deck runs clean at its first step.
+     - M7_TEXT
+   * - M8
+     - The noise of bias and idac on ictl sets the jitter at 9 to 17 ps against 4 ps.
+     - Blocks a row
+     - A filtered bias that holds its operating point at every corner, and the rest of ictl's noise cut to the
+       budget.
+     - Not fixed yet: row jitter (model bench) is on the open list with its attempts in doc/failures.md.
+
+Planted faults
+--------------
+
+Each fault is a patch in tests/faults that signoff applies to a copy of the project. The row it names must fail
+on the copy and pass on the tree.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 40 12 26
+
+   * - Patch
+     - Slip
+     - Fails
+     - Run
+   * - logic-calibration-sign
+     - The sampler calibration reads its majority the wrong way round, so the SAR walks otrim away from the
+       null.
+     - logic_bench
+     - FAULT_LOGIC_TEXT
+   * - capbank-sharp-gates
+     - The capacitor bank's switch gates lose their filter, so a band step moves the capacitance ahead of
+       idac's coarse current and the ring runs fast for a few cycles.
+     - no_glitch
+     - FAULT_CAPBANK_TEXT
+   * - idac-fixed-reference-leg
+     - The fixed leg of idac's DAC reference (Ngf) has its drain on the step-2 leg's switch node, so below
+       band 16 the fine DAC keeps a fifth of its reference current at gain select 1.
+     - lock_time
+     - The logic climbs from gain select 0 to 3 at 200 MHz: 10.385, 10.68 and 10.46 µs at tt, ss_hot and
+       ff_cold against 8.775, 8.405 and 8.955 µs without it; 5.56 to 5.82 µs at 300 MHz either way (model
+       bench, schematic fits, commit e14de11 with the patch on a copy, development runs). FAULT_IDAC_TEXT
