@@ -56,4 +56,17 @@ Cw_div_i div_i vss {cw}
 Cw_div_q div_q vss {cw}
 Cw_gate_i gate_i vss {cw}
 Cw_gate_q gate_q vss {cw}
+
+* wires to the logic
+Cw_ck_ref ck_ref vss {cw}
+Cw_dec dec vss {cw}
+Cw_pol pol vss {cw}
+Cw_st0 st0 vss {cw}
+Cw_st1 st1 vss {cw}
+Cw_st2 st2 vss {cw}
+Cw_st3 st3 vss {cw}
+Cw_st4 st4 vss {cw}
+Cw_st5 st5 vss {cw}
+Cw_st6 st6 vss {cw}
+Cw_st7 st7 vss {cw}
 .ends sourcelock

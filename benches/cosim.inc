@@ -7,6 +7,13 @@
 .model cosim_drive dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=20p t_fall=20p
 .model cosim_logic d_cosim simulation="ivlng" sim_args=["loop.vvp"] delay=1p
 
+* The bridge has no input capacitance, so the logic's input pins are added here: a flip-flop's D on dec and pol
+* and a clock buffer's input on ck_ref (the kit's DFFHQNx1 and BUFx4 RVT cells at tt). With dec and pol bare,
+* their output inverters were kicked past the rails and the whole deck stopped at ff_cold.
+Cpin_ck_ref ck_ref 0 0.54f
+Cpin_dec dec 0 0.56f
+Cpin_pol pol 0 0.56f
+
 Asense [ck_ref dec pol rst_n] [logic_ck_ref logic_dec logic_pol logic_rst_n] cosim_sense
 
 Alogic [logic_ck_ref logic_dec logic_pol logic_rst_n]

@@ -47,6 +47,15 @@ C0 ck0 0 10f
 C90 ck90 0 10f
 C180 ck180 0 10f
 C270 ck270 0 10f
+* the logic's synchroniser on the divider's state, a flip-flop's D a bit
+Cst0 st0 0 0.56f
+Cst1 st1 0 0.56f
+Cst2 st2 0 0.56f
+Cst3 st3 0 0.56f
+Cst4 st4 0 0.56f
+Cst5 st5 0 0.56f
+Cst6 st6 0 0.56f
+Cst7 st7 0 0.56f
 * bond wires and the next tile's receiver inputs
 .subckt rxinput in vdd vss
 Np mid in vdd vdd pmos_rvt l=20n nfin=4
