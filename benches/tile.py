@@ -21,6 +21,9 @@ SIGMA_V = 0.010
 # when the ring started, and steps of 4 ps at 4.8 GHz 89 ns into a run. A ten-cycle window at tt, 200 MHz ran
 # through at 3 ps in 478 CPU-seconds, where one at 2 ps took 649.
 MAX_STEP = 3e-12
+# The whole deck and the balance run take at most 2 ps: with every net to the logic loaded, the whole deck at
+# ff_cold, 200 MHz still stopped at 3 ps at the sixth injection, as the sampler's strobe rose.
+TILE_STEP = 2e-12
 TRIM_MID = 64
 CODE_BITS = 9
 BANDS = 32
@@ -115,12 +118,14 @@ class Tile:
         print(f"* {text}", flush=True)
 
     def spice_stepped(self, name, deck, step):
-        """A transient deck run at its step, then on "Timestep too small" at 1 ps and then under gear at its step.
+        """A transient deck run at its step but no more than TILE_STEP, then on "Timestep too small" at 1 ps and
+        then under gear at its step.
 
         At ff_cold with the rx trim high, trap and gear both stopped the whole deck at 3 ps and trap got through at
         1 ps; elsewhere trap could ring itself to a stop on long runs, which gear at the same steps damps.
         """
-        attempts = [("trap", deck), ("trap", deck.replace(f".tran {step:.3e} ", ".tran 1.000e-12 ")), ("gear", deck)]
+        first = deck.replace(f".tran {step:.3e} ", f".tran {min(step, TILE_STEP):.3e} ")
+        attempts = [("trap", first), ("trap", deck.replace(f".tran {step:.3e} ", ".tran 1.000e-12 ")), ("gear", deck)]
         for number, (method, text) in enumerate(attempts):
             try:
                 self.spice(name, text, method=method)

@@ -364,7 +364,7 @@ def test_core_deck_runs_again_at_1_ps_only_on_a_timestep_stop(tmp_path):
 
     core.spice = spice
     data = core.core_deck(17, 289, 1, 4, 5, 30, [1e-9], [0.8e-9], 2e-9, "balance", ["v(p0)"])
-    assert runs == ["3.000e-12", "1.000e-12"] and list(data["v(p0)"]) == [0.0, 0.7]
+    assert runs == ["2.000e-12", "1.000e-12"] and list(data["v(p0)"]) == [0.0, 0.7]
 
     def broken(name, body, method="trap"):
         raise tile.SimulationFailed(f"{name}: exit 1")

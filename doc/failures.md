@@ -377,6 +377,18 @@ with the dummies loaded, where dec sits above the rail and div16's q nodes fall 
 kept: the wire load alone on smp and stb (two of four seed groups still stopped), 2 fF on pulsegen's tm, KLU,
 xmu 0.4, and gear (stopped at 0.99 ns).
 
+With those loads the stop came at the first injection (4.26 ns at 200 MHz, trim 96). A run saving every node
+showed dec rising from 0 to 0.59 V and pol falling from 0.77 V in one 3 ps step. Both leave the sampler through
+2-fin inverters into the co-simulation bridge, which has no input capacitance, where on the chip each drives a
+flip-flop of the logic over a wire. Those nets and the divider's state bits (into the logic's synchroniser) now
+carry the wire load in the assembly and a flip-flop's D pin (0.56 fF, DFFHQNx1) in the whole deck, and ck_ref a
+clock buffer's input (0.54 fF, BUFx4). A test checks that every driven net of the blocks and of the whole deck
+has a capacitor. The loop bench at ff_cold, 300 MHz then ran clean at 3 ps and was judged, but at 200 MHz the
+whole deck still stopped at 3 ps at 29.15 ns, as the sampler's strobe rose after the sixth injection. No node
+was past a rail by more than 0.15 V at the last accepted point, and the sampler alone, driven by the saved
+waveforms, ran through, so we did not find a node to blame. The whole deck and the balance run now take at most
+2 ps at their first attempt, which got the same deck past that point.
+
 ## rx deck at -40 C: operating point
 benches/rx_cold.sp failed its operating point with a NaN at one trim code in 128. A bare chain of two inverters
 fails or passes on its fin counts alone, and passes with igcmod, gidlmod or rdsmod changed in a scratch copy of
