@@ -20,8 +20,8 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "model")
 import measure  # noqa: E402
 import tile_model  # noqa: E402
 from sampler_offset import TAU_PS  # noqa: E402
-from tile import (CODE_BITS, MAX_STEP, RATIO, ROOT, SEARCH_STEP, TILE, TRIM_MID, SimulationFailed, Tile,  # noqa: E402
-                  behavioural, waves)
+from tile import (CODE_BITS, FINE_CORNERS, FINE_STEP, MAX_STEP, RATIO, ROOT, SEARCH_STEP, TILE, TRIM_MID,  # noqa: E402
+                  SimulationFailed, Tile, behavioural, waves)
 
 SEEDS = range(1, 33)
 UPSTREAM_SKEW = 2e-12
@@ -549,6 +549,8 @@ def main():
             netlist = behavioural(netlist, twins, pathlib.Path(env["SIGNOFF_DIR"]))
         bench = Bench(env["SIGNOFF_DIR"], env["SIGNOFF_HEADER"], netlist,
                       float(env["SIGNOFF_VDD"]), float(env["SIGNOFF_FREF"]))
+        if env.get("SIGNOFF_CORNER") in FINE_CORNERS:
+            bench.first_step = FINE_STEP
     except KeyError as missing:
         sys.exit(f"loop: {missing} is not set")
     except ValueError as error:

@@ -21,6 +21,11 @@ SIGMA_V = 0.010
 # when the ring started, and steps of 4 ps at 4.8 GHz 89 ns into a run. A ten-cycle window at tt, 200 MHz ran
 # through at 3 ps in 478 CPU-seconds, where one at 2 ps took 649.
 MAX_STEP = 3e-12
+# The whole deck and the balance run take at most 2 ps at ff_cold: with every net to the logic loaded, the whole
+# deck at 200 MHz still stopped at 3 ps at the sixth injection, as the sampler's strobe rose. Elsewhere 3 ps runs
+# clean, and 2 ps costs 1.45 to 1.6 times the CPU.
+FINE_STEP = 2e-12
+FINE_CORNERS = {"ff_cold"}
 TRIM_MID = 64
 CODE_BITS = 9
 BANDS = 32
@@ -37,6 +42,9 @@ QUICK_SPAN = 64
 BLOCKS = ["rx", "xor2", "pulsegen", "ring", "capbank", "idac", "bias", "sampler", "div16", "outbuf", "fwdrv"]
 
 
+# the logic's synchroniser on the divider's state, a flip-flop's D a bit
+STATE_PINS = "\n".join(f"Cst{bit} st{bit} 0 0.56f" for bit in range(8))
+
 # The tile with its loads: phase outputs into 10 fF, forwarded clocks into the bond model and the next
 # tile's receiver inputs (rx's input inverter; its trim legs sit behind it)
 TILE = """Xtile ref_i_pad ref_q_pad ck0 ck90 ck180 ck270 fwd_i fwd_q ck_ref dec pol
@@ -47,6 +55,7 @@ C0 ck0 0 10f
 C90 ck90 0 10f
 C180 ck180 0 10f
 C270 ck270 0 10f
+""" + STATE_PINS + """
 * bond wires and the next tile's receiver inputs
 .subckt rxinput in vdd vss
 Np mid in vdd vdd pmos_rvt l=20n nfin=4
@@ -102,18 +111,22 @@ class Tile:
         self.pulse_delay = {}
         # Q's lateness past a quarter period, in seconds, wherever a deck drives Q or stands in for it
         self.q_late = 0.0
+        # the first attempt's largest step in spice_stepped
+        self.first_step = MAX_STEP
 
     def note(self, text):
         self.log.append(text)
         print(f"* {text}", flush=True)
 
     def spice_stepped(self, name, deck, step):
-        """A transient deck run at its step, then on "Timestep too small" at 1 ps and then under gear at its step.
+        """A transient deck run at its step but no more than first_step, then on "Timestep too small" at 1 ps and
+        then under gear at its step.
 
         At ff_cold with the rx trim high, trap and gear both stopped the whole deck at 3 ps and trap got through at
         1 ps; elsewhere trap could ring itself to a stop on long runs, which gear at the same steps damps.
         """
-        attempts = [("trap", deck), ("trap", deck.replace(f".tran {step:.3e} ", ".tran 1.000e-12 ")), ("gear", deck)]
+        first = deck.replace(f".tran {step:.3e} ", f".tran {min(step, self.first_step):.3e} ")
+        attempts = [("trap", first), ("trap", deck.replace(f".tran {step:.3e} ", ".tran 1.000e-12 ")), ("gear", deck)]
         for number, (method, text) in enumerate(attempts):
             try:
                 self.spice(name, text, method=method)
@@ -515,9 +528,15 @@ C0 ck0 0 10f
 C90 ck90 0 10f
 C180 ck180 0 10f
 C270 ck270 0 10f
+* the logic's input pins, as benches/cosim.inc puts them in the whole deck
+Cpin_ck_ref ck_ref 0 0.54f
+Cpin_dec dec 0 0.56f
+Cpin_pol pol 0 0.56f
+{STATE_PINS}
 """ + "\n".join(f"Cw_{node} {node} 0 {{cw}}" for node in ("ri", "rq", "x", "inj", "smp", "stb", "iref", "ictl",
                                                           "ck_div", "dummy3", "dummy5", "dummy7", "div_i",
-                                                          "div_q")) + f"""
+                                                          "div_q", "ck_ref", "dec", "pol",
+                                                          *(f"st{bit}" for bit in range(8)))) + f"""
 {self.ring_ic()}
 .save {" ".join(saves)}
 .tran {step:.3e} {stop:.6e}

@@ -468,6 +468,12 @@ def test_core_deck_runs_again_at_1_ps_only_on_a_timestep_stop(tmp_path):
     data = core.core_deck(17, 289, 1, 4, 40, 5, 30, [1e-9, 2.6e-9], [1.8e-9, 3.4e-9], 4e-9, "balance", ["v(p0)"])
     assert runs == ["3.000e-12", "1.000e-12"] and list(data["v(p0)"]) == [0.0, 0.7]
 
+    # at a corner that takes the fine step, the first attempt is already finer
+    runs.clear()
+    core.first_step = tile.FINE_STEP
+    core.core_deck(17, 289, 1, 4, 40, 5, 30, [1e-9, 2.6e-9], [1.8e-9, 3.4e-9], 4e-9, "balance", ["v(p0)"])
+    assert runs == ["2.000e-12", "1.000e-12"]
+
     def broken(name, body, method="trap"):
         raise tile.SimulationFailed(f"{name}: exit 1")
 
@@ -655,3 +661,18 @@ def test_balance_run_places_i_and_q_as_the_whole_deck_does(bench, monkeypatch):
     assert q_edges[:-1] == pytest.approx((i_edges[:-1] + i_edges[1:]) / 2)
     assert len(q_edges) == len(i_edges) and q_edges[-1] > i_edges[-1]
     assert seen["trim"] == 45 and seen["otrim"] == 45
+
+
+@pytest.mark.parametrize("corner, first", [("ff_cold", 2e-12), ("tt", 3e-12), ("ss_hot", 3e-12)])
+def test_loop_takes_the_fine_first_step_at_ff_cold_only(tmp_path, monkeypatch, corner, first):
+    (tmp_path / "header.spice").write_text("* header\n")
+    (tmp_path / "cells.spice").write_text(".subckt rx in out vdd vss\n.ends rx\n")
+    for name, value in {"SIGNOFF_DIR": tmp_path, "SIGNOFF_HEADER": tmp_path / "header.spice",
+                        "SIGNOFF_NETLIST": tmp_path / "cells.spice", "SIGNOFF_VDD": 0.7, "SIGNOFF_FREF": F_REF,
+                        "SIGNOFF_CORNER": corner}.items():
+        monkeypatch.setenv(name, str(value))
+    seen = []
+    monkeypatch.setattr(loop, "run", lambda bench, args: seen.append(bench.first_step))
+    monkeypatch.setattr(sys, "argv", ["loop.py"])
+    loop.main()
+    assert seen == [pytest.approx(first)]
