@@ -303,7 +303,12 @@ Review of the corners round
        signoff voids the run, so no ff_cold loop row has been judged.
      - Blocks rows
      - Load the remaining bare nodes so the deck runs clean at its first step.
-     - M7_TEXT
+     - The nets from the tile to the logic (dec, pol, ck_ref and the divider's state bits) carry their wire
+       load in the assembly and the logic's input pins in the whole deck, and tests/test_bare_nodes.py checks
+       that every driven net of the blocks and of the whole deck has a capacitor. At ff_cold the whole deck
+       and the balance run take 2 ps at their first attempt, because the 200 MHz deck still stopped at 3 ps
+       with no bare node left to blame. Development runs on the branch judged both ff_cold points with no
+       stop or repeat (locked 0, for the null, M6). M7_RUN_TEXT
    * - M8
      - The noise of bias and idac on ictl sets the jitter at 9 to 17 ps against 4 ps.
      - Blocks a row

@@ -386,8 +386,10 @@ clock buffer's input (0.54 fF, BUFx4). A test checks that every driven net of th
 has a capacitor. The loop bench at ff_cold, 300 MHz then ran clean at 3 ps and was judged, but at 200 MHz the
 whole deck still stopped at 3 ps at 29.15 ns, as the sampler's strobe rose after the sixth injection. No node
 was past a rail by more than 0.15 V at the last accepted point, and the sampler alone, driven by the saved
-waveforms, ran through, so we did not find a node to blame. The whole deck and the balance run now take at most
-2 ps at their first attempt, which got the same deck past that point. `signoff sim signoff/sourcelock.toml loop
+waveforms, ran through, so we did not find a node to blame. At ff_cold the whole deck and the balance run now
+take at most 2 ps at their first attempt, which got the same deck past that point; elsewhere 3 ps ran clean in
+20 ns scratch decks at tt and ss_hot, and 2 ps would cost 1.45 to 1.6 times the CPU there. The balance deck
+carries the same loads on ck_ref, dec, pol and the state bits. `signoff sim signoff/sourcelock.toml loop
 --corner ff_cold --at fref=2e8 -j 1` on commit bef6812 then ran without a stop or repeat and was judged (locked 0,
 phase_err_ps 47.088, 3707 CPU-seconds), as was the 300 MHz point at 3 ps on commit 108c2d4 (locked 0,
 phase_err_ps 21.037, 2417 CPU-seconds). Both miss lock for the sampler's null, not for the simulator.
