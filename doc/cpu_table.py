@@ -8,6 +8,7 @@ import sys
 # each bench's own line, in seconds or minutes of CPU
 PATTERNS = {
     "loop": (re.compile(r"^\* CPU of every simulation of this point: ([\d.]+) s$", re.M), 1.0),
+    "skew": (re.compile(r"^\* CPU of every simulation of this point: ([\d.]+) s$", re.M), 1.0),
     "model": (re.compile(r"^\* CPU of every simulation of this point: ([\d.]+) s$", re.M), 1.0),
     "ring": (re.compile(r"^\* \d+ runs, .* ([\d.]+) s of ngspice CPU$", re.M), 1.0),
     "codes": (re.compile(r"^cpu_min = ([\d.]+)$", re.M), 60.0),

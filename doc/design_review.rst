@@ -64,8 +64,9 @@ First review
      - After acquisition the logic pulls the code until the ring slips and takes its tracking step as 15/32 of
        the LSBs pulled (the reach), so the step follows beta times the locking range. The model bench read 0.76
        to 1.29 MHz and 0 dB of peaking at the six points in run J (track_bw, model); run G, before
-       the change, read 1.35 to 2.07 MHz. A slew boost on runs of agreeing decisions holds the logic bench's
-       temperature ramp. The locking range forced to ±1 % and ±3 % has not been run.
+       the change, read 1.35 to 2.07 MHz. Linearised at the error that the budget itself gives (M3), run K
+       reads 0.036 to 0.115 MHz, which waits on the jitter row. A slew boost on runs of agreeing decisions holds
+       the logic bench's temperature ramp. The locking range forced to ±1 % and ±3 % has not been run.
    * - R8
      - Reading the divider state at ck_ref when it may be changing lets lock rise in 7.6 % of windows.
      - Blocks lock in silicon
@@ -170,8 +171,9 @@ Review of the first transistor loop
        phases). The loop bench runs its worst calibrated seed with the found code, and its balance run measures
        the null against zero correction in the tile with the ring's short at every point: 4.1 ps (tt, 4.8 GHz),
        18.2 ps (tt, 3.2 GHz) and 7.2 ps (ss_hot, 3.2 GHz) early, far over the plan's 0.7 ps (review-l2,
-       sampler-null). spur_inj at the worst seed in run J: -49.3 and -43.6 dBc at tt and ss_hot 300 MHz,
-       -40.6 dBc at ss_hot 200 MHz, and -22.4 dBc at tt 200 MHz, where the window does not lock.
+       sampler-null). spur_inj at the worst seed in run K: -48.6 and -39.7 dBc at tt and ss_hot 300 MHz,
+       -42.1 dBc at ss_hot 200 MHz, but -22.1 dBc at tt 200 MHz and -14.7 and -15.2 dBc at ff_cold, the points
+       with beta above 1 (review-m6).
    * - L3
      - The mismatch copy drew one offset a device line, so a transistor written as parallel lines averaged its
        draws.
@@ -199,8 +201,8 @@ Review of the first transistor loop
      - Blocks CI
      - The loop bench settles on the model fitted at the corner, then runs ten reference cycles of the whole
        transistor tile from the settled state.
-     - The CPU of each bench point in doc/loop.md, CI's wall time in the README. Run J's loop points cost 29.5 to 53.8
-       CPU-minutes, over the aim of 20 (bench-time), and its `.ci/run` took 58.7 minutes.
+     - The CPU of each bench point in doc/loop.md, CI's wall time in the README. Run K's loop points cost 47.7 to
+       65.9 CPU-minutes, over the aim of 20 (bench-time), and its `.ci/run` took 89.9 minutes.
    * - L7
      - At ss_hot band 16 sits wholly below band 15, so a binary search lands in a band that can't reach.
      - Blocks rows
@@ -308,7 +310,7 @@ Review of the corners round
        that every driven net of the blocks and of the whole deck has a capacitor. At ff_cold the whole deck
        and the balance run take 2 ps at their first attempt, because the 200 MHz deck still stopped at 3 ps
        with no bare node left to blame. Development runs on the branch judged both ff_cold points with no
-       stop or repeat (locked 0, for the null, M6). M7_RUN_TEXT
+       stop or repeat (locked 0, for the null, M6). In run K (commit cd5cef6) both ff_cold points were judged, with no stop or repeat: locked 1, phase_err_ps 4.19 and 7.15, spur_inj_dbc −15.2 and −14.7 (open).
    * - M8
      - The noise of bias and idac on ictl sets the jitter at 9 to 17 ps against 4 ps.
      - Blocks a row
@@ -334,16 +336,16 @@ on the copy and pass on the tree.
      - The sampler calibration reads its majority the wrong way round, so the SAR walks otrim away from the
        null.
      - logic_bench
-     - FAULT_LOGIC_TEXT
+     - Run K: failures 49 of 51 scenarios with the patch (logic bench, model); caught.
    * - capbank-sharp-gates
      - The capacitor bank's switch gates lose their filter, so a band step moves the capacitance ahead of
        idac's coarse current and the ring runs fast for a few cycles.
      - no_glitch
-     - FAULT_CAPBANK_TEXT
+     - Run K: runts 33 at tt and 30 at ff_cold with the patch, 0 at ss_hot (codes bench, schematic); caught.
    * - idac-fixed-reference-leg
      - The fixed leg of idac's DAC reference (Ngf) has its drain on the step-2 leg's switch node, so below
        band 16 the fine DAC keeps a fifth of its reference current at gain select 1.
      - lock_time
      - The logic climbs from gain select 0 to 3 at 200 MHz: 10.385, 10.68 and 10.46 µs at tt, ss_hot and
        ff_cold against 8.775, 8.405 and 8.955 µs without it; 5.56 to 5.82 µs at 300 MHz either way (model
-       bench, schematic fits, commit e14de11 with the patch on a copy, development runs). FAULT_IDAC_TEXT
+       bench, schematic fits, commit e14de11 with the patch on a copy, development runs). Run K: lock_us 10.435, 10.73 and 10.51 µs at tt, ss_hot and ff_cold, 200 MHz, with the patch; caught.

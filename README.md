@@ -41,44 +41,46 @@ and among the falling injections, and corrections of the right sign. doc/loop.md
 
 Every transistor figure is from schematic runs on the ASAP7 models; the loop rows also rest on the model's
 settling run at the same point, and the model rows (jitter to lock_time) are the model bench's, fitted to
-transistor runs at that corner. Run J is the `make test` of `.ci/run` on a fresh clone of commit ce48517 with an
+transistor runs at that corner. Run K is the `make test` of `.ci/run` on a fresh clone of commit cd5cef6 with an
 empty HOME, and the table below was generated from its bench folders by
-`doc/results_table.py build/signoff/sourcelock/spec`, each figure as the bench printed it. Signoff voids the ff_cold
-loop points, because ngspice stopped the whole deck on "Timestep too small" at 3 ps before the bench repeated it
-at 1 ps, so those figures are printed but not judged.
+`doc/results_table.py build/signoff/sourcelock/spec`, each figure as the bench printed it. Every loop point,
+ff_cold included, was judged. Run K ended SIGNOFF FAIL for three rows of the open list that nothing failed any
+more (lock, lock_tt and spur_half, now met at every point); they were taken off the list after the run, and the
+run was not repeated.
 
 | row | limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
 | range_low (GHz) | ≤ 3.2 | 1.9559 | 2.1768 | 2.0859 |
 | range_high (GHz) | ≥ 4.8 | 9.1675 | 6.8019 | 11.3947 |
 | band_overlap (%) | ≥ 10 | 52.26 | 35.22 | 22.57 |
-| lock_tt, 200 MHz | ≥ 1 | 0 |  |  |
+| lock_tt, 200 MHz | ≥ 1 | 1 |  |  |
 | lock_tt, 300 MHz | ≥ 1 | 1 |  |  |
-| lock, 200 MHz | ≥ 1 | 0 | 1 | 0 |
-| lock, 300 MHz | ≥ 1 | 1 | 1 | 0 |
-| phase_error, 200 MHz (ps) | ≤ 15 | 13.938 | 7.619 | 47.051 |
-| phase_error, 300 MHz (ps) | ≤ 15 | 4.143 | 3.445 | 23.164 |
-| spur_inj, 200 MHz (dBc) | ≤ -35 | -22.36 | -40.62 | -14.83 |
-| spur_inj, 300 MHz (dBc) | ≤ -35 | -49.3 | -43.55 | -14.67 |
-| spur_half, 200 MHz (dBc) | ≤ -35 | -34.78 | -57.54 | -34.91 |
-| spur_half, 300 MHz (dBc) | ≤ -35 | -56.58 | -51.03 | -41.32 |
-| power, 300 MHz (mW) | ≤ 8 | 0.9333 |  |  |
-| step_agree, 200 MHz (%) | ≤ 20 | 9.33 | 18.81 | 8.15 |
-| step_agree, 300 MHz (%) | ≤ 20 | 20.22 | 40.31 | 2.82 |
+| lock, 200 MHz | ≥ 1 | 1 | 1 | 1 |
+| lock, 300 MHz | ≥ 1 | 1 | 1 | 1 |
+| phase_error, 200 MHz (ps) | ≤ 15 | 12.856 | 17.137 | 4.185 |
+| phase_error, 300 MHz (ps) | ≤ 15 | 13.89 | 14.204 | 7.149 |
+| spur_inj, 200 MHz (dBc) | ≤ -35 | -22.12 | -42.07 | -15.2 |
+| spur_inj, 300 MHz (dBc) | ≤ -35 | -48.59 | -39.74 | -14.66 |
+| spur_half, 200 MHz (dBc) | ≤ -35 | -49.32 | -59.56 | -35.27 |
+| spur_half, 300 MHz (dBc) | ≤ -35 | -53.95 | -42.69 | -35.21 |
+| power, 300 MHz (mW) | ≤ 8 | 0.9343 |  |  |
+| step_agree, 200 MHz (%) | ≤ 20 | 52.78 | 6.05 | 28.56 |
+| step_agree, 300 MHz (%) | ≤ 20 | 35.34 | 14.66 | 21.83 |
 | sampler_offset, 200 MHz (ps) | reported | 1.781 | 2.446 | 1.277 |
 | sampler_offset, 300 MHz (ps) | reported | 1.777 | 2.664 | 1.16 |
+| phase_error_skew, 300 MHz (ps) | ≤ 15 | 12.995 |  |  |
 | no_glitch | ≤ 0 | 0 | 0 | 0 |
 | iq_order | ≤ 0 | 0 | 0 | 0 |
-| jitter, 300 MHz (ps) | ≤ 4 | 11.9444 | 8.8521 | 10.0713 |
-| jitter_stretch, 300 MHz (ps) | ≤ 3 | 11.9444 | 8.8521 | 10.0713 |
-| track_bw, 200 MHz (MHz) | 0.5 to 2 | 0.772781 | 0.97936 | 0.913873 |
-| track_bw, 300 MHz (MHz) | 0.5 to 2 | 0.890196 | 1.286 | 0.755678 |
+| jitter, 300 MHz (ps) | ≤ 4 | 11.8619 | 8.76132 | 10.0078 |
+| jitter_stretch, 300 MHz (ps) | ≤ 3 | 11.8619 | 8.76132 | 10.0078 |
+| track_bw, 200 MHz (MHz) | 0.5 to 2 | 0.0363151 | 0.0460802 | 0.0442166 |
+| track_bw, 300 MHz (MHz) | 0.5 to 2 | 0.0575174 | 0.114899 | 0.0458762 |
 | peaking, 200 MHz (dB) | ≤ 1 | 0 | 0 | 0 |
 | peaking, 300 MHz (dB) | ≤ 1 | 0 | 0 | 0 |
 | il_range, 200 MHz (%) | reported | 1.23038 | 1.21316 | 1.67662 |
 | il_range, 300 MHz (%) | reported | 0.998383 | 0.582037 | 1.2281 |
-| lock_time, 200 MHz (us) | ≤ 10 | 8.775 | 8.405 | 8.955 |
-| lock_time, 300 MHz (us) | ≤ 10 | 5.553 | 5.827 | 5.563 |
+| lock_time, 200 MHz (us) | ≤ 10 | 8.825 | 8.455 | 9.005 |
+| lock_time, 300 MHz (us) | ≤ 10 | 5.587 | 5.86 | 5.597 |
 | logic_bench | ≤ 0 | 0 |  |  |
 | logic_reset | ≤ 0 | 0 |  |  |
 
@@ -107,9 +109,10 @@ bench at the crossings of the corners (doc/crossings.md).
 - Python 3 with NumPy and pytest (`.ci/run` installs them), and matplotlib for `make plot-tuning` only.
 
 CI runs `make test`. The ring and codes benches run at three corners, the loop and model benches at six points
-(three corners, two references) and the logic bench once, side by side. Run J passed (`.ci/run` exit 0,
-SIGNOFF OPEN) in 58.7 minutes on 8 cores, under the 60-minute aim, but every loop point is over the 20-minute
-aim (29.5 to 53.8 CPU-minutes, doc/loop.md).
+(three corners, two references), the skew bench at tt, 300 MHz and the logic bench once, side by side, and then
+the three planted faults. Run K took 89.9 minutes on 8 cores (signoff 89.4, of which the faults 18.4), over the
+60-minute aim and under CI's 120-minute limit, and every loop point is over the 20-minute aim (47.7 to 65.9
+CPU-minutes, doc/loop.md). Both are on the open list (bench-time).
 
 ## Layout
 
