@@ -569,6 +569,11 @@ def curve_trim(trim_curve, skew):
     return float(numpy.interp(skew, skews[order], codes[order]))
 
 
+def curve_skew(trim_curve, trim):
+    """The skew at a trim code, from the curve over tile_model.TRIM_POINTS."""
+    return float(numpy.interp(trim, tile_model.TRIM_POINTS, [trim_curve[code] for code in tile_model.TRIM_POINTS]))
+
+
 def model_fit(bench, band, tile, lsb_hz, trim_curve, rise_late, trim):
     """The model's parameters at this corner, for a settling run from 10 LSB above the code of zero detuning.
 
@@ -578,8 +583,7 @@ def model_fit(bench, band, tile, lsb_hz, trim_curve, rise_late, trim):
     model's servo then settles where the tile's rising and falling decisions each balance, as its sampler has one
     null for both kinds.
     """
-    shift = tile["balance_skew"] - rise_late - numpy.interp(trim, tile_model.TRIM_POINTS,
-                                                            [trim_curve[code] for code in tile_model.TRIM_POINTS])
+    shift = tile["balance_skew"] - rise_late - curve_skew(trim_curve, trim)
     skews = {code: trim_curve[code] + shift for code in tile_model.TRIM_POINTS}
     # the servo moves a trim code every 256 one-sided decisions, so the run holds twice what it needs
     needed = curve_trim(skews, -rise_late)
@@ -800,8 +804,7 @@ def run(bench, args):
         bench.note(f"balance run, {kind}: decisions turn at {tile['turns'][index] * 1e12:+.2f} ps "
                    f"(gap {tile['gaps'][index] * 1e12:.2f} ps), zero correction at {tile['zeros'][index] * 1e12:+.2f} "
                    f"ps, null {tile['nulls'][index] * 1e12:+.2f} ps")
-    predicted = numpy.interp(balance_trim, tile_model.TRIM_POINTS,
-                             [trim_curve[point] for point in tile_model.TRIM_POINTS])
+    predicted = curve_skew(trim_curve, balance_trim)
     bench.note(f"balance run: centres' rise/fall skew {tile['centre_skew'] * 1e12:+.2f} ps with the upstream "
                f"{rise_late * 1e12:+.1f} ps (I-path decks {(predicted + rise_late) * 1e12:+.2f} ps), "
                f"{tile['balance_skew'] * 1e12:+.2f} ps from where both kinds balance")
