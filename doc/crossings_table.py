@@ -28,7 +28,8 @@ HEADER = """# Crossings
 Each block's shortest bench runs once at the two crossings of the corners: ss at -40 °C and ff at 125 °C, both at
 0.665 V, with the passives at the opposite spread (rs and cs 0.8 with ss, 1.2 with ff). They are not sign-off
 rows. `make crossings` runs them and this page is generated from their folders by `doc/crossings_table.py`
-(`make crossings-table`); every figure is from a schematic (transistor) run, printed as the bench printed it.
+(`make crossings-table`); every figure is from a schematic (transistor) run, printed as the bench printed it,
+beside the commit that `benches/ngrun` found checked out for that run ("dirty" where the tree differed from it).
 A bench missing here was not run at that crossing.
 """
 
@@ -42,8 +43,8 @@ def figures(text):
 
 
 def runs(folder):
-    """{(bench, crossing): figures} from folders named BENCH.CROSSING holding run.log or command.log; a run that
-    printed no figure maps to an empty dict."""
+    """{(bench, crossing): (commit, figures)} from folders named BENCH.CROSSING holding run.log or command.log and
+    the commit.txt that benches/ngrun writes; a run that printed no figure maps to an empty dict."""
     table = {}
     for path in sorted(pathlib.Path(folder).iterdir()):
         if not path.is_dir() or "." not in path.name:
@@ -54,17 +55,21 @@ def runs(folder):
         logs = [path / name for name in ("command.log", "run.log") if (path / name).exists()]
         if not logs:
             continue
-        table[(bench, crossing)] = figures(logs[0].read_text())
+        stamp = path / "commit.txt"
+        if not stamp.exists() or not stamp.read_text().strip():
+            raise ValueError(f"{path.name}: no commit.txt, so the run's commit is unknown")
+        table[(bench, crossing)] = (stamp.read_text().strip(), figures(logs[0].read_text()))
     return table
 
 
 def markdown(table):
-    lines = [HEADER, "| bench | crossing | figures |", "|---|---|---|"]
-    for (bench, crossing), found in sorted(table.items(), key=lambda item: (item[0][0], CROSSINGS.index(item[0][1]))):
+    lines = [HEADER, "| bench | crossing | commit | figures |", "|---|---|---|---|"]
+    for (bench, crossing), (commit, found) in sorted(table.items(),
+                                                     key=lambda item: (item[0][0], CROSSINGS.index(item[0][1]))):
         names = KEYS.get(bench, list(found))
         shown = ", ".join(f"{name} {found[name]:g}" if name in found else f"{name} not printed" for name in names)
         shown = shown if found else "no figure: the run stopped"
-        lines.append(f"| {bench} | {crossing} | {shown} |")
+        lines.append(f"| {bench} | {crossing} | {commit} | {shown} |")
     return "\n".join(lines) + "\n"
 
 

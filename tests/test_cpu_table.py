@@ -33,3 +33,9 @@ def test_table_names_points_and_stopped_runs(tmp_path):
 def test_an_empty_run_fails(tmp_path):
     with pytest.raises(ValueError):
         cpu_table.table(tmp_path)
+
+
+def test_the_generated_line_names_the_commit():
+    assert "commit cd5cef6." in cpu_table.made_from("cd5cef6")
+    with pytest.raises(ValueError):
+        cpu_table.made_from("")

@@ -45,3 +45,9 @@ def test_a_figure_printed_twice_fails(tmp_path):
     write(tmp_path, "loop", "tt_fref_300000000.0", "power_mw = 0.86\npower_mw = 0.9\n")
     with pytest.raises(ValueError):
         results_table.rows(LIMITS, tmp_path)
+
+
+def test_the_generated_line_names_the_commit():
+    assert "commit cd5cef6." in results_table.made_from("cd5cef6")
+    with pytest.raises(ValueError):
+        results_table.made_from(" ")
