@@ -136,13 +136,13 @@ class Tile:
                     raise
                 self.note(f"{name}: stopped ({error}); attempt {number + 2} of {len(attempts)}")
 
-    def spice(self, name, body, method="trap"):
-        """Run one deck in the bench's folder and return its log."""
+    def spice(self, name, body, method="trap", solver=""):
+        """Run one deck in the bench's folder and return its log; solver "klu" asks for ngspice's KLU."""
         deck = self.folder / f"{name}.sp"
         # rshunt: without it the operating point at -40 C fails on a NaN in the first Newton step, and 1e10
         # still left the I-path seeds' deck without one at tt, 200 MHz
         deck.write_text(f"* sourcelock loop bench: {name}\n.include {self.header}\n"
-                        f".option method={method} rshunt=1e9\n{body}\n.end\n")
+                        f".option method={method} rshunt=1e9 {solver}\n{body}\n.end\n")
         before = os.times()
         begun = time.time()
         run = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, stdout=subprocess.PIPE,
@@ -405,14 +405,18 @@ Xrxq rq_pad rq 0 0 0 0 0 0 vdd vdd 0 rx
 {waves(name, saves)}
 """
         # 2 ps steps move a seed's skew by at most 0.11 ps from 1 ps steps, for 0.63 of the CPU (tt, eight seeds);
-        # the 1 ps repeat stays as a fallback, from when the deck stopped at 2 ps at ff_cold with smp and stb bare
-        try:
-            self.spice(name, deck.replace(".tran STEP ", ".tran 2p "))
-        except SimulationFailed as error:
-            if not stopped_on_timestep(error):
-                raise
-            self.note(f"{name}: stopped at 2 ps steps ({error}); repeated at 1 ps")
-            self.spice(name, deck.replace(".tran STEP ", ".tran 1p "))
+        # the 1 ps repeat stays as a fallback, from when the deck stopped at 2 ps at ff_cold with smp and stb bare.
+        # KLU found one deck's operating point in 7 s where the default solver took 165 s of gmin stepping (tt,
+        # 4.8 GHz), and left the skews as they were to 0.001 ps; where it finds none, the default solver runs.
+        attempts = [("klu", "2p"), ("", "2p"), ("", "1p")]
+        for number, (solver, step) in enumerate(attempts):
+            try:
+                self.spice(name, deck.replace(".tran STEP ", f".tran {step} "), solver=solver)
+                break
+            except SimulationFailed as error:
+                if number == len(attempts) - 1 or (number == 1 and not stopped_on_timestep(error)):
+                    raise
+                self.note(f"{name}: stopped ({error}); attempt {number + 2} of {len(attempts)}")
         data = measure.read_wrdata(self.folder / f"{name}.dat",
                                    [f"v(inj{index})" for index in range(len(cases))]
                                    + [f"v(x{index})" for index in range(len(cases))] + ["time"])

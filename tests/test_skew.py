@@ -105,8 +105,10 @@ def test_balance_run_moves_q_late_and_leaves_i(bench, monkeypatch):
 def test_injection_skew_deck_moves_its_q_edge_late(bench, monkeypatch):
     decks = []
 
-    def spice(name, body, method="trap"):
-        decks.append(body)
+    def spice(name, body, method="trap", solver=""):
+        # the deck's first attempt; the repeats with the default solver carry the same body
+        if solver == "klu":
+            decks.append(body)
         raise loop.SimulationFailed(f"{name}: captured")
 
     monkeypatch.setattr(bench, "seeded", lambda subckt, seed: "")
