@@ -495,3 +495,17 @@ Row step_agree asks the model and the transistors to answer a 10 ps reference st
    before the step, carries that drift on after the tracking gear has stopped the code. The next step is a few
    cycles in the tracking gear before the step, with the baseline taken over them alone.
 
+
+## Run cost: KLU for every deck (not kept)
+ngspice's KLU found the operating point of an I-path deck of eight seeds in 7 s where the default solver took
+165 s of gmin stepping (tt, 4.8 GHz, seeds 17 to 24), and it cut the whole deck's CPU by 7 % at tt, 300 MHz with
+ck0's crossings within 0.002 ps of the default solver's. Set for every deck through sign-off's spice options, it
+found no operating point for the sampler's offset decks at ff_cold, 200 MHz (singular matrix at a device's
+thermal node, then gmin and source stepping failed). Only the I-path decks take KLU now, and one it stops runs
+again with the default solver.
+
+## Run cost: larger steps in the balance run (not kept)
+At tt, 300 MHz the balance run took 10035 time points at 3 ps steps, nearly all of them set by the step limit.
+At 4 ps it took 7575 and 18 % less CPU with the same decisions, but p0's crossings moved by up to 14 ps over the
+29 ns run, so the ring's period at these steps still depends on the step by about 0.05 %, more than one DAC LSB.
+At 5 ps the run stopped on "Timestep too small" at the first injection. The step stays at 3 ps.
