@@ -227,7 +227,7 @@ class Ring:
         deck = oscillator_deck(self.bench, band, code, expected_hz, step, slowest, start)
         before = os.times()
         try:
-            log = self.bench.spice(name, deck)
+            log = self.bench.spice(name, deck, quick_op=False)
         finally:
             after = os.times()
             self.cpu += (after.children_user + after.children_system

@@ -15,6 +15,7 @@ import sys
 HERE = pathlib.Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE))
 from mismatch import with_mismatch  # noqa: E402
+from tile import OP_FAILED, QUICK_OP  # noqa: E402
 
 PDK = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7"
 DECK = HERE / "sampler_null.sp"
@@ -374,14 +375,22 @@ def calibration_deck(netlist):
 
 
 def run_deck(folder, name, deck, what):
-    """One ngspice run in folder; its log, or RuntimeError if ngspice fails."""
-    (folder / f"{name}.sp").write_text(deck)
-    try:
-        run = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder,
-                             env=dict(os.environ, SPICE_USERINIT_DIR=str(folder)),
-                             stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    except OSError as error:
-        raise RuntimeError(f"ngspice did not start: {error}") from None
+    """One ngspice run in folder; its log, or RuntimeError if ngspice fails.
+
+    The run takes Tile.spice's quick operating point search first (half the CPU of a calibration run at tt), and
+    ngspice's own where that finds none.
+    """
+    title, _, rest = deck.partition("\n")
+    for text in (f"{title}\n.option {QUICK_OP}\n{rest}", deck):
+        (folder / f"{name}.sp").write_text(text)
+        try:
+            run = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder,
+                                 env=dict(os.environ, SPICE_USERINIT_DIR=str(folder)),
+                                 stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+        except OSError as error:
+            raise RuntimeError(f"ngspice did not start: {error}") from None
+        if not OP_FAILED.search(run.stdout):
+            break
     (folder / f"{name}.log").write_text(run.stdout)
     failed = run.returncode != 0 or any(
         marker in run.stdout for marker in ("Error", "ERROR", "aborted", "Timestep too small"))

@@ -81,6 +81,13 @@ class SimulationFailed(Exception):
     pass
 
 
+# Three static gmin steps, then source stepping: ngspice's dynamic gmin stepping took 615 of the 1400 Newton
+# iterations of a sampler offset run and 165 s of an I-path deck's 227 (tt, 4.8 GHz), where this search took half
+# the sampler run's CPU and 62 s, with the same waveforms to 2e-5 V. The ring bench's own search is alike.
+QUICK_OP = "gminsteps=3"
+OP_FAILED = re.compile(r"operating point could not be simulated|Transient op failed|source stepping failed", re.I)
+
+
 def stopped_on_timestep(error):
     """Whether a run stopped on ngspice's "Timestep too small", in a transient or in its operating point."""
     return "timestep too small" in str(error).lower()
@@ -136,21 +143,31 @@ class Tile:
                     raise
                 self.note(f"{name}: stopped ({error}); attempt {number + 2} of {len(attempts)}")
 
-    def spice(self, name, body, method="trap", solver=""):
-        """Run one deck in the bench's folder and return its log; solver "klu" asks for ngspice's KLU."""
+    def spice(self, name, body, method="trap", solver="", quick_op=True):
+        """Run one deck in the bench's folder and return its log; solver "klu" asks for ngspice's KLU.
+
+        quick_op takes three static gmin steps before source stepping in place of ngspice's dynamic gmin
+        stepping, and runs the deck again with ngspice's own search if that finds no operating point.
+        """
         deck = self.folder / f"{name}.sp"
-        # rshunt: without it the operating point at -40 C fails on a NaN in the first Newton step, and 1e10
-        # still left the I-path seeds' deck without one at tt, 200 MHz
-        deck.write_text(f"* sourcelock loop bench: {name}\n.include {self.header}\n"
-                        f".option method={method} rshunt=1e9 {solver}\n{body}\n.end\n")
-        before = os.times()
-        begun = time.time()
-        run = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, stdout=subprocess.PIPE,
-                             stderr=subprocess.STDOUT, text=True)
-        after = os.times()
-        self.cpu[name] = (time.time() - begun, after.children_user + after.children_system
-                          - before.children_user - before.children_system)
-        log = run.stdout
+        wall = cpu = 0.0
+        for search in ([QUICK_OP, ""] if quick_op else [""]):
+            # rshunt: without it the operating point at -40 C fails on a NaN in the first Newton step, and 1e10
+            # still left the I-path seeds' deck without one at tt, 200 MHz
+            deck.write_text(f"* sourcelock loop bench: {name}\n.include {self.header}\n"
+                            f".option method={method} rshunt=1e9 {search} {solver}\n{body}\n.end\n")
+            before = os.times()
+            begun = time.time()
+            run = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, stdout=subprocess.PIPE,
+                                 stderr=subprocess.STDOUT, text=True)
+            after = os.times()
+            wall += time.time() - begun
+            cpu += after.children_user + after.children_system - before.children_user - before.children_system
+            log = run.stdout
+            if not (search and OP_FAILED.search(log)):
+                break
+            self.note(f"{name}: no operating point from the quick search; run again with ngspice's own")
+        self.cpu[name] = (wall, cpu)
         (self.folder / f"{name}.log").write_text(log)
         bad = [line for line in log.splitlines() if not re.search(r"Error: measure|meas.*failed", line)
                and re.search(r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|[Tt]imestep too small|"

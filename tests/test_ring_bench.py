@@ -164,7 +164,7 @@ class FakeBench:
     def ring_ic(self):
         return ""
 
-    def spice(self, name, body):
+    def spice(self, name, body, quick_op=True):
         cap = float([line for line in body.splitlines() if line.startswith(".tran")][0].split()[4])
         self.caps.append(cap)
         self.decks.append(body)
