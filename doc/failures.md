@@ -508,4 +508,11 @@ again with the default solver.
 At tt, 300 MHz the balance run took 10035 time points at 3 ps steps, nearly all of them set by the step limit.
 At 4 ps it took 7575 and 18 % less CPU with the same decisions, but p0's crossings moved by up to 14 ps over the
 29 ns run, so the ring's period at these steps still depends on the step by about 0.05 %, more than one DAC LSB.
-At 5 ps the run stopped on "Timestep too small" at the first injection. The step stays at 3 ps.
+At 5 ps the run stopped on "Timestep too small" at the first injection, and so did the ff_cold, 200 MHz balance run
+at 4.5 ps, which would have kept 69 steps a ring period at 3.2 GHz. The step stays at 3 ps.
+
+## Run cost: ff_cold at 3 ps (not kept)
+A ff_cold, 200 MHz loop point with the whole deck and balance run at 3 ps (development run on commit 3cd014c,
+schematic) ran clean and took 2592 CPU-seconds, about two thirds of its cost at 2 ps, but its window read
+dac_right false (locked 0) where run K's at 2 ps locked, with the tile's null 45 ps from zero correction (M6).
+A stop at 3 ps would void the point, and the M7 runs had one at the sixth injection, so ff_cold keeps 2 ps.
