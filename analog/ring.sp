@@ -27,17 +27,96 @@ Xs1 p4 p0 p1 p5 ictl vss vss vdd vss stage
 Xs2 p5 p1 p2 p6 ictl vss vss vdd vss stage
 Xs3 p6 p2 p3 p7 ictl vss enb vdd vss stage
 
-* injection: a transmission gate shorts p0 to p4, off copies on the other pairs
+* injection: four segments, each a switch between two resistors, short p0 to p4 while inj is high. The
+* switches alone follow the corner (2.15 times from ss_hot to ff_cold), and a fixed conductance corrects 1.3 to
+* 2.1 times as much at 3.2 GHz as at 4.8, so comparators on ictl add segments as the ring is driven harder.
 Nib injb inj vdd vdd pmos_rvt l=20n nfin=4 ; local inverter for the PMOS gate, fast against the T_out/4 pulse
 Nia injb inj vss vss nmos_rvt l=20n nfin=4 ; as Nib
-Ninjn p0 inj p4 vss nmos_lvt l=20n nfin=6 ; sets the injection strength: at tt, 4.8 GHz, a ring up to 1.8 % fast or 1.0 % slow locks
-Ninjp p0 injb p4 vdd pmos_lvt l=20n nfin=6 ; as Ninjn, conducts where the NMOS is weak near vdd
-Ndn1 p1 vss p5 vss nmos_lvt l=20n nfin=6 ; off copy of Ninjn
-Ndp1 p1 vdd p5 vdd pmos_lvt l=20n nfin=6 ; off copy of Ninjp
-Ndn2 p2 vss p6 vss nmos_lvt l=20n nfin=6 ; off copy of Ninjn
-Ndp2 p2 vdd p6 vdd pmos_lvt l=20n nfin=6 ; off copy of Ninjp
-Ndn3 p3 vss p7 vss nmos_lvt l=20n nfin=6 ; off copy of Ninjn
-Ndp3 p3 vdd p7 vdd pmos_lvt l=20n nfin=6 ; off copy of Ninjp
+Ra0 p0 a0 {760*rs} ; always on, about 380 uS at tt with its switch: beta 0.8 at ff_cold, 3.2 GHz
+Nan a0 inj a4 vss nmos_lvt l=20n nfin=7 ; 45 % of the segment's resistance, the rest in rs, which spreads far less
+Nap a0 injb a4 vdd pmos_lvt l=20n nfin=7 ; as Nan, conducts where the NMOS is weak near vdd
+Ra4 a4 p4 {760*rs} ; as Ra0, half on each side so p0 and p4 see the same load
+Rb0 p0 b0x {2270*rs} ; on below the top comparator, about 130 uS: the rest of 3.2 GHz, and ff_cold at 4.8 GHz
+Nbn b0x gb b4x vss nmos_lvt l=20n nfin=4 ; NMOS alone, p0 and p4 cross near mid-supply; 40 % of the segment
+Rb4 b4x p4 {2270*rs} ; as Rb0
+Rc0 p0 c0x {2100*rs} ; on below the middle comparator, about 135 uS: tt at 4.8 GHz, ss_hot at 3.2 GHz
+Ncn c0x gc c4x vss nmos_lvt l=20n nfin=4 ; as Nbn
+Rc4 c4x p4 {2100*rs} ; as Rc0
+Rd0 p0 d0x {800*rs} ; on below the low comparator, about 350 uS: ss_hot at 4.8 GHz, weakest against its ring
+Ndn d0x gd d4x vss nmos_lvt l=20n nfin=10 ; as Nbn
+Rd4 d4x p4 {800*rs} ; as Rd0
+
+* Segment enables: a copy of the ring's header on ictl against an NMOS held on, so each trip point follows
+* the header's own corner. They trip at ictl 0.310, 0.276 and 0.227 V at tt (0.324, 0.284 and 0.227 at
+* ss_hot, 0.316, 0.286 and 0.243 at ff_cold), 9.5 mV or more from the ictl of every loop point.
+Nkbp kb ictl vdd vdd pmos_rvt l=20n nfin=10 ; top trip point, below ictl at ff_cold, 3.2 GHz
+Nkbn kb vdd vss vss nmos_rvt l=20n nfin=1 ; the comparators' reference
+Nkcp kc ictl vdd vdd pmos_rvt l=20n nfin=13 ; middle trip point, between tt at 4.8 and at 3.2 GHz
+Nkcn kc vdd vss vss nmos_rvt l=20n nfin=2 ; as Nkbn, two fins for a ratio of 6.5
+Nkdp kd ictl vdd vdd pmos_rvt l=20n nfin=4 ; low trip point, between ss_hot at 4.8 and at 3.2 GHz
+Nkdn kd vdd vss vss nmos_rvt l=20n nfin=1 ; as Nkbn
+Nebbp ebb kb vdd vdd pmos_rvt l=20n nfin=1 ; two minimum inverters square the comparator's output
+Nebbn ebb kb vss vss nmos_rvt l=20n nfin=1 ; as Nebbp
+Nebp eb ebb vdd vdd pmos_rvt l=20n nfin=1 ; as Nebbp
+Nebn eb ebb vss vss nmos_rvt l=20n nfin=1 ; as Nebbp
+Npbn inj eb gb vss nmos_rvt l=20n nfin=2 ; passes inj to the segment's gate, about a third of its fins
+Npbp inj ebb gb vdd pmos_rvt l=20n nfin=2 ; as Npbn
+Nqb gb ebb vss vss nmos_rvt l=20n nfin=1 ; holds the gate low while the segment is off
+Necbp ecb kc vdd vdd pmos_rvt l=20n nfin=1 ; as Nebbp
+Necbn ecb kc vss vss nmos_rvt l=20n nfin=1 ; as Nebbp
+Necp ec ecb vdd vdd pmos_rvt l=20n nfin=1 ; as Nebbp
+Necn ec ecb vss vss nmos_rvt l=20n nfin=1 ; as Nebbp
+Npcn inj ec gc vss nmos_rvt l=20n nfin=2 ; as Npbn
+Npcp inj ecb gc vdd pmos_rvt l=20n nfin=2 ; as Npcn
+Nqc gc ecb vss vss nmos_rvt l=20n nfin=1 ; as Nqb
+Nedbp edb kd vdd vdd pmos_rvt l=20n nfin=1 ; as Nebbp
+Nedbn edb kd vss vss nmos_rvt l=20n nfin=1 ; as Nebbp
+Nedp ed edb vdd vdd pmos_rvt l=20n nfin=1 ; as Nebbp
+Nedn ed edb vss vss nmos_rvt l=20n nfin=1 ; as Nebbp
+Npdn inj ed gd vss nmos_rvt l=20n nfin=3 ; as Npbn
+Npdp inj edb gd vdd pmos_rvt l=20n nfin=3 ; as Npdn
+Nqd gd edb vss vss nmos_rvt l=20n nfin=1 ; as Nqb
+
+* off copies of the segments on the other pairs
+Ro1a0 p1 o1a0 {760*rs} ; as Ra0
+No1an o1a0 vss o1a4 vss nmos_lvt l=20n nfin=7 ; off copy of Nan
+No1ap o1a0 vdd o1a4 vdd pmos_lvt l=20n nfin=7 ; off copy of Nap
+Ro1a4 o1a4 p5 {760*rs} ; as Ra4
+Ro1b0 p1 o1b0 {2270*rs} ; as Rb0
+No1bn o1b0 vss o1b4 vss nmos_lvt l=20n nfin=4 ; off copy of Nbn
+Ro1b4 o1b4 p5 {2270*rs} ; as Rb4
+Ro1c0 p1 o1c0 {2100*rs} ; as Rc0
+No1cn o1c0 vss o1c4 vss nmos_lvt l=20n nfin=4 ; off copy of Ncn
+Ro1c4 o1c4 p5 {2100*rs} ; as Rc4
+Ro1d0 p1 o1d0 {800*rs} ; as Rd0
+No1dn o1d0 vss o1d4 vss nmos_lvt l=20n nfin=10 ; off copy of Ndn
+Ro1d4 o1d4 p5 {800*rs} ; as Rd4
+Ro2a0 p2 o2a0 {760*rs} ; as Ra0
+No2an o2a0 vss o2a4 vss nmos_lvt l=20n nfin=7 ; off copy of Nan
+No2ap o2a0 vdd o2a4 vdd pmos_lvt l=20n nfin=7 ; off copy of Nap
+Ro2a4 o2a4 p6 {760*rs} ; as Ra4
+Ro2b0 p2 o2b0 {2270*rs} ; as Rb0
+No2bn o2b0 vss o2b4 vss nmos_lvt l=20n nfin=4 ; off copy of Nbn
+Ro2b4 o2b4 p6 {2270*rs} ; as Rb4
+Ro2c0 p2 o2c0 {2100*rs} ; as Rc0
+No2cn o2c0 vss o2c4 vss nmos_lvt l=20n nfin=4 ; off copy of Ncn
+Ro2c4 o2c4 p6 {2100*rs} ; as Rc4
+Ro2d0 p2 o2d0 {800*rs} ; as Rd0
+No2dn o2d0 vss o2d4 vss nmos_lvt l=20n nfin=10 ; off copy of Ndn
+Ro2d4 o2d4 p6 {800*rs} ; as Rd4
+Ro3a0 p3 o3a0 {760*rs} ; as Ra0
+No3an o3a0 vss o3a4 vss nmos_lvt l=20n nfin=7 ; off copy of Nan
+No3ap o3a0 vdd o3a4 vdd pmos_lvt l=20n nfin=7 ; off copy of Nap
+Ro3a4 o3a4 p7 {760*rs} ; as Ra4
+Ro3b0 p3 o3b0 {2270*rs} ; as Rb0
+No3bn o3b0 vss o3b4 vss nmos_lvt l=20n nfin=4 ; off copy of Nbn
+Ro3b4 o3b4 p7 {2270*rs} ; as Rb4
+Ro3c0 p3 o3c0 {2100*rs} ; as Rc0
+No3cn o3c0 vss o3c4 vss nmos_lvt l=20n nfin=4 ; off copy of Ncn
+Ro3c4 o3c4 p7 {2100*rs} ; as Rc4
+Ro3d0 p3 o3d0 {800*rs} ; as Rd0
+No3dn o3d0 vss o3d4 vss nmos_lvt l=20n nfin=10 ; off copy of Ndn
+Ro3d4 o3d4 p7 {800*rs} ; as Rd4
 
 * start-up hold: en low pulls p0 and p7 low and cuts their pull-ups' supply, so p4 goes high and no pair starts equal
 Nep enb en vdd vdd pmos_rvt l=20n nfin=2 ; local inverter, static
@@ -69,5 +148,49 @@ Cw_p5 p5 vss {cw}
 Cw_p6 p6 vss {cw}
 Cw_p7 p7 vss {cw}
 Cw_injb injb vss {cw}
+Cw_a0 a0 vss {cw}
+Cw_a4 a4 vss {cw}
+Cw_b0x b0x vss {cw}
+Cw_b4x b4x vss {cw}
+Cw_c0x c0x vss {cw}
+Cw_c4x c4x vss {cw}
+Cw_d0x d0x vss {cw}
+Cw_d4x d4x vss {cw}
+Cw_kb kb vss {cw}
+Cw_kc kc vss {cw}
+Cw_kd kd vss {cw}
+Cw_ebb ebb vss {cw}
+Cw_eb eb vss {cw}
+Cw_ecb ecb vss {cw}
+Cw_ec ec vss {cw}
+Cw_edb edb vss {cw}
+Cw_ed ed vss {cw}
+Cw_gb gb vss {cw}
+Cw_gc gc vss {cw}
+Cw_gd gd vss {cw}
+Cw_o1a0 o1a0 vss {cw}
+Cw_o1a4 o1a4 vss {cw}
+Cw_o1b0 o1b0 vss {cw}
+Cw_o1b4 o1b4 vss {cw}
+Cw_o1c0 o1c0 vss {cw}
+Cw_o1c4 o1c4 vss {cw}
+Cw_o1d0 o1d0 vss {cw}
+Cw_o1d4 o1d4 vss {cw}
+Cw_o2a0 o2a0 vss {cw}
+Cw_o2a4 o2a4 vss {cw}
+Cw_o2b0 o2b0 vss {cw}
+Cw_o2b4 o2b4 vss {cw}
+Cw_o2c0 o2c0 vss {cw}
+Cw_o2c4 o2c4 vss {cw}
+Cw_o2d0 o2d0 vss {cw}
+Cw_o2d4 o2d4 vss {cw}
+Cw_o3a0 o3a0 vss {cw}
+Cw_o3a4 o3a4 vss {cw}
+Cw_o3b0 o3b0 vss {cw}
+Cw_o3b4 o3b4 vss {cw}
+Cw_o3c0 o3c0 vss {cw}
+Cw_o3c4 o3c4 vss {cw}
+Cw_o3d0 o3d0 vss {cw}
+Cw_o3d4 o3d4 vss {cw}
 Cw_enb enb vss {cw}
 .ends ring

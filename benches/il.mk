@@ -2,15 +2,16 @@
 
 IL_CORNERS := tt ss_hot ff_cold
 
-# Band, a code near 16 fref and the detune a code (%) at each corner, from the ring bench's band ends and the
-# first runs here; the bench measures the exact line as it goes. Each end stays on the coarse step it has at tt.
+# Band, a code near 16 fref and the detune a code (%) at each corner, from the model bench's placement with the
+# segmented injection switch; the bench measures the exact line as it goes. Each end stays on the coarse step
+# it has at tt.
 # A point takes 3 to 6 CPU-minutes, an end 4 to 8 points.
-IL_4G8_tt := --band 20 --code 46 --slope 0.042
-IL_3G2_tt := --band 8 --code 418 --slope 0.035
-IL_4G8_ss_hot := --band 20 --code 285 --slope 0.019
-IL_3G2_ss_hot := --band 9 --code 174 --slope 0.030
-IL_4G8_ff_cold := --band 17 --code 218 --slope 0.044
-IL_3G2_ff_cold := --band 8 --code 264 --slope 0.037
+IL_4G8_tt := --band 18 --code 305 --slope 0.035
+IL_3G2_tt := --band 9 --code 287 --slope 0.036
+IL_4G8_ss_hot := --band 21 --code 167 --slope 0.021
+IL_3G2_ss_hot := --band 8 --code 259 --slope 0.028
+IL_4G8_ff_cold := --band 17 --code 234 --slope 0.043
+IL_3G2_ff_cold := --band 8 --code 258 --slope 0.037
 
 .PHONY: $(IL_CORNERS:%=il-range-%) $(IL_CORNERS:%=il-range-4g8-%) $(IL_CORNERS:%=il-range-3g2-%)
 

@@ -2,8 +2,9 @@ injection-locking range: receivers, XOR, pulsegen and ring on a DAC code, free-r
 .include header.spice
 .include cells.spice
 .option method=trap
-* 10 Gohm on every node: the idac and bias operating point is missed at ff_cold without it
-.option rshunt=1e10
+* 1 Gohm on every node: the idac and bias operating point is missed at ff_cold without it, and with the
+* injection switch's ictl comparators 10 Gohm missed it at ff_cold, 3.2 GHz (band 8, code 258)
+.option rshunt=1e9
 * band, code and fref come from the command line (--param band=19 code=160 fref=300e6)
 
 vsup vdd 0 {vdd}
