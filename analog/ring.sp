@@ -47,33 +47,29 @@ Ndn d0x gd d4x vss nmos_lvt l=20n nfin=10 ; as Nbn
 Rd4 d4x p4 {800*rs} ; as Rd0
 
 * Segment enables: a copy of the ring's header on ictl against an NMOS held on, so each trip point follows
-* the header's own corner. They trip at ictl 0.310, 0.276 and 0.227 V at tt (0.324, 0.284 and 0.227 at
-* ss_hot, 0.316, 0.286 and 0.243 at ff_cold), 9.5 mV or more from the ictl of every loop point.
+* the header's own corner. A second inverter to square the output left the operating point of the IL range
+* deck unsolved at ff_cold (band 17, code 261), so the pass gate's NMOS takes the comparator's node itself.
+* They trip at ictl 0.310, 0.276 and 0.227 V at tt (0.324, 0.284 and 0.227 at ss_hot, 0.316, 0.286 and 0.243
+* at ff_cold), 9.5 mV or more from the ictl of every loop point.
 Nkbp kb ictl vdd vdd pmos_rvt l=20n nfin=10 ; top trip point, below ictl at ff_cold, 3.2 GHz
 Nkbn kb vdd vss vss nmos_rvt l=20n nfin=1 ; the comparators' reference
 Nkcp kc ictl vdd vdd pmos_rvt l=20n nfin=13 ; middle trip point, between tt at 4.8 and at 3.2 GHz
 Nkcn kc vdd vss vss nmos_rvt l=20n nfin=2 ; as Nkbn, two fins for a ratio of 6.5
 Nkdp kd ictl vdd vdd pmos_rvt l=20n nfin=4 ; low trip point, between ss_hot at 4.8 and at 3.2 GHz
 Nkdn kd vdd vss vss nmos_rvt l=20n nfin=1 ; as Nkbn
-Nebbp ebb kb vdd vdd pmos_rvt l=20n nfin=1 ; two minimum inverters square the comparator's output
+Nebbp ebb kb vdd vdd pmos_rvt l=20n nfin=1 ; one minimum inverter for the pass gate's PMOS
 Nebbn ebb kb vss vss nmos_rvt l=20n nfin=1 ; as Nebbp
-Nebp eb ebb vdd vdd pmos_rvt l=20n nfin=1 ; as Nebbp
-Nebn eb ebb vss vss nmos_rvt l=20n nfin=1 ; as Nebbp
-Npbn inj eb gb vss nmos_rvt l=20n nfin=2 ; passes inj to the segment's gate, about a third of its fins
+Npbn inj kb gb vss nmos_rvt l=20n nfin=2 ; passes inj to the segment's gate, about a third of its fins
 Npbp inj ebb gb vdd pmos_rvt l=20n nfin=2 ; as Npbn
 Nqb gb ebb vss vss nmos_rvt l=20n nfin=1 ; holds the gate low while the segment is off
 Necbp ecb kc vdd vdd pmos_rvt l=20n nfin=1 ; as Nebbp
 Necbn ecb kc vss vss nmos_rvt l=20n nfin=1 ; as Nebbp
-Necp ec ecb vdd vdd pmos_rvt l=20n nfin=1 ; as Nebbp
-Necn ec ecb vss vss nmos_rvt l=20n nfin=1 ; as Nebbp
-Npcn inj ec gc vss nmos_rvt l=20n nfin=2 ; as Npbn
+Npcn inj kc gc vss nmos_rvt l=20n nfin=2 ; as Npbn
 Npcp inj ecb gc vdd pmos_rvt l=20n nfin=2 ; as Npcn
 Nqc gc ecb vss vss nmos_rvt l=20n nfin=1 ; as Nqb
 Nedbp edb kd vdd vdd pmos_rvt l=20n nfin=1 ; as Nebbp
 Nedbn edb kd vss vss nmos_rvt l=20n nfin=1 ; as Nebbp
-Nedp ed edb vdd vdd pmos_rvt l=20n nfin=1 ; as Nebbp
-Nedn ed edb vss vss nmos_rvt l=20n nfin=1 ; as Nebbp
-Npdn inj ed gd vss nmos_rvt l=20n nfin=3 ; as Npbn
+Npdn inj kd gd vss nmos_rvt l=20n nfin=3 ; as Npbn
 Npdp inj edb gd vdd pmos_rvt l=20n nfin=3 ; as Npdn
 Nqd gd edb vss vss nmos_rvt l=20n nfin=1 ; as Nqb
 
@@ -160,11 +156,8 @@ Cw_kb kb vss {cw}
 Cw_kc kc vss {cw}
 Cw_kd kd vss {cw}
 Cw_ebb ebb vss {cw}
-Cw_eb eb vss {cw}
 Cw_ecb ecb vss {cw}
-Cw_ec ec vss {cw}
 Cw_edb edb vss {cw}
-Cw_ed ed vss {cw}
 Cw_gb gb vss {cw}
 Cw_gc gc vss {cw}
 Cw_gd gd vss {cw}
