@@ -1,13 +1,14 @@
 // The sourcelock logic: start-up sequencer, sampler calibration, band search, lock detection and registers.
 //
-// After reset we count the bias settling, calibrate the sampler's offset by a SAR over otrim with its inputs
-// tied (retried a few times when the offset lies beyond the trim), turn the ring on and search band, DAC gain
-// and code by counting ring cycles against the reference, with the forwarded clocks parked. loop_control then
-// finds the polarity, injects and tracks, and lock rises after a window of reference cycles that each hold
-// exactly one divider cycle.
+// After reset we count the bias settling, turn the ring on and search band, DAC gain and code by counting ring
+// cycles against the reference, with the forwarded clocks parked. At the code found the injection then locks the
+// ring, and the sampler's offset is calibrated by a SAR over otrim with its inputs tied (retried a few times when
+// the offset lies beyond the trim). loop_control then finds the polarity, injects and tracks, and lock rises
+// after a window of reference cycles that each hold exactly one divider cycle.
 module sourcelock_logic #(
     parameter int BIAS_CYCLES = 128,
-    parameter int RETRY_CYCLES = 1024
+    parameter int RETRY_CYCLES = 1024,
+    parameter int LOCK_CYCLES = 16
 ) (
     input  logic       ck_ref,
     input  logic       rst_n,
@@ -39,7 +40,7 @@ module sourcelock_logic #(
 
     typedef enum logic [4:0] {
         BIAS, CALIBRATE, RING, BAND_SEARCH, PAIR_LOW, PAIR_HIGH, GAIN_LOW, GAIN_HIGH, DIVIDE_STEP, DIVIDE_SLIP,
-        DIVIDE_DOWN, DIVIDE_UP, CODE_SEARCH, CHECK, LOOP, FAIL, NEIGHBOUR, CAL_CHECK, CAL_WAIT
+        DIVIDE_DOWN, DIVIDE_UP, CODE_SEARCH, CHECK, LOOP, FAIL, NEIGHBOUR, CAL_CHECK, CAL_WAIT, CAL_LOCK
     } state_t;
 
     localparam int FRAC = 10;
@@ -423,7 +424,8 @@ module sourcelock_logic #(
 
             if (reg_we && reg_addr == ADDR_OTRIM && override[2]) otrim <= reg_wdata[5:0];
 
-            if (restart && state != BIAS && state != CALIBRATE && state != CAL_CHECK && state != CAL_WAIT) begin
+            if (restart && state != BIAS && state != CAL_LOCK && state != CALIBRATE && state != CAL_CHECK
+                && state != CAL_WAIT) begin
                 loop_run       <= 1'b0;
                 park           <= 1'b1;
                 ring_en        <= 1'b1;
@@ -435,13 +437,10 @@ module sourcelock_logic #(
                     BIAS: begin
                         bias_en <= 1'b1;
                         if (count == 16'(BIAS_CYCLES)) begin
-                            count            <= '0;
-                            bit_index        <= 3'd5;
-                            calibration_code <= 6'b100000;
-                            otrim            <= 6'b100000;
-                            ones             <= '0;
-                            cal              <= 1'b1;
-                            state            <= CALIBRATE;
+                            ring_en   <= 1'b1;
+                            div_rst_n <= 1'b1;
+                            count     <= 16'd16;
+                            state     <= RING;
                         end else begin
                             count <= count + 1'b1;
                         end
@@ -486,10 +485,9 @@ module sourcelock_logic #(
                                 cal       <= 1'b0;
                                 cal_done  <= 1'b1;
                                 cal_fault <= signs_seen != 2'b11;
-                                ring_en   <= 1'b1;
-                                div_rst_n <= 1'b1;
-                                count     <= 16'd16;
-                                state     <= RING;
+                                loop_run  <= 1'b1;
+                                park      <= 1'b0;
+                                state     <= LOOP;
                             end else begin
                                 cal         <= 1'b0;
                                 cal_fault   <= 1'b1;
@@ -502,12 +500,25 @@ module sourcelock_logic #(
                     // out of reach: injection off for a while, then the whole SAR again
                     CAL_WAIT: begin
                         if (count == 16'(RETRY_CYCLES)) begin
+                            count <= '0;
+                            cal   <= 1'b1;
+                            state <= CAL_LOCK;
+                        end else begin
+                            count <= count + 1'b1;
+                        end
+                    end
+
+                    // The offset is calibrated with the ring running at the code found and locked by the
+                    // injection, which cal turns on, so the gm pair sees the ring's own level at the pulse as
+                    // in the loop. A ring held by ring_en would leave the pair's gates near 0.1 V, below
+                    // threshold, and the SAR would null the comparator alone.
+                    CAL_LOCK: begin
+                        if (count == 16'(LOCK_CYCLES)) begin
                             count            <= '0;
                             bit_index        <= 3'd5;
                             calibration_code <= 6'b100000;
                             otrim            <= 6'b100000;
                             ones             <= '0;
-                            cal              <= 1'b1;
                             state            <= CALIBRATE;
                         end else begin
                             count <= count + 1'b1;
@@ -522,9 +533,15 @@ module sourcelock_logic #(
                             search_band    <= band_register;
                             search_code    <= code_register;
                             search_gain    <= gain_register;
-                            loop_run       <= 1'b1;
-                            park           <= 1'b0;
-                            state          <= LOOP;
+                            if (cal_done) begin
+                                loop_run <= 1'b1;
+                                park     <= 1'b0;
+                                state    <= LOOP;
+                            end else begin
+                                count <= '0;
+                                cal   <= 1'b1;
+                                state <= CAL_LOCK;
+                            end
                         end else begin
                             search_band    <= 5'b10000;
                             search_code    <= MID_CODE;
@@ -689,11 +706,16 @@ module sourcelock_logic #(
                             search_failed <= 1'b1;
                             count         <= '0;
                             state         <= FAIL;
-                        end else begin
+                        end else if (cal_done) begin
                             search_failed <= 1'b0;
                             loop_run      <= 1'b1;
                             park          <= 1'b0;
                             state         <= LOOP;
+                        end else begin
+                            search_failed <= 1'b0;
+                            count         <= '0;
+                            cal           <= 1'b1;
+                            state         <= CAL_LOCK;
                         end
                     end
 

@@ -21,6 +21,9 @@ module logic_tb;
     int    failures = 0;
     real   reset_release_ps = 0.0;
 
+    // A ring left free drifts through half a period between the SAR's decisions; locked, it keeps within a few ps.
+    localparam real CAL_LOCKED_PS = 10.0;
+
     task automatic check(input bit ok, input string message);
         if (!ok) begin
             failures++;
@@ -146,9 +149,18 @@ module logic_tb;
     int searches = 0;
     always @(posedge chip.park) searches++;
 
-    // calibration attempts
+    // calibration attempts, and the ring while the SAR and its check read the sampler
     int attempts = 0;
     always @(posedge chip.cal) attempts++;
+    int  held_decisions = 0;
+    real cal_offset_ps = 0.0;
+    always @(negedge chip.inj) if (chip.logic_top.state == chip.logic_top.CALIBRATE
+                                   || chip.logic_top.state == chip.logic_top.CAL_CHECK) begin
+        #1;
+        if (chip.ring_en !== 1'b1) held_decisions++;
+        else if ((chip.offset_ps < 0.0 ? -chip.offset_ps : chip.offset_ps) > cal_offset_ps)
+            cal_offset_ps = chip.offset_ps < 0.0 ? -chip.offset_ps : chip.offset_ps;
+    end
 
     // hand-overs
     int bands_up = 0, bands_down = 0;
@@ -570,7 +582,7 @@ module logic_tb;
         // the sampler's offset calibration, one offset a run
         end else if (scenario == "calibration") begin
             start(phase);
-            while (!chip.logic_top.cal_done && $realtime - reset_release_ps < 3e6) #(period_ps);
+            while (!chip.logic_top.cal_done && $realtime - reset_release_ps < 10e6) #(period_ps);
             check(chip.logic_top.cal_done, "calibration did not finish");
             residual_ps = offset_ps + chip.sampler.otrim_step_ps * (31.5 - chip.otrim);
             check(residual_ps > -chip.sampler.otrim_step_ps && residual_ps <= chip.sampler.otrim_step_ps,
@@ -579,15 +591,18 @@ module logic_tb;
             read_register(4'd11, value_high);
             check(value[5] == 1'b0 && value_high[7:6] == 2'd0 && attempts == 1,
                   $sformatf("status %b, %0d calibration retries, %0d attempts", value, value_high[7:6], attempts));
-            $display("calibration: offset %+.2f ps, otrim %0d, residual %+.3f ps, %.3f us", offset_ps,
-                     chip.otrim, residual_ps, ($realtime - reset_release_ps) * 1e-6);
+            check(held_decisions == 0 && cal_offset_ps <= CAL_LOCKED_PS,
+                  $sformatf("%0d injections with the ring held, ring %.2f ps off at worst", held_decisions,
+                            cal_offset_ps));
+            $display("calibration: offset %+.2f ps, otrim %0d, residual %+.3f ps, %.3f us, ring %.2f ps off",
+                     offset_ps, chip.otrim, residual_ps, ($realtime - reset_release_ps) * 1e-6, cal_offset_ps);
 
         // An offset beyond the trim's reach: status shows it from the first check on, the calibration runs
         // four times in all and then keeps its rail, and the loop locks with the rest of the offset. With
         // +later_ps the offset comes into reach during the first wait, and the first retry clears the fault.
         end else if (scenario == "saturated") begin
             start(phase);
-            while (chip.logic_top.state != chip.logic_top.CAL_WAIT && $realtime - reset_release_ps < 3e6)
+            while (chip.logic_top.state != chip.logic_top.CAL_WAIT && $realtime - reset_release_ps < 10e6)
                 #(period_ps);
             read_register(4'd7, value);
             check(value[5] == 1'b1 && value[2] == 1'b0,
