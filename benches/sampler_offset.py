@@ -42,13 +42,27 @@ BIAS_STEPS = 4
 GUIDED_LIMIT = 6
 PROBE_LIMIT = 24
 
-# offset trim, searched as the logic does it: a SAR from the MSB with cal high and p0 crossing at the pulse centre
+# offset trim, searched as the logic does it: a SAR from the MSB with cal high, after the search, with the ring
+# running at the code found and locked by the injection
 TRIM_BITS = 6
 TRIM_TOP = (1 << TRIM_BITS) - 1
 CAL_STEP = "2p"
 
-# The runs are noiseless and each starts from the operating point, so every decision of a bit's majority would be
-# the same; one decision a bit stands for the majority.
+# The locked ring crosses at the pulse centre, and the injection's short ties p0 to p4 while inj is high, so the
+# calibration runs carry a copy of the ring's short (Ninjn, Ninjp and their inverter in analog/ring.sp). The
+# phases stay the bench's ideal sines behind rsource.
+SHORT = """
+* the ring's injection short, in the calibration runs alone
+Nshort_inv short_b inj vdd vdd pmos_rvt l=20n nfin=4
+Nshort_invn short_b inj 0 0 nmos_rvt l=20n nfin=4
+Nshort_n p0 inj p4 0 nmos_lvt l=20n nfin=6
+Nshort_p p0 short_b p4 vdd pmos_lvt l=20n nfin=6
+Cw_short_b short_b 0 {cw}
+"""
+
+# The logic holds each trial code for a cycle before it counts the decisions of the next four cycles, so each
+# decision it counts sees the code settled, as a run started from the operating point at that code does. The runs
+# are noiseless, so every decision of a bit's majority would be the same and one decision a bit stands for it.
 CALIBRATE = """.control
 alterparam toff = 0
 alterparam cal = 1
@@ -370,7 +384,7 @@ def probe_deck(netlist, point, exact, code):
 
 
 def calibration_deck(netlist):
-    return netlist + CALIBRATE.format(top=1 << (TRIM_BITS - 1), bits=TRIM_BITS, step=CAL_STEP)
+    return netlist + SHORT + CALIBRATE.format(top=1 << (TRIM_BITS - 1), bits=TRIM_BITS, step=CAL_STEP)
 
 
 def run_deck(folder, name, deck, what):

@@ -164,6 +164,8 @@ def test_calibration_deck_matches_the_bisection_deck():
     assert "let weight = 32\n" in deck
     assert "repeat 6\n" in deck
     assert f"tran {offset.CAL_STEP} $&tfinish\n" in deck
+    assert "Nshort_n p0 inj p4 " in deck and "Nshort_p p0 short_b p4 " in deck
+    assert "Nshort" not in offset.probe_deck("* netlist\n", 301, exact=True, code=37)
     bisection = (offset.DECK.read_text())
     assert "let weight = 32\n" in bisection
     assert f"tran {offset.CAL_STEP} $&tfinish\n" in bisection
