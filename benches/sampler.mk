@@ -12,3 +12,10 @@ $(SAMPLER_CORNERS:%=sampler-offset-%): sampler-offset-%: benches/sampler_null.sp
 	benches/ngrun benches/sampler_null.sp --corner $*
 	benches/sampler_offset.py --corner $* --seeds 1-32 \
 	  --cells build/bench/sampler_null.$*/cells.spice --header build/bench/sampler_null.$*/header.spice
+
+# The chip's calibration on transistors with the logic co-simulated, one seed at tt, against the offset bench's
+# code for that seed
+.PHONY: sampler-cal-cosim
+sampler-cal-cosim: benches/sampler_cal_cosim.py rtl/cosim/calibration_cosim.sv rtl/sourcelock_logic.sv
+	benches/ngrun "python3 benches/sampler_cal_cosim.py --seed 1" --command --corner tt \
+	  --out build/bench/sampler_cal_cosim.tt
