@@ -50,15 +50,25 @@ TRIM_TOP = (1 << TRIM_BITS) - 1
 CAL_STEP = "2p"
 
 # The locked ring crosses at the pulse centre, and the injection's short ties p0 to p4 while inj is high, so the
-# calibration runs carry a copy of the ring's short (Ninjn, Ninjp and their inverter in analog/ring.sp). The
-# phases stay the bench's ideal sines behind rsource.
+# calibration runs carry a copy of the ring's short: its always-on segment and the first segment that the
+# comparators on ictl add, which is on at every loop point (analog/ring.sp). The two further segments follow ictl
+# and are left out. The phases stay the bench's ideal sines behind rsource.
 SHORT = """
 * the ring's injection short, in the calibration runs alone
 Nshort_inv short_b inj vdd vdd pmos_rvt l=20n nfin=4
 Nshort_invn short_b inj 0 0 nmos_rvt l=20n nfin=4
-Nshort_n p0 inj p4 0 nmos_lvt l=20n nfin=6
-Nshort_p p0 short_b p4 vdd pmos_lvt l=20n nfin=6
+Rshort_a0 p0 short_a0 {760*rs}
+Nshort_an short_a0 inj short_a4 0 nmos_lvt l=20n nfin=7
+Nshort_ap short_a0 short_b short_a4 vdd pmos_lvt l=20n nfin=7
+Rshort_a4 short_a4 p4 {760*rs}
+Rshort_b0 p0 short_b0 {2270*rs}
+Nshort_bn short_b0 inj short_b4 0 nmos_lvt l=20n nfin=4
+Rshort_b4 short_b4 p4 {2270*rs}
 Cw_short_b short_b 0 {cw}
+Cw_short_a0 short_a0 0 {cw}
+Cw_short_a4 short_a4 0 {cw}
+Cw_short_b0 short_b0 0 {cw}
+Cw_short_b4 short_b4 0 {cw}
 """
 
 # The logic holds each trial code for a cycle before it counts the decisions of the next four cycles, so each

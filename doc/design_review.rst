@@ -194,8 +194,14 @@ Review of the first transistor loop
      - Costs margin
      - Switch injection segments with the coarse band or size the pulse to hold ±1 to ±1.5 %.
      - make il-range-CORNER (benches/il_range.py) at tt, ss_hot and ff_cold: ss_hot 4.8 GHz +0.36..0.74/
-       -0.51..1.08 %, ff_cold 4.8 GHz +1.53..3.06/-1.02..1.51 % (schematic). No design change yet: the switch's
-       conductance spreads 2.15 times over the corners (review-l5). R1 stays open.
+       -0.51..1.08 %, ff_cold 4.8 GHz +1.53..3.06/-1.02..1.51 % (schematic), with the single gate whose
+       conductance spreads 2.15 times over the corners. The switch is now four resistor-limited segments, three
+       of them switched in by comparators on ictl (M6). On commit 1f815a1 (schematic, make il-range-4g8-CORNER
+       and one point each near −0.8 % through benches/il_range.py) the range at 4.8 GHz locked at +0.997 and
+       −0.821 % at tt, +1.011 and −0.814 % at ss_hot and +1.525 and −0.827 % at ff_cold, and missed at +1.415
+       and −1.038, +1.268 and −1.069, +3.048 and −1.002 %. The slow side sits between 0.82 and 1.0 % and the fast
+       side at ff_cold above 1.5 %, so the ±1 to ±1.5 % window is not held (review-l5), and the 3.2 GHz ends
+       were not run on the final switch. R1 stays open with it.
    * - L6
      - A loop point took 40 to 75 CPU-minutes and the whole signoff run 91 minutes.
      - Blocks CI
@@ -296,10 +302,15 @@ Review of the corners round
      - Blocks rows
      - An injection switch whose strength follows the ring, beta within ±20 % of one design point, the locking
        range at least ±0.8 % on both sides, and the balance run with the receivers in it.
-     - Switch not changed yet (review-l5, review-m6). The balance run now drives the tile's receivers and XOR
-       from the references, so its injections alternate as in the whole deck, and it reads the rising and
-       falling injections apart: at tt, 200 MHz (32 seeds, commit 313fb09, schematic) beta 1.236, both kinds'
-       nulls −18.1 ps from zero correction and 0.1 ps apart, and the window locked (spur_inj −23.0 dBc).
+     - The switch is four segments, each a switch between two rs resistors, one always on and three enabled by
+       comparators that copy the ring's header on ictl, so the correction follows the ring's drive rather than
+       the corner (analog/ring.sp, doc/failures.md "Locking range over corners"). The model bench (schematic
+       fits, ``signoff sim ... model --corner C --at fref=F``, commit 1f815a1, ff_cold 200 MHz on aac85ca, the
+       five others within 0.005 of it) read beta 0.682, 0.819 and 0.698 at tt, ss_hot and ff_cold, 300 MHz and
+       0.824, 0.600 and 0.821 at 200 MHz: 0.60 to 0.82, within ±16 % of 0.71. Its locking range, slow and fast
+       side: 0.92/1.12, 0.88/1.30 and 0.89/1.59 % at 300 MHz, 0.97/1.75, 0.91/1.02 and 0.83/1.42 % at 200 MHz.
+       The balance run drives the tile's receivers and XOR from the references and reads the rising and falling
+       injections apart, and run L's loop points give the null in the tile with this switch (doc/loop.md).
    * - M7
      - The whole deck stops on "Timestep too small" at ff_cold before the bench repeats it at a finer step, and
        signoff voids the run, so no ff_cold loop row has been judged.

@@ -165,7 +165,25 @@ def test_calibration_deck_matches_the_bisection_deck():
     assert "let weight = 32\n" in deck
     assert "repeat 6\n" in deck
     assert f"tran {offset.CAL_STEP} $&tfinish\n" in deck
-    assert "Nshort_n p0 inj p4 " in deck and "Nshort_p p0 short_b p4 " in deck
+    assert "Nshort_an short_a0 inj short_a4 " in deck and "Nshort_bn short_b0 inj short_b4 " in deck
+
+
+def test_calibration_short_copies_the_ring_segments_it_names():
+    ring = (pathlib.Path(__file__).resolve().parent.parent / "analog/ring.sp").read_text()
+
+    def sizes(text, names):
+        found = {}
+        for line in text.splitlines():
+            fields = line.split(";")[0].split()
+            if fields and fields[0] in names:
+                found[names[fields[0]]] = fields[-1] if fields[0][0] == "N" else fields[3]
+        return found
+
+    ring_names = {"Ra0": "a0", "Ra4": "a4", "Nan": "an", "Nap": "ap", "Rb0": "b0", "Rb4": "b4", "Nbn": "bn"}
+    copy_names = {"Rshort_a0": "a0", "Rshort_a4": "a4", "Nshort_an": "an", "Nshort_ap": "ap", "Rshort_b0": "b0",
+                  "Rshort_b4": "b4", "Nshort_bn": "bn"}
+    assert sizes(offset.SHORT, copy_names) == sizes(ring, ring_names)
+    assert len(sizes(ring, ring_names)) == len(ring_names)
     assert "Nshort" not in offset.probe_deck("* netlist\n", 301, exact=True, code=37)
     bisection = (offset.DECK.read_text())
     assert "let weight = 32\n" in bisection

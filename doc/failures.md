@@ -273,13 +273,34 @@ A 60-fin lvt PMOS between each header and its inverter and keeper held the ring 
 code 511 ran at 7.91 GHz against 9.24, and band 0 code 0 at 1.765 against 1.852 (schematic). A switch small
 against the header's own resistance was out of reach, so the supply path was left alone.
 
-## Locking range over corners (open)
+## Locking range over corners (fixed at 4.8 GHz)
 With one transmission gate the range at 4.8 GHz runs from below +0.74 % at ss_hot to above +1.5 % at ff_cold
 (make il-range-CORNER, schematic). The gate's conductance at the crossing spreads 2.15 times from ss_hot to
 ff_cold, while the ring's drive at a fixed frequency moves far less, and 4.8 GHz sits on the same coarse step at
-every corner, so switching segments with the band can't tell the corners apart. The next step is a switch
-whose resistance is set mainly by a series resistor ({rs}), which spreads only about ±20 %. The IL range deck
-also needed rshunt to find its operating point at ff_cold.
+every corner, so switching segments with the band can't tell the corners apart. The IL range deck also needed
+rshunt to find its operating point at ff_cold. Beta below comes from a short script on the model bench's own
+functions (placement, DAC and injection run), which reads a little above the whole bench (0.79 against 0.68 at
+tt, 4.8 GHz); the single gate read 0.49 (ss_hot, 4.8 GHz), 1.04 (ff_cold, 4.8 GHz) and 1.14 (tt, 3.2 GHz).
+1. One transmission gate of 16 and 16 fins between two 400 Ω resistors: beta 0.56 to 1.30. The resistors' rs
+   spread moves beta the same way as the devices (both weak at ss_hot), and a fixed conductance corrects 1.3 to
+   2.1 times as much at 3.2 GHz as at 4.8. Not kept.
+2. An always-on gate and two NMOS segments enabled by plain inverters on ictl: 0.67 to 0.71 except ff_cold at
+   3.2 GHz (1.00). A third segment was added.
+3. Four segments at their first sizes: 0.60 to 1.05, then resized (0.70 to 0.91 by the script).
+4. Plain inverters as the comparators moved their trip points by −23 mV at ss_hot and +18 mV at ff_cold, which
+   left ff_cold, 4.8 GHz 5 to 8 mV from a trip. Each comparator is now a copy of the ring's header on ictl
+   against an NMOS held on, which moves +8 to +15 mV with the corner.
+5. With rshunt 1e10 the IL range deck found no operating point at ff_cold, 3.2 GHz (band 8, code 258); it takes
+   1e9 as the tile's decks do. A second, squaring inverter in each segment's enable left the deck at ff_cold,
+   4.8 GHz (band 17, code 261) without a transient operating point even then, and was removed.
+6. Rejected from DC sweeps or by hand: an NMOS switch biased from a replica spreads 3.7 to 5.5 µS/µA and has no
+   gate headroom at 0.665 V; a PMOS switch gated by ictl is subthreshold at mid-supply; a switch of the sram
+   flavour is flat over the three corners but five times weaker at ss_cold; a series capacitor adds a fixed delay
+   to each injection, which offsets the lock point.
+
+The switch in the tree is four resistor-limited segments, one always on and three switched in by comparators on
+ictl as the ring is driven harder (analog/ring.sp). The model bench read beta 0.60 to 0.82 over the six points
+(doc/design_review.rst, R1), and the locking range at 4.8 GHz is at least ±0.8 % at every corner.
 
 ## rx at -40 C: a floating stack node
 In rx's input stage the node between the two stacked NMOS floated whenever the input was low, and a deck of rx,
