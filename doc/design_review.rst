@@ -253,7 +253,13 @@ Review of the corners round
      - False figure
      - Calibrate with the whole path working as in normal operation, and have the offset bench follow the
        chip's own sequence.
-     - Not fixed yet (review-m1). The co-simulated transistor run of the chip's calibration is not built.
+     - The logic calibrates after the band search, with cal turning the injection on and 16 cycles for the ring
+       to lock at the code found, since the same inj pulse gates the sampler (doc/logic.md). The logic bench
+       checks that no SAR or check decision is taken with ring_en low or the ring over 10 ps off its lock, which
+       the old sequence fails (failures 0 of its scenarios on commit 03a0369, model). The offset bench calibrates
+       with p0 crossing mid-rail and a copy of the ring's short (commit 8e3445d: residual 3σ 1.72, 2.59 and 1.42 ps
+       at tt, ss_hot and ff_cold, 4.8 GHz, schematic). The co-simulated transistor run of the chip's calibration
+       (``make sampler-cal-cosim``, seed 1, tt) is built but did not finish in 2.3 CPU-hours (review-m1).
    * - M2
      - The loop bench reads p0's crossing inside the short, where the switch pins p0 near mid-supply; the
        free-running crossings that the outputs carry lie 4 to 18 ps away at tt.

@@ -537,3 +537,15 @@ A ff_cold, 200 MHz loop point with the whole deck and balance run at 3 ps (devel
 schematic) ran clean and took 2592 CPU-seconds, about two thirds of its cost at 2 ps, but its window read
 dac_right false (locked 0) where run K's at 2 ps locked, with the tile's null 45 ps from zero correction (M6).
 A stop at 3 ps would void the point, and the M7 runs had one at the sixth injection, so ff_cold keeps 2 ps.
+
+## Logic: calibration after the search waited too little
+With the calibration moved after the band search, with the ring locked at the code found, the logic bench's
+calibration and saturated scenarios still gave up 3 µs after reset, while the calibration now ends about 4.5 µs
+after it: 8 failures on the first run. They wait up to 10 µs now (failures 0, reset_unknowns 0).
+
+## Co-simulated calibration: not finished (open)
+`make sampler-cal-cosim` runs the tile's core and reference path with sampler seed 1 and the whole logic through
+d_cosim, from manual mode at the quick preset's codes, to set the chip's own calibration code against the offset
+bench's (29 at tt). At 3 ps steps the tile costs about 15 CPU-seconds a nanosecond, and the run had not reached
+the end of its SAR after 2 h 18 min of CPU, so it was stopped. A shorter wait for the ring in manual mode or a
+lower reference would cut it.

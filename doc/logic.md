@@ -22,8 +22,11 @@ is locked. Every write from the register port reaches the analog codes through t
 
 ## Sequencer
 
-After reset the bias settles for 128 reference cycles. The sampler's offset is then calibrated with cal high and
-injection pulses running, the ring still off. This is a SAR over otrim from the MSB. Each bit waits one cycle for
+After reset the bias settles for 128 reference cycles. The ring and divider then start, and after 16 cycles the
+search begins with the forwarded clocks parked (next section). Once the search has found its band and code, the
+sampler's offset is calibrated with the ring running there: cal rises, which also turns the injection on, and the
+logic waits 16 cycles (CAL_LOCK) for the injection to lock the ring, so the gm gates see the ring's own level at
+the pulse. The calibration is a SAR over otrim from the MSB. Each bit waits one cycle for
 the new code and takes a majority of the eight decisions of the next four cycles (both injections of each). A
 majority of ones means the residual offset is still positive, so the bit stays set, because raising otrim lowers
 the offset. otrim holds afterwards.
@@ -36,10 +39,10 @@ waits 1024 cycles with cal low and runs again, up to three times, counting its r
 too, otrim stays at its rail, the bit stays set and the start-up goes on. Lock is not held back then. The ring
 still runs at 16 f_ref, and the loop settles where the decisions balance, which is the rest of the offset away
 from the null. That costs locking margin but not the clock, and the status bit tells the host. A calibration
-takes 40 cycles (0.13 to 0.2 µs). Four that fail take about 3240 cycles with their waits (11 µs at 300 MHz,
-16 µs at 200 MHz), so such a part does not lock within the cold-start time.
-
-The ring and divider then start, and after 16 cycles the search begins with the forwarded clocks parked.
+takes 56 cycles with its lock wait (0.19 to 0.28 µs). Four that fail take about 3300 cycles with their waits (11 µs
+at 300 MHz, 16.5 µs at 200 MHz), so such a part does not lock within the cold-start time. A retry locks the ring again before
+its SAR. Searches after the first (a restart or a lost frequency) skip the calibration, and manual mode calibrates
+at its register codes before its first loop.
 
 ## Search
 

@@ -48,10 +48,14 @@ at 30 aF until the trim's corner spread is narrowed.
 
 ## Calibration
 
-After the bias settles and before the band search, with injection pulses running, the logic raises cal and runs
-a SAR over otrim from the MSB. It sets each bit in turn, takes a majority of several decisions, and keeps the bit
-when dec reads 1, the offset still positive. The SAR ends on the last code whose offset reads positive, so the
-offset left in cal mode lies between zero and one step. cal then falls and otrim holds.
+After the band search, with the ring running at the code found and locked by the injection, the logic raises cal
+and runs a SAR over otrim from the MSB. cal also turns the injection on, because the same inj pulse that shorts
+p0 to p4 gates the sampler, so a locked ring is the only way the gm gates see the ring's own level at the pulse as
+they do in the loop. The logic waits 16 reference cycles for the ring to lock, then sets each bit in turn, holds
+it a cycle, takes a majority of the next four decisions, and keeps the bit when dec reads 1, the offset still
+positive. The SAR ends on the last code whose offset reads positive, so the offset left in cal mode lies between
+zero and one step. cal then falls and otrim holds. Before this, the logic calibrated with the ring stopped, where
+p0 sits near 0.1 V and the gm pair is off, and the SAR nulled the comparator alone (finding M1 of the review).
 
 With cal high both sides take p0 through transmission gates ahead of the track switches, so the track switches
 and the gm pair stay in the path. Side a carries a second, cal-gated copy of its gate, and p4 two off dummies,
@@ -70,8 +74,9 @@ keeps the detector's full gain around zero.
 ## Residual offset
 
 `benches/sampler_offset.py` emulates the calibration for each of the 32 mismatch seeds. One ngspice run per seed
-holds the SAR in its control block, with cal high and p0 crossing mid-rail at the pulse centre, and reads one
-decision a bit. The runs are noiseless and each starts from the operating point, so every decision of a bit's
+holds the SAR in its control block, with cal high, p0 crossing mid-rail at the pulse centre as in the locked ring,
+and a copy of the ring's short between p0 and p4 (its always-on segment and the first segment the comparators on
+ictl add), and reads one decision a bit. The runs are noiseless and each starts from the operating point, so every decision of a bit's
 majority would be the same. The seed's null is then searched with the found code and cal low, on the grid of
 `benches/sampler_null.sp`'s bisection. The residual's 3-sigma is the 3-sigma of these nulls, in time at the
 bench's ring slope.
@@ -86,6 +91,12 @@ The table is from `benches/sampler_offset.py --seeds 1-32` on commit e14de11 at 
 run once on a machine loaded with other benches. Before the calibration the same seeds' nulls spread 5.4 ps at tt
 and 10.8 ps at ss_hot (3-sigma). The CPU is over the 8 minutes we aim for, and the SAR's six transients a seed are
 most of it (doc/failures.md has a try at running the seeds as copies in one deck).
+
+With the chip's new condition (the short in the calibration runs, the short's single transmission gate of the
+switch before the segmented one, commit 8e3445d, `make sampler-offset-CORNER`, 32 seeds, 4.8 GHz, schematic) the
+residual 3σ read 1.72 ps at tt (10 codes of 32 moved by one step), 2.59 ps at ss_hot and 1.42 ps at ff_cold (24
+codes moved, by up to four), against 1.78, 2.66 and 1.16 ps without the short, in about the same CPU. Three tt
+seeds calibrated with p0 held at 0.09 V, the old chip condition, found codes one step above the new ones.
 
 The residual follows the seed's raw offset. Cal mode drives both gm gates with the same rising p0, where normal
 operation drives them in opposite directions, so a threshold offset in the gm pair or the track switches weighs
@@ -126,8 +137,11 @@ not measured the sampler's gain in the tile.
 ## Open
 
 - The residual's 3-sigma misses 1.5 ps, for the reason above.
-- In the tile the calibration runs with the ring free-running, so p0's phase at the pulse changes from one
-  decision to the next, and the majority averages over it. The bench calibrates at one phase.
+- The co-simulated transistor run of the chip's calibration (`make sampler-cal-cosim`, seed 1 at tt, the tile's
+  core and reference path with the whole logic through d_cosim) is built but did not finish in 2.3 CPU-hours, so
+  the chip's code has not been set against the bench's 29.
+- The bench's copy of the short leaves out the two segments that follow ictl, and `benches/sampler_null.sp`'s own
+  calibration block has no short.
 - In the tile the decisions balance 2 to 54 ps of ring phase early of zero correction (above), against the
   architecture's 0.7 ps.
 - The crossings on the final block bench.
