@@ -375,10 +375,11 @@ Cfwd_q fwd_q 0 100f
         """
         # I high for 0.5 ns with Q rising in between: x rises on both of I's edges as at f_ref, and the run
         # holds the two injections without the idle part of a reference cycle. The operating point is settled, so
-        # I rises after 0.1 ns, and the run ends 65 ps after the second pulse.
+        # I rises after 0.1 ns. The run ends 0.45 ns after I falls: at ss_hot the pulse comes later than at tt, and
+        # a run 0.3 ns after it missed the second pulse.
         rise_at, fall_at, q_at = 0.1e-9, 0.6e-9, 0.35e-9 + self.q_late
         edge = 20e-12
-        stop = 0.9e-9
+        stop = 1.05e-9
         copies, lines = [], []
         for seed in sorted({seed for seed, _ in cases}):
             copies += [self.seeded("rx", seed), self.seeded("xor2", seed), self.seeded("pulsegen", seed)]
