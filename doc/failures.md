@@ -549,3 +549,10 @@ d_cosim, from manual mode at the quick preset's codes, to set the chip's own cal
 bench's (29 at tt). At 3 ps steps the tile costs about 15 CPU-seconds a nanosecond, and the run had not reached
 the end of its SAR after 2 h 18 min of CPU, so it was stopped. A shorter wait for the ring in manual mode or a
 lower reference would cut it.
+
+## Run cost: I-path decks cut too short
+The I-path decks were shortened to end 0.3 ns after I's falling edge, which kept both pulses at tt, 4.8 GHz with
+the skews unchanged to 0.001 ps. At ss_hot the pulse after the falling edge rose 0.25 ns after it and ended after
+the run did, so both ss_hot loop points of a CI run stopped on "no injection on one of I's edges" and the run was
+stopped. The decks again end 0.45 ns after the edge, and start 0.2 ns sooner than before, which saves about a
+sixth of their transient.
