@@ -556,3 +556,15 @@ the skews unchanged to 0.001 ps. At ss_hot the pulse after the falling edge rose
 the run did, so both ss_hot loop points of a CI run stopped on "no injection on one of I's edges" and the run was
 stopped. The decks again end 0.45 ns after the edge, and start 0.2 ns sooner than before, which saves about a
 sixth of their transient.
+
+## Segmented injection switch in the loop (open)
+Run L (commit 2b78af6, schematic) is the first loop run with the segmented switch. The model bench holds beta at
+0.60 to 0.82 over the six points, but the balance runs in the tile read 0.90, 1.06, 0.84, 0.79, 0.90 and 0.88 (tt,
+ss_hot, ff_cold at 4.8 and 3.2 GHz), and the nominal null stays 4 to 23 ps early of zero correction. At tt,
+200 MHz, where the tile's beta is 1.06, the window's corrections had the wrong sign (locked 0, spur_inj
+−23.6 dBc), and at ff_cold, 300 MHz the window's offsets jumped by about 12 ps between cycles (spur_half
+−19.1 dBc, step_err 314 %). Run K's single gate locked at all six points and met spur_half, but missed spur_inj
+by more at ff_cold (−14.7 and −15.2 dBc against −26.7 and −24.8). The model bench's injection run and the tile
+differ in the segments' state and in the pulse the tile's own receivers and XOR make, so the next step is to read
+ictl and the segments' enables in the balance run, and then the sampler's share of the pulse (section 2 of the
+injection-strength issue).
