@@ -208,7 +208,9 @@ Review of the first transistor loop
      - The loop bench settles on the model fitted at the corner, then runs ten reference cycles of the whole
        transistor tile from the settled state.
      - The CPU of each bench point in doc/loop.md, CI's wall time in the README. Run K's loop points cost 47.7 to
-       65.9 CPU-minutes, over the aim of 20 (bench-time), and its `.ci/run` took 89.9 minutes.
+       65.9 CPU-minutes and its `.ci/run` took 89.9 minutes. With KLU in the I-path decks and a quicker operating
+       point search in every deck, run L's (commit 2b78af6) cost 35.9 to 58.7 CPU-minutes, still over the aim of
+       20, and its `.ci/run` took 75.9 minutes (bench-time).
    * - L7
      - At ss_hot band 16 sits wholly below band 15, so a binary search lands in a band that can't reach.
      - Blocks rows
@@ -316,7 +318,10 @@ Review of the corners round
        0.824, 0.600 and 0.821 at 200 MHz: 0.60 to 0.82, within ±16 % of 0.71. Its locking range, slow and fast
        side: 0.92/1.12, 0.88/1.30 and 0.89/1.59 % at 300 MHz, 0.97/1.75, 0.91/1.02 and 0.83/1.42 % at 200 MHz.
        The balance run drives the tile's receivers and XOR from the references and reads the rising and falling
-       injections apart, and run L's loop points give the null in the tile with this switch (doc/loop.md).
+       injections apart. In run L (commit 2b78af6, schematic) it read the tile's beta at 0.90, 1.06, 0.84, 0.79,
+       0.90 and 0.88 (tt, ss_hot, ff_cold at 300 and 200 MHz) and the nominal null 4.3, 18.0, 5.5, 6.0, 10.3 and
+       23.2 ps early of zero correction, and tt, 200 MHz lost lock with corrections of the wrong sign, so the
+       finding stays open (review-m6, doc/failures.md "Segmented injection switch in the loop").
    * - M7
      - The whole deck stops on "Timestep too small" at ff_cold before the bench repeats it at a finer step, and
        signoff voids the run, so no ff_cold loop row has been judged.
@@ -327,7 +332,10 @@ Review of the corners round
        that every driven net of the blocks and of the whole deck has a capacitor. At ff_cold the whole deck
        and the balance run take 2 ps at their first attempt, because the 200 MHz deck still stopped at 3 ps
        with no bare node left to blame. Development runs on the branch judged both ff_cold points with no
-       stop or repeat (locked 0, for the null, M6). In run K (commit cd5cef6) both ff_cold points were judged, with no stop or repeat: locked 1, phase_err_ps 4.19 and 7.15, spur_inj_dbc −15.2 and −14.7 (open).
+       stop or repeat (locked 0, for the null, M6). In run K (commit cd5cef6) both ff_cold points were judged, with no
+       stop or repeat: locked 1, phase_err_ps 4.19 and 7.15, spur_inj_dbc −15.2 and −14.7 (open). Run L (commit
+       2b78af6) judged them again with no stop: locked 1 at both, with the balance runs' operating points found by
+       ngspice's own search after the quick one found none.
    * - M8
      - The noise of bias and idac on ictl sets the jitter at 9 to 17 ps against 4 ps.
      - Blocks a row

@@ -112,9 +112,11 @@ bench at the crossings of the corners (doc/crossings.md).
 
 CI runs `make test`. The ring and codes benches run at three corners, the loop and model benches at six points
 (three corners, two references), the skew bench at tt, 300 MHz and the logic bench once, side by side, and then
-the three planted faults. Run K took 89.9 minutes on 8 cores (signoff 89.4, of which the faults 18.4), over the
-60-minute aim and under CI's 120-minute limit, and every loop point is over the 20-minute aim (47.7 to 65.9
-CPU-minutes, doc/loop.md). Both are on the open list (bench-time).
+the three planted faults. Run L took 75.9 minutes on 8 cores (signoff 75.4, of which the benches 59.5 and the
+faults 16.0), over the 60-minute aim and under CI's 120-minute limit. Every loop point is over the 20-minute aim
+(35.9 to 58.7 CPU-minutes, doc/loop.md). Both are on the open list (bench-time). Run L ended SIGNOFF FAIL for three
+rows that run K had met and the segmented switch lost (lock and lock_tt at tt, 200 MHz, and spur_half); they were
+put on the open list after the run, and the run was not repeated.
 
 ## Layout
 
