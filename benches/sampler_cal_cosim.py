@@ -106,37 +106,7 @@ Vref_i ref_i_src 0 PWL({square(2e-9)})
 Rref_i ref_i_src ref_i 50
 Vref_q ref_q_src 0 PWL({square(2e-9 + 0.25 / tile.fref)})
 Rref_q ref_q_src ref_q 50
-Xrx_i ref_i ri trim0 trim1 trim2 trim3 trim4 trim5 trim6 vdd 0 rx
-Xrx_q ref_q rq 0 0 0 0 0 0 vdd vdd 0 rx
-Xck_ref ri ck_ref vdd 0 outbuf
-Xxor ri rq x vdd 0 xor2
-Xbias iref bias_en vdd 0 bias
-Xdac code0 code1 code2 code3 code4 code5 code6 code7 code8 gain0 gain1 band3 band4 iref ictl vdd 0 idac
-Xring inj ring_en ictl band0 band1 band2 p0 p1 p2 p3 p4 p5 p6 p7 vdd 0 ring
-Xpulse x inj_en ictl band0 band1 band2 inj smp stb vdd 0 pulsegen
-Xsampler p0 p4 p2 p6 inj smp stb dec pol cal otrim0 otrim1 otrim2 otrim3 otrim4 otrim5 vdd 0 sampler_s{seed}
-Xbuf0 p0 ck0 vdd 0 outbuf
-Xbuf2 p2 ck90 vdd 0 outbuf
-Xbuf4 p4 ck180 vdd 0 outbuf
-Xbuf6 p6 ck270 vdd 0 outbuf
-Xbuf1 p1 ck_div vdd 0 outbuf
-Xbuf3 p3 dummy3 vdd 0 outbuf
-Xbuf5 p5 dummy5 vdd 0 outbuf
-Xbuf7 p7 dummy7 vdd 0 outbuf
-Cd3 dummy3 0 10f
-Cd5 dummy5 0 10f
-Cd7 dummy7 0 10f
-Xdiv ck_div div_rst_n div_i div_q st0 st1 st2 st3 st4 st5 st6 st7 vdd 0 div16
-C0 ck0 0 10f
-C90 ck90 0 10f
-C180 ck180 0 10f
-C270 ck270 0 10f
-Cpin_ck_ref ck_ref 0 0.54f
-Cpin_dec dec 0 0.56f
-Cpin_pol pol 0 0.56f
-""" + "\n".join(f"Cw_{node} {node} 0 {{cw}}" for node in ("ri", "rq", "x", "inj", "smp", "stb", "iref", "ictl",
-                                                          "ck_div", "dummy3", "dummy5", "dummy7", "div_i",
-                                                          "div_q", "ck_ref", "dec", "pol")) + f"""
+{tile.core_netlist("rx", "xor2", "pulsegen", f"sampler_s{seed}")}
 
 * logic, with the bridges of benches/cosim.inc
 .model cosim_sense adc_bridge in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=1p fall_delay=1p
