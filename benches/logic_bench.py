@@ -1,5 +1,6 @@
 """logic bench: the logic's scenarios around the chip model and the reset test, in Icarus."""
 import argparse
+import concurrent.futures
 import os
 import pathlib
 import re
@@ -41,6 +42,9 @@ SCENARIOS = (
        ("saturated", {"offset_ps": 20.0}), ("saturated", {"offset_ps": -20.0}),
        ("saturated", {"offset_ps": 20.0, "later_ps": 10.0})]
 )
+
+# scenarios run side by side, one vvp run each; the count changes the wall time only
+WORKERS = 4
 
 
 class BenchFailed(Exception):
@@ -124,11 +128,16 @@ def main():
     failures = 0
     locks = {}
     log = []
-    for name, values in SCENARIOS:
-        if args.only and name != args.only:
-            continue
-        plusargs = [f"+scenario={name}"] + [f"+{key}={value}" for key, value in values.items()]
-        text = simulate(scenarios_binary, plusargs)
+    chosen = [(name, values) for name, values in SCENARIOS if not args.only or name == args.only]
+
+    def scenario(case):
+        name, values = case
+        return simulate(scenarios_binary, [f"+scenario={name}"] + [f"+{key}={value}" for key, value in values.items()])
+
+    # the scenarios are independent runs of one binary, WORKERS side by side; they are read in the table's order
+    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        texts = list(pool.map(scenario, chosen))
+    for (name, values), text in zip(chosen, texts):
         log.append(f"==== {label(name, values)}\n{text}")
         passed, checks = scenario_result(text, name)
         if not passed:

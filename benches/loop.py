@@ -6,10 +6,12 @@ or by hand through benches/ngrun's folder layout. Writes only in SIGNOFF_DIR and
 simulation fails.
 """
 import argparse
+import concurrent.futures
 import math
 import os
 import pathlib
 import re
+import signal
 import subprocess
 import sys
 
@@ -24,6 +26,11 @@ from tile import (CODE_BITS, FINE_CORNERS, FINE_STEP, MAX_STEP, RATIO, ROOT, SEA
                   SimulationFailed, Tile, behavioural, waves)
 
 SEEDS = range(1, 33)
+# Runs side by side within one point: the sampler seeds' workers, and beside them the I-path decks of eight seeds.
+# Each is one single-threaded ngspice run in its own folder or under its own name; the counts fix which decks run,
+# and the results do not depend on them.
+SAMPLER_WORKERS = 3
+ISKEW_WORKERS = 2
 UPSTREAM_SKEW = 2e-12
 SETTLED_PS = 1.0
 FRAC_BITS = 10
@@ -35,11 +42,13 @@ SETTLE_MIN_CYCLES = 4000
 SETTLE_MAX_CYCLES = 100000
 # balance run: the reference path and core of the tile at the preset code with reference edges whose spacing
 # sweeps the detuning an injection from BALANCE_HIGH to BALANCE_LOW ring periods, one step an injection, after a
-# first one that locks
+# first one that locks. The sweep ran to -0.18 in 15 steps of 0.015 until run L; its fits (beta, turns, nulls) at
+# all seven points of that run came out the same from its first 13 injections, which this sweep holds, and the
+# injections after them had slipped or been left out at five points.
 INJECTION_RATIO = RATIO // 2
 BALANCE_HIGH = 0.03
-BALANCE_LOW = -0.18
-BALANCE_STEPS = 15
+BALANCE_LOW = -0.12
+BALANCE_STEPS = 11
 BALANCE_FIRST = 1.0e-9
 # ring crossings that place the ring's phase between injections: from the second to the sixth period after one,
 # clear of the short's disturbance and a whole turn of the divider's four-period pattern
@@ -75,22 +84,30 @@ WHOLE_SAVES = ["v(ck_ref)", "v(xtile.p0)", "v(xtile.inj)", "v(xtile.smp)", "v(ck
 
 
 class Bench(Tile):
-    def sampler_offsets(self):
-        """Each seed's sampler null in seconds after its offset calibration, from the sampler's own offset bench;
-        each seed's calibrated otrim goes to self.otrim for the transistor window."""
+    def start_sampler_offsets(self):
+        """Start the sampler's own offset bench on every seed, in SAMPLER_WORKERS runs side by side; its output
+        goes to sampler_offset.log, and sampler_offsets() waits for it."""
         script = ROOT / "benches/sampler_offset.py"
         if not script.exists():
             raise SimulationFailed("benches/sampler_offset.py is missing")
         command = [sys.executable, str(script), "--cells", str(self.netlist), "--header", str(self.header),
                    "--corner", os.environ.get("SIGNOFF_CORNER", "tt"), "--fring", str(self.fout),
-                   "--out", str(self.folder / "sampler"), "--seeds", f"{SEEDS[0]}-{SEEDS[-1]}"]
-        run = subprocess.run(command, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-        (self.folder / "sampler_offset.log").write_text(run.stdout)
-        if run.returncode != 0:
-            last = run.stdout.strip().splitlines()[-1:] or ["no output"]
+                   "--out", str(self.folder / "sampler"), "--seeds", f"{SEEDS[0]}-{SEEDS[-1]}",
+                   "--workers", str(SAMPLER_WORKERS)]
+        log = open(self.folder / "sampler_offset.log", "w")
+        with log:
+            return subprocess.Popen(command, stdout=log, stderr=subprocess.STDOUT, text=True, start_new_session=True)
+
+    def sampler_offsets(self, process):
+        """Each seed's sampler null in seconds after its offset calibration, from the run that
+        start_sampler_offsets() began; each seed's calibrated otrim goes to self.otrim for the transistor window."""
+        returncode = process.wait()
+        output = (self.folder / "sampler_offset.log").read_text()
+        if returncode != 0:
+            last = output.strip().splitlines()[-1:] or ["no output"]
             raise SimulationFailed(f"sampler offset run failed: {last[0]}")
         offsets, self.otrim = {}, {}
-        for line in run.stdout.splitlines():
+        for line in output.splitlines():
             match = re.match(r"\s*seed(\d+)_null_ps\s*=\s*([-+0-9.eE]+)", line)
             if match:
                 offsets[int(match.group(1))] = float(match.group(2)) * 1e-12
@@ -752,28 +769,39 @@ def run(bench, args):
         band, exact, lsb_hz = bench.quick_preset(gain)
     code = int(round(exact))
 
-    # I path seeds, eight a deck: at tt one deck of 32 took about 400 s, one of eight 62 s
-    skews = {}
-    for first in range(0, len(SEEDS), 8):
-        chunk = list(SEEDS[first:first + 8])
-        skews.update(bench.injection_skew(band, code, gain, chunk, name=f"iskew{chunk[0]}"))
-    worst_skew_seed = max(skews, key=lambda seed: abs(skews[seed]))
-    bench.note(f"I path: worst seed {worst_skew_seed}, rise/fall skew {skews[worst_skew_seed] * 1e12:.2f} ps")
+    # The sampler seeds run beside the I-path decks; nothing in either depends on the other.
+    sampler = bench.start_sampler_offsets()
 
-    # the upstream tile's rise/fall skew, of the sign that adds to the worst seed's, and the worst seed's skew
-    # across the trim, which is steeper at its ends than near mid-code, in one deck
-    rise_late = math.copysign(UPSTREAM_SKEW, skews[worst_skew_seed])
-    trim_curve = {TRIM_MID: skews[worst_skew_seed]}
-    cases = [(worst_skew_seed, trim) for trim in tile_model.TRIM_POINTS if trim not in trim_curve]
-    found = bench.injection_skew_cases(band, code, gain, cases, name="iskew_trim")
-    trim_curve.update({trim: skew for (_, trim), skew in found.items()})
-    if trim_curve[0] == trim_curve[127]:
-        raise SimulationFailed("the rx trim does not move the injection skew")
-    bench.note("rx trim, worst seed: " + ", ".join(f"{trim} {trim_curve[trim] * 1e12:.2f} ps"
-                                                   for trim in tile_model.TRIM_POINTS))
+    # I path seeds, eight a deck: at tt one deck of 32 took about 400 s, one of eight 62 s
+    try:
+        chunks = [list(SEEDS[first:first + 8]) for first in range(0, len(SEEDS), 8)]
+        skews = {}
+        with concurrent.futures.ThreadPoolExecutor(max_workers=ISKEW_WORKERS) as pool:
+            for found in pool.map(lambda chunk: bench.injection_skew(band, code, gain, chunk,
+                                                                      name=f"iskew{chunk[0]}"), chunks):
+                skews.update(found)
+        worst_skew_seed = max(skews, key=lambda seed: abs(skews[seed]))
+        bench.note(f"I path: worst seed {worst_skew_seed}, rise/fall skew {skews[worst_skew_seed] * 1e12:.2f} ps")
+
+        # the upstream tile's rise/fall skew, of the sign that adds to the worst seed's, and the worst seed's skew
+        # across the trim, which is steeper at its ends than near mid-code, in one deck
+        rise_late = math.copysign(UPSTREAM_SKEW, skews[worst_skew_seed])
+        trim_curve = {TRIM_MID: skews[worst_skew_seed]}
+        cases = [(worst_skew_seed, trim) for trim in tile_model.TRIM_POINTS if trim not in trim_curve]
+        found = bench.injection_skew_cases(band, code, gain, cases, name="iskew_trim")
+        trim_curve.update({trim: skew for (_, trim), skew in found.items()})
+        if trim_curve[0] == trim_curve[127]:
+            raise SimulationFailed("the rx trim does not move the injection skew")
+        bench.note("rx trim, worst seed: " + ", ".join(f"{trim} {trim_curve[trim] * 1e12:.2f} ps"
+                                                       for trim in tile_model.TRIM_POINTS))
+    except BaseException:
+        # the sampler bench and its ngspice runs share a session of their own
+        os.killpg(sampler.pid, signal.SIGKILL)
+        sampler.wait()
+        raise
 
     # sampler seeds
-    offsets = bench.sampler_offsets()
+    offsets = bench.sampler_offsets(sampler)
     sigma3 = measure.three_sigma(list(offsets.values()))
     mean_offset = numpy.mean(list(offsets.values()))
     worst_offset_seed = max(offsets, key=lambda seed: abs(offsets[seed] - mean_offset))

@@ -2,6 +2,8 @@
 """Sampler null for fixed mismatch seeds after the start-up offset calibration, on the grid of
 benches/sampler_null.sp's bisection."""
 import argparse
+import concurrent.futures
+import copy
 import dataclasses
 import math
 import os
@@ -496,7 +498,10 @@ def main():
     parser.add_argument("--sigma", type=float, default=0.01, help="threshold sigma in volts")
     parser.add_argument("--fring", type=float, help="ring frequency in Hz (default: the deck's 4.8 GHz)")
     parser.add_argument("--out", help="run folder (default build/bench/sampler_offset.CORNER)")
+    parser.add_argument("--workers", type=int, default=1, help="seeds run side by side, one ngspice run each")
     args = parser.parse_args()
+    if args.workers < 1:
+        parser.error("--workers must be 1 or more")
 
     try:
         seeds = seed_list(args.seeds)
@@ -517,9 +522,21 @@ def main():
         code, nominal = calibrated_null(cells, header, netlist + "\n", out / "nominal", None, args.sigma, prior)
         print(f"nominal_otrim = {code}", flush=True)
         print(f"nominal_null_ps = {nominal:.3f}", flush=True)
+
+        # The seeds are dealt out in turn to the workers, each with its own copy of the prior that the nominal
+        # run taught, so a given worker count always runs the same decks. The bisection ends on the same pair of
+        # grid points whichever runs guide it, so the nulls do not depend on the count.
+        def worker(share):
+            own = copy.deepcopy(prior)
+            return [(seed, *calibrated_null(cells, header, netlist + "\n", out / f"seed{seed}", seed, args.sigma,
+                                            own)) for seed in share]
+
+        shares = [seeds[index::args.workers] for index in range(args.workers)]
+        with concurrent.futures.ThreadPoolExecutor(max_workers=args.workers) as pool:
+            for found in pool.map(worker, shares):
+                for seed, seed_code, null in found:
+                    codes[seed], nulls[seed] = seed_code, null
         for seed in seeds:
-            codes[seed], nulls[seed] = calibrated_null(cells, header, netlist + "\n", out / f"seed{seed}", seed,
-                                                       args.sigma, prior)
             print(f"seed{seed}_otrim = {codes[seed]}", flush=True)
             print(f"seed{seed}_null_ps = {nulls[seed]:.3f}", flush=True)
     except (RuntimeError, ValueError) as error:

@@ -88,6 +88,21 @@ QUICK_OP = "gminsteps=3"
 OP_FAILED = re.compile(r"operating point could not be simulated|Transient op failed|source stepping failed", re.I)
 
 
+def ngspice(deck, cwd, env=None):
+    """Run ngspice in batch mode on deck in cwd: (output, exit code, wall seconds, CPU seconds of this run).
+
+    The CPU is the run's own rusage, so runs that a bench starts side by side each count their own.
+    """
+    begun = time.time()
+    process = subprocess.Popen(["ngspice", "-b", str(deck)], cwd=cwd, env=env, stdout=subprocess.PIPE,
+                               stderr=subprocess.STDOUT, text=True)
+    with process.stdout:
+        output = process.stdout.read()
+    _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    return output, process.returncode, time.time() - begun, usage.ru_utime + usage.ru_stime
+
+
 def stopped_on_timestep(error):
     """Whether a run stopped on ngspice's "Timestep too small", in a transient or in its operating point."""
     return "timestep too small" in str(error).lower()
@@ -156,14 +171,9 @@ class Tile:
             # still left the I-path seeds' deck without one at tt, 200 MHz
             deck.write_text(f"* sourcelock loop bench: {name}\n.include {self.header}\n"
                             f".option method={method} rshunt=1e9 {search} {solver}\n{body}\n.end\n")
-            before = os.times()
-            begun = time.time()
-            run = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, stdout=subprocess.PIPE,
-                                 stderr=subprocess.STDOUT, text=True)
-            after = os.times()
-            wall += time.time() - begun
-            cpu += after.children_user + after.children_system - before.children_user - before.children_system
-            log = run.stdout
+            log, returncode, run_wall, run_cpu = ngspice(deck.name, self.folder)
+            wall += run_wall
+            cpu += run_cpu
             if not (search and OP_FAILED.search(log)):
                 break
             self.note(f"{name}: no operating point from the quick search; run again with ngspice's own")
@@ -172,8 +182,8 @@ class Tile:
         bad = [line for line in log.splitlines() if not re.search(r"Error: measure|meas.*failed", line)
                and re.search(r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|[Tt]imestep too small|"
                             r"no such command|Unable to open|^Too (few|many) parameters", line)]
-        if run.returncode != 0 or bad:
-            raise SimulationFailed(f"{name}: " + ("; ".join(bad[:3]) if bad else f"exit {run.returncode}"))
+        if returncode != 0 or bad:
+            raise SimulationFailed(f"{name}: " + ("; ".join(bad[:3]) if bad else f"exit {returncode}"))
         return log
 
     # ---- deck pieces

@@ -1,5 +1,4 @@
 import pathlib
-import subprocess
 import sys
 
 import pytest
@@ -9,10 +8,10 @@ import tile  # noqa: E402
 
 
 def fake_ngspice(logs, decks):
-    """subprocess.run standing in for ngspice: records each deck and answers with the next log."""
-    def run(command, cwd, **_):
-        decks.append((pathlib.Path(cwd) / command[-1]).read_text())
-        return subprocess.CompletedProcess(command, 0, stdout=logs.pop(0))
+    """tile.ngspice standing in for ngspice: records each deck and answers with the next log."""
+    def run(deck, cwd, env=None):
+        decks.append((pathlib.Path(cwd) / deck).read_text())
+        return logs.pop(0), 0, 0.0, 0.0
     return run
 
 
@@ -24,7 +23,7 @@ def bench(tmp_path):
 
 def test_quick_search_runs_once_when_it_finds_the_operating_point(bench, monkeypatch):
     decks = []
-    monkeypatch.setattr(tile.subprocess, "run", fake_ngspice(["tend = 1e-9\n"], decks))
+    monkeypatch.setattr(tile, "ngspice", fake_ngspice(["tend = 1e-9\n"], decks))
     assert bench.spice("deck", "R1 a 0 1") == "tend = 1e-9\n"
     assert len(decks) == 1 and "gminsteps=3" in decks[0]
 
@@ -32,7 +31,7 @@ def test_quick_search_runs_once_when_it_finds_the_operating_point(bench, monkeyp
 def test_failed_quick_search_runs_again_with_ngspice_own(bench, monkeypatch):
     decks = []
     failed = "Warning: source stepping failed\nError: Transient op failed, timestep too small\n"
-    monkeypatch.setattr(tile.subprocess, "run", fake_ngspice([failed, "tend = 1e-9\n"], decks))
+    monkeypatch.setattr(tile, "ngspice", fake_ngspice([failed, "tend = 1e-9\n"], decks))
     assert bench.spice("deck", "R1 a 0 1") == "tend = 1e-9\n"
     assert "gminsteps=3" in decks[0] and "gminsteps" not in decks[1]
     assert any("quick search" in line for line in bench.log)
@@ -40,7 +39,7 @@ def test_failed_quick_search_runs_again_with_ngspice_own(bench, monkeypatch):
 
 def test_a_deck_that_fails_both_searches_fails(bench, monkeypatch):
     failed = "Error: The operating point could not be simulated successfully.\n"
-    monkeypatch.setattr(tile.subprocess, "run", fake_ngspice([failed, failed], []))
+    monkeypatch.setattr(tile, "ngspice", fake_ngspice([failed, failed], []))
     with pytest.raises(tile.SimulationFailed):
         bench.spice("deck", "R1 a 0 1")
 
@@ -48,7 +47,19 @@ def test_a_deck_that_fails_both_searches_fails(bench, monkeypatch):
 def test_without_the_quick_search_the_deck_runs_once_as_written(bench, monkeypatch):
     decks = []
     failed = "Error: Transient op failed, timestep too small\n"
-    monkeypatch.setattr(tile.subprocess, "run", fake_ngspice([failed], decks))
+    monkeypatch.setattr(tile, "ngspice", fake_ngspice([failed], decks))
     with pytest.raises(tile.SimulationFailed):
         bench.spice("deck", "R1 a 0 1", quick_op=False)
     assert len(decks) == 1 and "gminsteps" not in decks[0]
+
+
+def test_ngspice_returns_the_output_exit_code_and_own_cpu(tmp_path):
+    (tmp_path / "deck.sp").write_text("* divider\nV1 a 0 1\nR1 a b 1k\nR2 b 0 1k\n.control\nop\nprint v(b)\n.endc\n.end\n")
+    output, code, wall, cpu = tile.ngspice("deck.sp", tmp_path)
+    assert code == 0 and "v(b) = 5.000000e-01" in output
+    assert wall >= 0 and cpu >= 0
+
+
+def test_ngspice_on_a_missing_deck_does_not_pass(tmp_path):
+    output, code, _, _ = tile.ngspice("absent.sp", tmp_path)
+    assert code != 0 and "No such file" in output
