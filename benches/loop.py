@@ -42,13 +42,13 @@ SETTLE_MIN_CYCLES = 4000
 SETTLE_MAX_CYCLES = 100000
 # balance run: the reference path and core of the tile at the preset code with reference edges whose spacing
 # sweeps the detuning an injection from BALANCE_HIGH to BALANCE_LOW ring periods, one step an injection, after a
-# first one that locks. The sweep ran to -0.18 in 15 steps of 0.015 until run L; its fits (beta, turns, nulls) at
-# all seven points of that run came out the same from its first 13 injections, which this sweep holds, and the
-# injections after them had slipped or been left out at five points.
+# first one that locks. The sweep ran to -0.18 in 15 steps of 0.015 until run L, whose fits (beta, turns, nulls)
+# at all seven points came out the same from the first 13 of its 17 injections; the last ones had slipped at five
+# points. It keeps 15, which still reach a turn at -17 ps at 3.2 GHz, as an earlier seed pair needed.
 INJECTION_RATIO = RATIO // 2
 BALANCE_HIGH = 0.03
-BALANCE_LOW = -0.12
-BALANCE_STEPS = 11
+BALANCE_LOW = -0.15
+BALANCE_STEPS = 13
 BALANCE_FIRST = 1.0e-9
 # ring crossings that place the ring's phase between injections: from the second to the sixth period after one,
 # clear of the short's disturbance and a whole turn of the divider's four-period pattern
@@ -239,16 +239,24 @@ Vrst rst_n 0 {self.vdd}
         pol_right = bool(numpy.all(pols[0][1:] == 1) and numpy.all(pols[1][1:] == 1))
         tail = edges[-(SPUR_CYCLES + 1):]
         centres = measure.pulse_centres(t, data["v(xtile.inj)"], half)
-        cycle_offsets = numpy.array([numpy.mean(measure.phase_offsets(ring, centres[(centres > edges[k])
-                                                                                    & (centres < edges[k + 1])]))
-                                     if numpy.sum((centres > edges[k]) & (centres < edges[k + 1])) else numpy.nan
+        # The DAC's sign is read from the ring's free-running phase in each cycle, as the phase error is. The
+        # crossing nearest each centre lies inside the short, and where beta is near 1 the short holds it whatever
+        # the code (tt, 200 MHz in run L: 4.1 to 4.8 ps early over codes 317 to 326), so it stays a note.
+        period = 1.0 / self.fout
+        pinned_offsets = numpy.array([numpy.mean(measure.phase_offsets(ring, centres[(centres > edges[k])
+                                                                                     & (centres < edges[k + 1])]))
+                                      if numpy.sum((centres > edges[k]) & (centres < edges[k + 1])) else numpy.nan
+                                      for k in range(WINDOW_CYCLES)])
+        cycle_offsets = numpy.array([cycle_phase(ring, centres, period, edges[k], edges[k + 1])
                                      for k in range(WINDOW_CYCLES)])
         dac_right, logic_right = correction_sign(codes, cycle_offsets * 1e12, rise_reads, fall_reads)
         right_sign = dac_right and logic_right
         every_sixteen = bool(numpy.all(counts == RATIO))
         figures.update(every_sixteen=every_sixteen, rise_both=bool(rise_both), fall_both=bool(fall_both),
                        pol_right=pol_right, dac_right=dac_right, logic_right=logic_right,
-                       offsets_ps=numpy.round(cycle_offsets * 1e12, 2).tolist())
+                       offsets_ps=numpy.round(cycle_offsets * 1e12, 2).tolist(),
+                       pinned_offsets_ps=numpy.round(pinned_offsets * 1e12, 2).tolist(),
+                       dac_right_pinned=correction_sign(codes, pinned_offsets * 1e12, rise_reads, fall_reads)[0])
 
         inside = centres[(centres > tail[0]) & (centres < tail[-1])]
         if len(inside) < 2 * SPUR_CYCLES:
@@ -512,6 +520,16 @@ def read_balance(data, vdd, period, edges):
     used = int(numpy.argmin(good)) if not good.all() else len(good)
     return {"centres": centres, "before": before, "after": after, "periods": periods, "cycles": cycles,
             "early": early, "pol": pol, "resolves": resolves, "rising": rising, "delays": delays, "used": used}
+
+
+def cycle_phase(rises, centres, period, start, stop):
+    """Mean free-running phase that the injections between start and stop meet (free_phases), or nan where the
+    cycle holds none or no injection comes before it."""
+    try:
+        _, phases = free_phases(rises, centres, period, start, stop)
+    except ValueError:
+        return numpy.nan
+    return float(numpy.mean(phases))
 
 
 def correction_sign(codes, offsets, rise, fall):

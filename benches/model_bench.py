@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 """model bench: the blocks measured on transistors at the corner, then the noise budget and the tracking loop."""
+import concurrent.futures
 import math
 import os
 import pathlib
@@ -324,11 +325,24 @@ def measure_blocks(bench):
     ictl, ictl_per_lsb, dac_frequency, dac_psd = bench.dac(band, code)
     period_guess = 1.0 / bench.fout
 
-    data, kick_times = bench.kicks(band, ictl, period_guess)
+    # The path noise runs beside the kicks, and the bias points' noise runs beside the injections, which are
+    # placed on the period that the kicks measure. With the injections on the target period instead, the fitted
+    # beta moved from 0.68 to 0.79 at tt, 300 MHz, so they wait for the kicks.
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        path = pool.submit(bench.path_noise)
+        data, kick_times = bench.kicks(band, ictl, period_guess)
+        return fits(bench, placed, ictl, ictl_per_lsb, dac_frequency, dac_psd, data, kick_times, path, pool)
+
+
+def fits(bench, placed, ictl, ictl_per_lsb, dac_frequency, dac_psd, data, kick_times, path, pool):
+    """measure_blocks' fits from the kick run, with the injection run in pool beside the bias points' noise runs."""
+    band = placed["band"]
+    period_guess = 1.0 / bench.fout
     crossings = ring_crossings(data)
     crossings = crossings[crossings > 0.5e-9 + 2 * period_guess]
     start, period, shifts, phases = budget.step_fit(crossings, kick_times, 0.0, 1.05 * period_guess)
     isf = shifts / KICK_CHARGE
+    injected = pool.submit(bench.injections, band, ictl, period)
 
     # bias points: the ring's node voltages over one undisturbed period before the first kick
     reference = crossings[crossings < kick_times[0] - 2 * period][-1]
@@ -342,7 +356,7 @@ def measure_blocks(bench):
         flicker.append(parts[0])
         white.append(parts[1])
 
-    data, centres = bench.injections(band, ictl, period)
+    data, centres = injected.result()
     crossings = ring_crossings(data)
     crossings = crossings[crossings > 0.5e-9 + 2 * period]
     _, injected_period, corrections, injection_phases = budget.step_fit(crossings, centres, 0.3 * period,
@@ -353,7 +367,7 @@ def measure_blocks(bench):
     zero_fall, beta_fall = budget.zero_crossing(wrapped, corr, injected_period / 2, period / 4)
     il_slow, il_fast = budget.locking_range(error, corr, zero, injected_period, INJECTION_RATIO)
 
-    path_frequency, path_psd = bench.path_noise()
+    path_frequency, path_psd = path.result()
     return {"fref_hz": bench.fref, "fout_hz": bench.fout, "band": band, "code": placed["code"],
             "lsb_hz": placed["lsb_hz"], "f_mid_hz": placed["f_mid_hz"], "f_other_hz": placed["f_other_hz"],
             "seen_mid_hz": placed["seen_mid_hz"],

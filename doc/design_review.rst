@@ -272,7 +272,9 @@ Review of the corners round
        periods after the injection before, carried to its centre, as the step response does. tests/test_loop.py
        runs a synthetic ring pinned inside its pulses and offset by +6 and −4 ps outside them. Re-reading two
        finished tt 300 MHz whole decks (commit 2108d85, schematic) gave phase_err_ps 13.83 in place of 4.14
-       (loop bench) and 13.52 in place of 4.32 (skew bench).
+       (loop bench) and 13.52 in place of 4.32 (skew bench). The window's check of the DAC's sign now reads the
+       same free-running phase a cycle: inside the short, run L's tt 200 MHz window stood at 4.1 to 4.8 ps
+       whatever the code and read dac_right false (tests/test_loop.py, doc/failures.md).
    * - M3
      - The tracking bandwidth is linearised at 1 ps of sampler-input error, where the budget's own jitter is
        9 to 17 ps and gives 0.05 to 0.13 MHz.

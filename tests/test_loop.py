@@ -549,6 +549,22 @@ def test_free_phases_need_an_injection_before_the_window():
         loop.free_phases(rises, centres, RING_PERIOD, centres[3] + 1e-12, centres[3] + 2e-12)
 
 
+def test_cycle_phase_is_the_free_running_phase_or_nan():
+    centres, rises = pinned_ring(-4e-12)
+    assert loop.cycle_phase(rises, centres, RING_PERIOD, centres[4] - 1e-12, centres[6] - 1e-12) == \
+        pytest.approx(-4e-12, abs=1e-16)
+    assert numpy.isnan(loop.cycle_phase(rises, centres, RING_PERIOD, centres[0] - 1e-12, centres[1] - 1e-12))
+    assert numpy.isnan(loop.cycle_phase(rises, centres, RING_PERIOD, centres[3] + 1e-12, centres[3] + 2e-12))
+
+
+def test_window_reads_the_dac_sign_from_the_free_running_phase(bench):
+    figures = bench.window(window_data(*pinned_ring(6e-12)))
+    known = [value for value in figures["offsets_ps"] if not numpy.isnan(value)]
+    assert len(known) >= loop.WINDOW_CYCLES - 1
+    assert known == pytest.approx([6.0] * len(known), abs=0.05)
+    assert figures["pinned_offsets_ps"] == pytest.approx([0.0] * loop.WINDOW_CYCLES, abs=0.05)
+
+
 def test_window_fails_without_free_running_crossings_between_injections(bench):
     data = window_data(*pinned_ring(6e-12, starved=16))
     with pytest.raises(loop.SimulationFailed, match="free-running ring: 0 ring crossings"):

@@ -537,6 +537,8 @@ A ff_cold, 200 MHz loop point with the whole deck and balance run at 3 ps (devel
 schematic) ran clean and took 2592 CPU-seconds, about two thirds of its cost at 2 ps, but its window read
 dac_right false (locked 0) where run K's at 2 ps locked, with the tile's null 45 ps from zero correction (M6).
 A stop at 3 ps would void the point, and the M7 runs had one at the sixth injection, so ff_cold keeps 2 ps.
+The ff_cold, 300 MHz balance run of run L, rerun alone at 3 ps, stopped on "Timestep too small" at its first
+injection (1.005 ns, node band0).
 
 ## Logic: calibration after the search waited too little
 With the calibration moved after the band search, with the ring locked at the code found, the logic bench's
@@ -568,3 +570,18 @@ by more at ff_cold (−14.7 and −15.2 dBc against −26.7 and −24.8). The mo
 differ in the segments' state and in the pulse the tile's own receivers and XOR make, so the next step is to read
 ictl and the segments' enables in the balance run, and then the sampler's share of the pulse (section 2 of the
 injection-strength issue).
+
+## Run cost: a shorter pre-roll for the sampler seeds (not kept)
+The sampler offset decks run 250 ps from the operating point before the pulse. At 150 ps the 32 seeds took 17 %
+and 14 % less CPU (tt and ss_hot, 4.8 GHz, run L's netlists) and every calibration code stayed the same, but at
+ss_hot every null moved by about 0.47 ps and the worst seed changed from 5 to 16, so something in the sampler is
+still settling at 150 ps. The pre-roll stays at 250 ps.
+
+## Loop bench: the DAC's sign read inside the short
+The window's check that a higher code makes the ring earlier read the crossing nearest each pulse centre, which
+the short holds. At tt, 200 MHz in run L, where the tile's beta is 1.06, those crossings sat 4.1 to 4.8 ps early
+whatever the code (317 to 326), so dac_right read false and the point counted as not locked, while the
+free-running crossings between injections moved from 1.7 to 8.9 ps late as the code fell. The check now reads the
+free-running phase of each cycle, as the phase error does (M2), and the pinned reading stays in the notes. Read
+again from run L's waveforms, every point's window gives dac_right true that way, and tt, 200 MHz locks.
+

@@ -124,6 +124,26 @@ pinned crossing, spur_inj_dbc −23.0, spur_half_dbc −37.7, step_err_pct 6.6).
 CPU-seconds there, against 6 to 8 minutes without the receivers. Run J's window at this point, with the balance
 run's trim from the I-path decks alone, had its rising decisions read early in every cycle (locked 0).
 
+### The null sets the injection spur
+
+A locked tile sits where its decisions balance, so every injection meets the ring at the turn and moves it by beta
+times the turn's distance from zero correction. The DAC holds the ring that far off 16 f_ref, so the phase is a
+sawtooth of that peak-to-peak size at the injection rate. Its fundamental is a spur of 20 log10(f_out beta |null|)
+dBc. Run L's balance runs (commit 2b78af6, schematic) predict the windows' spur_inj closely:
+
+| point | beta | null (ps) | predicted spur_inj (dBc) | window's spur_inj (dBc) |
+|---|---|---|---|---|
+| tt, 300 MHz | 0.90 | −5.7 | −32.2 | −33.3 |
+| tt, 200 MHz | 1.06 | −19.4 | −23.6 | −23.6 |
+| ss_hot, 300 MHz | 0.84 | −7.1 | −30.9 | −32.3 |
+| ss_hot, 200 MHz | 0.79 | −7.8 | −34.2 | −36.5 |
+| ff_cold, 300 MHz | 0.90 | −11.3 | −26.2 | −26.7 |
+| ff_cold, 200 MHz | 0.88 | −21.9 | −24.2 | −24.8 |
+
+The nulls are the mean of the two kinds of injection. Meeting −35 dBc needs beta |null| within 3.7 ps at 4.8 GHz and
+5.6 ps at 3.2 GHz, so spur_inj closes only with the null in the tile near zero correction (sampler-null, M6), which
+is what the plan's 2.5 ps budget asks for.
+
 ## The skew bench
 
 Bench `skew` is the loop bench run as `python3 benches/loop.py --q-late 10` (`make skew-tt`): Q is placed a
