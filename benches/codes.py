@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 """codes bench: runts, forwarded I/Q order and ck0's phase step as band and DAC codes change, at one corner."""
+import concurrent.futures
 import math
 import os
 import pathlib
@@ -48,6 +49,7 @@ SETTLE = 0.5e-9
 # sixteenth left a quarter of the cycle out at tt, and a fourteenth a fifth, as the code changes' phase hits
 # stretch the divided period.
 PARK_TOGGLES = CHANGES
+KINDS = ("dac", "band")
 PARK_STEP = 1 / 12
 # a release reaches I within a divided period and four ring periods
 RELEASE_PERIODS = 1.4
@@ -220,27 +222,42 @@ def fitted_period(times, start, stop):
 
 
 class Plan:
-    """DAC carries, then band steps, one change a period of x, with park toggling throughout."""
+    """One deck's changes, one a period of x from first, and its half of the park toggles.
 
-    def __init__(self, period, hit, first=FIRST_CHANGE):
+    kind "dac" carries the code between CODES with the band at BANDS[0] and takes toggles 0 to 7 of the walk;
+    kind "band" steps the band between BANDS with the code at CODES[0] and takes toggles 8 to 15.
+    """
+
+    def __init__(self, period, hit, kind, first=FIRST_CHANGE):
+        if kind not in KINDS:
+            raise ValueError(f"no deck of kind {kind}")
+        self.kind = kind
+        self.name = f"codes_{kind}"
         self.period = period
         ring_periods = math.ceil(0.5 / FREF_MAX / period[BANDS[0]] - X_STEP)
         self.x_period = (ring_periods + X_STEP) * period[BANDS[0]] + hit
         self.x_start = (first + X_SETUP - self.x_period / 2) % self.x_period
-        self.changes = [first + index * self.x_period for index in range(2 * CHANGES)]
-        self.codes = [(0, CODES[0])] + [(self.changes[index], CODES[(index + 1) % 2]) for index in range(CHANGES)]
-        self.bands = [(0, BANDS[0])] + [(self.changes[CHANGES + index], BANDS[(index + 1) % 2])
-                                        for index in range(CHANGES)]
-        self.states = [(BANDS[0], CODES[0])]
-        for index in range(2 * CHANGES):
-            band = BANDS[0] if index < CHANGES else BANDS[(index - CHANGES + 1) % 2]
-            code = CODES[(index + 1) % 2] if index < CHANGES else CODES[0]
-            self.states.append((band, code))
+        self.changes = [first + index * self.x_period for index in range(CHANGES)]
+
+        # the changing input alternates from its first value, the other is held
+        values = CODES if kind == "dac" else BANDS
+        stepped = [(0, values[0])] + [(time, values[(index + 1) % 2]) for index, time in enumerate(self.changes)]
+        self.codes = stepped if kind == "dac" else [(0, CODES[0])]
+        self.bands = stepped if kind == "band" else [(0, BANDS[0])]
+
+        # Each toggle keeps the divider phase it had in the walk of all 16, less whole divided periods.
         self.divided = tile.RATIO * period[BANDS[0]] * (1 + hit / self.x_period)
-        self.toggles = [RESET_END + self.divided * (0.25 + index * (1 + PARK_STEP))
-                        for index in range(PARK_TOGGLES)]
+        share = PARK_TOGGLES // len(KINDS)
+        offset = KINDS.index(kind) * share
+        self.toggle_numbers = list(range(offset, offset + share))
+        self.toggles = [RESET_END + self.divided * (0.25 + number * (1 + PARK_STEP) - offset)
+                        for number in self.toggle_numbers]
         self.park = [(0, 0)] + [(time, (index + 1) % 2) for index, time in enumerate(self.toggles)]
         self.stop = max(self.changes[-1] + self.x_period, self.toggles[-1] + RELEASE_PERIODS * self.divided)
+
+    def schedule(self):
+        """(time, settled ring period) from each band change on, for the runt limits."""
+        return [(float(time), self.period[band]) for time, band in self.bands]
 
 
 def main():
@@ -265,53 +282,74 @@ def main():
     bench.note(f"band {BANDS[0]}: {1e-9 / period[BANDS[0]]:.4f} GHz, band {BANDS[1]}: "
                f"{1e-9 / period[BANDS[1]]:.4f} GHz at code {CODES[0]}, mean phase hit of a carry {hit * 1e12:+.1f} ps")
 
-    plan = Plan(period, hit)
-    bench.note(f"x at {1e-6 / plan.x_period:.2f} MHz (f_ref {0.5e-6 / plan.x_period:.2f} MHz), "
+    plans = [Plan(period, hit, kind) for kind in KINDS]
+    bench.note(f"x at {1e-6 / plans[0].x_period:.2f} MHz (f_ref {0.5e-6 / plans[0].x_period:.2f} MHz), "
                f"{2 * CHANGES} changes, {PARK_TOGGLES} park toggles")
-    run(bench, "codes", deck(bench, plan.bands, plan.codes, plan.park, plan.x_period, plan.x_start, plan.stop),
-        SAVES + [DIVIDER])
-    data = measure.read_wrdata(folder / "codes.dat", ["time", DIVIDER] + SAVES)
-    judge(bench, data, plan)
+
+    # The carries and the band steps run as two decks at once, which nearly halves the bench's wall time. The
+    # decks share nothing, each starting from reset with its own files.
+    with concurrent.futures.ThreadPoolExecutor(len(plans)) as pool:
+        jobs = [pool.submit(run, bench, plan.name, deck(bench, plan.bands, plan.codes, plan.park, plan.x_period,
+                                                        plan.x_start, plan.stop), SAVES + [DIVIDER])
+                for plan in plans]
+        for job in jobs:
+            job.result()
+    judge(bench, [measure_deck(measure.read_wrdata(folder / f"{plan.name}.dat", ["time", DIVIDER] + SAVES),
+                               plan, vdd) for plan in plans])
 
 
-def judge(bench, data, plan):
-    """Print the bench's figures from the codes run's waveforms."""
-    vdd = bench.vdd
+def measure_deck(data, plan, vdd):
+    """One deck's runts, I/Q swaps, ck0's steps and ring phases at its changes, and its park toggles' effect."""
     ck0 = rises(data, "v(ck0)", vdd)
-    changes, toggles, divided, x_period = plan.changes, plan.toggles, plan.divided, plan.x_period
+    divided = plan.divided
+    before = BEFORE_PERIODS * plan.period[BANDS[0]]
 
     # The runt limits take each band's settled period; a DAC carry moves it by a few hundredths of a percent.
-    schedule = [(0.0, plan.period[plan.states[0][0]])] + [(time, plan.period[state[0]])
-                                                         for time, state in zip(changes, plan.states[1:])]
-
-    runts = count_runts(data, schedule, vdd, RESET_END)
-    swaps = count_swaps(data, vdd)
-    before = BEFORE_PERIODS * plan.period[BANDS[0]]
-    steps = [clock_edges.phase_step(ck0, time, before, SETTLE, x_period) for time in changes]
-    phases = [clock_edges.ring_phase(ck0, time) for time in changes]
-    for label, part in (("DAC", slice(0, CHANGES)), ("band", slice(CHANGES, 2 * CHANGES))):
-        bench.note(f"{label} changes: phase step {measure.worst(steps[part]) * 1e12:+.2f} ps at worst, "
-                   f"largest gap between ring phases {largest_gap(phases[part]):.3f} of a cycle")
-    for label, value in (("DAC up", steps[0:CHANGES:2]), ("DAC down", steps[1:CHANGES:2]),
-                         (f"band {BANDS[0]} to {BANDS[1]}", steps[CHANGES::2]),
-                         (f"band {BANDS[1]} to {BANDS[0]}", steps[CHANGES + 1::2])):
-        bench.note(f"{label}: phase steps " + " ".join(f"{step * 1e12:+.1f}" for step in value) + " ps")
+    figures = {"kind": plan.kind, "runts": count_runts(data, plan.schedule(), vdd, RESET_END),
+               "swaps": count_swaps(data, vdd),
+               "steps": [clock_edges.phase_step(ck0, time, before, SETTLE, plan.x_period) for time in plan.changes],
+               "phases": [clock_edges.ring_phase(ck0, time) for time in plan.changes]}
 
     # each park must hold the outputs for a divided cycle, and each release let I rise within the next one
-    divider_rises = rises(data, DIVIDER, vdd)
+    toggles = plan.toggles
     i_rises = rises(data, "v(far_i)", vdd)
     missed = 0
-    for index in range(0, PARK_TOGGLES, 2):
+    for index in range(0, len(toggles), 2):
         around = i_rises[(i_rises > toggles[index] - divided) & (i_rises < toggles[index + 1] + 2 * divided)]
         if len(around) < 2 or numpy.max(numpy.diff(around)) < 1.5 * divided:
             missed += 1
         after = i_rises[i_rises > toggles[index + 1]]
         if not len(after) or after[0] > toggles[index + 1] + RELEASE_PERIODS * divided:
             missed += 1
-    divider_phases = [clock_edges.ring_phase(divider_rises, time) for time in toggles]
+    divider_rises = rises(data, DIVIDER, vdd)
+    figures["missed"] = missed
+    figures["divider_phases"] = [clock_edges.ring_phase(divider_rises, time) for time in toggles]
+    return figures
+
+
+def judge(bench, decks):
+    """Print the bench's figures from the measures of both decks, the carries' first."""
+    if [figures["kind"] for figures in decks] != list(KINDS):
+        raise ValueError(f"the decks measured are {[figures['kind'] for figures in decks]}, not {list(KINDS)}")
+    dac, band = decks
+    steps = dac["steps"] + band["steps"]
+
+    for label, figures in (("DAC", dac), ("band", band)):
+        bench.note(f"{label} changes: phase step {measure.worst(figures['steps']) * 1e12:+.2f} ps at worst, "
+                   f"largest gap between ring phases {largest_gap(figures['phases']):.3f} of a cycle")
+    for label, value in (("DAC up", dac["steps"][0::2]), ("DAC down", dac["steps"][1::2]),
+                         (f"band {BANDS[0]} to {BANDS[1]}", band["steps"][0::2]),
+                         (f"band {BANDS[1]} to {BANDS[0]}", band["steps"][1::2])):
+        bench.note(f"{label}: phase steps " + " ".join(f"{step * 1e12:+.1f}" for step in value) + " ps")
+
+    divider_phases = dac["divider_phases"] + band["divider_phases"]
+    missed = dac["missed"] + band["missed"]
     bench.note("park toggles at divider phases " + " ".join(f"{phase:.3f}" for phase in divider_phases)
                + f"; {missed} of {PARK_TOGGLES} without effect")
 
+    runts = {node: dac["runts"].get(node, []) + band["runts"].get(node, [])
+             for node in SAVES if node in dac["runts"] or node in band["runts"]}
+    swaps = {near: dac["swaps"][near] + band["swaps"][near] for near in dac["swaps"]}
     for name, found in runts.items():
         if found:
             bench.note(f"{name}: {len(found)} runts")
@@ -324,8 +362,8 @@ def judge(bench, data, plan):
     print(f"runts = {sum(len(found) for found in runts.values())}")
     print(f"iq_swaps = {sum(swaps.values())}")
     print(f"phase_dev_ps = {measure.worst(steps) * 1e12:.3f}")
-    print(f"phase_dev_dac_ps = {measure.worst(steps[:CHANGES]) * 1e12:.3f}")
-    print(f"phase_gap_dac = {largest_gap(phases[:CHANGES]):.3f}")
+    print(f"phase_dev_dac_ps = {measure.worst(dac['steps']) * 1e12:.3f}")
+    print(f"phase_gap_dac = {largest_gap(dac['phases']):.3f}")
     print(f"park_gap = {largest_gap(divider_phases):.3f}")
     print(f"parks_missed = {missed}")
     print(f"cpu_min = {cpu / 60:.2f}")

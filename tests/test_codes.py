@@ -206,3 +206,114 @@ def test_a_stop_under_gear_fails():
     with pytest.raises(tile.SimulationFailed):
         codes.run(bench, "codes", "", ["v(ck0)"])
     assert bench.methods == ["trap", "gear"]
+
+
+# the plan split into two decks
+
+BAND_PERIODS = {16: 226e-12, 15: 250e-12}
+HIT = 20e-12
+
+
+def plans():
+    return [codes.Plan(BAND_PERIODS, HIT, kind) for kind in codes.KINDS]
+
+
+def test_each_deck_changes_one_input_a_period_of_x_from_the_first_change():
+    dac, band = plans()
+    assert dac.x_period == band.x_period
+    for plan in (dac, band):
+        assert plan.changes[0] == codes.FIRST_CHANGE
+        assert numpy.diff(plan.changes) == pytest.approx([plan.x_period] * (codes.CHANGES - 1))
+    assert dac.bands == [(0, 16)]
+    assert [code for _, code in dac.codes] == [255, 256] * 8 + [255]
+    assert band.codes == [(0, 255)]
+    assert [value for _, value in band.bands] == [16, 15] * 8 + [16]
+    assert [time for time, _ in band.bands[1:]] == band.changes
+
+
+def test_x_falls_x_setup_after_each_change():
+    for plan in plans():
+        falls = plan.x_start + plan.x_period / 2 + numpy.arange(40) * plan.x_period
+        for change in plan.changes:
+            assert numpy.min(numpy.abs(falls - change - codes.X_SETUP)) == pytest.approx(0, abs=1e-15)
+
+
+def test_carries_land_x_step_of_a_ring_cycle_apart():
+    dac, _ = plans()
+    # less the carries' mean phase hit, which x's period carries along
+    moved = numpy.array(dac.changes) - dac.changes[0] - numpy.arange(codes.CHANGES) * HIT
+    cycles = moved / BAND_PERIODS[16]
+    assert numpy.diff(cycles % 1) % 1 == pytest.approx([codes.X_STEP] * (codes.CHANGES - 1))
+
+
+def test_each_deck_toggles_park_eight_times_from_a_park():
+    for plan in plans():
+        assert len(plan.toggles) == codes.PARK_TOGGLES // 2
+        assert numpy.all(numpy.diff(plan.toggles) > plan.divided)
+        assert [level for _, level in plan.park] == [0] + [1, 0] * 4
+        assert plan.toggles[0] > codes.RESET_END
+        assert plan.stop >= plan.toggles[-1] + codes.RELEASE_PERIODS * plan.divided
+        assert plan.stop >= plan.changes[-1] + plan.x_period
+
+
+def test_band_deck_toggles_keep_the_divider_phases_of_the_second_half_of_the_walk():
+    dac, band = plans()
+    walk = [codes.RESET_END + dac.divided * (0.25 + number * (1 + codes.PARK_STEP))
+            for number in range(codes.PARK_TOGGLES)]
+    assert dac.toggles == pytest.approx(walk[:8], abs=1e-15)
+    # the same phase after the divider's reset: whole divided periods earlier than in the walk
+    shifts = (numpy.array(walk[8:]) - numpy.array(band.toggles)) / band.divided
+    assert shifts == pytest.approx(numpy.round(shifts), abs=1e-9)
+    assert numpy.all(shifts >= 1)
+
+
+def test_both_decks_hold_16_carries_16_band_changes_and_16_toggles():
+    dac, band = plans()
+    assert len(dac.codes) - 1 + len(band.codes) - 1 == codes.CHANGES == 16
+    assert len(dac.bands) - 1 + len(band.bands) - 1 == 16
+    assert len(dac.toggles) + len(band.toggles) == 16
+    assert dac.toggle_numbers + band.toggle_numbers == list(range(16))
+    assert dac.name != band.name
+
+
+def test_runt_schedule_follows_the_deck_own_bands():
+    dac, band = plans()
+    assert dac.schedule() == [(0.0, BAND_PERIODS[16])]
+    assert band.schedule()[1:3] == [(band.changes[0], 250e-12), (band.changes[1], 226e-12)]
+
+
+def test_unknown_deck_kind_fails():
+    with pytest.raises(ValueError):
+        codes.Plan(BAND_PERIODS, HIT, "gain")
+
+
+class NoteBench:
+    def __init__(self):
+        self.cpu = {"periods": (50.0, 60.0), "codes_dac": (200.0, 240.0), "codes_band": (210.0, 300.0)}
+        self.notes = []
+
+    def note(self, text):
+        self.notes.append(text)
+
+
+def deck_figures(kind, steps, phases, divider_phases, runts=0, swaps=0, missed=0):
+    return {"kind": kind, "runts": {"v(ck0)": list(range(runts)), "v(fwd_i)": []},
+            "swaps": {"pad": swaps, "far end": 0}, "steps": steps, "phases": phases,
+            "divider_phases": divider_phases, "missed": missed}
+
+
+def test_judge_combines_both_decks(capsys):
+    dac = deck_figures("dac", [10e-12, 27e-12], [0.0, 0.5], [0.0, 0.25], runts=1, swaps=2, missed=1)
+    band = deck_figures("band", [-46e-12, 30e-12], [0.1, 0.2], [0.5, 0.75], runts=2, swaps=1)
+    codes.judge(NoteBench(), [dac, band])
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert printed == {"runts": "3", "iq_swaps": "3", "phase_dev_ps": "-46.000", "phase_dev_dac_ps": "27.000",
+                       "phase_gap_dac": "0.500", "park_gap": "0.250", "parks_missed": "1", "cpu_min": "10.00"}
+
+
+def test_judge_needs_both_decks_in_order():
+    dac = deck_figures("dac", [10e-12], [0.0], [0.0])
+    band = deck_figures("band", [10e-12], [0.0], [0.5])
+    for decks in ([dac], [band, dac]):
+        with pytest.raises(ValueError):
+            codes.judge(NoteBench(), decks)
