@@ -66,14 +66,22 @@ idac and bias, the eight phase buffers, div16, the park gate and both fwdrv into
 tile's receiver inputs. The sampler idles without injection, so its input devices stand in for it.
 
 A first run of 7.6 ns measures the settled periods of bands 16 and 15 at code 255 and the phase hit of one DAC
-carry each way. The main run then makes 16 DAC major carries (255 to 256 and back) and 16 band steps between 15
-and 16, which flip all five band bits and both coarse current bits. The changes come one period of x apart. We
-make x's period a whole number of band 16's ring periods and three sixteenths (with f_ref at most 300 MHz) plus
-the mean carry hit, so successive carries land three sixteenths of a ring cycle apart and 16 of them on every
-sixteenth. The code inputs change 100 ps
-before x falls, so the same run serves the present idac and one that retimes its bits on x. Throughout the run
-park toggles 16 times, a divided period and a twelfth apart, so its edges walk over the divider's phases and
-every park and release must take effect. The bench's log lists ck0's phase step at every carry and band step.
+carry each way. Two runs then make 16 DAC major carries (255 to 256 and back) and 16 band steps between 15 and 16,
+which flip all five band bits and both coarse current bits. In each run the changes come one period of x apart
+from 1.4 ns. We make x's period a whole number of band 16's ring periods and three sixteenths (with f_ref at most
+300 MHz) plus the mean carry hit, so successive carries land three sixteenths of a ring cycle apart and 16 of them
+on every sixteenth. The code inputs change 100 ps before x falls, so the same run serves the present idac and one
+that retimes its bits on x. Park toggles 16 times over the two runs, a divided period and a twelfth apart, so its
+edges walk over the divider's phases and every park and release must take effect. The bench's log lists ck0's
+phase step at every carry and band step.
+
+The two runs share nothing, so the bench runs them at the same time, which cuts its wall time by a third to a half.
+Each starts from reset with the ring's held state. The first (codes_dac) makes the carries at band 16 and the
+walk's first eight park toggles. The second (codes_band) makes the band steps at code 255 and the other eight
+toggles, each eight whole divided periods earlier than in the walk, so every toggle keeps its phase after the
+divider's reset. Each run is judged against its own band schedule, change times and toggles, and the figures below
+combine both. Counts are summed, a phase step is the worst of either run, and each gap is taken over all 16 phases
+of its kind.
 
 | figure | meaning |
 |---|---|
@@ -112,3 +120,28 @@ repeats them under gear, which now runs to the end. Run G's repeat stopped at 39
 filter. The bench's own cpu_min counts only the repeats, so the CPU above is the whole point's. Park's toggles
 at ff_cold bunch between 0.88 and 0.99 of the divided cycle (park_gap 0.229), so the walk over the divider's
 phases is coarser there than at tt.
+
+### Carries and band steps in two runs
+
+The table compares the bench before and after the split into codes_dac and codes_band, both on the schematic with
+`signoff sim signoff/sourcelock.toml codes --corner CORNER -j 1`. The single run is commit 2b78af6 and the split
+is commit 5ef6231, with the same blocks. Wall time is the whole bench, periods run included. CPU varies by about
+10 % with the machine's load, and the split adds about 7 % more time points (two start-ups, 70.6 ns of simulated
+time against 65.1 ns at tt).
+
+| corner | bench | runts | iq_swaps | phase_dev_ps | phase_dev_dac_ps | phase_gap_dac | park_gap | parks_missed | wall (s) | CPU (min) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | single run | 0 | 0 | -46.07 | 27.76 | 0.107 | 0.102 | 0 | 529 | 8.77 |
+| tt | two runs | 0 | 0 | -48.36 | 27.76 | 0.107 | 0.090 | 0 | 282 | 8.41 |
+| ss_hot | single run | 0 | 0 | -57.35 | 16.55 | 0.134 | 0.152 | 0 | 563 | 9.35 |
+| ss_hot | two runs | 0 | 0 | -57.36 | 16.55 | 0.134 | 0.134 | 0 | 373 | 10.88 |
+
+The carries and the first eight toggles of tt come out exactly as before, since codes_dac is the single run's first
+half. The band steps now start at reset rather than after the carries. At ss_hot the 16 carries took the ring
+through whole cycles, so the band steps meet the same ring phases and move by 0.2 ps at most. At tt each carry
+advanced the ring by 0.15 of a cycle rather than three sixteenths, so the band steps now land 0.38 of a cycle
+away from where they did. Two of them fall at 0.89 and 0.92 of a cycle, inside the single run's widest gap, where
+the step from band 16 to 15 is -48 ps. The toggles' placement assumes band 16's divided period, and the band
+steps stretch or shorten it, so the divider phases that toggles 8 to 15 read depend on how many band steps have
+come since reset. They read 0.03 to 0.04 of a cycle later at tt. At ss_hot the last two read 0.05 later, and toggle
+7 reads 0.05 earlier, since it no longer follows the first band step.
