@@ -22,6 +22,7 @@ BANDS = (16, 15)
 CODES = (255, 256)
 GAIN = 1
 CHANGES = 16
+KINDS = ("dac", "band")
 SHARE = 0.35
 EDGE = 20e-12
 STEP = tile.MAX_STEP
@@ -49,7 +50,6 @@ SETTLE = 0.5e-9
 # sixteenth left a quarter of the cycle out at tt, and a fourteenth a fifth, as the code changes' phase hits
 # stretch the divided period.
 PARK_TOGGLES = CHANGES
-KINDS = ("dac", "band")
 PARK_STEP = 1 / 12
 # a release reaches I within a divided period and four ring periods
 RELEASE_PERIODS = 1.4
@@ -286,8 +286,8 @@ def main():
     bench.note(f"x at {1e-6 / plans[0].x_period:.2f} MHz (f_ref {0.5e-6 / plans[0].x_period:.2f} MHz), "
                f"{2 * CHANGES} changes, {PARK_TOGGLES} park toggles")
 
-    # The carries and the band steps run as two decks at once, which nearly halves the bench's wall time. The
-    # decks share nothing, each starting from reset with its own files.
+    # The carries and the band steps run as two decks at once to cut the bench's wall time. The decks share
+    # nothing, each starting from reset with its own files.
     with concurrent.futures.ThreadPoolExecutor(len(plans)) as pool:
         jobs = [pool.submit(run, bench, plan.name, deck(bench, plan.bands, plan.codes, plan.park, plan.x_period,
                                                         plan.x_start, plan.stop), SAVES + [DIVIDER])
