@@ -125,7 +125,7 @@ phases is coarser there than at tt.
 
 The table compares the bench before and after the split into codes_dac and codes_band, both on the schematic with
 `signoff sim signoff/sourcelock.toml codes --corner CORNER -j 1`. The single run is commit 2b78af6 and the split
-is commit 5ef6231, with the same blocks. Wall time is the whole bench, periods run included. CPU varies by about
+is commit 5ef6231 (ff_cold 92414f5, which moves a constant and rewords a comment), with the same blocks. Wall time is the whole bench, periods run included. CPU varies by about
 10 % with the machine's load, and the split adds about 7 % more time points (two start-ups, 70.6 ns of simulated
 time against 65.1 ns at tt).
 
@@ -135,6 +135,8 @@ time against 65.1 ns at tt).
 | tt | two runs | 0 | 0 | -48.36 | 27.76 | 0.107 | 0.090 | 0 | 282 | 8.41 |
 | ss_hot | single run | 0 | 0 | -57.35 | 16.55 | 0.134 | 0.152 | 0 | 563 | 9.35 |
 | ss_hot | two runs | 0 | 0 | -57.36 | 16.55 | 0.134 | 0.134 | 0 | 373 | 10.88 |
+| ff_cold | single run | 0 | 0 | +64.94 | 26.70 | 0.189 | 0.364 | 0 | 577 | 9.49 |
+| ff_cold | two runs | 0 | 0 | +64.63 | 26.70 | 0.189 | 0.341 | 0 | 337 | 9.73 |
 
 The carries and the first eight toggles of tt come out exactly as before, since codes_dac is the single run's first
 half. The band steps now start at reset rather than after the carries. At ss_hot the 16 carries took the ring
@@ -144,4 +146,5 @@ away from where they did. Two of them fall at 0.89 and 0.92 of a cycle, inside t
 the step from band 16 to 15 is -48 ps. The toggles' placement assumes band 16's divided period, and the band
 steps stretch or shorten it, so the divider phases that toggles 8 to 15 read depend on how many band steps have
 come since reset. They read 0.03 to 0.04 of a cycle later at tt. At ss_hot the last two read 0.05 later, and toggle
-7 reads 0.05 earlier, since it no longer follows the first band step.
+7 reads 0.05 earlier, since it no longer follows the first band step. At ff_cold toggles 8 to 15 still bunch within
+0.06 of a cycle (0.824 to 0.877, against 0.806 to 0.854 before), because band 15 runs 16 % slower there.
