@@ -209,8 +209,10 @@ Review of the first transistor loop
        transistor tile from the settled state.
      - The CPU of each bench point in doc/loop.md, CI's wall time in the README. Run K's loop points cost 47.7 to
        65.9 CPU-minutes and its `.ci/run` took 89.9 minutes. With KLU in the I-path decks and a quicker operating
-       point search in every deck, run L's (commit 2b78af6) cost 35.9 to 58.7 CPU-minutes, still over the aim of
-       20, and its `.ci/run` took 75.9 minutes (bench-time).
+       point search in every deck, run L's (commit 2b78af6) cost 35.9 to 58.7 CPU-minutes, and its `.ci/run` took
+       75.9 minutes. Run M (commit 22a6037) runs the sampler seeds beside the I-path decks and the codes bench's
+       two decks at once, with a balance sweep two injections shorter: 34.0 to 56.1 CPU-minutes a loop point and
+       75.2 minutes of `.ci/run`, still over both aims (bench-time).
    * - L7
      - At ss_hot band 16 sits wholly below band 15, so a binary search lands in a band that can't reach.
      - Blocks rows
@@ -322,8 +324,11 @@ Review of the corners round
        The balance run drives the tile's receivers and XOR from the references and reads the rising and falling
        injections apart. In run L (commit 2b78af6, schematic) it read the tile's beta at 0.90, 1.06, 0.84, 0.79,
        0.90 and 0.88 (tt, ss_hot, ff_cold at 300 and 200 MHz) and the nominal null 4.3, 18.0, 5.5, 6.0, 10.3 and
-       23.2 ps early of zero correction, and tt, 200 MHz lost lock with corrections of the wrong sign, so the
-       finding stays open (review-m6, doc/failures.md "Segmented injection switch in the loop").
+       23.2 ps early of zero correction, and tt, 200 MHz lost lock with corrections of the wrong sign read inside
+       the short. Read from the free-running phase (M2), every point locks in run M (commit 22a6037), with the
+       same balance runs. The null sets spur_inj, 20 log10(f_out beta |null|) within 2.3 dB at every point
+       (doc/loop.md), so the finding stays open (review-m6, doc/failures.md "Segmented injection switch in the
+       loop").
    * - M7
      - The whole deck stops on "Timestep too small" at ff_cold before the bench repeats it at a finer step, and
        signoff voids the run, so no ff_cold loop row has been judged.

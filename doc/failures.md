@@ -571,6 +571,16 @@ differ in the segments' state and in the pulse the tile's own receivers and XOR 
 ictl and the segments' enables in the balance run, and then the sampler's share of the pulse (section 2 of the
 injection-strength issue).
 
+Run L's tt, 200 MHz balance deck, run again for its first 12 ns with more nodes saved, had ictl at 0.293 V, so
+only the first switched segment was on besides the fixed one. Its gate and the fixed segment's PMOS gate follow
+inj by 4.4 to 5 ps at both edges, and inj is 77 ps wide. The zero of the correction lies 26 ps after the pulse
+centre there, so the segments' gate delay is not what moves it. The zero trails the centre by 0.07 to 0.09 of a
+period at 4.8 GHz and by 0.06 to 0.11 at 3.2 GHz, while the decisions turn 6 to 13 ps after it. The injection spur
+follows from that gap (doc/loop.md, "The null sets the injection spur"). One way to move the null by a share of
+the period is a sampler input that mixes in the stage before p0 (p7 and p3 cross an eighth of a period earlier
+than p0 and p4). A fixed mix that takes 0.044 of a period would leave the six nulls within about 8 ps, not the
+3.7 ps that spur_inj needs at 4.8 GHz, so the mix or the window would have to follow the corner as well.
+
 ## Run cost: a shorter pre-roll for the sampler seeds (not kept)
 The sampler offset decks run 250 ps from the operating point before the pulse. At 150 ps the 32 seeds took 17 %
 and 14 % less CPU (tt and ss_hot, 4.8 GHz, run L's netlists) and every calibration code stayed the same, but at
@@ -585,3 +595,11 @@ free-running crossings between injections moved from 1.7 to 8.9 ps late as the c
 free-running phase of each cycle, as the phase error does (M2), and the pinned reading stays in the notes. Read
 again from run L's waveforms, every point's window gives dac_right true that way, and tt, 200 MHz locks.
 
+## Model bench: injections placed on the target period (not kept)
+To run the injection deck beside the kick deck, its injections were placed on 1/(16 f_ref) rather than on the
+period that the kicks measure, 0.35 % apart at tt, 300 MHz (4.8 against 4.817 GHz). The fitted beta moved from
+0.68 to 0.79 and beta_fall from 0.71 to 0.87, with the locking range within 0.01 % and lock_us unchanged
+(development run of commit ba8bbbc with that change, schematic). So 24 injections at random phases fix beta to
+only about 15 %, which matters next to the tile's balance runs (0.90 at the same point, review-m6). The
+injections again wait for the kicks, and only the path and bias-point noise runs go beside them, so the figures
+are the same as run L's.
