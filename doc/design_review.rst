@@ -200,8 +200,11 @@ Review of the first transistor loop
        and one point each near −0.8 % through benches/il_range.py) the range at 4.8 GHz locked at +0.997 and
        −0.821 % at tt, +1.011 and −0.814 % at ss_hot and +1.525 and −0.827 % at ff_cold, and missed at +1.415
        and −1.038, +1.268 and −1.069, +3.048 and −1.002 %. The slow side sits between 0.82 and 1.0 % and the fast
-       side at ff_cold above 1.5 %, so the ±1 to ±1.5 % window is not held (review-l5), and the 3.2 GHz ends
-       were not run on the final switch. R1 stays open with it.
+       side at ff_cold above 1.5 %, so the ±1 to ±1.5 % window is not held (review-l5). At 3.2 GHz (commit
+       67ae696, make il-range-3g2-CORNER and one point near −0.8 % at ss_hot and ff_cold) it locked at +1.486
+       and −1.006 % at tt, +1.000 and −0.798 % at ss_hot and +1.502 and −0.506 % at ff_cold, and missed at
+       +2.993 and −1.490, +1.224 and −1.029, +2.991 and −0.806 %: ff_cold's slow side at 3.2 GHz lies under
+       0.8 %. R1 stays open with it.
    * - L6
      - A loop point took 40 to 75 CPU-minutes and the whole signoff run 91 minutes.
      - Blocks CI

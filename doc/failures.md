@@ -300,7 +300,12 @@ tt, 4.8 GHz); the single gate read 0.49 (ss_hot, 4.8 GHz), 1.04 (ff_cold, 4.8 GH
 
 The switch in the tree is four resistor-limited segments, one always on and three switched in by comparators on
 ictl as the ring is driven harder (analog/ring.sp). The model bench read beta 0.60 to 0.82 over the six points
-(doc/design_review.rst, R1), and the locking range at 4.8 GHz is at least ±0.8 % at every corner.
+(doc/design_review.rst, R1), and the locking range at 4.8 GHz is at least ±0.8 % at every corner. At 3.2 GHz
+ff_cold's slow side is not: it locked at −0.506 % and missed at −0.806 % (make il-range-3g2-ff_cold and one point,
+commit 67ae696, schematic), where tt held −1.006 % and ss_hot −0.798 %. The model bench's fit puts the same side at
+0.83 % there, so the locking runs and the fit differ by a few tenths of a percent, as beta does (the model bench
+note below). At ff_cold, 3.2 GHz ictl sits above the top comparator's trip point, so the fixed segment is the
+only one on; the next step is a stronger fixed segment or a top trip point that this point reaches.
 
 ## rx at -40 C: a floating stack node
 In rx's input stage the node between the two stacked NMOS floated whenever the input was low, and a deck of rx,
