@@ -608,3 +608,25 @@ period that the kicks measure, 0.35 % apart at tt, 300 MHz (4.8 against 4.817 GH
 only about 15 %, which matters next to the tile's balance runs (0.90 at the same point, review-m6). The
 injections again wait for the kicks, and only the path and bias-point noise runs go beside them, so the figures
 are the same as run L's.
+
+## Injection's zero correction: moved with a share of the short on the next stage (development runs, open)
+The zero of the correction trails the pulse centre by 0.07 to 0.11 of a period, so a ring at zero correction
+carries that as phase error, and a ring at the sampler's turn carries the gap as spur_inj (doc/loop.md). Run M's
+tt balance decks (commit 22a6037) were run again with analog/ring.sp's injection segments edited in a copy of the
+netlist; the ring settles where an injection leaves the phase it meets, which places zero correction:
+
+| short | zero correction, 4.8 GHz (ps) | zero correction, 3.2 GHz (ps) |
+|---|---|---|
+| p0 to p4 (the tree) | +13.8 | +26.0 |
+| p7 to p3, the stage before | about +39 | about +66 |
+| half p0 to p4, half p1 to p5 | about −8 | about −10 |
+| three quarters p0 to p4, a quarter p1 to p5 | about −0.5 | about +3 |
+
+Each share keeps the segment's conductance, its resistors scaled and its switch's fins split. Moving the whole
+short a stage back moved the zero by an eighth of a period at both frequencies, as expected, and a quarter of it
+on the next stage brings the zero within 3 ps of the centre at tt at both ends. The sampler's decisions stayed early
+over the swept phases in the mixed runs, so its turn lies past +4.5 ps (4.8 GHz) and +7.6 ps (3.2 GHz): it still
+reads 5 to 8 ps late, and it would need its own share of p1 and p5 to turn at the centre (reading p1 and p5 alone
+would move its turn by an eighth of a period). These runs change no file in the tree; ss_hot and ff_cold, the
+locking range and beta are not yet run with the shared short.
+

@@ -147,7 +147,9 @@ is what the plan's 2.5 ps budget asks for.
 The phase error pulls the other way. The ring's free-running phase sits at the turn, 6 to 12 ps late of the pulse
 centre in run L, and the window's mean offsets (7.7 to 14.2 ps) follow it, while zero correction lies 14 to 34 ps
 late. Moving the turn onto zero correction would cut the spur and push the phase error past 15 ps. Both rows
-close only when the injection's own zero comes near the pulse centre and the sampler turns there.
+close only when the injection's own zero comes near the pulse centre and the sampler turns there. Development runs
+with a quarter of the short moved to the next stage (p1 to p5) put the zero within 3 ps of the centre at tt at both
+ends (doc/failures.md, "Injection's zero correction").
 
 ## The skew bench
 
