@@ -627,6 +627,10 @@ short a stage back moved the zero by an eighth of a period at both frequencies, 
 on the next stage brings the zero within 3 ps of the centre at tt at both ends. The sampler's decisions stayed early
 over the swept phases in the mixed runs, so its turn lies past +4.5 ps (4.8 GHz) and +7.6 ps (3.2 GHz): it still
 reads 5 to 8 ps late, and it would need its own share of p1 and p5 to turn at the centre (reading p1 and p5 alone
-would move its turn by an eighth of a period). These runs change no file in the tree; ss_hot and ff_cold, the
-locking range and beta are not yet run with the shared short.
+would move its turn by an eighth of a period). With the same short and the sampler's track switches given a
+2-fin copy from p1 and p5 beside their 6 fins from p0 and p4, the five points that finished (all but ff_cold,
+200 MHz) turned 7 to 16 ps early of the centre, past it, so a 2-fin copy is too much. The balance sweep, set for
+the old zero, then held only 8 to 10 injections before a slip, so beta and the zeros of those runs are not
+reliable. These runs change no file in the tree; the locking range and the corners with the shared short alone
+are not yet run.
 
