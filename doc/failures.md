@@ -634,3 +634,11 @@ the old zero, then held only 8 to 10 injections before a slip, so beta and the z
 reliable. These runs change no file in the tree; the locking range and the corners with the shared short alone
 are not yet run.
 
+## spur_half at ff_cold, 300 MHz: the DAC's major carry (open)
+In run M (commit 22a6037, schematic) the ff_cold, 300 MHz window walked its code over 252 to 260, and the ring's
+phase at the pinned crossing jumped by 10 to 12 ps in cycles 4, 7 and 9, exactly the three whose code crossed
+from 255 to 256 or back, where all nine of idac's bits switch. The codes bench reads that carry's phase hit at
+26.7 ps at ff_cold. The jumps land on one kind of injection at a time, so they show at half the injection rate
+(spur_half −19.1 dBc) and in step_agree (314 %). The other points' windows stayed clear of a major carry. The
+retimed idac with unary upper bits (review-l1, the quiet-ictl issue) is the fix.
+
