@@ -639,6 +639,6 @@ In run M (commit 22a6037, schematic) the ff_cold, 300 MHz window walked its code
 phase at the pinned crossing jumped by 10 to 12 ps in cycles 4, 7 and 9, exactly the three whose code crossed
 from 255 to 256 or back, where all nine of idac's bits switch. The codes bench reads that carry's phase hit at
 26.7 ps at ff_cold. The jumps land on one kind of injection at a time, so they show at half the injection rate
-(spur_half −19.1 dBc) and in step_agree (314 %). The other points' windows stayed clear of a major carry. The
+(spur_half −19.1 dBc) and in step_agree (314 %). No other window crossed 255 to 256. The
 retimed idac with unary upper bits (review-l1, the quiet-ictl issue) is the fix.
 
