@@ -628,11 +628,12 @@ on the next stage brings the zero within 3 ps of the centre at tt at both ends. 
 over the swept phases in the mixed runs, so its turn lies past +4.5 ps (4.8 GHz) and +7.6 ps (3.2 GHz): it still
 reads 5 to 8 ps late, and it would need its own share of p1 and p5 to turn at the centre (reading p1 and p5 alone
 would move its turn by an eighth of a period). With the same short and the sampler's track switches given a
-2-fin copy from p1 and p5 beside their 6 fins from p0 and p4, the five points that finished (all but ff_cold,
-200 MHz) turned 7 to 16 ps early of the centre, past it, so a 2-fin copy is too much. The balance sweep, set for
-the old zero, then held only 8 to 10 injections before a slip, so beta and the zeros of those runs are not
-reliable. These runs change no file in the tree; the locking range and the corners with the shared short alone
-are not yet run.
+2-fin copy from p1 and p5 beside their 6 fins from p0 and p4, the decisions at tt and ss_hot at both ends and at
+ff_cold, 300 MHz turned 7 to 16 ps early of the centre, past it, so a 2-fin copy is too much. At ff_cold, 200 MHz,
+where only the fixed segment is on, the ring still settled 30 to 35 ps late of the centre, as without the share,
+so the share does not move the zero alike at every corner. The balance sweep, set for the old zero, held only 8 to
+11 injections before a slip in these runs, so their beta and zeros are not reliable. These runs change no file in
+the tree; the locking range and the corners with the shared short alone are not yet run.
 
 ## spur_half at ff_cold, 300 MHz: the DAC's major carry (open)
 In run M (commit 22a6037, schematic) the ff_cold, 300 MHz window walked its code over 252 to 260, and the ring's
