@@ -543,7 +543,9 @@ schematic) ran clean and took 2592 CPU-seconds, about two thirds of its cost at 
 dac_right false (locked 0) where run K's at 2 ps locked, with the tile's null 45 ps from zero correction (M6).
 A stop at 3 ps would void the point, and the M7 runs had one at the sixth injection, so ff_cold keeps 2 ps.
 The ff_cold, 300 MHz balance run of run L, rerun alone at 3 ps, stopped on "Timestep too small" at its first
-injection (1.005 ns, node band0).
+injection (1.005 ns, node band0), and so did run M's with 1 fF on each band line, so the band lines' load is not
+the cause. The step collapses to 4e-24 s there, a Newton failure rather than a breakpoint (the reference edges lie
+at 0.79 and 1.62 ns).
 
 ## Logic: calibration after the search waited too little
 With the calibration moved after the band search, with the ring locked at the code found, the logic bench's
