@@ -227,6 +227,11 @@ take three rounds of five to six minutes, while the codes bench, now two decks a
 KLU for every deck, larger steps, ff_cold at 3 ps and a shorter sampler pre-roll were tried and not kept
 (doc/failures.md), so every loop point stays over the 20-minute aim and CI over 60 minutes (bench-time).
 
+For CI under 60 minutes the benches must end within about 42 minutes and the faults within about 15. The first
+needs both less CPU in all (about 390 CPU-minutes now, 330 at most on 8 cores) and a shorter chain at ff_cold,
+200 MHz, which the balance run and window at 3 ps would give if ff_cold ran clean there. The second needs a model
+point under about five minutes of wall time, since the model fault takes three rounds of two points.
+
 The run D table below is the earlier design's, kept for comparison.
 
 ### Run D
