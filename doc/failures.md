@@ -614,28 +614,27 @@ are the same as run L's.
 ## Injection's zero correction: moved with a share of the short on the next stage (development runs, open)
 The zero of the correction trails the pulse centre by 0.07 to 0.11 of a period, so a ring at zero correction
 carries that as phase error, and a ring at the sampler's turn carries the gap as spur_inj (doc/loop.md). Run M's
-tt balance decks (commit 22a6037) were run again with analog/ring.sp's injection segments edited in a copy of the
-netlist; the ring settles where an injection leaves the phase it meets, which places zero correction:
+balance decks (commit 22a6037) were run again with analog/ring.sp's injection segments edited in a copy of the
+netlist. Each injection leaves the ring at the phase it met plus its correction, so zero correction lies where
+the two meet:
 
-| short | zero correction, 4.8 GHz (ps) | zero correction, 3.2 GHz (ps) |
-|---|---|---|
-| p0 to p4 (the tree) | +13.8 | +26.0 |
-| p7 to p3, the stage before | about +39 | about +66 |
-| half p0 to p4, half p1 to p5 | about −8 | about −10 |
-| three quarters p0 to p4, a quarter p1 to p5 | about −0.5 | about +3 |
+| short | tt 4.8 GHz | tt 3.2 GHz | ss_hot 4.8 GHz | ss_hot 3.2 GHz | ff_cold 4.8 GHz | ff_cold 3.2 GHz |
+|---|---|---|---|---|---|---|
+| p0 to p4 (the tree) | +13.8 | +26.0 | +14.8 | +18.7 | +17.7 | +34.3 |
+| p7 to p3, the stage before | about +39 | about +66 | | | | |
+| half p0 to p4, half p1 to p5 | about −8 | about −10 | | | | |
+| three quarters p0 to p4, a quarter p1 to p5 | −1.4 | +1.5 | +1.1 | −4.9 | +0.7 | +12.8 |
 
-Each share keeps the segment's conductance, its resistors scaled and its switch's fins split. Moving the whole
-short a stage back moved the zero by an eighth of a period at both frequencies, as expected, and a quarter of it
-on the next stage brings the zero within 3 ps of the centre at tt at both ends. The sampler's decisions stayed early
-over the swept phases in the mixed runs, so its turn lies past +4.5 ps (4.8 GHz) and +7.6 ps (3.2 GHz): it still
-reads 5 to 8 ps late, and it would need its own share of p1 and p5 to turn at the centre (reading p1 and p5 alone
-would move its turn by an eighth of a period). With the same short and the sampler's track switches given a
-2-fin copy from p1 and p5 beside their 6 fins from p0 and p4, the decisions at tt and ss_hot at both ends and at
-ff_cold, 300 MHz turned 7 to 16 ps early of the centre, past it, so a 2-fin copy is too much. At ff_cold, 200 MHz,
-where only the fixed segment is on, the ring still settled 30 to 35 ps late of the centre, as without the share,
-so the share does not move the zero alike at every corner. The balance sweep, set for the old zero, held only 8 to
-11 injections before a slip in these runs, so their beta and zeros are not reliable. These runs change no file in
-the tree; the locking range and the corners with the shared short alone are not yet run.
+Zero correction in ps, late positive. Each share keeps the segment's conductance, its resistors scaled and its
+switch's fins split. Moving the whole short a stage back moved the zero by an eighth of a period at both
+frequencies, as expected. With a quarter of it on the next stage the zero lies within 5 ps of the centre at five
+points and at +12.8 ps at ff_cold, 200 MHz, where only the fixed segment is on. The sampler, untouched, still read
+early up to +4.5 ps at 4.8 GHz and turned near +12 ps at ff_cold, 200 MHz, so it turns 5 to 12 ps late and needs
+its own share of p1 and p5 to turn at the centre. A try that gave its track switches a 2-fin copy from p1 and p5
+tied p0 to p1 (and p4 to p5) through the gm gates during every pulse, which changed the injection as well, so
+those runs say nothing of the sampler alone: the share has to be a gm pair of its own, summing into the
+integrators. None of these runs changes a file in the tree; beta, the locking range and the sampler seeds are not
+yet run with the shared short.
 
 ## spur_half at ff_cold, 300 MHz: the DAC's major carry (open)
 In run M (commit 22a6037, schematic) the ff_cold, 300 MHz window walked its code over 252 to 260, and the ring's

@@ -148,8 +148,8 @@ The phase error pulls the other way. The ring's free-running phase sits at the t
 centre in run L, and the window's mean offsets (7.7 to 14.2 ps) follow it, while zero correction lies 14 to 34 ps
 late. Moving the turn onto zero correction would cut the spur and push the phase error past 15 ps. Both rows
 close only when the injection's own zero comes near the pulse centre and the sampler turns there. Development runs
-with a quarter of the short moved to the next stage (p1 to p5) put the zero within 3 ps of the centre at tt at both
-ends, but not at ff_cold, 200 MHz (doc/failures.md, "Injection's zero correction").
+with a quarter of the short moved to the next stage (p1 to p5) put the zero within 5 ps of the centre at five of
+the six points and at +12.8 ps at ff_cold, 200 MHz (doc/failures.md, "Injection's zero correction").
 
 ## The skew bench
 
