@@ -628,9 +628,9 @@ the two meet:
 Zero correction in ps, late positive. Each share keeps the segment's conductance, its resistors scaled and its
 switch's fins split. Moving the whole short a stage back moved the zero by an eighth of a period at both
 frequencies, as expected. With a quarter of it on the next stage the zero lies within 5 ps of the centre at five
-points and at +12.8 ps at ff_cold, 200 MHz, where only the fixed segment is on. The sampler, untouched, still read
-early up to +4.5 ps at 4.8 GHz and turned near +12 ps at ff_cold, 200 MHz, so it turns 5 to 12 ps late and needs
-its own share of p1 and p5 to turn at the centre. A try that gave its track switches a 2-fin copy from p1 and p5
+points and at +12.8 ps at ff_cold, 200 MHz, where only the fixed segment is on. The sampler, untouched, read early
+over every phase swept at five points (up to +1 to +8 ps, the sweeps' first) and turned near +12 ps at ff_cold,
+200 MHz, so it turns late of the new zero and needs its own share of p1 and p5 to turn at the centre. A try that gave its track switches a 2-fin copy from p1 and p5
 tied p0 to p1 (and p4 to p5) through the gm gates during every pulse, which changed the injection as well, so
 those runs say nothing of the sampler alone: the share has to be a gm pair of its own, summing into the
 integrators. None of these runs changes a file in the tree; beta, the locking range and the sampler seeds are not
