@@ -11,13 +11,12 @@ import pathlib
 import re
 import resource
 import statistics
-import subprocess
 import sys
 
 HERE = pathlib.Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE))
 from mismatch import with_mismatch  # noqa: E402
-from tile import OP_FAILED, QUICK_OP  # noqa: E402
+from tile import OP_FAILED, QUICK_OP, ngspice  # noqa: E402
 
 PDK = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7"
 DECK = HERE / "sampler_null.sp"
@@ -410,19 +409,16 @@ def run_deck(folder, name, deck, what):
     for text in (f"{title}\n.option {QUICK_OP}\n{rest}", deck):
         (folder / f"{name}.sp").write_text(text)
         try:
-            run = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder,
-                                 env=dict(os.environ, SPICE_USERINIT_DIR=str(folder)),
-                                 stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+            log, returncode, _, _ = ngspice(f"{name}.sp", folder, env=dict(os.environ, SPICE_USERINIT_DIR=str(folder)))
         except OSError as error:
             raise RuntimeError(f"ngspice did not start: {error}") from None
-        if not OP_FAILED.search(run.stdout):
+        if not OP_FAILED.search(log):
             break
-    (folder / f"{name}.log").write_text(run.stdout)
-    failed = run.returncode != 0 or any(
-        marker in run.stdout for marker in ("Error", "ERROR", "aborted", "Timestep too small"))
+    (folder / f"{name}.log").write_text(log)
+    failed = returncode != 0 or any(marker in log for marker in ("Error", "ERROR", "aborted", "Timestep too small"))
     if failed:
         raise RuntimeError(f"ngspice failed {what}; see {folder / name}.log")
-    return run.stdout
+    return log
 
 
 def run_probe(folder, netlist, point, exact, code):

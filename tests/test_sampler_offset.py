@@ -1,5 +1,4 @@
 import math
-import subprocess
 import pathlib
 import sys
 
@@ -257,11 +256,11 @@ def test_summary_picks_the_seed_farthest_from_the_mean_of_either_sign():
 def test_run_deck_takes_the_quick_search_then_ngspice_own(tmp_path, monkeypatch):
     decks, logs = [], ["Error: Transient op failed, timestep too small\n", "shift = 1e-12\n"]
 
-    def run(command, cwd, **_):
-        decks.append((pathlib.Path(cwd) / command[-1]).read_text())
-        return subprocess.CompletedProcess(command, 0, stdout=logs.pop(0))
+    def run(deck, cwd, env=None):
+        decks.append((pathlib.Path(cwd) / deck).read_text())
+        return logs.pop(0), 0, 0.0, 0.0
 
-    monkeypatch.setattr(offset.subprocess, "run", run)
+    monkeypatch.setattr(offset, "ngspice", run)
     assert offset.run_deck(tmp_path, "probe", "* title\nR1 a 0 1\n", "here") == "shift = 1e-12\n"
     assert decks[0].startswith("* title\n.option gminsteps=3\n") and decks[1] == "* title\nR1 a 0 1\n"
     logs[:] = ["Error: Transient op failed\n", "Error: Transient op failed\n"]
