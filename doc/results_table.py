@@ -7,7 +7,6 @@ import re
 import sys
 import tomllib
 
-CORNERS = ["tt", "ss_hot", "ff_cold"]
 FIGURE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$", re.M)
 
 
@@ -25,6 +24,14 @@ def point_name(corner, fref):
     return corner if fref is None else f"{corner}_fref_{float(fref)!r}"
 
 
+def corners(limits):
+    """The corners' names in the limits file's order; a file with none fails."""
+    names = [corner["name"] for corner in limits.get("corner", [])]
+    if not names:
+        raise ValueError("the limits name no corner")
+    return names
+
+
 def rows(limits, spec_folder):
     """[(row, unit, limit text, reference in MHz or None, {corner: value or None})] for every bench row."""
     table = []
@@ -39,7 +46,7 @@ def rows(limits, spec_folder):
         references = [None] if at is None else at if isinstance(at, list) else [at]
         for fref in references:
             cells = {}
-            for corner in spec.get("corners", CORNERS):
+            for corner in spec.get("corners", corners(limits)):
                 log = spec_folder / bench / point_name(corner, fref) / "command.log"
                 cells[corner] = printed(log.read_text()).get(figure) if log.exists() else None
             mhz = None if fref is None else round(fref / 1e6)
@@ -47,12 +54,12 @@ def rows(limits, spec_folder):
     return table
 
 
-def markdown(table):
-    lines = ["| row | limit | " + " | ".join(CORNERS) + " |", "|---|---|" + "---|" * len(CORNERS)]
+def markdown(table, names):
+    lines = ["| row | limit | " + " | ".join(names) + " |", "|---|---|" + "---|" * len(names)]
     for name, unit, bound, mhz, cells in table:
         label = name + (f", {mhz} MHz" if mhz else "") + (f" ({unit})" if unit else "")
         values = ["" if corner not in cells else "not printed" if cells[corner] is None else f"{cells[corner]:g}"
-                  for corner in CORNERS]
+                  for corner in names]
         lines.append(f"| {label} | {bound} | " + " | ".join(values) + " |")
     return "\n".join(lines)
 
@@ -72,7 +79,7 @@ def main():
     args = parser.parse_args()
     try:
         limits = tomllib.loads(pathlib.Path(args.limits).read_text())
-        print(markdown(rows(limits, pathlib.Path(args.spec))))
+        print(markdown(rows(limits, pathlib.Path(args.spec)), corners(limits)))
         print(made_from(args.commit))
     except (OSError, ValueError, KeyError) as error:
         sys.exit(f"results_table: {error}")

@@ -4,8 +4,9 @@ import argparse
 import pathlib
 import re
 import sys
+import tomllib
 
-CORNERS = ["tt", "ss_hot", "ff_cold"]
+LIMITS = pathlib.Path(__file__).resolve().parent.parent / "signoff/sourcelock.limits.toml"
 REFERENCES = [300, 200]
 FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$")
 CPU = re.compile(r"^\* CPU of every simulation of this point: ([0-9.]+) s$")
@@ -46,11 +47,19 @@ def point_path(folder, corner, reference):
     return folder / f"{corner}_fref_{float(reference * 1e6)!r}" / "command.log"
 
 
+def corners(limits_path=LIMITS):
+    """The corners' names in the locked limits' order."""
+    names = [corner["name"] for corner in tomllib.loads(pathlib.Path(limits_path).read_text()).get("corner", [])]
+    if not names:
+        raise ValueError(f"{limits_path} names no corner")
+    return names
+
+
 def table(folder):
     lines = ["| corner | f_ref (MHz) | " + " | ".join(title for _, title, _ in COLUMNS) + " | CPU (s) |",
              "|---|---|" + "---|" * (len(COLUMNS) + 1)]
     for reference in REFERENCES:
-        for corner in CORNERS:
+        for corner in corners():
             path = point_path(folder, corner, reference)
             if not path.exists():
                 lines.append(f"| {corner} | {reference} | " + " | ".join("not run" for _ in COLUMNS) + " | |")

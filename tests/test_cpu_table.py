@@ -24,10 +24,10 @@ def test_each_bench_line_in_seconds():
 
 def test_table_names_points_and_stopped_runs(tmp_path):
     point(tmp_path, "loop", "tt_fref_300000000.0", "* CPU of every simulation of this point: 120.0 s\n")
-    point(tmp_path, "loop", "ff_cold_fref_200000000.0", "loop: stopped\n")
+    point(tmp_path, "loop", "ff_hot_fref_200000000.0", "loop: stopped\n")
     text = cpu_table.markdown(cpu_table.table(tmp_path))
     assert "| loop | tt, 300 MHz | 2.0 |" in text
-    assert "| loop | ff_cold, 200 MHz | not printed (the run stopped) |" in text
+    assert "| loop | ff_hot, 200 MHz | not printed (the run stopped) |" in text
 
 
 def test_an_empty_run_fails(tmp_path):

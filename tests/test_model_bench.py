@@ -203,14 +203,15 @@ def test_results_table_finds_both_layouts_of_a_point(tmp_path):
     import model_table
     (tmp_path / "tt300.out").write_text("x\n")
     assert model_table.point_path(tmp_path, "tt", 300) == tmp_path / "tt300.out"
-    assert model_table.point_path(tmp_path, "ss_hot", 200) == tmp_path / "ss_hot_fref_200000000.0" / "command.log"
-    point = tmp_path / "ff_cold_fref_300000000.0"
+    assert model_table.point_path(tmp_path, "ss_cold", 200) == tmp_path / "ss_cold_fref_200000000.0" / "command.log"
+    point = tmp_path / "ff_hot_fref_300000000.0"
     point.mkdir()
     (point / "command.log").write_text("beta = 0.75\nil_slow_pct = 1.1\n"
                                        "* CPU of every simulation of this point: 200.0 s\n")
     text = model_table.table(tmp_path)
-    assert "| ff_cold | 300 |" in text and "| 0.75 | 1.10 |" in text
-    assert "| ss_hot | 200 | not run |" in text
+    assert "| ff_hot | 300 |" in text and "| 0.75 | 1.10 |" in text
+    assert "| ss_cold | 200 | not run |" in text
+    assert model_table.corners() == ["tt", "ss_cold", "ff_hot"]
 
 
 def test_band_table_recovers_a_geometric_table_anchored_at_the_band():

@@ -6,7 +6,7 @@ import pytest
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "doc"))
 import results_table  # noqa: E402
 
-LIMITS = {"spec": [
+LIMITS = {"corner": [{"name": "tt"}, {"name": "ss_cold"}, {"name": "ff_hot"}], "spec": [
     {"name": "phase_error", "figure": "loop.phase_err_ps", "max": 15, "unit": "ps", "at": {"fref": [2e8, 3e8]}},
     {"name": "range_low", "figure": "ring.fmin_ghz", "max": 3.2, "unit": "GHz"},
     {"name": "power", "figure": "loop.power_mw", "max": 8, "corners": ["tt"], "at": {"fref": 3e8}},
@@ -23,20 +23,20 @@ def write(folder, bench, point, text):
 def test_values_land_in_their_row_corner_and_reference(tmp_path):
     write(tmp_path, "loop", "tt_fref_200000000.0", "* note = 3\nphase_err_ps = 12.5\n")
     write(tmp_path, "loop", "tt_fref_300000000.0", "phase_err_ps = 8.25\npower_mw = 0.86\n")
-    write(tmp_path, "loop", "ss_hot_fref_300000000.0", "phase_err_ps = 37.5\n")
-    write(tmp_path, "ring", "ff_cold", "fmin_ghz = 1.99\n")
+    write(tmp_path, "loop", "ss_cold_fref_300000000.0", "phase_err_ps = 37.5\n")
+    write(tmp_path, "ring", "ff_hot", "fmin_ghz = 1.99\n")
     table = {(name, mhz): cells for name, _, _, mhz, cells in results_table.rows(LIMITS, tmp_path)}
     assert table[("phase_error", 200)]["tt"] == 12.5
-    assert table[("phase_error", 300)] == {"tt": 8.25, "ss_hot": 37.5, "ff_cold": None}
+    assert table[("phase_error", 300)] == {"tt": 8.25, "ss_cold": 37.5, "ff_hot": None}
     assert table[("power", 300)] == {"tt": 0.86}
-    assert table[("range_low", None)]["ff_cold"] == 1.99 and table[("range_low", None)]["tt"] is None
+    assert table[("range_low", None)]["ff_hot"] == 1.99 and table[("range_low", None)]["tt"] is None
     # a bench with no folder has no rows
     assert not any(name == "jitter" for name, _ in table)
 
 
 def test_markdown_says_what_was_not_printed(tmp_path):
     write(tmp_path, "loop", "tt_fref_300000000.0", "power_mw = 0.86\n")
-    text = results_table.markdown(results_table.rows(LIMITS, tmp_path))
+    text = results_table.markdown(results_table.rows(LIMITS, tmp_path), results_table.corners(LIMITS))
     assert "| power, 300 MHz | ≤ 8 | 0.86 |  |  |" in text
     assert "| phase_error, 300 MHz (ps) | ≤ 15 | not printed | not printed | not printed |" in text
 
@@ -51,3 +51,12 @@ def test_the_generated_line_names_the_commit():
     assert "commit cd5cef6." in results_table.made_from("cd5cef6")
     with pytest.raises(ValueError):
         results_table.made_from(" ")
+
+
+def test_columns_follow_the_limits_corners(tmp_path):
+    write(tmp_path, "ring", "ss_cold", "fmin_ghz = 1.2\n")
+    text = results_table.markdown(results_table.rows(LIMITS, tmp_path), results_table.corners(LIMITS))
+    assert text.splitlines()[0] == "| row | limit | tt | ss_cold | ff_hot |"
+    assert "| range_low (GHz) | ≤ 3.2 | not printed | 1.2 | not printed |" in text
+    with pytest.raises(ValueError):
+        results_table.corners({"spec": []})
