@@ -644,3 +644,22 @@ from 255 to 256 or back, where all nine of idac's bits switch. The codes bench r
 (spur_half −19.1 dBc) and in step_agree (314 %). No other window crossed 255 to 256. The
 retimed idac with unary upper bits (review-l1, the quiet-ictl issue) is the fix.
 
+
+## CI over 60 minutes (three recorded attempts, open)
+`.ci/run` on a clean clone with an empty HOME is aimed at 60 minutes on 8 cores. Each attempt below is a whole
+run of it, and the figures are the runs' own wall times.
+1. The loop bench settled on the whole transistor deck, which took 91 minutes in all. It now settles on the
+   tile's real-number model and runs ten reference cycles of the transistor tile (section "Loop bench: a point
+   took up to an hour"). Run J took 58.7 minutes. Run K, which added the balance run through the receivers, 2 ps
+   steps at ff_cold and the skew bench, took 89.9.
+2. The I-path decks took KLU, and every deck through the tile's runner tried a quick operating-point search
+   before ngspice's own. Run L took 75.9 minutes. KLU for every deck, larger steps and ff_cold at 3 ps were
+   tried and not kept (sections "Run cost").
+3. The sampler seeds ran beside the I-path decks, the balance sweep stopped two injections sooner, the codes
+   bench ran its two decks at once and the logic bench its scenarios four at a time. Run M took 75.2 minutes
+   (benches 56.7, faults 18.2). The sampler seeds as copies in one deck and a shorter pre-roll were tried and not
+   kept.
+A clean clone of the same tree on another machine of the same kind read the same figures in 45.5 minutes, so the
+machines differ by up to a factor of two. The best figure on this machine is run M's 75.2 minutes, so bench-time
+stays on the open list with it, and the cheaper sampler calibration and the coarser ff step are the next places
+to look (doc/loop.md).
