@@ -24,6 +24,9 @@ module logic_tb;
     // A ring left free drifts through half a period between the SAR's decisions; locked, it keeps within a few ps.
     localparam real CAL_LOCKED_PS = 10.0;
 
+    // the DAC gain at which the ring bench reads band_overlap
+    localparam int RING_BENCH_GAIN = 1;
+
     task automatic check(input bit ok, input string message);
         if (!ok) begin
             failures++;
@@ -178,6 +181,93 @@ module logic_tb;
         band_seen = chip.band;
     end
 
+    // Each hand-over in the loop while watched: its bands and lock, the model's frequency either side, the
+    // tracker's level either side of its shift, and the ring's offsets at the 32 injections before and the 96
+    // after it for the bench's kick. A window that lock falling, the injection turning off or the next
+    // hand-over cuts short ends without its line "whole".
+    localparam int KICK_BEFORE = 32;
+    localparam int KICK_AFTER = 96;
+    localparam int HAND_OVERS_MOST = 64;
+    bit  watch_hand_overs = 1'b0;
+    int  hand_overs = 0;
+    int  coarse_up = 0, coarse_down = 0;
+    int  hand_over_misses = 0;
+    real hand_over_ps [HAND_OVERS_MOST];
+    real lock_fall_ps [HAND_OVERS_MOST];
+    int  lock_fall_count = 0;
+    real recent_offsets [KICK_BEFORE];
+    int  injections_seen = 0;
+    int  kick_left = 0;
+    bit  lock_at_hand_over = 1'b0;
+    real freq_before_hz;
+    logic [4:0] watched_band;
+
+    always @(negedge lock) if (watch_hand_overs && lock_fall_count < HAND_OVERS_MOST) begin
+        lock_fall_ps[lock_fall_count] = $realtime;
+        lock_fall_count++;
+    end
+
+    always @(negedge chip.inj) if (watch_hand_overs) begin
+        #1;
+        if (!chip.inj_en || (lock_at_hand_over && lock !== 1'b1)) kick_left = 0;
+        if (kick_left > 0) begin
+            $display("kick %0d after %.4f", hand_overs, chip.offset_ps);
+            kick_left--;
+            if (kick_left == 0) $display("kick %0d whole", hand_overs);
+        end
+        if (chip.inj_en) begin
+            recent_offsets[injections_seen % KICK_BEFORE] = chip.offset_ps;
+            injections_seen++;
+        end
+    end
+
+    always @(chip.band) begin
+        if (watch_hand_overs && chip.logic_top.state == chip.logic_top.LOOP && chip.logic_top.loop_ring_en) begin
+            hand_overs++;
+            if (hand_overs <= HAND_OVERS_MOST) hand_over_ps[hand_overs - 1] = $realtime;
+            if (chip.band != watched_band + 5'd1 && chip.band != watched_band - 5'd1) hand_over_misses++;
+            if (chip.band[4:3] != watched_band[4:3] && lock === 1'b1) begin
+                if (chip.band > watched_band) coarse_up++;
+                else coarse_down++;
+            end
+            #1;
+            $display("handover %0d band %0d to %0d at %.4f us, lock %0d, f %.6f to %.6f GHz", hand_overs,
+                     watched_band, chip.band, $realtime * 1e-6, lock === 1'b1, freq_before_hz * 1e-9,
+                     chip.dac.frequency(chip.band, chip.code, chip.gain) * 1e-9);
+            for (int back = (injections_seen < KICK_BEFORE ? injections_seen : KICK_BEFORE); back > 0; back--)
+                $display("kick %0d before %.4f", hand_overs, recent_offsets[(injections_seen - back) % KICK_BEFORE]);
+            kick_left = KICK_AFTER;
+            lock_at_hand_over = lock === 1'b1;
+        end
+        watched_band = chip.band;
+    end
+
+    always @(chip.freq_hz) if (chip.band == watched_band) freq_before_hz = chip.freq_hz;
+
+    // The tracker's level at a hand-over moves by the shift and by this edge's decisions only, which keeps its
+    // fraction, and lands inside the rails of its new band.
+    real level_before, level_after, level_moved, shift_lsb, step_lsb, fraction_scale;
+    bit  shift_up_band;
+    always @(posedge chip.ck_ref) if (watch_hand_overs && (chip.logic_top.loop.hand_up || chip.logic_top.loop.hand_down))
+    begin
+        fraction_scale = 2.0 ** chip.logic_top.FRAC;
+        shift_up_band = chip.logic_top.loop.hand_up;
+        level_before = $itor(chip.logic_top.loop.integrator.level) / fraction_scale;
+        shift_lsb = $itor(shift_up_band ? chip.logic_top.loop.step_up : chip.logic_top.loop.step_down);
+        step_lsb = $itor(chip.logic_top.loop.integrator.step) / fraction_scale;
+        #1;
+        level_after = $itor(chip.logic_top.loop.integrator.level) / fraction_scale;
+        level_moved = level_after - level_before + (shift_up_band ? shift_lsb : -shift_lsb);
+        $display("handover %0d level %.4f to %.4f LSB, shift %0.f, decisions %.4f LSB", hand_overs + 1,
+                 level_before, level_after, shift_lsb, level_moved);
+        check(level_moved <= 2.0 * step_lsb && level_moved >= -2.0 * step_lsb,
+              $sformatf("hand-over %0d: level moved %.4f LSB besides its shift of %.0f, the fraction not kept",
+                        hand_overs + 1, level_moved, shift_lsb));
+        check(level_after >= $itor(chip.logic_top.loop.RAIL_LOW) + 1.0
+              && level_after < $itor(chip.logic_top.loop.RAIL_HIGH),
+              $sformatf("hand-over %0d: level lands at %.4f LSB, on a rail", hand_overs + 1, level_after));
+    end
+
     // sequencer trace with +trace
     always @(chip.logic_top.state) if ($test$plusargs("trace"))
         $display("%.3f us: state %0d band %0d code %0d gain %0d sum %0d target %0d otrim %0d step_down %0d slip %0d",
@@ -203,6 +293,21 @@ module logic_tb;
 
     task automatic run_for(input real microseconds);
         #(microseconds * 1e6);
+    endtask
+
+    // With +lock_band and +lock_code, 16 f_ref at that band and code, gain 1, at the present temperature; the
+    // band, or -1 without them
+    function automatic int place();
+        int band_index, code_value;
+        if (!$value$plusargs("lock_band=%d", band_index) || !$value$plusargs("lock_code=%d", code_value)) return -1;
+        chip.dac.band_low_hz = chip.dac.band_low_hz * 16.0 * fref_hz / chip.dac.frequency(band_index, code_value, 1);
+        return band_index;
+    endfunction
+
+    // temperature in 0.5 C steps every 0.18 us, 0.24 %/us of drift
+    task automatic ramp_to(input real target_c);
+        while (chip.dac.temperature_c < target_c - 0.25 || chip.dac.temperature_c > target_c + 0.25)
+            #(0.18e6) chip.dac.temperature_c = chip.dac.temperature_c + (target_c > chip.dac.temperature_c ? 0.5 : -0.5);
     endtask
 
     // Reset starts from an unknown pin, so its fall is an event for every flop.
@@ -249,6 +354,8 @@ module logic_tb;
         real    lost_ps;
         real    scale;
         int     steps;
+        real    overlap_pct, start_c;
+        int     lock_band, boundary;
 
         if (!$value$plusargs("scenario=%s", scenario)) $fatal(1, "logic_tb: no +scenario");
         void'($value$plusargs("fref=%f", fref_hz));
@@ -428,29 +535,30 @@ module logic_tb;
             $display("loss: lock back %.3f us after the reference returned", ($realtime - lost_ps) * 1e-6);
             common_checks();
 
-        // -40 to 125 C and back in 60 us each way, 0.24 %/us of drift: two hand-overs each way, no lock loss
+        // From +start_c to the other end of -40 to 125 C and back, 60 us each way, 0.24 %/us of drift: two
+        // hand-overs each way, no lock loss
         end else if (scenario == "ramp") begin
-            chip.dac.temperature_c = -40.0;
+            if (!$value$plusargs("start_c=%f", start_c)) start_c = -40.0;
+            chip.dac.temperature_c = start_c;
+            void'(place());
             start(phase);
             wait_lock(15.0, locked);
-            check(locked, "no lock at -40 C");
+            check(locked, $sformatf("no lock at %.0f C", start_c));
             searches_before = searches;
             falls_before = lock_falls;
             bands_up = 0;
             bands_down = 0;
             watch_offset = 1'b1;
             run_for(2.0);
-            $display("ramp: worst offset %.2f ps over 2 us at -40 C, shifts %0d up and %0d down", worst_offset_ps,
-                     chip.logic_top.step_up, chip.logic_top.step_down);
+            $display("ramp: worst offset %.2f ps over 2 us at %.0f C, shifts %0d up and %0d down", worst_offset_ps,
+                     start_c, chip.logic_top.step_up, chip.logic_top.step_down);
             worst_offset_ps = 0.0;
-            for (int step = 0; step < 330; step++) begin
-                #(0.18e6) chip.dac.temperature_c = chip.dac.temperature_c + 0.5;
-            end
-            for (int step = 0; step < 330; step++) begin
-                #(0.18e6) chip.dac.temperature_c = chip.dac.temperature_c - 0.5;
-            end
+            watch_hand_overs = 1'b1;
+            ramp_to(start_c < 0.0 ? 125.0 : -40.0);
+            ramp_to(start_c);
             run_for(2.0);
             watch_offset = 1'b0;
+            watch_hand_overs = 1'b0;
             check(worst_offset_ps <= 5.0, $sformatf("offset reached %.2f ps", worst_offset_ps));
             check(bands_up >= 2 && bands_down >= 2,
                   $sformatf("%0d hand-overs up and %0d down", bands_up, bands_down));
@@ -483,11 +591,12 @@ module logic_tb;
                      chip.band, chip.code);
             common_checks();
 
-        // Band 16 below band 15, as at ss_hot, with the search landing in band 16 at 300 MHz and 125 C: the
-        // search holds the hand-over down, and a ring cooling to -40 C that takes the code to its low rail searches
-        // again rather than jump into band 15.
+        // Band 16 below band 15, as the ring bench read at ss, 125 C (the crossing that was ss_hot), with the
+        // search landing in band 16 at 300 MHz and -40 C: the search holds the hand-over down, and a ring warming
+        // to 125 C, which runs faster, takes the code to its low rail and searches again rather than jump into
+        // band 15.
         end else if (scenario == "order") begin
-            chip.dac.temperature_c = 125.0;
+            chip.dac.temperature_c = -40.0;
             start(phase);
             wait_lock(15.0, locked);
             check(locked, "no lock within 15 us");
@@ -500,16 +609,60 @@ module logic_tb;
             $display("order: band %0d code %0d gain %0d, status %b, shifts %0d up and %0d down", chip.band,
                      chip.code, chip.gain, value, chip.logic_top.step_up, chip.logic_top.step_down);
             searches_before = searches;
-            for (int step = 0; step < 330; step++) begin
-                #(0.18e6) chip.dac.temperature_c = chip.dac.temperature_c - 0.5;
-            end
+            ramp_to(125.0);
             wait_lock(15.0, locked);
-            check(locked, "no lock after cooling");
+            check(locked, "no lock after warming");
             check(wrong_hand_overs == 0, $sformatf("%0d hand-overs into a band on the wrong side",
                                                    wrong_hand_overs));
-            check(searches > searches_before, "cooling past the low rail did not search again");
-            $display("order: after cooling to %.1f C band %0d code %0d, %0d searches, %0d hand-overs down",
+            check(searches > searches_before, "warming past the low rail did not search again");
+            $display("order: after warming to %.1f C band %0d code %0d, %0d searches, %0d hand-overs down",
                      chip.dac.temperature_c, chip.band, chip.code, searches - searches_before, bands_down);
+            common_checks();
+
+        // The ramp across a coarse step while locked, both ways. The step between the last band of a coarse
+        // step and the first of the next leaves them +coarse_overlap_pct of overlap at the ring bench's gain,
+        // and 16 f_ref sits at +lock_band and +lock_code at the starting temperature. Every hand-over must keep
+        // lock with the band moving by one and the level keeping its fraction inside the new band's rails.
+        end else if (scenario == "coarse") begin
+            if (!$value$plusargs("coarse_overlap_pct=%f", overlap_pct)) $fatal(1, "logic_tb: no +coarse_overlap_pct");
+            if (!$value$plusargs("start_c=%f", start_c)) start_c = -40.0;
+            chip.dac.coarse_step = chip.dac.coarse_step_for(overlap_pct / 100.0, RING_BENCH_GAIN);
+            chip.dac.temperature_c = start_c;
+            lock_band = place();
+            if (lock_band < 0) $fatal(1, "logic_tb: coarse needs +lock_band and +lock_code");
+            boundary = (lock_band + 4) / 8 * 8;
+            $display("coarse: bands %0d and %0d at gain %0d span %.1f to %.1f and %.1f to %.1f Hz", boundary - 1,
+                     boundary, RING_BENCH_GAIN, chip.dac.frequency(boundary - 1, 0, RING_BENCH_GAIN),
+                     chip.dac.frequency(boundary - 1, 511, RING_BENCH_GAIN),
+                     chip.dac.frequency(boundary, 0, RING_BENCH_GAIN),
+                     chip.dac.frequency(boundary, 511, RING_BENCH_GAIN));
+            start(phase);
+            wait_lock(15.0, locked);
+            check(locked, $sformatf("no lock at %.0f C", start_c));
+            $display("coarse: locked at %.0f C in band %0d code %0d gain %0d, shifts %0d up and %0d down", start_c,
+                     chip.band, chip.code, chip.gain, chip.logic_top.step_up, chip.logic_top.step_down);
+            searches_before = searches;
+            falls_before = lock_falls;
+            watch_hand_overs = 1'b1;
+            ramp_to(start_c < 0.0 ? 125.0 : -40.0);
+            ramp_to(start_c);
+            run_for(2.0);
+            watch_hand_overs = 1'b0;
+            check(hand_overs <= HAND_OVERS_MOST, $sformatf("%0d hand-overs, more than the bench keeps", hand_overs));
+            check(hand_over_misses == 0, $sformatf("%0d hand-overs moved the band by more than one",
+                                                   hand_over_misses));
+            check(coarse_up >= 1 && coarse_down >= 1,
+                  $sformatf("%0d locked hand-overs up across a coarse step and %0d down", coarse_up, coarse_down));
+            for (int index = 0; index < hand_overs && index < HAND_OVERS_MOST; index++)
+                for (int fall = 0; fall < lock_fall_count; fall++)
+                    check(lock_fall_ps[fall] < hand_over_ps[index] || lock_fall_ps[fall] > hand_over_ps[index] + 2e6,
+                          $sformatf("lock fell %.3f us after hand-over %0d", (lock_fall_ps[fall] - hand_over_ps[index]) * 1e-6,
+                                    index + 1));
+            check(lock_falls == falls_before, $sformatf("lock fell %0d times", lock_falls - falls_before));
+            check(searches == searches_before, $sformatf("%0d searches in the ramp", searches - searches_before));
+            $display("coarse: %0d hand-overs, %0d up and %0d down across the coarse step, %0d lock falls, %0d searches, band %0d code %0d",
+                     hand_overs, coarse_up, coarse_down, lock_falls - falls_before, searches - searches_before,
+                     chip.band, chip.code);
             common_checks();
 
         // overrides through the registers, with the tracking frozen

@@ -74,3 +74,56 @@ def test_calibration_converges_for_both_signs(tmp_path):
                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     assert run.returncode == 0, run.stdout
     assert "failures = 0" in run.stdout and run.stdout.count("scenario calibration") == 5, run.stdout
+
+
+HANDOVER_LOG = """handover 1 level 32.9453 to 225.8906 LSB, shift 193, decisions -0.0547 LSB
+handover 1 band 16 to 15 at 34.5833 us, lock 1, f 4.800000 to 4.512000 GHz
+kick 1 before -1.0000
+kick 1 before 1.0000
+kick 1 after 2.5000
+kick 1 after -3.0000
+handover 2 band 15 to 16 at 104.0367 us, lock 1, f 4.800000 to 4.806000 GHz
+kick 2 before 2.0000
+kick 2 after 0.5000
+kick 2 after 3.0000
+kick 2 whole
+"""
+
+
+def test_handover_kicks_known_answer():
+    kicks = logic_bench.handover_kicks(HANDOVER_LOG)
+    # hand-over 1: offsets centred on 0, farthest after is -3; the window was cut short
+    assert kicks[1] == pytest.approx((3.0, -6.0, False))
+    # hand-over 2: centred on 2, farthest after is 0.5
+    assert kicks[2] == pytest.approx((1.5, 0.125, True))
+    assert logic_bench.handover_kicks("no hand-over here\n") == {}
+    # lock fell before the first injection after hand-over 1: no kick is read there
+    cut = HANDOVER_LOG.replace("kick 1 after 2.5000\nkick 1 after -3.0000\n", "")
+    assert logic_bench.handover_kicks(cut)[1] == pytest.approx((None, -6.0, False))
+
+
+@pytest.mark.parametrize("text", [
+    HANDOVER_LOG.replace("kick 1 after -3.0000", "kick 1 after"),
+    HANDOVER_LOG.replace("kick 2 before 2.0000\n", ""),
+    HANDOVER_LOG.replace("kick 2 after 0.5000\nkick 2 after 3.0000\n", ""),
+    HANDOVER_LOG.replace("handover 2 band 15 to 16", "handover 2 band 15 to"),
+    HANDOVER_LOG.replace("handover 2 band", "handover 1 band"),
+    HANDOVER_LOG + "kick 3 after 1.0000\n",
+    HANDOVER_LOG + "kick 2 whole\n",
+    HANDOVER_LOG.replace("f 4.800000 to 4.806000", "f 0.000000 to 4.806000"),
+])
+def test_handover_kicks_refuse_a_garbled_or_missing_line(text):
+    with pytest.raises(logic_bench.BenchFailed):
+        logic_bench.handover_kicks(text)
+
+
+def test_coarse_overlap_reads_the_ring_bench_share():
+    # 4.0-4.5 and 4.45-5.0 GHz share 50 MHz of the narrower 500 MHz
+    line = "coarse: bands 15 and 16 at gain 1 span 4000000000.0 to 4500000000.0 and 4450000000.0 to 5000000000.0 Hz\n"
+    assert logic_bench.coarse_overlap(line) == pytest.approx(10.0)
+    # a gap reads negative
+    gap = line.replace("4450000000.0", "4550000000.0")
+    assert logic_bench.coarse_overlap(gap) == pytest.approx(-50.0 / 4.5)
+    for text in ["", line + line, line.replace("and 16", "and 17"), line.replace("4450000000.0", "x")]:
+        with pytest.raises(logic_bench.BenchFailed):
+            logic_bench.coarse_overlap(text)

@@ -11,8 +11,8 @@ module idac_bands_model (
 
     // Bands rise geometrically from band_low_hz, and one LSB moves the frequency by lsb_share[gain] of the
     // band's mid-code frequency. Each step of the coarse current (band bits 3 and 4) multiplies the frequency by
-    // coarse_step besides, which below 1 / band_ratio puts a band below the one under it. A warmer ring runs
-    // slower by drift_per_c a degree.
+    // coarse_step besides, which below 1 / band_ratio puts a band below the one under it. The ring's bias
+    // current rises with temperature, so a warmer ring runs faster by drift_per_c a degree.
     real band_low_hz = 1.9e9;
     real band_ratio = 1.0515;
     real lsb_share [4] = '{1.5e-4, 2.5e-4, 3.5e-4, 4.5e-4};
@@ -24,7 +24,15 @@ module idac_bands_model (
     function automatic real frequency(input int band_index, input int code_value, input int gain_index);
         return band_low_hz * (band_ratio ** band_index) * (coarse_step ** (band_index / 8))
                * (1.0 + lsb_share[gain_index] * (code_value - 256))
-               * (1.0 - drift_per_c * (temperature_c - 27.0));
+               * (1.0 + drift_per_c * (temperature_c - 27.0));
+    endfunction
+
+    // The coarse step that leaves the last band of a coarse step and the first of the next sharing overlap of
+    // the narrower one's span from code 0 to 511 at the given gain, as the ring bench reads band_overlap.
+    function automatic real coarse_step_for(input real overlap, input int gain_index);
+        real share;
+        share = lsb_share[gain_index];
+        return (1.0 + 255.0 * share - overlap * 511.0 * share) / (1.0 - 256.0 * share) / band_ratio;
     endfunction
 
     always @(band or code or gain or bias_en or temperature_c)

@@ -17,7 +17,9 @@ module sampler_model (
     real null_ps = 0.0;             // the ring offset at which decisions balance once calibrated
     real delay_ps = 10.0;
     real input_offset_ps = 0.0;     // the untrimmed offset; positive reads early more often
-    real otrim_step_ps = 0.5;       // offset removed by one code: 0.40 ps at tt, 0.96 at ss_hot, 0.20 at ff_cold
+    // Offset removed by one code. The sampler bench read 0.40 ps at tt, and 0.96 and 0.20 ps at the retired
+    // ss_hot and ff_cold corners; it has not been run at ss_cold and ff_hot yet.
+    real otrim_step_ps = 0.5;
     real otrim_mid = 31.5;          // the code that leaves the offset untrimmed
 
     real now_phase;
