@@ -644,3 +644,20 @@ from 255 to 256 or back, where all nine of idac's bits switch. The codes bench r
 (spur_half −19.1 dBc) and in step_agree (314 %). No other window crossed 255 to 256. The
 retimed idac with unary upper bits (review-l1, the quiet-ictl issue) is the fix.
 
+
+## Logic: hand-over across a coarse step (open)
+The logic bench's coarse ramp (commit ad2468d, `LOGIC_WORKERS=1 python3 benches/logic_bench.py`, model) sets the
+step from band 15 to 16 so that the two overlap by 10 % at DAC gain 1, the specification's floor. Locked first in
+band 16 at −40 °C, where the search measured its band step between bands 16 and 17 (193 LSB down at gain 1), the
+warming ring took the code to its low rail and the logic handed over to band 15 with that shift. The model's
+free-running frequency stepped by −6.39 %, far outside the locking range, lock fell one reference cycle later and
+the search ran again. The cause is in the logic: it measures one band step in the search and shifts every
+hand-over by it, while a step of the coarse current moves the frequency about twice as far as a step of the
+capacitors (9.2 % against 4.4 % around band 16 in the tile's band table at tt). The hand-overs across the coarse
+step held lock when the search's own pair was bands 15 and 16 (the bench's second coarse ramp), but the
+hand-overs inside a coarse step would then shift by the coarse step and miss the same way. At 10 % overlap even
+the right shift at gain 1 would land near code 496, past the high rail at 479, so the search also has to take
+the coarse step into its choice of gain (gain 2 leaves 37 % there). Not fixed: the fix is to measure the
+step across the coarse boundary nearer the chosen band in the search (the neighbour that the search already
+measures when the chosen band borders one gives it at no cost), to pick the DAC gain on the larger of the two
+steps, and to shift a hand-over across that boundary by its own step, holding one across the other boundary.

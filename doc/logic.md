@@ -65,7 +65,8 @@ from 2 to 8 GHz because no more than 40 ring cycles pass in a reference cycle.
 Among the two bands of the pair we take the one whose mid-code count lies nearer 16 f_ref. The binary search
 always ends on a pair whose upper band counts more, even where the bands are out of order, but the band chosen
 can border one on the wrong side. Only a step of the coarse current (band bits 3 and 4) can put a band below the
-one under it, as band 16 sits below band 15 at ss_hot. When the chosen band is the last of its coarse step and
+one under it, as the ring bench read band 16 below band 15 at ss and 125 °C (the corner then called ss_hot, now a
+crossing). When the chosen band is the last of its coarse step and
 its upper neighbour lies outside the pair, or the first and its lower neighbour does, that neighbour is measured
 at mid-code for 64 cycles too. A neighbour that is not faster above or slower below holds the hand-over that way,
 and the status register shows it. The loop then stays in its band at that rail, and a drift past it ends in a
@@ -111,6 +112,12 @@ ramp of the bench. The bandwidth rows are the base step's.
 Near a rail in the tracking gear loop_control steps the band and shifts the code's integer part by the measured
 shift, keeping the fraction. The level shifts on one edge and the band moves on the next, which is the edge
 where the code follows the level.
+
+The search measures one band step, and every hand-over shifts by it. A step of the coarse current moves the
+frequency further than a step of the capacitors (in the tile's band table at tt, 9.2 % from band 15 to 16 against
+4.4 % from 16 to 17), so a hand-over across a coarse step lands off frequency when the search's pair lay inside
+one coarse step. When the pair straddles the coarse step, the hand-overs inside a coarse step land off instead.
+The bench's coarse ramp shows the first case losing lock (Results), and it is not mended yet.
 
 ## Lock
 
@@ -177,11 +184,28 @@ addresses that are still unknown after reset, with no clock and with clocks runn
 | sweep | the divider's delay swept over a ring period in 5 ps steps, 10^4 cycles in all, 8 ps jitter, metastable model on, at 300 and 200 MHz: no lock loss |
 | loss | a 2 µs reference loss: lock falls within 1 µs, the forwarded period stays within 1 %, lock returns with the same band and no search |
 | jump | every band 3 % faster: one search restart, lock again |
-| order | bands beyond each coarse step 0.83 times slower, so band 16 sits below band 15; the search lands in band 16 at 125 °C: the hand-over down is held, and cooling to −40 °C takes the code to its low rail and into a new search, with no hand-over into a band on the wrong side |
-| ramp | −40 to 125 °C and back in 60 µs each way: two hand-overs or more each way, no lock loss, no search, ring offset within 5 ps |
+| order | bands beyond each coarse step 0.83 times slower, so band 16 sits below band 15; the search lands in band 16 at −40 °C: the hand-over down is held, and warming to 125 °C takes the code to its low rail and into a new search, with no hand-over into a band on the wrong side |
+| ramp | 125 to −40 °C and back in 60 µs each way, locked first in band 17: two hand-overs or more each way, no lock loss, no search, ring offset within 5 ps |
+| coarse | the step from band 15 to 16 leaves them the least overlap, and the temperature runs to the other end of −40 to 125 °C and back, once locked first in band 16 at −40 °C (the search's pair 16 and 17) and once in band 15 at 125 °C (pair 15 and 16): at least one locked hand-over across the coarse step each way, each with lock held for 2 µs, no search, the band moving by one, and the tracker's level moving by the shift and that cycle's decisions only, landing inside the new band's rails |
 | registers | read-back, then with tracking frozen band, code, trim and otrim overrides, the code held for 200 cycles |
 | unreachable | every band too slow (lowest 0.9 GHz) or too fast (lowest 5.5 GHz): status shows the failed search, lock never rises, no forwarded edge, the search retries |
 | calibration | sampler offsets of +7.3, −9.1, +14 and −14 ps: residual within one trim step |
+
+The model's ring runs faster hot, by 0.085 % a degree, because the ring's bias current rises with temperature.
+The coarse scenario sets the step across a coarse current step (`coarse_step_for` in `idac_bands.sv`) so that the
+last band below it and the first above share `COARSE_OVERLAP_PCT` of the narrower one's span from code 0 to 511
+at DAC gain 1, the gain at which the ring bench reads band_overlap. The figure stands at the specification's
+floor of 10 %, the least that a ring meeting the band_overlap row can give, until the ring sweep over the
+corners' processes and temperatures reads its least overlap; it is set in that one place in the bench. The
+scenario prints the two bands' ends from the model's own table, and the bench recomputes their overlap with the
+ring bench's arithmetic and stops unless it matches the figure within 0.01 %. The ramp and coarse scenarios
+print the ring's offset from the pulse centre at the 32 injections before each hand-over and the 96 after it.
+The bench reads each hand-over's kick as the largest distance of an offset after it from the mean of those
+before it, and prints the largest over every hand-over whose injections ran through those 96 as
+`handover_kick_ps`, with the model's largest free-running frequency step at a hand-over beside it. No row of the
+specification bounds the kick. A hand-over whose window lock falling or the injection stopping cut short is
+counted apart, since its ring slipped. `--workers` (or `LOGIC_WORKERS`) sets how many scenarios run side by side,
+four at most.
 
 The chip model holds assertions on the loop's invariants (`model/sv/invariants.sv`): the DAC's code moves only
 between injections, the band moves by one step a hand-over in the loop (a register reload excepted), the forwarded
@@ -196,21 +220,28 @@ model.
 
 ## Results
 
-Model figures from `benches/ngrun "python3 benches/logic_bench.py" --command --corner tt --out build/logic/lb2` in
-Icarus, with the sampler's own model.
+Model figures from `LOGIC_WORKERS=1 python3 benches/logic_bench.py --out build/lb_ad2468d` at commit ad2468d in
+Icarus, with the sampler's own model. The bench has no corner.
 
 | figure | value |
 |---|---|
-| failures | 0 of 47 scenarios |
+| failures | 1 of 53 scenarios (the coarse ramp locked first in band 16) |
 | reset_unknowns | 0 |
-| cold start to lock, 300 MHz, worst of 16 ring phases | 5.89 µs |
-| cold start to lock, 200 MHz, worst of 8 ring phases | 8.82 µs |
+| cold start to lock, 300 MHz, worst of 16 ring phases | 5.98 µs |
+| cold start to lock, 200 MHz, worst of 8 ring phases | 8.97 µs |
 | lock fall after the reference stops, 300 and 200 MHz | 0.06 and 0.09 µs |
-| forwarded period during a 2 µs loss, 300 and 200 MHz | 3333.6 to 3333.7 and 5000.1 to 5000.3 ps |
-| hand-overs in the temperature ramp | 3 up, 2 down, worst ring offset 2.55 ps |
-| band order | band 16 chosen, hand-over down held, one new search after cooling, none into band 15 |
+| forwarded period during a 2 µs loss, 300 and 200 MHz | 3332.9 and 5000.1 to 5000.3 ps |
+| hand-overs in the temperature ramp | 3 up, 2 down, worst ring offset 3.96 ps, kicks 3.38 to 4.67 ps |
+| coarse ramp, locked first in band 16 at −40 °C | hand-over 16 to 15 on the way up: the frequency steps −6.39 %, lock falls one cycle later and the search runs again; after it (pair 15 and 16) the hand-over 15 to 16 holds lock, +0.14 %, kick 5.71 ps |
+| coarse ramp, locked first in band 15 at 125 °C | search at DAC gain 2, hand-overs 15 to 16 and 16 to 15 hold lock, −0.001 and +0.08 %, kicks 1.52 and 3.04 ps |
+| handover_kick_ps | 5.71 ps (largest of the 8 hand-overs that kept their injections), one hand-over cut short |
+| band order | band 16 chosen, hand-over down held, one new search after warming, none into band 15 |
 | calibration residual, offsets from −14 to +14 ps | 0.05 to 0.25 ps (trim step 0.5 ps) |
-| CPU of the whole bench | 110 s |
+| CPU of the whole bench, one scenario at a time | 240 s |
 
-The logic fault (`tests/faults/logic-calibration-sign.patch`) applied to a copy fails the four calibration
-scenarios and the temperature ramp (failures 5).
+The logic fault (`tests/faults/logic-calibration-sign.patch`), applied with `patch -p1` to a copy of commit
+ad2468d and run as above, fails 51 of the 53 scenarios. The SAR walks otrim to a rail, the check finds the
+offset out of reach, and the retries hold lock off past the scenarios' 15 µs wait. Only the two unreachable
+scenarios, which never lock, pass. Because the clean tree already fails the coarse ramp, the fault is told
+apart by that count and not by the row alone. A copy whose tracker filled the fraction with ones at every
+shift failed all five hand-overs of the ramp on the fraction check (development run, not in the tree).
