@@ -49,6 +49,8 @@ SCENARIOS = (
                    "lock_code": 300}),
        ("coarse", {"fref": 3e8, "coarse_overlap_pct": COARSE_OVERLAP_PCT, "start_c": 125, "lock_band": 15,
                    "lock_code": 360}),
+       ("coarse", {"fref": 3e8, "coarse_overlap_pct": COARSE_OVERLAP_PCT, "start_c": -40, "lock_band": 15,
+                   "lock_code": 280, "within": 1}),
        ("order", {"fref": 3e8, "band_low_hz": 3.275e9, "coarse_step": 0.83}),
        ("registers", {"fref": 3e8}), ("unreachable", {"fref": 3e8, "band_low_hz": 0.9e9}),
        ("unreachable", {"fref": 3e8, "band_low_hz": 5.5e9}),

@@ -39,9 +39,11 @@ module sourcelock_logic #(
 );
 
     typedef enum logic [4:0] {
-        BIAS, CALIBRATE, RING, BAND_SEARCH, PAIR_LOW, PAIR_HIGH, GAIN_LOW, GAIN_HIGH, DIVIDE_STEP, DIVIDE_SLIP,
-        DIVIDE_DOWN, DIVIDE_UP, CODE_SEARCH, CHECK, LOOP, FAIL, NEIGHBOUR, CAL_CHECK, CAL_WAIT, CAL_LOCK
+        BIAS, CALIBRATE, RING, BAND_SEARCH, PAIR_LOW, PAIR_HIGH, GAIN_LOW, GAIN_HIGH, OTHER_LOW, OTHER_HIGH,
+        CODE_SEARCH, CHECK, LOOP, FAIL, CAL_CHECK, CAL_WAIT, CAL_LOCK
     } state_t;
+
+    typedef enum logic [2:0] {SHIFT_IDLE, SHIFT_SCALE, SHIFT_STEP, SHIFT_SLIP, SHIFT_DOWN, SHIFT_UP} shift_t;
 
     localparam int FRAC = 10;
     localparam logic [3:0] MEASURE_SETTLE = 4'd5;
@@ -191,13 +193,14 @@ module sourcelock_logic #(
     logic       restart;
     logic       apply;
     logic       apply_pending;
-    logic       servo_enable, hand_enable, freeze, manual;
+    logic       servo_enable, hand_enable, freeze, step_select, manual;
     logic [1:0] window_select;
 
     assign servo_enable = control[0];
     assign hand_enable = control[2];
     assign freeze = control[3];
     assign window_select = control[5:4];
+    assign step_select = control[6];
     assign manual = control[7];
     assign restart = reg_we && reg_addr == ADDR_CONTROL && reg_wdata[1];
 
@@ -309,21 +312,36 @@ module sourcelock_logic #(
     logic [4:0]  pair_base;
     logic [4:0]  chosen_band;
     logic [12:0] count_low;
-    logic [12:0] count_high;
-    logic [12:0] count_chosen;
     logic [4:0]  pick;
     logic        nearer_high;
-    logic        hold_up;
-    logic        hold_down;
-    logic        neighbour_up;
+    logic [5:0]  other;
+    logic        other_valid;
+    logic [4:0]  other_base;
+    logic [12:0] other_low;
+    logic [12:0] other_high;
+    logic [8:0]  other_scaled;
+    logic        straddle;
+    logic        pair_usable;
     logic [12:0] gain_low;
     logic [12:0] gain_count;
-    logic [8:0]  step_up;
-    logic [8:0]  step_down;
-    logic [8:0]  up_span;
+    logic [12:0] larger_step;
     logic [12:0] band_count_step;
     logic [12:0] dac_count;
+    logic        scale_start;
+    logic        shifts_start;
+    logic [8:0]  capacitor_count;
+    logic [8:0]  coarse_count;
+    logic [4:0]  coarse_band;
     logic [8:0]  band_step;
+    logic [8:0]  coarse_step;
+    logic [8:0]  capacitor_up;
+    logic [8:0]  capacitor_down;
+    logic [8:0]  coarse_up;
+    logic [8:0]  coarse_down;
+    logic [8:0]  step_up;
+    logic [8:0]  step_down;
+    logic        held_up;
+    logic        held_down;
     logic [7:0]  slip_step;
     logic [5:0]  calibration_code;
     logic [3:0]  ones;
@@ -339,7 +357,6 @@ module sourcelock_logic #(
     logic        cal_fault;
     logic [1:0]  cal_retries;
     logic        loop_run;
-    logic        divide_wait;
     logic [5:0]  retries;
     logic        restart_search;
     logic [12:0] check_error;
@@ -355,6 +372,27 @@ module sourcelock_logic #(
         return |value[19:9] ? 9'd511 : value[8:0];
     endfunction
 
+    function automatic logic [11:0] saturate12(input logic [12:0] value);
+        return value[12] ? 12'hfff : value[11:0];
+    endfunction
+
+    // The second pair of bands that the search measures, {needed, lower band}. Where the pair found straddles a
+    // step of the coarse current (band bits 3 and 4), it is the capacitors' step beside the chosen band. Otherwise
+    // it is the coarse step nearer the chosen band, none beyond the ends of the bands.
+    function automatic logic [5:0] other_pair(input logic [4:0] base, input logic [4:0] chosen);
+        if (base[2:0] == 3'd7) return {1'b1, chosen == base ? base - 5'd1 : base + 5'd1};
+        else if (chosen[2]) return chosen[4:3] == 2'd3 ? 6'd0 : {1'b1, chosen[4:3], 3'b111};
+        return chosen[4:3] == 2'd0 ? 6'd0 : {1'b1, 5'({chosen[4:3], 3'b000} - 5'd1)};
+    endfunction
+
+    // The shift of a hand-over up at the high rail, from the band step at mid-code and the step's share of the
+    // band times the step's distance from the rail.
+    function automatic logic [8:0] rail_shift(input logic [8:0] step, input logic [8:0] correction);
+        if (step == 0) return 9'd0;
+        else if (step > 9'd223) return step > correction ? step - correction : 9'd0;
+        return 10'(step) + 10'(correction) > 10'd511 ? 9'd511 : step + correction;
+    endfunction
+
     // calibration bit
     assign ones_total = ones + 4'(dec) + 4'(rise_dec);
     assign positive = ones_total > 4'd4;
@@ -364,14 +402,18 @@ module sourcelock_logic #(
     assign signs_seen = signs | {dec || rise_dec, !dec || !rise_dec};
 
     assign gain_count = measure_sum > gain_low ? measure_sum - gain_low : 13'd0;
-    assign up_span = band_step > 9'd223 ? band_step - 9'd223 : 9'd223 - band_step;
     assign check_error = measure_sum > 13'd1024 ? measure_sum - 13'd1024 : 13'd1024 - measure_sum;
 
     // the band of the pair nearer 16 f_ref at mid-code, while the upper one is measured
     assign nearer_high = (measure_sum > target ? measure_sum - target : target - measure_sum)
                          < (count_low > target ? count_low - target : target - count_low);
     assign pick = nearer_high ? pair_base + 1'b1 : pair_base;
-    assign count_chosen = chosen_band == pair_base ? count_low : count_high;
+    assign other = other_pair(pair_base, pick);
+
+    // A step of 256 counts or more (25 %) is beyond the DAC's span at every gain, so hand-overs across it are held
+    // like those into a band out of order.
+    assign pair_usable = band_count_step != 0 && band_count_step < 13'd256;
+    assign larger_step = other_valid && 13'(other_scaled) > band_count_step ? 13'(other_scaled) : band_count_step;
 
     always_ff @(posedge ck_ref or negedge reset_n) begin
         if (!reset_n) begin
@@ -384,17 +426,17 @@ module sourcelock_logic #(
             pair_base        <= '0;
             chosen_band      <= '0;
             count_low        <= '0;
-            count_high       <= '0;
-            hold_up          <= 1'b0;
-            hold_down        <= 1'b0;
-            neighbour_up     <= 1'b0;
+            other_valid      <= 1'b0;
+            other_base       <= '0;
+            other_low        <= '0;
+            other_high       <= '0;
+            straddle         <= 1'b0;
             gain_low         <= '0;
-            step_up          <= '0;
-            step_down        <= '0;
             band_count_step  <= '0;
             dac_count        <= '0;
-            band_step        <= '0;
-            slip_step        <= 8'd28;
+            capacitor_count  <= '0;
+            coarse_count     <= '0;
+            coarse_band      <= '0;
             calibration_code <= '0;
             ones             <= '0;
             cal_done         <= 1'b0;
@@ -404,7 +446,6 @@ module sourcelock_logic #(
             cal_fault        <= 1'b0;
             cal_retries      <= '0;
             loop_run         <= 1'b0;
-            divide_wait      <= 1'b0;
             retries          <= '0;
             bias_en          <= 1'b0;
             ring_en          <= 1'b0;
@@ -414,13 +455,12 @@ module sourcelock_logic #(
             park             <= 1'b1;
             measure_start    <= 1'b0;
             measure_window   <= SHORT_WINDOW;
-            divide_start     <= 1'b0;
-            divide_numerator <= '0;
-            divide_denominator <= '0;
+            scale_start      <= 1'b0;
+            shifts_start     <= 1'b0;
         end else begin
             measure_start <= 1'b0;
-            divide_start  <= 1'b0;
-            divide_wait   <= divide_start;
+            scale_start   <= 1'b0;
+            shifts_start  <= 1'b0;
 
             if (reg_we && reg_addr == ADDR_OTRIM && override[2]) otrim <= reg_wdata[5:0];
 
@@ -578,34 +618,50 @@ module sourcelock_logic #(
                         state         <= PAIR_HIGH;
                     end
 
-                    // The pair's own order settles the hand-over between its bands. A neighbour outside the pair
-                    // across a step of the coarse current (band bits 3 and 4) can sit on the wrong side, so it is
-                    // measured, and a hand-over into a band out of order is held.
+                    // The pair's own step serves the hand-overs between bands of its kind, within a coarse step
+                    // or across one. The search then measures the other kind's step near the chosen band (the
+                    // counts of the pair's bands are kept where the second pair shares one), because a step of
+                    // the coarse current moves the ring about twice as far as one of the capacitors and can even
+                    // put a band below the one under it.
                     PAIR_HIGH: if (measured) begin
                         band_count_step <= measure_sum > count_low ? measure_sum - count_low : '0;
-                        count_high      <= measure_sum;
                         chosen_band     <= pick;
-                        hold_up         <= nearer_high ? 1'b0 : measure_sum <= count_low;
-                        hold_down       <= nearer_high ? measure_sum <= count_low : 1'b0;
+                        straddle        <= pair_base[2:0] == 3'd7;
+                        other_valid     <= other[5];
+                        other_base      <= other[4:0];
+                        other_low       <= measure_sum;
+                        other_high      <= count_low;
                         measure_start   <= 1'b1;
-                        if (nearer_high && pick[2:0] == 3'b111 && pick != 5'd31) begin
-                            neighbour_up <= 1'b1;
-                            search_band  <= pick + 1'b1;
-                            state        <= NEIGHBOUR;
-                        end else if (!nearer_high && pick[2:0] == 3'b000 && pick != 5'd0) begin
-                            neighbour_up <= 1'b0;
-                            search_band  <= pick - 1'b1;
-                            state        <= NEIGHBOUR;
+                        if (!other[5]) begin
+                            search_band <= pair_base;
+                            search_code <= GAIN_LOW_CODE;
+                            state       <= GAIN_LOW;
+                        end else if (other[4:0] == pair_base + 1'b1) begin
+                            search_band <= other[4:0] + 1'b1;
+                            state       <= OTHER_HIGH;
                         end else begin
-                            search_band  <= pair_base;
-                            search_code  <= GAIN_LOW_CODE;
-                            state        <= GAIN_LOW;
+                            search_band <= other[4:0];
+                            state       <= OTHER_LOW;
                         end
                     end
 
-                    NEIGHBOUR: if (measured) begin
-                        if (neighbour_up) hold_up <= measure_sum <= count_chosen;
-                        else hold_down <= measure_sum >= count_chosen;
+                    OTHER_LOW: if (measured) begin
+                        other_low     <= measure_sum;
+                        measure_start <= 1'b1;
+                        if (other_base + 1'b1 == pair_base) begin
+                            scale_start <= 1'b1;
+                            search_band <= pair_base;
+                            search_code <= GAIN_LOW_CODE;
+                            state       <= GAIN_LOW;
+                        end else begin
+                            search_band <= other_base + 1'b1;
+                            state       <= OTHER_HIGH;
+                        end
+                    end
+
+                    OTHER_HIGH: if (measured) begin
+                        other_high    <= measure_sum;
+                        scale_start   <= 1'b1;
                         search_band   <= pair_base;
                         search_code   <= GAIN_LOW_CODE;
                         measure_start <= 1'b1;
@@ -614,8 +670,9 @@ module sourcelock_logic #(
 
                     // DAC gain between the hand-over codes, 448 LSB apart, in the lower band of the pair. The LSB
                     // is a fixed share of its band's frequency, so this band's counts give the step in LSB of any
-                    // band. A span of 512 LSB under 1.1 band steps and 4 % takes the next gain (80 counts of 448
-                    // LSB against 77 band steps and 70 times 4 %).
+                    // band. A span of 512 LSB under 1.1 times the larger of the two band steps and 4 % takes the
+                    // next gain (80 counts of 448 LSB against 77 band steps and 70 times 4 %), so the code after a
+                    // hand-over lands inside the rails whichever step it crosses.
                     GAIN_LOW: if (measured) begin
                         gain_low      <= measure_sum;
                         search_code   <= GAIN_HIGH_CODE;
@@ -623,66 +680,29 @@ module sourcelock_logic #(
                         state         <= GAIN_HIGH;
                     end
 
+                    // The shifts are worked out while the code is searched.
                     GAIN_HIGH: if (measured) begin
-                        dac_count <= gain_count == 0 ? 13'd1 : gain_count;
+                        dac_count     <= gain_count == 0 ? 13'd1 : gain_count;
+                        measure_start <= 1'b1;
                         if (search_gain != 2'd3 && 20'(gain_count) * 20'd80
-                            < 20'(band_count_step) * 20'd77 + 20'd2870) begin
-                            search_gain   <= search_gain + 1'b1;
-                            search_code   <= GAIN_LOW_CODE;
-                            measure_start <= 1'b1;
-                            state         <= GAIN_LOW;
+                            < 20'(larger_step) * 20'd77 + 20'd2870) begin
+                            search_gain <= search_gain + 1'b1;
+                            search_code <= GAIN_LOW_CODE;
+                            state       <= GAIN_LOW;
                         end else begin
-                            divide_numerator   <= 20'(band_count_step) * 20'd448;
-                            divide_denominator <= gain_count == 0 ? 12'd1 : gain_count[12] ? 12'hfff : gain_count[11:0];
-                            divide_start       <= 1'b1;
-                            state              <= DIVIDE_STEP;
+                            shifts_start    <= 1'b1;
+                            capacitor_count <= straddle ? (other_valid ? other_scaled : 9'd0)
+                                               : pair_usable ? band_count_step[8:0] : 9'd0;
+                            coarse_count    <= !straddle ? (other_valid ? other_scaled : 9'd0)
+                                               : pair_usable ? band_count_step[8:0] : 9'd0;
+                            coarse_band     <= straddle ? pair_base + 1'b1 : other_valid ? other_base + 1'b1 : 5'd0;
+                            search_band     <= chosen_band;
+                            search_code     <= MID_CODE;
+                            bit_index       <= 3'd0;
+                            count           <= 16'd8;
+                            measure_window  <= SHORT_WINDOW;
+                            state           <= CODE_SEARCH;
                         end
-                    end
-
-                    // Band step in LSB, then 1 % of f_out in LSB for the polarity slip, which is 10.24 ring
-                    // cycles of a 64-cycle count times 448 LSB over the DAC's count.
-                    DIVIDE_STEP: if (!divide_start && !divide_wait && !dividing) begin
-                        band_step        <= hand_enable ? saturate9(divide_quotient) : 9'd0;
-                        divide_numerator <= 20'd4588;
-                        divide_start     <= 1'b1;
-                        state            <= DIVIDE_SLIP;
-                    end
-
-                    // The LSB scales with the band's frequency, so the shift at a rail differs from the step at
-                    // mid-code by the band ratio times the rail's distance: about 11 LSB at 5 % a band.
-                    DIVIDE_SLIP: if (!divide_start && !divide_wait && !dividing) begin
-                        slip_step          <= divide_quotient == 0 ? 8'd1 : |divide_quotient[19:8] ? 8'd255
-                                              : divide_quotient[7:0];
-                        divide_numerator   <= 20'(band_count_step * 224);
-                        divide_denominator <= count_low[12] ? 12'hfff : count_low[11:0];
-                        divide_start       <= 1'b1;
-                        state              <= DIVIDE_DOWN;
-                    end
-
-                    DIVIDE_DOWN: if (!divide_start && !divide_wait && !dividing) begin
-                        step_down        <= band_step > saturate9(divide_quotient) && !hold_down
-                                            ? band_step - saturate9(divide_quotient) : 9'd0;
-                        divide_numerator <= 20'(band_count_step) * 20'(up_span);
-                        divide_start     <= 1'b1;
-                        state            <= DIVIDE_UP;
-                    end
-
-                    DIVIDE_UP: if (!divide_start && !divide_wait && !dividing) begin
-                        if (band_step == 0 || hold_up)
-                            step_up <= '0;
-                        else if (band_step > 9'd223)
-                            step_up <= band_step > saturate9(divide_quotient) ? band_step - saturate9(divide_quotient)
-                                       : 9'd0;
-                        else
-                            step_up <= 9'(10'(band_step) + 10'(saturate9(divide_quotient)) > 10'd511 ? 9'd511
-                                       : band_step + saturate9(divide_quotient));
-                        search_band    <= chosen_band;
-                        search_code    <= MID_CODE;
-                        bit_index      <= 3'd0;
-                        count          <= 16'd8;
-                        measure_window <= SHORT_WINDOW;
-                        measure_start  <= 1'b1;
-                        state          <= CODE_SEARCH;
                     end
 
                     // binary search of the code, longer windows on the last five bits
@@ -742,6 +762,137 @@ module sourcelock_logic #(
             end
         end
     end
+
+    // Band steps in LSB, the slip and the hand-over shifts, on the serial divider. The second pair's step is first
+    // scaled to counts of the first pair's lower band, where the DAC's gain is measured, while the gain is being
+    // measured. The rest run while the code is searched, which takes longer than their seven divisions, so they
+    // are ready before the loop starts. A new search drops what is left.
+    shift_t     shift_state;
+    logic       shift_coarse;
+    logic       divide_wait;
+    logic       divided;
+    logic [8:0] quotient;
+    logic [8:0] other_step;
+    logic [8:0] shift_count;
+    logic [8:0] shift_step;
+    logic [8:0] shift_span;
+
+    assign divided = !divide_start && !divide_wait && !dividing;
+    assign quotient = saturate9(divide_quotient);
+    assign other_step = other_high > other_low && other_high - other_low < 13'd256 ? 9'(other_high - other_low) : 9'd0;
+    assign shift_count = shift_coarse ? coarse_count : capacitor_count;
+    assign shift_step = shift_coarse ? coarse_step : band_step;
+    assign shift_span = shift_step > 9'd223 ? shift_step - 9'd223 : 9'd223 - shift_step;
+
+    always_ff @(posedge ck_ref or negedge reset_n) begin
+        if (!reset_n) begin
+            shift_state        <= SHIFT_IDLE;
+            shift_coarse       <= 1'b0;
+            divide_start       <= 1'b0;
+            divide_wait        <= 1'b0;
+            divide_numerator   <= '0;
+            divide_denominator <= '0;
+            other_scaled       <= '0;
+            band_step          <= '0;
+            coarse_step        <= '0;
+            capacitor_up       <= '0;
+            capacitor_down     <= '0;
+            coarse_up          <= '0;
+            coarse_down        <= '0;
+            slip_step          <= 8'd28;
+        end else begin
+            divide_start <= 1'b0;
+            divide_wait  <= divide_start;
+            if (state == RING) begin
+                shift_state  <= SHIFT_IDLE;
+                other_scaled <= '0;
+            end else if (scale_start) begin
+                divide_numerator   <= 20'(other_step) * 20'(saturate12(count_low));
+                divide_denominator <= other_low == 0 ? 12'd1 : saturate12(other_low);
+                divide_start       <= 1'b1;
+                shift_state        <= SHIFT_SCALE;
+            end else if (shifts_start) begin
+                divide_numerator   <= 20'(capacitor_count) * 20'd448;
+                divide_denominator <= saturate12(dac_count);
+                divide_start       <= 1'b1;
+                shift_coarse       <= 1'b0;
+                shift_state        <= SHIFT_STEP;
+            end else if (divided) begin
+                case (shift_state)
+                    SHIFT_SCALE: begin
+                        other_scaled <= quotient;
+                        shift_state  <= SHIFT_IDLE;
+                    end
+
+                    // the band step in LSB at mid-code
+                    SHIFT_STEP: begin
+                        if (shift_coarse) coarse_step <= hand_enable ? quotient : 9'd0;
+                        else band_step <= hand_enable ? quotient : 9'd0;
+                        if (shift_coarse) begin
+                            divide_numerator   <= 20'(coarse_count) * 20'd224;
+                            divide_denominator <= saturate12(count_low);
+                            shift_state        <= SHIFT_DOWN;
+                        end else begin
+                            divide_numerator <= 20'd4588;
+                            shift_state      <= SHIFT_SLIP;
+                        end
+                        divide_start <= 1'b1;
+                    end
+
+                    // 1 % of f_out in LSB for the polarity slip, which is 10.24 ring cycles of a 64-cycle count
+                    // times 448 LSB over the DAC's count
+                    SHIFT_SLIP: begin
+                        slip_step          <= divide_quotient == 0 ? 8'd1 : |divide_quotient[19:8] ? 8'd255
+                                              : divide_quotient[7:0];
+                        divide_numerator   <= 20'(capacitor_count) * 20'd224;
+                        divide_denominator <= saturate12(count_low);
+                        divide_start       <= 1'b1;
+                        shift_state        <= SHIFT_DOWN;
+                    end
+
+                    // The LSB scales with the band's frequency, so the shift at a rail differs from the step at
+                    // mid-code by the band ratio times the rail's distance: about 11 LSB at 5 % a band.
+                    SHIFT_DOWN: begin
+                        if (shift_coarse) coarse_down <= shift_step > quotient ? shift_step - quotient : 9'd0;
+                        else capacitor_down <= shift_step > quotient ? shift_step - quotient : 9'd0;
+                        divide_numerator <= 20'(shift_count) * 20'(shift_span);
+                        divide_start     <= 1'b1;
+                        shift_state      <= SHIFT_UP;
+                    end
+
+                    SHIFT_UP: begin
+                        if (shift_coarse) coarse_up <= rail_shift(shift_step, quotient);
+                        else capacitor_up <= rail_shift(shift_step, quotient);
+                        if (shift_coarse) begin
+                            shift_state <= SHIFT_IDLE;
+                        end else begin
+                            divide_numerator   <= 20'(coarse_count) * 20'd448;
+                            divide_denominator <= saturate12(dac_count);
+                            divide_start       <= 1'b1;
+                            shift_coarse       <= 1'b1;
+                            shift_state        <= SHIFT_STEP;
+                        end
+                    end
+
+                    default: shift_state <= SHIFT_IDLE;
+                endcase
+            end
+        end
+    end
+
+    // The shift for a hand-over from the band the loop is in: across the coarse step measured in the search by its
+    // own step, across another coarse step none (the loop then stays at the rail and a drift past it ends in a new
+    // search), and within a coarse step by the capacitors' step. A zero shift while the steps are known shows in
+    // the status register as a held hand-over.
+    always_comb begin
+        step_up = capacitor_up;
+        step_down = capacitor_down;
+        if (band[2:0] == 3'd7) step_up = band + 5'd1 == coarse_band ? coarse_up : 9'd0;
+        if (band[2:0] == 3'd0) step_down = band == coarse_band ? coarse_down : 9'd0;
+    end
+
+    assign held_up = (band_step != 0 || coarse_step != 0) && step_up == 0;
+    assign held_down = (band_step != 0 || coarse_step != 0) && step_down == 0;
 
     // loop presets, taken from the search or, for a reload, from the running loop and the overrides
     logic [4:0] preset_band;
@@ -943,10 +1094,10 @@ module sourcelock_logic #(
             ADDR_CODE_HIGH: reg_rdata = {5'd0, gain, code[8]};
             ADDR_TRIM: reg_rdata = {1'b0, trim};
             ADDR_OTRIM: reg_rdata = {2'd0, otrim};
-            ADDR_STATUS: reg_rdata = {hold_down, hold_up, cal_fault, loop_pol_right, loop_tracking, cal_done,
+            ADDR_STATUS: reg_rdata = {held_down, held_up, cal_fault, loop_pol_right, loop_tracking, cal_done,
                                       search_failed, lock};
             ADDR_STATE: reg_rdata = {park, lock_select, state};
-            ADDR_BAND_STEP: reg_rdata = band_step[8:1];
+            ADDR_BAND_STEP: reg_rdata = step_select ? coarse_step[8:1] : band_step[8:1];
             ADDR_SLIP: reg_rdata = slip_step;
             ADDR_RETRIES: reg_rdata = {cal_retries, retries};
             ADDR_LOSSES: reg_rdata = losses;

@@ -191,6 +191,7 @@ module logic_tb;
     bit  watch_hand_overs = 1'b0;
     int  hand_overs = 0;
     int  coarse_up = 0, coarse_down = 0;
+    int  within_up = 0, within_down = 0;
     int  hand_over_misses = 0;
     real hand_over_ps [HAND_OVERS_MOST];
     real lock_fall_ps [HAND_OVERS_MOST];
@@ -229,6 +230,10 @@ module logic_tb;
             if (chip.band[4:3] != watched_band[4:3] && lock === 1'b1) begin
                 if (chip.band > watched_band) coarse_up++;
                 else coarse_down++;
+            end
+            if (chip.band[4:3] == watched_band[4:3] && lock === 1'b1) begin
+                if (chip.band > watched_band) within_up++;
+                else within_down++;
             end
             #1;
             $display("handover %0d band %0d to %0d at %.4f us, lock %0d, f %.6f to %.6f GHz", hand_overs,
@@ -355,6 +360,7 @@ module logic_tb;
         real    scale;
         int     steps;
         real    overlap_pct, start_c;
+        bit     within_coarse;
         int     lock_band, boundary;
 
         if (!$value$plusargs("scenario=%s", scenario)) $fatal(1, "logic_tb: no +scenario");
@@ -622,10 +628,13 @@ module logic_tb;
         // The ramp across a coarse step while locked, both ways. The step between the last band of a coarse
         // step and the first of the next leaves them +coarse_overlap_pct of overlap at the ring bench's gain,
         // and 16 f_ref sits at +lock_band and +lock_code at the starting temperature. Every hand-over must keep
-        // lock with the band moving by one and the level keeping its fraction inside the new band's rails.
+        // lock with the band moving by one and the level keeping its fraction inside the new band's rails. With
+        // +within the ramp has to make its locked hand-overs within a coarse step instead, both ways, as it does
+        // when the search's pair straddles the coarse step and the ramp leads away from it.
         end else if (scenario == "coarse") begin
             if (!$value$plusargs("coarse_overlap_pct=%f", overlap_pct)) $fatal(1, "logic_tb: no +coarse_overlap_pct");
             if (!$value$plusargs("start_c=%f", start_c)) start_c = -40.0;
+            within_coarse = $test$plusargs("within");
             chip.dac.coarse_step = chip.dac.coarse_step_for(overlap_pct / 100.0, RING_BENCH_GAIN);
             chip.dac.temperature_c = start_c;
             lock_band = place();
@@ -651,8 +660,13 @@ module logic_tb;
             check(hand_overs <= HAND_OVERS_MOST, $sformatf("%0d hand-overs, more than the bench keeps", hand_overs));
             check(hand_over_misses == 0, $sformatf("%0d hand-overs moved the band by more than one",
                                                    hand_over_misses));
-            check(coarse_up >= 1 && coarse_down >= 1,
-                  $sformatf("%0d locked hand-overs up across a coarse step and %0d down", coarse_up, coarse_down));
+            if (within_coarse)
+                check(within_up >= 1 && within_down >= 1,
+                      $sformatf("%0d locked hand-overs up within a coarse step and %0d down", within_up, within_down));
+            else
+                check(coarse_up >= 1 && coarse_down >= 1,
+                      $sformatf("%0d locked hand-overs up across a coarse step and %0d down", coarse_up,
+                                coarse_down));
             for (int index = 0; index < hand_overs && index < HAND_OVERS_MOST; index++)
                 for (int fall = 0; fall < lock_fall_count; fall++)
                     check(lock_fall_ps[fall] < hand_over_ps[index] || lock_fall_ps[fall] > hand_over_ps[index] + 2e6,
@@ -660,9 +674,9 @@ module logic_tb;
                                     index + 1));
             check(lock_falls == falls_before, $sformatf("lock fell %0d times", lock_falls - falls_before));
             check(searches == searches_before, $sformatf("%0d searches in the ramp", searches - searches_before));
-            $display("coarse: %0d hand-overs, %0d up and %0d down across the coarse step, %0d lock falls, %0d searches, band %0d code %0d",
-                     hand_overs, coarse_up, coarse_down, lock_falls - falls_before, searches - searches_before,
-                     chip.band, chip.code);
+            $display("coarse: %0d hand-overs, %0d up and %0d down across the coarse step, %0d up and %0d down within one, %0d lock falls, %0d searches, band %0d code %0d",
+                     hand_overs, coarse_up, coarse_down, within_up, within_down, lock_falls - falls_before,
+                     searches - searches_before, chip.band, chip.code);
             common_checks();
 
         // overrides through the registers, with the tracking frozen
