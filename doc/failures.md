@@ -645,7 +645,7 @@ from 255 to 256 or back, where all nine of idac's bits switch. The codes bench r
 retimed idac with unary upper bits (review-l1, the quiet-ictl issue) is the fix.
 
 
-## Logic: hand-over across a coarse step (open)
+## Logic: hand-over across a coarse step
 The logic bench's coarse ramp (commit ad2468d, `LOGIC_WORKERS=1 python3 benches/logic_bench.py`, model) sets the
 step from band 15 to 16 so that the two overlap by 10 % at DAC gain 1, the specification's floor. Locked first in
 band 16 at −40 °C, where the search measured its band step between bands 16 and 17 (193 LSB down at gain 1), the
@@ -657,7 +657,24 @@ capacitors (9.2 % against 4.4 % around band 16 in the tile's band table at tt). 
 step held lock when the search's own pair was bands 15 and 16 (the bench's second coarse ramp), but the
 hand-overs inside a coarse step would then shift by the coarse step and miss the same way. At 10 % overlap even
 the right shift at gain 1 would land near code 496, past the high rail at 479, so the search also has to take
-the coarse step into its choice of gain (gain 2 leaves 37 % there). Not fixed: the fix is to measure the
-step across the coarse boundary nearer the chosen band in the search (the neighbour that the search already
-measures when the chosen band borders one gives it at no cost), to pick the DAC gain on the larger of the two
-steps, and to shift a hand-over across that boundary by its own step, holding one across the other boundary.
+the coarse step into its choice of gain (gain 2 leaves 37 % there).
+
+The fix (commit ccd3763) measures a step of each kind in the search. Where the search's pair lies within a
+coarse step, a second pair gives the coarse step nearer the chosen band, one measurement more where the chosen
+band borders it (the neighbour that the search measured before) and two where it does not. Where the pair
+straddles the coarse step, the second pair is the chosen band and its other neighbour, which gives the
+capacitors' step. The second step is scaled to the counts of the band where the DAC gain is measured, the gain
+is picked on the larger step, and a hand-over shifts by the step it crosses, with one across a coarse step not
+measured held. The seven divisions now run during the code search. With `LOGIC_WORKERS=1 python3
+benches/logic_bench.py --out build/lb_ccd3763` at that commit (model), the bench reads failures = 0 of 54.
+Locked first in band 16 at −40 °C the search now picks gain 2 and shifts 324 LSB down across the coarse step
+and 150 within one. Both crossings hold lock, with frequency steps of +0.015 and +0.035 % and kicks of 1.55
+and 1.62 ps. A third coarse ramp, added at that commit, locks first in band 15 at −40 °C, where the pair
+straddles the coarse step and warming leads away from it. Its hand-overs 15 to 14, 14 to 13 and 13 to 14
+shift by the capacitors' step (134 LSB down, 148 up) and hold lock, with steps of −0.060, −0.060 and
++0.098 % and kicks of 2.21, 2.65 and 4.87 ps. The same ramp on the logic of commit 73a6ff0 shifted its first
+hand-over by the coarse step (323 LSB), the ring stepped +6.76 %, and lock fell 0.003 µs later with one new
+search (development run). The cost is in the start: the worst cold start rose from 8.97 to 9.24 µs at
+200 MHz and from 5.98 to 6.16 µs at 300 MHz, because the chosen bands of those runs (10 and 18) measure both
+bands of the coarse step below them. The logic's generic synthesis (`make logic-synth`) grew from 6237 to
+7186 cells.

@@ -57,27 +57,41 @@ from 2 to 8 GHz because no more than 40 ring cycles pass in a reference cycle.
 |---|---|---|
 | band, binary from the MSB at mid-code | band | 16 cycles |
 | the band found and the one above | band | 64 cycles |
-| the neighbour across a coarse step, when the chosen band borders one | band | 64 cycles |
-| DAC gain in the lower band of the pair, codes 32 and 480, a higher gain while 512 LSB span less than 1.1 band steps and 4 % | gain | 64 cycles |
+| the second pair, the step of the other kind near the chosen band, each of its bands not in the first pair | band | 64 cycles |
+| DAC gain in the lower band of the pair, codes 32 and 480, a higher gain while 512 LSB span less than 1.1 times the larger band step and 4 % | gain | 64 cycles |
 | code, binary from the MSB | code | 16 cycles for bits 8 to 5, 64 for bits 4 to 0 |
 | check at the code found | | 64 cycles |
 
-Among the two bands of the pair we take the one whose mid-code count lies nearer 16 f_ref. The binary search
-always ends on a pair whose upper band counts more, even where the bands are out of order, but the band chosen
-can border one on the wrong side. Only a step of the coarse current (band bits 3 and 4) can put a band below the
-one under it, as the ring bench read band 16 below band 15 at ss and 125 °C (the corner then called ss_hot, now a
-crossing). When the chosen band is the last of its coarse step and
-its upper neighbour lies outside the pair, or the first and its lower neighbour does, that neighbour is measured
-at mid-code for 64 cycles too. A neighbour that is not faster above or slower below holds the hand-over that way,
-and the status register shows it. The loop then stays in its band at that rail, and a drift past it ends in a
-new search instead of a jump to the wrong side. We treat the LSB as
-a fixed share of its band's frequency, which holds where the bands step the ring's capacitance. The band step in
-LSB is then the same number in every band, as long as the DAC's gain is measured in the band whose count the
-step is divided by, which is the lower one. A 64-cycle window
-reads to 1/1024, so the code search ends within about ±0.1 % of 16 f_ref. From the pair and the DAC gain a
-serial divider gives the band step in LSB, the LSB count of 1 % of f_out (the polarity slip) and the code shifts
-for the hand-overs. Because the LSB scales with the band, a hand-over at the low rail (code 32) shifts by the
-mid-code step less about 11 LSB at 5 % a band, and one at the high rail (code 479) by about the step itself.
+Among the two bands of the pair we take the one whose mid-code count lies nearer 16 f_ref. The ring's 32 bands
+are four steps of the coarse current (band bits 3 and 4) of eight capacitor bands each. A coarse step moves the
+frequency about twice as far as a capacitor step (in the tile's band table at tt, 9.2 % from band 15 to 16
+against 4.4 % from 16 to 17), and it can even put a band below the one under it, as the ring bench read band 16
+below band 15 at ss and 125 °C (the corner then called ss_hot, now a crossing). The search therefore measures a
+step of each kind near the chosen band. Where the pair lies within a coarse step, it gives the capacitors' step,
+and a second pair gives the coarse step nearer the chosen band: the one above it for the upper four bands of a
+coarse step, the one below for the lower four, and none past either end of the 32 bands. Where the pair
+straddles a coarse step, it gives the coarse step, and the second pair is the chosen band and its neighbour on
+the other side, which gives the capacitors' step. A band of the first pair is not measured again, so the second
+pair costs one 64-cycle measurement where the chosen band borders a coarse step and two where it does not.
+
+The binary search always ends on a pair whose upper band counts more, even where the bands are out of order, so
+only the second pair can be out of order. A pair whose upper band is not faster holds every hand-over across its
+step, and so does a step of 25 % or more, which no DAC gain spans. A hand-over across a coarse step that the
+search did not measure is held as well. The status register shows a held hand-over out of the band the loop is
+in. The loop then stays in its band at that rail, and a drift past it ends in a new search instead of a jump to
+the wrong side or off frequency.
+
+We treat the LSB as a fixed share of its band's frequency, which holds where the bands step the ring's
+capacitance. A band step in LSB is then the same number in every band, as long as the DAC's gain is measured in
+the band whose count the step is divided by. The gain is measured in the first pair's lower band, so the second
+pair's count step is first scaled by that band's count over the second pair's lower count. The DAC gain is
+chosen on the larger of the two steps, so that a hand-over across either lands inside the rails. A 64-cycle
+window reads to 1/1024, so the code search ends within about ±0.1 % of 16 f_ref. From the steps and the DAC gain
+a serial divider gives each band step in LSB, the LSB count of 1 % of f_out (the polarity slip) and the code
+shifts for the hand-overs up and down across each kind of step. The scaling runs while the gain is measured and
+the seven other divisions while the code is searched, which takes longer, so none adds time to the start. Because the LSB scales with the band, a
+hand-over at the low rail (code 32) shifts by the mid-code step less about 11 LSB at 5 % a band, and one at the
+high rail (code 479) by about the step itself.
 
 When the check is more than 2 % off, or the code sits on a rail and misses by more than 0.5 %, no band reaches
 16 f_ref. The status register then shows the failed search, lock stays low, the forwarded clocks stay parked, and
@@ -113,11 +127,9 @@ Near a rail in the tracking gear loop_control steps the band and shifts the code
 shift, keeping the fraction. The level shifts on one edge and the band moves on the next, which is the edge
 where the code follows the level.
 
-The search measures one band step, and every hand-over shifts by it. A step of the coarse current moves the
-frequency further than a step of the capacitors (in the tile's band table at tt, 9.2 % from band 15 to 16 against
-4.4 % from 16 to 17), so a hand-over across a coarse step lands off frequency when the search's pair lay inside
-one coarse step. When the pair straddles the coarse step, the hand-overs inside a coarse step land off instead.
-The bench's coarse ramp shows the first case losing lock (Results), and it is not mended yet.
+The shift follows the step that the hand-over crosses, taken from the band the loop is in. A hand-over within a
+coarse step shifts by the capacitors' step, one across the coarse step that the search measured shifts by that
+step, and one across another coarse step is held.
 
 ## Lock
 
@@ -141,16 +153,16 @@ Over every 64 cycles in the loop, the polarity ramps included, the ring cycles a
 
 | addr | name | access | reset | bits |
 |---|---|---|---|---|
-| 0 | control | rw | 0x05 | 0 servo on (1), 1 restart (reads 0), 2 hand-over on (1), 3 freeze tracking, 5:4 lock window (256, 64, 1024, 4096 cycles), 7 manual (skip the search and start from band, code and gain) |
+| 0 | control | rw | 0x05 | 0 servo on (1), 1 restart (reads 0), 2 hand-over on (1), 3 freeze tracking, 5:4 lock window (256, 64, 1024, 4096 cycles), 6 band step read-back of the coarse step, 7 manual (skip the search and start from band, code and gain) |
 | 1 | override | rw | 0x00 | 0 band, code and gain, 1 trim, 2 otrim |
 | 2 | band | rw | 0x00 | written value 4:0, reads the band output |
 | 3 | code low | rw | 0x00 | code 7:0, reads the code output |
 | 4 | code high | rw | 0x01 | 0 code 8, 2:1 gain. A write applies band, code and gain when override 0 is set |
 | 5 | trim | rw | 0x40 | 6:0. A write applies the trim when override 1 is set |
 | 6 | otrim | rw | 0x00 | 5:0. A write sets otrim when override 2 is set |
-| 7 | status | r | 0x00 | 0 lock, 1 search failed, 2 calibration finished, 3 tracking, 4 polarity right, 5 calibration out of reach, 6 hand-over up held, 7 hand-over down held |
+| 7 | status | r | 0x00 | 0 lock, 1 search failed, 2 calibration finished, 3 tracking, 4 polarity right, 5 calibration out of reach, 6 hand-over up from the present band held, 7 hand-over down from it held |
 | 8 | state | r | 0xa0 | 4:0 sequencer state, 6:5 copy chosen for lock, 7 parked |
-| 9 | band step | r | 0x00 | band step in LSB, divided by 2 |
+| 9 | band step | r | 0x00 | capacitors' band step in LSB, divided by 2, or with control bit 6 the coarse step's |
 | 10 | slip | r | 0x1c | LSB of 1 % of f_out |
 | 11 | retries | r | 0x00 | 5:0 searches repeated after a failed one (63 at most), 7:6 calibrations repeated out of reach |
 | 12 | losses | r | 0x00 | locks lost |
@@ -186,7 +198,7 @@ addresses that are still unknown after reset, with no clock and with clocks runn
 | jump | every band 3 % faster: one search restart, lock again |
 | order | bands beyond each coarse step 0.83 times slower, so band 16 sits below band 15; the search lands in band 16 at −40 °C: the hand-over down is held, and warming to 125 °C takes the code to its low rail and into a new search, with no hand-over into a band on the wrong side |
 | ramp | 125 to −40 °C and back in 60 µs each way, locked first in band 17: two hand-overs or more each way, no lock loss, no search, ring offset within 5 ps |
-| coarse | the step from band 15 to 16 leaves them the least overlap, and the temperature runs to the other end of −40 to 125 °C and back, once locked first in band 16 at −40 °C (the search's pair 16 and 17) and once in band 15 at 125 °C (pair 15 and 16): at least one locked hand-over across the coarse step each way, each with lock held for 2 µs, no search, the band moving by one, and the tracker's level moving by the shift and that cycle's decisions only, landing inside the new band's rails |
+| coarse | the step from band 15 to 16 leaves them the least overlap, and the temperature runs to the other end of −40 to 125 °C and back, once locked first in band 16 at −40 °C (the search's pair 16 and 17) and once in band 15 at 125 °C (pair 15 and 16): at least one locked hand-over across the coarse step each way, each with lock held for 2 µs, no search, the band moving by one, and the tracker's level moving by the shift and that cycle's decisions only, landing inside the new band's rails. A third run locks first in band 15 at −40 °C (pair 15 and 16 again), where warming leads away from the coarse step, and asks the same of at least one locked hand-over within a coarse step each way |
 | registers | read-back, then with tracking frozen band, code, trim and otrim overrides, the code held for 200 cycles |
 | unreachable | every band too slow (lowest 0.9 GHz) or too fast (lowest 5.5 GHz): status shows the failed search, lock never rises, no forwarded edge, the search retries |
 | calibration | sampler offsets of +7.3, −9.1, +14 and −14 ps: residual within one trim step |
@@ -220,28 +232,34 @@ model.
 
 ## Results
 
-Model figures from `LOGIC_WORKERS=1 python3 benches/logic_bench.py --out build/lb_ad2468d` at commit ad2468d in
+Model figures from `LOGIC_WORKERS=1 python3 benches/logic_bench.py --out build/lb_ccd3763` at commit ccd3763 in
 Icarus, with the sampler's own model. The bench has no corner.
 
 | figure | value |
 |---|---|
-| failures | 1 of 53 scenarios (the coarse ramp locked first in band 16) |
+| failures | 0 of 54 scenarios |
 | reset_unknowns | 0 |
-| cold start to lock, 300 MHz, worst of 16 ring phases | 5.98 µs |
-| cold start to lock, 200 MHz, worst of 8 ring phases | 8.97 µs |
+| cold start to lock, 300 MHz, worst of 16 ring phases | 6.16 µs (band 18, DAC gain 1) |
+| cold start to lock, 200 MHz, worst of 8 ring phases | 9.24 µs (band 10, DAC gain 1) |
 | lock fall after the reference stops, 300 and 200 MHz | 0.06 and 0.09 µs |
-| forwarded period during a 2 µs loss, 300 and 200 MHz | 3332.9 and 5000.1 to 5000.3 ps |
-| hand-overs in the temperature ramp | 3 up, 2 down, worst ring offset 3.96 ps, kicks 3.38 to 4.67 ps |
-| coarse ramp, locked first in band 16 at −40 °C | hand-over 16 to 15 on the way up: the frequency steps −6.39 %, lock falls one cycle later and the search runs again; after it (pair 15 and 16) the hand-over 15 to 16 holds lock, +0.14 %, kick 5.71 ps |
-| coarse ramp, locked first in band 15 at 125 °C | search at DAC gain 2, hand-overs 15 to 16 and 16 to 15 hold lock, −0.001 and +0.08 %, kicks 1.52 and 3.04 ps |
-| handover_kick_ps | 5.71 ps (largest of the 8 hand-overs that kept their injections), one hand-over cut short |
+| forwarded period during a 2 µs loss, 300 and 200 MHz | 3332.9 and 4999.0 to 4999.2 ps |
+| hand-overs in the temperature ramp | 3 up, 2 down, worst ring offset 2.46 ps, kicks 1.96 to 3.21 ps |
+| coarse ramp, locked first in band 16 at −40 °C | search at DAC gain 2, shifts 324 LSB down across the coarse step and 150 up within one, hand-overs 16 to 15 and 15 to 16 hold lock, +0.015 and +0.035 %, kicks 1.55 and 1.62 ps |
+| coarse ramp, locked first in band 15 at 125 °C | search at DAC gain 2, hand-overs 15 to 16 and 16 to 15 hold lock, −0.001 and +0.082 %, kicks 1.52 and 3.04 ps |
+| coarse ramp within a coarse step, locked first in band 15 at −40 °C | search at DAC gain 2, shifts 134 LSB down and 148 up, hand-overs 15 to 14, 14 to 13 and 13 to 14 hold lock, −0.060, −0.060 and +0.098 %, kicks 2.21, 2.65 and 4.87 ps |
+| handover_kick_ps | 4.87 ps (largest of 12 hand-overs, all of which kept their injections) |
 | band order | band 16 chosen, hand-over down held, one new search after warming, none into band 15 |
 | calibration residual, offsets from −14 to +14 ps | 0.05 to 0.25 ps (trim step 0.5 ps) |
-| CPU of the whole bench, one scenario at a time | 240 s |
+| CPU of the whole bench, one scenario at a time | 260 s |
+
+The cold starts take 0.18 and 0.27 µs longer than at commit ad2468d (5.98 and 8.97 µs), because the chosen
+bands 18 and 10 measure both bands of the coarse step below them, less the divisions that now run during the
+code search. The gain that the cold
+starts pick did not change, since the chip model's cold starts have no coarse step of their own
+(`coarse_step` 1), so the coarse step measured equals a capacitor step.
 
 The logic fault (`tests/faults/logic-calibration-sign.patch`), applied with `patch -p1` to a copy of commit
-ad2468d and run as above, fails 51 of the 53 scenarios. The SAR walks otrim to a rail, the check finds the
+ccd3763 and run as above, fails 52 of the 54 scenarios. The SAR walks otrim to a rail, the check finds the
 offset out of reach, and the retries hold lock off past the scenarios' 15 µs wait. Only the two unreachable
-scenarios, which never lock, pass. Because the clean tree already fails the coarse ramp, the fault is told
-apart by that count and not by the row alone. A copy whose tracker filled the fraction with ones at every
-shift failed all five hand-overs of the ramp on the fraction check (development run, not in the tree).
+scenarios, which never lock, pass. A copy whose tracker filled the fraction with ones at every shift failed all
+five hand-overs of the ramp on the fraction check (development run at an earlier commit, not in the tree).
