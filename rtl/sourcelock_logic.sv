@@ -53,6 +53,9 @@ module sourcelock_logic #(
     localparam logic [8:0] GAIN_LOW_CODE = 9'd32;
     localparam logic [8:0] GAIN_HIGH_CODE = 9'd480;
     localparam logic [8:0] MID_CODE = 9'd256;
+    // A hand-over shift as long as the distance between the hand-over codes (32 and 479) would land the code on
+    // the other rail, so such a hand-over is held.
+    localparam logic [9:0] HAND_SPAN = 10'd447;
     localparam logic [1:0] CAL_RETRIES = 2'd3;
 
     // Frequency error that restarts the search, in ring cycles of 64 reference cycles (0.5 %), and the error
@@ -385,12 +388,21 @@ module sourcelock_logic #(
         return chosen[4:3] == 2'd0 ? 6'd0 : {1'b1, 5'({chosen[4:3], 3'b000} - 5'd1)};
     endfunction
 
-    // The shift of a hand-over up at the high rail, from the band step at mid-code and the step's share of the
-    // band times the step's distance from the rail.
-    function automatic logic [8:0] rail_shift(input logic [8:0] step, input logic [8:0] correction);
+    function automatic logic [8:0] landing(input logic [9:0] shift);
+        return shift >= HAND_SPAN ? 9'd0 : shift[8:0];
+    endfunction
+
+    // The shifts of a hand-over at the low rail and at the high rail, from the band step at mid-code and a
+    // correction, which is the step's share of the band times the rail's distance from mid-code (down) or the
+    // step's distance from the rail (up).
+    function automatic logic [8:0] down_shift(input logic [8:0] step, input logic [8:0] correction);
+        return step > correction ? landing(10'(step - correction)) : 9'd0;
+    endfunction
+
+    function automatic logic [8:0] up_shift(input logic [8:0] step, input logic [8:0] correction);
         if (step == 0) return 9'd0;
-        else if (step > 9'd223) return step > correction ? step - correction : 9'd0;
-        return 10'(step) + 10'(correction) > 10'd511 ? 9'd511 : step + correction;
+        else if (step > 9'd223) return step > correction ? landing(10'(step - correction)) : 9'd0;
+        return landing(10'(step) + 10'(correction));
     endfunction
 
     // calibration bit
@@ -853,16 +865,16 @@ module sourcelock_logic #(
                     // The LSB scales with the band's frequency, so the shift at a rail differs from the step at
                     // mid-code by the band ratio times the rail's distance: about 11 LSB at 5 % a band.
                     SHIFT_DOWN: begin
-                        if (shift_coarse) coarse_down <= shift_step > quotient ? shift_step - quotient : 9'd0;
-                        else capacitor_down <= shift_step > quotient ? shift_step - quotient : 9'd0;
+                        if (shift_coarse) coarse_down <= down_shift(shift_step, quotient);
+                        else capacitor_down <= down_shift(shift_step, quotient);
                         divide_numerator <= 20'(shift_count) * 20'(shift_span);
                         divide_start     <= 1'b1;
                         shift_state      <= SHIFT_UP;
                     end
 
                     SHIFT_UP: begin
-                        if (shift_coarse) coarse_up <= rail_shift(shift_step, quotient);
-                        else capacitor_up <= rail_shift(shift_step, quotient);
+                        if (shift_coarse) coarse_up <= up_shift(shift_step, quotient);
+                        else capacitor_up <= up_shift(shift_step, quotient);
                         if (shift_coarse) begin
                             shift_state <= SHIFT_IDLE;
                         end else begin
