@@ -665,16 +665,18 @@ band borders it (the neighbour that the search measured before) and two where it
 straddles the coarse step, the second pair is the chosen band and its other neighbour, which gives the
 capacitors' step. The second step is scaled to the counts of the band where the DAC gain is measured, the gain
 is picked on the larger step, and a hand-over shifts by the step it crosses, with one across a coarse step not
-measured held. The seven divisions now run during the code search. With `LOGIC_WORKERS=1 python3
-benches/logic_bench.py --out build/lb_ccd3763` at that commit (model), the bench reads failures = 0 of 54.
-Locked first in band 16 at −40 °C the search now picks gain 2 and shifts 324 LSB down across the coarse step
-and 150 within one. Both crossings hold lock, with frequency steps of +0.015 and +0.035 % and kicks of 1.55
-and 1.62 ps. A third coarse ramp, added at that commit, locks first in band 15 at −40 °C, where the pair
-straddles the coarse step and warming leads away from it. Its hand-overs 15 to 14, 14 to 13 and 13 to 14
-shift by the capacitors' step (134 LSB down, 148 up) and hold lock, with steps of −0.060, −0.060 and
-+0.098 % and kicks of 2.21, 2.65 and 4.87 ps. The same ramp on the logic of commit 73a6ff0 shifted its first
+measured held. The divisions now run during the gain and code searches. Commit 5a4b9f9 also holds a shift that
+would land the code on the other hand-over code. With `LOGIC_WORKERS=1 python3 benches/logic_bench.py --out
+build/lb_5a4b9f9` at that commit (model), the bench reads failures = 0 of 54, with the same lines as at ccd3763.
+
+Locked first in band 16 at −40 °C the search now picks gain 2 and shifts 324 LSB down across the coarse step and
+150 up within one. Both crossings hold lock, with frequency steps of +0.015 and +0.035 % and kicks of 1.55 and
+1.62 ps. A third coarse ramp, added at ccd3763, locks first in band 15 at −40 °C, where the pair straddles the
+coarse step and warming leads away from it. Its hand-overs 15 to 14, 14 to 13 and 13 to 14 shift by the
+capacitors' step (134 LSB down, 148 up) and hold lock, with steps of −0.060, −0.060 and +0.098 % and kicks of
+2.21, 2.65 and 4.87 ps (handover_kick_ps 4.87). The same ramp on the logic of commit 73a6ff0 shifted its first
 hand-over by the coarse step (323 LSB), the ring stepped +6.76 %, and lock fell 0.003 µs later with one new
-search (development run). The cost is in the start: the worst cold start rose from 8.97 to 9.24 µs at
-200 MHz and from 5.98 to 6.16 µs at 300 MHz, because the chosen bands of those runs (10 and 18) measure both
-bands of the coarse step below them. The logic's generic synthesis (`make logic-synth`) grew from 6237 to
-7186 cells.
+search (development run). The cost is in the start. The worst cold start rose from 8.97 to 9.24 µs at 200 MHz
+and from 5.98 to 6.16 µs at 300 MHz, because the chosen bands of those runs (10 and 18) measure both bands of
+the coarse step below them. The logic's generic synthesis (`make logic-synth`) grew from 6237 cells at 73a6ff0
+to 7204 at 5a4b9f9.

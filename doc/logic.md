@@ -77,7 +77,8 @@ pair costs one 64-cycle measurement where the chosen band borders a coarse step 
 The binary search always ends on a pair whose upper band counts more, even where the bands are out of order, so
 only the second pair can be out of order. A pair whose upper band is not faster holds every hand-over across its
 step, and so does a step of 25 % or more, which no DAC gain spans. A hand-over across a coarse step that the
-search did not measure is held as well. The status register shows a held hand-over out of the band the loop is
+search did not measure is held as well, and so is one whose shift would land the code on the other hand-over
+code, as a step too large for the highest gain would. The status register shows a held hand-over out of the band the loop is
 in. The loop then stays in its band at that rail, and a drift past it ends in a new search instead of a jump to
 the wrong side or off frequency.
 
@@ -232,8 +233,9 @@ model.
 
 ## Results
 
-Model figures from `LOGIC_WORKERS=1 python3 benches/logic_bench.py --out build/lb_ccd3763` at commit ccd3763 in
-Icarus, with the sampler's own model. The bench has no corner.
+Model figures from `LOGIC_WORKERS=1 python3 benches/logic_bench.py --out build/lb_5a4b9f9` at commit 5a4b9f9 in
+Icarus, with the sampler's own model. The bench has no corner. The run at commit ccd3763, before a shift that
+would land on the other rail was held, printed the same lines.
 
 | figure | value |
 |---|---|
@@ -250,7 +252,7 @@ Icarus, with the sampler's own model. The bench has no corner.
 | handover_kick_ps | 4.87 ps (largest of 12 hand-overs, all of which kept their injections) |
 | band order | band 16 chosen, hand-over down held, one new search after warming, none into band 15 |
 | calibration residual, offsets from −14 to +14 ps | 0.05 to 0.25 ps (trim step 0.5 ps) |
-| CPU of the whole bench, one scenario at a time | 260 s |
+| CPU of the whole bench, one scenario at a time | 195 s |
 
 The cold starts take 0.18 and 0.27 µs longer than at commit ad2468d (5.98 and 8.97 µs), because the chosen
 bands 18 and 10 measure both bands of the coarse step below them, less the divisions that now run during the
@@ -259,7 +261,7 @@ starts pick did not change, since the chip model's cold starts have no coarse st
 (`coarse_step` 1), so the coarse step measured equals a capacitor step.
 
 The logic fault (`tests/faults/logic-calibration-sign.patch`), applied with `patch -p1` to a copy of commit
-ccd3763 and run as above, fails 52 of the 54 scenarios. The SAR walks otrim to a rail, the check finds the
+5a4b9f9 and run as above, fails 52 of the 54 scenarios. The SAR walks otrim to a rail, the check finds the
 offset out of reach, and the retries hold lock off past the scenarios' 15 µs wait. Only the two unreachable
 scenarios, which never lock, pass. A copy whose tracker filled the fraction with ones at every shift failed all
 five hand-overs of the ramp on the fraction check (development run at an earlier commit, not in the tree).
