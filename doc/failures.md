@@ -663,3 +663,39 @@ A clean clone of the same tree on another machine of the same kind read the same
 machines differ by up to a factor of two. The best figure on this machine is run M's 75.2 minutes, so bench-time
 stays on the open list with it, and the cheaper sampler calibration and the coarser ff step are the next places
 to look (doc/loop.md).
+
+## Logic: hand-over across a coarse step
+The logic bench's coarse ramp (commit ad2468d, `LOGIC_WORKERS=1 python3 benches/logic_bench.py`, model) sets the
+step from band 15 to 16 so that the two overlap by 10 % at DAC gain 1, the specification's floor. Locked first in
+band 16 at −40 °C, where the search measured its band step between bands 16 and 17 (193 LSB down at gain 1), the
+warming ring took the code to its low rail and the logic handed over to band 15 with that shift. The model's
+free-running frequency stepped by −6.39 %, far outside the locking range, lock fell one reference cycle later and
+the search ran again. The cause is in the logic: it measures one band step in the search and shifts every
+hand-over by it, while a step of the coarse current moves the frequency about twice as far as a step of the
+capacitors (9.2 % against 4.4 % around band 16 in the tile's band table at tt). The hand-overs across the coarse
+step held lock when the search's own pair was bands 15 and 16 (the bench's second coarse ramp), but the
+hand-overs inside a coarse step would then shift by the coarse step and miss the same way. At 10 % overlap even
+the right shift at gain 1 would land near code 496, past the high rail at 479, so the search also has to take
+the coarse step into its choice of gain (gain 2 leaves 37 % there).
+
+The fix (commit ccd3763) measures a step of each kind in the search. Where the search's pair lies within a
+coarse step, a second pair gives the coarse step nearer the chosen band, one measurement more where the chosen
+band borders it (the neighbour that the search measured before) and two where it does not. Where the pair
+straddles the coarse step, the second pair is the chosen band and its other neighbour, which gives the
+capacitors' step. The second step is scaled to the counts of the band where the DAC gain is measured, the gain
+is picked on the larger step, and a hand-over shifts by the step it crosses, with one across a coarse step not
+measured held. The divisions now run during the gain and code searches. Commit 5a4b9f9 also holds a shift that
+would land the code on the other hand-over code. With `LOGIC_WORKERS=1 python3 benches/logic_bench.py --out
+build/lb_5a4b9f9` at that commit (model), the bench reads failures = 0 of 54, with the same lines as at ccd3763.
+
+Locked first in band 16 at −40 °C the search now picks gain 2 and shifts 324 LSB down across the coarse step and
+150 up within one. Both crossings hold lock, with frequency steps of +0.015 and +0.035 % and kicks of 1.55 and
+1.62 ps. A third coarse ramp, added at ccd3763, locks first in band 15 at −40 °C, where the pair straddles the
+coarse step and warming leads away from it. Its hand-overs 15 to 14, 14 to 13 and 13 to 14 shift by the
+capacitors' step (134 LSB down, 148 up) and hold lock, with steps of −0.060, −0.060 and +0.098 % and kicks of
+2.21, 2.65 and 4.87 ps (handover_kick_ps 4.87). The same ramp on the logic of commit 73a6ff0 shifted its first
+hand-over by the coarse step (323 LSB), the ring stepped +6.76 %, and lock fell 0.003 µs later with one new
+search (development run). The cost is in the start. The worst cold start rose from 8.97 to 9.24 µs at 200 MHz
+and from 5.98 to 6.16 µs at 300 MHz, because the chosen bands of those runs (10 and 18) measure both bands of
+the coarse step below them. The logic's generic synthesis (`make logic-synth`) grew from 6237 cells at 73a6ff0
+to 7204 at 5a4b9f9.
