@@ -29,11 +29,12 @@ STEP = tile.MAX_STEP
 RESET_END = 0.3e-9
 FIRST_CHANGE = 1.4e-9
 # The ring's period settles about 1.2 ns after a band step (ictl behind idac's decoupling), so the first run
-# holds each state for 1.8 to 2 ns and fits the last 1 ns of each band.
-PERIOD_RUN = 2e-9
-FIRST_RUN_CARRIES = (2.0e-9, 3.8e-9)
-FIRST_RUN_BAND = 5.6e-9
-PERIOD_FIT = 1e-9
+# holds each band for that and PERIOD_FIT more and fits the last PERIOD_FIT of each. 2 ns holds 4.6 cycles of
+# the slowest of these rings, band 15 at ss_cold (2.3 GHz at code 255), where 1 ns held two.
+PERIOD_FIT = 2e-9
+PERIOD_RUN = 1.2e-9 + PERIOD_FIT
+FIRST_RUN_CARRIES = (PERIOD_RUN, PERIOD_RUN + 1.8e-9)
+FIRST_RUN_BAND = FIRST_RUN_CARRIES[1] + 1.8e-9
 # x's period is a whole number of band 16's ring periods and three sixteenths, the fewest that keep f_ref within
 # 300 MHz, plus the mean phase hit of a DAC carry, so successive carries land three sixteenths of a ring cycle
 # apart and 16 of them on every sixteenth. A step of one sixteenth bunched the carries into a third of the cycle:

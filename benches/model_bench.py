@@ -14,7 +14,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "model")
 import logic_bench  # noqa: E402
 import measure  # noqa: E402
 import noise_budget as budget  # noqa: E402
-from tile import CODE_BITS, RATIO, SimulationFailed, Tile, waves  # noqa: E402
+from tile import CODE_BITS, RATIO, SimulationFailed, Tile, band_walk, waves  # noqa: E402
 
 INJECTION_RATIO = RATIO // 2
 BANDS = 32
@@ -130,24 +130,14 @@ Xdac code0 code1 code2 code3 code4 code5 code6 code7 code8 gain0 gain1 band3 ban
             seen[low] = self.frequency(low, MID_CODE, GAIN, step="2p")
         for band in sorted(seen):
             self.note(f"band {band} at mid-code: {seen[band] / 1e9:.4f} GHz")
-        # The nearer band at mid-code first; where the bands are out of order (ss_hot) its DAC may not reach the
-        # target, and the next band is tried.
-        candidates = sorted((band for band in (low - 1, low, low + 1) if 0 <= band < BANDS),
-                            key=lambda band: abs(seen[band] - target) if band in seen else float("inf"))
-        for band in candidates[:2]:
-            if band not in seen:
-                seen[band] = self.frequency(band, MID_CODE, GAIN, step="2p")
-            other = MID_CODE + (DAC_SPAN if seen[band] < target else -DAC_SPAN)
-            f_other = self.frequency(band, other, GAIN, step="2p")
-            lsb_hz = (f_other - seen[band]) / (other - MID_CODE)
-            if lsb_hz <= 0:
-                raise SimulationFailed(f"band {band}: frequency does not rise with the DAC code")
-            code = MID_CODE + (target - seen[band]) / lsb_hz
-            self.note(f"band {band}, code {code:.1f}, DAC gain {lsb_hz / 1e6:.4f} MHz an LSB")
-            if 0 <= code <= TOP_CODE:
-                return {"band": band, "code": code, "lsb_hz": lsb_hz, "f_mid_hz": seen[band], "f_other_hz": f_other,
-                        "other_code": other, "seen_mid_hz": dict(seen)}
-        raise SimulationFailed(f"no band reaches {target / 1e9:.3f} GHz within the DAC")
+        # The nearer band at mid-code first. Where the bands are out of order at a coarse step its DAC may not
+        # reach the target, and the walk steps on to the neighbour.
+        first = min((band for band in (low - 1, low, low + 1) if band in seen),
+                    key=lambda band: abs(seen[band] - target))
+        placed = band_walk(lambda band, code: self.frequency(band, code, GAIN, step="2p"), first, target, DAC_SPAN,
+                           self.note, seen)
+        self.note(f"band {placed['band']}, code {placed['code']:.1f}, DAC gain {placed['lsb_hz'] / 1e6:.4f} MHz an LSB")
+        return {**placed, "seen_mid_hz": dict(seen)}
 
     def dac(self, band, code):
         """ictl at the code and 16 LSB above, and the noise of bias and DAC on ictl (V^2/Hz)."""

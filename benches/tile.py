@@ -39,6 +39,11 @@ BAND_TABLE = {7: 2.850e9, 8: 3.182e9, 9: 3.293e9, 10: 3.397e9, 11: 3.541e9, 12: 
               15: 4.162e9, 16: 4.545e9, 17: 4.743e9, 18: 4.918e9, 19: 5.097e9, 20: 5.261e9, 21: 5.44e9, 22: 5.70e9,
               23: 5.976e9}
 QUICK_SPAN = 64
+# The slowest ring a timing run waits for: the ring bench's slowest band at ss_cold read 1.01 GHz (band 0, code 0).
+SLOWEST_RING_HZ = 0.8e9
+# The logic's tracking rails. A preset code beyond one has the neighbouring band on that side measured too, and
+# the band whose code lies nearer mid-code is taken, as the chip's search takes the nearer of a pair.
+RAIL_ROOM = 32
 BLOCKS = ["rx", "xor2", "pulsegen", "ring", "capbank", "idac", "bias", "sampler", "div16", "outbuf", "fwdrv"]
 
 
@@ -116,6 +121,67 @@ set wr_vecnames
 run
 wrdata {name}.dat {saves}
 .endc"""
+
+
+def band_fit(frequency, band, target, span, mid=None):
+    """The code for target in one band, from its mid-code frequency (mid, when already run) and a second code span
+    toward the target, assuming a constant LSB: a dict of band, code, lsb_hz, f_mid_hz, f_other_hz, other_code."""
+    mid_code = 1 << (CODE_BITS - 1)
+    f_mid = frequency(band, mid_code) if mid is None else mid
+    if f_mid <= 0:
+        raise SimulationFailed(f"band {band}: the ring runs below {SLOWEST_RING_HZ / 1e9:.2f} GHz at mid-code")
+    other = mid_code + (span if f_mid < target else -span)
+    f_other = frequency(band, other)
+    lsb_hz = (f_other - f_mid) / (other - mid_code)
+    if lsb_hz <= 0:
+        raise SimulationFailed(f"band {band}: frequency does not rise with the DAC code")
+    return {"band": band, "code": mid_code + (target - f_mid) / lsb_hz, "lsb_hz": lsb_hz, "f_mid_hz": f_mid,
+            "f_other_hz": f_other, "other_code": other}
+
+
+def band_walk(frequency, band, target, span, note=print, seen=None):
+    """The band and code for target, from band on: band_fit, then a step to the neighbour above where the code
+    lies past the DAC's top and below where it lies under code 0, until the code falls on the DAC.
+
+    A code beyond RAIL_ROOM of an end has the neighbour on that side fitted too, and the band nearer mid-code
+    is taken. seen maps bands to mid-code frequencies already run, and gains every band fitted here. Fails where
+    the code leaves the DAC at band 0 or 31, or where two neighbours put it past each other's ends (a gap
+    between bands).
+    """
+    top = (1 << CODE_BITS) - 1
+    mid_code = 1 << (CODE_BITS - 1)
+    seen = {} if seen is None else seen
+    fitted = {}
+
+    def fit(number):
+        if number not in fitted:
+            fitted[number] = band_fit(frequency, number, target, span, seen.get(number))
+            seen[number] = fitted[number]["f_mid_hz"]
+            note(f"band {number}: code {fitted[number]['code']:.1f} for {target / 1e9:.3f} GHz, "
+                 f"{fitted[number]['f_mid_hz'] / 1e9:.4f} GHz at mid-code")
+        return fitted[number]
+
+    direction = 0
+    for _ in range(BANDS):
+        code = fit(band)["code"]
+        if 0 <= code <= top:
+            side = 1 if code > top - RAIL_ROOM else -1 if code < RAIL_ROOM else 0
+            if side and 0 <= band + side < BANDS:
+                neighbour = fit(band + side)
+                if 0 <= neighbour["code"] <= top and abs(neighbour["code"] - mid_code) < abs(code - mid_code):
+                    return neighbour
+            return fitted[band]
+        step = 1 if code > top else -1
+        if direction and step != direction:
+            pair = sorted((band - direction, band))
+            raise SimulationFailed(f"no band reaches {target / 1e9:.3f} GHz at this corner: it falls between band "
+                                   f"{pair[0]}'s top code and band {pair[1]}'s code 0")
+        if not 0 <= band + step < BANDS:
+            raise SimulationFailed(f"no band reaches {target / 1e9:.3f} GHz at this corner: band {band} would need "
+                                   f"code {code:.0f}")
+        direction = step
+        band += step
+    raise SimulationFailed(f"no band reaches {target / 1e9:.3f} GHz at this corner")
 
 
 class Tile:
@@ -252,28 +318,35 @@ Cfwd_q fwd_q 0 100f
     def frequency(self, band, code, gain, periods=4, step="1p"):
         """Free-running ring frequency at one band and code, over a whole number of periods after it settles.
 
-        Searches take 4 periods and the final codes 8, two turns of the divider's four-cycle pattern. A ring
-        much slower than 16 f_ref shows too few periods and reads as 0. A run at a step over 1 ps that stops
-        on "Timestep too small" is run again at 1 ps.
+        Searches take 4 periods and the final codes 8, two turns of the divider's four-cycle pattern. The run
+        lasts long enough for a ring at 16 f_ref; one that shows too few periods in it is run again for as long as
+        a ring at SLOWEST_RING_HZ needs, and reads as 0 only if it is slower still. A run at a step over 1 ps that
+        stops on "Timestep too small" is run again at 1 ps.
         """
-        stop = 0.5e-9 + (periods + 3) / self.fout
         name = f"freq_b{band}_c{code}_p{periods}"
 
-        def deck(cap):
+        def deck(cap, slowest):
+            stop = 0.5e-9 + (periods + 3) / slowest
             return self.oscillator(band, code, gain) + f"""
 {self.ring_ic()}
 .tran {0.01 / self.fout:.3e} {stop:.4e} 0 {cap}
 .meas tran tstart when v(p0)={self.vdd / 2} rise=2
 .meas tran tend when v(p0)={self.vdd / 2} rise={2 + periods}
 """
-        try:
-            log = self.spice(name, deck(step))
-        except SimulationFailed as error:
-            if step == "1p" or not stopped_on_timestep(error):
-                raise
-            self.note(f"{name}: stopped at {step} steps; repeated at 1p")
-            log = self.spice(name, deck("1p"))
-        found = {name: float(value) for name, value in re.findall(r"^(tstart|tend)\s*=\s*([-+0-9.eE]+)", log, re.M)}
+        for slowest in (self.fout, min(self.fout, SLOWEST_RING_HZ)):
+            try:
+                log = self.spice(name, deck(step, slowest))
+            except SimulationFailed as error:
+                if step == "1p" or not stopped_on_timestep(error):
+                    raise
+                self.note(f"{name}: stopped at {step} steps; repeated at 1p")
+                log = self.spice(name, deck("1p", slowest))
+            found = {key: float(value) for key, value in
+                     re.findall(r"^(tstart|tend)\s*=\s*([-+0-9.eE]+)", log, re.M)}
+            if "tend" in found or slowest <= SLOWEST_RING_HZ:
+                break
+            self.note(f"band {band} code {code}: fewer than {periods} periods in a run for "
+                      f"{self.fout / 1e9:.3f} GHz; run again for {SLOWEST_RING_HZ / 1e9:.2f} GHz")
         if "tstart" not in found:
             raise SimulationFailed(f"band {band} code {code}: the ring did not oscillate")
         if "tend" not in found:
@@ -330,15 +403,15 @@ Cfwd_q fwd_q 0 100f
         return band, exact, lsb_hz
 
     def quick_preset(self, gain):
-        """Band, fractional code and LSB in Hz for 16 f_ref from two to four runs of 4 periods at 2 ps steps.
+        """Band, fractional code and LSB in Hz for 16 f_ref from a few runs of 4 periods at 2 ps steps.
 
-        The band comes from BAND_TABLE scaled by the ratio measured at mid-code of a guessed band, the code and
-        LSB from a second code QUICK_SPAN away. It is coarser than preset(), which is enough where the loop bench
-        measures the tile's own frequency at the code later.
+        The first band comes from BAND_TABLE scaled by the ratio measured at mid-code of a guessed band, the code
+        and LSB from a second code QUICK_SPAN away, and band_walk steps on to a neighbour where that code falls off
+        the DAC. It is coarser than preset(), which is enough where the loop bench measures the tile's own
+        frequency at the code later.
         """
         target = self.fout
         mid_code = 1 << (CODE_BITS - 1)
-        top = (1 << CODE_BITS) - 1
 
         def nearest(scale):
             return min(BAND_TABLE, key=lambda band: abs(BAND_TABLE[band] * scale - target))
@@ -348,24 +421,19 @@ Cfwd_q fwd_q 0 100f
         for _ in range(3):
             seen[band] = self.frequency(band, mid_code, gain, step=SEARCH_STEP)
             if seen[band] <= 0:
-                raise SimulationFailed(f"band {band}: the ring runs too slow to time at mid-code")
+                raise SimulationFailed(f"band {band}: the ring runs below {SLOWEST_RING_HZ / 1e9:.2f} GHz at "
+                                       f"mid-code")
             guess = nearest(seen[band] / BAND_TABLE[band])
             if guess in seen:
                 break
             band = guess
         band = min(seen, key=lambda probed: abs(seen[probed] - target))
         self.note("mid-code: " + ", ".join(f"band {probed} {seen[probed] / 1e9:.4f} GHz" for probed in sorted(seen)))
-
-        other = mid_code + (QUICK_SPAN if seen[band] < target else -QUICK_SPAN)
-        f_other = self.frequency(band, other, gain, step=SEARCH_STEP)
-        lsb_hz = (f_other - seen[band]) / (other - mid_code)
-        if lsb_hz <= 0:
-            raise SimulationFailed(f"band {band}: frequency does not rise with the DAC code")
-        exact = mid_code + (target - seen[band]) / lsb_hz
-        if not 0 <= exact <= top:
-            raise SimulationFailed(f"band {band} reaches {target / 1e9:.3f} GHz only at code {exact:.0f}")
-        self.note(f"preset band {band}, code {exact:.2f} (LSB {100 * lsb_hz / target:.4f} % of f_out)")
-        return band, exact, lsb_hz
+        placed = band_walk(lambda band, code: self.frequency(band, code, gain, step=SEARCH_STEP), band, target,
+                           QUICK_SPAN, self.note, seen)
+        self.note(f"preset band {placed['band']}, code {placed['code']:.2f} "
+                  f"(LSB {100 * placed['lsb_hz'] / target:.4f} % of f_out)")
+        return placed["band"], placed["code"], placed["lsb_hz"]
 
     # ---- mismatch
 
