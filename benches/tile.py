@@ -319,34 +319,42 @@ Cfwd_q fwd_q 0 100f
         """Free-running ring frequency at one band and code, over a whole number of periods after it settles.
 
         Searches take 4 periods and the final codes 8, two turns of the divider's four-cycle pattern. The run
-        lasts long enough for a ring at 16 f_ref; one that shows too few periods in it is run again for as long as
-        a ring at SLOWEST_RING_HZ needs, and reads as 0 only if it is slower still. A run at a step over 1 ps that
-        stops on "Timestep too small" is run again at 1 ps.
+        lasts long enough for a ring at 16 f_ref. One that shows too few periods in it is run again for as long
+        as its first cycle says it needs, and then for as long as a ring at SLOWEST_RING_HZ needs; it reads as 0
+        only if it is slower still. A run at a step over 1 ps that stops on "Timestep too small" is run again at
+        1 ps.
         """
         name = f"freq_b{band}_c{code}_p{periods}"
 
-        def deck(cap, slowest):
-            stop = 0.5e-9 + (periods + 3) / slowest
+        def deck(cap, stop):
             return self.oscillator(band, code, gain) + f"""
 {self.ring_ic()}
 .tran {0.01 / self.fout:.3e} {stop:.4e} 0 {cap}
+.meas tran tfirst when v(p0)={self.vdd / 2} rise=1
 .meas tran tstart when v(p0)={self.vdd / 2} rise=2
 .meas tran tend when v(p0)={self.vdd / 2} rise={2 + periods}
 """
-        for slowest in (self.fout, min(self.fout, SLOWEST_RING_HZ)):
+        longest = 0.5e-9 + (periods + 3) / min(self.fout, SLOWEST_RING_HZ)
+        stop = 0.5e-9 + (periods + 3) / self.fout
+        for attempt in range(3):
             try:
-                log = self.spice(name, deck(step, slowest))
+                log = self.spice(name, deck(step, stop))
             except SimulationFailed as error:
                 if step == "1p" or not stopped_on_timestep(error):
                     raise
                 self.note(f"{name}: stopped at {step} steps; repeated at 1p")
-                log = self.spice(name, deck("1p", slowest))
+                log = self.spice(name, deck("1p", stop))
             found = {key: float(value) for key, value in
-                     re.findall(r"^(tstart|tend)\s*=\s*([-+0-9.eE]+)", log, re.M)}
-            if "tend" in found or slowest <= SLOWEST_RING_HZ:
+                     re.findall(r"^(tfirst|tstart|tend)\s*=\s*([-+0-9.eE]+)", log, re.M)}
+            if "tend" in found or stop >= longest:
                 break
-            self.note(f"band {band} code {code}: fewer than {periods} periods in a run for "
-                      f"{self.fout / 1e9:.3f} GHz; run again for {SLOWEST_RING_HZ / 1e9:.2f} GHz")
+            # The first cycle runs slower than the rest as the ring starts, so a quarter more than it asks is
+            # plenty.
+            short, stop = stop, longest
+            if attempt == 0 and "tstart" in found and "tfirst" in found:
+                stop = min(found["tstart"] + 1.25 * (periods + 1) * (found["tstart"] - found["tfirst"]), longest)
+            self.note(f"band {band} code {code}: fewer than {periods} periods in {short * 1e9:.2f} ns; run again to "
+                      f"{stop * 1e9:.2f} ns")
         if "tstart" not in found:
             raise SimulationFailed(f"band {band} code {code}: the ring did not oscillate")
         if "tend" not in found:
