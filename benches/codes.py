@@ -27,6 +27,8 @@ SHARE = 0.35
 EDGE = 20e-12
 STEP = tile.MAX_STEP
 RESET_END = 0.3e-9
+# The first change waits for the window before it, 4.5 ring periods from a period after the ring starts. At
+# ss_cold band 16 runs at 2.46 GHz, where 1.4 ns left too few crossings before it.
 FIRST_CHANGE = 1.4e-9
 # The ring's period settles about 1.2 ns after a band step (ictl behind idac's decoupling), so the first run
 # holds each band for that and PERIOD_FIT more and fits the last PERIOD_FIT of each. 2 ns holds 4.6 cycles of
@@ -229,9 +231,11 @@ class Plan:
     kind "band" steps the band between BANDS with the code at CODES[0] and takes toggles 8 to 15.
     """
 
-    def __init__(self, period, hit, kind, first=FIRST_CHANGE):
+    def __init__(self, period, hit, kind, first=None):
         if kind not in KINDS:
             raise ValueError(f"no deck of kind {kind}")
+        if first is None:
+            first = max(FIRST_CHANGE, (BEFORE_PERIODS + 1.5) * period[BANDS[0]])
         self.kind = kind
         self.name = f"codes_{kind}"
         self.period = period

@@ -317,3 +317,14 @@ def test_judge_needs_both_decks_in_order():
     for decks in ([dac], [band, dac]):
         with pytest.raises(ValueError):
             codes.judge(NoteBench(), decks)
+
+
+def test_a_slow_ring_gets_its_window_before_the_first_change():
+    # ss_cold: band 16 at 2.46 GHz, its first crossing 0.22 ns after the start
+    periods = {16: 407e-12, 15: 438e-12}
+    for plan in (codes.Plan(periods, HIT, kind) for kind in codes.KINDS):
+        first = plan.changes[0]
+        assert first > codes.FIRST_CHANGE and first - codes.BEFORE_PERIODS * periods[16] >= periods[16]
+        rises = 0.22e-9 + numpy.arange(60) * periods[16]
+        assert clock_edges.phase_step(rises, first, codes.BEFORE_PERIODS * periods[16], codes.SETTLE,
+                                      plan.x_period) == pytest.approx(0.0, abs=1e-15)
