@@ -320,7 +320,7 @@ Cfwd_q fwd_q 0 100f
 
         Searches take 4 periods and the final codes 8, two turns of the divider's four-cycle pattern. The run
         lasts long enough for a ring at 16 f_ref. One that shows too few periods in it is run again for as long
-        as its first cycle says it needs, and then for as long as a ring at SLOWEST_RING_HZ needs; it reads as 0
+        as its second rise says it needs, and then for as long as a ring at SLOWEST_RING_HZ needs; it reads as 0
         only if it is slower still. A run at a step over 1 ps that stops on "Timestep too small" is run again at
         1 ps.
         """
@@ -330,7 +330,6 @@ Cfwd_q fwd_q 0 100f
             return self.oscillator(band, code, gain) + f"""
 {self.ring_ic()}
 .tran {0.01 / self.fout:.3e} {stop:.4e} 0 {cap}
-.meas tran tfirst when v(p0)={self.vdd / 2} rise=1
 .meas tran tstart when v(p0)={self.vdd / 2} rise=2
 .meas tran tend when v(p0)={self.vdd / 2} rise={2 + periods}
 """
@@ -345,14 +344,14 @@ Cfwd_q fwd_q 0 100f
                 self.note(f"{name}: stopped at {step} steps; repeated at 1p")
                 log = self.spice(name, deck("1p", stop))
             found = {key: float(value) for key, value in
-                     re.findall(r"^(tfirst|tstart|tend)\s*=\s*([-+0-9.eE]+)", log, re.M)}
+                     re.findall(r"^(tstart|tend)\s*=\s*([-+0-9.eE]+)", log, re.M)}
             if "tend" in found or stop >= longest:
                 break
-            # The first cycle runs slower than the rest as the ring starts, so a quarter more than it asks is
-            # plenty.
+            # The second rise comes more than a period after en starts to rise (50 ps), as the first does not
+            # come at once: 0.58 ns against a period of 0.44 ns at ss_cold, band 15.
             short, stop = stop, longest
-            if attempt == 0 and "tstart" in found and "tfirst" in found:
-                stop = min(found["tstart"] + 1.25 * (periods + 1) * (found["tstart"] - found["tfirst"]), longest)
+            if attempt == 0 and "tstart" in found:
+                stop = min(found["tstart"] + (periods + 1) * (found["tstart"] - 50e-12), longest)
             self.note(f"band {band} code {code}: fewer than {periods} periods in {short * 1e9:.2f} ns; run again to "
                       f"{stop * 1e9:.2f} ns")
         if "tstart" not in found:

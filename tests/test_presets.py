@@ -112,7 +112,7 @@ def windowed(ring, start=0.3e-9, runs=None):
         if runs is not None:
             runs.append((band, code, stop))
         lines = []
-        for label, rise in (("tfirst", 1), ("tstart", 2), ("tend", 2 + periods)):
+        for label, rise in (("tstart", 2), ("tend", 2 + periods)):
             moment = start + (rise - 1) / ring(band, code)
             if moment < stop:
                 lines.append(f"{label} = {moment:.6e}")
@@ -124,8 +124,8 @@ def test_a_ring_too_slow_for_the_first_window_is_timed_in_a_longer_one(bench, mo
     runs = []
     monkeypatch.setattr(bench, "spice", windowed(lambda band, code: 1.0e9, runs=runs))
     assert bench.frequency(8, 256, 1, step="2p") == pytest.approx(1.0e9)
-    # the second run lasts as long as the first cycle asks for, with a quarter to spare
-    assert len(runs) == 2 and runs[0][2] < 2.5e-9 and runs[1][2] == pytest.approx(1.3e-9 + 1.25 * 5 / 1.0e9)
+    # the second run lasts as long as the second rise asks for
+    assert len(runs) == 2 and runs[0][2] < 2.5e-9 and runs[1][2] == pytest.approx(1.3e-9 + 5 * (1.3e-9 - 50e-12))
     # a ring that does not show its second cycle in the first run waits for the slowest ring at once
     runs.clear()
     monkeypatch.setattr(bench, "spice", windowed(lambda band, code: 0.9e9, start=1.0e-9, runs=runs))
