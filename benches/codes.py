@@ -49,6 +49,7 @@ X_SETUP = 100e-12
 # after it to the next
 BEFORE_PERIODS = 4.5
 SETTLE = 0.5e-9
+AFTER_PERIODS = 3.5
 # Park toggles every divided period and a twelfth, so its edges walk over the divider's phases in turn. A
 # sixteenth left a quarter of the cycle out at tt, and a fourteenth a fifth, as the code changes' phase hits
 # stretch the divided period.
@@ -239,7 +240,11 @@ class Plan:
         self.kind = kind
         self.name = f"codes_{kind}"
         self.period = period
-        ring_periods = math.ceil(0.5 / FREF_MAX / period[BANDS[0]] - X_STEP)
+        # x's period also holds SETTLE and AFTER_PERIODS of the slower band after each change, for the line
+        # after it: at ss_cold 1.72 ns for 300 MHz left 2.8 periods of band 15 after the settling, and too few
+        # crossings after a step to band 15
+        shortest = max(0.5 / FREF_MAX, SETTLE + AFTER_PERIODS * max(period.values()))
+        ring_periods = math.ceil(shortest / period[BANDS[0]] - X_STEP)
         self.x_period = (ring_periods + X_STEP) * period[BANDS[0]] + hit
         self.x_start = (first + X_SETUP - self.x_period / 2) % self.x_period
         self.changes = [first + index * self.x_period for index in range(CHANGES)]

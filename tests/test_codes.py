@@ -325,6 +325,9 @@ def test_a_slow_ring_gets_its_window_before_the_first_change():
     for plan in (codes.Plan(periods, HIT, kind) for kind in codes.KINDS):
         first = plan.changes[0]
         assert first > codes.FIRST_CHANGE and first - codes.BEFORE_PERIODS * periods[16] >= periods[16]
-        rises = 0.22e-9 + numpy.arange(60) * periods[16]
-        assert clock_edges.phase_step(rises, first, codes.BEFORE_PERIODS * periods[16], codes.SETTLE,
-                                      plan.x_period) == pytest.approx(0.0, abs=1e-15)
+        # every change, before and after, holds three crossings of the slower band
+        assert plan.x_period - codes.SETTLE >= 3 * periods[15] and 0.5 / plan.x_period <= codes.FREF_MAX
+        rises = 0.22e-9 + numpy.arange(200) * periods[15]
+        for change in plan.changes:
+            assert clock_edges.phase_step(rises, change, codes.BEFORE_PERIODS * periods[16], codes.SETTLE,
+                                          plan.x_period) == pytest.approx(0.0, abs=1e-15)

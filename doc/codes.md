@@ -65,11 +65,13 @@ The codes bench (`benches/codes.py`, `make codes-CORNER`) runs the free-running 
 idac and bias, the eight phase buffers, div16, the park gate and both fwdrv into the bond model and the next
 tile's receiver inputs. The sampler idles without injection, so its input devices stand in for it.
 
-A first run of 7.6 ns measures the settled periods of bands 16 and 15 at code 255 and the phase hit of one DAC
-carry each way. Two runs then make 16 DAC major carries (255 to 256 and back) and 16 band steps between 15 and 16,
-which flip all five band bits and both coarse current bits. In each run the changes come one period of x apart
-from 1.4 ns. We make x's period a whole number of band 16's ring periods and three sixteenths (with f_ref at most
-300 MHz) plus the mean carry hit, so successive carries land three sixteenths of a ring cycle apart and 16 of them
+A first run of 10 ns measures the settled periods of bands 16 and 15 at code 255, each over the last 2 ns of
+3.2 ns in the band, and the phase hit of one DAC carry each way. The 2 ns hold 4.6 cycles of band 15 at ss_cold
+(2.28 GHz), where the 1 ns of the earlier 7.6 ns run held two. Two runs then make 16 DAC major carries (255 to 256
+and back) and 16 band steps between 15 and 16, which flip all five band bits and both coarse current bits. In each
+run the changes come one period of x apart from 1.4 ns, or from six ring periods of band 16 where that is later
+(2.44 ns at ss_cold), so that the 4.5 periods read before the first change come after the ring has started. We make x's period a whole number of band 16's ring periods and three sixteenths (with f_ref at most
+300 MHz, and with room for 0.5 ns and 3.5 periods of the slower band after each change) plus the mean carry hit, so successive carries land three sixteenths of a ring cycle apart and 16 of them
 on every sixteenth. The code inputs change 100 ps before x falls, so the same run serves the present idac and one
 that retimes its bits on x. Park toggles 16 times over the two runs, a divided period and a twelfth apart, so its
 edges walk over the divider's phases and every park and release must take effect. The bench's log lists ck0's

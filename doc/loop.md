@@ -13,7 +13,12 @@ at. The bench shares no result with any other bench.
    of the band that a table of the bands' tt frequencies, scaled by the ratio each run measures, puts nearest
    16 f_ref (one to three runs), then 64 codes towards the target, four periods each at 2 ps steps. The two codes
    give the line of frequency against code. The preset code is the one nearest 16 f_ref on that line, and the
-   balance run measures the tile's own frequency there.
+   balance run measures the tile's own frequency there. Where that code lies past the DAC's top the preset steps
+   to the band above, and under code 0 to the band below, as the chip's search ends on the pair around the
+   target. A code past one of the tracking rails (32 and 479) has the neighbour on that side measured too, and
+   the band whose code lies nearer mid-code is taken. The bench stops only where band 0 or 31 would need a code
+   off the DAC, or where the target falls between two neighbours. A ring too slow to show four periods in a run
+   sized for 16 f_ref is run again for as long as its second rise says, so the slow bands at ss_cold are timed.
 2. Mismatch. 32 fixed seeds of 10 mV sigma (one draw a transistor, `benches/mismatch.py`) on the I path (rx,
    xor2 and pulsegen of I) give each seed's rise/fall skew of the injection instants and the pulse generator's
    delay from x to the pulse centre, and 32 seeds on the sampler are calibrated as the logic does at start-up and

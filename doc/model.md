@@ -11,7 +11,7 @@ are silent in transient. The bench shares no result with any other bench and wri
 
 | fit | how it is measured |
 |---|---|
-| band and code | binary search of the band at mid-code for a free-running 16 f_ref, then one code 64 LSB towards the target; the band nearer the target at mid-code is taken, or the next one when its DAC can't reach |
+| band and code | binary search of the band at mid-code for a free-running 16 f_ref, then one code 64 LSB towards the target; the band nearer the target at mid-code is taken, and the preset steps on to the neighbour while the code lies off the DAC, as the loop bench's does (doc/loop.md, Steps) |
 | DAC gain (Hz an LSB) | the two codes of that band, four periods each |
 | ictl and its step | operating points of bias and DAC at the code and 16 LSB above |
 | ring ISF | 20 charge kicks of 0.5 fC into p0 of the free-running ring in one transient, three periods apart, each read as the lasting shift of the crossings of p0 − p4 |
