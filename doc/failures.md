@@ -644,3 +644,13 @@ from 255 to 256 or back, where all nine of idac's bits switch. The codes bench r
 (spur_half −19.1 dBc) and in step_agree (314 %). No other window crossed 255 to 256. The
 retimed idac with unary upper bits (review-l1, the quiet-ictl issue) is the fix.
 
+
+## Codes bench at ss_cold: windows sized for a fast ring
+At ss_cold bands 16 and 15 run at 2.46 and 2.28 GHz at code 255 (codes bench, schematic). The first run's 1 ns
+fit of each band held two cycles and stopped on "fewer than three cycles" (commit 02e6def with the ss_cold lock).
+With 2 ns fits (commit e27a341) the first change at 1.4 ns had too few crossings in the 4.5
+periods before it, which started before the ring did. With the first change at six periods of band 16 (commit
+d109abe) the step to band 15 at 23.1 ns had too few crossings after it, because x's period of 1.72 ns left 1.22
+ns after the 0.5 ns settling, 2.8 periods of band 15. x's period now also holds 3.5 periods of the slower band
+after the settling (commit 326ff41). Each window is lengthened and none reads fewer crossings. The changes'
+schedule moves only where band 16 runs below 4.29 GHz or band 15 below 3.0 GHz at code 255.
