@@ -21,9 +21,11 @@ SIGMA_V = 0.010
 # when the ring started, and steps of 4 ps at 4.8 GHz 89 ns into a run. A ten-cycle window at tt, 200 MHz ran
 # through at 3 ps in 478 CPU-seconds, where one at 2 ps took 649.
 MAX_STEP = 3e-12
-# The whole deck and the balance run take at most 2 ps at ff_cold: with every net to the logic loaded, the whole
-# deck at 200 MHz still stopped at 3 ps at the sixth injection, as the sampler's strobe rose. Elsewhere 3 ps runs
-# clean, and 2 ps costs 1.45 to 1.6 times the CPU.
+# The whole deck and the balance run take at most 2 ps at ff_cold, now a crossing: with every net to the logic
+# loaded, the whole deck at 200 MHz still stopped at 3 ps at the sixth injection, as the sampler's strobe rose.
+# The corners that replaced it run at 3 ps: ff_hot's 300 MHz point ran clean and locked at 3 ps in the first
+# clean-clone run with the new corners, and ss_cold's 300 MHz point at commit 6c498c5. 2 ps costs 1.45 to 1.6
+# times the CPU.
 FINE_STEP = 2e-12
 FINE_CORNERS = {"ff_cold"}
 TRIM_MID = 64

@@ -679,7 +679,8 @@ def test_balance_run_places_i_and_q_as_the_whole_deck_does(bench, monkeypatch):
     assert seen["trim"] == 45 and seen["otrim"] == 45
 
 
-@pytest.mark.parametrize("corner, first", [("ff_cold", 2e-12), ("tt", 3e-12), ("ss_hot", 3e-12)])
+@pytest.mark.parametrize("corner, first", [("ff_cold", 2e-12), ("tt", 3e-12), ("ss_cold", 3e-12),
+                                           ("ff_hot", 3e-12)])
 def test_loop_takes_the_fine_first_step_at_ff_cold_only(tmp_path, monkeypatch, corner, first):
     (tmp_path / "header.spice").write_text("* header\n")
     (tmp_path / "cells.spice").write_text(".subckt rx in out vdd vss\n.ends rx\n")

@@ -123,6 +123,22 @@ filter. The bench's own cpu_min counts only the repeats, so the CPU above is the
 at ff_cold bunch between 0.88 and 0.99 of the divided cycle (park_gap 0.229), so the walk over the divider's
 phases is coarser there than at tt.
 
+### The corners ss_cold and ff_hot
+
+The ss_cold and ff_hot rows above are the former crossings (ff at 0.665 V, passives at the opposite spread).
+The table below is from the corners of that name in the locked limits (ss at 0.665 V and −40 °C with R and C
+×1.2, ff at 0.735 V and 125 °C with R and C ×0.8), on the schematic, by `benches/ngrun "python3
+benches/codes.py" --command --corner CORNER` (the command of `make codes-CORNER`) at commit 326ff41. CPU is the bench's own sum of its three ngspice runs.
+
+| corner | band 16 / 15 at code 255 (GHz) | f_ref of x (MHz) | runts | iq_swaps | phase_dev_ps | band 16 to 15 / 15 to 16, ck0 (ps) | phase_dev_dac_ps | parks_missed | phase_gap_dac | park_gap | CPU (min) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss_cold | 2.457 / 2.282 | 234.76 | 0 | 0 | -77.1 | -77.1 to -41.1 / +0.8 to +43.0 | 36.1 | 0 | 0.129 | 0.116 | 14.81 |
+| ff_hot | 7.778 / 7.313 | 292.26 | 0 | 0 | +26.3 | -26.2 to -23.1 / +23.5 to +26.3 | 18.0 | 0 | 0.099 | 0.094 | 8.50 |
+
+At ss_cold the ring runs so slowly in these bands that x's period is set by the 3.5 periods of band 15 that the
+line after each change needs, not by the 300 MHz bound, so the run is longer and costs more. Every run was clean
+of ngspice errors.
+
 ### Carries and band steps in two runs
 
 The table compares the bench before and after the split into codes_dac and codes_band, both on the schematic with
