@@ -156,6 +156,33 @@ close only when the injection's own zero comes near the pulse centre and the sam
 with a quarter of the short moved to the next stage (p1 to p5) put the zero within 5 ps of the centre at five of
 the six points and at +12.8 ps at ff_cold, 200 MHz (doc/failures.md, "Injection's zero correction").
 
+## The corners ss_cold and ff_hot
+
+The loop point at ss_cold (ss, 0.665 V, −40 °C, R and C ×1.2), 300 MHz ran on the schematic by `benches/ngrun
+"python3 benches/loop.py" --command --corner ss_cold --param fref=3e8 --out build/loop/ss_cold300` at commit
+6c498c5, with 3 ps steps and no ngspice error in any deck. The tt band table put the first guess at band 23,
+the highest band it holds, where 4.8 GHz would need code 1453. The preset stepped up through bands 24, 25 and
+26 (codes 804, 684 and 563) to band 27 at code 446.35. Those 11 frequency runs took 455 of the point's 2677
+CPU-seconds (44.6 CPU-minutes, 32 minutes of wall time), since each one at ss_cold also runs ngspice's own
+operating-point search after the quick one fails. The balance run read beta 0.885 and 4.79075 GHz at code 446,
+and the window's codes stayed between 443 and 449.
+
+| figure | ss_cold, 300 MHz |
+|---|---|
+| locked | 1 |
+| phase_err_ps | 20.77 (7.65 at the crossing the short pins) |
+| spur_inj_dbc | −32.12 |
+| spur_half_dbc | −36.98 |
+| power_mw | 0.829 |
+| step_err_pct | 12.89 |
+| sampler_offset_ps | 4.11 |
+
+The phase error misses 15 ps because the window's mean offset is 19.4 ps late of the pulse centre, with the
+balance run's null at +4.5 and +6.2 ps from zero correction, which lies 14 ps late. At ff_hot, 200 MHz no band
+reaches 3.2 GHz with the present ring (band 0 runs at 4.25 GHz at mid-code). The point (commit f66b5d9) stepped
+down from band 7 through every band and stopped at its preset with "no band reaches 3.200 GHz at this corner:
+band 0 would need code -331", after 18 frequency runs and 8.0 CPU-minutes.
+
 ## The skew bench
 
 Bench `skew` is the loop bench run as `python3 benches/loop.py --q-late 10` (`make skew-tt`): Q is placed a

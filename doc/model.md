@@ -119,14 +119,16 @@ the bench's own sum of its ngspice runs.
 
 | corner | f_ref (MHz) | commit | band, code | jitter (ps) | bandwidth (MHz) | peaking (dB) | IL range (%) | beta | lock time (us) | DAC LSB (MHz) | CPU (s) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| ss_cold | 300 | e27a341 | 28, 311.1 | 9.89 | 0.055 | 0.00 | 0.96 | 0.89 | 5.61 | 1.854 | 513 |
+| ss_cold | 300 | f66b5d9 | 28, 311.1 | 9.89 | 0.055 | 0.00 | 0.96 | 0.89 | 5.61 | 1.854 | 292 |
 | ss_cold | 200 | 064d80b | 22, 271.5 | 23.02 | 0.025 | 0.00 | 0.97 | 0.89 | 8.42 | 1.190 | 493 |
 | ff_hot | 300 | 7ef6965 | 4, 270.2 | 10.63 | 0.073 | 0.00 | 1.04 | 0.69 | 5.60 | 1.994 | 270 |
 | ff_hot | 200 | 7ef6965 | none | | | | | | | | 106 (the whole command, which printed no sum) |
 
 At ff_hot, 200 MHz the bench stops with "no band reaches 3.200 GHz at this corner: band 0 would need code -341",
 since band 0 runs at 4.27 GHz at mid-code there. At ss_cold the binary search's first band (15) runs at 2.26 GHz
-at mid-code, which the frequency run sized for 4.8 GHz does not time, so it is run again for longer. As at the
+at mid-code, which the frequency run sized for 4.8 GHz does not time, so it is run again for longer. An earlier
+run of the ss_cold, 300 MHz point at commit e27a341, which ran it again for 9.25 ns in place of 3.52, printed the
+same figures in 513 CPU-seconds. As at the
 older corners, the bias and DAC set the jitter (9.76 of 9.89 ps at ss_cold, 10.61 of 10.63 ps at ff_hot).
 
 Before the bias had its filter, the bias and DAC dominated the budget by far, and in run G the jitter row was
