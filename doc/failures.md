@@ -654,3 +654,14 @@ d109abe) the step to band 15 at 23.1 ns had too few crossings after it, because 
 ns after the 0.5 ns settling, 2.8 periods of band 15. x's period now also holds 3.5 periods of the slower band
 after the settling (commit 326ff41). Each window is lengthened and none reads fewer crossings. The changes'
 schedule moves only where band 16 runs below 4.29 GHz or band 15 below 3.0 GHz at code 255.
+
+## Loop bench at ss_cold, 200 MHz: no turn in the balance run (open)
+The point (`benches/ngrun "python3 benches/loop.py" --command --corner ss_cold --param fref=2e8`, commit f66b5d9
+with only doc/loop.md changed, schematic) found its preset (band 8 at 1.64 GHz at mid-code, timed in a second run
+of 4.76 ns, then band 22 at code 287.16) and its seeds (sampler_offset_ps 4.21), and stopped at the balance run
+with "injections on I rising: every decision reads early from -37.77 to +19.81 ps". Every decision of both kinds
+read early. The ring's phase after each of the first eleven injections stayed between +19.3 and +24.8 ps early
+while the phase before swept from +24.9 to -24.5 ps, and the last three injections slipped. The sampler therefore
+turns outside the sweep at this point, late of where the injection holds the ring. At ss_cold, 300 MHz (commit
+6c498c5) the turns lay at +18.6 and +20.2 ps and the point locked. The cause is not yet traced. The point took 25.3
+CPU-minutes to its stop.

@@ -181,7 +181,9 @@ The phase error misses 15 ps because the window's mean offset is 19.4 ps late of
 balance run's null at +4.5 and +6.2 ps from zero correction, which lies 14 ps late. At ff_hot, 200 MHz no band
 reaches 3.2 GHz with the present ring (band 0 runs at 4.25 GHz at mid-code). The point (commit f66b5d9) stepped
 down from band 7 through every band and stopped at its preset with "no band reaches 3.200 GHz at this corner:
-band 0 would need code -331", after 18 frequency runs and 8.0 CPU-minutes.
+band 0 would need code -331", after 18 frequency runs and 8.0 CPU-minutes. The ss_cold, 200 MHz point found
+band 22 at code 287.16 and stopped at its balance run, whose decisions all read early (doc/failures.md, "Loop
+bench at ss_cold, 200 MHz").
 
 ## The skew bench
 
