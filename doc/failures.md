@@ -661,7 +661,7 @@ with only doc/loop.md changed, schematic) found its preset (band 8 at 1.64 GHz a
 of 4.76 ns, then band 22 at code 287.16) and its seeds (sampler_offset_ps 4.21), and stopped at the balance run
 with "injections on I rising: every decision reads early from -37.77 to +19.81 ps". Every decision of both kinds
 read early. The ring's phase after each of the first eleven injections stayed between +19.3 and +24.8 ps early
-while the phase before swept from +24.9 to -24.5 ps, and the last three injections slipped. The sampler therefore
+while the phase before fell from +24.9 to -24.5 ps over the first twelve, and the last three injections slipped. The sampler therefore
 turns outside the sweep at this point, late of where the injection holds the ring. At ss_cold, 300 MHz (commit
 6c498c5) the turns lay at +18.6 and +20.2 ps and the point locked. The cause is not yet traced. The point took 25.3
 CPU-minutes to its stop.
