@@ -27,13 +27,16 @@ SHARE = 0.35
 EDGE = 20e-12
 STEP = tile.MAX_STEP
 RESET_END = 0.3e-9
+# The first change waits for the window before it, 4.5 ring periods from a period after the ring starts. At
+# ss_cold band 16 runs at 2.46 GHz, where 1.4 ns left too few crossings before it.
 FIRST_CHANGE = 1.4e-9
 # The ring's period settles about 1.2 ns after a band step (ictl behind idac's decoupling), so the first run
-# holds each state for 1.8 to 2 ns and fits the last 1 ns of each band.
-PERIOD_RUN = 2e-9
-FIRST_RUN_CARRIES = (2.0e-9, 3.8e-9)
-FIRST_RUN_BAND = 5.6e-9
-PERIOD_FIT = 1e-9
+# holds each band for that and PERIOD_FIT more and fits the last PERIOD_FIT of each. 2 ns holds 4.6 cycles of
+# the slowest of these rings, band 15 at ss_cold (2.3 GHz at code 255), where 1 ns held two.
+PERIOD_FIT = 2e-9
+PERIOD_RUN = 1.2e-9 + PERIOD_FIT
+FIRST_RUN_CARRIES = (PERIOD_RUN, PERIOD_RUN + 1.8e-9)
+FIRST_RUN_BAND = FIRST_RUN_CARRIES[1] + 1.8e-9
 # x's period is a whole number of band 16's ring periods and three sixteenths, the fewest that keep f_ref within
 # 300 MHz, plus the mean phase hit of a DAC carry, so successive carries land three sixteenths of a ring cycle
 # apart and 16 of them on every sixteenth. A step of one sixteenth bunched the carries into a third of the cycle:
@@ -46,6 +49,7 @@ X_SETUP = 100e-12
 # after it to the next
 BEFORE_PERIODS = 4.5
 SETTLE = 0.5e-9
+AFTER_PERIODS = 3.5
 # Park toggles every divided period and a twelfth, so its edges walk over the divider's phases in turn. A
 # sixteenth left a quarter of the cycle out at tt, and a fourteenth a fifth, as the code changes' phase hits
 # stretch the divided period.
@@ -228,13 +232,19 @@ class Plan:
     kind "band" steps the band between BANDS with the code at CODES[0] and takes toggles 8 to 15.
     """
 
-    def __init__(self, period, hit, kind, first=FIRST_CHANGE):
+    def __init__(self, period, hit, kind, first=None):
         if kind not in KINDS:
             raise ValueError(f"no deck of kind {kind}")
+        if first is None:
+            first = max(FIRST_CHANGE, (BEFORE_PERIODS + 1.5) * period[BANDS[0]])
         self.kind = kind
         self.name = f"codes_{kind}"
         self.period = period
-        ring_periods = math.ceil(0.5 / FREF_MAX / period[BANDS[0]] - X_STEP)
+        # x's period also holds SETTLE and AFTER_PERIODS of the slower band after each change, for the line
+        # after it: at ss_cold 1.72 ns for 300 MHz left 2.8 periods of band 15 after the settling, and too few
+        # crossings after a step to band 15
+        shortest = max(0.5 / FREF_MAX, SETTLE + AFTER_PERIODS * max(period.values()))
+        ring_periods = math.ceil(shortest / period[BANDS[0]] - X_STEP)
         self.x_period = (ring_periods + X_STEP) * period[BANDS[0]] + hit
         self.x_start = (first + X_SETUP - self.x_period / 2) % self.x_period
         self.changes = [first + index * self.x_period for index in range(CHANGES)]

@@ -21,9 +21,11 @@ SIGMA_V = 0.010
 # when the ring started, and steps of 4 ps at 4.8 GHz 89 ns into a run. A ten-cycle window at tt, 200 MHz ran
 # through at 3 ps in 478 CPU-seconds, where one at 2 ps took 649.
 MAX_STEP = 3e-12
-# The whole deck and the balance run take at most 2 ps at ff_cold: with every net to the logic loaded, the whole
-# deck at 200 MHz still stopped at 3 ps at the sixth injection, as the sampler's strobe rose. Elsewhere 3 ps runs
-# clean, and 2 ps costs 1.45 to 1.6 times the CPU.
+# The whole deck and the balance run take at most 2 ps at ff_cold, now a crossing: with every net to the logic
+# loaded, the whole deck at 200 MHz still stopped at 3 ps at the sixth injection, as the sampler's strobe rose.
+# The corners that replaced it run at 3 ps: ff_hot's 300 MHz point ran clean and locked at 3 ps in the first
+# clean-clone run with the new corners, and ss_cold's 300 MHz point at commit 6c498c5. 2 ps costs 1.45 to 1.6
+# times the CPU.
 FINE_STEP = 2e-12
 FINE_CORNERS = {"ff_cold"}
 TRIM_MID = 64
@@ -39,6 +41,11 @@ BAND_TABLE = {7: 2.850e9, 8: 3.182e9, 9: 3.293e9, 10: 3.397e9, 11: 3.541e9, 12: 
               15: 4.162e9, 16: 4.545e9, 17: 4.743e9, 18: 4.918e9, 19: 5.097e9, 20: 5.261e9, 21: 5.44e9, 22: 5.70e9,
               23: 5.976e9}
 QUICK_SPAN = 64
+# The slowest ring a timing run waits for: the ring bench's slowest band at ss_cold read 1.01 GHz (band 0, code 0).
+SLOWEST_RING_HZ = 0.8e9
+# The logic's tracking rails. A preset code beyond one has the neighbouring band on that side measured too, and
+# the band whose code lies nearer mid-code is taken, as the chip's search takes the nearer of a pair.
+RAIL_ROOM = 32
 BLOCKS = ["rx", "xor2", "pulsegen", "ring", "capbank", "idac", "bias", "sampler", "div16", "outbuf", "fwdrv"]
 
 
@@ -116,6 +123,67 @@ set wr_vecnames
 run
 wrdata {name}.dat {saves}
 .endc"""
+
+
+def band_fit(frequency, band, target, span, mid=None):
+    """The code for target in one band, from its mid-code frequency (mid, when already run) and a second code span
+    toward the target, assuming a constant LSB: a dict of band, code, lsb_hz, f_mid_hz, f_other_hz, other_code."""
+    mid_code = 1 << (CODE_BITS - 1)
+    f_mid = frequency(band, mid_code) if mid is None else mid
+    if f_mid <= 0:
+        raise SimulationFailed(f"band {band}: the ring runs below {SLOWEST_RING_HZ / 1e9:.2f} GHz at mid-code")
+    other = mid_code + (span if f_mid < target else -span)
+    f_other = frequency(band, other)
+    lsb_hz = (f_other - f_mid) / (other - mid_code)
+    if lsb_hz <= 0:
+        raise SimulationFailed(f"band {band}: frequency does not rise with the DAC code")
+    return {"band": band, "code": mid_code + (target - f_mid) / lsb_hz, "lsb_hz": lsb_hz, "f_mid_hz": f_mid,
+            "f_other_hz": f_other, "other_code": other}
+
+
+def band_walk(frequency, band, target, span, note=print, seen=None):
+    """The band and code for target, from band on: band_fit, then a step to the neighbour above where the code
+    lies past the DAC's top and below where it lies under code 0, until the code falls on the DAC.
+
+    A code beyond RAIL_ROOM of an end has the neighbour on that side fitted too, and the band nearer mid-code
+    is taken. seen maps bands to mid-code frequencies already run, and gains every band fitted here. Fails where
+    the code leaves the DAC at band 0 or 31, or where two neighbours put it past each other's ends (a gap
+    between bands).
+    """
+    top = (1 << CODE_BITS) - 1
+    mid_code = 1 << (CODE_BITS - 1)
+    seen = {} if seen is None else seen
+    fitted = {}
+
+    def fit(number):
+        if number not in fitted:
+            fitted[number] = band_fit(frequency, number, target, span, seen.get(number))
+            seen[number] = fitted[number]["f_mid_hz"]
+            note(f"band {number}: code {fitted[number]['code']:.1f} for {target / 1e9:.3f} GHz, "
+                 f"{fitted[number]['f_mid_hz'] / 1e9:.4f} GHz at mid-code")
+        return fitted[number]
+
+    direction = 0
+    for _ in range(BANDS):
+        code = fit(band)["code"]
+        if 0 <= code <= top:
+            side = 1 if code > top - RAIL_ROOM else -1 if code < RAIL_ROOM else 0
+            if side and 0 <= band + side < BANDS:
+                neighbour = fit(band + side)
+                if 0 <= neighbour["code"] <= top and abs(neighbour["code"] - mid_code) < abs(code - mid_code):
+                    return neighbour
+            return fitted[band]
+        step = 1 if code > top else -1
+        if direction and step != direction:
+            pair = sorted((band - direction, band))
+            raise SimulationFailed(f"no band reaches {target / 1e9:.3f} GHz at this corner: it falls between band "
+                                   f"{pair[0]}'s top code and band {pair[1]}'s code 0")
+        if not 0 <= band + step < BANDS:
+            raise SimulationFailed(f"no band reaches {target / 1e9:.3f} GHz at this corner: band {band} would need "
+                                   f"code {code:.0f}")
+        direction = step
+        band += step
+    raise SimulationFailed(f"no band reaches {target / 1e9:.3f} GHz at this corner")
 
 
 class Tile:
@@ -252,28 +320,42 @@ Cfwd_q fwd_q 0 100f
     def frequency(self, band, code, gain, periods=4, step="1p"):
         """Free-running ring frequency at one band and code, over a whole number of periods after it settles.
 
-        Searches take 4 periods and the final codes 8, two turns of the divider's four-cycle pattern. A ring
-        much slower than 16 f_ref shows too few periods and reads as 0. A run at a step over 1 ps that stops
-        on "Timestep too small" is run again at 1 ps.
+        Searches take 4 periods and the final codes 8, two turns of the divider's four-cycle pattern. The run
+        lasts long enough for a ring at 16 f_ref. One that shows too few periods in it is run again for as long
+        as its second rise says it needs, and then for as long as a ring at SLOWEST_RING_HZ needs; it reads as 0
+        only if it is slower still. A run at a step over 1 ps that stops on "Timestep too small" is run again at
+        1 ps.
         """
-        stop = 0.5e-9 + (periods + 3) / self.fout
         name = f"freq_b{band}_c{code}_p{periods}"
 
-        def deck(cap):
+        def deck(cap, stop):
             return self.oscillator(band, code, gain) + f"""
 {self.ring_ic()}
 .tran {0.01 / self.fout:.3e} {stop:.4e} 0 {cap}
 .meas tran tstart when v(p0)={self.vdd / 2} rise=2
 .meas tran tend when v(p0)={self.vdd / 2} rise={2 + periods}
 """
-        try:
-            log = self.spice(name, deck(step))
-        except SimulationFailed as error:
-            if step == "1p" or not stopped_on_timestep(error):
-                raise
-            self.note(f"{name}: stopped at {step} steps; repeated at 1p")
-            log = self.spice(name, deck("1p"))
-        found = {name: float(value) for name, value in re.findall(r"^(tstart|tend)\s*=\s*([-+0-9.eE]+)", log, re.M)}
+        longest = 0.5e-9 + (periods + 3) / min(self.fout, SLOWEST_RING_HZ)
+        stop = 0.5e-9 + (periods + 3) / self.fout
+        for attempt in range(3):
+            try:
+                log = self.spice(name, deck(step, stop))
+            except SimulationFailed as error:
+                if step == "1p" or not stopped_on_timestep(error):
+                    raise
+                self.note(f"{name}: stopped at {step} steps; repeated at 1p")
+                log = self.spice(name, deck("1p", stop))
+            found = {key: float(value) for key, value in
+                     re.findall(r"^(tstart|tend)\s*=\s*([-+0-9.eE]+)", log, re.M)}
+            if "tend" in found or stop >= longest:
+                break
+            # The second rise comes more than a period after en starts to rise (50 ps), as the first does not
+            # come at once: 0.58 ns against a period of 0.44 ns at ss_cold, band 15.
+            short, stop = stop, longest
+            if attempt == 0 and "tstart" in found:
+                stop = min(found["tstart"] + (periods + 1) * (found["tstart"] - 50e-12), longest)
+            self.note(f"band {band} code {code}: fewer than {periods} periods in {short * 1e9:.2f} ns; run again to "
+                      f"{stop * 1e9:.2f} ns")
         if "tstart" not in found:
             raise SimulationFailed(f"band {band} code {code}: the ring did not oscillate")
         if "tend" not in found:
@@ -330,15 +412,15 @@ Cfwd_q fwd_q 0 100f
         return band, exact, lsb_hz
 
     def quick_preset(self, gain):
-        """Band, fractional code and LSB in Hz for 16 f_ref from two to four runs of 4 periods at 2 ps steps.
+        """Band, fractional code and LSB in Hz for 16 f_ref from a few runs of 4 periods at 2 ps steps.
 
-        The band comes from BAND_TABLE scaled by the ratio measured at mid-code of a guessed band, the code and
-        LSB from a second code QUICK_SPAN away. It is coarser than preset(), which is enough where the loop bench
-        measures the tile's own frequency at the code later.
+        The first band comes from BAND_TABLE scaled by the ratio measured at mid-code of a guessed band, the code
+        and LSB from a second code QUICK_SPAN away, and band_walk steps on to a neighbour where that code falls off
+        the DAC. It is coarser than preset(), which is enough where the loop bench measures the tile's own
+        frequency at the code later.
         """
         target = self.fout
         mid_code = 1 << (CODE_BITS - 1)
-        top = (1 << CODE_BITS) - 1
 
         def nearest(scale):
             return min(BAND_TABLE, key=lambda band: abs(BAND_TABLE[band] * scale - target))
@@ -348,24 +430,19 @@ Cfwd_q fwd_q 0 100f
         for _ in range(3):
             seen[band] = self.frequency(band, mid_code, gain, step=SEARCH_STEP)
             if seen[band] <= 0:
-                raise SimulationFailed(f"band {band}: the ring runs too slow to time at mid-code")
+                raise SimulationFailed(f"band {band}: the ring runs below {SLOWEST_RING_HZ / 1e9:.2f} GHz at "
+                                       f"mid-code")
             guess = nearest(seen[band] / BAND_TABLE[band])
             if guess in seen:
                 break
             band = guess
         band = min(seen, key=lambda probed: abs(seen[probed] - target))
         self.note("mid-code: " + ", ".join(f"band {probed} {seen[probed] / 1e9:.4f} GHz" for probed in sorted(seen)))
-
-        other = mid_code + (QUICK_SPAN if seen[band] < target else -QUICK_SPAN)
-        f_other = self.frequency(band, other, gain, step=SEARCH_STEP)
-        lsb_hz = (f_other - seen[band]) / (other - mid_code)
-        if lsb_hz <= 0:
-            raise SimulationFailed(f"band {band}: frequency does not rise with the DAC code")
-        exact = mid_code + (target - seen[band]) / lsb_hz
-        if not 0 <= exact <= top:
-            raise SimulationFailed(f"band {band} reaches {target / 1e9:.3f} GHz only at code {exact:.0f}")
-        self.note(f"preset band {band}, code {exact:.2f} (LSB {100 * lsb_hz / target:.4f} % of f_out)")
-        return band, exact, lsb_hz
+        placed = band_walk(lambda band, code: self.frequency(band, code, gain, step=SEARCH_STEP), band, target,
+                           QUICK_SPAN, self.note, seen)
+        self.note(f"preset band {placed['band']}, code {placed['code']:.2f} "
+                  f"(LSB {100 * placed['lsb_hz'] / target:.4f} % of f_out)")
+        return placed["band"], placed["code"], placed["lsb_hz"]
 
     # ---- mismatch
 

@@ -65,11 +65,13 @@ The codes bench (`benches/codes.py`, `make codes-CORNER`) runs the free-running 
 idac and bias, the eight phase buffers, div16, the park gate and both fwdrv into the bond model and the next
 tile's receiver inputs. The sampler idles without injection, so its input devices stand in for it.
 
-A first run of 7.6 ns measures the settled periods of bands 16 and 15 at code 255 and the phase hit of one DAC
-carry each way. Two runs then make 16 DAC major carries (255 to 256 and back) and 16 band steps between 15 and 16,
-which flip all five band bits and both coarse current bits. In each run the changes come one period of x apart
-from 1.4 ns. We make x's period a whole number of band 16's ring periods and three sixteenths (with f_ref at most
-300 MHz) plus the mean carry hit, so successive carries land three sixteenths of a ring cycle apart and 16 of them
+A first run of 10 ns measures the settled periods of bands 16 and 15 at code 255, each over the last 2 ns of
+3.2 ns in the band, and the phase hit of one DAC carry each way. The 2 ns hold 4.6 cycles of band 15 at ss_cold
+(2.28 GHz), where the 1 ns of the earlier 7.6 ns run held two. Two runs then make 16 DAC major carries (255 to 256
+and back) and 16 band steps between 15 and 16, which flip all five band bits and both coarse current bits. In each
+run the changes come one period of x apart from 1.4 ns, or from six ring periods of band 16 where that is later
+(2.44 ns at ss_cold), so that the 4.5 periods read before the first change come after the ring has started. We make x's period a whole number of band 16's ring periods and three sixteenths (with f_ref at most
+300 MHz, and with room for 0.5 ns and 3.5 periods of the slower band after each change) plus the mean carry hit, so successive carries land three sixteenths of a ring cycle apart and 16 of them
 on every sixteenth. The code inputs change 100 ps before x falls, so the same run serves the present idac and one
 that retimes its bits on x. Park toggles 16 times over the two runs, a divided period and a twelfth apart, so its
 edges walk over the divider's phases and every park and release must take effect. The bench's log lists ck0's
@@ -120,6 +122,22 @@ repeats them under gear, which now runs to the end. Run G's repeat stopped at 39
 filter. The bench's own cpu_min counts only the repeats, so the CPU above is the whole point's. Park's toggles
 at ff_cold bunch between 0.88 and 0.99 of the divided cycle (park_gap 0.229), so the walk over the divider's
 phases is coarser there than at tt.
+
+### The corners ss_cold and ff_hot
+
+The ss_cold and ff_hot rows above are the former crossings (ff at 0.665 V, passives at the opposite spread).
+The table below is from the corners of that name in the locked limits (ss at 0.665 V and −40 °C with R and C
+×1.2, ff at 0.735 V and 125 °C with R and C ×0.8), on the schematic, by `benches/ngrun "python3
+benches/codes.py" --command --corner CORNER` (the command of `make codes-CORNER`) at commit 326ff41. CPU is the bench's own sum of its three ngspice runs.
+
+| corner | band 16 / 15 at code 255 (GHz) | f_ref of x (MHz) | runts | iq_swaps | phase_dev_ps | band 16 to 15 / 15 to 16, ck0 (ps) | phase_dev_dac_ps | parks_missed | phase_gap_dac | park_gap | CPU (min) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss_cold | 2.457 / 2.282 | 234.76 | 0 | 0 | -77.1 | -77.1 to -41.1 / +0.8 to +43.0 | 36.1 | 0 | 0.129 | 0.116 | 14.81 |
+| ff_hot | 7.778 / 7.313 | 292.26 | 0 | 0 | +26.3 | -26.2 to -23.1 / +23.5 to +26.3 | 18.0 | 0 | 0.099 | 0.094 | 8.50 |
+
+At ss_cold the ring runs so slowly in these bands that x's period is set by the 3.5 periods of band 15 that the
+line after each change needs, not by the 300 MHz bound, so the run is longer and costs more. Every run was clean
+of ngspice errors.
 
 ### Carries and band steps in two runs
 

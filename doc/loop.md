@@ -13,7 +13,12 @@ at. The bench shares no result with any other bench.
    of the band that a table of the bands' tt frequencies, scaled by the ratio each run measures, puts nearest
    16 f_ref (one to three runs), then 64 codes towards the target, four periods each at 2 ps steps. The two codes
    give the line of frequency against code. The preset code is the one nearest 16 f_ref on that line, and the
-   balance run measures the tile's own frequency there.
+   balance run measures the tile's own frequency there. Where that code lies past the DAC's top the preset steps
+   to the band above, and under code 0 to the band below, as the chip's search ends on the pair around the
+   target. A code past one of the tracking rails (32 and 479) has the neighbour on that side measured too, and
+   the band whose code lies nearer mid-code is taken. The bench stops only where band 0 or 31 would need a code
+   off the DAC, or where the target falls between two neighbours. A ring too slow to show four periods in a run
+   sized for 16 f_ref is run again for as long as its second rise says, so the slow bands at ss_cold are timed.
 2. Mismatch. 32 fixed seeds of 10 mV sigma (one draw a transistor, `benches/mismatch.py`) on the I path (rx,
    xor2 and pulsegen of I) give each seed's rise/fall skew of the injection instants and the pulse generator's
    delay from x to the pulse centre, and 32 seeds on the sampler are calibrated as the logic does at start-up and
@@ -150,6 +155,35 @@ late. Moving the turn onto zero correction would cut the spur and push the phase
 close only when the injection's own zero comes near the pulse centre and the sampler turns there. Development runs
 with a quarter of the short moved to the next stage (p1 to p5) put the zero within 5 ps of the centre at five of
 the six points and at +12.8 ps at ff_cold, 200 MHz (doc/failures.md, "Injection's zero correction").
+
+## The corners ss_cold and ff_hot
+
+The loop point at ss_cold (ss, 0.665 V, −40 °C, R and C ×1.2), 300 MHz ran on the schematic by `benches/ngrun
+"python3 benches/loop.py" --command --corner ss_cold --param fref=3e8 --out build/loop/ss_cold300` at commit
+6c498c5, with 3 ps steps and no ngspice error in any deck. The tt band table put the first guess at band 23,
+the highest band it holds, where 4.8 GHz would need code 1453. The preset stepped up through bands 24, 25 and
+26 (codes 804, 684 and 563) to band 27 at code 446.35. Those 11 frequency runs took 455 of the point's 2677
+CPU-seconds (44.6 CPU-minutes, 32 minutes of wall time), since each one at ss_cold also runs ngspice's own
+operating-point search after the quick one fails. The balance run read beta 0.885 and 4.79075 GHz at code 446,
+and the window's codes stayed between 443 and 449.
+
+| figure | ss_cold, 300 MHz |
+|---|---|
+| locked | 1 |
+| phase_err_ps | 20.77 (7.65 at the crossing the short pins) |
+| spur_inj_dbc | −32.12 |
+| spur_half_dbc | −36.98 |
+| power_mw | 0.829 |
+| step_err_pct | 12.89 |
+| sampler_offset_ps | 4.11 |
+
+The phase error misses 15 ps because the window's mean offset is 19.4 ps late of the pulse centre, with the
+balance run's null at +4.5 and +6.2 ps from zero correction, which lies 14 ps late. At ff_hot, 200 MHz no band
+reaches 3.2 GHz with the present ring (band 0 runs at 4.25 GHz at mid-code). The point (commit f66b5d9) stepped
+down from band 7 through every band and stopped at its preset with "no band reaches 3.200 GHz at this corner:
+band 0 would need code -331", after 18 frequency runs and 8.0 CPU-minutes. The ss_cold, 200 MHz point found
+band 22 at code 287.16 and stopped at its balance run, whose decisions all read early (doc/failures.md, "Loop
+bench at ss_cold, 200 MHz").
 
 ## The skew bench
 
