@@ -1,6 +1,6 @@
 # codes bench at each corner and crossing, outside signoff
 
-CODES_CORNERS := tt ss_hot ff_cold ss_cold ff_hot
+CODES_CORNERS := tt ss_cold ff_hot ss_hot ff_cold
 
 .PHONY: $(CODES_CORNERS:%=codes-%)
 $(CODES_CORNERS:%=codes-%): codes-%:

@@ -1,7 +1,7 @@
-# Each block's shortest bench at the crossings: ss at -40 C and ff at 125 C, both at 0.665 V, passives at the
-# opposite spread (benches/ngrun's corners ss_cold and ff_hot). Results in doc/crossings.md.
+# Each block's shortest bench at the crossings: ss at 125 C and ff at -40 C, each at its corner's supply and
+# passives (benches/ngrun's corners ss_hot and ff_cold). Results in doc/crossings.md.
 
-CROSSINGS := ss_cold ff_hot
+CROSSINGS := ss_hot ff_cold
 CROSSING_DECKS := xor2 div16 outbuf fwdrv idac
 
 .PHONY: crossings $(foreach deck,$(CROSSING_DECKS),$(CROSSINGS:%=$(deck)-crossing-%)) \

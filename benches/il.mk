@@ -1,6 +1,6 @@
 # the injection-locking range at each corner and both ends of the output range, one ngspice run a code
 
-IL_CORNERS := tt ss_hot ff_cold
+IL_CORNERS := tt ss_cold ff_hot
 
 # Band, a code near 16 fref and the detune a code (%) at each corner, from the model bench's placement with the
 # segmented injection switch; the bench measures the exact line as it goes. Each end stays on the coarse step

@@ -1,6 +1,6 @@
 # The model bench outside signoff, one point a target, and the results table of doc/model.md
 
-MODEL_CORNERS := tt ss_hot ff_cold
+MODEL_CORNERS := tt ss_cold ff_hot
 MODEL_REFERENCES := 200 300
 MODEL_POINTS := $(foreach corner,$(MODEL_CORNERS),$(foreach mhz,$(MODEL_REFERENCES),$(corner)$(mhz)))
 

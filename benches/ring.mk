@@ -1,6 +1,6 @@
 # ring, capbank, idac and bias benches, and the R2 sweep of the whole tile
 
-RING_CORNERS := tt ss_hot ff_cold
+RING_CORNERS := tt ss_cold ff_hot
 RING_TUNE_BANDS := 0 7 8 15 16 20 23 24 31
 
 .PHONY: ring-tt idac-tt $(RING_CORNERS:%=ring-start-%) ring-power-tt ring-tune-tt ring-bands-tt ring-ends \
@@ -44,6 +44,24 @@ r2-tt: benches/r2_sweep.py
 	$(PYTHON) benches/r2_sweep.py --corner tt --fref 300e6
 
 # The signoff ring bench (range ends and band overlap) outside signoff, one corner a target; about 45 runs of a
-# few seconds each at ss_hot, fewer elsewhere. Its runs and CPU are on the line before the figures.
+# few seconds each at ss_cold, fewer elsewhere. Its runs and CPU are on the line before the figures.
 $(RING_CORNERS:%=ring-bench-%): ring-bench-%: benches/ring_bench.py benches/tile.py
 	benches/ngrun "$(PYTHON) benches/ring_bench.py" --command --corner $* --out build/bench/ring_bench.$*
+
+# The ring bench over temperature: each locked corner's process, supply and passives at -40, 25 and 125 C, nine
+# points, each in its own run folder (make -j3 runs three side by side). m40 stands for -40 C in the names.
+# ring-sweep-table makes doc/ring_sweep.md from the folders as they stand.
+RING_SWEEP_CORNERS := tt ss_cold ff_hot
+RING_SWEEP_TEMPS := m40 25 125
+RING_SWEEP_POINTS := $(foreach corner,$(RING_SWEEP_CORNERS),$(RING_SWEEP_TEMPS:%=$(corner).%))
+
+.PHONY: ring-sweep ring-sweep-table $(RING_SWEEP_POINTS:%=ring-sweep-%)
+ring-sweep: $(RING_SWEEP_POINTS:%=ring-sweep-%)
+$(RING_SWEEP_POINTS:%=ring-sweep-%): ring-sweep-%: benches/ring_bench.py benches/tile.py
+	mkdir -p build/bench/ring_sweep.$*
+	benches/ngrun "$(PYTHON) benches/ring_bench.py" --command --corner $(basename $*) \
+	  --temp $(subst m,-,$(patsubst .%,%,$(suffix $*))) --out build/bench/ring_sweep.$* \
+	  > build/bench/ring_sweep.$*/command.log 2>&1 || { tail -5 build/bench/ring_sweep.$*/command.log; exit 1; }
+
+ring-sweep-table:
+	$(PYTHON) doc/ring_sweep_table.py build/bench --out doc/ring_sweep.md

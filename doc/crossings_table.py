@@ -1,11 +1,11 @@
 #!/usr/bin/env python3
-"""doc/crossings.md from the crossing runs' folders: each block's shortest bench at ss_cold and ff_hot."""
+"""doc/crossings.md from the crossing runs' folders: each block's shortest bench at ss_hot and ff_cold."""
 import argparse
 import pathlib
 import re
 import sys
 
-CROSSINGS = ["ss_cold", "ff_hot"]
+CROSSINGS = ["ss_hot", "ff_cold"]
 FIGURE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$", re.M)
 
 # the figures each bench is judged by at the typical corner; a bench not named here shows all it printed
@@ -25,9 +25,9 @@ KEYS = {
 
 HEADER = """# Crossings
 
-Each block's shortest bench runs once at the two crossings of the corners: ss at -40 °C and ff at 125 °C, both at
-0.665 V, with the passives at the opposite spread (rs and cs 0.8 with ss, 1.2 with ff). They are not sign-off
-rows. `make crossings` runs them and this page is generated from their folders by `doc/crossings_table.py`
+Each block's shortest bench runs once at the two crossings of the corners: ss at 125 °C and ff at -40 °C, each at
+its corner's supply and passives (0.665 V and rs and cs 1.2 with ss, 0.735 V and 0.8 with ff). They are not
+sign-off rows. `make crossings` runs them and this page is generated from their folders by `doc/crossings_table.py`
 (`make crossings-table`); every figure is from a schematic (transistor) run, printed as the bench printed it,
 beside the commit that `benches/ngrun` found checked out for that run ("dirty" where the tree differed from it).
 A bench missing here was not run at that crossing.

@@ -21,26 +21,26 @@ def test_figures_keep_bench_lines_and_skip_measure_lines():
 
 
 def test_runs_take_both_crossings_of_deck_and_command_benches_and_nothing_else(tmp_path):
-    run(tmp_path, "rx.ss_cold", "run.log", "step_ps = 0.49\n")
-    run(tmp_path, "pulsegen.4g8.ff_hot", "run.log", "share = 0.26\n")
-    run(tmp_path, "codes.ff_hot", "command.log", "runts = 24\niq_swaps = 0\n", commit="def5678-dirty")
+    run(tmp_path, "rx.ss_hot", "run.log", "step_ps = 0.49\n")
+    run(tmp_path, "pulsegen.4g8.ff_cold", "run.log", "share = 0.26\n")
+    run(tmp_path, "codes.ff_cold", "command.log", "runts = 24\niq_swaps = 0\n", commit="def5678-dirty")
     run(tmp_path, "rx.tt", "run.log", "step_ps = 0.38\n")
     table = crossings_table.runs(tmp_path)
-    assert table == {("rx", "ss_cold"): ("abc1234", {"step_ps": 0.49}),
-                     ("pulsegen.4g8", "ff_hot"): ("abc1234", {"share": 0.26}),
-                     ("codes", "ff_hot"): ("def5678-dirty", {"runts": 24.0, "iq_swaps": 0.0})}
+    assert table == {("rx", "ss_hot"): ("abc1234", {"step_ps": 0.49}),
+                     ("pulsegen.4g8", "ff_cold"): ("abc1234", {"share": 0.26}),
+                     ("codes", "ff_cold"): ("def5678-dirty", {"runts": 24.0, "iq_swaps": 0.0})}
     text = crossings_table.markdown(table)
-    assert text.index("| codes | ff_hot | def5678-dirty |") < text.index("| rx | ss_cold | abc1234 |")
+    assert text.index("| codes | ff_cold | def5678-dirty |") < text.index("| rx | ss_hot | abc1234 |")
 
 
 def test_a_run_that_printed_nothing_shows_as_stopped(tmp_path):
-    run(tmp_path, "xor2.ff_hot", "run.log", "ngspice stopped\n")
-    assert "| xor2 | ff_hot | abc1234 | no figure: the run stopped |" in \
+    run(tmp_path, "xor2.ff_cold", "run.log", "ngspice stopped\n")
+    assert "| xor2 | ff_cold | abc1234 | no figure: the run stopped |" in \
         crossings_table.markdown(crossings_table.runs(tmp_path))
 
 
 def test_a_run_without_its_commit_fails(tmp_path):
-    run(tmp_path, "rx.ss_cold", "run.log", "step_ps = 0.49\n", commit=None)
+    run(tmp_path, "rx.ss_hot", "run.log", "step_ps = 0.49\n", commit=None)
     with pytest.raises(ValueError, match="commit"):
         crossings_table.runs(tmp_path)
 
