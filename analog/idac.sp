@@ -75,7 +75,7 @@ Nsga ya ictl vdd vdd pmos_rvt l=20n nfin=6 ; on below step 3, 13 fins put step 2
 Nswa ictl t3 ya vdd pmos_rvt l=20n nfin=4 ; drop of a few mV at 80 uA
 Nsgb yb ictl vdd vdd pmos_rvt l=20n nfin=7 ; on below step 2, 20 fins in all
 Nswb ictl k1_t yb vdd pmos_rvt l=20n nfin=4 ; as Nswa
-Nsgc yc ictl vdd vdd pmos_rvt l=20n nfin=11 ; on at step 0, 31 fins in all, the bottom band near 1.8 GHz
+Nsgc yc ictl vdd vdd pmos_rvt l=20n nfin=10 ; on at step 0, 30 fins in all, the bottom band near 1.9 GHz at tt; with 31, bands 7 and 8 overlapped by only 10.6 % at ff, -40 C
 Nswc ictl t1 yc vdd pmos_rvt l=20n nfin=4 ; as Nswa
 Cdec ictl vdd {200f*cs} ; holds ictl against the headers' gate kicks, pole near 1 GHz
 

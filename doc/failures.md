@@ -644,3 +644,46 @@ from 255 to 256 or back, where all nine of idac's bits switch. The codes bench r
 (spur_half −19.1 dBc) and in step_agree (314 %). No other window crossed 255 to 256. The
 retimed idac with unary upper bits (review-l1, the quiet-ictl issue) is the fix.
 
+
+## Ring over temperature: a PTAT bias (fixed)
+The bias was a beta-multiplier whose resistor took the gate-voltage difference of two rvt devices at an 8-fold
+current density, a PTAT voltage, so its current rose from 3.02 to 5.65 µA from -40 to 125 °C at tt (DC sweeps
+of the bias alone into idac's reference diode). The ring follows its current closely, so at commit bed6a48 it ran
+1.7 times faster hot: the design review's runs of the ring bench (N6, N7, schematic) found no band reaching
+3.2 GHz at ff_hot (3.79 to 12.05 GHz) and a band hole at tt, -40 °C, where band 23 topped out at 4.740 GHz and
+band 24 began at 4.798 GHz.
+
+Nn2 is now an slvt device. The kit gives the slvt and rvt flavours work functions 125 mV apart, the same in all
+three process files and with no temperature term, so the resistor's voltage is that step less the PTAT part of
+the two devices' density ratio, and the ratio sets the tilt. In DC sweeps (tt, -40, 25 and 125 °C):
+
+| Nn1 (rvt) | Nn2 (slvt) | Rset | current at -40, 25, 125 °C (µA) |
+|---|---|---|---|
+| 2 fins | 2 fins | 60 kΩ | 4.30, 4.54, 4.95 |
+| 2 fins | 1 fin | 50 kΩ | 4.19, 4.29, 4.48 |
+| 8 fins | 1 fin | 30 kΩ | 4.46, 4.15, 3.74 |
+| 24 fins | 4 fins | 42.5 kΩ | 4.17, 4.01, 3.84 |
+
+With the nearly flat bias of the second line the ring still ran faster hot at a fixed current: band 19, code 256
+at tt read 4.91, 5.11 and 5.42 GHz at -40, 25 and 125 °C (band 0, code 0 1.87 to 2.25 GHz; band 31, code 511
+fell from 9.17 to 8.54), in short runs of the ring bench's oscillator deck. The last line, kept, takes 5 % off
+from 25 to 125 °C, which held band 19, code 256 at 5.01, 4.98 and 5.01 GHz, and gives 4.0 µA at tt, 25 °C as the
+PTAT bias did, so the bands at tt stay where they were. Also tried: an sram-flavour Nn1 against slvt (8 fins
+against 1, 60 kΩ) ran 8.3 µA at -40 °C against 4.5 µA at 125 °C, a steeper fall than its resistor voltage
+(152 to 123 mV) explains; not understood and not kept, as the flavour is meant for memory cells.
+
+## Ring bench at ss_cold: two operating points at commit bed6a48
+The decks of band 0 and band 16 at code 0 stopped at ss_cold with "Transient op failed, timestep too small".
+This was the operating point, not a time step: the bench's source stepping failed, and ngspice's last fallback,
+a transient ramp to the operating point, stopped with every node NaN (band 0's deck run alone again, 20 s). The
+bench's retry from ngspice's own search found a point, but the error stayed in the output. With the bias above
+no deck of the ring bench stopped at tt, ss_cold or ff_hot, nor at the other six points of the ring sweep, so
+the node that turned NaN was not traced.
+
+## Ring sweep: bands 7 and 8 at ff, -40 °C
+With the bias above the ring sweep (make ring-sweep, commit 4113129, schematic) met every row at all nine
+points, but bands 7 and 8 overlapped by only 10.6 % at ff, -40 °C (15.3 % at 25 °C, 24.8 % at 125 °C): the step
+from the first coarse current level to the second raised the frequency more there than elsewhere. idac's
+step-0 leg now has 10 fins, not 11, so that level carries 3 % more current. In short runs of the ring bench's
+deck this moved band 7 at ff, -40 °C to 3.26 to 3.91 GHz against band 8's 3.74 to 4.52 GHz (26 %), and the
+lowest frequency at ff_hot from 2.69 to 2.76 GHz.
