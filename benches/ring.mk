@@ -43,8 +43,8 @@ idac-tt: benches/idac.sp
 r2-tt: benches/r2_sweep.py
 	$(PYTHON) benches/r2_sweep.py --corner tt --fref 300e6
 
-# The signoff ring bench (range ends and band overlap) outside signoff, one corner a target; about 45 runs of a
-# few seconds each at ss_cold, fewer elsewhere. Its runs and CPU are on the line before the figures.
+# The signoff ring bench (range ends and band overlap) outside signoff, one corner a target; 30 to 38 runs of a
+# few seconds each. Its runs and CPU are on the line before the figures.
 $(RING_CORNERS:%=ring-bench-%): ring-bench-%: benches/ring_bench.py benches/tile.py
 	benches/ngrun "$(PYTHON) benches/ring_bench.py" --command --corner $* --out build/bench/ring_bench.$*
 

@@ -33,17 +33,17 @@ def sweep(folder, logs=None, commit="abc1234", skip=()):
 
 
 def rows(text):
-    return [line for line in text.splitlines() if line.startswith(("tt:", "ss_cold:", "ff_hot:"))]
+    return [line for line in text.splitlines() if line.startswith(("| tt:", "| ss_cold:", "| ff_hot:"))]
 
 
 def test_nine_rows_in_corner_and_temperature_order_with_their_figures(tmp_path):
     sweep(tmp_path, {("ss_cold", "125"): log(1.5, 5.1, 12.5, (15, 16))}, commit="def5678-dirty")
     found = rows(ring_sweep_table.markdown(tmp_path))
     assert len(found) == 9
-    assert found[0].startswith("tt: tt, 0.7 V, R and C x1 | -40 °C |")
-    assert found[5] == ("ss_cold: ss, 0.665 V, R and C x1.2 | 125 °C | 1.500 | 5.100 | 12.5 % | 15 and 16 | yes | "
-                        "30, 840 s | def5678-dirty |")
-    assert found[8].startswith("ff_hot: ff, 0.735 V, R and C x0.8 | 125 °C |")
+    assert found[0].startswith("| tt: tt, 0.7 V, R and C x1 | -40 °C |")
+    assert found[5] == ("| ss_cold: ss, 0.665 V, R and C x1.2 | 125 °C | 1.500 | 5.100 | 12.5 % | 15 and 16 | yes | "
+                        "none | 30, 840 s | def5678-dirty |")
+    assert found[8].startswith("| ff_hot: ff, 0.735 V, R and C x0.8 | 125 °C |")
 
 
 @pytest.mark.parametrize("figures", [(3.3, 5.0, 20.0), (2.5, 4.7, 20.0), (2.5, 5.0, 9.9)])
@@ -77,3 +77,17 @@ def test_the_page_is_written_only_when_every_point_reads(tmp_path, monkeypatch):
     with pytest.raises(SystemExit, match="ring_sweep.tt.m40"):
         ring_sweep_table.main()
     assert not page.exists()
+
+
+def test_bands_out_of_order_among_the_measured_neighbours():
+    log = ("* band 23 code 0: 3.9518 GHz\n* band 24 code 0: 3.8935 GHz\n* band 22 code 0: 3.7800 GHz\n"
+           "* band 23 code 511: 4.6570 GHz\n* band 24 code 511: 4.8000 GHz\n* band 25 code 511: 4.8000 GHz\n"
+           "* band 26 code 0: 4.6000 GHz\n")
+    assert ring_sweep_table.out_of_order(log) == [(23, 0), (24, 511)]
+    assert ring_sweep_table.out_of_order(log.replace("3.8935", "3.9600")) == [(24, 511)]
+
+
+def test_a_row_names_its_bands_out_of_order(tmp_path):
+    text = log(1.5, 6.0, 67.6) + "* band 23 code 0: 3.9518 GHz\n* band 24 code 0: 3.8935 GHz\n"
+    sweep(tmp_path, {("ss_cold", "125"): text})
+    assert "| 24 under 23 at code 0 |" in rows(ring_sweep_table.markdown(tmp_path))[5]

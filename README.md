@@ -99,8 +99,9 @@ sampler's offset calibration in doc/sampler.md.
 Blocks have their own benches at the typical corner (`make ring-tt`, `make sampler-tt`, `make div16-tt`,
 `make rx-tt` and so on, listed in `benches/*.mk`), and `benches/ngrun DECK --corner tt` runs any deck. Outside
 sign-off, `make logic-bench` runs the logic's scenarios, `make model-tt300` one point of the model bench,
-`make codes-tt` the codes bench, `make il-range-tt` the locking range and `make crossings` each block's shortest
-bench at the crossings of the corners (doc/crossings.md).
+`make codes-tt` the codes bench, `make il-range-tt` the locking range, `make -j3 ring-sweep` the ring bench at
+-40, 25 and 125 °C of each corner (doc/ring_sweep.md) and `make crossings` each block's shortest bench at the
+crossings of the corners (doc/crossings.md).
 
 ## What it needs
 

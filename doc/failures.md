@@ -672,6 +672,10 @@ PTAT bias did, so the bands at tt stay where they were. Also tried: an sram-flav
 against 1, 60 kΩ) ran 8.3 µA at -40 °C against 4.5 µA at 125 °C, a steeper fall than its resistor voltage
 (152 to 123 mV) explains; not understood and not kept, as the flavour is meant for memory cells.
 
+The kept bias is quieter on ictl, as its resistor is larger for the same current: a `.noise` of bias and idac
+with the headers' gates as load (the model bench's DAC deck, band 16, code 256, scratch runs) read 0.66, 0.53 and
+0.84 times the old bias's density at 10 MHz at tt, ss_cold and ff_hot, and the same ictl at tt (0.258 V).
+
 ## Ring bench at ss_cold: two operating points at commit bed6a48
 The decks of band 0 and band 16 at code 0 stopped at ss_cold with "Transient op failed, timestep too small".
 This was the operating point, not a time step: the bench's source stepping failed, and ngspice's last fallback,
@@ -686,4 +690,21 @@ points, but bands 7 and 8 overlapped by only 10.6 % at ff, -40 °C (15.3 % at 25
 from the first coarse current level to the second raised the frequency more there than elsewhere. idac's
 step-0 leg now has 10 fins, not 11, so that level carries 3 % more current. In short runs of the ring bench's
 deck this moved band 7 at ff, -40 °C to 3.26 to 3.91 GHz against band 8's 3.74 to 4.52 GHz (26 %), and the
-lowest frequency at ff_hot from 2.69 to 2.76 GHz.
+lowest frequency at ff_hot from 2.69 to 2.76 GHz. The ring sweep at commit b03ea96 then read 26.1, 29.5 and
+36.8 % for bands 7 and 8 at ff, -40, 25 and 125 °C (doc/ring_sweep.md).
+
+## Bands 23 and 24 out of order at ss, 25 and 125 °C (open)
+In the ring sweep at commit b03ea96 (schematic) band 24 sits below band 23 at ss, 0.665 V, R and C x1.2 at
+125 °C (3.89 to 4.44 GHz against 3.95 to 4.66 GHz) and, at code 511 only, at 25 °C (4.64 against 4.69 GHz). The
+rows still hold there, as band 24 lies inside band 23 (overlap 67.6 % and 68.3 %), and at -40 °C, the locked
+corner, band 24 starts 4.8 % above band 23. At ss and 125 °C the step from the third coarse current level to the
+top one raises the ring's frequency by only 2 % at code 0, against 12 % at -40 °C, and the DAC's span on the top
+level is 11.6 % against 18 % on the level below: the ring follows its current less there. Short runs of the ring
+bench's deck at ss, 125 °C (not kept):
+1. Top level 17 % stronger (Ndio 6 fins and Nsga 7, so the lower levels keep their fins): band 24 rose to
+   4.11 GHz at code 0, above band 23's 4.03, but reached only 4.59 GHz at code 511 against band 23's 4.76.
+2. As 1, with twice the extra DAC reference on the top level (Ngk3 12 fins): 4.71 GHz at code 511, still under
+   4.76. A stronger top level alone would close the gap at code 511 but opens a hole at ss_cold, where band 24
+   already starts within 7 % of band 23's top (4.56 against 4.88 GHz in the same runs).
+A DAC span on the top level that holds at ss and 125 °C without moving the cold corners needs the ring's headers
+to stay starved there; not tried in this round.
