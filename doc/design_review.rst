@@ -353,6 +353,74 @@ Review of the corners round
        budget.
      - Not fixed yet: row jitter (model bench) is on the open list with its attempts in doc/failures.md.
 
+Review of the segmented injection and the free-running reads
+-------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 25 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - N1
+     - The transistor window calls the tile locked on its cycle count, polarity, decision signs and the DAC's
+       sign, none of which involves the injection. A ring steered by its code alone passed in 16 of 60
+       emulated variants.
+     - False figure
+     - Fit the correction per injection in the window itself and ask for it within about ±30 % of the balance
+       run's.
+     - Not built yet (review-n1).
+   * - N2
+     - phase_err_ps averages the phase each injection meets, the end of the drift, while the outputs carry a
+       phase about beta·|null|/2 later.
+     - False figure
+     - Read the mean offset of every free-running crossing from the grid of injection instants.
+     - Not built yet (review-n2).
+   * - N3
+     - The sampler weighs its gates flat over the pulse, while zero correction follows the ring's sensitivity
+       and trails the pulse centre by 0.06 to 0.11 of a period, so the null sits 4 to 23 ps from it.
+     - Design
+     - Zero correction at the pulse centre, and a null loop on skipped injections that steers the sampler's
+       trim.
+     - Not built yet (review-n3, review-m6, sampler-null).
+   * - N4
+     - The segment comparators on ictl trip inside the operating range with no latch, so a drift or a
+       hand-over steps beta while locked.
+     - Design
+     - Latch the segment enables at the end of the search and at each hand-over.
+     - Not built yet (review-n4). The new bias moved ictl at band 16, code 256 to 0.210 V at ss_cold and
+       0.310 V at ff_hot, so the trip points' comments in analog/ring.sp, written at the old corners, are out
+       of date.
+   * - N5
+     - The ΣΔ dither toggles idac's major carry at mid-code.
+     - Design
+     - The dither bit on its own unit leg.
+     - Not built yet (review-n5, spur_half).
+   * - N6
+     - The ring runs faster hot, so ss at 125 °C and ff at −40 °C were not its extremes. At ff, 125 °C no band
+       reached 3.2 GHz.
+     - Blocks rows
+     - The corners are ss_cold and ff_hot, and the other diagonal is the crossings make target. The bias's PTAT
+       core became an rvt diode against an slvt device, whose work functions differ by a fixed step, so the
+       current falls 5 % from 25 to 125 °C where it rose 1.4 times (analog/bias.sp).
+     - Ring bench at commit b03ea96 (`signoff sim ... ring`, schematic): 1.927 to 8.667 GHz with 45.9 %
+       least overlap at tt, 1.429 to 6.694 GHz with 67.6 % at ss_cold and 2.762 to 11.065 GHz with 36.8 % at
+       ff_hot, with no deck stopped. Every row at the new corners in CI (README).
+   * - N7
+     - A band hole at a coarse current step between the corners: at tt, −40 °C band 23 topped out below band
+       24's start.
+     - Blocks rows
+     - The bias above, idac's step-0 leg cut to 10 fins for bands 7 and 8 at ff, −40 °C, and presets that
+       walk to the neighbouring band as the search does. The logic measures the coarse step beside the
+       capacitors' step and shifts each hand-over by the step it crosses.
+     - `make ring-sweep` at commit b03ea96 (doc/ring_sweep.md, schematic): all nine points cover 3.2 to
+       4.8 GHz, the least overlap is 26.1 % (ff, −40 °C, bands 7 and 8). Bands 23 and 24 are out of order at ss,
+       125 °C and at code 511 at ss, 25 °C, inside the rows (review-l7). The logic bench's coarse ramps hand
+       over across bands 15 and 16 at 10 % overlap both ways with no loss of lock (doc/logic.md).
+
 Planted faults
 --------------
 
