@@ -1,6 +1,6 @@
 # receivers, XOR and pulse generator, and the injection-locking range
 
-INJPATH_CORNERS := tt ss_hot ff_cold
+INJPATH_CORNERS := tt ss_cold ff_hot
 
 # Band, code and reference for 16 fref at tt, from the ring's tuning runs
 PULSE_4G8 := band=20 code=46 fref=300e6
@@ -13,7 +13,7 @@ IL_3G2_CODES := 375 382 418 496 503
 IL_4G8 := $(IL_4G8_CODES:%=il-4g8-c%)
 IL_3G2 := $(IL_3G2_CODES:%=il-3g2-c%)
 
-RX_CORNERS := $(INJPATH_CORNERS) ss_cold ff_hot
+RX_CORNERS := $(INJPATH_CORNERS) ss_hot ff_cold
 
 .PHONY: $(RX_CORNERS:%=rx-%) rx-cold xor2-tt pulsegen-tt pulsegen-4g8-tt pulsegen-3g2-tt il-tt $(IL_4G8) $(IL_3G2)
 

@@ -1,7 +1,7 @@
 # sampler benches at each corner and at the crossings, and its mismatch seeds after the offset calibration
 
-SAMPLER_CORNERS := tt ss_hot ff_cold
-SAMPLER_CROSSINGS := ss_cold ff_hot
+SAMPLER_CORNERS := tt ss_cold ff_hot
+SAMPLER_CROSSINGS := ss_hot ff_cold
 
 .PHONY: $(SAMPLER_CORNERS:%=sampler-%) $(SAMPLER_CROSSINGS:%=sampler-%) $(SAMPLER_CORNERS:%=sampler-offset-%)
 $(SAMPLER_CORNERS:%=sampler-%) $(SAMPLER_CROSSINGS:%=sampler-%): sampler-%: benches/sampler.sp analog/sampler.sp
