@@ -8,6 +8,9 @@ import sys
 CROSSINGS = ["ss_hot", "ff_cold"]
 FIGURE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$", re.M)
 
+# what benches/ngrun takes for a failed deck; ASAP7's models abort with exit code 0, so the log is the record
+DECK_FAILURES = ("Error", "ERROR", "simulation(s) aborted", "Timestep too small")
+
 # the figures each bench is judged by at the typical corner; a bench not named here shows all it printed
 KEYS = {
     "codes": ["runts", "iq_swaps", "phase_dev_ps"],
@@ -30,7 +33,9 @@ its corner's supply and passives (0.665 V and rs and cs 1.2 with ss, 0.735 V and
 sign-off rows. `make crossings` runs them and this page is generated from their folders by `doc/crossings_table.py`
 (`make crossings-table`); every figure is from a schematic (transistor) run, printed as the bench printed it,
 beside the commit that `benches/ngrun` found checked out for that run ("dirty" where the tree differed from it).
-A bench missing here was not run at that crossing.
+A run failed where its deck's log holds an ngspice error or abort, or where it left out a figure it is judged
+by. A failed run stays in the table with the log line that shows why. A bench missing here was not run at
+that crossing. The table gives figures only and judges none of them against the specification's limits.
 """
 
 
@@ -58,18 +63,35 @@ def runs(folder):
         stamp = path / "commit.txt"
         if not stamp.exists() or not stamp.read_text().strip():
             raise ValueError(f"{path.name}: no commit.txt, so the run's commit is unknown")
-        table[(bench, crossing)] = (stamp.read_text().strip(), figures(logs[0].read_text()))
+        text = logs[0].read_text()
+        table[(bench, crossing)] = (stamp.read_text().strip(), figures(text),
+                                    failure(text, bench, logs[0].name == "run.log"))
     return table
 
 
+def failure(text, bench, deck):
+    """Why the run failed, from its log, or None: a deck's first ngspice error or abort, or for any bench the
+    log's last line when one of the figures it is judged by is missing."""
+    lines = [line.strip() for line in text.splitlines() if line.strip()]
+    if deck:
+        for line in lines:
+            if any(marker in line for marker in DECK_FAILURES):
+                return line[:160]
+    found = figures(text)
+    if not found or any(name not in found for name in KEYS.get(bench, [])):
+        return lines[-1][:160] if lines else "the log is empty"
+    return None
+
+
 def markdown(table):
-    lines = [HEADER, "| bench | crossing | commit | figures |", "|---|---|---|---|"]
-    for (bench, crossing), (commit, found) in sorted(table.items(),
+    lines = [HEADER, "| bench | crossing | commit | run | figures |", "|---|---|---|---|---|"]
+    for (bench, crossing), (commit, found, reason) in sorted(table.items(),
                                                      key=lambda item: (item[0][0], CROSSINGS.index(item[0][1]))):
         names = KEYS.get(bench, list(found))
         shown = ", ".join(f"{name} {found[name]:g}" if name in found else f"{name} not printed" for name in names)
         shown = shown if found else "no figure: the run stopped"
-        lines.append(f"| {bench} | {crossing} | {commit} | {shown} |")
+        result = "completed" if reason is None else "failed: " + reason.replace("|", "/")
+        lines.append(f"| {bench} | {crossing} | {commit} | {result} | {shown} |")
     return "\n".join(lines) + "\n"
 
 

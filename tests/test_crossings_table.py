@@ -26,17 +26,46 @@ def test_runs_take_both_crossings_of_deck_and_command_benches_and_nothing_else(t
     run(tmp_path, "codes.ff_cold", "command.log", "runts = 24\niq_swaps = 0\n", commit="def5678-dirty")
     run(tmp_path, "rx.tt", "run.log", "step_ps = 0.38\n")
     table = crossings_table.runs(tmp_path)
-    assert table == {("rx", "ss_hot"): ("abc1234", {"step_ps": 0.49}),
-                     ("pulsegen.4g8", "ff_cold"): ("abc1234", {"share": 0.26}),
-                     ("codes", "ff_cold"): ("def5678-dirty", {"runts": 24.0, "iq_swaps": 0.0})}
+    assert table == {("rx", "ss_hot"): ("abc1234", {"step_ps": 0.49}, "step_ps = 0.49"),
+                     ("pulsegen.4g8", "ff_cold"): ("abc1234", {"share": 0.26}, "share = 0.26"),
+                     ("codes", "ff_cold"): ("def5678-dirty", {"runts": 24.0, "iq_swaps": 0.0}, "iq_swaps = 0")}
     text = crossings_table.markdown(table)
     assert text.index("| codes | ff_cold | def5678-dirty |") < text.index("| rx | ss_hot | abc1234 |")
 
 
 def test_a_run_that_printed_nothing_shows_as_stopped(tmp_path):
     run(tmp_path, "xor2.ff_cold", "run.log", "ngspice stopped\n")
-    assert "| xor2 | ff_cold | abc1234 | no figure: the run stopped |" in \
+    assert "| xor2 | ff_cold | abc1234 | failed: ngspice stopped | no figure: the run stopped |" in \
         crossings_table.markdown(crossings_table.runs(tmp_path))
+
+
+def test_a_deck_with_all_its_figures_completed(tmp_path):
+    run(tmp_path, "xor2.ss_hot", "run.log", "asymmetry_ps = 1.5\nxor_power_uw = 0.4\n")
+    assert "| xor2 | ss_hot | abc1234 | completed | asymmetry_ps 1.5, xor_power_uw 0.4 |" in \
+        crossings_table.markdown(crossings_table.runs(tmp_path))
+
+
+def test_a_deck_that_stopped_after_some_figures_fails_with_the_ngspice_line(tmp_path):
+    log = "asymmetry_ps = 1.5\ndoAnalyses: TRAN:  Timestep too small; time = 1e-10\nxor_power_uw = 0.4\n"
+    run(tmp_path, "xor2.ff_cold", "run.log", log)
+    assert crossings_table.runs(tmp_path)[("xor2", "ff_cold")][2] == \
+        "doAnalyses: TRAN:  Timestep too small; time = 1e-10"
+
+
+def test_a_command_bench_that_left_out_a_figure_fails_with_its_last_line(tmp_path):
+    run(tmp_path, "ring_bench.ss_hot", "command.log", "fmin_ghz = 1.5\nring: band 24 code 0 stopped | at 2 ps\n")
+    text = crossings_table.markdown(crossings_table.runs(tmp_path))
+    assert "| failed: ring: band 24 code 0 stopped / at 2 ps | fmin_ghz 1.5, fmax_ghz not printed," in text
+
+
+def test_a_command_bench_with_every_figure_completed_whatever_its_values(tmp_path):
+    run(tmp_path, "codes.ss_hot", "command.log", "runts = 3\niq_swaps = 1\nphase_dev_ps = -70\n")
+    assert crossings_table.runs(tmp_path)[("codes", "ss_hot")][2] is None
+
+
+def test_an_empty_log_fails(tmp_path):
+    run(tmp_path, "idac.ff_cold", "run.log", "")
+    assert crossings_table.runs(tmp_path)[("idac", "ff_cold")][2] == "the log is empty"
 
 
 def test_a_run_without_its_commit_fails(tmp_path):

@@ -784,3 +784,12 @@ bench's deck at ss, 125 °C (not kept):
    already starts within 7 % of band 23's top (4.56 against 4.88 GHz in the same runs).
 A DAC span on the top level that holds at ss and 125 °C without moving the cold corners needs the ring's headers
 to stay starved there; not tried in this round.
+
+## Sampler bench at ss_hot: no decision time (open)
+In `make crossings` at commit 9024d8b (schematic) the sampler bench at the crossing ss_hot (ss, 0.665 V, 125 °C, R
+and C x1.2) found its null at 2.44 ps and read polarity, the calibration's reach and power as at the other corners.
+Its decision-time run, with the ring 1 ps late of the null after a first injection 5 ps early, found no falling
+edge of the decision after the search start ("measure dec_fall ... out of interval"), so decision_ps came out empty
+and the bench failed. At ff_cold the same bench read 51.2 ps, and at ss_cold, when it was a crossing, it read 102.4
+ps (commit 6d5a5f1). The run saved no waveforms, so we do not know whether the decision came too late for the
+window or went the other way. The circuit is unchanged, as this task ran the crossings only.
