@@ -22,7 +22,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "model")
 import measure  # noqa: E402
 import tile_model  # noqa: E402
 from sampler_offset import TAU_PS  # noqa: E402
-from tile import (CODE_BITS, FINE_CORNERS, FINE_STEP, MAX_STEP, RATIO, ROOT, SEARCH_STEP, TILE, TRIM_MID,  # noqa: E402
+from tile import (CODE_BITS, FINE_CORNERS, FINE_STEP, MAX_STEP, RATIO, ROOT, TILE, TRIM_MID,  # noqa: E402
                   SimulationFailed, Tile, behavioural, waves)
 
 SEEDS = range(1, 33)
@@ -45,11 +45,19 @@ SETTLE_MAX_CYCLES = 100000
 # first one that locks. The sweep ran to -0.18 in 15 steps of 0.015 until run L, whose fits (beta, turns, nulls)
 # at all seven points came out the same from the first 13 of its 17 injections; the last ones had slipped at five
 # points. It keeps 15, which still reach a turn at -17 ps at 3.2 GHz, as an earlier seed pair needed.
+# The sweep is laid on the core's own free-running frequency, from a run of the core without reference edges
+# (FREE_RUN_FROM on, FREE_RUN_PERIODS periods). The preset's line stood in for it until the ss_cold, 200 MHz point,
+# where the core ran 0.45 % faster than the line (311.1 against 312.5 ps), which cut the sweep's late end to
+# 0.003 periods and left both turns about 1 and 2 ps late of where it ended. The late end starts at 0.045 periods
+# rather than 0.03: at ss_cold, 300 MHz the falling turn lies 6.2 ps late of zero correction, which 0.03 periods
+# of the core's own period passes by less than 1 ps.
 INJECTION_RATIO = RATIO // 2
-BALANCE_HIGH = 0.03
+BALANCE_HIGH = 0.045
 BALANCE_LOW = -0.15
-BALANCE_STEPS = 13
+BALANCE_STEPS = 14
 BALANCE_FIRST = 1.0e-9
+FREE_RUN_FROM = 2.0e-9
+FREE_RUN_PERIODS = 8
 # ring crossings that place the ring's phase between injections: from the second to the sixth period after one,
 # clear of the short's disturbance and a whole turn of the divider's four-period pattern
 FREE_SKIP = 2
@@ -149,6 +157,22 @@ class Bench(Tile):
         data = self.core_deck(band, code, gain, rx_seed, trim, sampler_seed, self.otrim[sampler_seed], i_edges,
                               q_edges, stop, name, BALANCE_SAVES)
         return {**read_balance(data, self.vdd, period, nominal), "path_delay": path_delay}
+
+    def free_running(self, band, code, gain, rx_seed, trim, sampler_seed, name="balance_free"):
+        """The balance run's core without reference edges: its free-running frequency from a line through p0's
+        rising crossings from FREE_RUN_FROM on, and its rising crossing nearest BALANCE_FIRST.
+
+        The oscillator deck reads four periods from its second rise, while ictl still settles, and lacks the
+        pulse generator's replica on ictl, so the preset's line can miss the core's frequency by more than the
+        sweep's late end.
+        """
+        period = 1.0 / self.fout
+        stop = FREE_RUN_FROM + (FREE_RUN_PERIODS + 1.5) * period
+        # both references rise together after the run, so x stays low
+        idle = [2.0 * stop]
+        data = self.core_deck(band, code, gain, rx_seed, trim, sampler_seed, self.otrim[sampler_seed], idle, idle,
+                              stop, name, ["v(p0)", "v(inj)"])
+        return free_running_line(data, self.vdd, period)
 
     # ---- the whole transistor deck
 
@@ -359,6 +383,24 @@ def free_line(rises, start, stop, period):
         raise ValueError("two ring crossings within one period")
     slope, intercept = numpy.polyfit(counts, inside, 1)
     return intercept, slope
+
+
+def free_running_line(data, vdd, period):
+    """Free-running frequency and the rising crossing of p0 nearest BALANCE_FIRST from a run without injections;
+    period is the expected one, within a quarter period over the line."""
+    half = vdd / 2
+    t = data["time"]
+    if numpy.max(data["v(inj)"]) > half:
+        raise SimulationFailed("free-running core: an injection pulse in a run without reference edges")
+    rises = measure.crossings(t, data["v(p0)"], half, "rise")
+    if len(rises[rises > FREE_RUN_FROM]) < FREE_RUN_PERIODS:
+        raise SimulationFailed(f"free-running core: {len(rises[rises > FREE_RUN_FROM])} rising crossings after "
+                               f"{FREE_RUN_FROM * 1e9:.1f} ns, fewer than {FREE_RUN_PERIODS}")
+    try:
+        _, slope = free_line(rises, FREE_RUN_FROM, t[-1], period)
+    except ValueError as error:
+        raise SimulationFailed(f"free-running core: {error}") from None
+    return 1.0 / slope, float(rises[numpy.argmin(numpy.abs(rises - BALANCE_FIRST))])
 
 
 def injection_phases(rises, centres, period):
@@ -829,15 +871,13 @@ def run(bench, args):
     print(f"sampler_offset_ps = {sigma3 * 1e12:.3f}")
 
     # the tile's own null and correction: the balance run at the preset code with the worst seeds and the trim
-    # that the I-path decks give, its first injection placed from a free-running run of the preset
-    known = [known_code for known_band, known_code in bench.starts if known_band == band]
-    if not known:
-        bench.frequency(band, code, gain, step=SEARCH_STEP)
-        known = [code]
-    nearest = min(known, key=lambda known_code: abs(known_code - code))
+    # that the I-path decks give, its sweep laid on the same core running free
     balance_trim = int(min(max(round(curve_trim(trim_curve, -rise_late)), 0), 127))
-    sweep = bench.balance_run(band, code, gain, bench.fout + (code - exact) * lsb_hz, bench.starts[(band, nearest)],
-                              worst_skew_seed, worst_offset_seed, balance_trim, rise_late)
+    free_hz, first_crossing = bench.free_running(band, code, gain, worst_skew_seed, balance_trim, worst_offset_seed)
+    bench.note(f"free-running core: {free_hz / 1e9:.5f} GHz at code {code}, "
+               f"{100 * (free_hz / (bench.fout + (code - exact) * lsb_hz) - 1):+.3f} % from the preset's line")
+    sweep = bench.balance_run(band, code, gain, free_hz, first_crossing, worst_skew_seed, worst_offset_seed,
+                              balance_trim, rise_late)
     bench.note("balance run: " + "; ".join(
         f"{'rise' if rising else 'fall'} {before * 1e12:+.2f} to {after * 1e12:+.2f} ps {'early' if early else 'late'}"
         for before, after, early, rising in zip(sweep["before"], sweep["after"], sweep["early"], sweep["rising"])))

@@ -234,17 +234,21 @@ class Tile:
         """
         deck = self.folder / f"{name}.sp"
         wall = cpu = 0.0
-        for search in ([QUICK_OP, ""] if quick_op else [""]):
-            # rshunt: without it the operating point at -40 C fails on a NaN in the first Newton step, and 1e10
-            # still left the I-path seeds' deck without one at tt, 200 MHz
+        # rshunt: without it the operating point at -40 C fails on a NaN in the first Newton step, and 1e10
+        # still left the I-path seeds' deck without one at tt, 200 MHz. The balance run's core at ss_cold, band
+        # 16, code 190 found none at 1e9 by either search and found one at 1e8 and at 1e10, so a deck that fails
+        # both searches at 1e9 runs once more at 1e10.
+        searches = [(QUICK_OP, 1e9), ("", 1e9), ("", 1e10)] if quick_op else [("", 1e9)]
+        for number, (search, shunt) in enumerate(searches):
             deck.write_text(f"* sourcelock loop bench: {name}\n.include {self.header}\n"
-                            f".option method={method} rshunt=1e9 {search} {solver}\n{body}\n.end\n")
+                            f".option method={method} rshunt={shunt:g} {search} {solver}\n{body}\n.end\n")
             log, returncode, run_wall, run_cpu = ngspice(deck.name, self.folder)
             wall += run_wall
             cpu += run_cpu
-            if not (search and OP_FAILED.search(log)):
+            if number == len(searches) - 1 or not OP_FAILED.search(log):
                 break
-            self.note(f"{name}: no operating point from the quick search; run again with ngspice's own")
+            self.note(f"{name}: no operating point from the quick search; run again with ngspice's own" if search
+                      else f"{name}: no operating point at rshunt {shunt:g}; run again at {searches[-1][1]:g}")
         self.cpu[name] = (wall, cpu)
         (self.folder / f"{name}.log").write_text(log)
         bad = [line for line in log.splitlines() if not re.search(r"Error: measure|meas.*failed", line)

@@ -208,6 +208,46 @@ def swept_ring(beta, zero, period=PERIOD, first=1.0e-9, start_phase=4e-12, high=
     return centres, numpy.array(sorted(rises)), numpy.array(befores)
 
 
+def settling_ring(early, settled, until, stop, step=0.5e-12, pulse=None):
+    """p0 of a ring running at period early before until and settled after it, and inj low or one pulse."""
+    t = numpy.arange(0.0, stop, step)
+    phase = numpy.where(t < until, t / early, until / early + (t - until) / settled)
+    inj = numpy.zeros_like(t) if pulse is None else numpy.where((t > pulse) & (t < pulse + 80e-12), 0.7, 0.0)
+    return {"time": t, "v(p0)": 0.35 - 0.35 * numpy.cos(2 * numpy.pi * (phase + 0.25)), "v(inj)": inj}
+
+
+@pytest.mark.parametrize("settled", [311.1e-12, 314.0e-12])
+def test_free_running_line_reads_the_settled_period_past_the_start(settled):
+    data = settling_ring(316.4e-12, settled, 1.2e-9, 5e-9)
+    free_hz, crossing = loop.free_running_line(data, 0.7, PERIOD)
+    assert 1 / free_hz == pytest.approx(settled, abs=0.02e-12)
+    rises = loop.measure.crossings(data["time"], data["v(p0)"], 0.35, "rise")
+    assert crossing == pytest.approx(rises[numpy.argmin(numpy.abs(rises - loop.BALANCE_FIRST))])
+    assert abs(crossing - loop.BALANCE_FIRST) < 316.4e-12 / 2
+
+
+def test_free_running_line_fails_on_an_injection_or_a_short_run():
+    with pytest.raises(loop.SimulationFailed, match="injection"):
+        loop.free_running_line(settling_ring(316.4e-12, 311.1e-12, 1.2e-9, 5e-9, pulse=3e-9), 0.7, PERIOD)
+    with pytest.raises(loop.SimulationFailed, match="fewer than"):
+        loop.free_running_line(settling_ring(316.4e-12, 311.1e-12, 1.2e-9, 3e-9), 0.7, PERIOD)
+
+
+def test_free_running_core_holds_x_low_past_its_stop(bench, monkeypatch):
+    seen = {}
+
+    def core_deck(band, code, gain, rx_seed, trim, sampler_seed, otrim, i_edges, q_edges, stop, name, saves):
+        seen.update(i_edges=list(i_edges), q_edges=list(q_edges), stop=stop, otrim=otrim)
+        return settling_ring(220e-12, 208.3e-12, 1.2e-9, stop)
+
+    bench.otrim = {5: 40}
+    monkeypatch.setattr(bench, "core_deck", core_deck)
+    free_hz, _ = bench.free_running(27, 446, 1, 4, 64, 5)
+    assert 1 / free_hz == pytest.approx(208.3e-12, abs=0.02e-12)
+    assert seen["i_edges"] == seen["q_edges"] and min(seen["i_edges"]) > seen["stop"]
+    assert seen["stop"] > loop.FREE_RUN_FROM + loop.FREE_RUN_PERIODS / (16 * F_REF) and seen["otrim"] == 40
+
+
 def test_chirp_sweeps_the_detuning_from_high_to_low():
     centres, detunings = loop.chirp(1e-9, PERIOD, 0.03, -0.11, 12)
     assert len(centres) == 14 and len(detunings) == 13

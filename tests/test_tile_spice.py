@@ -37,9 +37,18 @@ def test_failed_quick_search_runs_again_with_ngspice_own(bench, monkeypatch):
     assert any("quick search" in line for line in bench.log)
 
 
-def test_a_deck_that_fails_both_searches_fails(bench, monkeypatch):
+def test_a_deck_that_fails_both_searches_runs_again_at_a_higher_shunt(bench, monkeypatch):
+    decks = []
     failed = "Error: The operating point could not be simulated successfully.\n"
-    monkeypatch.setattr(tile, "ngspice", fake_ngspice([failed, failed], []))
+    monkeypatch.setattr(tile, "ngspice", fake_ngspice([failed, failed, "tend = 1e-9\n"], decks))
+    assert bench.spice("deck", "R1 a 0 1") == "tend = 1e-9\n"
+    assert ["rshunt=1e+09" in deck for deck in decks] == [True, True, False]
+    assert "rshunt=1e+10" in decks[2] and "gminsteps" not in decks[2]
+
+
+def test_a_deck_that_fails_every_search_fails(bench, monkeypatch):
+    failed = "Error: The operating point could not be simulated successfully.\n"
+    monkeypatch.setattr(tile, "ngspice", fake_ngspice([failed, failed, failed], []))
     with pytest.raises(tile.SimulationFailed):
         bench.spice("deck", "R1 a 0 1")
 

@@ -30,9 +30,11 @@ at. The bench shares no result with any other bench.
    pulse generator, the worst sampler seed at its calibrated trim, the phase buffers and the divider, wired and
    loaded as in the assembly, with the pulse generator's input x from a source. The receivers and the XOR are
    left out, because the run reads each injection's own centre, and so are the forwarded clocks' park gate and
-   drivers. The first injection lands on a free-running crossing of p0 (placed from the preset's run and the
-   pulse generator's delay), and each later one comes eight ring periods after the one before less a detuning
-   that falls from +0.03 to −0.18 ring periods in fifteen steps. Between injections the ring runs free, so a line
+   drivers. A run of the same core without reference edges first gives its own free-running period, from a line
+   through p0's rising crossings from 2 ns on, past the start where ictl still settles. The first injection lands
+   on that run's crossing of p0 nearest 1 ns (placed with the pulse generator's delay), and each later one comes
+   eight of those periods after the one before less a detuning that falls from +0.045 to −0.15 ring periods in
+   fourteen steps. Between injections the ring runs free, so a line
    through p0's rising crossings two to six periods after an injection gives the phase that injection left and,
    carried on, the phase that the next one meets. Each injection thus gives the ring's phase before and after
    its correction and the sampler's decision. The decisions turn between two neighbouring phases, and the
