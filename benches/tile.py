@@ -35,11 +35,14 @@ PAIR_SPAN = 16
 # The band search reads frequencies to about 0.1 % at 2 ps steps, which is all it needs; the final pair of codes
 # runs at 1 ps.
 SEARCH_STEP = "2p"
-# Free-running frequency at mid-code of the bands around 3.2-4.8 GHz at tt (ring bench and loop presets, 4 periods
-# at 2 ps); the quick preset scales it by the corner's measured ratio, so only its band-to-band steps matter.
-BAND_TABLE = {7: 2.850e9, 8: 3.182e9, 9: 3.293e9, 10: 3.397e9, 11: 3.541e9, 12: 3.668e9, 13: 3.813e9, 14: 3.974e9,
-              15: 4.162e9, 16: 4.545e9, 17: 4.743e9, 18: 4.918e9, 19: 5.097e9, 20: 5.261e9, 21: 5.44e9, 22: 5.70e9,
-              23: 5.976e9}
+# Free-running frequency at mid-code of every band at tt, 25 C: Tile.frequency, 4 periods at 2 ps as the quick
+# preset runs it, through benches/ngrun --corner tt on the schematic (bands 0 to 7 at commit 7b7fd8d, the rest at
+# 91adec9, with the same analog/). The quick preset scales it by the corner's measured ratio, so only its
+# band-to-band steps matter.
+BAND_TABLE = {0: 2.129e9, 1: 2.202e9, 2: 2.281e9, 3: 2.364e9, 4: 2.459e9, 5: 2.554e9, 6: 2.661e9, 7: 2.771e9,
+              8: 3.052e9, 9: 3.153e9, 10: 3.265e9, 11: 3.380e9, 12: 3.514e9, 13: 3.646e9, 14: 3.793e9, 15: 3.944e9,
+              16: 4.395e9, 17: 4.540e9, 18: 4.700e9, 19: 4.864e9, 20: 5.055e9, 21: 5.242e9, 22: 5.450e9, 23: 5.662e9,
+              24: 6.282e9, 25: 6.491e9, 26: 6.724e9, 27: 6.960e9, 28: 7.239e9, 29: 7.508e9, 30: 7.811e9, 31: 8.116e9}
 QUICK_SPAN = 64
 # The slowest ring a timing run waits for: the ring bench's slowest band at ss_cold read 1.01 GHz (band 0, code 0).
 SLOWEST_RING_HZ = 0.8e9

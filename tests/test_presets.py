@@ -162,7 +162,7 @@ def test_quick_preset_times_a_slow_ring_and_walks_to_a_band_that_reaches(bench, 
 
 def test_quick_preset_steps_past_a_band_that_reaches_only_beyond_its_top(bench, monkeypatch):
     # tt at -40 C: band 23 reaches 4.8 GHz only at code 544, band 24's code 0 sits at 4.798 GHz
-    mids = {band: value * 4.8e9 / 5.976e9 / (1 + SHARE * 288) for band, value in tile.BAND_TABLE.items()}
+    mids = {band: value * 4.8e9 / tile.BAND_TABLE[23] / (1 + SHARE * 288) for band, value in tile.BAND_TABLE.items()}
     mids[24] = 4.798e9 / (1 - SHARE * 256)
     monkeypatch.setattr(bench, "frequency", lambda band, code, gain, periods=4, step="1p": spread(mids)(band, code))
     band, exact, _ = bench.quick_preset(1)
