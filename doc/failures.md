@@ -721,6 +721,37 @@ turns outside the sweep at this point, late of where the injection holds the rin
 6c498c5) the turns lay at +18.6 and +20.2 ps and the point locked. The cause is not yet traced. The point took 25.3
 CPU-minutes to its stop.
 
+We traced it from that run's balance deck (build/loop/ss_cold200 of that run, schematic). The core ran at 311.1 ps
+between injections, where the sweep was laid on the preset's line, 312.5 ps at code 287.16. The ring was 0.45 %
+faster than the line, so the first intervals' +0.03 periods of detuning (9.4 ps) moved it by 0.9 ps only, and the
+phase before never passed +24.9 ps. The comparator's regeneration time rose towards the sweep's late end (on I
+falling 24.5 ps at +16.09 ps and 41.4 ps at +24.87 ps, on I rising 24.3 ps at +11.22 ps and 30.3 ps at +19.81 ps).
+With the sampler bench's tau of 4.5 ps that puts the falling turn near +25.1 ps and the rising one near +23.0 ps,
+while zero correction lay near +23 ps (beta about 1, the phase after held at +22 to +24 ps). The sampler thus turns
+within about 2 ps of zero correction here, and the sweep stopped short of it by the preset's frequency error, not by
+the sampler. The oscillator deck behind the preset reads four periods from its second rise, while the ring still
+speeds up (the balance deck's first free periods were 316.4 and 313.9 ps), and it lacks the pulse generator's
+replica on ictl. At ss_cold, 300 MHz the core ran 0.19 % slower than its line, which moved that sweep late and
+helped it reach its turns. We did not save ictl or the injection segments' enables in these runs, so their part in
+beta near 1 is not traced.
+
+On commit 7b7fd8d (the new bias, schematic) the same command found band 16 at code 190.36 (3.2694 GHz at mid-code,
+LSB 0.0330 % of f_out) and sampler_offset_ps 4.208, and stopped before the balance run had a sweep: ngspice found
+no operating point for its deck at rshunt 1e9 under trap with either search, trap at 1 ps or gear ("trouble with
+node band0", every node NaN, singular-matrix warnings at the pulse generator's gate loads). The same deck cut to 30
+ps found its operating point at rshunt 1e8 and at 1e10 by dynamic gmin stepping, and not at 1e9 with 20 gmin and
+source steps. That point took 10.4 minutes of wall time to its stop, the sampler seeds 690.6 CPU-seconds of it.
+
+Fix (bench, commit 91adec9): a run of the same core without reference edges gives its own free-running period from
+2 ns on, and the sweep is laid on it, with its late end at +0.045 periods rather than +0.03. A deck whose operating
+point fails both searches at rshunt 1e9 runs once more at 1e10.
+
+With the fix the point (same command, commit 91adec9, schematic) laid its sweep on the core's own 3.20587 GHz at
+code 190, 0.195 % above the preset's line. Its operating points (the free-running core, the balance run and the
+start run) each came at rshunt 1e10. The balance run used all 16 injections: beta 0.923, turns at +25.02 ps (I
+rising) and +24.28 ps (I falling), zero correction at +20.73 and +20.60 ps, nulls +4.29 and +3.69 ps, and balance
+at code 179.7. The model settled at level 179.5 with the trim at 94.
+
 ## Ring over temperature: a PTAT bias (fixed)
 The bias was a beta-multiplier whose resistor took the gate-voltage difference of two rvt devices at an 8-fold
 current density, a PTAT voltage, so its current rose from 3.02 to 5.65 µA from -40 to 125 °C at tt (DC sweeps
