@@ -747,8 +747,8 @@ Fix (bench, commit 91adec9): a run of the same core without reference edges give
 point fails both searches at rshunt 1e9 runs once more at 1e10.
 
 With the fix the point (same command, commit 91adec9, schematic) laid its sweep on the core's own 3.20587 GHz at
-code 190, 0.195 % above the preset's line. Its operating points (the free-running core, the balance run and the
-start run) each came at rshunt 1e10. The balance run used all 16 injections: beta 0.923, turns at +25.02 ps (I
+code 190, 0.195 % above the preset's line. The free-running core and the balance run each found their operating
+point at rshunt 1e10 only, the start run at 1e9 by ngspice's own search. The balance run used all 16 injections: beta 0.923, turns at +25.02 ps (I
 rising) and +24.28 ps (I falling), zero correction at +20.73 and +20.60 ps, nulls +4.29 and +3.69 ps, and balance
 at code 179.7. The model settled at level 179.5 with the trim at 94.
 
