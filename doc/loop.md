@@ -184,8 +184,10 @@ balance run's null at +4.5 and +6.2 ps from zero correction, which lies 14 ps la
 reaches 3.2 GHz with the present ring (band 0 runs at 4.25 GHz at mid-code). The point (commit f66b5d9) stepped
 down from band 7 through every band and stopped at its preset with "no band reaches 3.200 GHz at this corner:
 band 0 would need code -331", after 18 frequency runs and 8.0 CPU-minutes. The ss_cold, 200 MHz point found
-band 22 at code 287.16 and stopped at its balance run, whose decisions all read early (doc/failures.md, "Loop
-bench at ss_cold, 200 MHz").
+band 22 at code 287.16 and stopped at its balance run, whose sweep, laid on the preset's line while the core ran
+0.45 % faster, ended short of the turn (doc/failures.md, "Loop bench at ss_cold, 200 MHz"). With the sweep laid on
+the core's own frequency (commit 91adec9, schematic) the point found band 16 at code 190.36, and its balance run
+turned at +25.02 ps on I rising and +24.28 ps on I falling (nulls +4.29 and +3.69 ps, beta 0.923).
 
 ## The skew bench
 
