@@ -751,6 +751,8 @@ code 190, 0.195 % above the preset's line. The free-running core and the balance
 point at rshunt 1e10 only, the start run at 1e9 by ngspice's own search. The balance run used all 16 injections: beta 0.923, turns at +25.02 ps (I
 rising) and +24.28 ps (I falling), zero correction at +20.73 and +20.60 ps, nulls +4.29 and +3.69 ps, and balance
 at code 179.7. The model settled at level 179.5 with the trim at 94.
+The transistor window (the whole deck, 65 ns, its operating point by ngspice's own search at 1e9) was still running
+after 16 minutes when this note was written, so the point has no figures yet and the entry stays open.
 
 ## Ring over temperature: a PTAT bias (fixed)
 The bias was a beta-multiplier whose resistor took the gate-voltage difference of two rvt devices at an 8-fold
