@@ -30,9 +30,11 @@ at. The bench shares no result with any other bench.
    pulse generator, the worst sampler seed at its calibrated trim, the phase buffers and the divider, wired and
    loaded as in the assembly, with the pulse generator's input x from a source. The receivers and the XOR are
    left out, because the run reads each injection's own centre, and so are the forwarded clocks' park gate and
-   drivers. The first injection lands on a free-running crossing of p0 (placed from the preset's run and the
-   pulse generator's delay), and each later one comes eight ring periods after the one before less a detuning
-   that falls from +0.03 to −0.18 ring periods in fifteen steps. Between injections the ring runs free, so a line
+   drivers. A run of the same core without reference edges first gives its own free-running period, from a line
+   through p0's rising crossings from 2 ns on, past the start where ictl still settles. The first injection lands
+   on that run's crossing of p0 nearest 1 ns (placed with the pulse generator's delay), and each later one comes
+   eight of those periods after the one before less a detuning that falls from +0.045 to −0.15 ring periods in
+   fourteen steps. Between injections the ring runs free, so a line
    through p0's rising crossings two to six periods after an injection gives the phase that injection left and,
    carried on, the phase that the next one meets. Each injection thus gives the ring's phase before and after
    its correction and the sampler's decision. The decisions turn between two neighbouring phases, and the
@@ -182,8 +184,10 @@ balance run's null at +4.5 and +6.2 ps from zero correction, which lies 14 ps la
 reaches 3.2 GHz with the present ring (band 0 runs at 4.25 GHz at mid-code). The point (commit f66b5d9) stepped
 down from band 7 through every band and stopped at its preset with "no band reaches 3.200 GHz at this corner:
 band 0 would need code -331", after 18 frequency runs and 8.0 CPU-minutes. The ss_cold, 200 MHz point found
-band 22 at code 287.16 and stopped at its balance run, whose decisions all read early (doc/failures.md, "Loop
-bench at ss_cold, 200 MHz").
+band 22 at code 287.16 and stopped at its balance run, whose sweep, laid on the preset's line while the core ran
+0.45 % faster, ended short of the turn (doc/failures.md, "Loop bench at ss_cold, 200 MHz"). With the sweep laid on
+the core's own frequency (commit 91adec9, schematic) the point found band 16 at code 190.36, and its balance run
+turned at +25.02 ps on I rising and +24.28 ps on I falling (nulls +4.29 and +3.69 ps, beta 0.923).
 
 ## The skew bench
 
