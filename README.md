@@ -41,50 +41,52 @@ and among the falling injections, and corrections of the right sign. doc/loop.md
 
 Every transistor figure is from schematic runs on the ASAP7 models; the loop rows also rest on the model's
 settling run at the same point, and the model rows (jitter to lock_time) are the model bench's, fitted to
-transistor runs at that corner. Run M is the `make test` of `.ci/run` on a fresh clone of commit 22a6037 with an
-empty HOME, and the table below was generated from its bench folders by
-`doc/results_table.py build/signoff/sourcelock/spec --commit 22a6037`, each figure as the bench printed it. The
-injection switch is the segmented one of run L. Every point locks now that the window reads the DAC's sign from
-the ring's free-running phase (doc/failures.md). The injection spur at five points and the phase error at two
-follow from the sampler's null in the tile, 4 to 23 ps from zero correction (doc/loop.md, review-m6).
+transistor runs at that corner. The corners are tt, ss_cold (ss, 0.665 V, −40 °C, R and C +20 %) and ff_hot (ff,
+0.735 V, 125 °C, R and C −20 %), the ring's true extremes. Run N is the `make test` of `.ci/run` on a fresh clone
+of commit b4a3ca5 with an empty HOME and the shared documents beside it, and the table below was generated from
+its bench folders by `doc/results_table.py build/signoff/sourcelock/spec --commit b4a3ca5`, each figure as the
+bench printed it. Every point locks, and spur_half is met at all six. The phase error at ss_cold and the injection
+spur at four points follow from where zero correction and the sampler's null sit against the pulse centre
+(doc/loop.md, review-n3). `make -j3 ring-sweep` reads the ring at −40, 25 and 125 °C of each corner
+(doc/ring_sweep.md).
 
-| row | limit | tt | ss_hot | ff_cold |
+| row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| range_low (GHz) | ≤ 3.2 | 1.8721 | 2.0904 | 1.99 |
-| range_high (GHz) | ≥ 4.8 | 8.6608 | 6.4364 | 10.7697 |
-| band_overlap (%) | ≥ 10 | 45.83 | 46.91 | 16.32 |
+| range_low (GHz) | ≤ 3.2 | 1.9271 | 1.4294 | 2.7617 |
+| range_high (GHz) | ≥ 4.8 | 8.6665 | 6.6944 | 11.0645 |
+| band_overlap (%) | ≥ 10 | 45.9 | 67.56 | 36.78 |
 | lock_tt, 200 MHz | ≥ 1 | 1 |  |  |
 | lock_tt, 300 MHz | ≥ 1 | 1 |  |  |
 | lock, 200 MHz | ≥ 1 | 1 | 1 | 1 |
 | lock, 300 MHz | ≥ 1 | 1 | 1 | 1 |
-| phase_error, 200 MHz (ps) | ≤ 15 | 11.276 | 16.374 | 14.509 |
-| phase_error, 300 MHz (ps) | ≤ 15 | 12.289 | 12.733 | 16.569 |
-| spur_inj, 200 MHz (dBc) | ≤ -35 | -23.77 | -36.52 | -24.76 |
-| spur_inj, 300 MHz (dBc) | ≤ -35 | -33.27 | -32.3 | -26.73 |
-| spur_half, 200 MHz (dBc) | ≤ -35 | -34.46 | -50.6 | -49.91 |
-| spur_half, 300 MHz (dBc) | ≤ -35 | -42.47 | -53.24 | -19.13 |
-| power, 300 MHz (mW) | ≤ 8 | 1.0123 |  |  |
-| step_agree, 200 MHz (%) | ≤ 20 | 80.28 | 47.18 | 32.33 |
-| step_agree, 300 MHz (%) | ≤ 20 | 36.77 | 9.26 | 313.77 |
-| sampler_offset, 200 MHz (ps) | reported | 1.892 | 2.467 | 1.793 |
-| sampler_offset, 300 MHz (ps) | reported | 1.878 | 2.516 | 1.375 |
-| phase_error_skew, 300 MHz (ps) | ≤ 15 | 11.742 |  |  |
+| phase_error, 200 MHz (ps) | ≤ 15 | 9.942 | 27.134 | 11.397 |
+| phase_error, 300 MHz (ps) | ≤ 15 | 12.097 | 20.898 | 11.92 |
+| spur_inj, 200 MHz (dBc) | ≤ -35 | -23.2 | -37.73 | -25.62 |
+| spur_inj, 300 MHz (dBc) | ≤ -35 | -34 | -32.82 | -36.71 |
+| spur_half, 200 MHz (dBc) | ≤ -35 | -45.8 | -55.73 | -41.3 |
+| spur_half, 300 MHz (dBc) | ≤ -35 | -48.02 | -45.79 | -49.82 |
+| power, 300 MHz (mW) | ≤ 8 | 1.0117 |  |  |
+| step_agree, 200 MHz (%) | ≤ 20 | 74.3 | 31.11 | 56.23 |
+| step_agree, 300 MHz (%) | ≤ 20 | 20.21 | 9.8 | 25.82 |
+| sampler_offset, 200 MHz (ps) | reported | 1.892 | 4.208 | 1.333 |
+| sampler_offset, 300 MHz (ps) | reported | 1.878 | 4.109 | 1.078 |
+| phase_error_skew, 300 MHz (ps) | ≤ 15 | 12.185 |  |  |
 | no_glitch | ≤ 0 | 0 | 0 | 0 |
 | iq_order | ≤ 0 | 0 | 0 | 0 |
-| jitter, 300 MHz (ps) | ≤ 4 | 12.5745 | 5.73463 | 14.4048 |
-| jitter_stretch, 300 MHz (ps) | ≤ 3 | 12.5745 | 5.73463 | 14.4048 |
-| track_bw, 200 MHz (MHz) | 0.5 to 2 | 0.034991 | 0.0623401 | 0.0315244 |
-| track_bw, 300 MHz (MHz) | 0.5 to 2 | 0.0569584 | 0.102305 | 0.048194 |
+| jitter, 300 MHz (ps) | ≤ 4 | 10.1812 | 4.99709 | 10.935 |
+| jitter_stretch, 300 MHz (ps) | ≤ 3 | 10.1812 | 4.99709 | 10.935 |
+| track_bw, 200 MHz (MHz) | 0.5 to 2 | 0.0430823 | 0.0476135 | 0.0443291 |
+| track_bw, 300 MHz (MHz) | 0.5 to 2 | 0.0704127 | 0.115698 | 0.0618087 |
 | peaking, 200 MHz (dB) | ≤ 1 | 0 | 0 | 0 |
 | peaking, 300 MHz (dB) | ≤ 1 | 0 | 0 | 0 |
-| il_range, 200 MHz (%) | reported | 0.968731 | 0.909464 | 0.829116 |
-| il_range, 300 MHz (%) | reported | 0.919623 | 0.886824 | 0.890091 |
-| lock_time, 200 MHz (us) | ≤ 10 | 8.435 | 9.365 | 8.73 |
-| lock_time, 300 MHz (us) | ≤ 10 | 5.623 | 6.077 | 5.563 |
+| il_range, 200 MHz (%) | reported | 0.968085 | 0.824685 | 0.808652 |
+| il_range, 300 MHz (%) | reported | 0.919904 | 0.833259 | 1.00629 |
+| lock_time, 200 MHz (us) | ≤ 10 | 8.705 | 8.125 | 7.86 |
+| lock_time, 300 MHz (us) | ≤ 10 | 5.803 | 5.93 | 5.783 |
 | logic_bench | ≤ 0 | 0 |  |  |
 | logic_reset | ≤ 0 | 0 |  |  |
 
-Generated by `doc/results_table.py` from the bench folders of a run on commit 22a6037.
+Generated by `doc/results_table.py` from the bench folders of a run on commit b4a3ca5.
 
 The logic's flow is not built yet. signoff/pending lists every
 open item with its reason, and doc/design_review.rst the review findings with their tests. The logic is described
@@ -114,10 +116,11 @@ crossings of the corners (doc/crossings.md).
 CI runs `make test`. The ring and codes benches run at three corners, the loop and model benches at six points
 (three corners, two references), the skew bench at tt, 300 MHz and the logic bench once, side by side, and then
 the three planted faults. Within a point, the loop bench runs its sampler seeds beside its I-path decks and the
-codes bench its two decks at once. Run M took 75.2 minutes on 8 cores (signoff 74.9, of which the benches 56.7 and
-the faults 18.2), over the 60-minute aim and under CI's 120-minute limit, and ended SIGNOFF OPEN. The benches end
-with the ff_cold, 200 MHz loop point (56.1 CPU-minutes at 2 ps steps), and every loop point is over the 20-minute
-aim (34.0 to 56.1 CPU-minutes, doc/loop.md). Both are on the open list (bench-time).
+codes bench its two decks at once. Run N took 66.5 minutes on 8 cores (signoff 66.1, of which the benches 48.8
+and the faults 17.2), over the 60-minute aim and under CI's 120-minute limit; its signoff line read SIGNOFF FAIL
+only because spur_half, met at every point, was still on the open list, and that row has left it. All three
+planted faults were caught. Every loop point is over the 20-minute aim (33.4 to 45.1 CPU-minutes, doc/loop.md).
+Both are on the open list (bench-time).
 
 ## Layout
 
