@@ -75,6 +75,8 @@ BALANCE_KIND_LOCAL = 4
 WINDOW_CYCLES = 10
 WINDOW_WALK = 5
 WINDOW_SHIFT = 10
+# The window's own fit of the correction per injection must come within this share of the balance run's beta.
+WINDOW_BETA_SHARE = 0.3
 SPUR_CYCLES = 6
 # A reference phase step after the window: both references STEP_PS late from the injection on I falling in the
 # cycle after the tenth, and the ring's response over STEP_INJECTIONS injections against the model's. The window's
@@ -238,7 +240,7 @@ Vrst rst_n 0 {self.vdd}
         target = crossings[numpy.abs(crossings - offset - centres[0]).argmin()] - offset
         return delay + target - centres[0]
 
-    def window(self, data):
+    def window(self, data, balance_beta):
         """Lock and figures over the run's reference cycles; spurs, phase and power over the last ones."""
         half = self.vdd / 2
         t = data["time"]
@@ -254,49 +256,39 @@ Vrst rst_n 0 {self.vdd}
         pols = self.decisions(t, data["v(pol)"], edges)
         codes = sum((numpy.interp(edges[1:], t, data[f"v(code{bit})"]) > half) * (1 << bit)
                     for bit in range(CODE_BITS))
-        figures = {"counts": counts.tolist(), "rise_early": rise_reads.tolist(), "fall_early": fall_reads.tolist(),
-                   "codes": codes.tolist()}
-
-        # the first cycle's reads are the restore's and the first injection's
-        rise_both = 0 < rise_reads[1:].mean() < 1
-        fall_both = 0 < fall_reads[1:].mean() < 1
-        pol_right = bool(numpy.all(pols[0][1:] == 1) and numpy.all(pols[1][1:] == 1))
-        tail = edges[-(SPUR_CYCLES + 1):]
         centres = measure.pulse_centres(t, data["v(xtile.inj)"], half)
-        # The DAC's sign is read from the ring's free-running phase in each cycle, as the phase error is. The
-        # crossing nearest each centre lies inside the short, and where beta is near 1 the short holds it whatever
-        # the code (tt, 200 MHz in run L: 4.1 to 4.8 ps early over codes 317 to 326), so it stays a note.
         period = 1.0 / self.fout
+        try:
+            figures = window_rule(ring, centres, edges, counts, rise_reads, fall_reads, pols, codes, period,
+                                  balance_beta)
+        except ValueError as error:
+            raise SimulationFailed(f"window's correction from the free-running ring: {error}") from None
+
+        # The crossing nearest each centre lies inside the short, and where beta is near 1 the short holds it
+        # whatever the code (tt, 200 MHz in run L: 4.1 to 4.8 ps early over codes 317 to 326), so it stays a note.
         pinned_offsets = numpy.array([numpy.mean(measure.phase_offsets(ring, centres[(centres > edges[k])
                                                                                      & (centres < edges[k + 1])]))
                                       if numpy.sum((centres > edges[k]) & (centres < edges[k + 1])) else numpy.nan
                                       for k in range(WINDOW_CYCLES)])
-        cycle_offsets = numpy.array([cycle_phase(ring, centres, period, edges[k], edges[k + 1])
-                                     for k in range(WINDOW_CYCLES)])
-        dac_right, logic_right = correction_sign(codes, cycle_offsets * 1e12, rise_reads, fall_reads)
-        right_sign = dac_right and logic_right
-        every_sixteen = bool(numpy.all(counts == RATIO))
-        figures.update(every_sixteen=every_sixteen, rise_both=bool(rise_both), fall_both=bool(fall_both),
-                       pol_right=pol_right, dac_right=dac_right, logic_right=logic_right,
-                       offsets_ps=numpy.round(cycle_offsets * 1e12, 2).tolist(),
-                       pinned_offsets_ps=numpy.round(pinned_offsets * 1e12, 2).tolist(),
+        figures.update(pinned_offsets_ps=numpy.round(pinned_offsets * 1e12, 2).tolist(),
                        dac_right_pinned=correction_sign(codes, pinned_offsets * 1e12, rise_reads, fall_reads)[0])
 
+        tail = edges[-(SPUR_CYCLES + 1):]
         inside = centres[(centres > tail[0]) & (centres < tail[-1])]
         if len(inside) < 2 * SPUR_CYCLES:
             figures.update(window_locked=0, reason="injection did not run through the window")
             return figures
-        # The phase is read from p0's free-running crossings between injections, which the outputs carry. The
-        # crossing nearest each centre lies inside the short, where the gate holds p0 near mid-supply; its offset
-        # is kept for comparison only.
+        # The outputs carry every free-running crossing of p0, and each injection moves the ring part of the way
+        # to zero correction, so their mean phase lies between the phase an injection meets and the one it
+        # leaves. The crossing nearest each centre lies inside the short; its offset is kept for comparison.
         try:
-            _, phases = free_phases(ring, centres, 1.0 / self.fout, tail[0], tail[-1])
+            _, phases = free_phases(ring, centres, period, tail[0], tail[-1])
+            carried = carried_phases(ring, centres, period, tail[0], tail[-1])
         except ValueError as error:
             raise SimulationFailed(f"window's phase from the free-running ring: {error}") from None
         pinned = measure.phase_offsets(ring, inside)
-        figures.update(mean_ps=float(numpy.mean(phases)) * 1e12, spread_ps=float(numpy.ptp(phases)) * 1e12,
-                       pinned_ps=float(numpy.mean(pinned)) * 1e12)
-        figures["window_locked"] = int(every_sixteen and rise_both and fall_both and pol_right and right_sign)
+        figures.update(mean_ps=float(numpy.mean(carried)) * 1e12, met_ps=float(numpy.mean(phases)) * 1e12,
+                       spread_ps=float(numpy.ptp(phases)) * 1e12, pinned_ps=float(numpy.mean(pinned)) * 1e12)
         figures["spur_inj_dbc"], figures["spur_half_dbc"] = measure.sidebands(
             t, data["v(ck0)"], tail[0], self.fref, SPUR_CYCLES, self.fout)
         figures["power_mw"] = measure.mean_power(t, data["i(vdd)"], self.vdd, tail[0], tail[-1]) * 1e3
@@ -574,6 +566,106 @@ def cycle_phase(rises, centres, period, start, stop):
     return float(numpy.mean(phases))
 
 
+def window_rule(ring, centres, edges, counts, rise_reads, fall_reads, pols, codes, period, balance_beta):
+    """Whether the window is locked, from the ring's rising crossings, the injection centres, the reference
+    edges (WINDOW_CYCLES + 1) and what the logic read and set in each cycle between them.
+
+    Every cycle holds 16 ring cycles, pol reads right, both kinds of injection read both signs, the code moves
+    the phase the right way and the logic steps it the right way. None of that needs the injection, so the window
+    also fits the correction per injection over its cycles after the first: beta must be positive and within
+    WINDOW_BETA_SHARE of the balance run's, and the injections must leave the ring nearer zero correction than
+    they met it.
+    """
+    figures = {"counts": numpy.asarray(counts).tolist(), "rise_early": numpy.asarray(rise_reads).tolist(),
+               "fall_early": numpy.asarray(fall_reads).tolist(), "codes": numpy.asarray(codes).tolist()}
+
+    # the first cycle's reads are the restore's and the first injection's
+    rise_both = 0 < numpy.mean(rise_reads[1:]) < 1
+    fall_both = 0 < numpy.mean(fall_reads[1:]) < 1
+    pol_right = bool(numpy.all(pols[0][1:] == 1) and numpy.all(pols[1][1:] == 1))
+    every_sixteen = bool(numpy.all(numpy.asarray(counts) == RATIO))
+
+    # the DAC's sign from the ring's free-running phase in each cycle, as the phase error reads it
+    cycles = len(edges) - 1
+    cycle_offsets = numpy.array([cycle_phase(ring, centres, period, edges[k], edges[k + 1]) for k in range(cycles)])
+    dac_right, logic_right = correction_sign(codes, cycle_offsets * 1e12, rise_reads, fall_reads)
+
+    correction = window_correction(ring, centres, edges, period)
+    beta = correction["beta"]
+    beta_right = bool(numpy.isfinite(beta) and beta > 0 and abs(beta / balance_beta - 1) <= WINDOW_BETA_SHARE)
+    figures.update(every_sixteen=every_sixteen, rise_both=bool(rise_both), fall_both=bool(fall_both),
+                   pol_right=pol_right, dac_right=dac_right, logic_right=logic_right,
+                   offsets_ps=numpy.round(cycle_offsets * 1e12, 2).tolist(), beta=beta, balance_beta=balance_beta,
+                   beta_right=beta_right, toward_zero=correction["toward_zero"],
+                   zeros_ps=[round(zero * 1e12, 2) for zero in correction["zeros"]])
+    figures["window_locked"] = int(every_sixteen and rise_both and fall_both and pol_right and dac_right
+                                   and logic_right and beta_right and correction["toward_zero"])
+    return figures
+
+
+def window_correction(rises, centres, edges, period):
+    """The correction per injection over the window's cycles after the first: beta and each kind's zero from
+    kind_fit, and whether the injections leave the ring nearer its kind's zero than they met it (in the mean).
+    An injection in the first half of a reference cycle follows I rising. beta is nan where either kind has
+    fewer than two injections with both phases, or all of one kind met the ring at one phase.
+    """
+    centres = numpy.asarray(centres, dtype=float)
+    used = centres[(centres > edges[0]) & (centres < edges[-1])]
+    found = {"beta": numpy.nan, "zeros": (numpy.nan, numpy.nan), "toward_zero": False}
+    if len(used) < 4:
+        return found
+    before, after, _, _ = injection_phases(rises, used, period)
+    index = numpy.searchsorted(edges, used) - 1
+    rising = (used - edges[index]) < (edges[index + 1] - edges[index]) / 2
+    keep = (used > edges[1]) & numpy.isfinite(before) & numpy.isfinite(after)
+    before, after, rising = before[keep], after[keep], rising[keep]
+    for members in (rising, ~rising):
+        if numpy.sum(members) < 2 or numpy.ptp(before[members]) <= 0:
+            return found
+    beta, zeros = kind_fit(before, after, rising)
+    if not numpy.isfinite(beta) or beta == 0:
+        return {**found, "beta": beta}
+    zero = numpy.where(rising, zeros[0], zeros[1])
+    toward = float(numpy.mean(numpy.abs(after - zero))) < float(numpy.mean(numpy.abs(before - zero)))
+    return {"beta": float(beta), "zeros": zeros, "toward_zero": toward}
+
+
+def kind_fit(before, after, rising):
+    """beta and the zero of each kind (rise, fall) from a least-squares line after = before - beta (before - zero)
+    with one beta and one zero for each kind."""
+    before, after = numpy.asarray(before, dtype=float), numpy.asarray(after, dtype=float)
+    rising = numpy.asarray(rising, dtype=bool)
+    basis = numpy.column_stack([before, rising, ~rising]).astype(float)
+    slope, rise_term, fall_term = numpy.linalg.lstsq(basis, after, rcond=None)[0]
+    beta = 1.0 - slope
+    if beta == 0:
+        return beta, (numpy.nan, numpy.nan)
+    return beta, (rise_term / beta, fall_term / beta)
+
+
+def carried_phases(rises, centres, period, start, stop):
+    """Mean offset of the ring's free-running crossings from the grid of injection instants, one for each
+    interval that begins at an injection between start and stop and ends at the next one (late positive).
+
+    An interval of R ring periods puts R crossings on a line from the phase the injection left to the one the
+    next injection meets, each against the grid that divides the interval into R, so their mean lies
+    (R - 1) / 2R of the way along. Raises ValueError where no injection begins an interval between start and stop
+    or where the ring runs too few free crossings in one.
+    """
+    centres = numpy.asarray(centres, dtype=float)
+    first = int(numpy.searchsorted(centres, start))
+    last = int(numpy.searchsorted(centres, stop))
+    if last <= first or last >= len(centres):
+        raise ValueError(f"no interval between injections begins between {start * 1e9:.4f} and "
+                         f"{stop * 1e9:.4f} ns")
+    chosen = centres[first:last + 1]
+    before, after, _, cycles = injection_phases(rises, chosen, period)
+    if numpy.any(numpy.isnan(after[:-1])):
+        raise ValueError("too few free-running crossings after an injection")
+    share = (cycles - 1) / (2.0 * cycles)
+    return after[:-1] + share * (before[1:] - after[:-1])
+
+
 def correction_sign(codes, offsets, rise, fall):
     """Whether the window's corrections have the right sign, as (DAC, logic).
 
@@ -693,12 +785,10 @@ def paired_correction_fit(before, after, rising, turns, count=BALANCE_KIND_LOCAL
             raise ValueError("a correction fit needs two injections of each kind at different phases")
         rows.append(nearest)
     chosen = numpy.concatenate(rows)
-    basis = numpy.column_stack([before[chosen], rising[chosen], ~rising[chosen]]).astype(float)
-    slope, rise_term, fall_term = numpy.linalg.lstsq(basis, after[chosen], rcond=None)[0]
-    beta = 1.0 - slope
+    beta, zeros = kind_fit(before[chosen], after[chosen], rising[chosen])
     if beta <= 0:
         raise ValueError(f"the injections do not correct the ring (beta {beta:.3f})")
-    return beta, (rise_term / beta, fall_term / beta)
+    return beta, zeros
 
 
 def balance_skew(centre_skew, turns, nulls, beta):
@@ -915,7 +1005,7 @@ def run(bench, args):
     step_at = delay + (WINDOW_CYCLES + 0.3) / bench.fref
     data = bench.whole(band, start_level, lsb_hz, model["trim"], worst_skew_seed, worst_offset_seed, delay, stop,
                        True, "whole", rise_late, (step_at, STEP_PS * 1e-12))
-    figures = bench.window(data)
+    figures = bench.window(data, tile["beta"])
     # the edges are a note for the skew bench, so a window without injections still gives its figures
     try:
         timing = bench.reference_timing(data)
@@ -933,13 +1023,15 @@ def run(bench, args):
         bench.note(f"window {key}: {value}")
 
     print(f"locked = {int(model['settled'] and figures['window_locked'])}")
+    print(f"window_beta = {figures['beta']:.3f}")
     if "mean_ps" in figures:
         # the run holds the worst sampler seed; take its deviation from the seeds' mean null out and put the
         # 3-sigma back, of either sign
         nominal = figures["mean_ps"] - deviation * 1e12
-        pinned = figures["pinned_ps"] - deviation * 1e12
-        bench.note(f"at the crossing that the short pins, for comparison: mean {figures['pinned_ps']:+.2f} ps, "
-                   f"phase error {abs(pinned) + sigma3 * 1e12:.3f} ps")
+        for label, key in (("the phase the injections meet", "met_ps"), ("the crossing that the short pins",
+                                                                           "pinned_ps")):
+            bench.note(f"at {label}, for comparison: mean {figures[key]:+.2f} ps, phase error "
+                       f"{abs(figures[key] - deviation * 1e12) + sigma3 * 1e12:.3f} ps")
         print(f"phase_err_ps = {abs(nominal) + sigma3 * 1e12:.3f}")
         print(f"spur_inj_dbc = {figures['spur_inj_dbc']:.2f}")
         print(f"spur_half_dbc = {figures['spur_half_dbc']:.2f}")

@@ -563,9 +563,11 @@ def window_data(centres, rises):
 
 @pytest.mark.parametrize("offset, drift", [(6e-12, 0.0), (-4e-12, 0.0), (6e-12, 0.5e-12), (-4e-12, -0.5e-12)])
 def test_window_phase_is_the_free_running_ring_carried_to_the_centre(bench, offset, drift):
-    figures = bench.window(window_data(*pinned_ring(offset, drift)))
+    figures = bench.window(window_data(*pinned_ring(offset, drift)), 0.9)
     assert figures["counts"] == [16] * loop.WINDOW_CYCLES
-    assert figures["mean_ps"] == pytest.approx(offset * 1e12, abs=0.05)
+    assert figures["met_ps"] == pytest.approx(offset * 1e12, abs=0.05)
+    # the line leaves each centre 8 drifts early of the next, so the outputs sit 4.5 drifts early of it
+    assert figures["mean_ps"] == pytest.approx((offset - 4.5 * drift) * 1e12, abs=0.05)
     assert figures["spread_ps"] == pytest.approx(0.0, abs=0.1)
     assert figures["pinned_ps"] == pytest.approx(0.0, abs=0.05)
 
@@ -598,7 +600,7 @@ def test_cycle_phase_is_the_free_running_phase_or_nan():
 
 
 def test_window_reads_the_dac_sign_from_the_free_running_phase(bench):
-    figures = bench.window(window_data(*pinned_ring(6e-12)))
+    figures = bench.window(window_data(*pinned_ring(6e-12)), 0.9)
     known = [value for value in figures["offsets_ps"] if not numpy.isnan(value)]
     assert len(known) >= loop.WINDOW_CYCLES - 1
     assert known == pytest.approx([6.0] * len(known), abs=0.05)
@@ -608,7 +610,116 @@ def test_window_reads_the_dac_sign_from_the_free_running_phase(bench):
 def test_window_fails_without_free_running_crossings_between_injections(bench):
     data = window_data(*pinned_ring(6e-12, starved=16))
     with pytest.raises(loop.SimulationFailed, match="free-running ring: 0 ring crossings"):
-        bench.window(data)
+        bench.window(data, 0.9)
+
+
+# window rule: a ring steered by the acquisition gear's code, one LSB a decision two cycles late, and corrected by
+# beta at each injection
+EDGE_TO_CENTRE = 0.2e-9
+
+
+def steered_ring(beta, start_phase, lsb_ps=0.7, start_lsb=5, cycles=13):
+    """Rising crossings, injection centres, the window's reference edges, codes and both kinds' decisions of a
+    ring that starts start_lsb above its balance code and drifts lsb_ps an injection interval for each LSB."""
+    edges = 2e-9 + numpy.arange(cycles + 1) / F_REF
+    centres = numpy.sort(numpy.concatenate([edges[:-1], edges[:-1] + 0.5 / F_REF]) + EDGE_TO_CENTRE)
+    spacing = 0.5 / F_REF
+    codes = [start_lsb] * cycles
+    reads = numpy.zeros((cycles, 2))
+    phase = start_phase
+    rises = list(centres[0] + phase - RING_PERIOD * numpy.arange(6, 0, -1))
+    for index, centre in enumerate(centres):
+        cycle, kind = divmod(index, 2)
+        reads[cycle, kind] = phase < 0
+        after = phase - beta * phase
+        period = (spacing - lsb_ps * 1e-12 * codes[cycle]) / 8
+        rises += list(centre + after + period * numpy.arange(8))
+        phase = after + 8 * period - spacing
+        if kind == 1:
+            step = sum(-1 if early else 1 for early in reads[cycle])
+            for later in range(cycle + 2, cycles):
+                codes[later] += step
+    window = slice(1, 1 + loop.WINDOW_CYCLES)
+    return (numpy.array(rises), centres, edges[1:loop.WINDOW_CYCLES + 2], 256 + numpy.array(codes[window]),
+            reads[window, 0], reads[window, 1])
+
+
+def steered_rule(beta, start_phase, balance_beta=0.9):
+    rises, centres, edges, codes, rise, fall = steered_ring(beta, start_phase)
+    held = numpy.ones(loop.WINDOW_CYCLES)
+    return loop.window_rule(rises, centres, edges, [16] * loop.WINDOW_CYCLES, rise, fall, (held, held), codes,
+                            RING_PERIOD, balance_beta)
+
+
+EARLIER_RULE = ["every_sixteen", "rise_both", "fall_both", "pol_right", "dac_right", "logic_right"]
+
+
+@pytest.mark.parametrize("start_phase", [-6e-12, 0.0, 2e-12])
+def test_window_rule_needs_the_injection_to_correct(start_phase):
+    # without correction the ring meets every condition of the earlier rule, and is not locked
+    plain = steered_rule(0.0, start_phase)
+    assert all(plain[key] for key in EARLIER_RULE)
+    assert plain["beta"] == pytest.approx(0.0, abs=1e-6) and plain["window_locked"] == 0
+
+    corrected = steered_rule(0.9, start_phase)
+    assert corrected["beta"] == pytest.approx(0.9, abs=1e-6)
+    assert corrected["toward_zero"] and corrected["window_locked"] == 1
+
+
+def test_window_rule_takes_beta_within_its_share_of_the_balance_runs():
+    assert steered_rule(0.9, -4e-12, balance_beta=0.75)["window_locked"] == 1
+    assert steered_rule(0.9, -4e-12, balance_beta=1.2)["window_locked"] == 1
+    # half and twice the balance run's beta
+    assert steered_rule(0.45, -4e-12)["beta_right"] is False
+    assert steered_rule(1.8, -4e-12)["beta_right"] is False
+    pushed = steered_rule(-0.05, -4e-12)
+    assert pushed["beta"] == pytest.approx(-0.05, abs=1e-6) and pushed["window_locked"] == 0
+
+
+def test_window_correction_fails_without_crossings_between_injections():
+    rises, centres, edges, _, _, _ = steered_ring(0.9, 0.0)
+    gap = (rises > centres[6] + 1e-12) & (rises < centres[7] - 1e-12)
+    with pytest.raises(ValueError, match="0 ring crossings"):
+        loop.window_correction(rises[~gap], centres, edges, RING_PERIOD)
+
+
+def sawtooth(beta, zero, drift, injections=12):
+    """A ring settled under injections every INJECTION_SPACING that drifts by drift an interval: its crossings,
+    the centres, and the mean offset of every crossing between two centres from the grid that splits each
+    interval into eight."""
+    before = zero + drift / beta
+    after = before - beta * (before - zero)
+    centres = 1e-9 + INJECTION_SPACING * numpy.arange(injections)
+    period = RING_PERIOD + drift / 8
+    rises = list(centres[0] + before - period * numpy.arange(6, 0, -1))
+    offsets = []
+    for index, centre in enumerate(centres):
+        crossings = centre + after + period * numpy.arange(8)
+        rises += list(crossings)
+        if 3 <= index < 9:
+            offsets += list(crossings - (centre + RING_PERIOD * numpy.arange(8)))
+    return numpy.array(rises), centres, float(numpy.mean(offsets))
+
+
+@pytest.mark.parametrize("beta, zero, drift", [(0.9, 2e-12, 3e-12), (0.9, 2e-12, -3e-12), (0.5, -1e-12, 1e-12),
+                                               (0.5, -1e-12, -1e-12)])
+def test_carried_phases_are_the_mean_of_every_free_crossing(beta, zero, drift):
+    rises, centres, mean = sawtooth(beta, zero, drift)
+    carried = loop.carried_phases(rises, centres, RING_PERIOD, centres[3] - 1e-12, centres[9] - 1e-12)
+    assert len(carried) == 6
+    assert carried == pytest.approx([mean] * 6, abs=1e-16)
+    # the injections meet the ring drift / beta from zero, and the outputs carry it 9/16 of the drift nearer
+    met = loop.free_phases(rises, centres, RING_PERIOD, centres[3] - 1e-12, centres[9] - 1e-12)[1]
+    assert met == pytest.approx([zero + drift / beta] * 6, abs=1e-16)
+    assert mean == pytest.approx(zero + drift / beta - 9 * drift / 16, abs=1e-16)
+
+
+def test_carried_phases_need_a_whole_interval():
+    rises, centres, _ = sawtooth(0.9, 0.0, 2e-12)
+    with pytest.raises(ValueError, match="no interval"):
+        loop.carried_phases(rises, centres, RING_PERIOD, centres[-1] - 1e-12, centres[-1] + 1e-9)
+    with pytest.raises(ValueError, match="no interval"):
+        loop.carried_phases(rises, centres, RING_PERIOD, centres[3] + 1e-12, centres[4] - 1e-12)
 
 
 STEP_FIT = {"fref_hz": 3e8, "cycles": 4000, "fit_band": 20, "fit_code": 200.0, "fit_hz": 4.8e9, "lsb_hz": 2.0e6,
