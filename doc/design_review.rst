@@ -370,15 +370,24 @@ Review of the segmented injection and the free-running reads
        sign, none of which involves the injection. A ring steered by its code alone passed in 16 of 60
        emulated variants.
      - False figure
-     - Fit the correction per injection in the window itself and ask for it within about ±30 % of the balance
-       run's.
-     - Not built yet (review-n1).
+     - The window fits beta and each kind's zero from the phases before and after every injection after its
+       first cycle, and is locked only where beta lies within ±30 % of the balance run's and the injections
+       leave the ring nearer zero correction, in the mean (benches/loop.py, ``window_rule``). The bench prints
+       window_beta.
+     - tests/test_loop.py replays the rule on a ring steered by a one-LSB acquisition gear: with β = 0 it meets
+       every earlier condition and reads unlocked, with the balance run's β it reads locked, and half or twice
+       that β is refused. Loop bench at tt, 300 MHz on commit a8f2fec (schematic): window beta 0.941 against
+       the balance run's 0.869, locked.
    * - N2
      - phase_err_ps averages the phase each injection meets, the end of the drift, while the outputs carry a
        phase about beta·|null|/2 later.
      - False figure
-     - Read the mean offset of every free-running crossing from the grid of injection instants.
-     - Not built yet (review-n2).
+     - phase_err_ps is the mean offset of every free-running crossing of p0 from the grid of injection
+       instants, (R − 1)/2R of the way from the phase an injection leaves to the phase the next one meets
+       (benches/loop.py, ``carried_phases``).
+     - tests/test_loop.py reads a synthetic sawtooth of known mean, drift and correction in both directions.
+       Loop bench at tt, 300 MHz on commit a8f2fec (schematic): 14.56 ps, where the phase the injections meet
+       gives 12.10 ps.
    * - N3
      - The sampler weighs its gates flat over the pulse, while zero correction follows the ring's sensitivity
        and trails the pulse centre by 0.06 to 0.11 of a period, so the null sits 4 to 23 ps from it.

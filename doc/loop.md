@@ -75,8 +75,9 @@ at. The bench shares no result with any other bench.
 
 | figure | definition |
 |---|---|
-| locked | the model settled (its last 256 cycles injecting in the tracking gear with 16 ring cycles each, pol right, the mean offset moved at most 1 ps from the 256 before, both signs among the rising and among the falling decisions, the trim still and off its rails), and in the transistor window every reference cycle holds exactly 16 rising crossings of ck0 (p0 buffered; p0 itself can cross twice while the short holds it at mid-supply), pol reads right at every injection, the decisions of the rising injections and those of the falling ones each hold both signs, and the corrections have the right sign (after the first cycle the ring's offset falls as the code rises, and every cycle whose two decisions agree is followed two edges later by a code step the way they ask) |
-| phase_err_ps | the mean phase of p0's free-running rising crossings at each injection over the window's last six cycles, late positive from the inj pulse centre, less the worst sampler seed's deviation from the seeds' mean null, plus the sampler's 3-sigma. Each injection's phase is a line through p0's rising crossings from the second to the sixth ring period after the injection before, carried to its centre, as the step response reads it. The crossing nearest the centre lies inside the short, where the switch holds p0 near mid-supply, so it is only noted for comparison |
+| locked | the model settled (its last 256 cycles injecting in the tracking gear with 16 ring cycles each, pol right, the mean offset moved at most 1 ps from the 256 before, both signs among the rising and among the falling decisions, the trim still and off its rails), and in the transistor window every reference cycle holds exactly 16 rising crossings of ck0 (p0 buffered; p0 itself can cross twice while the short holds it at mid-supply), pol reads right at every injection, the decisions of the rising injections and those of the falling ones each hold both signs, and the corrections have the right sign (after the first cycle the ring's offset falls as the code rises, and every cycle whose two decisions agree is followed two edges later by a code step the way they ask), and the injections correct the ring (below) |
+| phase_err_ps | the mean offset of p0's free-running rising crossings from the grid of injection instants over the window's last six cycles, late positive, less the worst sampler seed's deviation from the seeds' mean null, plus the sampler's 3-sigma. Between two injections the ring runs on a line (through p0's rising crossings from the second to the sixth ring period after the first of them), from the phase one injection leaves to the phase the next one meets, and each of its eight crossings is taken against the grid point that splits the interval into eight. The phase the injections meet and the crossing nearest each centre, inside the short, are noted for comparison |
+| window_beta | the correction per injection that the window fits over its cycles after the first, printed beside the figures and judged by none |
 | spur_inj_dbc, spur_half_dbc | the larger sideband of ck0 at f_out ± 2 f_ref and at f_out ± f_ref, from an FFT over exactly the last six reference periods |
 | power_mw | mean supply power of the tile over the last six cycles, the next tile's receiver excluded |
 | sampler_offset_ps | 3-sigma of the 32 calibrated sampler nulls |
@@ -84,6 +85,22 @@ at. The bench shares no result with any other bench.
 
 The window reads the decisions as the logic does: the injection on I rising at ck_ref's falling edge, the one on
 I falling at the next rising edge.
+
+A ring steered by its code alone meets every condition but the last. It drifts under the code's walk, the decisions
+follow the drift, and the code walks back, so a script that replayed the rule on such a ring with no correction
+passed 16 of 60 variants. The window therefore fits the correction itself. Each injection after the first cycle
+gives the phase it met and the phase it left (from the free-running lines, as in the balance run), and one line
+after = before − β (before − zero), with one zero for the injections on I rising and one for those on I falling,
+gives beta. The window is locked only where beta lies within ±30 % of the balance run's and the injections leave
+the ring nearer zero correction than they met it, in the mean. The unit tests replay the rule on a ring steered by
+a one-LSB acquisition gear with β = 0 (every other condition met, read unlocked), with the balance run's β (read
+locked), and with half or twice it.
+
+The phase error used to average the phase each injection meets, the late end of each interval's drift. Each
+injection moves the ring β·|null| towards zero correction, so the outputs sit about half of that nearer on
+average (from run M's balance runs, 2.6 ps at tt, 300 MHz and 9.6 ps at ff_cold, 200 MHz). The mean over the
+interval's crossings is (R − 1)/2R of the way from the phase an injection leaves to the phase the next one meets,
+with R = 8 ring periods between injections.
 
 ## The tile's null and correction
 
