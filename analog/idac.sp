@@ -1,5 +1,5 @@
-* idac: ring current, fine code, gain and coarse steps
-.subckt idac c0 c1 c2 c3 c4 c5 c6 c7 c8 g0 g1 k0 k1 iref ictl vdd vss
+* idac: ring current, fine code, dither, gain and coarse steps
+.subckt idac c0 c1 c2 c3 c4 c5 c6 c7 c8 d g0 g1 k0 k1 iref ictl vdd vss
 
 * input buffers
 Npc0b c0_b c0 vdd vdd pmos_rvt l=20n nfin=1 ; minimum, static load
@@ -38,6 +38,10 @@ Npc8b c8_b c8 vdd vdd pmos_rvt l=20n nfin=1 ; minimum, static load
 Nnc8b c8_b c8 vss vss nmos_rvt l=20n nfin=1 ; minimum, static load
 Npc8t c8_t c8_b vdd vdd pmos_rvt l=20n nfin=1 ; minimum, a slow edge on the switch gates is harmless
 Nnc8t c8_t c8_b vss vss nmos_rvt l=20n nfin=1 ; as the pull-up
+Npdb d_b d vdd vdd pmos_rvt l=20n nfin=1 ; as c0's, so the dither's edge reaches its switches as an LSB's does
+Nndb d_b d vss vss nmos_rvt l=20n nfin=1 ; as c0's
+Npdt d_t d_b vdd vdd pmos_rvt l=20n nfin=1 ; as c0's
+Nndt d_t d_b vss vss nmos_rvt l=20n nfin=1 ; as c0's
 Npg0b g0_b g0 vdd vdd pmos_rvt l=20n nfin=1 ; minimum, static load
 Nng0b g0_b g0 vss vss nmos_rvt l=20n nfin=1 ; minimum, static load
 Npg0t g0_t g0_b vdd vdd pmos_rvt l=20n nfin=1 ; minimum, a slow edge on the switch gates is harmless
@@ -96,13 +100,17 @@ Ngk3 yg3 iref vss vss nmos_rvt l=20n nfin=6 ; 6 more at step 3, so band 24 at co
 Nsgk3 pdac t3 yg3 vss nmos_rvt l=20n nfin=6 ; sized with its leg
 Npd pdac pdac vdd vdd pmos_rvt l=20n nfin=4 ; 0.6 uA a fin, out of deep subthreshold
 Npm ndac pdac vdd vdd pmos_rvt l=20n nfin=4 ; 1:1 copy
-Nnd ndac ndac vss vss nmos_rvt l=20n nfin=104 ; 24 nA a fin, 511 legs' worth is 12 uA, about 18 % of the code-0 current at g = 1
+Nnd ndac ndac vss vss nmos_rvt l=20n nfin=104 ; 24 nA a fin, 511 legs' worth (512 with the dither) is 12 uA, about 18 % of the code-0 current at g = 1
 
 * fine DAC: binary legs steered to ictl or to a dump diode near the ictl level, switches scaled with their legs
 Ndump dump dump vdd vdd pmos_rvt l=20n nfin=4 ; keeps the idle legs' drains near ictl, so a leg's current does not step when it is switched
 Nm0 y0 ndac vss vss nmos_rvt l=20n nfin=1 ; weight 1
 Non0 ictl c0_t y0 vss nmos_rvt l=20n nfin=1 ; as its leg, same drain voltage a fin
 Noff0 dump c0_b y0 vss nmos_rvt l=20n nfin=1 ; as its leg
+* The sigma-delta bit gets a leg of its own, so it never switches a binary carry.
+Nmd yd ndac vss vss nmos_rvt l=20n nfin=1 ; weight 1, the LSB leg's copy
+Nond ictl d_t yd vss nmos_rvt l=20n nfin=1 ; as Non0
+Noffd dump d_b yd vss nmos_rvt l=20n nfin=1 ; as Noff0
 Nm1 y1 ndac vss vss nmos_rvt l=20n nfin=2 ; weight 2
 Non1 ictl c1_t y1 vss nmos_rvt l=20n nfin=2 ; as its leg, same drain voltage a fin
 Noff1 dump c1_b y1 vss nmos_rvt l=20n nfin=2 ; as its leg
@@ -138,6 +146,7 @@ Cw_c5_b c5_b vss {cw}
 Cw_c6_b c6_b vss {cw}
 Cw_c7_b c7_b vss {cw}
 Cw_c8_b c8_b vss {cw}
+Cw_d_b d_b vss {cw}
 Cw_c0_t c0_t vss {cw}
 Cw_c1_t c1_t vss {cw}
 Cw_c2_t c2_t vss {cw}
@@ -147,6 +156,7 @@ Cw_c5_t c5_t vss {cw}
 Cw_c6_t c6_t vss {cw}
 Cw_c7_t c7_t vss {cw}
 Cw_c8_t c8_t vss {cw}
+Cw_d_t d_t vss {cw}
 Cw_y0 y0 vss {cw}
 Cw_y1 y1 vss {cw}
 Cw_y2 y2 vss {cw}
@@ -156,6 +166,7 @@ Cw_y5 y5 vss {cw}
 Cw_y6 y6 vss {cw}
 Cw_y7 y7 vss {cw}
 Cw_y8 y8 vss {cw}
+Cw_yd yd vss {cw}
 Cw_g0_b g0_b vss {cw}
 Cw_g0_t g0_t vss {cw}
 Cw_g1_b g1_b vss {cw}

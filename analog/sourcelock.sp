@@ -1,7 +1,7 @@
 * sourcelock: one tile's clock multiplier, analog blocks wired together
 
 .subckt sourcelock ref_i ref_q ck0 ck90 ck180 ck270 fwd_i fwd_q ck_ref dec pol
-+ band0 band1 band2 band3 band4 code0 code1 code2 code3 code4 code5 code6 code7 code8 gain0 gain1
++ band0 band1 band2 band3 band4 code0 code1 code2 code3 code4 code5 code6 code7 code8 dither gain0 gain1
 + trim0 trim1 trim2 trim3 trim4 trim5 trim6 inj_en ring_en bias_en div_rst_n park
 + st0 st1 st2 st3 st4 st5 st6 st7 cal otrim0 otrim1 otrim2 otrim3 otrim4 otrim5 vdd vss
 
@@ -16,7 +16,7 @@ Xpulse x inj_en ictl band0 band1 band2 inj smp stb vdd vss pulsegen
 
 * oscillator
 Xbias iref bias_en vdd vss bias
-Xdac code0 code1 code2 code3 code4 code5 code6 code7 code8 gain0 gain1 band3 band4 iref ictl vdd vss idac
+Xdac code0 code1 code2 code3 code4 code5 code6 code7 code8 dither gain0 gain1 band3 band4 iref ictl vdd vss idac
 Xring inj ring_en ictl band0 band1 band2 p0 p1 p2 p3 p4 p5 p6 p7 vdd vss ring
 Xsampler p0 p4 p2 p6 inj smp stb dec pol cal otrim0 otrim1 otrim2 otrim3 otrim4 otrim5 vdd vss sampler
 

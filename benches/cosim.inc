@@ -19,12 +19,12 @@ Asense [ck_ref dec pol rst_n] [logic_ck_ref logic_dec logic_pol logic_rst_n] cos
 Alogic [logic_ck_ref logic_dec logic_pol logic_rst_n]
 + [logic_band0 logic_band1 logic_band2 logic_band3 logic_band4
 + logic_code0 logic_code1 logic_code2 logic_code3 logic_code4 logic_code5 logic_code6 logic_code7 logic_code8
-+ logic_gain0 logic_gain1 logic_trim0 logic_trim1 logic_trim2 logic_trim3 logic_trim4 logic_trim5 logic_trim6
-+ logic_inj_en logic_ring_en logic_bias_en logic_div_rst_n] cosim_logic
++ logic_dither logic_gain0 logic_gain1 logic_trim0 logic_trim1 logic_trim2 logic_trim3 logic_trim4 logic_trim5
++ logic_trim6 logic_inj_en logic_ring_en logic_bias_en logic_div_rst_n] cosim_logic
 
 Adrive [logic_band0 logic_band1 logic_band2 logic_band3 logic_band4
 + logic_code0 logic_code1 logic_code2 logic_code3 logic_code4 logic_code5 logic_code6 logic_code7 logic_code8
-+ logic_gain0 logic_gain1 logic_trim0 logic_trim1 logic_trim2 logic_trim3 logic_trim4 logic_trim5 logic_trim6
-+ logic_inj_en logic_ring_en logic_bias_en logic_div_rst_n]
-+ [band0 band1 band2 band3 band4 code0 code1 code2 code3 code4 code5 code6 code7 code8 gain0 gain1
++ logic_dither logic_gain0 logic_gain1 logic_trim0 logic_trim1 logic_trim2 logic_trim3 logic_trim4 logic_trim5
++ logic_trim6 logic_inj_en logic_ring_en logic_bias_en logic_div_rst_n]
++ [band0 band1 band2 band3 band4 code0 code1 code2 code3 code4 code5 code6 code7 code8 dither gain0 gain1
 + trim0 trim1 trim2 trim3 trim4 trim5 trim6 inj_en ring_en bias_en div_rst_n] cosim_drive

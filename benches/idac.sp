@@ -40,7 +40,7 @@ rk1 sk1 k1 1k
 ren sen en 1k
 
 Xbias iref en vdda 0 bias
-Xidac c0 c1 c2 c3 c4 c5 c6 c7 c8 g0 g1 k0 k1 iref ictl vdda 0 idac
+Xidac c0 c1 c2 c3 c4 c5 c6 c7 c8 0 g0 g1 k0 k1 iref ictl vdda 0 idac
 
 .control
 let vh = @vdac[dc]

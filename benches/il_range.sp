@@ -55,7 +55,7 @@ Xpulse x pen ictl b0 b1 b2 inj smp stb vdd 0 pulsegen
 
 * oscillator
 Xbias iref ben vdd 0 bias
-Xidac c0 c1 c2 c3 c4 c5 c6 c7 c8 g0 g1 k0 k1 iref ictl vdd 0 idac
+Xidac c0 c1 c2 c3 c4 c5 c6 c7 c8 0 g0 g1 k0 k1 iref ictl vdd 0 idac
 Xring inj ren ictl b0 b1 b2 p0 p1 p2 p3 p4 p5 p6 p7 vdd 0 ring
 .ic v(p0)=0 v(p1)=0 v(p2)=0 v(p3)=0 v(p4)={vdd} v(p5)={vdd} v(p6)={vdd} v(p7)={vdd}
 

@@ -23,3 +23,15 @@ $(LOOP_SWAP_STEPS:%=loop-swap-%): loop-swap-%:
 .PHONY: skew-tt
 skew-tt:
 	signoff sim $(CONFIG) skew --corner tt -j 1 --out build/skew_tt
+
+# One window at ff_cold, 300 MHz with the level held at 255.5 in the tracking gear, so the dither toggles idac's
+# dither leg every reference cycle at mid-code. Two seeds, as the swap takes, keep it to three ngspice runs at once.
+LOOP_DITHER_LEVEL := 255.5
+LOOP_DITHER_SEEDS := 2
+
+.PHONY: loop-dither
+loop-dither:
+	mkdir -p build/bench/loop_dither.ff_cold
+	benches/ngrun "$(LOOP_COMMAND) --seeds $(LOOP_DITHER_SEEDS) --hold-level $(LOOP_DITHER_LEVEL)" --command \
+		--corner ff_cold --param fref=3e8 --out build/bench/loop_dither.ff_cold \
+		> build/bench/loop_dither.ff_cold/command.log 2>&1 || { tail -5 build/bench/loop_dither.ff_cold/command.log; exit 1; }

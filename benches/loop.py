@@ -88,10 +88,14 @@ STEP_INJECTIONS = 4
 START_DELAY = 4.0e-9
 START_SPAN = 0.4e-9
 WHOLE_SAVES = ["v(ck_ref)", "v(xtile.p0)", "v(xtile.inj)", "v(xtile.smp)", "v(ck0)", "v(pol)", "v(dec)", "v(inj_en)",
-               "i(vdd)", "v(ref_i_pad)", "v(ref_q_pad)", "v(xtile.x)"] + [f"v(code{bit})" for bit in range(9)]
+               "i(vdd)", "v(ref_i_pad)", "v(ref_q_pad)", "v(xtile.x)", "v(dither)"] \
+    + [f"v(code{bit})" for bit in range(9)]
 
 
 class Bench(Tile):
+    # A held window starts in the tracking gear with freeze on, so its level stays put while the dither runs.
+    held = False
+
     def start_sampler_offsets(self):
         """Start the sampler's own offset bench on every seed, in SAMPLER_WORKERS runs side by side; its output
         goes to sampler_offset.log, and sampler_offsets() waits for it."""
@@ -187,8 +191,8 @@ class Bench(Tile):
         code = int(numpy.floor(level))
         presets = {"band": band, "code": code, "frac": int((level - code) * (1 << FRAC_BITS)), "gain": 1,
                    "trim": trim, "slip_step": max(1, round(0.01 * self.fout / lsb_hz)), "settle_cycles": 1,
-                   "acq_cycles": WINDOW_CYCLES, "acq_shift": WINDOW_SHIFT, "track_shift": 5, "servo": 1,
-                   "restore": 1, "restore_inj": int(inject)}
+                   "acq_cycles": 0 if self.held else WINDOW_CYCLES, "acq_shift": WINDOW_SHIFT, "track_shift": 5,
+                   "servo": 1, "freeze": int(self.held), "restore": 1, "restore_inj": int(inject)}
         (self.folder / "preset.txt").write_text("".join(f"{key} {value}\n" for key, value in presets.items()))
         self.compile_logic()
         (self.folder / "tile.sp").write_text(self.assembly(rx_seed, sampler_seed))
@@ -609,9 +613,13 @@ def arguments(argv=None):
     parser.add_argument("--seeds", type=int, default=len(SEEDS), help="mismatch seeds, fewer only while designing")
     parser.add_argument("--q-late", type=float, default=0.0, metavar="PS",
                         help="Q this many ps later than a quarter period behind I (the skew bench)")
+    parser.add_argument("--hold-level", type=float, metavar="LSB",
+                        help="hold the window's level here in the tracking gear, the dither running (make loop-dither)")
     args = parser.parse_args(argv)
     if not math.isfinite(args.q_late):
         parser.error("--q-late must be a number of ps")
+    if args.hold_level is not None and not 1 <= args.hold_level < 511:
+        parser.error("--hold-level must lie within the tracker's rails, 1 to 511")
     return args
 
 
@@ -902,9 +910,14 @@ def run(bench, args):
     for key, value in model.items():
         bench.note(f"model {key}: {value}")
 
-    # the transistor window: the settled trim, the settled level WINDOW_WALK LSB high, the ring from its held
-    # levels and the first injection on the settled offset
+    # the transistor window: the settled trim, the settled level WINDOW_WALK LSB high (or the held level), the ring
+    # from its held levels and the first injection on the settled offset
     start_level = model["level"] + WINDOW_WALK
+    if args.hold_level is not None:
+        start_level = args.hold_level
+        bench.held = True
+        bench.note(f"window held at level {start_level:.3f} in the tracking gear, {start_level - exact:+.1f} LSB "
+                   f"from the preset's code")
     stop_start = START_DELAY + START_SPAN
     probe_run = bench.whole(band, start_level, lsb_hz, model["trim"], worst_skew_seed, worst_offset_seed,
                             START_DELAY, stop_start, False, "start", rise_late)

@@ -111,7 +111,7 @@ Vdd vdd 0 {self.vdd}
 Ven en_src 0 PWL(0 0 50p 0 70p {self.vdd})
 Ren en_src ring_en 100
 Xbias iref bias_en vdd 0 bias
-Xdac code0 code1 code2 code3 code4 code5 code6 code7 code8 gain0 gain1 band3 band4 iref ictl vdd 0 idac
+Xdac code0 code1 code2 code3 code4 code5 code6 code7 code8 0 gain0 gain1 band3 band4 iref ictl vdd 0 idac
 {RING.format(inj=0)}
 {PHASE_LOADS}"""
 
@@ -152,7 +152,7 @@ Xdac code0 code1 code2 code3 code4 code5 code6 code7 code8 gain0 gain1 band3 ban
 {self.sources(levels)}
 Vdd vdd 0 {self.vdd}
 Xbias iref bias_en vdd 0 bias
-Xdac code0 code1 code2 code3 code4 code5 code6 code7 code8 gain0 gain1 band3 band4 iref ictl vdd 0 idac
+Xdac code0 code1 code2 code3 code4 code5 code6 code7 code8 0 gain0 gain1 band3 band4 iref ictl vdd 0 idac
 * the gates of the ring's and the pulse generator's headers on ictl
 Nheaders vdd ictl vdd vdd pmos_rvt l=20n nfin=1320
 Vprobe probe 0 dc 0 ac 1

@@ -41,7 +41,7 @@ Xrinj rinj level bit=0
 
 * ictl from the real bias and DAC
 Xbias iref ben vdda 0 bias
-Xidac c0 c1 c2 c3 c4 c5 c6 c7 c8 g0 g1 k0 k1 iref ictl vdda 0 idac
+Xidac c0 c1 c2 c3 c4 c5 c6 c7 c8 0 g0 g1 k0 k1 iref ictl vdda 0 idac
 
 * free-running ring on the same ictl and band, for T_out
 Xring rinj en ictl b0 b1 b2 p0 p1 p2 p3 p4 p5 p6 p7 vddr 0 ring

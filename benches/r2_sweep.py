@@ -61,7 +61,7 @@ class Sweep:
     def deck(self, code, inj_en, delay, stop):
         """The tile with static controls, references through 50 ohm and its loads from the tile module."""
         bench = self.bench
-        levels = {**bench.bits("band", self.band, 5), **bench.bits("code", code, tile.CODE_BITS),
+        levels = {**bench.bits("band", self.band, 5), **bench.bits("code", code, tile.CODE_BITS), "dither": 0,
                   **bench.bits("gain", GAIN, 2), **bench.bits("trim", TRIM, 7),
                   "inj_en": inj_en, "bias_en": 1, "div_rst_n": 1, "park": 0, "cal": 0, **bench.bits("otrim", OTRIM, 6)}
         return f"""

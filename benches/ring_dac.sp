@@ -47,7 +47,7 @@ rc7 sc7 c7 1k
 rc8 sc8 c8 1k
 
 Xbias iref en vdda 0 bias
-Xidac c0 c1 c2 c3 c4 c5 c6 c7 c8 g0 g1 k0 k1 iref ictl vdda 0 idac
+Xidac c0 c1 c2 c3 c4 c5 c6 c7 c8 0 g0 g1 k0 k1 iref ictl vdda 0 idac
 Xring inj en ictl b0 b1 b2 p0 p1 p2 p3 p4 p5 p6 p7 vddr 0 ring
 
 * loads: an outbuf input on every phase, a sampler gate on the even ones

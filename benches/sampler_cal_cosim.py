@@ -28,7 +28,7 @@ SPARE_CYCLES = 4
 RESET_RELEASE = 1e-9
 
 OTRIM_BITS = 6
-LOGIC_OUTPUTS = ([f"band{bit}" for bit in range(5)] + [f"code{bit}" for bit in range(9)]
+LOGIC_OUTPUTS = ([f"band{bit}" for bit in range(5)] + [f"code{bit}" for bit in range(9)] + ["dither"]
                  + [f"gain{bit}" for bit in range(2)] + [f"trim{bit}" for bit in range(7)]
                  + ["inj_en", "ring_en", "bias_en", "div_rst_n", "cal"] + [f"otrim{bit}" for bit in range(OTRIM_BITS)])
 SAVES = (["v(cal)", "v(inj)", "v(p0)", "v(p4)", "v(pol)", "v(dec)"]

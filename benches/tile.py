@@ -58,7 +58,7 @@ STATE_PINS = "\n".join(f"Cst{bit} st{bit} 0 0.56f" for bit in range(8))
 # The tile with its loads: phase outputs into 10 fF, forwarded clocks into the bond model and the next
 # tile's receiver inputs (rx's input inverter; its trim legs sit behind it)
 TILE = """Xtile ref_i_pad ref_q_pad ck0 ck90 ck180 ck270 fwd_i fwd_q ck_ref dec pol
-+ band0 band1 band2 band3 band4 code0 code1 code2 code3 code4 code5 code6 code7 code8 gain0 gain1
++ band0 band1 band2 band3 band4 code0 code1 code2 code3 code4 code5 code6 code7 code8 dither gain0 gain1
 + trim0 trim1 trim2 trim3 trim4 trim5 trim6 inj_en ring_en bias_en div_rst_n park
 + st0 st1 st2 st3 st4 st5 st6 st7 cal otrim0 otrim1 otrim2 otrim3 otrim4 otrim5 vdd 0 sourcelock
 C0 ck0 0 10f
@@ -289,7 +289,7 @@ Vdd vdd 0 {self.vdd}
 Ven en_src 0 PWL(0 0 50p 0 70p {self.vdd})
 Ren en_src ring_en 100
 Xbias iref bias_en vdd 0 bias
-Xdac code0 code1 code2 code3 code4 code5 code6 code7 code8 gain0 gain1 band3 band4 iref ictl vdd 0 idac
+Xdac code0 code1 code2 code3 code4 code5 code6 code7 code8 0 gain0 gain1 band3 band4 iref ictl vdd 0 idac
 Xring 0 ring_en ictl band0 band1 band2 p0 p1 p2 p3 p4 p5 p6 p7 vdd 0 ring
 Xsampler p0 p4 p2 p6 0 0 0 dec pol 0 0 0 0 0 0 0 vdd 0 sampler
 Xb0 p0 ck0 vdd 0 outbuf
@@ -505,7 +505,7 @@ Cstb stb vss 1f
 {self.sources(levels)}
 Vdd vdd 0 {self.vdd}
 Xbias iref bias_en vdd 0 bias
-Xdac code0 code1 code2 code3 code4 code5 code6 code7 code8 gain0 gain1 band3 band4 iref ictl vdd 0 idac
+Xdac code0 code1 code2 code3 code4 code5 code6 code7 code8 0 gain0 gain1 band3 band4 iref ictl vdd 0 idac
 Vri ri_src 0 PWL(0 0 {rise_at:.4e} 0 {rise_at + edge:.4e} {self.vdd} {fall_at:.4e} {self.vdd} {fall_at + edge:.4e} 0)
 Vrq rq_src 0 PWL(0 0 {q_at:.4e} 0 {q_at + edge:.4e} {self.vdd})
 Rri ri_src ri_pad 50
@@ -591,7 +591,7 @@ Xrx_q ref_q rq 0 0 0 0 0 0 vdd vdd 0 rx
 Xck_ref ri ck_ref vdd 0 outbuf
 Xxor ri rq x vdd 0 {xor}
 Xbias iref bias_en vdd 0 bias
-Xdac code0 code1 code2 code3 code4 code5 code6 code7 code8 gain0 gain1 band3 band4 iref ictl vdd 0 idac
+Xdac code0 code1 code2 code3 code4 code5 code6 code7 code8 dither gain0 gain1 band3 band4 iref ictl vdd 0 idac
 Xring inj ring_en ictl band0 band1 band2 p0 p1 p2 p3 p4 p5 p6 p7 vdd 0 ring
 Xpulse x inj_en ictl band0 band1 band2 inj smp stb vdd 0 {pulse}
 Xsampler p0 p4 p2 p6 inj smp stb dec pol cal otrim0 otrim1 otrim2 otrim3 otrim4 otrim5 vdd 0 {sampler}
@@ -632,8 +632,8 @@ Cpin_pol pol 0 0.56f
         point and the ring starts from its held levels as in the oscillator deck.
         """
         levels = {**self.bits("band", band, 5), **self.bits("code", code, CODE_BITS), **self.bits("gain", gain, 2),
-                  **self.bits("trim", trim, 7), **self.bits("otrim", otrim, 6), "bias_en": 1, "inj_en": 1,
-                  "div_rst_n": 1, "cal": 0}
+                  **self.bits("trim", trim, 7), **self.bits("otrim", otrim, 6), "dither": 0, "bias_en": 1,
+                  "inj_en": 1, "div_rst_n": 1, "cal": 0}
         edge = 20e-12
 
         def square(edges):

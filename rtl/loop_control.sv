@@ -37,6 +37,7 @@ module loop_control #(
 
     output logic [4:0]      band,
     output logic [8:0]      code,
+    output logic            dither,
     output logic [1:0]      gain,
     output logic [6:0]      trim,
     output logic            inj_en,
@@ -334,7 +335,8 @@ module loop_control #(
         .shift_lsb(hand_up ? step_up : step_down),
         .whole(whole),
         .kept(kept),
-        .code(code)
+        .code(code),
+        .dither(dither)
     );
 
     skew_servo #(.FRAC(SERVO_FRAC)) servo_loop (

@@ -26,6 +26,7 @@ module sourcelock_logic #(
 
     output logic [4:0] band,
     output logic [8:0] code,
+    output logic       dither,
     output logic [1:0] gain,
     output logic [6:0] trim,
     output logic       inj_en,
@@ -913,6 +914,7 @@ module sourcelock_logic #(
     logic [6:0] preset_trim;
     logic [4:0] loop_band;
     logic [8:0] loop_code;
+    logic       loop_dither;
     logic [1:0] loop_gain;
     logic [6:0] loop_trim;
     logic       loop_inj_en, loop_ring_en;
@@ -975,6 +977,7 @@ module sourcelock_logic #(
         .servo(servo_enable),
         .band(loop_band),
         .code(loop_code),
+        .dither(loop_dither),
         .gain(loop_gain),
         .trim(loop_trim),
         .inj_en(loop_inj_en),
@@ -994,9 +997,11 @@ module sourcelock_logic #(
         .track_step(track_step)
     );
 
-    // The search drives the codes until loop_control loads its presets, on the edge its ring_en rises.
+    // The search drives the codes until loop_control loads its presets, on the edge its ring_en rises. The
+    // search counts at whole codes, so its dither is low.
     assign band = loop_ring_en ? loop_band : search_band;
     assign code = loop_ring_en ? loop_code : search_code;
+    assign dither = loop_ring_en && loop_dither;
     assign gain = loop_ring_en ? loop_gain : search_gain;
     assign trim = loop_ring_en ? loop_trim : preset_trim;
     assign inj_en = cal || loop_inj_en;

@@ -25,6 +25,7 @@ module loop_control_tb #(
     logic [7:0] slip_step = 8'd28;
     logic [4:0] band;
     logic [8:0] code;
+    logic       dither;
     logic [1:0] gain;
     logic [6:0] trim;
     logic       inj_en, ring_en, bias_en, div_rst_n;
@@ -47,6 +48,7 @@ module loop_control_tb #(
         .servo(1'b0),
         .band(band),
         .code(code),
+        .dither(dither),
         .gain(gain),
         .trim(trim),
         .inj_en(inj_en),
@@ -78,7 +80,7 @@ module loop_control_tb #(
 
     always #STEP begin
         if (ring_en) begin
-            code_seen = code_seen + (code - code_seen) * STEP / DAC_TAU;
+            code_seen = code_seen + (code + dither - code_seen) * STEP / DAC_TAU;
             theta = wrap(theta + (code_seen - lock_code) * LSB_FRACTION * STEP * 16.0 / PERIOD);
         end
     end
@@ -106,7 +108,7 @@ module loop_control_tb #(
     int bounded = 0;
 
     // no unknown output from the first reset on
-    wire [26:0] outputs = {band, code, gain, trim, inj_en, ring_en, bias_en, div_rst_n};
+    wire [27:0] outputs = {band, code, dither, gain, trim, inj_en, ring_en, bias_en, div_rst_n};
 
     always @(negedge ck_ref) if ($isunknown(outputs)) unknown++;
 

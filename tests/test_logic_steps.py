@@ -18,6 +18,7 @@ module logic_steps_tb;
     logic [7:0] reg_wdata = '0, reg_rdata, st = '0;
     logic [4:0] band;
     logic [8:0] code;
+    logic       dither;
     logic [1:0] gain;
     logic [6:0] trim;
     logic [5:0] otrim;

@@ -29,6 +29,7 @@ acq_cycles 65535
 acq_shift 10
 track_shift 5
 servo 1
+freeze 0
 restore 1
 restore_inj 1
 """

@@ -18,6 +18,7 @@ module chip_model (
     logic [7:0] st;
     logic [4:0] band;
     logic [8:0] code;
+    logic       dither;
     logic [1:0] gain;
     logic [6:0] trim;
     logic [5:0] otrim;
@@ -28,7 +29,8 @@ module chip_model (
     rx_model rx_q (.in(ref_q), .trim(7'd64), .out(rq));
     outbuf_model ck_buffer (.in(ri), .out(ck_ref));
     xor2_model combiner (.a(ri), .b(rq), .y(x));
-    idac_bands_model dac (.band(band), .code(code), .gain(gain), .bias_en(bias_en), .freq_hz(freq_hz));
+    idac_bands_model dac (.band(band), .code(code), .dither(dither), .gain(gain), .bias_en(bias_en),
+                          .freq_hz(freq_hz));
     pulsegen_model pulse (.x(x), .en(inj_en), .freq_hz(freq_hz), .inj(inj), .smp(smp), .stb(stb));
     ring_model ring (.inj(inj), .en(ring_en), .freq_hz(freq_hz), .phase(phase), .phase_ps(phase_ps),
                      .rate(rate), .offset_ps(offset_ps), .rising(rising));

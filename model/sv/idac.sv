@@ -1,9 +1,10 @@
-// idac model: the ring's free-running frequency against band and code, fitted at the corner
+// idac model: the ring's free-running frequency against band, code and dither, fitted at the corner
 `timescale 1ps / 1fs
 
 module idac_model (
     input  logic [4:0] band,
     input  logic [8:0] code,
+    input  logic       dither,
     input  logic       bias_en,
     output real        freq_hz
 );
@@ -16,12 +17,12 @@ module idac_model (
     real lsb_hz = 2.0e6;
     real delay_ps = 50.0;
 
-    always @(band or code or bias_en) begin
+    always @(band or code or dither or bias_en) begin
         if (bias_en && band != 5'(fit_band)) begin
             $error("idac_model: band %0d outside the fit (band %0d)", band, fit_band);
             $fatal(1);
         end
-        freq_hz <= #(delay_ps) bias_en ? fit_hz + lsb_hz * ($itor(code) - fit_code) : 0.0;
+        freq_hz <= #(delay_ps) bias_en ? fit_hz + lsb_hz * ($itor(code) + $itor(dither) - fit_code) : 0.0;
     end
 
 endmodule

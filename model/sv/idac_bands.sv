@@ -4,6 +4,7 @@
 module idac_bands_model (
     input  logic [4:0] band,
     input  logic [8:0] code,
+    input  logic       dither,
     input  logic [1:0] gain,
     input  logic       bias_en,
     output real        freq_hz
@@ -35,7 +36,8 @@ module idac_bands_model (
         return (1.0 + 255.0 * share - overlap * 511.0 * share) / (1.0 - 256.0 * share) / band_ratio;
     endfunction
 
-    always @(band or code or gain or bias_en or temperature_c)
-        freq_hz <= #(delay_ps) bias_en ? frequency(int'(band), int'(code), int'(gain)) : 0.0;
+    // the dither leg weighs one LSB
+    always @(band or code or dither or gain or bias_en or temperature_c)
+        freq_hz <= #(delay_ps) bias_en ? frequency(int'(band), int'(code) + int'(dither), int'(gain)) : 0.0;
 
 endmodule

@@ -8,7 +8,7 @@ module calibration_cosim #(
     parameter int BIAS_CYCLES = 128
 ) (
     input  wire [0:3]  in,
-    output wire [0:33] out
+    output wire [0:34] out
 );
 
     wire ck_ref = in[0];
@@ -18,6 +18,7 @@ module calibration_cosim #(
 
     wire [4:0] band;
     wire [8:0] code;
+    wire       dither;
     wire [1:0] gain;
     wire [6:0] trim;
     wire [5:0] otrim;
@@ -26,7 +27,7 @@ module calibration_cosim #(
 
     // node order of the calibration deck, each bus least significant bit first
     assign out = {band[0], band[1], band[2], band[3], band[4],
-                  code[0], code[1], code[2], code[3], code[4], code[5], code[6], code[7], code[8],
+                  code[0], code[1], code[2], code[3], code[4], code[5], code[6], code[7], code[8], dither,
                   gain[0], gain[1],
                   trim[0], trim[1], trim[2], trim[3], trim[4], trim[5], trim[6],
                   inj_en, ring_en, bias_en, div_rst_n, cal,
@@ -76,6 +77,7 @@ module calibration_cosim #(
         .st(8'd0),
         .band(band),
         .code(code),
+        .dither(dither),
         .gain(gain),
         .trim(trim),
         .inj_en(inj_en),

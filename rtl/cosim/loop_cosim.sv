@@ -3,11 +3,11 @@
 
 module loop_cosim (
     input  wire [0:3]  in,
-    output wire [0:26] out
+    output wire [0:27] out
 );
 
     localparam int FRAC = 10;
-    localparam int KEYS = 13;
+    localparam int KEYS = 14;
 
     // The restored outputs switch a while after time 0, so the operating point and the first steps see the
     // outputs low, as they are before the first call.
@@ -20,6 +20,7 @@ module loop_cosim (
 
     wire [4:0] band;
     wire [8:0] code;
+    wire       dither;
     wire [1:0] gain;
     wire [6:0] trim;
     wire       inj_en, ring_en, bias_en, div_rst_n;
@@ -27,7 +28,7 @@ module loop_cosim (
 
     // node order of benches/cosim.inc, each bus least significant bit first; all low until a restore
     assign out = holding ? '0 : {band[0], band[1], band[2], band[3], band[4],
-                  code[0], code[1], code[2], code[3], code[4], code[5], code[6], code[7], code[8],
+                  code[0], code[1], code[2], code[3], code[4], code[5], code[6], code[7], code[8], dither,
                   gain[0], gain[1],
                   trim[0], trim[1], trim[2], trim[3], trim[4], trim[5], trim[6],
                   inj_en, ring_en, bias_en, div_rst_n};
@@ -44,6 +45,7 @@ module loop_cosim (
     reg [3:0]      acq_shift;
     reg [3:0]      track_shift;
     reg            servo;
+    reg            freeze;
     reg            restore;
     reg            restore_inj;
 
@@ -78,8 +80,9 @@ module loop_cosim (
         names[8] = "acq_shift";      limits[8] = 15;
         names[9] = "track_shift";    limits[9] = 15;
         names[10] = "servo";         limits[10] = 1;
-        names[11] = "restore";       limits[11] = 1;
-        names[12] = "restore_inj";   limits[12] = 1;
+        names[11] = "freeze";        limits[11] = 1;
+        names[12] = "restore";       limits[12] = 1;
+        names[13] = "restore_inj";   limits[13] = 1;
         seen = '0;
 
         file = $fopen("preset.txt", "r");
@@ -105,7 +108,8 @@ module loop_cosim (
                     8: acq_shift = value[3:0];
                     9: track_shift = value[3:0];
                     10: servo = value[0];
-                    11: restore = value[0];
+                    11: freeze = value[0];
+                    12: restore = value[0];
                     default: restore_inj = value[0];
                 endcase
             end else if (fields > 0 || !$feof(file)) begin
@@ -118,8 +122,8 @@ module loop_cosim (
             if (!seen[slot]) fail($sformatf("preset.txt: no %0s", names[slot]));
         $display("loop_cosim: band %0d code %0d frac %0d gain %0d trim %0d slip_step %0d settle_cycles %0d",
                  preset_band, preset_code, preset_frac, preset_gain, preset_trim, slip_step, settle_cycles);
-        $display("loop_cosim: acq_cycles %0d acq_shift %0d track_shift %0d servo %0d",
-                 acq_cycles, acq_shift, track_shift, servo);
+        $display("loop_cosim: acq_cycles %0d acq_shift %0d track_shift %0d servo %0d freeze %0d",
+                 acq_cycles, acq_shift, track_shift, servo, freeze);
         if (restore) begin
             holding = 1'b1;
             #(RESTORE_PS) restore_state();
@@ -148,8 +152,9 @@ module loop_cosim (
         control.rise_pol = 1'b1;
         control.integrator.level = {preset_code, preset_frac};
         control.integrator.marked = {preset_code, preset_frac};
-        control.integrator.dither = '0;
+        control.integrator.residue = '0;
         control.integrator.code = preset_code;
+        control.integrator.dither = 1'b0;
         control.measured = 1'b0;
         control.pulling = 1'b0;
         control.reach = '0;
@@ -178,6 +183,7 @@ module loop_cosim (
         .servo(servo),
         .band(band),
         .code(code),
+        .dither(dither),
         .gain(gain),
         .trim(trim),
         .inj_en(inj_en),
@@ -185,7 +191,7 @@ module loop_cosim (
         .bias_en(bias_en),
         .div_rst_n(div_rst_n),
         .reload(1'b0),
-        .freeze(1'b0),
+        .freeze(freeze),
         .step_up(9'd0),
         .step_down(9'd0),
         .tracking(),

@@ -6,12 +6,13 @@
 module calibration_cosim_tb;
 
     logic        ck_ref = 1'b0, rst_n = 1'b0, dec = 1'b0;
-    wire  [0:33] out;
+    wire  [0:34] out;
     wire  [4:0]  band = {out[4], out[3], out[2], out[1], out[0]};
     wire  [8:0]  code = {out[13], out[12], out[11], out[10], out[9], out[8], out[7], out[6], out[5]};
-    wire  [1:0]  gain = {out[15], out[14]};
-    wire         inj_en = out[23], ring_en = out[24], cal = out[27];
-    wire  [5:0]  otrim = {out[33], out[32], out[31], out[30], out[29], out[28]};
+    wire         dither = out[14];
+    wire  [1:0]  gain = {out[16], out[15]};
+    wire         inj_en = out[24], ring_en = out[25], cal = out[28];
+    wire  [5:0]  otrim = {out[34], out[33], out[32], out[31], out[30], out[29]};
     int          failures = 0;
 
     calibration_cosim #(.BAND(17), .CODE(290), .GAIN(1), .BIAS_CYCLES(8)) wrapper (
@@ -24,7 +25,7 @@ module calibration_cosim_tb;
 
     always @(posedge cal) begin
         #1;
-        if (!(ring_en && inj_en && band == 5'd17 && code == 9'd290 && gain == 2'd1)) begin
+        if (!(ring_en && inj_en && band == 5'd17 && code == 9'd290 && !dither && gain == 2'd1)) begin
             failures++;
             $display("cal rose with ring_en %b inj_en %b band %0d code %0d gain %0d", ring_en, inj_en, band, code,
                      gain);

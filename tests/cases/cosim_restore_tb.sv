@@ -2,7 +2,7 @@
 `timescale 1ps / 1ps
 module cosim_restore_tb;
     reg [0:3] in = 4'b0001;
-    wire [0:26] out;
+    wire [0:27] out;
     integer cycle;
 
     loop_cosim dut (.in(in), .out(out));
