@@ -15,14 +15,18 @@ import measure  # noqa: E402
 import tile  # noqa: E402
 
 # idac, written here alone; the retimed idac takes x between k1 and iref
-DAC = "Xdac code0 code1 code2 code3 code4 code5 code6 code7 code8 gain0 gain1 band3 band4 iref ictl vdd 0 idac"
+DAC = "Xdac code0 code1 code2 code3 code4 code5 code6 code7 code8 dither gain0 gain1 band3 band4 iref ictl vdd 0 idac"
 
-# Band 15 to 16 flips all five band bits and both coarse current bits, 255 to 256 all nine DAC bits.
+# Band 15 to 16 flips all five band bits and both coarse current bits, 255 to 256 all nine DAC bits, and the
+# dither toggles idac's own dither leg at code 255, as the tracker's sigma-delta does between 255 and 256.
 BANDS = (16, 15)
 CODES = (255, 256)
 GAIN = 1
 CHANGES = 16
-KINDS = ("dac", "band")
+KINDS = ("dac", "band", "dither")
+PARK_KINDS = ("dac", "band")
+# Two decks run at once and the third when one of them ends.
+WORKERS = 2
 SHARE = 0.35
 EDGE = 20e-12
 STEP = tile.MAX_STEP
@@ -82,13 +86,14 @@ def pwl(node, changes, vdd):
     return f"V{node} {node}_src 0 PWL({' '.join(points)})\nR{node} {node}_src {node} 100"
 
 
-def deck(bench, bands, codes, park, x_period, x_start, stop):
-    """The free-running ring to its outputs, with band, code and park stepping as given."""
+def deck(bench, bands, codes, park, x_period, x_start, stop, dithers=((0, 0),)):
+    """The free-running ring to its outputs, with band, code, dither and park stepping as given."""
     vdd = bench.vdd
     sources = []
     for prefix, schedule, width in (("band", bands, 5), ("code", codes, tile.CODE_BITS)):
         for node, changes in levels_at(schedule, prefix, width).items():
             sources.append(pwl(node, changes, vdd))
+    sources.append(pwl("dither", list(dithers), vdd))
     sources.append(pwl("park", park, vdd))
     sources.append(pwl("div_rst_n", [(0, 0), (RESET_END, 1)], vdd))
     sources.append(bench.sources({**bench.bits("gain", GAIN, 2), "bias_en": 1}))
@@ -229,7 +234,8 @@ class Plan:
     """One deck's changes, one a period of x from first, and its half of the park toggles.
 
     kind "dac" carries the code between CODES with the band at BANDS[0] and takes toggles 0 to 7 of the walk;
-    kind "band" steps the band between BANDS with the code at CODES[0] and takes toggles 8 to 15.
+    kind "band" steps the band between BANDS with the code at CODES[0] and takes toggles 8 to 15; kind "dither"
+    toggles the dither leg with the code at CODES[0] and the band at BANDS[0], and park stays low.
     """
 
     def __init__(self, period, hit, kind, first=None):
@@ -249,21 +255,26 @@ class Plan:
         self.x_start = (first + X_SETUP - self.x_period / 2) % self.x_period
         self.changes = [first + index * self.x_period for index in range(CHANGES)]
 
-        # the changing input alternates from its first value, the other is held
-        values = CODES if kind == "dac" else BANDS
+        # the changing input alternates from its first value, the others are held
+        values = {"dac": CODES, "band": BANDS, "dither": (0, 1)}[kind]
         stepped = [(0, values[0])] + [(time, values[(index + 1) % 2]) for index, time in enumerate(self.changes)]
         self.codes = stepped if kind == "dac" else [(0, CODES[0])]
         self.bands = stepped if kind == "band" else [(0, BANDS[0])]
+        self.dithers = stepped if kind == "dither" else [(0, 0)]
 
         # Each toggle keeps the divider phase it had in the walk of all 16, less whole divided periods.
         self.divided = tile.RATIO * period[BANDS[0]] * (1 + hit / self.x_period)
-        share = PARK_TOGGLES // len(KINDS)
-        offset = KINDS.index(kind) * share
-        self.toggle_numbers = list(range(offset, offset + share))
-        self.toggles = [RESET_END + self.divided * (0.25 + number * (1 + PARK_STEP) - offset)
-                        for number in self.toggle_numbers]
-        self.park = [(0, 0)] + [(time, (index + 1) % 2) for index, time in enumerate(self.toggles)]
-        self.stop = max(self.changes[-1] + self.x_period, self.toggles[-1] + RELEASE_PERIODS * self.divided)
+        self.toggle_numbers, self.toggles, self.park = [], [], [(0, 0)]
+        if kind in PARK_KINDS:
+            share = PARK_TOGGLES // len(PARK_KINDS)
+            offset = PARK_KINDS.index(kind) * share
+            self.toggle_numbers = list(range(offset, offset + share))
+            self.toggles = [RESET_END + self.divided * (0.25 + number * (1 + PARK_STEP) - offset)
+                            for number in self.toggle_numbers]
+            self.park += [(time, (index + 1) % 2) for index, time in enumerate(self.toggles)]
+        self.stop = self.changes[-1] + self.x_period
+        if self.toggles:
+            self.stop = max(self.stop, self.toggles[-1] + RELEASE_PERIODS * self.divided)
 
     def schedule(self):
         """(time, settled ring period) from each band change on, for the runt limits."""
@@ -292,15 +303,16 @@ def main():
     bench.note(f"band {BANDS[0]}: {1e-9 / period[BANDS[0]]:.4f} GHz, band {BANDS[1]}: "
                f"{1e-9 / period[BANDS[1]]:.4f} GHz at code {CODES[0]}, mean phase hit of a carry {hit * 1e12:+.1f} ps")
 
-    plans = [Plan(period, hit, kind) for kind in KINDS]
+    # The dither leg barely moves the ring, so its toggles' x leaves the carry's hit out.
+    plans = [Plan(period, 0.0 if kind == "dither" else hit, kind) for kind in KINDS]
     bench.note(f"x at {1e-6 / plans[0].x_period:.2f} MHz (f_ref {0.5e-6 / plans[0].x_period:.2f} MHz), "
-               f"{2 * CHANGES} changes, {PARK_TOGGLES} park toggles")
+               f"{len(KINDS) * CHANGES} changes, {PARK_TOGGLES} park toggles")
 
-    # The carries and the band steps run as two decks at once to cut the bench's wall time. The decks share
-    # nothing, each starting from reset with its own files.
-    with concurrent.futures.ThreadPoolExecutor(len(plans)) as pool:
+    # The carries, the band steps and the dither toggles run as separate decks, two at once, to cut the bench's
+    # wall time. The decks share nothing, each starting from reset with its own files.
+    with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
         jobs = [pool.submit(run, bench, plan.name, deck(bench, plan.bands, plan.codes, plan.park, plan.x_period,
-                                                        plan.x_start, plan.stop), SAVES + [DIVIDER])
+                                                        plan.x_start, plan.stop, plan.dithers), SAVES + [DIVIDER])
                 for plan in plans]
         for job in jobs:
             job.result()
@@ -338,18 +350,19 @@ def measure_deck(data, plan, vdd):
 
 
 def judge(bench, decks):
-    """Print the bench's figures from the measures of both decks, the carries' first."""
+    """Print the bench's figures from the measures of the decks, the carries' first."""
     if [figures["kind"] for figures in decks] != list(KINDS):
         raise ValueError(f"the decks measured are {[figures['kind'] for figures in decks]}, not {list(KINDS)}")
-    dac, band = decks
-    steps = dac["steps"] + band["steps"]
+    dac, band, dither = decks
+    steps = dac["steps"] + band["steps"] + dither["steps"]
 
-    for label, figures in (("DAC", dac), ("band", band)):
+    for label, figures in (("DAC", dac), ("band", band), ("dither", dither)):
         bench.note(f"{label} changes: phase step {measure.worst(figures['steps']) * 1e12:+.2f} ps at worst, "
                    f"largest gap between ring phases {largest_gap(figures['phases']):.3f} of a cycle")
     for label, value in (("DAC up", dac["steps"][0::2]), ("DAC down", dac["steps"][1::2]),
                          (f"band {BANDS[0]} to {BANDS[1]}", band["steps"][0::2]),
-                         (f"band {BANDS[1]} to {BANDS[0]}", band["steps"][1::2])):
+                         (f"band {BANDS[1]} to {BANDS[0]}", band["steps"][1::2]),
+                         ("dither up", dither["steps"][0::2]), ("dither down", dither["steps"][1::2])):
         bench.note(f"{label}: phase steps " + " ".join(f"{step * 1e12:+.1f}" for step in value) + " ps")
 
     divider_phases = dac["divider_phases"] + band["divider_phases"]
@@ -357,9 +370,9 @@ def judge(bench, decks):
     bench.note("park toggles at divider phases " + " ".join(f"{phase:.3f}" for phase in divider_phases)
                + f"; {missed} of {PARK_TOGGLES} without effect")
 
-    runts = {node: dac["runts"].get(node, []) + band["runts"].get(node, [])
-             for node in SAVES if node in dac["runts"] or node in band["runts"]}
-    swaps = {near: dac["swaps"][near] + band["swaps"][near] for near in dac["swaps"]}
+    runts = {node: sum((figures["runts"].get(node, []) for figures in decks), [])
+             for node in SAVES if any(node in figures["runts"] for figures in decks)}
+    swaps = {near: sum(figures["swaps"][near] for figures in decks) for near in dac["swaps"]}
     for name, found in runts.items():
         if found:
             bench.note(f"{name}: {len(found)} runts")
@@ -373,6 +386,7 @@ def judge(bench, decks):
     print(f"iq_swaps = {sum(swaps.values())}")
     print(f"phase_dev_ps = {measure.worst(steps) * 1e12:.3f}")
     print(f"phase_dev_dac_ps = {measure.worst(dac['steps']) * 1e12:.3f}")
+    print(f"phase_dev_dither_ps = {measure.worst(dither['steps']) * 1e12:.3f}")
     print(f"phase_gap_dac = {largest_gap(dac['phases']):.3f}")
     print(f"park_gap = {largest_gap(divider_phases):.3f}")
     print(f"parks_missed = {missed}")

@@ -208,7 +208,7 @@ def test_a_stop_under_gear_fails():
     assert bench.methods == ["trap", "gear"]
 
 
-# the plan split into two decks
+# the plan split into three decks
 
 BAND_PERIODS = {16: 226e-12, 15: 250e-12}
 HIT = 20e-12
@@ -218,10 +218,14 @@ def plans():
     return [codes.Plan(BAND_PERIODS, HIT, kind) for kind in codes.KINDS]
 
 
+def parking():
+    return [plan for plan in plans() if plan.kind in codes.PARK_KINDS]
+
+
 def test_each_deck_changes_one_input_a_period_of_x_from_the_first_change():
-    dac, band = plans()
-    assert dac.x_period == band.x_period
-    for plan in (dac, band):
+    dac, band, dither = plans()
+    assert dac.x_period == band.x_period == dither.x_period
+    for plan in (dac, band, dither):
         assert plan.changes[0] == codes.FIRST_CHANGE
         assert numpy.diff(plan.changes) == pytest.approx([plan.x_period] * (codes.CHANGES - 1))
     assert dac.bands == [(0, 16)]
@@ -229,6 +233,10 @@ def test_each_deck_changes_one_input_a_period_of_x_from_the_first_change():
     assert band.codes == [(0, 255)]
     assert [value for _, value in band.bands] == [16, 15] * 8 + [16]
     assert [time for time, _ in band.bands[1:]] == band.changes
+    assert dac.dithers == band.dithers == [(0, 0)]
+    assert dither.codes == [(0, 255)] and dither.bands == [(0, 16)]
+    assert [value for _, value in dither.dithers] == [0, 1] * 8 + [0]
+    assert [time for time, _ in dither.dithers[1:]] == dither.changes
 
 
 def test_x_falls_x_setup_after_each_change():
@@ -239,7 +247,7 @@ def test_x_falls_x_setup_after_each_change():
 
 
 def test_carries_land_x_step_of_a_ring_cycle_apart():
-    dac, _ = plans()
+    dac = plans()[0]
     # less the carries' mean phase hit, which x's period carries along
     moved = numpy.array(dac.changes) - dac.changes[0] - numpy.arange(codes.CHANGES) * HIT
     cycles = moved / BAND_PERIODS[16]
@@ -247,7 +255,7 @@ def test_carries_land_x_step_of_a_ring_cycle_apart():
 
 
 def test_each_deck_toggles_park_eight_times_from_a_park():
-    for plan in plans():
+    for plan in parking():
         assert len(plan.toggles) == codes.PARK_TOGGLES // 2
         assert numpy.all(numpy.diff(plan.toggles) > plan.divided)
         assert [level for _, level in plan.park] == [0] + [1, 0] * 4
@@ -256,8 +264,14 @@ def test_each_deck_toggles_park_eight_times_from_a_park():
         assert plan.stop >= plan.changes[-1] + plan.x_period
 
 
+def test_the_dither_deck_holds_park_low_and_ends_a_period_of_x_after_its_last_toggle():
+    dither = plans()[2]
+    assert dither.kind == "dither" and dither.toggles == [] and dither.park == [(0, 0)]
+    assert dither.stop == pytest.approx(dither.changes[-1] + dither.x_period)
+
+
 def test_band_deck_toggles_keep_the_divider_phases_of_the_second_half_of_the_walk():
-    dac, band = plans()
+    dac, band = parking()
     walk = [codes.RESET_END + dac.divided * (0.25 + number * (1 + codes.PARK_STEP))
             for number in range(codes.PARK_TOGGLES)]
     assert dac.toggles == pytest.approx(walk[:8], abs=1e-15)
@@ -267,17 +281,18 @@ def test_band_deck_toggles_keep_the_divider_phases_of_the_second_half_of_the_wal
     assert numpy.all(shifts >= 1)
 
 
-def test_both_decks_hold_16_carries_16_band_changes_and_16_toggles():
-    dac, band = plans()
+def test_the_decks_hold_16_carries_16_band_changes_16_dither_toggles_and_16_park_toggles():
+    dac, band, dither = plans()
     assert len(dac.codes) - 1 + len(band.codes) - 1 == codes.CHANGES == 16
     assert len(dac.bands) - 1 + len(band.bands) - 1 == 16
     assert len(dac.toggles) + len(band.toggles) == 16
     assert dac.toggle_numbers + band.toggle_numbers == list(range(16))
-    assert dac.name != band.name
+    assert len(dither.dithers) - 1 == 16
+    assert len({dac.name, band.name, dither.name}) == 3
 
 
 def test_runt_schedule_follows_the_deck_own_bands():
-    dac, band = plans()
+    dac, band, _ = plans()
     assert dac.schedule() == [(0.0, BAND_PERIODS[16])]
     assert band.schedule()[1:3] == [(band.changes[0], 250e-12), (band.changes[1], 226e-12)]
 
@@ -289,7 +304,8 @@ def test_unknown_deck_kind_fails():
 
 class NoteBench:
     def __init__(self):
-        self.cpu = {"periods": (50.0, 60.0), "codes_dac": (200.0, 240.0), "codes_band": (210.0, 300.0)}
+        self.cpu = {"periods": (50.0, 60.0), "codes_dac": (200.0, 240.0), "codes_band": (210.0, 300.0),
+                    "codes_dither": (190.0, 300.0)}
         self.notes = []
 
     def note(self, text):
@@ -302,19 +318,31 @@ def deck_figures(kind, steps, phases, divider_phases, runts=0, swaps=0, missed=0
             "divider_phases": divider_phases, "missed": missed}
 
 
-def test_judge_combines_both_decks(capsys):
+def test_judge_combines_the_decks(capsys):
     dac = deck_figures("dac", [10e-12, 27e-12], [0.0, 0.5], [0.0, 0.25], runts=1, swaps=2, missed=1)
     band = deck_figures("band", [-46e-12, 30e-12], [0.1, 0.2], [0.5, 0.75], runts=2, swaps=1)
-    codes.judge(NoteBench(), [dac, band])
+    dither = deck_figures("dither", [0.4e-12, -0.7e-12], [0.3, 0.6], [], runts=1, swaps=1)
+    codes.judge(NoteBench(), [dac, band, dither])
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert printed == {"runts": "3", "iq_swaps": "3", "phase_dev_ps": "-46.000", "phase_dev_dac_ps": "27.000",
-                       "phase_gap_dac": "0.500", "park_gap": "0.250", "parks_missed": "1", "cpu_min": "10.00"}
+    assert printed == {"runts": "4", "iq_swaps": "4", "phase_dev_ps": "-46.000", "phase_dev_dac_ps": "27.000",
+                       "phase_dev_dither_ps": "-0.700", "phase_gap_dac": "0.500", "park_gap": "0.250",
+                       "parks_missed": "1", "cpu_min": "15.00"}
 
 
-def test_judge_needs_both_decks_in_order():
+def test_a_dither_step_larger_than_the_others_sets_phase_dev(capsys):
+    dac = deck_figures("dac", [10e-12], [0.0], [0.0])
+    band = deck_figures("band", [-12e-12], [0.0], [0.5])
+    dither = deck_figures("dither", [15e-12], [0.0], [])
+    codes.judge(NoteBench(), [dac, band, dither])
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert printed["phase_dev_ps"] == "15.000" and printed["phase_dev_dither_ps"] == "15.000"
+
+
+def test_judge_needs_every_deck_in_order():
     dac = deck_figures("dac", [10e-12], [0.0], [0.0])
     band = deck_figures("band", [10e-12], [0.0], [0.5])
-    for decks in ([dac], [band, dac]):
+    dither = deck_figures("dither", [1e-12], [0.0], [])
+    for decks in ([dac], [dac, band], [band, dac, dither], [dac, dither, band]):
         with pytest.raises(ValueError):
             codes.judge(NoteBench(), decks)
 
