@@ -19,6 +19,7 @@ vc5 sc5 0 0
 vc6 sc6 0 0
 vc7 sc7 0 0
 vc8 sc8 0 0
+vd sd 0 0
 vg0 sg0 0 {vdd}
 vg1 sg1 0 0
 vk0 sk0 0 0
@@ -33,6 +34,7 @@ rc5 sc5 c5 1k
 rc6 sc6 c6 1k
 rc7 sc7 c7 1k
 rc8 sc8 c8 1k
+rd sd d 1k
 rg0 sg0 g0 1k
 rg1 sg1 g1 1k
 rk0 sk0 k0 1k
@@ -40,7 +42,7 @@ rk1 sk1 k1 1k
 ren sen en 1k
 
 Xbias iref en vdda 0 bias
-Xidac c0 c1 c2 c3 c4 c5 c6 c7 c8 0 g0 g1 k0 k1 iref ictl vdda 0 idac
+Xidac c0 c1 c2 c3 c4 c5 c6 c7 c8 d g0 g1 k0 k1 iref ictl vdda 0 idac
 
 .control
 let vh = @vdac[dc]
@@ -125,9 +127,44 @@ while g < 4
   let g = g + 1
 end
 
-* supply of idac and bias with the probe taken out, k = 2, gain 1, mid code
+* the dither leg at k = 2, gain 1: code 255 with and without it against code 256, and the LSB from the code ends
 alter vg0 dc = $&vh
 alter vg1 dc = 0
+let points = vector(5)
+let point_codes = vector(5)
+let point_codes[0] = 0
+let point_codes[1] = 511
+let point_codes[2] = 255
+let point_codes[3] = 255
+let point_codes[4] = 256
+let n = 0
+while n < 5
+  let rest = point_codes[n]
+  let bit = 0
+  while bit < 9
+    let level = vh*(rest - 2*floor(rest/2))
+    let rest = floor(rest/2)
+    alter vc$&bit dc = $&level
+    let bit = bit + 1
+  end
+  let level = 0
+  if n eq 3
+    let level = vh
+  end
+  alter vd dc = $&level
+  op
+  let points[n] = i(vprobe)
+  destroy all
+  let n = n + 1
+end
+alter vd dc = 0
+let lsb = (points[1] - points[0])/511
+let dither_step = (points[3] - points[2])/lsb
+let dither_carry = (points[4] - points[3])/lsb
+echo "dither_step_lsb = $&dither_step"
+echo "dither_to_carry_lsb = $&dither_carry"
+
+* supply of idac and bias with the probe taken out, k = 2, gain 1, mid code
 op
 let supply_ua = -1e6*(@vdac[i] + i(vprobe))
 let power_mw = supply_ua*vh*1e-3

@@ -10,6 +10,7 @@ BENCH = """`timescale 1ps / 1fs
 module invariants_tb;
     logic ck_ref = 0, inj = 0, park = 1, lock = 0, in_loop = 0, reload = 0, ring_on = 1, rising = 1;
     logic [8:0] code = 9'd256;
+    logic dither = 0;
     logic [4:0] band = 5'd0;
     real phase = 0.0, phase_ps = 0.0, rate = 4.8e9 * 1e-12;
     invariants rules (.*);
@@ -24,6 +25,7 @@ module invariants_tb;
         #1000 lock = 1;
         #20000;
         if (kind == "code") begin inj = 1; #10 code = 9'd250; #40 inj = 0; end
+        if (kind == "dither") begin inj = 1; #10 dither = 1; #40 inj = 0; end
         if (kind == "band") band = 5'd19;
         if (kind == "park") begin in_loop = 0; lock = 0; end
         if (kind == "count") begin @(posedge ck_ref); #100 rate = 4.5e9 * 1e-12; phase = 0.0; phase_ps = $realtime; end
@@ -45,7 +47,7 @@ def binary(tmp_path_factory):
     return folder / "tb.vvp"
 
 
-@pytest.mark.parametrize("kind, fired", [("none", False), ("reload", False), ("code", True), ("band", True),
+@pytest.mark.parametrize("kind, fired", [("none", False), ("reload", False), ("code", True), ("dither", True), ("band", True),
                                          ("park", True), ("count", True)])
 def test_each_invariant_fires_only_on_its_violation(binary, kind, fired):
     run = subprocess.run(["vvp", "-n", str(binary), f"+kind={kind}"], stdout=subprocess.PIPE,

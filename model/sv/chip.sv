@@ -41,7 +41,7 @@ module chip_model (
 
     sourcelock_logic logic_top (.*);
 
-    invariants rules (.ck_ref(ck_ref), .inj(inj), .code(code), .band(band), .park(park), .lock(lock),
+    invariants rules (.ck_ref(ck_ref), .inj(inj), .code(code), .dither(dither), .band(band), .park(park), .lock(lock),
                       .in_loop(logic_top.state == logic_top.LOOP), .reload(logic_top.reload),
                       .ring_on(logic_top.loop_ring_en), .phase(phase), .phase_ps(phase_ps), .rate(rate),
                       .rising(rising));

@@ -5,6 +5,7 @@ module invariants (
     input logic       ck_ref,
     input logic       inj,
     input logic [8:0] code,
+    input logic       dither,
     input logic [4:0] band,
     input logic       park,
     input logic       lock,
@@ -24,9 +25,10 @@ module invariants (
         if (violations <= 10) $display("assertion failed at %.4f us: %s", $realtime * 1e-6, message);
     endtask
 
-    // The DAC's code moves only between injections.
-    always @(code) if (ring_on === 1'b1)
-        assert (inj !== 1'b1) else report($sformatf("code moved to %0d during an injection", code));
+    // The DAC's code and dither move only between injections.
+    always @(code or dither) if (ring_on === 1'b1)
+        assert (inj !== 1'b1) else report($sformatf("code moved to %0d, dither %0d, during an injection", code,
+                                                    dither));
 
     // A band moves by one step a hand-over; only a reload from the registers or a search may move it further.
     logic [4:0] band_before = '0;

@@ -22,7 +22,7 @@ significant bit first. The assembly `analog/sourcelock.sp` wires the blocks toge
 | pulsegen | x en ictl b0 b1 b2 inj smp stb | inj: a pulse on each rising edge of x while en is high, two replica ring stages wide (about T_out/4); smp rises at the pulse centre and stb at its trailing edge, on every edge of x whether en is high or not; both fall before the next edge of x |
 | ring | inj en ictl b0 b1 b2 p0 p1 p2 p3 p4 p5 p6 p7 | four pseudo-differential stages; p(k+4) is the complement of p(k), p(k+1) lags p(k) by T_out/8; inj high shorts p0 to p4; en low holds p0 low and p4 high so the ring can't sit with equal pair levels; frequency rises as ictl falls |
 | capbank | n b0 b1 b2 | switched capacitor on one ring or replica node; a higher code means less capacitance |
-| idac | c0 c1 c2 c3 c4 c5 c6 c7 c8 g0 g1 k0 k1 iref ictl | fine current code c[8:0], gain g[1:0], coarse current k[1:0] (band bits 3 and 4); ictl is the gate voltage of the diode-connected PMOS that carries the total current; the ring and pulsegen mirror it |
+| idac | c0 c1 c2 c3 c4 c5 c6 c7 c8 d g0 g1 k0 k1 iref ictl | fine current code c[8:0], dither d (a leg of one LSB beside the binary legs, for the tracker's sigma-delta bit), gain g[1:0], coarse current k[1:0] (band bits 3 and 4); ictl is the gate voltage of the diode-connected PMOS that carries the total current; the ring and pulsegen mirror it |
 | bias | iref en | sources the reference current into idac's iref; en high runs it, with its own start-up |
 | sampler | p0 p4 p2 p6 inj smp stb dec pol cal o0 o1 o2 o3 o4 o5 | dec: sign of p0 − p4 integrated over the inj pulse, decided at stb; pol: p2 < p6 read at smp (p0 rising at the pulse); both held from their strobe until the next one; cal high ties both gm inputs to p0, so dec shows the offset alone; o[5:0] (otrim) is the offset trim, 0 the most positive offset and 63 the most negative |
 | div16 | clk rst_n i q s0 s1 s2 s3 s4 s5 s6 s7 | eight-stage TSPC Johnson counter; i = s0, q = s4 buffered, so q lags i by a quarter of the divided period |

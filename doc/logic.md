@@ -13,7 +13,8 @@ is locked. Every write from the register port reaches the analog codes through t
 | reg_we, reg_addr[3:0], reg_wdata[7:0], reg_rdata[7:0] | in/out | register port on ck_ref, read-back combinational |
 | dec, pol | in | the sampler's decision (1 when the ring is early) and polarity (1 when p0 rises at the pulse) |
 | div_i, div_q, st[7:0] | in | the divider's I and Q and its Johnson state, s0 rising first after reset |
-| band[4:0], code[8:0], gain[1:0] | out | capacitor band, DAC code and DAC gain select |
+| band[4:0], code[8:0], gain[1:0] | out | capacitor band, DAC code (the tracker's integer part) and DAC gain select |
+| dither | out | the tracker's sigma-delta bit, into idac's dither leg of one LSB; low while the search drives the code |
 | trim[6:0] | out | rx_i's rise/fall trim |
 | inj_en, ring_en, bias_en, div_rst_n | out | injection, ring and bias enables, divider reset |
 | park | out | forwarded clocks parked, retimed by the divider (each output parks while low, Q after I) |
@@ -124,6 +125,12 @@ decision the other way returns it to its base. With the sampler's noise the deci
 run that long, so the boost only acts on a drift faster than the base step can follow, such as the temperature
 ramp of the bench. The bandwidth rows are the base step's.
 
+The tracker holds its level to 2^-10 LSB. Its integer part goes out on code and a first-order sigma-delta of the
+fraction on dither, which idac adds through a leg of its own, so a level between 255 and 256 toggles one unit
+leg and never the major carry. The level is held between 1 and 510 and a fraction, so code plus dither never
+passes 511. At code 511, which only a preset reaches, the carry is dropped and dither stays low, and during a
+polarity ramp dither is low too. The acquisition gear's steps of whole LSBs move code alone.
+
 Near a rail in the tracking gear loop_control steps the band and shifts the code's integer part by the measured
 shift, keeping the fraction. The level shifts on one edge and the band moves on the next, which is the edge
 where the code follows the level.
@@ -157,7 +164,7 @@ Over every 64 cycles in the loop, the polarity ramps included, the ring cycles a
 | 0 | control | rw | 0x05 | 0 servo on (1), 1 restart (reads 0), 2 hand-over on (1), 3 freeze tracking, 5:4 lock window (256, 64, 1024, 4096 cycles), 6 band step read-back of the coarse step, 7 manual (skip the search and start from band, code and gain) |
 | 1 | override | rw | 0x00 | 0 band, code and gain, 1 trim, 2 otrim |
 | 2 | band | rw | 0x00 | written value 4:0, reads the band output |
-| 3 | code low | rw | 0x00 | code 7:0, reads the code output |
+| 3 | code low | rw | 0x00 | code 7:0, reads the code output (without the dither bit) |
 | 4 | code high | rw | 0x01 | 0 code 8, 2:1 gain. A write applies band, code and gain when override 0 is set |
 | 5 | trim | rw | 0x40 | 6:0. A write applies the trim when override 1 is set |
 | 6 | otrim | rw | 0x00 | 5:0. A write sets otrim when override 2 is set |
