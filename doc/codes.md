@@ -67,22 +67,25 @@ tile's receiver inputs. The sampler idles without injection, so its input device
 
 A first run of 10 ns measures the settled periods of bands 16 and 15 at code 255, each over the last 2 ns of
 3.2 ns in the band, and the phase hit of one DAC carry each way. The 2 ns hold 4.6 cycles of band 15 at ss_cold
-(2.28 GHz), where the 1 ns of the earlier 7.6 ns run held two. Two runs then make 16 DAC major carries (255 to 256
-and back) and 16 band steps between 15 and 16, which flip all five band bits and both coarse current bits. In each
+(2.28 GHz), where the 1 ns of the earlier 7.6 ns run held two. Three runs then make 16 DAC major carries (255 to
+256 and back), 16 band steps between 15 and 16, which flip all five band bits and both coarse current bits, and
+16 toggles of idac's dither leg at code 255, which is what the tracker's sigma-delta does with the level between
+255 and 256. In each
 run the changes come one period of x apart from 1.4 ns, or from six ring periods of band 16 where that is later
 (2.44 ns at ss_cold), so that the 4.5 periods read before the first change come after the ring has started. We make x's period a whole number of band 16's ring periods and three sixteenths (with f_ref at most
 300 MHz, and with room for 0.5 ns and 3.5 periods of the slower band after each change) plus the mean carry hit, so successive carries land three sixteenths of a ring cycle apart and 16 of them
-on every sixteenth. The code inputs change 100 ps before x falls, so the same run serves the present idac and one
-that retimes its bits on x. Park toggles 16 times over the two runs, a divided period and a twelfth apart, so its
-edges walk over the divider's phases and every park and release must take effect. The bench's log lists ck0's
-phase step at every carry and band step.
+on every sixteenth. The dither run's x leaves the carry hit out, since its toggles barely move the ring. The code inputs change 100 ps before x falls, so the same run serves the present idac and one
+that retimes its bits on x. Park toggles 16 times over the carries' and band steps' runs, a divided period and a
+twelfth apart, so its edges walk over the divider's phases and every park and release must take effect. The
+dither run holds park low. The bench's log lists ck0's phase step at every carry, band step and dither toggle.
 
-The two runs share nothing, so the bench runs them at the same time, which cuts its wall time by a third to a half.
-Each starts from reset with the ring's held state. The first (codes_dac) makes the carries at band 16 and the
-walk's first eight park toggles. The second (codes_band) makes the band steps at code 255 and the other eight
-toggles, each eight whole divided periods earlier than in the walk, so every toggle keeps its phase after the
-divider's reset. Each run is judged against its own band schedule, change times and toggles, and the figures below
-combine both. Counts are summed, a phase step is the worst of either run, and each gap is taken over all 16 phases
+The runs share nothing, so the bench runs two at a time and the third when one of them ends. Two at once cut the
+wall time of the two-run bench by a third to a half. Each starts from reset with the ring's held state. The first
+(codes_dac) makes the carries at band 16 and the walk's first eight park toggles. The second (codes_band) makes the
+band steps at code 255 and the other eight toggles, each eight whole divided periods earlier than in the walk, so
+every toggle keeps its phase after the divider's reset. The third (codes_dither) toggles the dither leg at band
+16, code 255. Each run is judged against its own band schedule, change times and toggles, and the figures below
+combine them. Counts are summed, a phase step is the worst of any run, and each gap is taken over all 16 phases
 of its kind.
 
 | figure | meaning |
@@ -91,6 +94,7 @@ of its kind.
 | iq_swaps | forwarded edges out of the order I rise, Q rise, I fall, Q fall, from the divider's reset through the run, at the pad and at the far end |
 | phase_dev_ps | largest step of ck0's phase at a change, from lines through its crossings before the change and from 0.5 ns after it, positive when late |
 | phase_dev_dac_ps | the same over the DAC carries alone |
+| phase_dev_dither_ps | the same over the dither leg's toggles alone (phase_dev_ps takes them too) |
 | parks_missed | parks that did not hold the outputs for a divided cycle, and releases after which I did not rise within 1.4 divided periods |
 | phase_gap_dac, park_gap | the largest share of a cycle that no DAC carry (ring phase) or no park toggle (divider phase) fell in |
 

@@ -189,6 +189,43 @@ band 22 at code 287.16 and stopped at its balance run, whose sweep, laid on the 
 the core's own frequency (commit 91adec9, schematic) the point found band 16 at code 190.36, and its balance run
 turned at +25.02 ps on I rising and +24.28 ps on I falling (nulls +4.29 and +3.69 ps, beta 0.923).
 
+## The dither at mid-code
+
+`make loop-dither` runs the loop bench as `python3 benches/loop.py --seeds 2 --hold-level 255.5` at the crossing
+ff_cold (ff, 0.735 V, −40 °C, R and C ×0.8), 300 MHz, through `benches/ngrun`. Everything before the window is
+the loop bench's own, with two mismatch seeds as the block-by-block swap takes, so the point never runs more than
+three ngspice runs at once. The window then starts in the tracking gear with freeze on. The tracker's level stays
+at 255.5, so the binary code holds 255 and the sigma-delta toggles idac's dither leg every reference cycle, which
+is where the old tracker toggled idac's major carry.
+
+The point ran once on the schematic at commit 3abbe6f. The preset took band 13, the band of its pair whose code
+for 4.8 GHz lies nearer mid-code (269.3), and the balance run and the settled model put the balance at level
+288.5, so the held level leaves the ring 33 LSB (about 1.2 %) slow of its balance. The ring stayed locked
+through the window, with 16 ring cycles in every reference cycle, pol right throughout, and p0 29.6 ps late of
+the pulse centre, so every decision read late. The saved waveforms show dither reading 0 and 1 in alternate
+cycles and code 8 low throughout. The window's lock flag reads 0 by construction, since a held level gives
+neither both decision signs nor a code that moves.
+
+| figure | ff_cold, 300 MHz, level held at 255.5 |
+|---|---|
+| spur_half_dbc | −47.50 |
+| spur_inj_dbc | −30.44 |
+| sideband at f_out ± f_ref/2 (dBc) | −50.35 |
+| ring offset per cycle (ps) | 29.48 and 29.72 in alternate cycles |
+| phase_err_ps | 30.04 (11.99 at the crossing the short pins) |
+| power_mw | 1.193 |
+| step_err_pct | 9.86 |
+| CPU (min) | 24.3 (balance run 7.4, whole deck 11.5) |
+
+The sideband at f_ref/2, where a dither of period two reference cycles puts its own tone, was read afterwards
+from the run's ck0 by `measure.sidebands` over the same six cycles at half the reference frequency. The bench
+itself prints only f_ref and 2 f_ref. Run M's window at ff_cold, 300 MHz, whose sigma-delta crossed idac's major carry
+three times, read spur_half −19.1 dBc (design review, finding N5). With the dither on its own leg, the toggle
+moves the ring by 0.24 ps from one cycle to the next and spur_half reads −47.5 dBc, so the dither now costs
+spur_half at most that much. No run with the dither held off at the same point was made, so the share of
+spur_half that the rise/fall alternation of the injections gives by itself is not separated. spur_inj and the
+phase error here come from the ring held 1.2 % from its balance and are not the rows' own condition.
+
 ## The skew bench
 
 Bench `skew` is the loop bench run as `python3 benches/loop.py --q-late 10` (`make skew-tt`): Q is placed a
