@@ -33,7 +33,8 @@ significant bit first. The assembly `analog/sourcelock.sp` wires the blocks toge
 ## Signs
 
 - Band b[2:0] goes to the capacitor banks of the ring and of the pulsegen replicas, band bits 3 and 4 go to idac
-  as k[1:0]. A higher band code always means a higher ring frequency. A higher DAC code means a higher frequency.
+  as k[1:0]. A higher band code always means a higher ring frequency. A higher DAC code means a higher frequency,
+  and idac's d high adds one LSB to the code.
 - dec = 1 means the ring is early (p0 already above p4 over the pulse), so the code must fall.
 - pol = 1 means p0 rises at the injection. The logic enables injection only then.
 - The logic reads dec and pol on ck_ref. The decision from the injection on I rising is read at the falling edge

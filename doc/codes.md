@@ -119,7 +119,8 @@ The band steps' figures include the late frequency change itself, about 30 ps at
 band steps land over less of the ring cycle than the carries (their largest gap is 0.15 of a cycle at tt, 0.24 at
 ss_hot and 0.63 at ss_cold), because x's period is set for the carries. The DAC carries never made a runt, but
 each one costs ck0 between 5 and 35 ps, late in both directions and more going down, against the 1 ps budget for
-a major carry (sourcelock architecture, Blocks), which stays open until idac's carry is mended (review-l1).
+a major carry (sourcelock architecture, Blocks), which stays open until idac's carry is mended (review-l1). The
+tracker's dither no longer crosses it (The dither leg, below).
 
 At ff_cold trap still stops on "Timestep too small" at band0 within the first 1.5 ns of both runs, and the bench
 repeats them under gear, which now runs to the end. Run G's repeat stopped at 39 ns at a band step, before the
@@ -142,6 +143,27 @@ benches/codes.py" --command --corner CORNER` (the command of `make codes-CORNER`
 At ss_cold the ring runs so slowly in these bands that x's period is set by the 3.5 periods of band 15 that the
 line after each change needs, not by the 300 MHz bound, so the run is longer and costs more. Every run was clean
 of ngspice errors.
+
+### The dither leg
+
+The tracker's sigma-delta bit now drives a leg of idac of its own (idac's port d, one LSB), so a level between
+255 and 256 toggles that leg and never the major carry. The third run of the bench toggles it 16 times at band 16,
+code 255. The table is from `signoff sim signoff/sourcelock.toml codes --corner CORNER` on the schematic, tt at
+commit c279235 and ss_cold and ff_hot at e74db82, which adds nothing in the bench's path, each corner run alone. The carries' and band steps' figures come from the same runs. CPU is the bench's
+own sum of its four ngspice runs. Every run was clean of ngspice errors and none needed gear.
+
+| corner | band 16 / 15 at code 255 (GHz) | dither toggles, ck0 (ps) | phase_dev_dither_ps | phase_dev_dac_ps | DAC up / down, ck0 (ps) | band 16 to 15 / 15 to 16, ck0 (ps) | runts | iq_swaps | parks_missed | CPU (min) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 4.431 / 3.983 | −0.2 to +0.3 | 0.328 | 27.94 | +14.4 to +20.4 / +25.5 to +27.9 | −48.3 to −40.0 / +27.7 to +39.5 | 0 | 0 | 0 | 10.27 |
+| ss_cold | 3.293 / 3.117 | −0.3 to +0.3 | 0.337 | 31.08 | +9.8 to +17.0 / +26.3 to +31.1 | −46.8 to −23.4 / −24.9 to −14.7 | 0 | 0 | 0 | 11.60 |
+| ff_hot | 6.192 / 5.367 | −0.1 to +0.3 | 0.335 | 22.12 | +14.6 to +17.5 / +21.2 to +22.1 | −42.6 to −42.1 / +59.1 to +59.4 | 0 | 0 | 0 | 8.85 |
+
+A dither toggle moves ck0 by a third of a picosecond at worst, against 22 to 31 ps for the major carry that the
+old tracker toggled at the same level, so the sigma-delta no longer reaches the 1 ps budget of a major carry. The
+carry itself is unchanged (review-l1) and is now met only when the level's integer part crosses 255 and 256. The
+idac bench (`benches/idac.sp`, `benches/ngrun benches/idac.sp --corner tt`, commit e74db82, schematic) reads the
+dither leg's step at code 255, coarse step 2, gain 1, as 1.003 LSB, and code 255 with the dither 0.024 LSB above
+code 256.
 
 ### Carries and band steps in two runs
 

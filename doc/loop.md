@@ -198,11 +198,12 @@ three ngspice runs at once. The window then starts in the tracking gear with fre
 at 255.5, so the binary code holds 255 and the sigma-delta toggles idac's dither leg every reference cycle, which
 is where the old tracker toggled idac's major carry.
 
-The point ran once on the schematic at commit 3abbe6f. The preset took band 13, the band of its pair whose code
+The point ran once on the schematic at commit 3abbe6f, with edits to the codes bench and the chip model's invariants
+under way beside it, neither in the loop bench's path. The preset took band 13, the band of its pair whose code
 for 4.8 GHz lies nearer mid-code (269.3), and the balance run and the settled model put the balance at level
 288.5, so the held level leaves the ring 33 LSB (about 1.2 %) slow of its balance. The ring stayed locked
 through the window, with 16 ring cycles in every reference cycle, pol right throughout, and p0 29.6 ps late of
-the pulse centre, so every decision read late. The saved waveforms show dither reading 0 and 1 in alternate
+the pulse centre, so every decision after the restore's own read late. The saved waveforms show dither reading 0 and 1 in alternate
 cycles and code 8 low throughout. The window's lock flag reads 0 by construction, since a held level gives
 neither both decision signs nor a code that moves.
 
