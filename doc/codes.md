@@ -149,14 +149,17 @@ of ngspice errors.
 The tracker's sigma-delta bit now drives a leg of idac of its own (idac's port d, one LSB), so a level between
 255 and 256 toggles that leg and never the major carry. The third run of the bench toggles it 16 times at band 16,
 code 255. The table is from `signoff sim signoff/sourcelock.toml codes --corner CORNER` on the schematic, tt at
-commit c279235 and ss_cold and ff_hot at e74db82, which adds nothing in the bench's path, each corner run alone. The carries' and band steps' figures come from the same runs. CPU is the bench's
-own sum of its four ngspice runs. Every run was clean of ngspice errors and none needed gear.
+commit c279235 and ss_cold and ff_hot at e74db82, which adds nothing in the bench's path, each corner run alone.
+The crossing ff_cold, where the design review read the carry's hit at 26.7 ps, ran by `make codes-ff_cold` at
+commit ace044c. The carries' and band steps' figures come from the same runs. CPU is the bench's own sum of its
+four ngspice runs. Every run was clean of ngspice errors and none needed gear.
 
 | corner | band 16 / 15 at code 255 (GHz) | dither toggles, ck0 (ps) | phase_dev_dither_ps | phase_dev_dac_ps | DAC up / down, ck0 (ps) | band 16 to 15 / 15 to 16, ck0 (ps) | runts | iq_swaps | parks_missed | CPU (min) |
 |---|---|---|---|---|---|---|---|---|---|---|
 | tt | 4.431 / 3.983 | −0.2 to +0.3 | 0.328 | 27.94 | +14.4 to +20.4 / +25.5 to +27.9 | −48.3 to −40.0 / +27.7 to +39.5 | 0 | 0 | 0 | 10.27 |
 | ss_cold | 3.293 / 3.117 | −0.3 to +0.3 | 0.337 | 31.08 | +9.8 to +17.0 / +26.3 to +31.1 | −46.8 to −23.4 / −24.9 to −14.7 | 0 | 0 | 0 | 11.60 |
 | ff_hot | 6.192 / 5.367 | −0.1 to +0.3 | 0.335 | 22.12 | +14.6 to +17.5 / +21.2 to +22.1 | −42.6 to −42.1 / +59.1 to +59.4 | 0 | 0 | 0 | 8.85 |
+| ff_cold (crossing) | 6.104 / 5.131 | −0.2 to +0.3 | 0.331 | 24.05 | +19.6 to +22.5 / +23.7 to +24.0 | −36.1 to −34.8 / +49.4 to +50.9 | 0 | 0 | 0 | 8.09 |
 
 A dither toggle moves ck0 by a third of a picosecond at worst, against 22 to 31 ps for the major carry that the
 old tracker toggled at the same level, so the sigma-delta no longer reaches the 1 ps budget of a major carry. The
