@@ -203,29 +203,32 @@ under way beside it, neither in the loop bench's path. The preset took band 13, 
 for 4.8 GHz lies nearer mid-code (269.3), and the balance run and the settled model put the balance at level
 288.5, so the held level leaves the ring 33 LSB (about 1.2 %) slow of its balance. The ring stayed locked
 through the window, with 16 ring cycles in every reference cycle, pol right throughout, and p0 29.6 ps late of
-the pulse centre, so every decision after the restore's own read late. The saved waveforms show dither reading 0 and 1 in alternate
-cycles and code 8 low throughout. The window's lock flag reads 0 by construction, since a held level gives
-neither both decision signs nor a code that moves.
+the pulse centre, so every decision after the restore's own read late. The saved waveforms show dither reading 0
+and 1 in alternate cycles and code 8 low throughout. The window's lock flag reads 0 by construction, since a held
+level gives neither both decision signs nor a code that moves.
 
-| figure | ff_cold, 300 MHz, level held at 255.5 |
-|---|---|
-| spur_half_dbc | −47.50 |
-| spur_inj_dbc | −30.44 |
-| sideband at f_out ± f_ref/2 (dBc) | −50.35 |
-| ring offset per cycle (ps) | 29.48 and 29.72 in alternate cycles |
-| phase_err_ps | 30.04 (11.99 at the crossing the short pins) |
-| power_mw | 1.193 |
-| step_err_pct | 9.86 |
-| CPU (min) | 24.3 (balance run 7.4, whole deck 11.5) |
+| figure | level held at 255.5, dither toggling | level held at 255.0, dither low |
+|---|---|---|
+| spur_half_dbc | −47.50 | −46.83 |
+| spur_inj_dbc | −30.44 | −30.05 |
+| sideband at f_out ± f_ref/2 (dBc) | −50.35 | −134.1 |
+| ring offset per cycle (ps) | 29.48 and 29.72 in alternate cycles | 29.98 |
+| phase_err_ps | 30.04 (11.99 at the crossing the short pins) | 30.42 (12.29) |
+| power_mw | 1.193 | 1.193 |
+| step_err_pct | 9.86 | 14.96 |
+| CPU (min) | 24.3 (balance run 7.4, whole deck 11.5) | 24.1 (balance run 7.0, whole deck 11.9) |
 
-The sideband at f_ref/2, where a dither of period two reference cycles puts its own tone, was read afterwards
-from the run's ck0 by `measure.sidebands` over the same six cycles at half the reference frequency. The bench
-itself prints only f_ref and 2 f_ref. Run M's window at ff_cold, 300 MHz, whose sigma-delta crossed idac's major carry
-three times, read spur_half −19.1 dBc (design review, finding N5). With the dither on its own leg, the toggle
-moves the ring by 0.24 ps from one cycle to the next and spur_half reads −47.5 dBc, so the dither now costs
-spur_half at most that much. No run with the dither held off at the same point was made, so the share of
-spur_half that the rise/fall alternation of the injections gives by itself is not separated. spur_inj and the
-phase error here come from the ring held 1.2 % from its balance and are not the rows' own condition.
+The second column is a development run of the same command with `--hold-level 255` at commit bf09122, which
+changes nothing in the bench's path, made to isolate the dither. With the fraction at zero the sigma-delta never
+carries, and the saved dither stayed low. The sideband at f_ref/2, where a dither of period two reference cycles
+puts its own tone, was read afterwards from each run's ck0 by `measure.sidebands` over the same six cycles at
+half the reference frequency. The bench itself prints only f_ref and 2 f_ref.
+
+Run M's window at ff_cold, 300 MHz, whose sigma-delta crossed idac's major carry three times, read spur_half
+−19.1 dBc (design review, finding N5). With the dither on its own leg, the toggle moves the ring by 0.24 ps from
+one cycle to the next, and spur_half reads −47.5 dBc against −46.8 dBc with the dither held low, so the dither
+costs spur_half nothing that these runs resolve. Its own tone lies at f_ref/2, at −50.4 dBc. spur_inj and the
+phase error in both runs come from the ring held 1.2 % from its balance and are not the rows' own condition.
 
 ## The skew bench
 
