@@ -231,7 +231,7 @@ def fitted_period(times, start, stop):
 
 
 class Plan:
-    """One deck's changes, one a period of x from first, and its half of the park toggles.
+    """One deck's changes, one a period of x from first, and its share of the park toggles.
 
     kind "dac" carries the code between CODES with the band at BANDS[0] and takes toggles 0 to 7 of the walk;
     kind "band" steps the band between BANDS with the code at CODES[0] and takes toggles 8 to 15; kind "dither"
