@@ -67,22 +67,25 @@ tile's receiver inputs. The sampler idles without injection, so its input device
 
 A first run of 10 ns measures the settled periods of bands 16 and 15 at code 255, each over the last 2 ns of
 3.2 ns in the band, and the phase hit of one DAC carry each way. The 2 ns hold 4.6 cycles of band 15 at ss_cold
-(2.28 GHz), where the 1 ns of the earlier 7.6 ns run held two. Two runs then make 16 DAC major carries (255 to 256
-and back) and 16 band steps between 15 and 16, which flip all five band bits and both coarse current bits. In each
+(2.28 GHz), where the 1 ns of the earlier 7.6 ns run held two. Three runs then make 16 DAC major carries (255 to
+256 and back), 16 band steps between 15 and 16, which flip all five band bits and both coarse current bits, and
+16 toggles of idac's dither leg at code 255, which is what the tracker's sigma-delta does with the level between
+255 and 256. In each
 run the changes come one period of x apart from 1.4 ns, or from six ring periods of band 16 where that is later
 (2.44 ns at ss_cold), so that the 4.5 periods read before the first change come after the ring has started. We make x's period a whole number of band 16's ring periods and three sixteenths (with f_ref at most
 300 MHz, and with room for 0.5 ns and 3.5 periods of the slower band after each change) plus the mean carry hit, so successive carries land three sixteenths of a ring cycle apart and 16 of them
-on every sixteenth. The code inputs change 100 ps before x falls, so the same run serves the present idac and one
-that retimes its bits on x. Park toggles 16 times over the two runs, a divided period and a twelfth apart, so its
-edges walk over the divider's phases and every park and release must take effect. The bench's log lists ck0's
-phase step at every carry and band step.
+on every sixteenth. The dither run's x leaves the carry hit out, since its toggles barely move the ring. The code inputs change 100 ps before x falls, so the same run serves the present idac and one
+that retimes its bits on x. Park toggles 16 times over the carries' and band steps' runs, a divided period and a
+twelfth apart, so its edges walk over the divider's phases and every park and release must take effect. The
+dither run holds park low. The bench's log lists ck0's phase step at every carry, band step and dither toggle.
 
-The two runs share nothing, so the bench runs them at the same time, which cuts its wall time by a third to a half.
-Each starts from reset with the ring's held state. The first (codes_dac) makes the carries at band 16 and the
-walk's first eight park toggles. The second (codes_band) makes the band steps at code 255 and the other eight
-toggles, each eight whole divided periods earlier than in the walk, so every toggle keeps its phase after the
-divider's reset. Each run is judged against its own band schedule, change times and toggles, and the figures below
-combine both. Counts are summed, a phase step is the worst of either run, and each gap is taken over all 16 phases
+The runs share nothing, so the bench runs two at a time and the third when one of them ends. Two at once cut the
+wall time of the two-run bench by a third to a half. Each starts from reset with the ring's held state. The first
+(codes_dac) makes the carries at band 16 and the walk's first eight park toggles. The second (codes_band) makes the
+band steps at code 255 and the other eight toggles, each eight whole divided periods earlier than in the walk, so
+every toggle keeps its phase after the divider's reset. The third (codes_dither) toggles the dither leg at band
+16, code 255. Each run is judged against its own band schedule, change times and toggles, and the figures below
+combine them. Counts are summed, a phase step is the worst of any run, and each gap is taken over all 16 phases
 of its kind.
 
 | figure | meaning |
@@ -91,6 +94,7 @@ of its kind.
 | iq_swaps | forwarded edges out of the order I rise, Q rise, I fall, Q fall, from the divider's reset through the run, at the pad and at the far end |
 | phase_dev_ps | largest step of ck0's phase at a change, from lines through its crossings before the change and from 0.5 ns after it, positive when late |
 | phase_dev_dac_ps | the same over the DAC carries alone |
+| phase_dev_dither_ps | the same over the dither leg's toggles alone (phase_dev_ps takes them too) |
 | parks_missed | parks that did not hold the outputs for a divided cycle, and releases after which I did not rise within 1.4 divided periods |
 | phase_gap_dac, park_gap | the largest share of a cycle that no DAC carry (ring phase) or no park toggle (divider phase) fell in |
 
@@ -115,7 +119,8 @@ The band steps' figures include the late frequency change itself, about 30 ps at
 band steps land over less of the ring cycle than the carries (their largest gap is 0.15 of a cycle at tt, 0.24 at
 ss_hot and 0.63 at ss_cold), because x's period is set for the carries. The DAC carries never made a runt, but
 each one costs ck0 between 5 and 35 ps, late in both directions and more going down, against the 1 ps budget for
-a major carry (sourcelock architecture, Blocks), which stays open until idac's carry is mended (review-l1).
+a major carry (sourcelock architecture, Blocks), which stays open until idac's carry is mended (review-l1). The
+tracker's dither no longer crosses it (The dither leg, below).
 
 At ff_cold trap still stops on "Timestep too small" at band0 within the first 1.5 ns of both runs, and the bench
 repeats them under gear, which now runs to the end. Run G's repeat stopped at 39 ns at a band step, before the
@@ -138,6 +143,30 @@ benches/codes.py" --command --corner CORNER` (the command of `make codes-CORNER`
 At ss_cold the ring runs so slowly in these bands that x's period is set by the 3.5 periods of band 15 that the
 line after each change needs, not by the 300 MHz bound, so the run is longer and costs more. Every run was clean
 of ngspice errors.
+
+### The dither leg
+
+The tracker's sigma-delta bit now drives a leg of idac of its own (idac's port d, one LSB), so a level between
+255 and 256 toggles that leg and never the major carry. The third run of the bench toggles it 16 times at band 16,
+code 255. The table is from `signoff sim signoff/sourcelock.toml codes --corner CORNER` on the schematic, tt at
+commit c279235 and ss_cold and ff_hot at e74db82, which adds nothing in the bench's path, each corner run alone.
+The crossing ff_cold, where the design review read the carry's hit at 26.7 ps, ran by `make codes-ff_cold` at
+commit ace044c. The carries' and band steps' figures come from the same runs. CPU is the bench's own sum of its
+four ngspice runs. Every run was clean of ngspice errors and none needed gear.
+
+| corner | band 16 / 15 at code 255 (GHz) | dither toggles, ck0 (ps) | phase_dev_dither_ps | phase_dev_dac_ps | DAC up / down, ck0 (ps) | band 16 to 15 / 15 to 16, ck0 (ps) | runts | iq_swaps | parks_missed | CPU (min) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 4.431 / 3.983 | −0.2 to +0.3 | 0.328 | 27.94 | +14.4 to +20.4 / +25.5 to +27.9 | −48.3 to −40.0 / +27.7 to +39.5 | 0 | 0 | 0 | 10.27 |
+| ss_cold | 3.293 / 3.117 | −0.3 to +0.3 | 0.337 | 31.08 | +9.8 to +17.0 / +26.3 to +31.1 | −46.8 to −23.4 / −24.9 to −14.7 | 0 | 0 | 0 | 11.60 |
+| ff_hot | 6.192 / 5.367 | −0.1 to +0.3 | 0.335 | 22.12 | +14.6 to +17.5 / +21.2 to +22.1 | −42.6 to −42.1 / +59.1 to +59.4 | 0 | 0 | 0 | 8.85 |
+| ff_cold (crossing) | 6.104 / 5.131 | −0.2 to +0.3 | 0.331 | 24.05 | +19.6 to +22.5 / +23.7 to +24.0 | −36.1 to −34.8 / +49.4 to +50.9 | 0 | 0 | 0 | 8.09 |
+
+A dither toggle moves ck0 by a third of a picosecond at worst, against 22 to 31 ps for the major carry that the
+old tracker toggled at the same level, so the sigma-delta no longer reaches the 1 ps budget of a major carry. The
+carry itself is unchanged (review-l1) and is now met only when the level's integer part crosses 255 and 256. The
+idac bench (`benches/idac.sp`, `benches/ngrun benches/idac.sp --corner tt`, commit e74db82, schematic) reads the
+dither leg's step at code 255, coarse step 2, gain 1, as 1.003 LSB, and code 255 with the dither 0.024 LSB above
+code 256.
 
 ### Carries and band steps in two runs
 
