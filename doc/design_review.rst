@@ -406,8 +406,12 @@ Review of the segmented injection and the free-running reads
    * - N5
      - The ΣΔ dither toggles idac's major carry at mid-code.
      - Design
-     - The dither bit on its own unit leg.
-     - Not built yet (review-n5, spur_half).
+     - The dither bit drives a one-LSB leg of its own in idac (port d), and the binary bits carry the integer
+       code alone (rtl/tracker.sv, analog/idac.sp). The acquisition gear still steps the binary code.
+     - Codes bench, a deck toggling d at band 16, code 255 (schematic): 0.33 to 0.34 ps on ck0 at tt, ss_cold
+       and ff_hot (commits c279235 and e74db82) against 22 to 31 ps for the major carry. ``make loop-dither``
+       at ff_cold, 300 MHz, the level held at 255.5 in the tracking gear (commit 3abbe6f, schematic, doc/loop.md):
+       spur_half −47.5 dBc, and −46.8 dBc with the level at 255.0 and the dither low.
    * - N6
      - The ring runs faster hot, so ss at 125 °C and ff at −40 °C were not its extremes. At ff, 125 °C no band
        reached 3.2 GHz.
