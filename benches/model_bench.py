@@ -14,7 +14,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "model")
 import logic_bench  # noqa: E402
 import measure  # noqa: E402
 import noise_budget as budget  # noqa: E402
-from tile import CODE_BITS, RATIO, SimulationFailed, Tile, band_walk, waves  # noqa: E402
+from tile import BAND_TABLE, CODE_BITS, RATIO, SimulationFailed, Tile, band_walk, waves  # noqa: E402
 
 INJECTION_RATIO = RATIO // 2
 BANDS = 32
@@ -55,6 +55,11 @@ JITTER_BAND = (1e4, 1e8)
 # the plan's jitter target: the sampler linearised there gives the extra 1 ps prints
 BUDGETED_JITTER = 1e-12
 EDGE = 20e-12
+# ngspice runs side by side within a point, each one thread
+WORKERS = 3
+# a band's frequency share an LSB that the run-ahead guesses with before it has fitted one (tt: 3.6e-4 at 4.7 GHz,
+# 3.7e-4 at 3.2 GHz)
+GUESS_LSB_SHARE = 3.6e-4
 
 # the phase outputs' buffers into their loads, and the sampler's input gates on the even phases
 PHASE_LOADS = """Xb0 p0 ck0 vdd 0 outbuf
@@ -115,32 +120,55 @@ Xdac code0 code1 code2 code3 code4 code5 code6 code7 code8 gain0 gain1 band3 ban
 {RING.format(inj=0)}
 {PHASE_LOADS}"""
 
-    def place(self):
-        """Band, code and DAC gain (Hz an LSB) for a free-running 16 f_ref, from mid-code runs and one more code."""
+    def search(self, frequency, note):
+        """Band, code and DAC gain (Hz an LSB) for a free-running 16 f_ref, from mid-code runs and one more code;
+        frequency(band, code) gives a run's result."""
         target = self.fout
         low, high, seen = 0, BANDS - 1, {}
         while low < high:
             band = (low + high) // 2
-            seen[band] = self.frequency(band, MID_CODE, GAIN, step="2p")
+            seen[band] = frequency(band, MID_CODE)
             if seen[band] < target:
                 low = band + 1
             else:
                 high = band
         if low not in seen:
-            seen[low] = self.frequency(low, MID_CODE, GAIN, step="2p")
+            seen[low] = frequency(low, MID_CODE)
         for band in sorted(seen):
-            self.note(f"band {band} at mid-code: {seen[band] / 1e9:.4f} GHz")
+            note(f"band {band} at mid-code: {seen[band] / 1e9:.4f} GHz")
         # The nearer band at mid-code first. Where the bands are out of order at a coarse step its DAC may not
         # reach the target, and the walk steps on to the neighbour.
         first = min((band for band in (low - 1, low, low + 1) if band in seen),
                     key=lambda band: abs(seen[band] - target))
-        placed = band_walk(lambda band, code: self.frequency(band, code, GAIN, step="2p"), first, target, DAC_SPAN,
-                           self.note, seen)
-        self.note(f"band {placed['band']}, code {placed['code']:.1f}, DAC gain {placed['lsb_hz'] / 1e6:.4f} MHz an LSB")
+        placed = band_walk(frequency, first, target, DAC_SPAN, note, seen)
+        note(f"band {placed['band']}, code {placed['code']:.1f}, DAC gain {placed['lsb_hz'] / 1e6:.4f} MHz an LSB")
         return {**placed, "seen_mid_hz": dict(seen)}
 
-    def dac(self, band, code):
-        """ictl at the code and 16 LSB above, and the noise of bias and DAC on ictl (V^2/Hz)."""
+    def place(self, pool):
+        """search() on runs in pool, with the runs it will most likely ask for next started ahead.
+
+        The search is played on the results so far and guesses for the rest, and the first WORKERS runs it asks
+        for that have no result run side by side. Only the runs that the search itself asks for reach it, so its
+        bands, code and gain are the serial search's, and a guess that was wrong costs one wasted run. The first
+        run goes alone: the corners move the band table by up to a factor of two from tt (band 15 at 2.26 GHz at
+        ss_cold), so guesses before a result would mostly be wasted, and a slow band's run is long.
+        """
+        known, running = {}, {}
+        while True:
+            wanted = [run for run in plan(self.search, known) if run not in known]
+            if not wanted:
+                break
+            for run in wanted[:WORKERS if known else 1]:
+                if sum(not future.done() for future in running.values()) >= WORKERS:
+                    break
+                if run not in running:
+                    running[run] = pool.submit(self.frequency, *run, GAIN, step="2p")
+            known[wanted[0]] = running.pop(wanted[0]).result()
+        return self.search(lambda band, code: known[(band, code)], self.note)
+
+    def dac(self, band, code, pool):
+        """ictl at the code and 16 LSB above, and the noise of bias and DAC on ictl (V^2/Hz); the two runs side by
+        side in pool."""
         def deck(value, noise):
             levels = {**self.bits("band", band, 5), **self.bits("code", value, CODE_BITS),
                       **self.bits("gain", GAIN, 2), "bias_en": 1}
@@ -164,13 +192,16 @@ print v(ictl)
 {analysis}
 .endc"""
 
-        values = []
-        for value, noise, name in ((code, True, "dac"), (min(code + 16, TOP_CODE), False, "dac_step")):
+        def ictl(value, noise, name):
             log = self.spice(name, deck(value, noise))
             found = re.search(r"^v\(ictl\)\s*=\s*([-+0-9.eE]+)", log, re.M)
             if not found:
                 raise SimulationFailed(f"{name}: no ictl in the log")
-            values.append(float(found.group(1)))
+            return float(found.group(1))
+
+        runs = [pool.submit(ictl, value, noise, name)
+                for value, noise, name in ((code, True, "dac"), (min(code + 16, TOP_CODE), False, "dac_step"))]
+        values = [run.result() for run in runs]
         data = numpy.loadtxt(self.folder / "dac_noise.dat", ndmin=2)
         step = (values[1] - values[0]) / (min(code + 16, TOP_CODE) - code)
         if step >= 0:
@@ -303,6 +334,39 @@ wrdata path_noise.dat inoise_spectrum
         return data[:, 0], data[:, 1]
 
 
+def guess(known, band, code):
+    """A free-running frequency for the run-ahead: the band's mid-code run or the band table scaled by the nearest
+    band that has run, moved by an LSB's share of it that a run of another code gave, or GUESS_LSB_SHARE."""
+    mids = {number: value for (number, at), value in known.items() if at == MID_CODE and value > 0}
+    if band in mids:
+        base = mids[band]
+    elif mids:
+        nearest = min(mids, key=lambda number: (abs(number - band), number))
+        base = BAND_TABLE[band] * mids[nearest] / BAND_TABLE[nearest]
+    else:
+        base = BAND_TABLE[band]
+    shares = [(value / mids[number] - 1) / (at - MID_CODE) for (number, at), value in known.items()
+              if at != MID_CODE and number in mids and value > 0]
+    share = shares[-1] if shares else GUESS_LSB_SHARE
+    return base * (1 + share * (code - MID_CODE))
+
+
+def plan(search, known):
+    """The (band, code) runs that search(frequency, note) asks for, in order, played on the known results and
+    guesses for the rest; the first run without a result is the one the search needs next."""
+    asked = []
+
+    def frequency(band, code):
+        asked.append((band, code))
+        return known[(band, code)] if (band, code) in known else guess(known, band, code)
+
+    try:
+        search(frequency, lambda text: None)
+    except (SimulationFailed, ValueError):
+        pass
+    return asked
+
+
 def ring_crossings(data):
     difference = data["v(p0)"] - data["v(p4)"]
     return measure.crossings(data["time"], difference, 0.0, "rise")
@@ -310,22 +374,24 @@ def ring_crossings(data):
 
 def measure_blocks(bench):
     """Every fit the model takes, measured on transistors at the bench's corner; a dict of plain numbers."""
-    placed = bench.place()
-    band, code = placed["band"], int(round(placed["code"]))
-    ictl, ictl_per_lsb, dac_frequency, dac_psd = bench.dac(band, code)
-    period_guess = 1.0 / bench.fout
-
     # The path noise runs beside the kicks, and the bias points' noise runs beside the injections, which are
     # placed on the period that the kicks measure. With the injections on the target period instead, the fitted
     # beta moved from 0.68 to 0.79 at tt, 300 MHz, so they wait for the kicks.
-    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        placed = bench.place(pool)
+        band, code = placed["band"], int(round(placed["code"]))
+        ictl, ictl_per_lsb, dac_frequency, dac_psd = bench.dac(band, code, pool)
+        period_guess = 1.0 / bench.fout
+        # Every run goes through the pool, which a wrong guess of the band search may still hold a run in.
+        kicked = pool.submit(bench.kicks, band, ictl, period_guess)
         path = pool.submit(bench.path_noise)
-        data, kick_times = bench.kicks(band, ictl, period_guess)
+        data, kick_times = kicked.result()
         return fits(bench, placed, ictl, ictl_per_lsb, dac_frequency, dac_psd, data, kick_times, path, pool)
 
 
 def fits(bench, placed, ictl, ictl_per_lsb, dac_frequency, dac_psd, data, kick_times, path, pool):
-    """measure_blocks' fits from the kick run, with the injection run in pool beside the bias points' noise runs."""
+    """measure_blocks' fits from the kick run, with the injection run in pool beside the bias points' noise runs,
+    which take the pool's other workers."""
     band = placed["band"]
     period_guess = 1.0 / bench.fout
     crossings = ring_crossings(data)
@@ -337,11 +403,12 @@ def fits(bench, placed, ictl, ictl_per_lsb, dac_frequency, dac_psd, data, kick_t
     # bias points: the ring's node voltages over one undisturbed period before the first kick
     reference = crossings[crossings < kick_times[0] - 2 * period][-1]
     grid = numpy.arange(BIAS_POINTS) / BIAS_POINTS
-    flicker, white, noise_frequency = [], [], None
-    for index, phase in enumerate(grid):
-        moment = reference + phase * period
-        levels = [float(numpy.interp(moment, data["time"], data[f"v(p{node})"])) for node in range(8)]
-        noise_frequency, psd = bench.node_noise(band, ictl, levels, index)
+    levels = [[float(numpy.interp(reference + phase * period, data["time"], data[f"v(p{node})"]))
+               for node in range(8)] for phase in grid]
+    noises = [pool.submit(bench.node_noise, band, ictl, level, index) for index, level in enumerate(levels)]
+    flicker, white = [], []
+    for noise in noises:
+        noise_frequency, psd = noise.result()
         parts = budget.flicker_white(noise_frequency, psd)
         flicker.append(parts[0])
         white.append(parts[1])
@@ -421,12 +488,13 @@ def cold_start(folder, fit):
     sources = [logic_bench.ROOT / "tests/logic_tb.sv", *sorted((logic_bench.ROOT / "model/sv").glob("*.sv")),
                *(logic_bench.ROOT / path for path in logic_bench.RTL)]
     logic_bench.compile_bench(folder, "logic_tb", sources, binary)
+    arguments = [["+scenario=cold", f"+fref={fit['fref_hz']}", f"+phase={phase}", f"+band_low_hz={low_hz}",
+                  f"+band_ratio={ratio}", f"+lsb_scale={scale}", f"+beta={fit['beta']}", f"+span={fit['span']}"]
+                 for phase in COLD_PHASES]
+    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        texts = list(pool.map(lambda plusargs: logic_bench.simulate(binary, plusargs), arguments))
     times, steps = [], []
-    for phase in COLD_PHASES:
-        text = logic_bench.simulate(binary, ["+scenario=cold", f"+fref={fit['fref_hz']}", f"+phase={phase}",
-                                             f"+band_low_hz={low_hz}", f"+band_ratio={ratio}",
-                                             f"+lsb_scale={scale}", f"+beta={fit['beta']}",
-                                             f"+span={fit['span']}"])
+    for phase, text in zip(COLD_PHASES, texts):
         (folder / f"cold_{phase:+.4f}.log").write_text(text)
         _, microseconds = logic_bench.lock_time(text)
         steps.append(cold_step(text))

@@ -295,3 +295,46 @@ def test_span_from_the_locking_range():
     for il_slow, beta in ((0.01, 0.0), (0.0, 0.8), (-0.01, 0.8)):
         with pytest.raises(ValueError):
             model_bench.span(il_slow, beta)
+
+
+@pytest.mark.parametrize("fout, scale", [(4.8e9, 1.0), (3.2e9, 1.0), (4.8e9, 0.85), (3.2e9, 1.15), (4.8e9, 0.57),
+                                         (3.2e9, 1.9)])
+def test_the_run_ahead_places_as_the_serial_search_does(fout, scale):
+    import concurrent.futures
+    import threading
+    from tile import BAND_TABLE
+
+    bench = model_bench.Bench.__new__(model_bench.Bench)
+    bench.fout = fout
+    bench.note = lambda text: None
+    lock = threading.Lock()
+    calls = []
+
+    def frequency(band, code, gain=model_bench.GAIN, step="2p"):
+        with lock:
+            calls.append((band, code))
+        # a band table out of the tt one's shape by up to 2 %, with a steeper DAC than the guess
+        return scale * BAND_TABLE[band] * (1 + 4e-4 * (code - 256)) * (1 + 0.004 * ((band * 7) % 5 - 2))
+
+    bench.frequency = frequency
+    try:
+        serial = bench.search(frequency, bench.note)
+    except model_bench.SimulationFailed as error:
+        serial = str(error)
+    asked = list(calls)
+    calls.clear()
+    with concurrent.futures.ThreadPoolExecutor(max_workers=model_bench.WORKERS) as pool:
+        try:
+            assert bench.place(pool) == serial
+        except model_bench.SimulationFailed as error:
+            assert str(error) == serial
+    assert set(asked) <= set(calls)
+    assert len(calls) == len(set(calls)) <= len(asked) + 2
+
+
+def test_the_run_ahead_asks_for_the_serial_searchs_next_run_first():
+    bench = model_bench.Bench.__new__(model_bench.Bench)
+    bench.fout = 4.8e9
+    known = {(15, 256): 3.9e9}
+    assert model_bench.plan(bench.search, {})[0] == (15, 256)
+    assert model_bench.plan(bench.search, known)[:2] == [(15, 256), (23, 256)]

@@ -1,3 +1,4 @@
+import concurrent.futures
 import pathlib
 import re
 import sys
@@ -184,6 +185,11 @@ def model(tmp_path):
     return model_bench.Bench(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", 0.665, 2e8)
 
 
+def place(model):
+    with concurrent.futures.ThreadPoolExecutor(max_workers=model_bench.WORKERS) as pool:
+        return model.place(pool)
+
+
 def test_model_place_times_slow_bands_and_walks_past_a_bands_top(model, monkeypatch):
     # band 15, the binary search's first, runs at 1.5 GHz; band 22 lies nearest 3.2 GHz at mid-code but its DAC
     # reaches only 3.196 GHz, and band 23 holds 3.2 GHz at code 172
@@ -194,7 +200,7 @@ def test_model_place_times_slow_bands_and_walks_past_a_bands_top(model, monkeypa
     def ring(band, code):
         return mids[band] * (1 + shares[band] * (code - 256))
     monkeypatch.setattr(model, "spice", windowed(ring))
-    placed = model.place()
+    placed = place(model)
     assert placed["band"] == 23 and ring(23, placed["code"]) == pytest.approx(3.2e9, rel=1e-5)
     # the slow bands of the binary search are timed, so the band table has them all
     assert set(placed["seen_mid_hz"]) == {15, 19, 21, 22, 23}
@@ -208,4 +214,4 @@ def test_model_place_fails_where_no_band_reaches(model, monkeypatch):
     mids = {band: 4.2e9 * 1.04 ** band for band in range(32)}
     monkeypatch.setattr(model, "frequency", lambda band, code, gain, periods=4, step="1p": spread(mids)(band, code))
     with pytest.raises(model_bench.SimulationFailed, match=r"no band reaches 3\.200 GHz"):
-        model.place()
+        place(model)

@@ -272,6 +272,27 @@ needs both less CPU in all (about 390 CPU-minutes now, 330 at most on 8 cores) a
 200 MHz, which the balance run and window at 3 ps would give if ff_cold ran clean there. The second needs a model
 point under about five minutes of wall time, since the model fault takes three rounds of two points.
 
+### Cuts after run N
+
+Each cut below was measured on the schematic with `signoff sim signoff/sourcelock.toml BENCH --corner tt -j 1`, one
+point at a time, while other work shared the machine, so a deck's own CPU varied by up to 40 % between runs. Where
+that happened the comparison is made on the chain of runs rather than the sum.
+
+| cut | commit | point | wall before (s) | wall after (s) | CPU before (s) | CPU after (s) | figures |
+|---|---|---|---|---|---|---|---|
+| model bench in three workers | MODEL_COMMIT | tt, 300 MHz | 173 | 150 | 182 | 188 | the same, every printed line |
+| model bench in three workers | MODEL_COMMIT | tt, 200 MHz | 237 | 197 | 246 | 236 | the same, every printed line |
+
+The model bench runs its decks in a pool of three workers. The band search plays the serial binary search on the
+results it has and on guesses from the band table for the rest, and runs the next three decks that the search
+would ask for side by side; only the runs that the search asks for reach it, so the bands it probed, the band
+table and the code are the serial search's. Its six frequency runs took three rounds in place of six at both
+points, with no wasted run. The two DAC runs, the sixteen bias points beside the injection run and the four
+cold starts in Icarus also run side by side. The kick run and the injection run stay one after the other, since
+the injections are placed on the period that the kicks measure, and they are now about 80 % of a point's wall
+time (122 of 150 s at tt, 300 MHz). The model fault's rounds therefore shrink by about 15 %, not by the half that
+would bring its six points under 8 minutes.
+
 The run D table below is the earlier design's, kept for comparison.
 
 ### Run D
