@@ -280,8 +280,8 @@ that happened the comparison is made on the chain of runs rather than the sum.
 
 | cut | commit | point | wall before (s) | wall after (s) | CPU before (s) | CPU after (s) | figures |
 |---|---|---|---|---|---|---|---|
-| model bench in three workers | MODEL_COMMIT | tt, 300 MHz | 173 | 150 | 182 | 188 | the same, every printed line |
-| model bench in three workers | MODEL_COMMIT | tt, 200 MHz | 237 | 197 | 246 | 236 | the same, every printed line |
+| model bench in three workers | 6b11064 | tt, 300 MHz | 173 | 150 | 182 | 188 | the same, every printed line |
+| model bench in three workers | 6b11064 | tt, 200 MHz | 237 | 197 | 246 | 236 | the same, every printed line |
 
 The model bench runs its decks in a pool of three workers. The band search plays the serial binary search on the
 results it has and on guesses from the band table for the rest, and runs the next three decks that the search
