@@ -44,8 +44,8 @@ BIAS_STEPS = 4
 GUIDED_LIMIT = 6
 PROBE_LIMIT = 24
 
-# offset trim, searched as the logic does it: a SAR from the MSB with cal high, after the search, with the ring
-# running at the code found and locked by the injection
+# offset trim, with cal high, after the search, with the ring running at the code found and locked by the
+# injection; the logic runs a SAR from the MSB, and calibrate() ends on the same code
 TRIM_BITS = 6
 TRIM_TOP = (1 << TRIM_BITS) - 1
 CAL_STEP = "2p"
@@ -75,28 +75,20 @@ Cw_short_b4 short_b4 0 {cw}
 # The logic holds each trial code for a cycle before it counts the decisions of the next four cycles, so each
 # decision it counts sees the code settled, as a run started from the operating point at that code does. The runs
 # are noiseless, so every decision of a bit's majority would be the same and one decision a bit stands for it.
-CALIBRATE = """.control
+# A trial runs the SAR's transient at one code and reads its decision and the comparator's resolve time.
+TRIAL = """.control
 alterparam toff = 0
 alterparam cal = 1
-let code = 0
-let weight = {top}
-repeat {bits}
-  setplot const
-  let trial = code + weight
-  alterparam otrim = $&trial
-  reset
-  tran {step} $&tfinish
-  meas tran decision find v(dec) at=$&tread
-  let early = decision gt vhalf
-  echo "trial = $&trial"
-  echo "early = $&early"
-  if early
-    let code = trial
-  end
-  let weight = weight/2
-end
-setplot const
-echo "code = $&code"
+alterparam otrim = {code}
+reset
+tran {step} $&tfinish
+meas tran decision find v(dec) at=$&tread
+meas tran strobe_rise when v(xsampler.strobe)=$&vhalf rise=1 td=$&tsearch
+let spread = abs(v(xsampler.d_op)-v(xsampler.d_om))
+meas tran resolved when spread=$&vhalf rise=1 td=$&strobe_rise
+let threshold = vhalf
+let resolve = resolved - strobe_rise
+print decision threshold resolve
 .endc
 .end
 """
@@ -146,10 +138,11 @@ class Probe:
     resolve: float
 
 
-def parse_probe(text):
-    """One run's printed values; raises ValueError if any is missing or not a number."""
-    values = {}
-    for name in ("shift", "decision", "threshold", "resolve"):
+def parse_probe(text, names=("shift", "decision", "threshold", "resolve")):
+    """One run's printed values; raises ValueError if any is missing or not a number. A trim trial prints no
+    shift, and its probe has None there."""
+    values = {"shift": None}
+    for name in names:
         found = re.findall(rf"^{name} = (\S+)$", text, re.M)
         if len(found) != 1:
             raise ValueError(f"{name} is missing or repeated")
@@ -160,47 +153,6 @@ def parse_probe(text):
         if not math.isfinite(values[name]):
             raise ValueError(f"{name} is not finite: {found[0]}")
     return Probe(early=values["decision"] > values["threshold"], shift=values["shift"], resolve=values["resolve"])
-
-
-def sar(decide):
-    """Trim code from a SAR over the bits from the MSB; decide(code) is True while the offset reads positive."""
-    code = 0
-    for bit in reversed(range(TRIM_BITS)):
-        trial = code + (1 << bit)
-        if decide(trial):
-            code = trial
-    return code
-
-
-def parse_calibration(text):
-    """Trim code of one calibration run; raises ValueError unless its printed trials and decisions make a SAR
-    that ends on its printed code."""
-    values = {}
-    for name in ("trial", "early", "code"):
-        found = re.findall(rf"^{name} = (\S+)$", text, re.M)
-        try:
-            values[name] = [float(value) for value in found]
-        except ValueError:
-            raise ValueError(f"{name} is not a number") from None
-        if not all(math.isfinite(value) and value == round(value) for value in values[name]):
-            raise ValueError(f"{name} is not a whole number")
-    if len(values["trial"]) != TRIM_BITS or len(values["early"]) != TRIM_BITS or len(values["code"]) != 1:
-        raise ValueError(f"expected {TRIM_BITS} trials and decisions and one code")
-    if any(early not in (0.0, 1.0) for early in values["early"]):
-        raise ValueError("a decision is neither 0 nor 1")
-    decisions = dict(zip((int(trial) for trial in values["trial"]), (bool(early) for early in values["early"])))
-    asked = []
-
-    def decide(trial):
-        asked.append(trial)
-        if trial not in decisions:
-            raise ValueError(f"trial {trial} was not run")
-        return decisions[trial]
-
-    code = sar(decide)
-    if asked != [int(trial) for trial in values["trial"]] or code != int(values["code"][0]):
-        raise ValueError("the trials do not follow the SAR")
-    return code
 
 
 @dataclasses.dataclass
@@ -245,15 +197,17 @@ def locate(sightings, scale):
 
 
 class Prior:
-    """Starting point, time constant, scale and scouting bias for the next seed, from the seeds already found."""
+    """Starting point, time constant, scale and scouting bias for the next seed, from the seeds already found, on a
+    grid of grid points (the bisection's toff grid, or the trim codes)."""
 
-    def __init__(self):
+    def __init__(self, grid=POINTS):
+        self.grid = grid
         self.points = []
         self.fits = []
         self.biases = []
 
     def start(self):
-        return round(statistics.median(self.points)) if self.points else POINTS // 2
+        return round(statistics.median(self.points)) if self.points else self.grid // 2
 
     def tau(self):
         """Regeneration time constant in ps, from a line with one intercept a seed."""
@@ -281,8 +235,11 @@ class Prior:
         low, _ = search.bracket()
         self.points.append(low)
         centre = locate(search.sightings(exact=True, scouts=False), None)
-        low, high = bracket(search.scouts)
-        if 0 < low < high < POINTS and max(centre - low, high - centre) <= FAR_STEPS:
+        # a trim search that ended on one trial, at an end of the trim, places no null to learn from
+        if centre is None:
+            return
+        low, high = bracket(search.scouts, self.grid)
+        if 0 < low < high < self.grid and max(centre - low, high - centre) <= FAR_STEPS:
             scouted = locate(search.sightings(exact=False, bias=0.0), None)
             self.biases.append(min(max(centre - scouted, -BIAS_STEPS), BIAS_STEPS))
         fit = [(time, math.log(abs(position - centre)))
@@ -292,10 +249,10 @@ class Prior:
             self.fits.append(fit)
 
 
-def bracket(probes):
+def bracket(probes, grid=POINTS):
     """Last early and first late grid point, with the grid ends standing in for missing ones."""
     low = max((point for point, probe in probes.items() if probe.early), default=0)
-    high = min((point for point, probe in probes.items() if not probe.early), default=POINTS)
+    high = min((point for point, probe in probes.items() if not probe.early), default=grid)
     return low, high
 
 
@@ -313,15 +270,14 @@ class Search:
         self.scouts = {}
 
     def bracket(self):
-        low, high = bracket(self.probes)
+        low, high = bracket(self.probes, self.prior.grid)
         if low >= high:
-            raise RuntimeError("decisions are not monotonic in toff: "
-                               f"early at {toff_ps(low):g} ps, late at {toff_ps(high):g} ps")
+            raise RuntimeError(f"decisions are not monotonic: early at grid point {low}, late at {high}")
         return low, high
 
     def add(self, point, probe, exact=True):
         runs = self.probes if exact else self.scouts
-        if point in runs or not 0 < point < POINTS:
+        if point in runs or not 0 < point < self.prior.grid:
             raise ValueError(f"grid point {point} is taken or outside the grid")
         runs[point] = probe
         self.bracket()
@@ -362,11 +318,11 @@ class Search:
         scale = self.prior.scale()
 
         # scouting, until the scouts have seen both sides
-        low, high = bracket(self.scouts)
-        one_sided = low == 0 or high == POINTS
+        low, high = bracket(self.scouts, self.prior.grid)
+        one_sided = low == 0 or high == self.prior.grid
         if not self.probes and high - low > 1 and one_sided and len(self.scouts) < SCOUT_LIMIT:
             if not self.scouts:
-                return min(max(self.prior.start(), 1), POINTS - 1), False
+                return min(max(self.prior.start(), 1), self.prior.grid - 1), False
             guess = locate(self.sightings(exact=False, bias=0.0), scale)
             if guess is None:
                 return (low + high) // 2, False
@@ -395,8 +351,8 @@ def probe_deck(netlist, point, exact, code):
     return netlist + PROBE.format(toff=f"{toff_ps(point)!r}e-12", step=EXACT_STEP if exact else SCOUT_STEP, code=code)
 
 
-def calibration_deck(netlist):
-    return netlist + SHORT + CALIBRATE.format(top=1 << (TRIM_BITS - 1), bits=TRIM_BITS, step=CAL_STEP)
+def trial_deck(netlist, code):
+    return netlist + SHORT + TRIAL.format(code=code, step=CAL_STEP)
 
 
 def run_deck(folder, name, deck, what):
@@ -431,21 +387,37 @@ def run_probe(folder, netlist, point, exact, code):
         raise RuntimeError(f"{error}; see {folder / name}.log") from None
 
 
-def calibrate(folder, netlist):
-    """Trim code that the start-up calibration finds; raises RuntimeError if a run fails."""
-    log = run_deck(folder, "calibration", calibration_deck(netlist), "in the calibration")
-    try:
-        return parse_calibration(log)
-    except ValueError as error:
-        raise RuntimeError(f"{error}; see {folder / 'calibration'}.log") from None
+def calibrate(folder, netlist, prior, runs):
+    """Trim code that the start-up calibration's SAR finds, and its trials as lines for runs; raises RuntimeError
+    if a run fails.
+
+    The trials run one code at a time, guided by their resolve times as the null's bisection is, until a code
+    that reads early has a late one next above it. The trim is monotonic (analog/sampler.sp), so the SAR ends on
+    that pair's lower code, and below code 1 and above code 63 it saturates at 0 and 63 as the grid's ends do.
+    The SAR's own six trials took twice the runs.
+    """
+    search = Search(prior)
+    while not search.done():
+        code, _ = search.next_run()
+        name = f"trim{code:02d}"
+        log = run_deck(folder, name, trial_deck(netlist, code), f"at otrim {code}")
+        try:
+            trial = parse_probe(log, ("decision", "threshold", "resolve"))
+        except ValueError as error:
+            raise RuntimeError(f"{error}; see {folder / name}.log") from None
+        search.add(code, trial)
+        runs.append(f"otrim trial {code} {'early' if trial.early else 'late'} {trial.resolve * 1e12:.3f}\n")
+    code, _ = search.bracket()
+    prior.learn(search)
+    return code
 
 
-def calibrated_null(cells, header, netlist, folder, seed, sigma, prior):
-    """Trim code and null in ps of one seed (None: no mismatch); raises RuntimeError if a run fails or the
-    null is out of range."""
+def calibrated_null(cells, header, netlist, folder, seed, sigma, prior, trim_prior):
+    """Trim code and null in ps of one seed (None: no mismatch), the trim searched on trim_prior; raises
+    RuntimeError if a run fails or the null is out of range."""
     name = "nominal" if seed is None else f"seed {seed}"
     folder.mkdir(parents=True, exist_ok=True)
-    for stale in [*folder.glob("probe*"), *folder.glob("scout*"), *folder.glob("calibration*")]:
+    for stale in [*folder.glob("probe*"), *folder.glob("scout*"), *folder.glob("trim*")]:
         stale.unlink()
     (folder / ".spiceinit").write_text(
         "set num_threads=1\nset ng_nomodcheck\nset numdgt=10\n"
@@ -455,7 +427,7 @@ def calibrated_null(cells, header, netlist, folder, seed, sigma, prior):
     search = Search(prior)
     runs = []
     try:
-        code = calibrate(folder, netlist)
+        code = calibrate(folder, netlist, trim_prior, runs)
         runs.append(f"otrim {code}\n")
         while not search.done():
             point, exact = search.next_run()
@@ -512,20 +484,21 @@ def main():
         sys.exit(f"sampler_offset: {error}")
     out = pathlib.Path(args.out or HERE.parent / "build/bench" / f"sampler_offset.{args.corner}").resolve()
 
-    prior = Prior()
+    prior, trim_prior = Prior(), Prior(TRIM_TOP + 1)
     nulls, codes = {}, {}
     try:
-        code, nominal = calibrated_null(cells, header, netlist + "\n", out / "nominal", None, args.sigma, prior)
+        code, nominal = calibrated_null(cells, header, netlist + "\n", out / "nominal", None, args.sigma, prior,
+                                        trim_prior)
         print(f"nominal_otrim = {code}", flush=True)
         print(f"nominal_null_ps = {nominal:.3f}", flush=True)
 
-        # The seeds are dealt out in turn to the workers, each with its own copy of the prior that the nominal
-        # run taught, so a given worker count always runs the same decks. The bisection ends on the same pair of
-        # grid points whichever runs guide it, so the nulls do not depend on the count.
+        # The seeds are dealt out in turn to the workers, each with its own copy of the priors that the nominal
+        # run taught, so a given worker count always runs the same decks. The searches end on the same pair of
+        # grid points whichever runs guide them, so the codes and nulls do not depend on the count.
         def worker(share):
-            own = copy.deepcopy(prior)
+            own, own_trim = copy.deepcopy(prior), copy.deepcopy(trim_prior)
             return [(seed, *calibrated_null(cells, header, netlist + "\n", out / f"seed{seed}", seed, args.sigma,
-                                            own)) for seed in share]
+                                            own, own_trim)) for seed in share]
 
         shares = [seeds[index::args.workers] for index in range(args.workers)]
         with concurrent.futures.ThreadPoolExecutor(max_workers=args.workers) as pool:

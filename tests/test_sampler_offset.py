@@ -158,12 +158,14 @@ def test_exact_runs_repeat_the_bisection_transient():
     assert f"tran {offset.SCOUT_STEP} $&tfinish\n" in offset.probe_deck("* netlist\n", 301, exact=False, code=37)
 
 
-def test_calibration_deck_matches_the_bisection_deck():
-    deck = offset.calibration_deck("* netlist\n")
+def test_trim_trials_repeat_the_calibration_transient():
+    deck = offset.trial_deck("* netlist\n", 37)
     assert "alterparam cal = 1\n" in deck
-    assert "let weight = 32\n" in deck
-    assert "repeat 6\n" in deck
+    assert "alterparam toff = 0\n" in deck
+    assert "alterparam otrim = 37\n" in deck
     assert f"tran {offset.CAL_STEP} $&tfinish\n" in deck
+    assert "meas tran decision find v(dec) at=$&tread\n" in deck
+    assert "meas tran decision find v(dec) at=$&tread\n" in offset.DECK.read_text()
     assert "Nshort_an short_a0 inj short_a4 " in deck and "Nshort_bn short_b0 inj short_b4 " in deck
 
 
@@ -189,6 +191,16 @@ def test_calibration_short_copies_the_ring_segments_it_names():
     assert f"tran {offset.CAL_STEP} $&tfinish\n" in bisection
 
 
+def sar(decide):
+    """The logic's SAR over the trim bits from the MSB; decide(code) is True while the offset reads positive."""
+    code = 0
+    for bit in reversed(range(offset.TRIM_BITS)):
+        trial = code + (1 << bit)
+        if decide(trial):
+            code = trial
+    return code
+
+
 def offset_reader(offset_lsb):
     """Decisions of a sampler whose offset falls one unit a code and crosses zero at code OFFSET_LSB."""
     return lambda code: offset_lsb - code > 0
@@ -197,7 +209,7 @@ def offset_reader(offset_lsb):
 @pytest.mark.parametrize("offset_lsb, code", [(37.5, 37), (31.5, 31), (0.5, 0), (-4.0, 0), (62.5, 62), (70.0, 63),
                                               (16.5, 16), (15.5, 15)])
 def test_sar_ends_on_the_last_code_that_reads_positive(offset_lsb, code):
-    assert offset.sar(offset_reader(offset_lsb)) == code
+    assert sar(offset_reader(offset_lsb)) == code
 
 
 def test_sar_asks_from_the_msb():
@@ -207,36 +219,32 @@ def test_sar_asks_from_the_msb():
         asked.append(code)
         return code < 20
 
-    assert offset.sar(decide) == 19
+    assert sar(decide) == 19
     assert asked == [32, 16, 24, 20, 18, 19]
 
 
-def calibration_log(offset_lsb, final=None):
-    lines = ["Doing analysis at TEMP = 25.000000 and TNOM = 27.000000"]
-    code = offset.sar(lambda trial: lines.extend([f"trial = {trial}", f"early = {int(offset_lsb - trial > 0)}"])
-                      or offset_lsb - trial > 0)
-    lines.append(f"code = {code if final is None else final}")
-    return "\n".join(lines) + "\n"
+def trim_search(offset_lsb, prior, scale=8.0):
+    """calibrate()'s search on a sampler whose offset crosses zero at code OFFSET_LSB, and its trial count."""
+    found = offset.Search(prior)
+    while not found.done():
+        code, _ = found.next_run()
+        distance = max(abs(code - offset_lsb), 1e-6)
+        resolve = 1e-12 * (offset.TAU_PS * math.log(1 + scale / distance) + 12.0)
+        found.add(code, offset.Probe(early=offset_reader(offset_lsb)(code), shift=None, resolve=resolve))
+    prior.learn(found)
+    return found.bracket()[0], len(found.probes)
 
 
-def test_calibration_log_is_read():
-    assert offset.parse_calibration(calibration_log(37.5)) == 37
-    assert offset.parse_calibration(calibration_log(5.2)) == 5
-
-
-@pytest.mark.parametrize("text", [
-    calibration_log(37.5, final=36),
-    calibration_log(37.5).replace("trial = 40", "trial = 41"),
-    calibration_log(37.5).replace("early = 0", "early = 1", 1),
-    calibration_log(37.5).replace("early = 1", "early = 0.5", 1),
-    calibration_log(37.5).replace("trial = 32", "trial = x"),
-    "\n".join(line for line in calibration_log(37.5).splitlines() if not line.startswith("trial = 36")),
-    calibration_log(37.5) + "code = 37\n",
-    "",
-])
-def test_garbled_or_inconsistent_calibration_fails(text):
-    with pytest.raises(ValueError):
-        offset.parse_calibration(text)
+def test_trim_search_ends_on_the_sars_code_in_fewer_trials():
+    prior = offset.Prior(offset.TRIM_TOP + 1)
+    generator = numpy.random.default_rng(11)
+    trials = []
+    for offset_lsb in [31.4] + list(generator.normal(30, 7, 32)) + [0.5, -4.0, 62.5, 70.0, 16.5, 15.5, 31.5, 32.5]:
+        code, count = trim_search(offset_lsb, prior, scale=generator.uniform(5, 12))
+        assert code == sar(offset_reader(offset_lsb))
+        trials.append(count)
+    assert numpy.mean(trials[5:33]) <= 3.5
+    assert max(trials) <= offset.GUIDED_LIMIT + offset.TRIM_BITS
 
 
 def test_summary_picks_the_seed_farthest_from_the_mean_of_either_sign():

@@ -282,6 +282,7 @@ that happened the comparison is made on the chain of runs rather than the sum.
 |---|---|---|---|---|---|---|---|
 | model bench in three workers | 6b11064 | tt, 300 MHz | 173 | 150 | 182 | 188 | the same, every printed line |
 | model bench in three workers | 6b11064 | tt, 200 MHz | 237 | 197 | 246 | 236 | the same, every printed line |
+| sampler trim by trials | SAMPLER_COMMIT | tt, 300 MHz, 32 seeds and the nominal | 152 | 143 | 406 | 301 | the same, every seed's otrim and null |
 
 The model bench runs its decks in a pool of three workers. The band search plays the serial binary search on the
 results it has and on guesses from the band table for the rest, and runs the next three decks that the search
@@ -292,6 +293,14 @@ cold starts in Icarus also run side by side. The kick run and the injection run 
 the injections are placed on the period that the kicks measure, and they are now about 80 % of a point's wall
 time (122 of 150 s at tt, 300 MHz). The model fault's rounds therefore shrink by about 15 %, not by the half that
 would bring its six points under 8 minutes.
+
+The sampler seeds' calibration ran the SAR's six transients a seed. It now runs one code a trial, placed by the
+comparator's resolve time as the null's bisection places its runs, until a code reads early and the next one late;
+the trim is monotonic, so the SAR ends on that code. The nominal and the 32 seeds took 101 trials in place of 198,
+and the null runs stayed at 104. Run by hand as `start_sampler_offsets()` runs it (three workers, the loop bench's
+netlist and header at tt, 4.8 GHz, schematic), every seed's otrim and null and every summary line came out the
+same. The sampler part is not on a loop point's longest chain, so the cut is CPU, about a quarter of it, or
+about 2 of a point's 35 CPU-minutes in run N's terms.
 
 The run D table below is the earlier design's, kept for comparison.
 

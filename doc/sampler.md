@@ -73,11 +73,13 @@ keeps the detector's full gain around zero.
 
 ## Residual offset
 
-`benches/sampler_offset.py` emulates the calibration for each of the 32 mismatch seeds. One ngspice run per seed
-holds the SAR in its control block, with cal high, p0 crossing mid-rail at the pulse centre as in the locked ring,
-and a copy of the ring's short between p0 and p4 (its always-on segment and the first segment the comparators on
-ictl add), and reads one decision a bit. The runs are noiseless and each starts from the operating point, so every decision of a bit's
-majority would be the same. The seed's null is then searched with the found code and cal low, on the grid of
+`benches/sampler_offset.py` emulates the calibration for each of the 32 mismatch seeds. Each trial runs one code
+with cal high, p0 crossing mid-rail at the pulse centre as in the locked ring, and a copy of the ring's short
+between p0 and p4 (its always-on segment and the first segment the comparators on ictl add), and reads one
+decision, as the SAR reads one a bit. The runs are noiseless and each starts from the operating point, so every
+decision of a bit's majority would be the same. The trials are placed by their comparator's resolve time, as the
+null's bisection places its runs, until a code reads early and the next one late. Since the trim is monotonic the
+SAR ends on that code, and it takes about three trials a seed where the SAR took six. The seed's null is then searched with the found code and cal low, on the grid of
 `benches/sampler_null.sp`'s bisection. The residual's 3-sigma is the 3-sigma of these nulls, in time at the
 bench's ring slope.
 
@@ -89,7 +91,7 @@ bench's ring slope.
 
 The table is from `benches/sampler_offset.py --seeds 1-32` on commit e14de11 at 4.8 GHz (schematic), each corner
 run once on a machine loaded with other benches. Before the calibration the same seeds' nulls spread 5.4 ps at tt
-and 10.8 ps at ss_hot (3-sigma). The CPU is over the 8 minutes we aim for, and the SAR's six transients a seed are
+and 10.8 ps at ss_hot (3-sigma). The CPU was over the 8 minutes we aim for, and the SAR's six transients a seed were
 most of it (doc/failures.md has a try at running the seeds as copies in one deck).
 
 With the chip's new condition (the short in the calibration runs, the short's single transmission gate of the
