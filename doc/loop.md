@@ -282,7 +282,7 @@ that happened the comparison is made on the chain of runs rather than the sum.
 |---|---|---|---|---|---|---|---|
 | model bench in three workers | 6b11064 | tt, 300 MHz | 173 | 150 | 182 | 188 | the same, every printed line |
 | model bench in three workers | 6b11064 | tt, 200 MHz | 237 | 197 | 246 | 236 | the same, every printed line |
-| sampler trim by trials | SAMPLER_COMMIT | tt, 300 MHz, 32 seeds and the nominal | 152 | 143 | 406 | 301 | the same, every seed's otrim and null |
+| sampler trim by trials | d7998a8 | tt, 300 MHz, 32 seeds and the nominal | 152 | 143 | 406 | 301 | the same, every seed's otrim and null |
 
 The model bench runs its decks in a pool of three workers. The band search plays the serial binary search on the
 results it has and on guesses from the band table for the rest, and runs the next three decks that the search
