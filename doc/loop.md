@@ -294,6 +294,12 @@ the injections are placed on the period that the kicks measure, and they are now
 time (122 of 150 s at tt, 300 MHz). The model fault's rounds therefore shrink by about 15 %, not by the half that
 would bring its six points under 8 minutes.
 
+At ss_cold (commit 6b11064's bench, schematic, both points) the band table's guesses missed once a point, in the
+walk's last round, which cost one wasted frequency run of about 10 CPU-seconds. The band searches took 28.5 s
+(300 MHz) and 50.9 s (200 MHz) of wall time for six and five needed runs, and the points took 178.5 and 221.5 s.
+Every model figure came out as run N printed it: jitter 4.99709 ps, track_bw 0.115698 and 0.0476135 MHz,
+il_range 0.833259 and 0.824685 %, lock_time 5.93 and 8.125 us.
+
 The sampler seeds' calibration ran the SAR's six transients a seed. It now runs one code a trial, placed by the
 comparator's resolve time as the null's bisection places its runs, until a code reads early and the next one late;
 the trim is monotonic, so the SAR ends on that code. The nominal and the 32 seeds took 101 trials in place of 198,

@@ -21,8 +21,11 @@ are silent in transient. The bench shares no result with any other bench and wri
 | noise of bias and DAC | `.noise` of ictl with the headers' gates as its load |
 | noise of receiver and XOR | `.noise` of the I receiver and the XOR held at their trip point, referred to the input |
 
-The ring's frequency runs use the ring, DAC, bias and phase loads without the divider and sampler, which halves
-their cost. The kick and injection runs hold ictl at its operating point, so the DAC is out of them. The
+The bench runs its decks in three workers, each ngspice run one thread. The band search starts the runs it will
+most likely ask for next, from the band table scaled by the bands already run, and takes only the results it asks
+for, so it ends where the serial search does. The kick run and the injection run go one after the other, since
+the injections are placed on the period the kicks measure. The ring's frequency runs use the ring, DAC, bias and
+phase loads without the divider and sampler, which halves their cost. The kick and injection runs hold ictl at its operating point, so the DAC is out of them. The
 injection phases are drawn from a fixed seed. Evenly spaced phases do not work, because each injection moves the
 ring and the next one then lands on the same phase.
 
