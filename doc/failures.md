@@ -664,6 +664,23 @@ machines differ by up to a factor of two. The best figure on this machine is run
 stays on the open list with it, and the cheaper sampler calibration and the coarser ff step are the next places
 to look (doc/loop.md).
 
+After run N (66.5 minutes, benches 48.8 and faults 17.2) the benches were cut one at a time, each checked at one
+corner (doc/loop.md, section "Cuts after run N"). The model bench in three workers and the sampler's trim by
+single-code trials kept every figure. The tries below did not.
+- 4 ps for the balance and window runs (MAX_STEP, in place of 3 ps), at tt, 300 MHz on the schematic (the loop
+  bench of commit 0696c91 with only the step changed and its workers cut to three ngspice runs, `signoff sim
+  signoff/sourcelock.toml loop --corner tt --at fref=3e8`). Both runs went through without "Timestep too small",
+  and the balance run took 212 CPU-seconds and the window 537, so the point took 1315 CPU-seconds. But the
+  figures moved from run N's: phase_error 12.097 to 11.894 ps, spur_inj −34 to −34.25 dBc, spur_half −48.02 to
+  −41.18 dBc, step_agree 20.21 to 13.52 %, power 1.0117 to 1.0116 mW. The half-rate spur moving by 7 dB shows
+  that the window's spectrum is not settled at 4 ps, so the step stays at 3 ps. The other main corners were not
+  run at 4 ps.
+- The model fault's six points stay over 8 minutes. Its points wait for the kick run and then the injection run,
+  whose deck is placed on the period the kicks measure (about 80 % of a point's wall time at tt), and neither run
+  can be split or started early without moving beta and with it lock_time, the fault's row.
+- The codes bench was left alone. After its periods run its two decks already run side by side, and a third
+  worker would need a third deck, which moves the figures as the split into two did (doc/codes.md).
+
 ## Logic: hand-over across a coarse step
 The logic bench's coarse ramp (commit ad2468d, `LOGIC_WORKERS=1 python3 benches/logic_bench.py`, model) sets the
 step from band 15 to 16 so that the two overlap by 10 % at DAC gain 1, the specification's floor. Locked first in

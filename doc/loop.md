@@ -283,6 +283,7 @@ that happened the comparison is made on the chain of runs rather than the sum.
 | model bench in three workers | 6b11064 | tt, 300 MHz | 173 | 150 | 182 | 188 | the same, every printed line |
 | model bench in three workers | 6b11064 | tt, 200 MHz | 237 | 197 | 246 | 236 | the same, every printed line |
 | sampler trim by trials | d7998a8 | tt, 300 MHz, 32 seeds and the nominal | 152 | 143 | 406 | 301 | the same, every seed's otrim and null |
+| balance and window at 4 ps, not kept | 0696c91 with MAX_STEP 4 ps | tt, 300 MHz, loop | not run | 1063 | 2034 (run N) | 1315 | moved (doc/failures.md) |
 
 The model bench runs its decks in a pool of three workers. The band search plays the serial binary search on the
 results it has and on guesses from the band table for the rest, and runs the next three decks that the search
@@ -296,7 +297,7 @@ would bring its six points under 8 minutes.
 
 At ss_cold (commit 6b11064's bench, schematic, both points) the band table's guesses missed once a point, in the
 walk's last round, which cost one wasted frequency run of about 10 CPU-seconds. The band searches took 28.5 s
-(300 MHz) and 50.9 s (200 MHz) of wall time for six and five needed runs, and the points took 178.5 and 221.5 s.
+(300 MHz) and 50.9 s (200 MHz) of wall time for six needed runs each, and the points took 178.5 and 221.5 s.
 Every model figure came out as run N printed it: jitter 4.99709 ps, track_bw 0.115698 and 0.0476135 MHz,
 il_range 0.833259 and 0.824685 %, lock_time 5.93 and 8.125 us.
 
@@ -305,8 +306,16 @@ comparator's resolve time as the null's bisection places its runs, until a code 
 the trim is monotonic, so the SAR ends on that code. The nominal and the 32 seeds took 101 trials in place of 198,
 and the null runs stayed at 104. Run by hand as `start_sampler_offsets()` runs it (three workers, the loop bench's
 netlist and header at tt, 4.8 GHz, schematic), every seed's otrim and null and every summary line came out the
-same. The sampler part is not on a loop point's longest chain, so the cut is CPU, about a quarter of it, or
-about 2 of a point's 35 CPU-minutes in run N's terms.
+same. The sampler runs beside the I-path decks, which take about as long, so the cut is mostly CPU, about a
+quarter of the sampler's, or about 2.3 of a point's 35 CPU-minutes in run N's terms.
+
+At 4 ps the balance run and the window of tt, 300 MHz ran clean and took 212 and 537 CPU-seconds, but
+spur_half moved by 7 dB and step_agree by 7 points, so the step stays at 3 ps (doc/failures.md). The codes bench
+is unchanged, since its two decks already run at once after the periods run.
+
+With the two cuts kept, the benches should take about 375 CPU-minutes where run N's took 390: the sampler cut
+saves about 2.3 CPU-minutes at each of the seven loop and skew points, and the run-ahead at the other corners
+adds about 10 CPU-seconds to a model point. That is still over the 330 that 8 cores give in 42 minutes.
 
 The run D table below is the earlier design's, kept for comparison.
 
