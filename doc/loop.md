@@ -283,6 +283,8 @@ that happened the comparison is made on the chain of runs rather than the sum.
 | model bench in three workers | 6b11064 | tt, 300 MHz | 173 | 150 | 182 | 188 | the same, every printed line |
 | model bench in three workers | 6b11064 | tt, 200 MHz | 237 | 197 | 246 | 236 | the same, every printed line |
 | sampler trim by trials | d7998a8 | tt, 300 MHz, 32 seeds and the nominal | 152 | 143 | 406 | 301 | the same, every seed's otrim and null |
+| sampler trim by trials | d7998a8 | tt, 3.2 GHz, 32 seeds and the nominal | | | 366 | 259 | the same, every seed's otrim and null |
+| sampler trim by trials | d7998a8 | ss_cold, 4.8 GHz, 32 seeds and the nominal | | | 522 | 354 | the same, every seed's otrim and null |
 | balance and window at 4 ps, not kept | 0696c91 with MAX_STEP 4 ps | tt, 300 MHz, loop | not run | 1063 | 2034 (run N) | 1315 | moved (doc/failures.md) |
 
 The model bench runs its decks in a pool of three workers. The band search plays the serial binary search on the
@@ -306,7 +308,10 @@ comparator's resolve time as the null's bisection places its runs, until a code 
 the trim is monotonic, so the SAR ends on that code. The nominal and the 32 seeds took 101 trials in place of 198,
 and the null runs stayed at 104. Run by hand as `start_sampler_offsets()` runs it (three workers, the loop bench's
 netlist and header at tt, 4.8 GHz, schematic), every seed's otrim and null and every summary line came out the
-same. The sampler runs beside the I-path decks, which take about as long, so the cut is mostly CPU, about a
+same. The bench before and after the cut was also run one after the other at tt, 3.2 GHz (108 trials in place of
+198) and at ss_cold, 4.8 GHz (106), with the same seeds' otrims and nulls from both; the ss_cold one printed run
+N's 4.109 ps, and the tt one 1.891 ps against run N's 1.892 both before and after, as it took the 300 MHz point's
+header. The sampler runs beside the I-path decks, which take about as long, so the cut is mostly CPU, about a
 quarter of the sampler's, or about 2.3 of a point's 35 CPU-minutes in run N's terms.
 
 At 4 ps the balance run and the window of tt, 300 MHz ran clean and took 212 and 537 CPU-seconds, but
