@@ -283,8 +283,8 @@ that happened the comparison is made on the chain of runs rather than the sum.
 | model bench in three workers | 6b11064 | tt, 300 MHz | 173 | 150 | 182 | 188 | the same, every printed line |
 | model bench in three workers | 6b11064 | tt, 200 MHz | 237 | 197 | 246 | 236 | the same, every printed line |
 | sampler trim by trials | d7998a8 | tt, 300 MHz, 32 seeds and the nominal | 152 | 143 | 406 | 301 | the same, every seed's otrim and null |
-| sampler trim by trials | d7998a8 | tt, 3.2 GHz, 32 seeds and the nominal | | | 366 | 259 | the same, every seed's otrim and null |
-| sampler trim by trials | d7998a8 | ss_cold, 4.8 GHz, 32 seeds and the nominal | | | 522 | 354 | the same, every seed's otrim and null |
+| sampler trim by trials | d7998a8 | tt, 3.2 GHz, 32 seeds and the nominal | not timed | not timed | 366 | 259 | the same, every seed's otrim and null |
+| sampler trim by trials | d7998a8 | ss_cold, 4.8 GHz, 32 seeds and the nominal | not timed | not timed | 522 | 354 | the same, every seed's otrim and null |
 | balance and window at 4 ps, not kept | 0696c91 with MAX_STEP 4 ps | tt, 300 MHz, loop | not run | 1063 | 2034 (run N) | 1315 | moved (doc/failures.md) |
 
 The model bench runs its decks in a pool of three workers. The band search plays the serial binary search on the
@@ -311,15 +311,15 @@ netlist and header at tt, 4.8 GHz, schematic), every seed's otrim and null and e
 same. The bench before and after the cut was also run one after the other at tt, 3.2 GHz (108 trials in place of
 198) and at ss_cold, 4.8 GHz (106), with the same seeds' otrims and nulls from both; the ss_cold one printed run
 N's 4.109 ps, and the tt one 1.891 ps against run N's 1.892 both before and after, as it took the 300 MHz point's
-header. The sampler runs beside the I-path decks, which take about as long, so the cut is mostly CPU, about a
-quarter of the sampler's, or about 2.3 of a point's 35 CPU-minutes in run N's terms.
+header. The sampler runs beside the I-path decks, which take about as long, so the cut is mostly CPU, 26 to
+32 % of the sampler's, or about 2.5 of a point's 35 CPU-minutes in run N's terms.
 
 At 4 ps the balance run and the window of tt, 300 MHz ran clean and took 212 and 537 CPU-seconds, but
 spur_half moved by 7 dB and step_agree by 7 points, so the step stays at 3 ps (doc/failures.md). The codes bench
 is unchanged, since its two decks already run at once after the periods run.
 
-With the two cuts kept, the benches should take about 375 CPU-minutes where run N's took 390: the sampler cut
-saves about 2.3 CPU-minutes at each of the seven loop and skew points, and the run-ahead at the other corners
+With the two cuts kept, the benches should take about 373 CPU-minutes where run N's took 390: the sampler cut
+saves about 2.5 CPU-minutes at each of the seven loop and skew points, and the run-ahead at the other corners
 adds about 10 CPU-seconds to a model point. That is still over the 330 that 8 cores give in 42 minutes.
 
 The run D table below is the earlier design's, kept for comparison.
