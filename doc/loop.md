@@ -330,6 +330,56 @@ needs both less CPU in all (about 390 CPU-minutes now, 330 at most on 8 cores) a
 200 MHz, which the balance run and window at 3 ps would give if ff_cold ran clean there. The second needs a model
 point under about five minutes of wall time, since the model fault takes three rounds of two points.
 
+### Cuts after run N
+
+Each cut below was measured on the schematic with `signoff sim signoff/sourcelock.toml BENCH --corner tt -j 1`, one
+point at a time, while other work shared the machine, so a deck's own CPU varied by up to 40 % between runs. Where
+that happened the comparison is made on the chain of runs rather than the sum.
+
+| cut | commit | point | wall before (s) | wall after (s) | CPU before (s) | CPU after (s) | figures |
+|---|---|---|---|---|---|---|---|
+| model bench in three workers | 6b11064 | tt, 300 MHz | 173 | 150 | 182 | 188 | the same, every printed line |
+| model bench in three workers | 6b11064 | tt, 200 MHz | 237 | 197 | 246 | 236 | the same, every printed line |
+| sampler trim by trials | d7998a8 | tt, 300 MHz, 32 seeds and the nominal | 152 | 143 | 406 | 301 | the same, every seed's otrim and null |
+| sampler trim by trials | d7998a8 | tt, 3.2 GHz, 32 seeds and the nominal | not timed | not timed | 366 | 259 | the same, every seed's otrim and null |
+| sampler trim by trials | d7998a8 | ss_cold, 4.8 GHz, 32 seeds and the nominal | not timed | not timed | 522 | 354 | the same, every seed's otrim and null |
+| balance and window at 4 ps, not kept | 0696c91 with MAX_STEP 4 ps | tt, 300 MHz, loop | not run | 1063 | 2034 (run N) | 1315 | moved (doc/failures.md) |
+
+The model bench runs its decks in a pool of three workers. The band search plays the serial binary search on the
+results it has and on guesses from the band table for the rest, and runs the next three decks that the search
+would ask for side by side; only the runs that the search asks for reach it, so the bands it probed, the band
+table and the code are the serial search's. Its six frequency runs took three rounds in place of six at both
+points, with no wasted run. The two DAC runs, the sixteen bias points beside the injection run and the four
+cold starts in Icarus also run side by side. The kick run and the injection run stay one after the other, since
+the injections are placed on the period that the kicks measure, and they are now about 80 % of a point's wall
+time (122 of 150 s at tt, 300 MHz). The model fault's rounds therefore shrink by about 15 %, not by the half that
+would bring its six points under 8 minutes.
+
+At ss_cold (commit 6b11064's bench, schematic, both points) the band table's guesses missed once a point, in the
+walk's last round, which cost one wasted frequency run of about 10 CPU-seconds. The band searches took 28.5 s
+(300 MHz) and 50.9 s (200 MHz) of wall time for six needed runs each, and the points took 178.5 and 221.5 s.
+Every model figure came out as run N printed it: jitter 4.99709 ps, track_bw 0.115698 and 0.0476135 MHz,
+il_range 0.833259 and 0.824685 %, lock_time 5.93 and 8.125 us.
+
+The sampler seeds' calibration ran the SAR's six transients a seed. It now runs one code a trial, placed by the
+comparator's resolve time as the null's bisection places its runs, until a code reads early and the next one late;
+the trim is monotonic, so the SAR ends on that code. The nominal and the 32 seeds took 101 trials in place of 198,
+and the null runs stayed at 104. Run by hand as `start_sampler_offsets()` runs it (three workers, the loop bench's
+netlist and header at tt, 4.8 GHz, schematic), every seed's otrim and null and every summary line came out the
+same. The bench before and after the cut was also run one after the other at tt, 3.2 GHz (108 trials in place of
+198) and at ss_cold, 4.8 GHz (106), with the same seeds' otrims and nulls from both; the ss_cold one printed run
+N's 4.109 ps, and the tt one 1.891 ps against run N's 1.892 both before and after, as it took the 300 MHz point's
+header. The sampler runs beside the I-path decks, which take about as long, so the cut is mostly CPU, 26 to
+32 % of the sampler's, or about 2.5 of a point's 35 CPU-minutes in run N's terms.
+
+At 4 ps the balance run and the window of tt, 300 MHz ran clean and took 212 and 537 CPU-seconds, but
+spur_half moved by 7 dB and step_agree by 7 points, so the step stays at 3 ps (doc/failures.md). The codes bench
+is unchanged, since its two decks already run at once after the periods run.
+
+With the two cuts kept, the benches should take about 373 CPU-minutes where run N's took 390: the sampler cut
+saves about 2.5 CPU-minutes at each of the seven loop and skew points, and the run-ahead at the other corners
+adds about 10 CPU-seconds to a model point. That is still over the 330 that 8 cores give in 42 minutes.
+
 The run D table below is the earlier design's, kept for comparison.
 
 ### Run D
