@@ -102,8 +102,10 @@ Blocks have their own benches at the typical corner (`make ring-tt`, `make sampl
 `make rx-tt` and so on, listed in `benches/*.mk`), and `benches/ngrun DECK --corner tt` runs any deck. Outside
 sign-off, `make logic-bench` runs the logic's scenarios, `make model-tt300` one point of the model bench,
 `make codes-tt` the codes bench, `make il-range-tt` the locking range, `make -j3 ring-sweep` the ring bench at
--40, 25 and 125 °C of each corner (doc/ring_sweep.md) and `make crossings` each block's shortest bench at the
-crossings of the corners (doc/crossings.md).
+-40, 25 and 125 °C of each corner (doc/ring_sweep.md), `make crossings` each block's shortest bench at the
+crossings of the corners (doc/crossings.md), `make loop-dither` a loop point at ff_cold, 300 MHz with the level
+held at 255.5 (doc/loop.md) and `make wires` the ring and loop benches with the wire load on every local net
+doubled (signoff/wires.toml, which CI does not run yet).
 
 ## What it needs
 
