@@ -376,8 +376,8 @@ Review of the segmented injection and the free-running reads
        window_beta.
      - tests/test_loop.py replays the rule on a ring steered by a one-LSB acquisition gear: with β = 0 it meets
        every earlier condition and reads unlocked, with the balance run's β it reads locked, and half or twice
-       that β is refused. Loop bench at tt, 300 MHz on commit a8f2fec (schematic): window beta 0.941 against
-       the balance run's 0.869, locked.
+       that β is refused. Run P (commit 8f01e43, loop bench, schematic): window beta 0.710 to 0.999 over the
+       six points, within 14 % of each balance run's (0.768 to 1.064), and every point locked.
    * - N2
      - phase_err_ps averages the phase each injection meets, the end of the drift, while the outputs carry a
        phase about beta·|null|/2 later.
@@ -386,8 +386,8 @@ Review of the segmented injection and the free-running reads
        instants, (R − 1)/2R of the way from the phase an injection leaves to the phase the next one meets
        (benches/loop.py, ``carried_phases``).
      - tests/test_loop.py reads a synthetic sawtooth of known mean, drift and correction in both directions.
-       Loop bench at tt, 300 MHz on commit a8f2fec (schematic): 14.56 ps, where the phase the injections meet
-       gives 12.10 ps.
+       Run P (commit 8f01e43, loop bench, schematic): 13.98 to 25.35 ps over the six points, where the phase
+       the injections meet gives 10.92 to 27.20 ps (README, phase_error on the open list).
    * - N3
      - The sampler weighs its gates flat over the pulse, while zero correction follows the ring's sensitivity
        and trails the pulse centre by 0.06 to 0.11 of a period, so the null sits 4 to 23 ps from it.

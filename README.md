@@ -35,58 +35,64 @@ loop's own logic, fitted to transistor runs that the same bench makes at that co
 acquisition, tracking and the skew servo until they settle. The transistor window then runs ten reference cycles
 of the whole transistor tile with its worst mismatch seeds, started from the settled trim and 5 LSB off the
 settled code, and must show 16 ring cycles in every reference cycle, decisions of both signs among the rising
-and among the falling injections, and corrections of the right sign. doc/loop.md has the details.
+and among the falling injections, corrections of the right sign, and a correction per injection (beta, fitted
+over the window's own injections) within ±30 % of the balance run's. The phase error is the mean phase of the
+ring's free-running crossings, the phase the outputs carry, against the injection instants. doc/loop.md has the
+details.
 
 ## Results
 
 Every transistor figure is from schematic runs on the ASAP7 models; the loop rows also rest on the model's
 settling run at the same point, and the model rows (jitter to lock_time) are the model bench's, fitted to
 transistor runs at that corner. The corners are tt, ss_cold (ss, 0.665 V, −40 °C, R and C +20 %) and ff_hot (ff,
-0.735 V, 125 °C, R and C −20 %), the ring's true extremes. Run N is the `make test` of `.ci/run` on a fresh clone
-of commit b4a3ca5 with an empty HOME and the shared documents beside it, and the table below was generated from
-its bench folders by `doc/results_table.py build/signoff/sourcelock/spec --commit b4a3ca5`, each figure as the
-bench printed it. Every point locks, and spur_half is met at all six. The phase error at ss_cold and the injection
-spur at four points follow from where zero correction and the sampler's null sit against the pulse centre
-(doc/loop.md, review-n3). `make -j3 ring-sweep` reads the ring at −40, 25 and 125 °C of each corner
-(doc/ring_sweep.md).
+0.735 V, 125 °C, R and C −20 %), the ring's true extremes. Run P is the `make test` of `.ci/run` on a fresh clone
+of commit 8f01e43 with an empty HOME and the shared documents beside it, and the table below was generated from
+its bench folders by `doc/results_table.py build/signoff/sourcelock/spec --commit 8f01e43`, each figure as the
+bench printed it. Every point locks, with the window's own beta within 14 % of the balance run's (0.710 to 0.999),
+and spur_half is met at all six. The phase error is now the phase the outputs carry, which lies between the phase
+the injections meet and zero correction. Against the phase the injections meet it grew by 1.9 to 10.7 ps at tt
+and ff_hot and fell by 1.8 and 2.3 ps at ss_cold, and it misses at four points. Those figures, and the injection
+spur at three points, follow from zero correction trailing the pulse centre and the
+sampler's null sitting early of it (doc/loop.md, review-n3). `make -j3 ring-sweep` reads the ring at −40, 25 and
+125 °C of each corner (doc/ring_sweep.md).
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | range_low (GHz) | ≤ 3.2 | 1.9271 | 1.4294 | 2.7617 |
-| range_high (GHz) | ≥ 4.8 | 8.6665 | 6.6944 | 11.0645 |
-| band_overlap (%) | ≥ 10 | 45.9 | 67.56 | 36.78 |
+| range_high (GHz) | ≥ 4.8 | 8.6664 | 6.6944 | 11.0645 |
+| band_overlap (%) | ≥ 10 | 45.9 | 67.55 | 36.79 |
 | lock_tt, 200 MHz | ≥ 1 | 1 |  |  |
 | lock_tt, 300 MHz | ≥ 1 | 1 |  |  |
 | lock, 200 MHz | ≥ 1 | 1 | 1 | 1 |
 | lock, 300 MHz | ≥ 1 | 1 | 1 | 1 |
-| phase_error, 200 MHz (ps) | ≤ 15 | 9.942 | 27.134 | 11.397 |
-| phase_error, 300 MHz (ps) | ≤ 15 | 12.097 | 20.898 | 11.92 |
-| spur_inj, 200 MHz (dBc) | ≤ -35 | -23.2 | -37.73 | -25.62 |
-| spur_inj, 300 MHz (dBc) | ≤ -35 | -34 | -32.82 | -36.71 |
-| spur_half, 200 MHz (dBc) | ≤ -35 | -45.8 | -55.73 | -41.3 |
-| spur_half, 300 MHz (dBc) | ≤ -35 | -48.02 | -45.79 | -49.82 |
-| power, 300 MHz (mW) | ≤ 8 | 1.0117 |  |  |
-| step_agree, 200 MHz (%) | ≤ 20 | 74.3 | 31.11 | 56.23 |
-| step_agree, 300 MHz (%) | ≤ 20 | 20.21 | 9.8 | 25.82 |
+| phase_error, 200 MHz (ps) | ≤ 15 | 21.571 | 25.346 | 19.851 |
+| phase_error, 300 MHz (ps) | ≤ 15 | 14.997 | 18.529 | 13.98 |
+| spur_inj, 200 MHz (dBc) | ≤ -35 | -23.77 | -37.68 | -25.62 |
+| spur_inj, 300 MHz (dBc) | ≤ -35 | -35.63 | -32.82 | -36.98 |
+| spur_half, 200 MHz (dBc) | ≤ -35 | -46.48 | -52.68 | -41.3 |
+| spur_half, 300 MHz (dBc) | ≤ -35 | -44.93 | -45.92 | -51.35 |
+| power, 300 MHz (mW) | ≤ 8 | 1.0116 |  |  |
+| step_agree, 200 MHz (%) | ≤ 20 | 37.09 | 26.38 | 52.97 |
+| step_agree, 300 MHz (%) | ≤ 20 | 16.26 | 8.22 | 22.35 |
 | sampler_offset, 200 MHz (ps) | reported | 1.892 | 4.208 | 1.333 |
 | sampler_offset, 300 MHz (ps) | reported | 1.878 | 4.109 | 1.078 |
-| phase_error_skew, 300 MHz (ps) | ≤ 15 | 12.185 |  |  |
+| phase_error_skew, 300 MHz (ps) | ≤ 15 | 15.003 |  |  |
 | no_glitch | ≤ 0 | 0 | 0 | 0 |
 | iq_order | ≤ 0 | 0 | 0 | 0 |
-| jitter, 300 MHz (ps) | ≤ 4 | 10.1812 | 4.99709 | 10.935 |
-| jitter_stretch, 300 MHz (ps) | ≤ 3 | 10.1812 | 4.99709 | 10.935 |
-| track_bw, 200 MHz (MHz) | 0.5 to 2 | 0.0430823 | 0.0476135 | 0.0443291 |
-| track_bw, 300 MHz (MHz) | 0.5 to 2 | 0.0704127 | 0.115698 | 0.0618087 |
+| jitter, 300 MHz (ps) | ≤ 4 | 10.1818 | 4.99742 | 10.9396 |
+| jitter_stretch, 300 MHz (ps) | ≤ 3 | 10.1818 | 4.99742 | 10.9396 |
+| track_bw, 200 MHz (MHz) | 0.5 to 2 | 0.0430817 | 0.0476457 | 0.0443295 |
+| track_bw, 300 MHz (MHz) | 0.5 to 2 | 0.0704161 | 0.115707 | 0.061807 |
 | peaking, 200 MHz (dB) | ≤ 1 | 0 | 0 | 0 |
 | peaking, 300 MHz (dB) | ≤ 1 | 0 | 0 | 0 |
-| il_range, 200 MHz (%) | reported | 0.968085 | 0.824685 | 0.808652 |
-| il_range, 300 MHz (%) | reported | 0.919904 | 0.833259 | 1.00629 |
+| il_range, 200 MHz (%) | reported | 0.971647 | 0.824998 | 0.808653 |
+| il_range, 300 MHz (%) | reported | 0.920067 | 0.833269 | 1.00624 |
 | lock_time, 200 MHz (us) | ≤ 10 | 8.705 | 8.125 | 7.86 |
 | lock_time, 300 MHz (us) | ≤ 10 | 5.803 | 5.93 | 5.783 |
 | logic_bench | ≤ 0 | 0 |  |  |
 | logic_reset | ≤ 0 | 0 |  |  |
 
-Generated by `doc/results_table.py` from the bench folders of a run on commit b4a3ca5.
+Generated by `doc/results_table.py` from the bench folders of a run on commit 8f01e43.
 
 The logic's flow is not built yet. signoff/pending lists every
 open item with its reason, and doc/design_review.rst the review findings with their tests. The logic is described
@@ -117,12 +123,11 @@ doubled (signoff/wires.toml, which CI does not run yet).
 
 CI runs `make test`. The ring and codes benches run at three corners, the loop and model benches at six points
 (three corners, two references), the skew bench at tt, 300 MHz and the logic bench once, side by side, and then
-the three planted faults. Within a point, the loop bench runs its sampler seeds beside its I-path decks and the
-codes bench its two decks at once. Run N took 66.5 minutes on 8 cores (signoff 66.1, of which the benches 48.8
-and the faults 17.2), over the 60-minute aim and under CI's 120-minute limit; its signoff line read SIGNOFF FAIL
-only because spur_half, met at every point, was still on the open list, and that row has left it. All three
-planted faults were caught. Every loop point is over the 20-minute aim (33.4 to 45.1 CPU-minutes, doc/loop.md).
-Both are on the open list (bench-time).
+the three planted faults. Within a point, the loop bench runs its sampler seeds beside its I-path decks, the
+model bench its block runs in three workers and the codes bench two decks at once. Run P took 63.5 minutes on
+8 cores (signoff 63.2, of which the faults 13.7), over the 60-minute aim and under CI's 120-minute limit, and
+read SIGNOFF OPEN with all three planted faults caught. Every loop point is over the 20-minute aim (32.9 to 45.4
+CPU-minutes, doc/loop.md). Both are on the open list (bench-time).
 
 ## Layout
 

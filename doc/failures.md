@@ -681,6 +681,13 @@ single-code trials kept every figure. The tries below did not.
 - The codes bench was left alone. After its periods run its two decks already run side by side, and a third
   worker would need a third deck, which moves the figures as the split into two did (doc/codes.md).
 
+Run P, the clean-clone `.ci/run` of commit 8f01e43 with both kept cuts, the dither deck in the codes bench and
+the window's new reads, took 63.5 minutes (signoff 63.2, of which the faults 13.7 against run N's 17.2). The
+benches' CPU fell only from about 390 to 381 CPU-minutes, because the codes bench's third deck added about 4
+CPU-minutes at each corner. Three attempts in this round are recorded above (the model bench in workers, the
+sampler's trim by trials, 4 ps steps), so bench-time stays on the open list with run P's figure. A loop point
+still spends most of its CPU in the window and the balance run at 3 ps, which are the next places to look.
+
 ## Logic: hand-over across a coarse step
 The logic bench's coarse ramp (commit ad2468d, `LOGIC_WORKERS=1 python3 benches/logic_bench.py`, model) sets the
 step from band 15 to 16 so that the two overlap by 10 % at DAC gain 1, the specification's floor. Locked first in
