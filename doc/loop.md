@@ -100,7 +100,7 @@ tt (300 and 200 MHz), 0.710 and 0.778 at ss_cold and 0.843 and 0.852 at ff_hot, 
 
 The phase error used to average the phase each injection meets, the late end of each interval's drift. Each
 injection moves the ring β·|null| towards zero correction, so the outputs sit about half of that nearer on
-average (from run M's balance runs, 2.6 ps at tt, 300 MHz and 9.6 ps at ff_cold, 200 MHz). The mean over the
+average (from run M's balance runs on the schematic, 2.6 ps at tt, 300 MHz and 9.6 ps at ff_cold, 200 MHz). The mean over the
 interval's crossings is (R − 1)/2R of the way from the phase an injection leaves to the phase the next one meets,
 with R = 8 ring periods between injections. In run P the outputs' phase error read 14.997, 21.571, 18.529, 25.346,
 13.980 and 19.851 ps at the six points in the order above, where the phase the injections meet gave 12.99, 10.92,
