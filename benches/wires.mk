@@ -1,6 +1,4 @@
 # The ring and loop benches with the wire load on every local net doubled (signoff/wires.toml)
-WIRES_CONFIG := signoff/wires.toml
-
 .PHONY: wires
 
 wires:

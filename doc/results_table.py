@@ -54,14 +54,21 @@ def rows(limits, spec_folder):
     return table
 
 
-def markdown(table, names):
-    lines = ["| row | limit | " + " | ".join(names) + " |", "|---|---|" + "---|" * len(names)]
+def markdown(table, names, doubled=None, doubled_names=()):
+    """The table; with doubled, the doubled-load run's {(row, MHz): {corner: value}} in a column a corner."""
+    doubled = doubled or {}
+    heads = names + [f"{corner}, 0.3 fF" for corner in doubled_names]
+    lines = ["| row | limit | " + " | ".join(heads) + " |", "|---|---|" + "---|" * len(heads)]
     for name, unit, bound, mhz, cells in table:
         label = name + (f", {mhz} MHz" if mhz else "") + (f" ({unit})" if unit else "")
-        values = ["" if corner not in cells else "not printed" if cells[corner] is None else f"{cells[corner]:g}"
-                  for corner in names]
+        values = [cell(cells, corner) for corner in names]
+        values += [cell(doubled.get((name, mhz), {}), corner) for corner in doubled_names]
         lines.append(f"| {label} | {bound} | " + " | ".join(values) + " |")
     return "\n".join(lines)
+
+
+def cell(cells, corner):
+    return "" if corner not in cells else "not printed" if cells[corner] is None else f"{cells[corner]:g}"
 
 
 def made_from(commit):
@@ -76,10 +83,19 @@ def main():
     parser.add_argument("spec", help="the spec folder of a signoff run, such as build/signoff/sourcelock/spec")
     parser.add_argument("--commit", required=True, help="the commit that the run was made on")
     parser.add_argument("--limits", default="signoff/sourcelock.limits.toml")
+    parser.add_argument("--wires", help="the spec folder of the doubled-load run, such as build/signoff/wires/spec")
+    parser.add_argument("--wires-limits", default="signoff/wires.limits.toml")
     args = parser.parse_args()
     try:
         limits = tomllib.loads(pathlib.Path(args.limits).read_text())
-        print(markdown(rows(limits, pathlib.Path(args.spec)), corners(limits)))
+        doubled, doubled_names = None, ()
+        if args.wires:
+            wires_limits = tomllib.loads(pathlib.Path(args.wires_limits).read_text())
+            if not pathlib.Path(args.wires).is_dir():
+                raise ValueError(f"{args.wires}: no such folder")
+            doubled = {(name, mhz): cells for name, _, _, mhz, cells in rows(wires_limits, pathlib.Path(args.wires))}
+            doubled_names = corners(wires_limits)
+        print(markdown(rows(limits, pathlib.Path(args.spec)), corners(limits), doubled, doubled_names))
         print(made_from(args.commit))
     except (OSError, ValueError, KeyError) as error:
         sys.exit(f"results_table: {error}")

@@ -60,3 +60,15 @@ def test_columns_follow_the_limits_corners(tmp_path):
     assert "| range_low (GHz) | ≤ 3.2 | not printed | 1.2 | not printed |" in text
     with pytest.raises(ValueError):
         results_table.corners({"spec": []})
+
+
+def test_doubled_loads_get_a_column_a_corner(tmp_path):
+    write(tmp_path, "loop", "tt_fref_300000000.0", "phase_err_ps = 8.25\n")
+    doubled = {("phase_error", 300): {"tt": 21.5, "ss_cold": 19.25, "ff_hot": None}}
+    text = results_table.markdown(results_table.rows(LIMITS, tmp_path), results_table.corners(LIMITS),
+                                  doubled, ["tt", "ss_cold", "ff_hot"])
+    assert text.splitlines()[0] == \
+        "| row | limit | tt | ss_cold | ff_hot | tt, 0.3 fF | ss_cold, 0.3 fF | ff_hot, 0.3 fF |"
+    assert "| phase_error, 300 MHz (ps) | ≤ 15 | 8.25 | not printed | not printed | 21.5 | 19.25 | not printed |" in text
+    # a row that the doubled run does not judge stays blank there
+    assert "| phase_error, 200 MHz (ps) | ≤ 15 | not printed | not printed | not printed |  |  |  |" in text
