@@ -91,6 +91,21 @@ class SimulationFailed(Exception):
     pass
 
 
+def environment(bench, fref=False):
+    """[folder, header, netlist, vdd] and f_ref when asked, from the environment signoff and benches/ngrun give a
+    command bench; a missing or bad value ends the bench under its name."""
+    env = os.environ
+    try:
+        found = [env["SIGNOFF_DIR"], env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], float(env["SIGNOFF_VDD"])]
+        if fref:
+            found.append(float(env["SIGNOFF_FREF"]))
+    except KeyError as missing:
+        sys.exit(f"{bench}: {missing} is not set")
+    except ValueError as error:
+        sys.exit(f"{bench}: {error}")
+    return found
+
+
 # Three static gmin steps, then source stepping: ngspice's dynamic gmin stepping took 615 of the 1400 Newton
 # iterations of a sampler offset run and 165 s of an I-path deck's 227 (tt, 4.8 GHz), where this search took half
 # the sampler run's CPU and 62 s, with the same waveforms to 2e-5 V. The ring bench's own search is alike.
