@@ -111,7 +111,8 @@ sign-off, `make logic-bench` runs the logic's scenarios, `make model-tt300` one 
 -40, 25 and 125 °C of each corner (doc/ring_sweep.md), `make crossings` each block's shortest bench at the
 crossings of the corners (doc/crossings.md), `make loop-dither` a loop point at ff_cold, 300 MHz with the level
 held at 255.5 (doc/loop.md) and `make wires` the ring and loop benches with the wire load on every local net
-doubled (signoff/wires.toml, which CI does not run yet).
+doubled (signoff/wires.toml, which CI does not run yet). `make -j2 wire-loads` runs each block's shortest
+bench at both wire loads and `make wire-loads-table` makes doc/wire_loads.md from them and the two signoff runs.
 
 ## What it needs
 

@@ -850,3 +850,15 @@ edge of the decision after the search start ("measure dec_fall ... out of interv
 and the bench failed. At ff_cold the same bench read 51.2 ps, and at ss_cold, when it was a crossing, it read 102.4
 ps (commit 6d5a5f1). The run saved no waveforms, so we do not know whether the decision came too late for the
 window or went the other way. The circuit is unchanged, as this task ran the crossings only.
+
+## Sampler bench at ss_cold: no decision time at either wire load (open)
+In `make wire-loads` at commit 1fe0e55 (schematic) the sampler bench at ss_cold failed as it had at ss_hot, at
+0.15 fF and at 0.3 fF alike: its null came out at 3.38 and 2.96 ps, but the decision-time run found no falling edge
+of dec. A copy of the deck with the run 1 ns longer and the comparator's outputs written out (development runs,
+not kept) showed why. With the ring 1 ps late of the bisected null after a first injection 5 ps early, the
+comparator resolved cleanly about 90 ps after the strobe with d_om low, so dec stayed high and read early. The
+decision did not come late; it went the other way. The bisection runs its first injection 3 or 13 ps from the
+point it tries, and the decision-time run 5 ps early, so at ss_cold the null's memory of the previous injection
+reaches past 1 ps. The ss_hot failure above is most likely the same. A fix is to measure the decision time as far
+past the null as the memory reaches, or to bisect with the decision-time run's first injection; the bench is
+unchanged in this task.
