@@ -8,6 +8,7 @@ import pathlib
 import re
 import subprocess
 import sys
+import textwrap
 import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -525,8 +526,8 @@ the commit it ran on ("dirty" where the tree differed from it). A figure that a 
 the reason, and its move is not known.
 
 Where a row holds at two references, the cell gives the worst of the two by the row's limit and the move is that
-of the worst. A move toward the limit shrinks the row's margin. The block margins carry the plan's aims from its
-Blocks table where it has one. The pulse generator runs at the loop bench's preset band and code for each corner,
+of the worst. A move toward the limit shrinks the row's margin. The block margins carry the aims of the Blocks section of
+the sourcelock architecture where it gives one. The pulse generator runs at the loop bench's preset band and code for each corner,
 load and end of the range (shown in the run column), taken from the loop run there or, where none exists yet, from
 the same preset run alone (`benches/loop_preset.py`).
 """
@@ -536,7 +537,9 @@ def page(main_spec, wires_spec, bench_dir):
     limits = tomllib.loads(LIMITS.read_text())
     sources = Sources(main_spec, wires_spec, bench_dir)
     notes = NOTES.read_text().strip()
-    parts = [HEADER.format(main=main_spec, wires=wires_spec, bench=bench_dir),
+    title, *paragraphs = HEADER.format(main=main_spec, wires=wires_spec, bench=bench_dir).split("\n\n")
+    header = "\n\n".join([title] + [textwrap.fill(" ".join(part.split()), 115) for part in paragraphs]) + "\n"
+    parts = [header,
              "## Specification rows\n", spec_table(spec_rows(limits), sources),
              "## Block margins\n", block_table(block_margins(), sources),
              notes + "\n"]

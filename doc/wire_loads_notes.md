@@ -3,12 +3,12 @@
 This section is written by hand from the tables above as they stood with the main configuration's run P (commit
 8f01e43), the doubled-load loop, skew, model and codes runs on commit 9246487 and the block runs named in the run
 column. The doubled-load signoff run had not been made, so the ring's rows and the loop at 300 MHz have no figure
-at 0.3 fF yet, and the locking range was read at tt, 4.8 GHz only.
+at 0.3 fF yet, and the locking range had been read at tt and ss_cold, 4.8 GHz only.
 
 The largest move is div16's top clock, which falls by about a third at every corner (23.5 to 16.1 GHz at tt, 18.9
 to 12.8 GHz at ss_cold, 28.0 to 19.7 GHz at ff_hot). Its TSPC stages are built of one-fin devices, and each
-internal node (x, a, y, b, q, z, w of every stage) carries its own wire capacitor, which at 0.3 fF is as large as
-the devices' own load. The divider still runs at 1.6 times the plan's 8 GHz or more.
+internal node (x, a, y, b, q, z, w of every stage) carries its own wire capacitor, which at 0.3 fF is comparable
+with the devices' own load. The divider still runs at 1.6 times the plan's 8 GHz or more.
 
 The sampler's decision slows by about 30 % (74.6 to 96.8 ps at tt, 60.9 to 79.2 ps at ff_hot). The StrongARM's
 latch nodes d_op and d_om and its inner nodes d_xp and d_xm are loaded by one-fin units, so the wire capacitor
@@ -23,12 +23,13 @@ than 0.7 ps.
 
 The ring needs one band more at every corner to reach 4.8 GHz (19 to 20 at tt, 25 to 26 at ss_cold, 12 to 13 at
 ff_hot) and up to two at 3.2 GHz, since the wire capacitors on p0 to p7 and on the stages' inner nodes add to the
-bank's. With the ring's nodes heavier and the injection switch unchanged, the injection's reach falls. The locking
-range below f_out at tt, 4.8 GHz drops from 0.990 to 0.797 %, under the 0.8 % aim, and the model's one-sided range
-falls by up to 0.11 % at ss_cold. On the new bands the sampler's null in the tile at 3.2 GHz moves from -18.0 to
--27.9 ps at tt and from -19.9 to -11.6 ps at ff_hot. The loop's rows at 200 MHz follow the null: spur_inj moves
-from -23.8 to -21.3 dBc at tt and from -25.6 to -32.3 dBc at ff_hot, and phase_error by -3.7 ps at tt and +2.0 ps
-at ff_hot. The skew row at tt, 300 MHz moves from 15.0 to 12.0 ps and now meets its limit.
+bank's. With the ring's nodes heavier and the injection switch unchanged, the injection's reach falls. At 4.8 GHz
+the locking range below f_out drops from 0.990 to 0.797 % at tt, under the 0.8 % aim, and from 0.917 to 0.856 % at
+ss_cold, and the model's one-sided range falls by up to 0.11 % at ss_cold. On the new bands the sampler's null in
+the tile at 3.2 GHz moves from -18.0 to -27.9 ps at tt and from -19.9 to -11.6 ps at ff_hot. The loop's rows at 200
+MHz follow the null: spur_inj moves from -23.8 to -21.3 dBc at tt and from -25.6 to -32.3 dBc at ff_hot, and
+phase_error by -3.7 ps at tt and +2.0 ps at ff_hot. The skew row at tt, 300 MHz moves from 15.0 to 12.0 ps and now
+meets its limit.
 
 The pulse's share of T_out falls by 2.4 to 3.3 % at every point, well inside ±15 %, as the ring's period grows with
 its nodes' wire load a little more than the replica stages' delay does. The jitter estimate falls by 0.2 to 1.8 ps,
