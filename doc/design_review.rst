@@ -434,6 +434,35 @@ Review of the segmented injection and the free-running reads
        125 °C and at code 511 at ss, 25 °C, inside the rows (review-l7). The logic bench's coarse ramps hand
        over across bands 15 and 16 at 10 % overlap both ways with no loss of lock (doc/logic.md).
 
+Wire loads doubled
+------------------
+
+ASAP7 draws no analog layout, so the layout step doubles the wire load on every local net, from 0.15 to 0.3 fF,
+in a second configuration (signoff/wires.toml) that CI runs beside the main one. It repeats the ring's rows and
+the loop's rows at 4.8 GHz. doc/wire_loads.md gives every row and block margin at both loads, from that
+configuration's run, the main configuration's run and each block's shortest bench at both loads
+(`make wire-loads`, `make il-range-wires`). The findings whose margins a wire load moves most are read there:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 45 45
+
+   * - Id
+     - Margin
+     - Run at both loads
+   * - R1
+     - The pulse's share of the ring period and the locking range at both ends of the output range.
+     - make wire-loads (pulsegen at 4.8 and 3.2 GHz), make il-range-wires.
+   * - R2, L2
+     - The sampler's nominal null in the tile, its 3-sigma offset after calibration and its decision time.
+     - The loop bench's balance runs and sampler seeds in both configurations, make wire-loads (sampler).
+   * - L1
+     - idac's major-carry phase hit.
+     - The codes bench at both loads (doc/wire_loads.md).
+   * - L5
+     - The locking range at the fast and slow ends.
+     - make il-range-wires at tt, ss_cold and ff_hot.
+
 Planted faults
 --------------
 

@@ -72,3 +72,10 @@ def test_doubled_loads_get_a_column_a_corner(tmp_path):
     assert "| phase_error, 300 MHz (ps) | ≤ 15 | 8.25 | not printed | not printed | 21.5 | 19.25 | not printed |" in text
     # a row that the doubled run does not judge stays blank there
     assert "| phase_error, 200 MHz (ps) | ≤ 15 | not printed | not printed | not printed |  |  |  |" in text
+
+
+def test_the_generated_line_names_the_doubled_load_run():
+    line = results_table.made_from("cd5cef6", "7aef91a")
+    assert "commit cd5cef6 and" in line and "doubled-load run on commit 7aef91a." in line
+    with pytest.raises(ValueError):
+        results_table.made_from("cd5cef6", "")

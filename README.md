@@ -54,45 +54,47 @@ the injections meet and zero correction. Against the phase the injections meet i
 and ff_hot and fell by 1.8 and 2.3 ps at ss_cold, and it misses at four points. Those figures, and the injection
 spur at three points, follow from zero correction trailing the pulse centre and the
 sampler's null sitting early of it (doc/loop.md, review-n3). `make -j3 ring-sweep` reads the ring at −40, 25 and
-125 °C of each corner (doc/ring_sweep.md).
+125 °C of each corner (doc/ring_sweep.md). The 0.3 fF columns are the doubled-load configuration (signoff/wires.toml), the
+ring and loop benches unchanged with the wire load on every local net doubled, from its run in run Q, a clean-clone
+`.ci/run` of commit 7aef91a; doc/wire_loads.md gives every row and block margin at both loads.
 
-| row | limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| range_low (GHz) | ≤ 3.2 | 1.9271 | 1.4294 | 2.7617 |
-| range_high (GHz) | ≥ 4.8 | 8.6664 | 6.6944 | 11.0645 |
-| band_overlap (%) | ≥ 10 | 45.9 | 67.55 | 36.79 |
-| lock_tt, 200 MHz | ≥ 1 | 1 |  |  |
-| lock_tt, 300 MHz | ≥ 1 | 1 |  |  |
-| lock, 200 MHz | ≥ 1 | 1 | 1 | 1 |
-| lock, 300 MHz | ≥ 1 | 1 | 1 | 1 |
-| phase_error, 200 MHz (ps) | ≤ 15 | 21.571 | 25.346 | 19.851 |
-| phase_error, 300 MHz (ps) | ≤ 15 | 14.997 | 18.529 | 13.98 |
-| spur_inj, 200 MHz (dBc) | ≤ -35 | -23.77 | -37.68 | -25.62 |
-| spur_inj, 300 MHz (dBc) | ≤ -35 | -35.63 | -32.82 | -36.98 |
-| spur_half, 200 MHz (dBc) | ≤ -35 | -46.48 | -52.68 | -41.3 |
-| spur_half, 300 MHz (dBc) | ≤ -35 | -44.93 | -45.92 | -51.35 |
-| power, 300 MHz (mW) | ≤ 8 | 1.0116 |  |  |
-| step_agree, 200 MHz (%) | ≤ 20 | 37.09 | 26.38 | 52.97 |
-| step_agree, 300 MHz (%) | ≤ 20 | 16.26 | 8.22 | 22.35 |
-| sampler_offset, 200 MHz (ps) | reported | 1.892 | 4.208 | 1.333 |
-| sampler_offset, 300 MHz (ps) | reported | 1.878 | 4.109 | 1.078 |
-| phase_error_skew, 300 MHz (ps) | ≤ 15 | 15.003 |  |  |
-| no_glitch | ≤ 0 | 0 | 0 | 0 |
-| iq_order | ≤ 0 | 0 | 0 | 0 |
-| jitter, 300 MHz (ps) | ≤ 4 | 10.1818 | 4.99742 | 10.9396 |
-| jitter_stretch, 300 MHz (ps) | ≤ 3 | 10.1818 | 4.99742 | 10.9396 |
-| track_bw, 200 MHz (MHz) | 0.5 to 2 | 0.0430817 | 0.0476457 | 0.0443295 |
-| track_bw, 300 MHz (MHz) | 0.5 to 2 | 0.0704161 | 0.115707 | 0.061807 |
-| peaking, 200 MHz (dB) | ≤ 1 | 0 | 0 | 0 |
-| peaking, 300 MHz (dB) | ≤ 1 | 0 | 0 | 0 |
-| il_range, 200 MHz (%) | reported | 0.971647 | 0.824998 | 0.808653 |
-| il_range, 300 MHz (%) | reported | 0.920067 | 0.833269 | 1.00624 |
-| lock_time, 200 MHz (us) | ≤ 10 | 8.705 | 8.125 | 7.86 |
-| lock_time, 300 MHz (us) | ≤ 10 | 5.803 | 5.93 | 5.783 |
-| logic_bench | ≤ 0 | 0 |  |  |
-| logic_reset | ≤ 0 | 0 |  |  |
+| row | limit | tt | ss_cold | ff_hot | tt, 0.3 fF | ss_cold, 0.3 fF | ff_hot, 0.3 fF |
+|---|---|---|---|---|---|---|---|
+| range_low (GHz) | ≤ 3.2 | 1.9271 | 1.4294 | 2.7617 | 1.8495 | 1.374 | 2.6493 |
+| range_high (GHz) | ≥ 4.8 | 8.6664 | 6.6944 | 11.0645 | 8.0752 | 6.2255 | 10.3506 |
+| band_overlap (%) | ≥ 10 | 45.9 | 67.55 | 36.79 | 28.96 | 57.42 | 24.02 |
+| lock_tt, 200 MHz | ≥ 1 | 1 |  |  |  |  |  |
+| lock_tt, 300 MHz | ≥ 1 | 1 |  |  |  |  |  |
+| lock, 200 MHz | ≥ 1 | 1 | 1 | 1 |  |  |  |
+| lock, 300 MHz | ≥ 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| phase_error, 200 MHz (ps) | ≤ 15 | 21.571 | 25.346 | 19.851 |  |  |  |
+| phase_error, 300 MHz (ps) | ≤ 15 | 14.997 | 18.529 | 13.98 | 13.965 | 19.146 | 14.662 |
+| spur_inj, 200 MHz (dBc) | ≤ -35 | -23.77 | -37.68 | -25.62 |  |  |  |
+| spur_inj, 300 MHz (dBc) | ≤ -35 | -35.63 | -32.82 | -36.98 | -30.22 | -30.13 | -42.94 |
+| spur_half, 200 MHz (dBc) | ≤ -35 | -46.48 | -52.68 | -41.3 |  |  |  |
+| spur_half, 300 MHz (dBc) | ≤ -35 | -44.93 | -45.92 | -51.35 | -45.03 | -45.32 | -44.15 |
+| power, 300 MHz (mW) | ≤ 8 | 1.0116 |  |  | 1.0272 |  |  |
+| step_agree, 200 MHz (%) | ≤ 20 | 37.09 | 26.38 | 52.97 |  |  |  |
+| step_agree, 300 MHz (%) | ≤ 20 | 16.26 | 8.22 | 22.35 |  |  |  |
+| sampler_offset, 200 MHz (ps) | reported | 1.892 | 4.208 | 1.333 |  |  |  |
+| sampler_offset, 300 MHz (ps) | reported | 1.878 | 4.109 | 1.078 |  |  |  |
+| phase_error_skew, 300 MHz (ps) | ≤ 15 | 15.003 |  |  |  |  |  |
+| no_glitch | ≤ 0 | 0 | 0 | 0 |  |  |  |
+| iq_order | ≤ 0 | 0 | 0 | 0 |  |  |  |
+| jitter, 300 MHz (ps) | ≤ 4 | 10.1818 | 4.99742 | 10.9396 |  |  |  |
+| jitter_stretch, 300 MHz (ps) | ≤ 3 | 10.1818 | 4.99742 | 10.9396 |  |  |  |
+| track_bw, 200 MHz (MHz) | 0.5 to 2 | 0.0430817 | 0.0476457 | 0.0443295 |  |  |  |
+| track_bw, 300 MHz (MHz) | 0.5 to 2 | 0.0704161 | 0.115707 | 0.061807 |  |  |  |
+| peaking, 200 MHz (dB) | ≤ 1 | 0 | 0 | 0 |  |  |  |
+| peaking, 300 MHz (dB) | ≤ 1 | 0 | 0 | 0 |  |  |  |
+| il_range, 200 MHz (%) | reported | 0.971647 | 0.824998 | 0.808653 |  |  |  |
+| il_range, 300 MHz (%) | reported | 0.920067 | 0.833269 | 1.00624 |  |  |  |
+| lock_time, 200 MHz (us) | ≤ 10 | 8.705 | 8.125 | 7.86 |  |  |  |
+| lock_time, 300 MHz (us) | ≤ 10 | 5.803 | 5.93 | 5.783 |  |  |  |
+| logic_bench | ≤ 0 | 0 |  |  |  |  |  |
+| logic_reset | ≤ 0 | 0 |  |  |  |  |  |
 
-Generated by `doc/results_table.py` from the bench folders of a run on commit 8f01e43.
+Generated by `doc/results_table.py` from the bench folders of a run on commit 8f01e43 and, for the 0.3 fF columns, of a doubled-load run on commit 7aef91a.
 
 The logic's flow is not built yet. signoff/pending lists every
 open item with its reason, and doc/design_review.rst the review findings with their tests. The logic is described
@@ -102,7 +104,7 @@ sampler's offset calibration in doc/sampler.md.
 ## Commands
 
     make          # signoff run signoff/sourcelock.toml, the whole sign-off
-    make test     # the unit tests, then signoff whole (what CI runs)
+    make test     # the unit tests, then signoff whole on both configurations (what CI runs)
 
 Blocks have their own benches at the typical corner (`make ring-tt`, `make sampler-tt`, `make div16-tt`,
 `make rx-tt` and so on, listed in `benches/*.mk`), and `benches/ngrun DECK --corner tt` runs any deck. Outside
@@ -111,8 +113,8 @@ sign-off, `make logic-bench` runs the logic's scenarios, `make model-tt300` one 
 -40, 25 and 125 °C of each corner (doc/ring_sweep.md), `make crossings` each block's shortest bench at the
 crossings of the corners (doc/crossings.md), `make loop-dither` a loop point at ff_cold, 300 MHz with the level
 held at 255.5 (doc/loop.md) and `make wires` the ring and loop benches with the wire load on every local net
-doubled (signoff/wires.toml, which CI does not run yet). `make -j2 wire-loads` runs each block's shortest
-bench at both wire loads and `make wire-loads-table` makes doc/wire_loads.md from them and the two signoff runs.
+doubled (signoff/wires.toml). `make -j2 wire-loads` runs each block's shortest bench at both wire loads and
+`make wire-loads-table` makes doc/wire_loads.md from them and the two signoff runs.
 
 ## What it needs
 
@@ -122,13 +124,15 @@ bench at both wire loads and `make wire-loads-table` makes doc/wire_loads.md fro
 - The ASAP7 kit under `$PDK_ROOT/asap7`.
 - Python 3 with NumPy and pytest (`.ci/run` installs them), and matplotlib for `make plot-tuning` only.
 
-CI runs `make test`. The ring and codes benches run at three corners, the loop and model benches at six points
+CI runs `make test`, which runs the main configuration and the doubled-load one (signoff/wires.toml) side by
+side. In the main one the ring and codes benches run at three corners, the loop and model benches at six points
 (three corners, two references), the skew bench at tt, 300 MHz and the logic bench once, side by side, and then
 the three planted faults. Within a point, the loop bench runs its sampler seeds beside its I-path decks, the
 model bench its block runs in three workers and the codes bench two decks at once. Run P took 63.5 minutes on
 8 cores (signoff 63.2, of which the faults 13.7), over the 60-minute aim and under CI's 120-minute limit, and
 read SIGNOFF OPEN with all three planted faults caught. Every loop point is over the 20-minute aim (32.9 to 45.4
-CPU-minutes, doc/loop.md). Both are on the open list (bench-time).
+CPU-minutes, doc/loop.md). Both are on the open list (bench-time). The doubled-load configuration adds the ring bench at three corners and the loop
+bench at three points; with both, CI is aimed under 75 minutes, which is not measured yet (ci-time-both).
 
 ## Layout
 

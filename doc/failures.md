@@ -688,6 +688,23 @@ CPU-minutes at each corner. Three attempts in this round are recorded above (the
 sampler's trim by trials, 4 ps steps), so bench-time stays on the open list with run P's figure. A loop point
 still spends most of its CPU in the window and the balance run at 3 ps, which are the next places to look.
 
+## CI with both configurations: the 75-minute aim (open)
+CI now runs `make test` on both configurations, the main one and the doubled-load one (signoff/wires.toml), and
+the wire-load issue aims both under 75 minutes on 8 cores. The doubled-load run adds the ring bench at three corners
+and the loop bench at three points, about 30 and 100 CPU-minutes, to the main run's 381 CPU-minutes of benches
+and its faults.
+1. The two `signoff run`s start side by side, so the doubled-load points take the cores that the main run's faults
+   and its last points leave idle, and neither run waits for the other. Run Q, a clean-clone `.ci/run` of commit
+   7aef91a, started at 20:30 while development runs of the locking range and of the design attempts below held
+   about five ngspice runs (a sample a minute: five on average beside the CI's fifteen). The kernel schedules
+   each session as one group (autogroup), so each of those few runs got a whole core while the CI's fifteen shared
+   what was left, at about a quarter of a core each: after 57 minutes only one ring point had finished. From then
+   on the other sessions were set to autogroup nice 19. The doubled-load run ended after 82.5 minutes (4952 s in
+   its spec check); the main run had not reached its faults by then. Run Q is therefore no measurement of this
+   attempt, and the attempt is not yet measured on an idle machine.
+A development run of either configuration beside a CI run has to be given autogroup nice 19 (`echo 19 >
+/proc/PID/autogroup` for each of its sessions), or it takes a core from the CI run's group for each of its runs.
+
 ## Logic: hand-over across a coarse step
 The logic bench's coarse ramp (commit ad2468d, `LOGIC_WORKERS=1 python3 benches/logic_bench.py`, model) sets the
 step from band 15 to 16 so that the two overlap by 10 % at DAC gain 1, the specification's floor. Locked first in
