@@ -113,3 +113,44 @@ def test_a_deck_without_its_step_line_fails(tmp_path, monkeypatch):
 
 def test_the_deck_holds_the_step_line_once():
     assert il_range.DECK.read_text().count(il_range.STEP_LINE) == 1
+
+
+def edges(ring, code=200, slope=0.04, span=0.1):
+    placer = il_range.Placer(code, slope)
+    return [il_range.bracket(il_range.search_side(ring, placer, side, il_range.EDGE_RUNS, span), side)
+            for side in (+1, -1)]
+
+
+@pytest.mark.parametrize("up, down", [(1.77, 1.01), (0.83, 0.79), (1.2, 2.6), (0.3, 3.5)])
+def test_an_edge_search_brackets_each_edge_within_the_span_and_off_the_inner_limit(up, down):
+    ring = Ring(up, down, zero=208)
+    for edge, (inside, outside) in zip((up, down), edges(ring)):
+        assert 0 < inside < edge <= outside <= inside + 0.1
+        assert not inside < il_range.INNER_PCT < outside
+    assert len(ring.codes) == len(set(ring.codes)) <= 2 * il_range.EDGE_RUNS
+
+
+def test_a_range_like_tts_is_bracketed_within_the_span_in_nine_runs():
+    ring = Ring(1.3, 0.95)
+    (up_in, up_out), (down_in, down_out) = edges(ring, span=0.12)
+    assert up_out - up_in == pytest.approx(0.12) and down_out - down_in == pytest.approx(0.12)
+    assert len(ring.codes) == 9
+
+
+def test_an_edge_search_stops_where_no_code_lies_between_lock_and_miss():
+    ring = Ring(1.25, 1.25, slope=0.3)
+    (up_in, up_out), (down_in, down_out) = edges(ring, slope=0.3)
+    assert up_out - up_in == pytest.approx(0.3) and down_out - down_in == pytest.approx(0.3)
+    assert len(ring.codes) < 2 * il_range.EDGE_RUNS
+
+
+class FakeBench:
+    def __init__(self, ring):
+        self.run = ring
+        self.cpu = {0: 1.0}
+
+
+def test_a_bracket_wider_than_the_span_fails_the_bench(capsys):
+    with pytest.raises(il_range.RunFailed, match="wide"):
+        il_range.measure(FakeBench(Ring(1.25, 1.25, slope=0.3)), 200, 0.3, span=0.1)
+    assert "il_up_locked_pct = 1.200" in capsys.readouterr().out
