@@ -14,9 +14,10 @@ IL_SPAN := 0.12
 
 # Band/code/detune a code (%) at each corner for a free-running 16 fref, at 0.15 fF and then at 0.3 fF; the bench
 # measures the exact line as it goes. At 0.15 fF they are the loop bench's presets in run P (commit 8f01e43). At
-# 0.3 fF the 200 MHz points at tt and ss_cold are the loop bench's presets at 0.3 fF (commit 9246487), the rest
-# the same quick preset (Tile.quick_preset, gain 1) run on its own at that commit.
-# A point takes 3 to 6 CPU-minutes, an edge 3 to 7 points.
+# 0.3 fF the 200 MHz points are the loop bench's presets at 0.3 fF (commit 9246487), and the 300 MHz points the same
+# quick preset (Tile.quick_preset, gain 1) run on its own at that commit.
+# The deck's ring runs 0.7 to 1.2 % faster than the tile's at these codes, so the first probe lands well out and
+# misses. At 4.8 GHz a point took 200 to 370 CPU-seconds and a range 9 to 11 points (commit c90340d).
 IL_4g8_tt := 19/220/0.0370 20/257/0.0356
 IL_3g2_tt := 9/296/0.0364 11/257/0.0368
 IL_4g8_ss_cold := 25/241/0.0282 26/263/0.0258

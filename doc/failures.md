@@ -850,3 +850,15 @@ edge of the decision after the search start ("measure dec_fall ... out of interv
 and the bench failed. At ff_cold the same bench read 51.2 ps, and at ss_cold, when it was a crossing, it read 102.4
 ps (commit 6d5a5f1). The run saved no waveforms, so we do not know whether the decision came too late for the
 window or went the other way. The circuit is unchanged, as this task ran the crossings only.
+
+## IL range bench: six cycles misread the settling near an edge (open)
+In `make il-range-wires` (commit c90340d, schematic) the search at tt, 4.8 GHz and 0.3 fF wire load called
+−0.817 % a miss. The ring's phase after the I edge moved −1.98 ps and then −1.03 ps over the last two reference
+cycles, just over the deck's 1 ps test, while it was still settling. The same deck run for twelve cycles in place
+of six locked there, with no drift left. At −0.930 % twelve cycles passed the 1 ps test with the drift rising from
+0.78 to 0.95 ps, which looks like a slow slip that the test reads as a lock. So the search's down edge at that
+point (locked at −0.778 %, missed at −0.817 %) is pessimistic, and the true edge lies between 0.817 and about
+0.93 %. Three more points at 4.8 GHz sit as close to the test: +1.205 % at the same corner and load locked with
+a steady drift of 0.60 ps a cycle, −1.014 % at ff_hot, 0.3 fF missed with a steady 1.6 ps, and −0.873 % at ss_cold,
+0.15 fF locked with 1.03 and then 0.91 ps. None of them was run again. The fix left open is a second, longer run for a point whose drift lies between 0.2 and
+5 ps, which roughly doubles the cost of the two points nearest each edge.
