@@ -29,7 +29,8 @@ than 0.7 ps.
 The ring needs one band more at every corner to reach 4.8 GHz (19 to 20 at tt, 25 to 26 at ss_cold, 12 to 13 at
 ff_hot) and up to two at 3.2 GHz, since the wire capacitors on p0 to p7 and on the stages' inner nodes add to the
 bank's. With the ring's nodes heavier and the injection switch unchanged, the injection's reach falls. At 4.8 GHz
-the locking range below f_out drops from 0.990 to 0.797 % at tt, under the 0.8 % aim, and from 0.917 to 0.856 % at
+the locking range below f_out drops from 0.990 to 0.797 % at tt, under the 0.8 % aim, though
+that edge is read pessimistically by the search's six-cycle test (doc/failures.md, "IL range bench"), and from 0.917 to 0.856 % at
 ss_cold and from 1.032 to 0.970 % at ff_hot, and the model's one-sided range falls by up to 0.11 % at ss_cold. On the new bands the sampler's null in
 the tile at 3.2 GHz moves from -18.0 to -27.9 ps at tt and from -19.9 to -11.6 ps at ff_hot. The loop's rows at 200
 MHz follow the null: spur_inj moves from -23.8 to -21.3 dBc at tt and from -25.6 to -32.3 dBc at ff_hot, and
