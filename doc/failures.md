@@ -700,8 +700,14 @@ and its faults.
    each session as one group (autogroup), so each of those few runs got a whole core while the CI's fifteen shared
    what was left, at about a quarter of a core each: after 57 minutes only one ring point had finished. From then
    on the other sessions were set to autogroup nice 19. The doubled-load run ended after 82.5 minutes (4952 s in
-   its spec check); the main run had not reached its faults by then. Run Q is therefore no measurement of this
-   attempt, and the attempt is not yet measured on an idle machine.
+   its spec check). The main run's loop point at ss_cold, 200 MHz, the longest, had not finished after its bench's
+   90 minutes and was stopped, so the main run read SIGNOFF FAIL on that time-out alone; its faults were all
+   caught and every other figure equals run P's. `make test` took 108.6 minutes. Run Q is no measurement of this
+   attempt on an idle machine, but it shows the risk in it: with both runs at eight jobs each, about fifteen
+   ngspice runs share the cores, and a point of 45 CPU-minutes gets half a core or less.
+2. The main run now has six cores (`signoff run -j 6`) and the doubled-load run two, so each job has about a core
+   and the longest point ends in about its own CPU time. The doubled-load run's 130 CPU-minutes fit in two lanes
+   within the main run's benches, and the faults follow with all eight cores. Not measured yet.
 A development run of either configuration beside a CI run has to be given autogroup nice 19 (`echo 19 >
 /proc/PID/autogroup` for each of its sessions), or it takes a core from the CI run's group for each of its runs.
 
