@@ -125,7 +125,7 @@ doubled (signoff/wires.toml). `make -j2 wire-loads` runs each block's shortest b
 - Python 3 with NumPy and pytest (`.ci/run` installs them), and matplotlib for `make plot-tuning` only.
 
 CI runs `make test`, which runs the main configuration and the doubled-load one (signoff/wires.toml) side by
-side. In the main one the ring and codes benches run at three corners, the loop and model benches at six points
+side on six and two of the eight cores. In the main one the ring and codes benches run at three corners, the loop and model benches at six points
 (three corners, two references), the skew bench at tt, 300 MHz and the logic bench once, side by side, and then
 the three planted faults. Within a point, the loop bench runs its sampler seeds beside its I-path decks, the
 model bench its block runs in three workers and the codes bench two decks at once. Run P took 63.5 minutes on
