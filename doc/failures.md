@@ -633,8 +633,82 @@ over every phase swept at five points (up to +1 to +8 ps, the sweeps' first) and
 200 MHz, so it turns late of the new zero and needs its own share of p1 and p5 to turn at the centre. A try that gave its track switches a 2-fin copy from p1 and p5
 tied p0 to p1 (and p4 to p5) through the gm gates during every pulse, which changed the injection as well, so
 those runs say nothing of the sampler alone: the share has to be a gm pair of its own, summing into the
-integrators. None of these runs changes a file in the tree; beta, the locking range and the sampler seeds are not
-yet run with the shared short.
+integrators. None of these runs changes a file in the tree. Beta and the worst sampler seeds were run with the
+shared short later, at the doubled wire load (section "Doubled wire loads: phase_error and spur_inj at 4.8 GHz").
+
+## Doubled wire loads: phase_error and spur_inj at 4.8 GHz (three recorded attempts, open)
+With every local net's wire load doubled (cw 0.3 fF, signoff/wires.toml) the loop at 300 MHz misses phase_error
+and spur_inj at tt and ss_cold. Each attempt below was first run as the loop bench's balance run alone, through
+benches/loop.py's own functions (the preset, the I-path decks of one seed with its trim curve, one sampler seed
+calibrated by benches/sampler_offset.py, then free_running, balance_run and tile_fit), under `benches/ngrun
+--param cw=0.3e-15 --param fref=3e8`. Every run is on the schematic at commit 9246487, with the attempt's edit in a
+copy of the tree. Only the first attempt went on to `signoff sim signoff/wires.toml loop`. None is kept, so no
+circuit file changes.
+
+The tree itself, run the same way, shows where the doubled load acts. Zero correction stays where it was and the
+sampler's turn moves early:
+
+| balance run (schematic, commit 9246487) | beta | zero correction (ps) | turn (ps) |
+|---|---|---|---|
+| tt, 0.15 fF, I-path seed 20, sampler seed 5 | 0.878 | +14.06 | +7.34 |
+| tt, 0.3 fF, same seeds | 0.835 | +14.15 | +5.71 |
+| ss_cold, 0.15 fF, same seeds | 0.823 | +13.69 | +8.73 |
+| ss_cold, 0.3 fF, same seeds | 0.719 | +13.52 | +2.93 |
+| ss_cold, 0.3 fF, I-path seed 4, sampler seed 32 (the loop bench's worst there) | 0.763 | +12.39 | +14.67 rising, +19.36 falling |
+
+Phases are late positive, from the pulse centre. Sampler seed 32 turns about 14 ps later in the tile than seed 5,
+where the sampler bench puts their calibrated nulls 6.6 ps apart (+6.67 and +0.03 ps). The sampler bench's null
+runs have no short on p0 and p4, while in the tile the short holds them together through the integration, so the
+tile reads a seed's offset as a larger phase. At ss_cold that seed, and not the trail of zero correction, sets
+where the loop sits.
+
+The shares below keep each segment's resistance split between switch and resistors as in the tree (45 % in the
+switch of the always-on segment, 40 % in the others), with the fins rounded and the resistors taking up the
+rounding. Every pair carries an off copy of each share it does not carry live, so all pairs see the same load.
+
+| share on p0 to p4, on p1 to p5 (of the tree's segment) | tt beta | tt zero | tt turn | ss_cold beta | ss_cold zero | ss_cold turn |
+|---|---|---|---|---|---|---|
+| 1, 0 (the tree) | 0.835 | +14.15 | +5.71 | 0.719 | +13.52 | +2.93 |
+| 3/4, 1/4 (the development runs' split) | 0.423 | −1.44 | +5.07 | 0.456 | +1.04 | +2.07 |
+| 7/8, 1/8 | 0.682 | +8.08 | +4.65 | 0.548 | +6.86 | +1.28 |
+| 1, 1/3 (attempt 1) | 0.667 | +2.89 | +4.26 | 0.503 | +2.76 | +0.06 |
+| 1.3, 0.43 | | | | 0.464 | +4.03 | −2.45 |
+| 1.5, 0.5 | | | | 0.546 | +4.63 | −3.39 |
+
+Balance runs with I-path seed 20 and sampler seed 5, 0.3 fF. The share on the next stage moves zero correction
+as the development runs found, but it flattens the correction on the early side, so beta falls by a fifth to a
+half, and more conductance does not buy it back (ss_cold, last three rows). The copies also slow the ring by
+about 6 %, so the preset takes band 22 at tt (20 in the tree) and band 28 at ss_cold (26).
+
+1. A quarter of the short on the next stage. Every segment on p0 to p4 keeps its size, and a third of it goes on
+   p1 to p5, a quarter of the new total (resistors of 1970, 5300, 4900 and 2220 rs a side, switches of 2, 1, 1
+   and 3 fins). `signoff sim signoff/wires.toml loop --corner tt`: locked 1, phase_err_ps 8.046, spur_inj_dbc
+   −33.15, spur_half_dbc −42.94, power_mw 1.0246, window_beta 0.839 (balance run 0.666), step_err_pct 33.46,
+   sampler_offset_ps 1.953, with the balance run's turn 1.99 and 1.74 ps late of zero correction. The window's
+   code walked from 272 to 265 and back to 271, and the injections in its middle cycles moved the ring by −1.6
+   to −2.9 ps, while p0's free-running crossings sat 4.5 ps late of the crossing the short pins. Both reach the
+   spur, so the null's own share (about −44 dBc from the balance run's beta and null) is not what limits it. At ss_cold the bench
+   stopped in its balance run with the worst seeds (I path 4, sampler 32): every decision on I rising read early
+   from −23.14 to +17.11 ps, so no row was measured. Not kept: spur_inj missed at tt, ss_cold unmeasured, and
+   beta 20 % and 30 % under the tree's.
+2. The share of attempt 1 at 0.43 of each segment, for zero at the centre, and the sampler's own share: one
+   1-fin unit from p2 on int_a and one from p6 on int_b beside the six of p0 and p4, each behind its own 1-fin
+   track switch and a select that feeds p2 to both sides while cal is high. p2 and p6 are in the sampler for pol
+   already, and p2 lags p0 by a quarter period. Balance runs only: tt (I-path seed 4, sampler seed 5) beta
+   0.327, zero −3.86 ps, turn −9.64 ps, and at ss_cold (seeds 4 and 32) every decision on I rising read early
+   from −10.89 to +16.44 ps. The unit moves the turn about 12 ps at tt, because p2 and p6 stay near the rails
+   through the pulse while the short holds p0 and p4 together, and one fin is the smallest unit. Not run in
+   signoff sim. Not kept.
+3. Attempt 1's ring with the sampler's input path doubled (select gates from 2 to 4 fins, track switches from 6
+   to 12), on the guess that the tile turns a mismatch of the two sides' delays into offset, since p0 and p4
+   each move fast while their difference is held small. The sampler bench moved seed 32's null only from +6.67
+   to +6.23 ps (nominal +2.90 to +2.78). Balance runs only: tt (seeds 4 and 5) beta 0.617, zero +4.79 ps, turn
+   +1.44 ps, and at ss_cold (seeds 4 and 32) every decision on I rising read early from −27.62 to +18.34 ps.
+   Not run in signoff sim. Not kept.
+
+No attempt met both rows at both corners, so none was run at the main configuration. What is left is the
+sampler's offset as the tile reads it, which sets the ss_cold point, and a geometry that moves zero correction
+without costing beta.
 
 ## spur_half at ff_cold, 300 MHz: the DAC's major carry (open)
 In run M (commit 22a6037, schematic) the ff_cold, 300 MHz window walked its code over 252 to 260, and the ring's
