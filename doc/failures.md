@@ -769,7 +769,7 @@ and the loop bench at three points, about 30 and 100 CPU-minutes, to the main ru
 and its faults.
 1. The two `signoff run`s start side by side, so the doubled-load points take the cores that the main run's faults
    and its last points leave idle, and neither run waits for the other. Run Q, a clean-clone `.ci/run` of commit
-   7aef91a, started at 20:30 while development runs of the locking range and of the design attempts below held
+   7aef91a, started at 20:30 while development runs of the locking range and of the design attempts at the doubled load held
    about five ngspice runs (a sample a minute: five on average beside the CI's fifteen). The kernel schedules
    each session as one group (autogroup), so each of those few runs got a whole core while the CI's fifteen shared
    what was left, at about a quarter of a core each: after 57 minutes only one ring point had finished. From then
