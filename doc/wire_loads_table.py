@@ -11,6 +11,8 @@ import sys
 import textwrap
 import tomllib
 
+from results_table import point_name
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff/sourcelock.limits.toml"
 NOTES = pathlib.Path(__file__).resolve().parent / "wire_loads_notes.md"
@@ -132,7 +134,7 @@ class Sources:
     def bench(self, bench, corner, load, fref=None):
         """The run of one of the signoff benches at a corner, reference and load."""
         mhz = None if fref is None else round(fref / 1e6)
-        point = corner if fref is None else f"{corner}_fref_{float(fref)}"
+        point = point_name(corner, fref)
         if load == "cw015" or (bench in ("loop", "ring") and mhz in (None, 300)):
             return self.signoff(load, bench, point)
         if bench in NO_WIRES:
