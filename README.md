@@ -47,8 +47,9 @@ settling run at the same point, and the model rows (jitter to lock_time) are the
 transistor runs at that corner. The corners are tt, ss_cold (ss, 0.665 V, −40 °C, R and C +20 %) and ff_hot (ff,
 0.735 V, 125 °C, R and C −20 %), the ring's true extremes. Run P is the `make test` of `.ci/run` on a fresh clone
 of commit 8f01e43 with an empty HOME and the shared documents beside it, and the table below was generated from
-its bench folders by `doc/results_table.py build/signoff/sourcelock/spec --commit 8f01e43`, each figure as the
-bench printed it. Every point locks, with the window's own beta within 14 % of the balance run's (0.710 to 0.999),
+its bench folders by `doc/results_table.py build/signoff/sourcelock/spec --commit 8f01e43 --wires
+build/signoff/wires/spec --wires-commit 7aef91a` (the last two for the 0.3 fF columns, from run Q), each figure as
+the bench printed it. Every point locks, with the window's own beta within 14 % of the balance run's (0.710 to 0.999),
 and spur_half is met at all six. The phase error is now the phase the outputs carry, which lies between the phase
 the injections meet and zero correction. Against the phase the injections meet it grew by 1.9 to 10.7 ps at tt
 and ff_hot and fell by 1.8 and 2.3 ps at ss_cold, and it misses at four points. Those figures, and the injection
@@ -132,7 +133,11 @@ model bench its block runs in three workers and the codes bench two decks at onc
 8 cores (signoff 63.2, of which the faults 13.7), over the 60-minute aim and under CI's 120-minute limit, and
 read SIGNOFF OPEN with all three planted faults caught. Every loop point is over the 20-minute aim (32.9 to 45.4
 CPU-minutes, doc/loop.md). Both are on the open list (bench-time). The doubled-load configuration adds the ring bench at three corners and the loop
-bench at three points; with both, CI is aimed under 75 minutes, which is not measured yet (ci-time-both).
+bench at three points; with both, CI is aimed under 75 minutes. Run Q, the first `.ci/run` of both (a fresh clone of commit
+7aef91a), shared the machine with development runs and did not pass: `make test` took 108.6 minutes, the main
+run's loop point at ss_cold, 200 MHz passed its bench's 90 minutes, and the doubled-load run read one open-list row
+that nothing failed any more, since removed. The runs now take six and two cores, and no `.ci/run` of the tree as it
+stands has been made yet (ci-time-both, doc/failures.md "CI with both configurations").
 
 ## Layout
 
