@@ -17,7 +17,7 @@ significant bit first. The assembly `analog/sourcelock.sp` wires the blocks toge
 
 | block | ports (before vdd vss) | notes |
 |---|---|---|
-| rx | in out t0 t1 t2 t3 t4 t5 t6 | two inverters, no static current; t[6:0] is an offset-binary rise/fall trim, 64 = middle; a higher code makes the rising output earlier relative to the falling one; range at least ±11 ps at every corner, step at most 0.4 ps |
+| rx | in out t0 t1 t2 t3 t4 t5 t6 | two inverters, no static current; t[6:0] is an offset-binary rise/fall trim, 64 = middle; a higher code makes the rising output earlier relative to the falling one; range at least ±11 ps at every corner; largest step at most 0.4 ps at tt and ff_hot and 0.52 ps at ss_cold (rx bench, commit 1fe0e55), 0.67 ps at ss_hot (crossings run, commit 9024d8b), all schematic (rx-trim) |
 | xor2 | a b y | symmetric XOR, matched rising-output paths; a = I, b = Q |
 | pulsegen | x en ictl b0 b1 b2 inj smp stb | inj: a pulse on each rising edge of x while en is high, two replica ring stages wide (about T_out/4); smp rises at the pulse centre and stb at its trailing edge, on every edge of x whether en is high or not; both fall before the next edge of x |
 | ring | inj en ictl b0 b1 b2 p0 p1 p2 p3 p4 p5 p6 p7 | four pseudo-differential stages; p(k+4) is the complement of p(k), p(k+1) lags p(k) by T_out/8; inj high shorts p0 to p4; en low holds p0 low and p4 high so the ring can't sit with equal pair levels; frequency rises as ictl falls |

@@ -149,7 +149,8 @@ ring moves that position without changing the count, so the last condition keeps
 or more from the capture edge. Any cycle that misses drops lock and starts qualification again with a new
 choice of copy, keeping band and code.
 
-A reference that stops is seen by the watchdog on the divider's I within 16 divider cycles, which clears lock at
+A reference that stops is seen by the watchdog on the divider's I within 19 divider cycles of the reference's
+last edge (three sampling flops, an idle count to IDLE_LIMIT = 15 and the registered flag), which clears lock at
 once. When the reference returns, samples taken across the gap are dropped and qualification starts again. The
 watchdog samples a toggle of ck_ref on I, so a divider running at exactly half the reference rate would look
 like a lost reference. That only happens far from lock, where the watchdog's verdict is not used.
