@@ -136,8 +136,10 @@ CPU-minutes, doc/loop.md). Both are on the open list (bench-time). The doubled-l
 bench at three points; with both, CI is aimed under 75 minutes. Run Q, the first `.ci/run` of both (a fresh clone of commit
 7aef91a), shared the machine with development runs and did not pass: `make test` took 108.6 minutes, the main
 run's loop point at ss_cold, 200 MHz passed its bench's 90 minutes, and the doubled-load run read one open-list row
-that nothing failed any more, since removed. The runs now take six and two cores, and no `.ci/run` of the tree as it
-stands has been made yet (ci-time-both, doc/failures.md "CI with both configurations").
+that nothing failed any more, since removed. The runs now take six and two cores. Run R, `.ci/run` on a fresh clone of
+commit 83974e5 with an empty HOME and no other runs on the machine, passed in 80.6 minutes: the main run took
+80.2 (spec 64.4, the faults 15.8, all three caught) and the doubled-load run 74.5, both SIGNOFF OPEN, over the
+75-minute aim and under 95 (ci-time-both, doc/failures.md "CI with both configurations").
 
 ## Layout
 

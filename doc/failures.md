@@ -781,7 +781,10 @@ and its faults.
    ngspice runs share the cores, and a point of 45 CPU-minutes gets half a core or less.
 2. The main run now has six cores (`signoff run -j 6`) and the doubled-load run two, so each job has about a core
    and the longest point ends in about its own CPU time. The doubled-load run's 130 CPU-minutes fit in two lanes
-   within the main run's benches, and the faults follow with all eight cores. Not measured yet.
+   within the main run's benches, and the faults follow with all eight cores. Run R, `.ci/run` on a fresh clone
+   of commit 83974e5 with an empty HOME and no other runs on the machine, passed in 80.6 minutes: the
+   doubled-load run took 74.5 (4471 s in its spec check) and the main run 80.2 (spec 3862 s, faults 948 s), so
+   the main run's benches and faults in sequence set the time, 5.6 minutes over the aim.
 A development run of either configuration beside a CI run has to be given autogroup nice 19 (`echo 19 >
 /proc/PID/autogroup` for each of its sessions), or it takes a core from the CI run's group for each of its runs.
 
